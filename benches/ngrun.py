@@ -1,0 +1,55 @@
+"""Running ngspice from the command benches: one process, one thread, its deck and log
+kept in the run folder. A run that ngspice reports as failed raises SimulationError."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Lines of an ngspice log that void a run (a failed .meas is checked by the caller).
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|Undefined parameter|"
+                   r"Unable to open input file|Too (few|many) parameters for subcircuit|singular matrix",
+                   re.M)
+
+
+class SimulationError(Exception):
+    """ngspice failed, or its log shows a fault: the run's figures are void."""
+
+
+def signoff_env():
+    """The files and corner that sign-off hands a command bench; all must be there."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by sign-off: missing " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def run(deck, folder, name, timeout_steps_note=""):
+    """Write deck as NAME.sp in folder, run ngspice in batch mode there, return its log text."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = FATAL.search(log)
+    if done.returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice run {name} failed ({where}); see {folder / (name + '.log')}")
+    return log
+
+
+def measures(log, names):
+    """The values of .meas results NAME = value in a log; a missing or failed one raises."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not found:
+            raise SimulationError(f"measure {name} missing or failed")
+        values[name] = float(found[-1])
+    return values

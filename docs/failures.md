@@ -1,0 +1,129 @@
+# Design failures
+
+Each entry: symptom, cause, fix, and the run that showed it. Runs named
+`loop.py --behavioural ...` are design runs of the loop bench with some cells
+swapped for the behavioural stand-ins of model/spice/behavioural.spice (model);
+all others are on the schematic.
+
+## Loop closure on behavioural blocks
+
+### F-1: behavioural divider started with its output high
+- Symptom: in the all-behavioural loop at tt, vctl rose from the preset 0.547 V to
+  0.706 V before the first reference edge, and the phase error then swung to -9 ns;
+  no lock in 2 us.
+- Cause: the XSPICE divider's count started inside its high phase, so fb was high at
+  t = 0; the PFD's dn flop set on it and, with no reference edge yet, the pump sourced
+  for 18 ns.
+- Fix: the stand-in divider starts its count in the low phase (i_count = high cycles),
+  as the transistor divider does out of reset.
+- Run: `benches/loop.py --behavioural ring,bias,pfd,cp,lpf,div,buf,arb --tstop 2e-6` at tt
+  (locked = 0); after the fix, with --tstop 3e-6: locked = 1, final phase error -3.8 ps.
+
+### F-2: the transistor PFD came out of the operating point with its dn flop set
+- Symptom: with the transistor ring, bias, PFD and arbiter (pump, filter, divider and
+  buffers behavioural) at tt, vctl rose from the preset 0.486 V to 0.590 V before the first
+  reference edge, the phase error swung to -6.2 ns, and the loop had not settled after
+  2.5 us (locked = 0, drift 60 ps over the last 10 cycles).
+- Cause: the PFD's flops have no reset pin; the operating point left the fb flop set, so
+  dn held the pump sourcing until the first reference edge. Presetting the PFD's outputs
+  (up, dn) did not help: the flop's storage node, behind its output inverter, kept its state.
+- Fix: the loop bench holds the PFD's reset net low through the operating point
+  (`.ic v(xpll.xpfd.rn)=0`), which clears both flops' storage; released at t = 0.
+- Run: `benches/loop.py --behavioural cp,lpf,div,buf --tstop 2.5e-6` at tt, and a 12 ns
+  debug run of its deck with up, dn, qu, qd written out.
+
+### Swap order and outcome (loop bench at tt, N = 13, reference 1.4 ns ahead of fb at the start)
+
+| cells on transistors (the rest behavioural) | locked | final phase error | run |
+|---|---|---|---|
+| none | 1 | -3.8 ps | `loop.py --behavioural ring,bias,pfd,cp,lpf,div,buf,arb --tstop 3e-6` |
+| bias | 1 | -2.4 ps | `loop.py --behavioural ring,pfd,cp,lpf,div,buf,arb --tstop 3e-6` |
+| bias, ring | 1 | -2.6 ps | `loop.py --behavioural pfd,cp,lpf,div,buf,arb --tstop 3e-6` |
+| bias, ring, pfd, arb | 0 (F-2) | 48.8 ps, drifting | `loop.py --behavioural cp,lpf,div,buf --tstop 2.5e-6` |
+| bias, ring, pfd, arb, cp, lpf (after F-2's fix) | 1 | -5.2 ps | `loop.py --behavioural div,buf` (2 us) |
+| all | 1 | -22.1 ps | `loop.py` (2 us), the sign-off bench's own form |
+
+Each is a design run of `benches/loop.py` with the corner's model header and the cells'
+netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last row).
+
+## Bias block (schematic; scratch runs of the block, then `signoff sim signoff/pll.toml vmid --corner tt|ss|ff`)
+
+- **B-1** Symptom: the ss run stopped with "Fatal: Pclm not positive" for a 0.42/20 um pfet.
+  Cause: that size lies outside the model's valid range. Fix: two 0.42/10 in series. Run:
+  scratch operating point at ss.
+- **B-2** Symptom: one bias stack sat at 2 mV at tt. Cause: the regular pfet's |Vth| of about
+  1.1 V at long L leaves no headroom. Fix: low-Vt devices in the mirrors, stacks and output
+  stage. Run: scratch operating point at tt.
+- **B-3** Symptom: Iu 18 % high (2.065 uA). Cause: narrow-width effect in a 2.8 vs 8 um mirror.
+  Fix: M1 drawn as three identical fingers, iu one of them. Run: scratch operating point at tt.
+- **B-4** Symptom: the reference loop's phase margin was 47..57 deg. Fix: 1 pF Miller plus
+  40 kohm nulling resistor (78..80 deg). Run: scratch loop-break AC run.
+- **B-5** Symptom: start-up after en took 1.1..2.1 us. Cause: the amplifier's 2 uA tail slewed
+  its Miller cap. Fix: 6 uA tail (0.26..0.48 us). Run: scratch start-up transients.
+- **B-6** (bench) Symptom: a false 0.05 us start-up time. Cause: the injector's kick crossed
+  90 % first. Fix: the measure requires Iu to reach 90 % and stay within 10 %. Run:
+  `signoff sim signoff/pll.toml vmid --corner tt`.
+
+## PFD and arbiter (schematic; `benches/pfd_arb.sp` and scratch sweeps at tt, ss, ff)
+
+- **P-1** Symptom: "Timestep too small" at a PWL breakpoint where a source drove a kit
+  buffer directly. Cause: not found (only with ngbehavior=hsa). Fix: 2 kohm and 50 fF source
+  impedance in front of each kit buffer, as a real driver has. Run: scratch decks.
+- **P-2** Symptom: reset pulse 420 ps at ss (limit 400) with a kit NAND2 and buffer. Cause: one
+  nand2_1 drives eight RESET_B gates slowly. Fix: a pair of transistor NAND2s with swapped
+  inputs (also equalises the up and dn paths), 0.75x sizing: 364 ps at ss, 185 ps at ff.
+  Run: scratch reset sweeps at ss and ff.
+- **P-3** Symptom: the arbiter flipped 40/59/30 ps (tt/ss/ff) after ref's edge, ss beyond the
+  30 ps budget. Cause: the StrongARM's decision delay. Fix: d and its complement both two
+  stages after fb, which moves the decision back onto ref's edge (12/19/8 ps). Run: scratch
+  arbiter sweeps.
+- **P-4** Symptom: 5..9 ps up/dn skew. Cause: a single NAND2's stacked inputs. Fix: the
+  swapped-input pair (3..5 ps left). Run: `benches/pfd_arb.sp`.
+
+## Charge pump (schematic; scratch DC decks and `signoff sim signoff/pll.toml trim --corner tt`)
+
+- **C-1** Symptom: dump node 100 mV below vctl at 1.25 V. Cause: regular-Vt mirror loads in
+  the dump buffer. Fix: low-Vt loads. Run: scratch DC sweep.
+- **C-2** Symptom: high clamp sank only 0.5 uA at 1.4 V; low clamp reached 28 uA only at 0.21 V.
+  Cause: diode loads starved the clamp pairs. Fix: low-Vt mirrors, wider pairs, x36 output
+  mirror. Run: scratch DC sweep.
+- **C-3** Symptom: zero-charge skew +41 ps at trim 16. Cause: the pre gates in the vctl paths
+  alone moved the shared source and sink nodes at every switch. Fix: matched always-on
+  copies in the dump paths (-32 ps left). Run: first trim transient at tt.
+- **C-4** Symptom: source switches switched at a gate level near ground, the sink's near 1 V
+  (+34 ps left). Fix: identical transmission gates on both sides. Run: scratch transient.
+- **C-5** Symptom: 0.85 fC a cycle shared into vctl. Cause: +4.5 mV dump-buffer offset. Fix:
+  longer OTA devices and a 10 % wider input (+2.7 ps at trim 16). Run: `trim` at tt.
+- **C-6** (bench) Symptom: 4.5 min a transient at a 5 ps step. Fix: 50 ps maximum step with
+  reltol 1e-4, five cycles, vctl started at vmid. Run: `trim` at tt (104 s).
+
+## Output buffer (schematic; scratch runs and `signoff sim signoff/pll.toml buffer --corner tt|ss|ff`)
+
+- **U-1** Symptom: ngspice stopped with "u0 not positive" for a 6 um nfet at L = 0.15 (the
+  5..7 um bin). Fix: the driver NMOS as 4 fingers of 2 um. Run: scratch sweep.
+- **U-2** Symptom: duty spread 49.0..50.6 % over six mismatch seeds. Cause: input pair
+  W = 2, L = 0.15 (offset sigma about 16 mV). Fix: W = 3, L = 0.25 (49.6..50.25 %). Run: scratch
+  mismatch runs.
+- **U-3** Symptom: 52.0 % duty at ss. Cause: a 4/10 driver into 200 fF moved the duty 2 % per
+  20 % of P/N ratio. Fix: 8/20 driver, P/N 2.2. Run: scratch corner runs.
+- **U-4** Symptom: the self-biased inverters took 15 periods to settle. Cause: 100 kohm
+  feedback. Fix: 55 kohm (6 periods), driver ratio re-centred. Run: scratch runs.
+- **U-5** (bench) Symptom: a short run in band 15 caught three edges and failed. Fix: the band
+  interpolated from bands 0 and 8, two periods accepted in the search. Run: `buffer` at tt.
+
+## Ring (schematic; scratch runs, then `signoff sim signoff/pll.toml osc --corner tt|ss|ff`)
+
+- **R-1** Symptom: the first cut (NMOS 6/0.3, regular-Vt PMOS, loads 6/0.3, fixed load with
+  its gate on vss) never oscillated: stage 1's outputs sat at 0.07 V, stage 2's high.
+  Cause: a pseudo-differential two-stage ring has a positive common-mode loop, whose gain
+  gm_n/(gm_x + g_load) was well above 1. Fix: a wide low-Vt cross pair, a narrower NMOS pair
+  and a diode-connected fixed load. Run: scratch start-up runs at five corner points.
+- **R-2** Symptom: with the fixed load's gate on vss the ring latched for vctl >= 1.2 V.
+  Fix: the fixed load diode-connected; the ring then oscillates with vctl at vdd. Run:
+  scratch vctl sweeps.
+- **R-3** Symptom: at ff, 125 C the ring started only above vctl = 0.45 V. Cause: load and
+  diode too strong against the cross pair. Fix: smaller load and diode. Run: scratch sweep.
+- **R-4** (bench) Symptom: "Timestep too small" when 0 V sources drove the band-switch gates
+  of a dead ring. Fix: code bits tied to the rails through resistors. Run: scratch runs.
+- **R-5** (bench) Symptom: singular matrix at fb when the divider was left out of a run.
+  Fix: no fb node in those runs. Run: `osc` at tt during its design.

@@ -1,0 +1,24 @@
+# Design review table
+
+The findings of the design review of the architecture plan (DR-1 to DR-12) and of the
+second review of the plan (R2-1, R2-2), each with the test or run that covers it, its
+result and the run that made it. Figures are from the schematic (transistors, with
+junction areas and estimated wire loads) unless marked model; no layout exists yet.
+"Open" names the part a finding waits for.
+
+| id | finding | test or run | result | run |
+|---|---|---|---|---|
+| DR-1 | Trim steps the wrong way (Kvco < 0 puts dn on the source) | Polarity table in `docs/blocks.md`, wired so in `cells/pll.spice` (dn → inc, up → dec). Trim bench: source current against trim code, and the zero-charge phase (t_fb - t_ref) of PFD + pump + filter at trim 8, 16, 24 | Source current rises with the code: 17.11 / 19.95 / 22.78 / 25.61 / 28.09 uA at codes 0 / 8 / 16 / 24 / 31 (N = 13, sink 22.75 uA), 1.55 % a step. Zero-charge phase -56.8 / +2.7 / +57.9 ps at 8 / 16 / 24 (tt), -80.1 / +3.7 / +83.2 ps (ss), -35.7 / +7.1 / +42.1 ps (ff): a stronger source balances with fb later, so "fb leads → raise the source current" moves toward the null, as the table says; `trim_direction_ok = 1` at each corner. **Open**: the planted ±10 % mismatch with the trim walking to the null needs the logic's trim (logic part) | `signoff sim signoff/pll.toml trim --corner tt` (and ss, ff) |
+| DR-2 | Bandwidth designed as crossover | **Open**: budget/loop.py and its textbook test wait for the budget part | — | — |
+| DR-3 | vctl can leave the window; a dead ring is a stable trap | osc bench sweeps vctl 0 to vdd in bands 0 and 15 at every corner and both temperature ends; pump clamp at Vlo; divider counted at the clamp | The ring oscillates with full swing over 0..vdd in bands 0 and 15 at every point, except band 15 at ff, 125 C, from 0.1 V. The pump's low clamp sources 28 uA at 0.300 V (tt), 0.280 V (ss), 0.330 V (ff). Divider at the clamp in band 0: see `div` below. In the osc bench's own divider check, band 15 at Vhi miscounts at 125 C (divides by 5) and at ff, -40 C: a fault in the divider at low clock rates, kept as a listed miss (`div-slow-clock` in signoff/pending). **Open**: the loop released with fb lagging 0.9 of a period at N = 16 (model, then transistors) | `signoff sim signoff/pll.toml osc --corner tt` (ss, ff); pump clamp from scratch DC runs of the cell |
+| DR-4 | Band search at vmid with thin overlap ends in an unreachable band | osc bench overlap between adjacent bands across 500..800 MHz | Least overlap 28.0 / 12.2 % (tt -40 / 125 C), 22.7 / 18.5 % (ss), 25.9 / 7.3 % (ff): the 5 % limit met everywhere, the 20 % design target missed at 125 C. **Open**: the logic's neighbour count and the 5 %-overlap band-table cases wait for the logic and model | `signoff sim signoff/pll.toml osc --corner tt` (ss, ff) |
+| DR-5 | Range target cannot absorb extraction | osc bench at every corner and both temperature ends | fmax (band 0 at Vlo) 1053 MHz at ss, 125 C (target ≥ 1.0 GHz met); fmin (band 15 at Vhi) 410 MHz at ff, -40 C (target ≤ 400 MHz missed by 10 MHz; limit 500 met). **Open**: the extracted-to-schematic ratio waits for the layout | `signoff sim signoff/pll.toml osc --corner ss` and `--corner ff` |
+| DR-6 | Oscillator gain varies across the window | osc bench prints s at Vlo, vmid, Vhi for every band | Within one corner and temperature, s at vmid varies ±5 % over the bands that reach 500..800 MHz; across corners it runs from -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C), so ±15 % of one nominal is not met across corners. **Open**: the model bench must evaluate each N at its lock point with its local slope (model part) | `signoff sim signoff/pll.toml osc --corner tt` (ss, ff) |
+| DR-7 | Transistor loop cannot start from preset codes | The loop bench starts from preset codes and a preset vctl at the lock point with pre = 0 tied; **open**: start-in-acquire in the logic, and the logic in the loop | see lock_tt in the README | `signoff sim signoff/pll.toml loop --corner tt` |
+| DR-8 | Lock by count alone passes a slipping loop | The loop bench's `locked` needs equal counts, every \|phase error\| < 0.5 ns and < 20 ps drift over 10 cycles (`benches/measure.py` lock_state, tested with a slipping and a drifting case). **Open**: the logic's lock detector and its model cases | — | `make test` |
+| DR-9 | Reference loss goes unseen | Transistor part: the ring oscillates with vctl at vdd (osc sweep), and the pump's high clamp holds vctl at 1.26 V (tt), 1.20 V (ss), 1.32 V (ff) with dn held. **Open**: a transistor run with ref stopped, and the fb-domain watchdog (logic) | ring keeps oscillating at any vctl the pump can reach | osc sweep as DR-3; clamp from scratch transient runs of pump + filter |
+| DR-10 | Power-up leaves C1 unprecharged | vmid bench: vmid against ±120 uA, and C1's settling from vdd through the pre gate | vmid moves 3.00 / 4.22 / 2.28 mV (tt / ss / ff) against ±120 uA. C1 reaches vmid within 20 mV in 2.72 / 3.54 / 2.08 us: longer than the plan's 128-cycle (2.56 us) bias wait at ss and tt; the logic's bias wait must be at least 200 cycles (logic part). **Open**: the power-up run with a 10 us supply ramp (make target, with the logic) | `signoff sim signoff/pll.toml vmid --corner tt` (ss, ff) |
+| DR-11 | CI budget leaves no room on two cores | CI prints each bench's time (`scripts/bench_times.py`) | BENCH-TIMES | CI run of `.ci/run` |
+| DR-12 | Codes change as the pump pulses | **Open**: the model's assertion waits for the model | — | — |
+| R2-1 | Reference stops: the ring latches before the watchdog trips, lock stays high | As DR-9: the ring oscillates with vctl at vdd in every band checked (a diode-connected fixed load beside each triode load), and the pump's high clamp stops vctl at about 1.26 V; so fb keeps running and a watchdog counting fb edges can trip. **Not built yet**: the watchdog (trip after about 10 fb edges without a reference edge, forcing pre and clearing lock asynchronously) and its reference-loss case in the logic bench, listed as `ref-loss-watchdog` | transistor part fixed | osc sweep; pump clamp runs |
+| R2-2 | The drawn ring core has no configuration that checks DRC, LVS or its extraction | **Not built yet**: the layout; when it is drawn it gets a configuration of kind analog with its layout, schematic and layout fault, and the osc, model and loop benches take its extracted netlist. Listed as `layout-configuration` | — | — |
