@@ -110,12 +110,20 @@ def osc_frequency(env, folder, behavioural, band, vctl, n, f_guess, name):
     return measure.frequency(data["time"], data["v(clk_out)"], float(env["SIGNOFF_VDD"]) / 2, start=8e-9, least_periods=4)
 
 
-def loop_deck(env, behavioural, band, n, trim, vlock, f_ring, t_ref, tstop, ref_on=True):
+def loop_deck(env, behavioural, band, n, trim, vlock, f_ring, t_ref, tstop, ref_on=True, ref_stop=0):
     vdd = float(env["SIGNOFF_VDD"])
     top = (ROOT / "cells/pll.spice").read_text()
     step = 1 / f_ring / 50
     ref = (f"Vref refs 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p {1 / FREF / 2 - 100e-12:.6g} {1 / FREF:.6g})"
            if ref_on else "Vref refs 0 0")
+    if ref_on and ref_stop:
+        # the reference stops, low, after ref_stop cycles (reference-loss run)
+        points = ["0 0"]
+        for k in range(ref_stop):
+            edge = t_ref + k / FREF
+            points += [f"{edge:.6g} 0", f"{edge + 100e-12:.6g} {vdd}", f"{edge + 1 / FREF / 2:.6g} {vdd}",
+                       f"{edge + 1 / FREF / 2 + 100e-12:.6g} 0"]
+        ref = f"Vref refs 0 pwl({' '.join(points)})"
     body = [swap(top, behavioural),
             f"Vsup vdd 0 {vdd} $ the IP's supply, whose current is its power",
             f"Vbench vddb 0 {vdd} $ the bench's own drivers",
@@ -153,6 +161,8 @@ def main():
     parser.add_argument("--n", type=int, default=13)
     parser.add_argument("--tstop", type=float, default=2e-6)
     parser.add_argument("--trim", type=int, default=16)
+    parser.add_argument("--ref-stop", type=int, default=0,
+                        help="design only: stop the reference after this many cycles and report whether the ring runs on")
     args = parser.parse_args()
     behavioural = {name for name in args.behavioural.split(",") if name}
     if behavioural - set(BLOCKS):
@@ -200,12 +210,15 @@ def main():
     t_ref = fb_edges[0] - 1.5e-9
     if t_ref < 1e-9:
         t_ref += 1 / FREF
-    log = ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, t_ref, args.tstop), folder, "loop")
+    log = ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, t_ref, args.tstop,
+                              ref_stop=args.ref_stop), folder, "loop")
     steps = ngrun.measures(log, ["steps"])["steps"]
     data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    if args.ref_stop:
+        return ref_loss_report(t, data, ref_edges, fb_edges, args, start)
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
     locked, details = measure.lock_state(ref_edges, fb_edges, 1 / FREF)
 
@@ -239,6 +252,26 @@ def main():
     if not np.isfinite(errors[0]) or abs(errors[0]) < 1e-9:
         print("the first reference cycle's phase error is not at least 1 ns", file=sys.stderr)
         return 1
+    return 0
+
+
+def ref_loss_report(t, data, ref_edges, fb_edges, args, start):
+    """Reference-loss run: after the last reference edge, does fb keep running, and where
+    does vctl go (the pump sources while dn stays high)?"""
+    last_ref = ref_edges[-1]
+    tail = fb_edges[fb_edges > t[-1] - 300e-9]
+    if len(tail) < 3:
+        raise measure.MeasureError("fb stopped after the reference was lost: the ring or divider died")
+    f_fb = (len(tail) - 1) / (tail[-1] - tail[0])
+    vctl = data["v(xpll.vctl)"]
+    print(f"ref_edges = {len(ref_edges)}")
+    print(f"ref_lost_after_ns = {last_ref * 1e9:.1f}")
+    print(f"fb_edges_after_loss = {int(np.sum(fb_edges > last_ref))}")
+    print(f"fb_mhz_end = {f_fb / 1e6:.2f}")
+    print(f"ring_mhz_end = {f_fb * args.n / 1e6:.1f}")
+    print(f"vctl_end_v = {vctl[-1]:.4f}")
+    print(f"vctl_max_v = {vctl.max():.4f}")
+    print(f"runtime_s = {time.time() - start:.0f}")
     return 0
 
 

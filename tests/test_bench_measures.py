@@ -1,0 +1,135 @@
+"""Tests of the measurements written inside the benches: known answers tight enough to catch a
+factor of 2 or a swapped edge or sign, unequal values in both orders where a worst is picked,
+and missing or garbled input, which must fail."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import div  # noqa: E402
+import osc  # noqa: E402
+import trim  # noqa: E402
+import vmid  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+# --- osc: frequency, swing, divider counts and power of one vctl step
+
+def osc_file(tmp_path, f0, f1, vdd=1.8, ring_ma=2.0, fb_every=10):
+    seg = 30e-9
+    t = np.arange(0, 2 * seg, 2e-12)
+    f = np.where(t < seg, f0, f1)
+    phase = 2 * np.pi * np.cumsum(f) * 2e-12
+    diff = 0.6 * np.sin(phase)                       # 1.2 V peak-to-peak differential
+    clk = np.where(np.sin(phase) > 0, vdd, 0.0)
+    edges = np.nonzero(np.diff((np.sin(phase) > 0).astype(int)) == 1)[0]
+    fb = np.zeros_like(t)
+    for a, b in zip(edges[::fb_every][:-1], edges[::fb_every][1:]):
+        fb[a:a + (b - a) // 2] = vdd
+    return write_wrdata(tmp_path / "osc.txt", {"time": t, "v(o1p)": 1.2 + diff / 2, "v(o1n)": 1.2 - diff / 2,
+                                               "v(outd)": clk, "v(fb)": fb, "i(vring)": np.full_like(t, -ring_ma * 1e-3)}), seg
+
+
+def test_osc_step_frequency_swing_and_power(tmp_path):
+    path, seg = osc_file(tmp_path, 700e6, 350e6)
+    steps = osc.Segments(path, [0.3, 0.9], seg, 1.8)
+    f0, swing0, _ = steps.ring(0)
+    f1, _, _ = steps.ring(1)
+    assert f0 == pytest.approx(700e6, rel=5e-3)
+    assert f1 == pytest.approx(350e6, rel=5e-3)      # the second step is half as fast
+    assert swing0 == pytest.approx(1.2, rel=0.02)
+    assert steps.power(0) == pytest.approx(1.8 * 2e-3, rel=1e-3)   # supply current drawn: positive power
+
+
+def test_osc_divider_counts(tmp_path):
+    path, seg = osc_file(tmp_path, 700e6, 700e6, fb_every=10)
+    assert set(osc.Segments(path, [0.3, 0.9], seg, 1.8).divider_counts(0)) == {10}
+    path, seg = osc_file(tmp_path, 700e6, 700e6, fb_every=5)
+    assert set(osc.Segments(path, [0.3, 0.9], seg, 1.8).divider_counts(0)) == {5}
+
+
+def test_osc_dead_step_and_garbled_file(tmp_path):
+    path, seg = osc_file(tmp_path, 700e6, 700e6)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] = data[:, 2] = 1.2                   # no oscillation at all
+    names = path.read_text().split("\n")[0].split()
+    write_wrdata(path, {name: data[:, k] for k, name in enumerate(names)})
+    f, swing, _ = osc.Segments(path, [0.3, 0.9], seg, 1.8).ring(0)
+    assert f is None and swing == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        osc.Segments(path, [0.3, 0.9], seg, 1.8).power(0)
+    path.write_text("time v(o1p)\n0 1\n1e-12 x\n")
+    with pytest.raises(MeasureError):
+        osc.Segments(path, [0.3], seg, 1.8)
+
+
+# --- div: miscounted output periods (the bench's --selftest has more cases)
+
+def test_div_judge_known_answers():
+    assert div.selftest() == 0
+    period = 1e-9
+    clk = np.arange(0, 300) * period + 0.3e-9
+    out = clk[5::13] - 0.1e-9
+    assert div.judge(clk, out, [(0.0, 13)], 0.0)[0] == 0
+    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] > 0      # counted 13 where 12 was asked
+    out2 = clk[5::26] - 0.1e-9                                 # a divider dividing by twice N
+    assert div.judge(clk, out2, [(0.0, 13)], 0.0)[0] > 0
+
+
+# --- vmid: settling times
+
+def test_vmid_settling_known_answer():
+    tau = 100e-9
+    t = np.linspace(0, 2e-6, 20001)
+    v = 0.55 * (1 - np.exp(-t / tau))
+    assert vmid.last_outside(t, v, 0.55, 0.02 * 0.55, 0.0) == pytest.approx(tau * math.log(50), rel=1e-3)
+    assert vmid.reach_and_stay(t, v, 0.55, 0.0) == pytest.approx(tau * math.log(10), rel=1e-3)
+
+
+def test_vmid_settling_refuses_unsettled_and_overshoot_counts():
+    t = np.linspace(0, 1e-6, 10001)
+    with pytest.raises(MeasureError):
+        vmid.last_outside(t, t * 1e6, 0.55, 0.01, 0.0)            # still ramping at the end
+    with pytest.raises(MeasureError):
+        vmid.reach_and_stay(t, 0.3 * np.ones_like(t), 0.55, 0.0)  # never gets there
+    kick = np.where(t < 50e-9, 0.6, 0.55 * (1 - np.exp(-(t - 50e-9) / 100e-9)))   # early kick above 90 %
+    assert vmid.reach_and_stay(t, kick, 0.55, 0.0) > 50e-9 + 100e-9 * math.log(10) - 1e-9
+
+
+# --- trim: net charge into vctl per reference cycle, and the fb - ref skew
+
+def trim_file(tmp_path, skew, charge, vdd=1.8, cycles=6):
+    period = trim.PERIOD
+    t = np.arange(0, cycles * period, 5e-12)
+    phase = (t - 2e-9) % period
+    ref = np.where(phase < period / 2, vdd, 0.0)
+    fb = np.where(((t - 2e-9 - skew) % period) < period / 2, vdd, 0.0)
+    width = 1e-9
+    current = np.where(phase < width, charge / width, 0.0)     # one pulse a cycle after ref's edge
+    return write_wrdata(tmp_path / "trim.txt", {"time": t, "v(ref)": ref, "v(fb)": fb, "i(vq)": current})
+
+
+@pytest.mark.parametrize("skew, charge", [(30e-12, 10e-15), (-60e-12, -4e-15)])
+def test_trim_charge_and_skew(tmp_path, skew, charge):
+    q, s, spread, _ = trim.charge_per_cycle(trim_file(tmp_path, skew, charge), 1.8)
+    assert q == pytest.approx(charge, rel=0.02)
+    assert s == pytest.approx(skew, abs=2e-12)
+    assert spread < abs(charge) * 0.05
+
+
+def test_trim_missing_vector_fails(tmp_path):
+    path = trim_file(tmp_path, 0.0, 1e-15)
+    text = path.read_text().split("\n")
+    path.write_text("\n".join([" ".join(text[0].split()[:3])] + [" ".join(line.split()[:3]) for line in text[1:]]))
+    with pytest.raises((MeasureError, KeyError)):
+        trim.charge_per_cycle(path, 1.8)

@@ -29,6 +29,15 @@ below says what changed and why.
   arrive through kit buffer cells. The dummy buffer's outputs (`clk_q`, `outdq`) stay
   inside (later the quadrature output).
 
+## Interface conditions
+
+- **div.n[4:0]**: stable from 1 ns before to 1 ns after `out` rises, where the divider loads
+  a new N (the logic changes codes on the reference's falling edge, half a period away).
+  `rstb` is synchronous and must stay low for at least 10 ns.
+- **cp.iu**: the pump's diode holds iu near 0.72 V (tt); the bias block's output keeps its
+  current within 1.5 % up to about 1.04 V.
+- **pfd outputs**: each drives one steering transmission gate of the pump.
+
 ## Polarity (DR-1)
 
 Raising vctl weakens the triode loads and slows the ring: Kvco < 0. Every sign in

@@ -127,3 +127,24 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   of a dead ring. Fix: code bits tied to the rails through resistors. Run: scratch runs.
 - **R-5** (bench) Symptom: singular matrix at fb when the divider was left out of a run.
   Fix: no fb node in those runs. Run: `osc` at tt during its design.
+
+## Divider (schematic; scratch cycle model and pulse-driven runs, then `benches/div.py`)
+
+- **D-1** Symptom: the plain Johnson counter had parasitic cycles (for example N = 12 stuck
+  dividing by 4). Cause: a Johnson counter is not self-starting. Fix: J3 takes
+  J2·(J1 + J3) in place of J2, equal on every state of the main cycles; the exhaustive cycle
+  model then recovers from all 2^9 start states within two output periods. Run: the cycle
+  model of the divider's logic (scratch).
+- **D-2** Symptom: a 25 ns probe of the divider built on kit cells took 60 s. Cause: about 330
+  transistors in the counter. Fix: a transistor counter (148 transistors in all). Run:
+  scratch pulse-driven bench (353 s to 141 s).
+- **D-3** Symptom: no output from the new counter. Cause: a feedback node named like a
+  prescaler node. Fix: renamed. Run: scratch pulse bench at tt, 1.5 GHz (42 errors to 0).
+- **D-4** (bench) Symptom: one wrong period at ss and at ff. Cause: the bench changed n at a
+  random moment, within 0.2 ns of the divider's load edge. Fix: the bench clocks the code in
+  on fb's falling edge, as the logic will (interface condition in docs/blocks.md). Run:
+  `signoff sim signoff/pll.toml div --corner ss` and `--corner ff`.
+- **D-5** Symptom: in the oscillator bench's divider check, band 15 at Vhi (a clock of about
+  190..330 MHz), N = 10, every output period held 5 clock periods at 125 C (tt, ss, ff), and
+  one held 9 at ff, -40 C; band 0 counts right. Cause and fix: under investigation (see the
+  pending list, `div-slow-clock`). Run: `signoff sim signoff/pll.toml osc --corner tt` (and ss, ff).
