@@ -22,7 +22,7 @@ lock:
 # The oscillator bench at the typical corner, and the tuning-curve plot.
 osc:
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py $(SIM).osc/spec/osc "docs/img/tuning_tt.png" "signoff sim signoff/pll.toml osc --corner tt"
+	$(PYTHON) scripts/plot_tuning.py docs/img/tuning_tt.png "signoff sim signoff/pll.toml osc --corner tt" $(SIM).osc/spec/osc/tt_temp_-40/tuning.csv $(SIM).osc/spec/osc/tt_temp_125/tuning.csv
 
 plots: lock osc
 

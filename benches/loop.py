@@ -2,13 +2,14 @@
 """Loop bench: the whole PLL on transistors at one corner.
 
 1. Measures the oscillator at this corner (ring, bias, both buffers with their loads and
-   the divider, vctl from a source through 1 kohm): f at vmid in every band, the band whose
-   frequency at vmid lies nearest N*fref (N = 13), the control voltage that gives N*fref in
+   the divider, vctl from a source through 1 kohm): f at vmid from the fastest band down
+   until a band runs slower than N*fref (N = 13), the band whose frequency at vmid lies
+   nearest N*fref, the control voltage that gives N*fref in
    that band (secant, at most 6 runs), and the local gain there. No other bench's output
    is read.
 2. Runs the whole loop (cells/pll.spice) from those preset codes, with vctl and the filter's
-   C1 preset at the lock point and the first reference edge 1.5 ns ahead of the first
-   feedback edge, for a fixed 2 us (bounded by its step count: at least 50 steps a ring cycle).
+   C1 preset at the lock point, the divider released from reset once the ring has started
+   (15 ns), and the first reference edge 1.3 ns ahead of the first feedback edge, for a fixed 1.6 us (bounded by its step count: at least 50 steps a ring cycle).
 3. Judges lock as the architecture's section 7 defines it (benches/measure.py lock_state),
    averages the supply power over those last 10 reference cycles, and writes the phase-error
    trajectory (phase_error.csv) into the run folder.
@@ -101,13 +102,26 @@ wrdata osc.txt v(clk_out)
 """
 
 
-def osc_frequency(env, folder, behavioural, band, vctl, n, f_guess, name):
-    period = 1 / f_guess
-    step = period / 50
-    tstop = 12e-9 + 8 * period
-    ngrun.run(osc_deck(env, behavioural, band, vctl, n, tstop, step), folder, name)
-    data = measure.read_wrdata(folder / "osc.txt")
-    return measure.frequency(data["time"], data["v(clk_out)"], float(env["SIGNOFF_VDD"]) / 2, start=8e-9, least_periods=4)
+def osc_frequency(env, folder, behavioural, band, vctl, n, f_top, f_low, name):
+    """The ring's frequency at one band and vctl. The run is planned for a frequency between
+    f_low and f_top (at least 50 steps a cycle at f_top, 8 periods at f_low after 10 ns);
+    a result outside that plan is measured again with the plan widened (at most twice)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    for attempt in range(3):
+        step, tstop = 1 / (52 * f_top), 10e-9 + 8 / f_low
+        ngrun.run(osc_deck(env, behavioural, band, vctl, n, tstop, step), folder, name)
+        data = measure.read_wrdata(folder / "osc.txt")
+        edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rise")
+        edges = edges[edges >= 8e-9]
+        if len(edges) < 5:
+            f_low /= 3
+            continue
+        f = (len(edges) - 1) / (edges[-1] - edges[0])
+        if f > f_top:
+            f_top = 1.3 * f
+            continue
+        return f
+    raise measure.MeasureError(f"band {band} at vctl = {vctl:.3f} V: no frequency within the widened plan")
 
 
 def loop_deck(env, behavioural, band, n, trim, vlock, f_ring, t_ref, tstop, ref_on=True, ref_stop=0):
@@ -130,7 +144,7 @@ def loop_deck(env, behavioural, band, n, trim, vlock, f_ring, t_ref, tstop, ref_
             ref, "Rref refs refa 50 $ source impedance",
             "xrefbuf refa ref vddb vss refdrv $ real edges, as from the converter's clock tree",
             "Cout clk_out vss 200f $ the converter's clock input",
-            f"Vrst rs 0 pwl(0 0 2n 0 2.05n {vdd})", "Rrst rs rstb 1k",
+            f"Vrst rs 0 pwl(0 0 {T_RST:.4g} 0 {T_RST + 50e-12:.4g} {vdd})", "Rrst rs rstb 1k $ the divider waits for the ring's start",
             "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early vdd vss pll",
             tie("en", 1), tie("pre", 0)]
     body += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
@@ -159,7 +173,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--behavioural", default="", help="design only: cells to swap for behavioural stand-ins")
     parser.add_argument("--n", type=int, default=13)
-    parser.add_argument("--tstop", type=float, default=2e-6)
+    parser.add_argument("--tstop", type=float, default=1.6e-6)
     parser.add_argument("--trim", type=int, default=16)
     parser.add_argument("--ref-stop", type=int, default=0,
                         help="design only: stop the reference after this many cycles and report whether the ring runs on")
@@ -176,12 +190,17 @@ def main():
 
     # 1. the oscillator at this corner
     f_at_vmid = {}
+    f_top = 2.6e9
     for band in range(16):
-        f_at_vmid[band] = osc_frequency(env, folder, behavioural, band, vmid, args.n, target, f"osc_b{band:02d}")
+        # from the fastest band down, until a band runs slower than the target at vmid
+        f_at_vmid[band] = osc_frequency(env, folder, behavioural, band, vmid, args.n, f_top, f_top / 2.5, f"osc_b{band:02d}")
+        f_top = 1.05 * f_at_vmid[band]
+        if f_at_vmid[band] < target:
+            break
     band = min(f_at_vmid, key=lambda b: abs(math.log(f_at_vmid[b] / target)))
     points = [(vmid, f_at_vmid[band])]
     v2 = vmid + 0.1
-    points.append((v2, osc_frequency(env, folder, behavioural, band, v2, args.n, target, "osc_s0")))
+    points.append((v2, osc_frequency(env, folder, behavioural, band, v2, args.n, 1.4 * target, target / 1.4, "osc_s0")))
     for k in range(6):
         (va, fa), (vb, fb_) = points[-2], points[-1]
         if abs(fb_ / target - 1) < 2e-3:
@@ -190,24 +209,24 @@ def main():
         if slope == 0:
             raise SystemExit("the oscillator does not tune: d ln f / dvctl = 0")
         vn = min(max(vb + math.log(target / fb_) / slope, 0.0), vdd)
-        points.append((vn, osc_frequency(env, folder, behavioural, band, vn, args.n, target, f"osc_s{k + 1}")))
+        points.append((vn, osc_frequency(env, folder, behavioural, band, vn, args.n, 1.4 * target, target / 1.4, f"osc_s{k + 1}")))
     vlock, flock = points[-1]
     if abs(flock / target - 1) > 0.01:
         raise SystemExit(f"no control voltage in band {band} gives {target / 1e6:.0f} MHz (best {flock / 1e6:.1f} MHz at {vlock:.3f} V)")
-    f_lo = osc_frequency(env, folder, behavioural, band, vlock - 0.02, args.n, target, "osc_g0")
-    f_hi = osc_frequency(env, folder, behavioural, band, vlock + 0.02, args.n, target, "osc_g1")
+    f_lo = osc_frequency(env, folder, behavioural, band, vlock - 0.02, args.n, 1.4 * target, target / 1.4, "osc_g0")
+    f_hi = osc_frequency(env, folder, behavioural, band, vlock + 0.02, args.n, 1.4 * target, target / 1.4, "osc_g1")
     s_lock = measure.ln_slope(f_lo, vlock - 0.02, f_hi, vlock + 0.02)
     kvco = (f_hi - f_lo) / 0.04
 
     # 2. the loop: find the first feedback edge with the reference held, then start the
-    # reference 1.5 ns ahead of it
-    pre_stop = 2e-9 + (args.n + 3) / target + 10e-9
+    # reference 1.3 ns ahead of it
+    pre_stop = T_RST + (args.n + 3) / target + 10e-9
     ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, 1e-6, pre_stop, ref_on=False), folder, "loop_pre")
     pre = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
     if len(fb_edges) == 0:
         raise SystemExit("no feedback edge before the reference starts: the ring or divider did not run")
-    t_ref = fb_edges[0] - 1.5e-9
+    t_ref = fb_edges[0] - 1.3e-9
     if t_ref < 1e-9:
         t_ref += 1 / FREF
     log = ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, t_ref, args.tstop,
@@ -245,6 +264,11 @@ def main():
     print(f"phase_drift_ps = {details['drift_s'] * 1e12:.2f}")
     print(f"fb_count = {details['fb_count']}")
     print(f"ref_count = {details['ref_count']}")
+    settled = settle_time(ref_edges, fb_edges)
+    if math.isfinite(settled):
+        print(f"settled_us = {settled * 1e6:.3f}")
+    else:
+        print("the last 10 cycles fail the lock test: no settling time")
     print(f"steps = {steps:.0f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"locked = {1 if locked else 0}")
@@ -274,6 +298,20 @@ def ref_loss_report(t, data, ref_edges, fb_edges, args, start):
     print(f"runtime_s = {time.time() - start:.0f}")
     return 0
 
+
+def settle_time(ref_edges, fb_edges):
+    """The end of the first 10-cycle window from which every later window passes the lock test
+    (nan if the last one fails)."""
+    settled = math.nan
+    for k in range(len(ref_edges), 10, -1):
+        if not measure.lock_state(ref_edges[:k], fb_edges[fb_edges < ref_edges[k - 1] + 0.5 / FREF], 1 / FREF)[0]:
+            break
+        settled = ref_edges[k - 1]
+    return settled
+
+
+# the divider's reset is released once the ring has started from its kick
+T_RST = 15e-9
 
 # vmid: the bias block's nominal mid-window voltage (cells/bias.spice), the control voltage at
 # which the band search compares bands.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Plot the oscillator bench's tuning curves: frequency against vctl for every band.
 
-Usage: plot_tuning.py OSC_RUN_FOLDER OUT_PNG "RUN"
-OSC_RUN_FOLDER holds one folder a corner point, each with the bench's tuning.csv (band,
-vctl_v, f_mhz, swing_v); the first point's curves are drawn. Generator of
-docs/img/tuning_tt.png.
+Usage: plot_tuning.py OUT_PNG "RUN" TUNING_CSV [TUNING_CSV ...]
+Each TUNING_CSV is the tuning.csv (band, vctl_v, f_mhz, swing_v) that the bench writes into
+one point's run folder; each gets a panel named by that folder (corner and temperature).
+Generator of docs/img/tuning_tt.png.
 """
 import csv
 import sys
@@ -17,32 +17,37 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(folder, out, run):
-    found = sorted(Path(folder).glob("*/tuning.csv"))
-    if not found:
-        raise SystemExit(f"{folder}: no */tuning.csv")
+def curves_of(path):
     curves = defaultdict(list)
-    for row in csv.DictReader(open(found[0])):
+    for row in csv.DictReader(open(path)):
         f = float(row["f_mhz"])
         if f > 0:
             curves[int(row["band"])].append((float(row["vctl_v"]), f))
     if not curves:
-        raise SystemExit(f"{found[0]}: no oscillating point")
-    fig, axis = plt.subplots(figsize=(6, 4), dpi=90)
-    for band in sorted(curves):
-        points = sorted(curves[band])
-        axis.plot([v for v, _ in points], [f for _, f in points], ".-", ms=3, lw=0.8, label=f"b{band}")
-    axis.axhspan(500, 800, color="grey", alpha=0.15, lw=0)
-    axis.set_xlabel("vctl (V)")
-    axis.set_ylabel("frequency (MHz)")
-    axis.set_title(f"Ring tuning curves, schematic ({found[0].parent.name})", fontsize=9)
-    axis.legend(fontsize=5, ncol=4)
+        raise SystemExit(f"{path}: no oscillating point")
+    return curves
+
+
+def main(out, run, *sources):
+    if not sources:
+        raise SystemExit(__doc__)
+    fig, axes = plt.subplots(1, len(sources), figsize=(4 * len(sources), 4), dpi=80, sharey=True, squeeze=False)
+    for axis, source in zip(axes[0], sources):
+        curves = curves_of(source)
+        for band in sorted(curves):
+            points = sorted(curves[band])
+            axis.plot([v for v, _ in points], [f for _, f in points], ".-", ms=3, lw=0.8, label=f"b{band}")
+        axis.axhspan(500, 800, color="grey", alpha=0.15, lw=0)
+        axis.set_xlabel("vctl (V)")
+        axis.set_title(f"ring tuning, schematic, {Path(source).parent.name}", fontsize=8)
+    axes[0][0].set_ylabel("frequency (MHz)")
+    axes[0][-1].legend(fontsize=5, ncol=2)
     fig.text(0.01, 0.005, f"run: {run}", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) < 4:
         raise SystemExit(__doc__)
     main(*sys.argv[1:])

@@ -146,5 +146,21 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   `signoff sim signoff/pll.toml div --corner ss` and `--corner ff`.
 - **D-5** Symptom: in the oscillator bench's divider check, band 15 at Vhi (a clock of about
   190..330 MHz), N = 10, every output period held 5 clock periods at 125 C (tt, ss, ff), and
-  one held 9 at ff, -40 C; band 0 counts right. Cause and fix: under investigation (see the
-  pending list, `div-slow-clock`). Run: `signoff sim signoff/pll.toml osc --corner tt` (and ss, ff).
+  one held 9 at ff, -40 C; band 0 counts right. Run: `signoff sim signoff/pll.toml osc
+  --corner tt` (and ss, ff). Cause (two faults in dynamic TSPC nodes, found on a pulse-driven
+  scratch bench at 190 MHz, ss and tt, 125 C, with the internal nodes written out): (1) charge
+  sharing in stage 1 of every TSPC flop: with the clock PMOS on the supply side, the node
+  between it and the data PMOS sat at vdd while the clock was high and was dumped onto the
+  stage's low output when the flop's own output fell; stage 2's evaluate device half turned
+  on and the prescaler flop toggled twice in one clock period (above about 1 GHz the high
+  phase ends first, so fast clocks counted right); (2) once (1) was fixed, leakage at ff,
+  125 C, 150 MHz: the back end's TSPC flops hold their nodes for up to about 13 ns (the /3
+  state) and the shadow flops for up to about 53 ns, and the off clock PMOS leaked them over.
+  Fix: in the prescaler's two flops the data PMOS now sits on the supply side and the clock
+  PMOS next to the stage's output (same devices); the back end's J2..J4 and the three shadow
+  flops are static transmission-gate master-slave flops with minimum keepers (as J1 was).
+  The logic is unchanged, so the self-start and N-change proofs on the cycle model stand
+  (re-run: no bad case). Checks on the fixed cell (scratch pulse-driven bench, all N = 10..16
+  with six changes): 0 errors at ff 125 C and ss 125 C at 150 MHz, ss 125 C at 1.2 GHz, tt
+  125 C at 1.6 GHz, ff -40 C at 2.1 GHz; power 0.106 mW at tt, 650 MHz, N = 13; clock pin
+  13.0 fF.

@@ -16,9 +16,9 @@ junction areas and estimated wire loads) unless marked model; no layout exists y
 | DR-6 | Oscillator gain varies across the window | osc bench prints s at Vlo, vmid, Vhi for every band | Within one corner and temperature, s at vmid varies ±5 % over the bands that reach 500..800 MHz; across corners it runs from -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C), so ±15 % of one nominal is not met across corners. **Open**: the model bench must evaluate each N at its lock point with its local slope (model part) | `signoff sim signoff/pll.toml osc --corner tt` (ss, ff) |
 | DR-7 | Transistor loop cannot start from preset codes | The loop bench starts from preset codes and a preset vctl at the lock point with pre = 0 tied; **open**: start-in-acquire in the logic, and the logic in the loop | see lock_tt in the README | `signoff sim signoff/pll.toml loop --corner tt` |
 | DR-8 | Lock by count alone passes a slipping loop | The loop bench's `locked` needs equal counts, every \|phase error\| < 0.5 ns and < 20 ps drift over 10 cycles (`benches/measure.py` lock_state, tested with a slipping and a drifting case). **Open**: the logic's lock detector and its model cases | — | `make test` |
-| DR-9 | Reference loss goes unseen | Transistor part: the ring oscillates with vctl at vdd (osc sweep), and the pump's high clamp holds vctl at 1.26 V (tt), 1.20 V (ss), 1.32 V (ff) with dn held. **Open**: a transistor run with ref stopped, and the fb-domain watchdog (logic) | ring keeps oscillating at any vctl the pump can reach | osc sweep as DR-3; clamp from scratch transient runs of pump + filter |
+| DR-9 | Reference loss goes unseen | Transistor run of the whole loop (every block on transistors) at tt: locked start as the loop bench, the reference stops low after 5 cycles, 2.5 us in all | The ring runs on: 96 fb edges after the loss, fb at 38.5 MHz (ring 500 MHz, slowest edge of band 5) at the end; the pump (dn held high) drives vctl to its high clamp, 1.248 V, and no further. The pump's high clamp holds 1.26 V (tt), 1.20 V (ss), 1.32 V (ff) in scratch runs of pump and filter, and the osc sweep shows the ring oscillating up to vctl = vdd. **Open**: the same run at ss and ff, and the fb-domain watchdog (logic part) | `benches/loop.py --ref-stop 5 --tstop 2.5e-6` at tt (design run, 1285 s) |
 | DR-10 | Power-up leaves C1 unprecharged | vmid bench: vmid against ±120 uA, and C1's settling from vdd through the pre gate | vmid moves 3.00 / 4.22 / 2.28 mV (tt / ss / ff) against ±120 uA. C1 reaches vmid within 20 mV in 2.72 / 3.54 / 2.08 us: longer than the plan's 128-cycle (2.56 us) bias wait at ss and tt; the logic's bias wait must be at least 200 cycles (logic part). **Open**: the power-up run with a 10 us supply ramp (make target, with the logic) | `signoff sim signoff/pll.toml vmid --corner tt` (ss, ff) |
 | DR-11 | CI budget leaves no room on two cores | CI prints each bench's time (`scripts/bench_times.py`) | BENCH-TIMES | CI run of `.ci/run` |
 | DR-12 | Codes change as the pump pulses | **Open**: the model's assertion waits for the model | — | — |
-| R2-1 | Reference stops: the ring latches before the watchdog trips, lock stays high | As DR-9: the ring oscillates with vctl at vdd in every band checked (a diode-connected fixed load beside each triode load), and the pump's high clamp stops vctl at about 1.26 V; so fb keeps running and a watchdog counting fb edges can trip. **Not built yet**: the watchdog (trip after about 10 fb edges without a reference edge, forcing pre and clearing lock asynchronously) and its reference-loss case in the logic bench, listed as `ref-loss-watchdog` | transistor part fixed | osc sweep; pump clamp runs |
+| R2-1 | Reference stops: the ring latches before the watchdog trips, lock stays high | As DR-9: the ring oscillates with vctl at vdd in every band checked (a diode-connected fixed load beside each triode load), the pump's high clamp stops vctl at about 1.26 V, and the whole transistor loop with the reference stopped ran on (fb at 38.5 MHz after 2.4 us); so fb keeps running and a watchdog counting fb edges can trip. **Not built yet**: the watchdog (trip after about 10 fb edges without a reference edge, forcing pre and clearing lock asynchronously) and its reference-loss case in the logic bench, listed as `ref-loss-watchdog` | transistor part fixed | osc sweep; `benches/loop.py --ref-stop 5 --tstop 2.5e-6` at tt |
 | R2-2 | The drawn ring core has no configuration that checks DRC, LVS or its extraction | **Not built yet**: the layout; when it is drawn it gets a configuration of kind analog with its layout, schematic and layout fault, and the osc, model and loop benches take its extracted netlist. Listed as `layout-configuration` | — | — |
