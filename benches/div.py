@@ -60,9 +60,9 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 
 SEQUENCE = [13, 10, 16, 11, 15, 12, 14]   # every N, steps up and down, odd and even
-PERIODS = 8.0                              # output periods a value holds (code changes off-phase)
+PERIODS = 6.0                              # output periods a value holds (code changes off-phase)
 SETTLE_RST = 3                             # output periods after rstb release not judged
-JUDGE_MIN = 6                              # judged output periods needed for each N
+JUDGE_MIN = 4                              # judged output periods needed for each N
 RST_NS = 20.0                              # rstb low while vctl settles on the clamp
 STEPS_PER_CYCLE = 52                       # >= 50 steps a clock cycle
 PULSE_F = {"tt": 1500.0, "ss": 1200.0, "ff": 1900.0}

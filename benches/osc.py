@@ -67,6 +67,8 @@ VLO, VMID, VHI = 0.30, 0.55, 0.90   # control window and lock centre, from this 
 DELTA = 0.05                        # +- step for s = d ln f / d vctl
 SWEEP_STEP = 0.1                    # vctl step of the 0 .. vdd sweeps
 N_DIV = 10                          # divider ratio in run 3 (n = 01010), the bottom of the range: shortest check
+DIV_PERIODS = 3 * N_DIV + 4         # ring periods a step of run 3: the divider's first output edge comes about
+                                    # N_DIV + 2 clocks after its reset, then two whole output periods
 C_DIV_CLK = "15f"                   # the divider's clock-pin load in runs 1 and 2 (estimate)
 DIV_LOAD_TOL = 1.0                  # % : runs 1 and 3 must agree within this at Vlo and Vhi
 FULL_SWING_V = 0.8                  # differential p-p of o1p - o1n: the buffer pair switches fully
@@ -285,7 +287,7 @@ def main():
     div_ok, df_worst = {}, 0.0
     for band, div_levels in ((0, [0.0, VLO, VHI]), (15, [VHI])):
         name = f"div{band:02d}"
-        s, rings = checked_run(env, folder, plan, band, div_levels, 2 * N_DIV + 2, name, True, need_all=False)
+        s, rings = checked_run(env, folder, plan, band, div_levels, DIV_PERIODS, name, True, need_all=False)
         runs += 1
         for k, v in enumerate(div_levels):
             fk, swing, _ = rings[k]

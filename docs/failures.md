@@ -164,3 +164,21 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   with six changes): 0 errors at ff 125 C and ss 125 C at 150 MHz, ss 125 C at 1.2 GHz, tt
   125 C at 1.6 GHz, ff -40 C at 2.1 GHz; power 0.106 mW at tt, 650 MHz, N = 13; clock pin
   13.0 fF.
+
+## Benches in the first whole sign-off runs
+
+- **O-1** Symptom: the oscillator bench failed at ss, -40 C: "div15: no complete divider
+  period at vctl = 0.90 V". Cause: with the divider's static back end, its first output edge
+  after reset came about 11 clocks in, and the divider step of the bench held only
+  2·N + 2 = 22 ring periods (one fb edge in the window). Fix: the divider steps hold
+  3·N + 4 ring periods. Run: `.ci/run` on a clean clone (its `signoff run signoff/pll.toml`).
+- **O-2** Symptom: the loop bench failed at ss: "4 rising edges after 8e-09 s; at least 5
+  needed" while it measured band 12 at vmid. Cause: each band's run was planned for the
+  target frequency (650 MHz), too short for the slow bands at ss. Fix: the loop bench walks
+  down from the fastest band, plans each run from the band before it and stops at the first
+  band slower than the target; a run outside its plan is repeated with the plan widened.
+  Run: `signoff run signoff/pll.toml` (first whole run).
+- **O-3** Symptom: the divider bench gave no value at any corner in the first whole run: "had
+  not finished after 10 minutes". Cause: the ring-driven divider bench takes 5..10 min a
+  corner on a loaded machine. Fix: the bench's limit raised to 25 min (the run time stays
+  printed, DR-11). Run: `signoff run signoff/pll.toml` (first whole run).
