@@ -36,7 +36,8 @@ frequency; one deck after another, never in parallel):
    nodes hold longest) at Vhi; only these points, as the divider's cells cost ~4x the rest
    a time step (a full sweep with it would take ~10 minutes a corner): the divider counts right
    when every complete fb period spans exactly N_DIV rising edges of outd (at least one
-   complete fb period a step).
+   complete fb period a step; in a run's first step the first period, which starts from
+   the divider's reset state, is not counted).
 
 Overlap (the definition of measure.overlap_pct, used everywhere in the project): each band's
 range is [f(Vhi), f(Vlo)]; adjacent bands A (slower) and B (faster) overlap by
@@ -292,6 +293,10 @@ def main():
         for k, v in enumerate(div_levels):
             fk, swing, _ = rings[k]
             counts = s.divider_counts(k)
+            if k == 0:
+                # the divider leaves reset at the start of the run: its first output period
+                # starts from the reset state and is no count of N
+                counts = counts[1:]
             if not counts:
                 raise measure.MeasureError(f"{name}: no complete divider period at vctl = {v:.2f} V")
             div_ok[(band, v)] = (fk is not None and swing >= FULL_SWING_V and all(c == N_DIV for c in counts), counts)

@@ -182,3 +182,15 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   not finished after 10 minutes". Cause: the ring-driven divider bench takes 5..10 min a
   corner on a loaded machine. Fix: the bench's limit raised to 25 min (the run time stays
   printed, DR-11). Run: `signoff run signoff/pll.toml` (first whole run).
+- **D-6** (open) Symptom: the divider bench at ff (ring at the clamp, 2.06 GHz) counted one
+  period of 14 where N changed from 10 to 16 (neither the old nor the new N); every other
+  period of every N counted right, and tt and ss gave 0 errors. Cause: not found yet (the
+  mode-bit shadow flops load on out's rising edge; their timing against the counter at
+  the top clock is the first suspect). Kept as a listed miss (row divider_speed and
+  `div-n-change` in signoff/pending). Run: `.ci/run` on a clean clone (`signoff run
+  signoff/pll.toml`, bench div, corner ff).
+- **O-4** Symptom: the oscillator bench reported the divider miscounting (6 where 10) at
+  ff, -40 C in band 15 at Vhi and band 0 at vctl = 0. Cause: the bench: with the longer
+  divider steps (O-1), the first output period after the divider's reset fell inside the
+  first step; that period starts from the reset state and is no count of N. Fix: the first
+  period after reset is not counted. Run: `.ci/run` on a clean clone, bench osc, ff -40 C.
