@@ -58,6 +58,12 @@ def tie(node, bit):
     return f"R{node} {node} {'vdd' if bit else 'vss'} 1"
 
 
+# The storage nodes of the divider's static flops (cells/div.spice: the node each keeper
+# holds), master then slave, with the start level of each as a share of vdd.
+DIV_LATCH_NODES = [("m", 0), ("s", 1), ("J2m", 0), ("j2b", 1), ("J3m", 0), ("j3", 1), ("J4m", 0), ("j4b", 1),
+                   ("SKm", 0), ("k4", 1), ("SOm", 0), ("ob", 1), ("SSm", 0), ("sb", 1)]
+
+
 def deck(env, band, vctl, tstop, step):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -88,6 +94,10 @@ def deck(env, band, vctl, tstop, step):
     lines += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
     lines += [tie(f"n{k}", v) for k, v in enumerate(bits(N_DIV, 5))]
     return "\n".join(lines) + f"""
+.ic {" ".join(f"v(xdiv.{node})={level * vdd:g}" for node, level in DIV_LATCH_NODES)}
+* the divider's seven static flops start in a set state (masters low, slaves high): they are
+* bistable, and with some mismatch samples at ff neither gmin nor source stepping found an
+* operating point without it (the transient operating point then ran on past the limit)
 .ic v(o1p)={vdd * 0.9:.3f} v(o1n)={vdd * 0.4:.3f}
 * the kick above starts the ring: a symmetric two-stage ring may never start in a noiseless run
 .tran {step:.4g} {tstop:.6g} 0 {step:.4g}

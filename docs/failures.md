@@ -194,3 +194,11 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   divider steps (O-1), the first output period after the divider's reset fell inside the
   first step; that period starts from the reset state and is no count of N. Fix: the first
   period after reset is not counted. Run: `.ci/run` on a clean clone, bench osc, ff -40 C.
+- **O-5** Symptom: the buffer bench gave no value for 3 of its 30 mismatch samples (ff,
+  samples 2, 8, 9): "had not finished after 10 minutes". Cause: with the divider's static
+  flops (D-5's fix) the operating point of the bench's first search run failed (dynamic gmin,
+  true gmin and source stepping all failed) and ngspice's transient operating point ran on.
+  Fix: the bench starts the divider's flops in a set state (`.ic` on their storage nodes,
+  masters low, slaves high); a `.nodeset` hint alone was not enough for sample 9. The three
+  decks then converged by gmin stepping. Run: `.ci/run` on a clean clone (bench buffer, ff
+  samples 2, 8, 9), then the three samples rerun by hand with the fix.
