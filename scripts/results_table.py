@@ -2,7 +2,8 @@
 """Write the README's table of results from a whole sign-off run.
 
 Usage: results_table.py SIGNOFF_RUN_FOLDER "RUN"
-Reads signoff/pll.limits.toml (rows and limits), SIGNOFF_RUN_FOLDER/spec/values.csv (every
+Reads signoff/pll.limits.toml (the specification's rows and limits), the project's own rows in
+signoff/pll.toml, SIGNOFF_RUN_FOLDER/spec/values.csv (every
 figure of the run with its corner) and signoff/pending, and replaces the part of README.md
 between the results markers. RUN names the command and date that made the figures.
 """
@@ -30,6 +31,7 @@ def pending_rows(path):
 
 def main(run_folder, run):
     limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/pll.toml").read_text()).get("spec", [])
     values_file = Path(run_folder) / "spec/values.csv"
     if not values_file.is_file():
         raise SystemExit(f"{values_file}: missing; run signoff run signoff/pll.toml first")
@@ -41,7 +43,7 @@ def main(run_folder, run):
              "estimated wire loads; model = the loop model (not built yet). Worst = the figure nearest its",
              "limit over the corners, temperatures and mismatch samples that the row holds.", "",
              "| row | limit | worst | corner | source | status |", "|---|---|---|---|---|---|"]
-    for spec in limits["spec"]:
+    for spec in limits["spec"] + [dict(row, own=True) for row in own]:
         name, unit = spec["name"], spec.get("unit", "")
         limit = " and ".join(part for part in (f"≥ {spec['min']:g}" if "min" in spec else "",
                                                f"≤ {spec['max']:g}" if "max" in spec else "") if part)
@@ -65,6 +67,8 @@ def main(run_folder, run):
             status += f"; pending: {pending[name]}"
         if spec.get("stretch"):
             status += " (stretch, gates nothing)"
+        if spec.get("own"):
+            name += " (project's own row)"
         lines.append(f"| {name} | {limit} {unit} | {figure} | {where} | {source} | {status} |")
     lines += ["", END]
     readme = ROOT / "README.md"
