@@ -52,7 +52,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_2",)
 def kit_cells(env, folder):
     """Subcircuits of the kit cells the bench itself uses, unless the cells' netlist has them."""
     have = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(env["SIGNOFF_NETLIST"]).read_text()))
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     out, keep = [], False
     for line in lib.read_text().splitlines():
         low = line.lower()
