@@ -18,7 +18,7 @@ junction areas and estimated wire loads) unless marked model; no layout exists y
 | DR-8 | Lock by count alone passes a slipping loop | The loop bench's `locked` needs equal counts, every \|phase error\| < 0.5 ns and < 20 ps drift over 10 cycles (`benches/measure.py` lock_state, tested with a slipping and a drifting case). **Open**: the logic's lock detector and its model cases | — | `make test` |
 | DR-9 | Reference loss goes unseen | Transistor run of the whole loop (every block on transistors) at tt: locked start as the loop bench, the reference stops low after 5 cycles, 2.5 us in all | The ring runs on: 96 fb edges after the loss, fb at 38.5 MHz (ring 500 MHz, slowest edge of band 5) at the end; the pump (dn held high) drives vctl to its high clamp, 1.248 V, and no further. The pump's high clamp holds 1.26 V (tt), 1.20 V (ss), 1.32 V (ff) in scratch runs of pump and filter, and the osc sweep shows the ring oscillating up to vctl = vdd. **Open**: the same run at ss and ff, and the fb-domain watchdog (logic part) | `benches/loop.py --ref-stop 5 --tstop 2.5e-6` at tt (design run, 1285 s) |
 | DR-10 | Power-up leaves C1 unprecharged | vmid bench: vmid against ±120 uA, and C1's settling from vdd through the pre gate | vmid moves 3.00 / 4.22 / 2.28 mV (tt / ss / ff) against ±120 uA. C1 reaches vmid within 20 mV in 2.72 / 3.54 / 2.08 us: longer than the plan's 128-cycle (2.56 us) bias wait at ss and tt; the logic's bias wait must be at least 200 cycles (logic part). **Open**: the power-up run with a 10 us supply ramp (make target, with the logic) | `signoff sim signoff/pll.toml vmid --corner tt` (ss, ff); held since as the project's row vmid_regulation (worst 4.22 mV at ss in `.ci/run`) |
-| DR-11 | CI budget leaves no room on two cores | CI prints each bench's time (`scripts/bench_times.py`) | On 8 cores the whole `signoff run` took 1257 s (21 min) and `.ci/run` about 22 min; 4915 s of command-bench runs in all (82 core-minutes, within the plan's 150). Per run: loop 501 s (tt), 433 s (ss), 914 s (ff), against the plan's 6 min a corner: missed at tt and ff; osc 165..308 s a point (plan 4 min: missed at tt -40 C, 308 s); div 220..239 s; buffer 18..40 s a mismatch sample; trim 64..70 s; vmid 7 s; pfdarb not timed (a plain deck). **Open**: the recorded timing of the whole run on two cores, and the loop bench's time | `.ci/run` on a clean clone (2026-12-21) |
+| DR-11 | CI budget leaves no room on two cores | CI prints each bench's time (`scripts/bench_times.py`) | On 8 cores the whole `signoff run` took 1393 s (23 min) and `.ci/run` about 24 min; 5434 s of command-bench runs in all (91 core-minutes, within the plan's 150). Per run: loop 565 s (tt), 489 s (ss), 1013 s (ff), against the plan's 6 min a corner: missed at every corner; osc 176..342 s a point (plan 4 min: missed at tt -40 C and ss -40 C); div 260..269 s; buffer 17..47 s a mismatch sample; trim 63..68 s; vmid 7 s; pfdarb not timed (a plain deck). **Open**: the recorded timing of the whole run on two cores, and the loop bench's time | `.ci/run` on a clean clone (2026-12-21) |
 | DR-12 | Codes change as the pump pulses | **Open**: the model's assertion waits for the model | — | — |
 | R2-1 | Reference stops: the ring latches before the watchdog trips, lock stays high | As DR-9: the ring oscillates with vctl at vdd in every band checked (a diode-connected fixed load beside each triode load), the pump's high clamp stops vctl at about 1.26 V, and the whole transistor loop with the reference stopped ran on (fb at 38.5 MHz after 2.4 us); so fb keeps running and a watchdog counting fb edges can trip. **Not built yet**: the watchdog (trip after about 10 fb edges without a reference edge, forcing pre and clearing lock asynchronously) and its reference-loss case in the logic bench, listed as `ref-loss-watchdog` | transistor part fixed | osc sweep; `benches/loop.py --ref-stop 5 --tstop 2.5e-6` at tt |
 | R2-2 | The drawn ring core has no configuration that checks DRC, LVS or its extraction | **Not built yet**: the layout; when it is drawn it gets a configuration of kind analog with its layout, schematic and layout fault, and the osc, model and loop benches take its extracted netlist. Listed as `layout-configuration` | — | — |
