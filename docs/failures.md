@@ -44,7 +44,7 @@ all others are on the schematic.
 | all | 1 | -22.1 ps | `loop.py` (2 us), the sign-off bench's own form |
 
 Each is a design run of `benches/loop.py` with the corner's model header and the cells'
-netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last row).
+netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row).
 
 ## Bias block (schematic; scratch runs of the block, then `signoff sim signoff/pll.toml vmid --corner tt|ss|ff`)
 
@@ -201,4 +201,4 @@ netlist made by hand in a scratch folder (sign-off's `loop` bench runs the last 
   Fix: the bench starts the divider's flops in a set state (`.ic` on their storage nodes,
   masters low, slaves high); a `.nodeset` hint alone was not enough for sample 9. The three
   decks then converged by gmin stepping. Run: `.ci/run` on a clean clone (bench buffer, ff
-  samples 2, 8, 9), then the three samples rerun by hand with the fix.
+  samples 2, 8, 9), then the three samples rerun outside sign-off (the bench script with those samples' header and netlist) with the fix.
