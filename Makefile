@@ -17,12 +17,12 @@ test:
 # and the lock-transient plot.
 lock:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/phase_error.csv docs/img/lock_tt.png "signoff sim signoff/pll.toml loop --corner tt"
+	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/phase_error.csv doc/img/lock_tt.png "signoff sim signoff/pll.toml loop --corner tt"
 
 # The oscillator bench at the typical corner, and the tuning-curve plot.
 osc:
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py docs/img/tuning_tt.png "signoff sim signoff/pll.toml osc --corner tt" $(SIM).osc/spec/osc/tt_temp_-40/tuning.csv $(SIM).osc/spec/osc/tt_temp_125/tuning.csv
+	$(PYTHON) scripts/plot_tuning.py doc/img/tuning_tt.png "signoff sim signoff/pll.toml osc --corner tt" $(SIM).osc/spec/osc/tt_temp_-40/tuning.csv $(SIM).osc/spec/osc/tt_temp_125/tuning.csv
 
 plots: lock osc
 

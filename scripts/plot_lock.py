@@ -2,7 +2,7 @@
 """Plot the loop bench's lock transient: phase error and vctl at each reference edge.
 
 Usage: plot_lock.py PHASE_ERROR_CSV OUT_PNG "RUN"   (RUN names the command that made the CSV)
-Generator of docs/img/lock_tt.png.
+Generator of doc/img/lock_tt.png.
 """
 import csv
 import sys

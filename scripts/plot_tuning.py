@@ -4,7 +4,7 @@
 Usage: plot_tuning.py OUT_PNG "RUN" TUNING_CSV [TUNING_CSV ...]
 Each TUNING_CSV is the tuning.csv (band, vctl_v, f_mhz, swing_v) that the bench writes into
 one point's run folder; each gets a panel named by that folder (corner and temperature).
-Generator of docs/img/tuning_tt.png.
+Generator of doc/img/tuning_tt.png.
 """
 import csv
 import sys

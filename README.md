@@ -83,12 +83,12 @@ the run named above (`.ci/run`, 2026-12-21):
 the lock test (equal counts, every |phase error| < 0.5 ns, < 20 ps drift). The phase
 errors are of a noiseless run: no random jitter is implied.
 
-![lock transient](docs/img/lock_tt.png) ![tuning curves](docs/img/tuning_tt.png)
+![lock transient](doc/img/lock_tt.png) ![tuning curves](doc/img/tuning_tt.png)
 
 ## Commands
 
 The main job, the whole transistor loop at the typical corner (prints `locked`,
-`power_mw` and the phase error, writes `docs/img/lock_tt.png`):
+`power_mw` and the phase error, writes `doc/img/lock_tt.png`):
 
     make lock
 
@@ -115,7 +115,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
   before the transistors and to swap them in one at a time.
 - `signoff/`: the configuration, the specification's limits (a copy of the locked
   file) and the pending list.
-- `docs/`: blocks and polarity (`blocks.md`), the design review (`review.md`),
+- `doc/`: blocks and polarity (`blocks.md`), the design review (`review.md`),
   design failures (`failures.md`), plots (`img/`).
 - `scripts/`: plot generators and CI's bench-time report.
 - `tests/`: tests of the project's own code; `tests/cases/` its inputs.

@@ -8,7 +8,7 @@ junction areas and estimated wire loads) unless marked model; no layout exists y
 
 | id | finding | test or run | result | run |
 |---|---|---|---|---|
-| DR-1 | Trim steps the wrong way (Kvco < 0 puts dn on the source) | Polarity table in `docs/blocks.md`, wired so in `cells/pll.spice` (dn → inc, up → dec). Trim bench: source current against trim code, and the zero-charge phase (t_fb - t_ref) of PFD + pump + filter at trim 8, 16, 24 | Source current rises with the code: 17.11 / 19.95 / 22.78 / 25.61 / 28.09 uA at codes 0 / 8 / 16 / 24 / 31 (N = 13, sink 22.75 uA), 1.55 % a step. Zero-charge phase -56.8 / +2.7 / +57.9 ps at 8 / 16 / 24 (tt), -80.1 / +3.7 / +83.2 ps (ss), -35.7 / +7.1 / +42.1 ps (ff): a stronger source balances with fb later, so "fb leads → raise the source current" moves toward the null, as the table says; `trim_direction_ok = 1` at each corner. **Open**: the planted ±10 % mismatch with the trim walking to the null needs the logic's trim (logic part) | `signoff sim signoff/pll.toml trim --corner tt` (and ss, ff); held since as the project's row trim_direction in every `signoff run` (met at tt, ss, ff in `.ci/run`) |
+| DR-1 | Trim steps the wrong way (Kvco < 0 puts dn on the source) | Polarity table in `doc/blocks.md`, wired so in `cells/pll.spice` (dn → inc, up → dec). Trim bench: source current against trim code, and the zero-charge phase (t_fb - t_ref) of PFD + pump + filter at trim 8, 16, 24 | Source current rises with the code: 17.11 / 19.95 / 22.78 / 25.61 / 28.09 uA at codes 0 / 8 / 16 / 24 / 31 (N = 13, sink 22.75 uA), 1.55 % a step. Zero-charge phase -56.8 / +2.7 / +57.9 ps at 8 / 16 / 24 (tt), -80.1 / +3.7 / +83.2 ps (ss), -35.7 / +7.1 / +42.1 ps (ff): a stronger source balances with fb later, so "fb leads → raise the source current" moves toward the null, as the table says; `trim_direction_ok = 1` at each corner. **Open**: the planted ±10 % mismatch with the trim walking to the null needs the logic's trim (logic part) | `signoff sim signoff/pll.toml trim --corner tt` (and ss, ff); held since as the project's row trim_direction in every `signoff run` (met at tt, ss, ff in `.ci/run`) |
 | DR-2 | Bandwidth designed as crossover | **Open**: budget/loop.py and its textbook test wait for the budget part | — | — |
 | DR-3 | vctl can leave the window; a dead ring is a stable trap | osc bench sweeps vctl 0 to vdd in bands 0 and 15 at every corner and both temperature ends; pump clamp at Vlo; divider counted at the clamp | The ring oscillates with full swing over 0..vdd in bands 0 and 15 at every point, except band 15 at ff, 125 C, from 0.1 V. The pump's low clamp sources 28 uA at 0.300 V (tt), 0.280 V (ss), 0.330 V (ff). Divider at the clamp in band 0 (row divider_speed, ring-driven, all N = 10..16 with N changes): 0 miscounted periods at tt (1.55 GHz) and ss (1.12 GHz); at ff (2.06 GHz) one period straddling an N change counted neither N (listed miss, D-6). The osc bench's own divider check, with the divider's slow-clock fault (D-5) mended, counts right in band 0 at Vlo and Vhi and band 15 at Vhi at every point. **Open**: the loop released with fb lagging 0.9 of a period at N = 16 (model, then transistors) | `.ci/run` (benches osc and div); pump clamp from scratch DC runs of the cell |
 | DR-4 | Band search at vmid with thin overlap ends in an unreachable band | osc bench overlap between adjacent bands across 500..800 MHz | Least overlap 28.0 / 12.2 % (tt -40 / 125 C), 22.7 / 18.5 % (ss), 25.9 / 7.3 % (ff): the 5 % limit met everywhere, the 20 % design target missed at 125 C. **Open**: the logic's neighbour count and the 5 %-overlap band-table cases wait for the logic and model | `signoff sim signoff/pll.toml osc --corner tt` (ss, ff) |

@@ -142,7 +142,7 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   prescaler node. Fix: renamed. Run: scratch pulse bench at tt, 1.5 GHz (42 errors to 0).
 - **D-4** (bench) Symptom: one wrong period at ss and at ff. Cause: the bench changed n at a
   random moment, within 0.2 ns of the divider's load edge. Fix: the bench clocks the code in
-  on fb's falling edge, as the logic will (interface condition in docs/blocks.md). Run:
+  on fb's falling edge, as the logic will (interface condition in doc/blocks.md). Run:
   `signoff sim signoff/pll.toml div --corner ss` and `--corner ff`.
 - **D-5** Symptom: in the oscillator bench's divider check, band 15 at Vhi (a clock of about
   190..330 MHz), N = 10, every output period held 5 clock periods at 125 C (tt, ss, ff), and
