@@ -1,0 +1,1 @@
+"""Loop and phase-noise budget."""
