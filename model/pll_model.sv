@@ -1,0 +1,385 @@
+// PLL loop model
+`timescale 1ns/1fs
+module pll_model;
+
+  // Parameters from +params
+  real fref, kpd, t_rst, pherr_threshold, iu, trim_step, src_mismatch, r_lpf, c1, c2;
+  real vmid, r_vmid, vlo, vhi, arb_offset, div_fmax, t_bias, vdd;
+
+  // Run settings from plusargs
+  integer n_set, cfg_mode_set, cfg_band_set, cfg_trim_set, seed, write_addr_set, write_data_set;
+  real    vctl0, phase0, tstop, ref_stop_at, ref_back_at, ring_scale, write_at, t_release;
+  logic   has_phase0;
+  string  out_path;
+  integer out_fd;
+
+  // Logic ports
+  logic       rst_n, reg_we;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata, reg_rdata, status;
+  logic [4:0] cfg_n, cfg_trim;
+  logic [3:0] cfg_band, cfg_mode, icp_scale;
+  logic [3:0] band;
+  logic [4:0] trim, ndiv;
+  logic       pre, en, div_rstb, lock, ref_lost;
+
+  // Loop signals
+  logic ref_clk, fb, up, dn, pherr, early, ring, ready, preset, ring_preset, start;
+  real  ring_phase, f_now;
+  int   ring_edges;
+  real  i_pump, i_sink, i_source, g_pre, v_pre;
+  logic [63:0] ring_phase_bits, f_now_bits, kvco_bits;
+  pll_model_pkg::segment_t segment;
+  int   table_error;
+
+  always @* f_now = $bitstoreal(f_now_bits);
+
+  integer failures = 0;
+  integer messages = 0;
+  integer param_error = 0;
+
+  pll_reference reference (.fref(fref), .t_first(5.0e-9), .stop_at(ref_stop_at), .back_at(ref_back_at),
+                           .start(start), .ref_clk(ref_clk));
+  pll_ctrl ctrl (.ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pherr(pherr), .early(early),
+                 .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+                 .cfg_n(cfg_n), .cfg_band(cfg_band), .cfg_trim(cfg_trim), .cfg_mode(cfg_mode),
+                 .band(band), .trim(trim), .ndiv(ndiv), .pre(pre), .en(en), .div_rstb(div_rstb),
+                 .lock(lock), .ref_lost(ref_lost), .icp_scale(icp_scale));
+  pll_bias bias (.en(en), .t_bias(t_bias), .preset(ring_preset), .ready(ready));
+  pll_vmid mid (.pre(pre), .ready(ready), .vmid(vmid), .r_vmid(r_vmid), .g_pre(g_pre), .v_pre(v_pre));
+  pll_pfd pfd (.ref_clk(ref_clk), .fb(fb), .preset(preset), .kpd(kpd), .t_rst(t_rst), .pherr_threshold(pherr_threshold),
+               .up(up), .dn(dn), .pherr(pherr));
+  pll_pump pump (.up(up), .dn(dn), .ndiv(ndiv), .trim(trim), .pre(pre), .ready(ready), .iu(iu),
+                 .trim_step(trim_step), .src_mismatch(src_mismatch), .i_pump(i_pump), .i_sink(i_sink),
+                 .i_source(i_source));
+  pll_filter filter (.r_lpf(r_lpf), .c1(c1), .c2(c2), .vlo(vlo), .vhi(vhi), .i_pump(i_pump), .g_pre(g_pre),
+                     .v_pre(v_pre), .preset(preset), .v_preset(vctl0), .segment(segment));
+  pll_vco vco (.band(band), .ring_scale(ring_scale), .segment(segment), .preset(ring_preset),
+               .preset_phase(ring_phase_bits), .ring(ring), .f_now(f_now_bits), .kvco_now(kvco_bits),
+               .table_error(table_error));
+  pll_divider divider (.ring(ring), .ndiv(ndiv), .rstb(div_rstb), .preset(ring_preset),
+                       .preset_edges(ring_edges), .div_fmax(div_fmax), .fb(fb));
+  pll_arbiter arbiter (.ref_clk(ref_clk), .fb(fb), .fref(fref), .arb_offset(arb_offset), .early(early));
+
+  function automatic real vctl_at(input real t);
+    return pll_model_pkg::segment_at(segment, t);
+  endfunction
+
+  task automatic fail(input string text);
+    failures = failures + 1;
+    messages = messages + 1;
+    if (messages <= 20) $display("assertion failed at %0.3f us: %s", $realtime / 1.0e3, text);
+    if (messages == 21) $display("further assertion messages suppressed");
+  endtask
+
+  // Read the parameter file
+  localparam real UNSET = -1.0e300;
+  localparam real LOCK_MARGIN = 1.1;
+
+  task automatic missing(input string key);
+    $display("error: parameter %s missing", key);
+    param_error = 1;
+  endtask
+
+  task automatic read_params();
+    string  path, line, key;
+    integer fd, items;
+    real    value;
+    if (!$value$plusargs("params=%s", path)) begin
+      $display("error: no +params= file");
+      param_error = 1;
+      return;
+    end
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      $display("error: cannot open %s", path);
+      param_error = 1;
+      return;
+    end
+    pherr_threshold = 0.85e-9;
+    fref = UNSET;
+    kpd = UNSET;
+    t_rst = UNSET;
+    iu = UNSET;
+    trim_step = UNSET;
+    src_mismatch = UNSET;
+    r_lpf = UNSET;
+    c1 = UNSET;
+    c2 = UNSET;
+    vmid = UNSET;
+    r_vmid = UNSET;
+    vlo = UNSET;
+    vhi = UNSET;
+    arb_offset = UNSET;
+    div_fmax = UNSET;
+    t_bias = UNSET;
+    vdd = UNSET;
+    while (!$feof(fd)) begin
+      line = "";
+      items = $fgets(line, fd);
+      key = "";
+      items = $sscanf(line, "%s %g", key, value);
+      if (items >= 1 && key.substr(0, 0) != "#") begin
+        if (items != 2) begin
+          $display("error: %s: no value in line: %s", path, line);
+          param_error = 1;
+        end else begin
+          if (key == "fref") fref = value;
+          else if (key == "kpd") kpd = value;
+          else if (key == "t_rst") t_rst = value;
+          else if (key == "pherr_threshold") pherr_threshold = value;
+          else if (key == "iu") iu = value;
+          else if (key == "trim_step") trim_step = value;
+          else if (key == "src_mismatch") src_mismatch = value;
+          else if (key == "r_lpf") r_lpf = value;
+          else if (key == "c1") c1 = value;
+          else if (key == "c2") c2 = value;
+          else if (key == "vmid") vmid = value;
+          else if (key == "r_vmid") r_vmid = value;
+          else if (key == "vlo") vlo = value;
+          else if (key == "vhi") vhi = value;
+          else if (key == "arb_offset") arb_offset = value;
+          else if (key == "div_fmax") div_fmax = value;
+          else if (key == "t_bias") t_bias = value;
+          else if (key == "vdd") vdd = value;
+          else begin
+            $display("error: %s: unknown key %s", path, key);
+            param_error = 1;
+          end
+        end
+      end
+    end
+    $fclose(fd);
+    if (fref == UNSET) missing("fref");
+    if (kpd == UNSET) missing("kpd");
+    if (t_rst == UNSET) missing("t_rst");
+    if (iu == UNSET) missing("iu");
+    if (trim_step == UNSET) missing("trim_step");
+    if (src_mismatch == UNSET) missing("src_mismatch");
+    if (r_lpf == UNSET) missing("r_lpf");
+    if (c1 == UNSET) missing("c1");
+    if (c2 == UNSET) missing("c2");
+    if (vmid == UNSET) missing("vmid");
+    if (r_vmid == UNSET) missing("r_vmid");
+    if (vlo == UNSET) missing("vlo");
+    if (vhi == UNSET) missing("vhi");
+    if (arb_offset == UNSET) missing("arb_offset");
+    if (div_fmax == UNSET) missing("div_fmax");
+    if (t_bias == UNSET) missing("t_bias");
+    if (vdd == UNSET) missing("vdd");
+  endtask
+
+  task automatic read_plusargs();
+    real value;
+    if (!$value$plusargs("n=%d", n_set)) n_set = 13;
+    if (!$value$plusargs("cfg_mode=%d", cfg_mode_set)) cfg_mode_set = 3;
+    if (!$value$plusargs("cfg_band=%d", cfg_band_set)) cfg_band_set = 8;
+    if (!$value$plusargs("cfg_trim=%d", cfg_trim_set)) cfg_trim_set = 16;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("vctl0=%g", vctl0)) vctl0 = vdd;
+    has_phase0 = $value$plusargs("phase0=%g", phase0);
+    if (!$value$plusargs("tstop=%g", tstop)) tstop = 25.0e-6;
+    if (!$value$plusargs("ref_stop_at=%g", ref_stop_at)) ref_stop_at = 1.0;
+    if (!$value$plusargs("ref_back_at=%g", ref_back_at)) ref_back_at = 1.0;
+    if (!$value$plusargs("ring_scale=%g", ring_scale)) ring_scale = 1.0;
+    if (!$value$plusargs("write_at=%g", write_at)) write_at = -1.0;
+    if (!$value$plusargs("write_addr=%d", write_addr_set)) write_addr_set = 1;
+    if (!$value$plusargs("write_data=%d", write_data_set)) write_data_set = n_set;
+    if (!$value$plusargs("out=%s", out_path)) out_path = "";
+  endtask
+
+  // Power up: straps held in reset for five reference cycles, then released. The seed sets the ring's
+  // starting phase by a golden-ratio step, the same in every simulator.
+  initial begin
+    start = 1'b0;
+    preset = 1'b0;
+    ring_preset = 1'b0;
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = 4'd4;
+    reg_wdata = 8'd0;
+    read_params();
+    read_plusargs();
+
+    // Wait for the VCO to read its table
+    #0.5;
+    if (param_error || table_error) begin
+      $display("failures = -1");
+      $fatal(1, "model inputs unreadable");
+    end
+    cfg_n = n_set;
+    cfg_band = cfg_band_set;
+    cfg_trim = cfg_trim_set;
+    cfg_mode = cfg_mode_set;
+    if (out_path != "") begin
+      out_fd = $fopen(out_path, "w");
+      if (out_fd == 0) $fatal(1, "cannot write %s", out_path);
+      $fdisplay(out_fd, "# t_ref_s phase_error_s vctl band trim lock pre");
+    end
+    t_release = 5.0e-9 + 5.0 / fref + 0.5 / fref;
+    #1 preset = 1'b1;
+    #1 preset = 1'b0;
+    ring_phase = seed * 0.6180339887 - $floor(seed * 0.6180339887);
+    ring_phase_bits = $realtobits(ring_phase);
+    ring_edges = 0;
+    ring_preset = 1'b1;
+    #1 ring_preset = 1'b0;
+    start = 1'b1;
+    #(pll_model_pkg::delay_to(t_release, $realtime));
+    rst_n = 1'b1;
+  end
+
+  // Place the ring so that fb rises phase0 after the fourth reference edge past reset: preset vctl
+  // and clear the PFD 2 ns before that edge or the fb edge, whichever is first, then set the ring's
+  // phase and the divider's count from f(vctl0), which holds until then
+  real t_target, t_preset, edges_ahead;
+  initial begin
+    #4;
+    if (has_phase0) begin
+      t_target = 5.0e-9 + 9.0 / fref + phase0;
+      t_preset = ((phase0 > 0.0) ? t_target - phase0 : t_target) - 2.0e-9;
+      #(pll_model_pkg::delay_to(t_preset - 1.0e-12, $realtime));
+      if (div_rstb !== 1'b1) fail("phase preset: the divider is still in reset");
+      preset = 1'b1;
+      #0.0005 preset = 1'b0;
+      #(pll_model_pkg::delay_to(t_preset, $realtime));
+      edges_ahead = f_now * (t_target - t_preset);
+      ring_edges = $rtoi($ceil(edges_ahead));
+      ring_phase = ring_edges - edges_ahead;
+      ring_phase_bits = $realtobits(ring_phase);
+      ring_preset = 1'b1;
+      #0.0005 ring_preset = 1'b0;
+    end
+  end
+
+  // Write one register on a reference falling edge
+  initial begin
+    #3;
+    if (write_at >= 0.0) begin
+      #(pll_model_pkg::delay_to(write_at, $realtime));
+      @(negedge ref_clk);
+      reg_addr = write_addr_set;
+      reg_wdata = write_data_set;
+      reg_we = 1'b1;
+      @(negedge ref_clk);
+      reg_we = 1'b0;
+      reg_addr = 4'd4;
+    end
+  end
+
+  always @(reg_rdata or reg_addr) if (reg_addr == 4'd4) status = reg_rdata;
+
+  // Per-cycle record: phase error = t(fb) - t(ref) of the nearest fb edge within half a period
+  real    t_ref_rise, t_fb_rise, t_fb_before, record_vctl, phase_error;
+  real    window_error [0:47];
+  integer window_edges [0:47];
+  integer cycle = 0;
+  integer fb_edges_in_cycle = 0;
+  logic [3:0] record_band;
+  logic [4:0] record_trim;
+  logic       record_lock, record_pre;
+
+  initial begin
+    t_ref_rise = -1.0;
+    t_fb_rise = -1.0;
+  end
+
+  always @(posedge fb) begin
+    t_fb_rise = $realtime / 1.0e9;
+    fb_edges_in_cycle = fb_edges_in_cycle + 1;
+  end
+
+  always @(posedge ref_clk) begin
+    t_ref_rise = $realtime / 1.0e9;
+    t_fb_before = t_fb_rise;
+    record_vctl = vctl_at(t_ref_rise);
+    record_band = band;
+    record_trim = trim;
+    record_lock = lock;
+    record_pre = pre;
+  end
+
+  // Count fb edges from one reference falling edge to the next, a window centred on the rising edge
+  always @(negedge ref_clk) if (t_ref_rise >= 0.0 && rst_n === 1'b1) begin
+    real early_error, late_error;
+    early_error = (t_fb_before >= 0.0) ? t_fb_before - t_ref_rise : -1.0;
+    late_error = (t_fb_rise >= t_ref_rise && t_fb_rise != t_fb_before) ? t_fb_rise - t_ref_rise : 1.0;
+    if (-early_error <= late_error && -early_error < 0.5 / fref) phase_error = early_error;
+    else if (late_error < 0.5 / fref) phase_error = late_error;
+    else phase_error = 1.0;
+    window_error[cycle % 48] = phase_error;
+    window_edges[cycle % 48] = fb_edges_in_cycle;
+    fb_edges_in_cycle = 0;
+    cycle = cycle + 1;
+    if (out_path != "") begin
+      if (phase_error < 1.0)
+        $fdisplay(out_fd, "%.6e %.6e %.6f %0d %0d %0d %0d", t_ref_rise, phase_error, record_vctl,
+                  record_band, record_trim, record_lock, record_pre);
+      else
+        $fdisplay(out_fd, "%.6e nan %.6f %0d %0d %0d %0d", t_ref_rise, record_vctl,
+                  record_band, record_trim, record_lock, record_pre);
+    end
+  end
+
+  // Check lock: when it rises, the 40 cycles before it had one fb edge each and met the phase flag's
+  // threshold; the last two cycles are left out because the logic sees them through its samplers
+  real lock_rise_at = -1.0;
+  always @(posedge lock) begin
+    integer k, bad, index;
+    lock_rise_at = $realtime / 1.0e9;
+    bad = 0;
+    if (cycle < 48) bad = 1;
+    else for (k = 3; k < 43; k = k + 1) begin
+      index = (cycle - k + 48) % 48;
+      if (window_edges[index] != 1 || window_error[index] > LOCK_MARGIN * pherr_threshold
+          || window_error[index] < -LOCK_MARGIN * pherr_threshold) bad = bad + 1;
+    end
+    if (bad) fail($sformatf("lock rose with %0d of the 40 cycles before it off count or phase", bad));
+  end
+
+  // Check vctl inside the window while locked
+  always @(posedge ref_clk) if (lock === 1'b1) begin
+    if (record_vctl < vlo - 1.0e-3 || record_vctl > vhi + 1.0e-3)
+      fail($sformatf("vctl %0.3f V outside [%0.2f, %0.2f] while locked", record_vctl, vlo, vhi));
+  end
+
+  // Check for unknown logic outputs once reset is released
+  always @(negedge ref_clk) if (rst_n === 1'b1) begin
+    if ($isunknown(band) || $isunknown(trim) || $isunknown(ndiv) || $isunknown(pre) || $isunknown(en)
+        || $isunknown(div_rstb) || $isunknown(lock) || $isunknown(ref_lost) || $isunknown(reg_rdata))
+      fail($sformatf("unknown logic output after reset: band %b trim %b ndiv %b pre %b en %b div_rstb %b lock %b ref_lost %b status %b",
+                     band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata));
+  end
+
+  // Check that no code changes within 2 ns of a reference rising edge
+  real t_code_change = -1.0;
+  always @(band or trim or ndiv or pre) if (rst_n === 1'b1) begin
+    t_code_change = $realtime / 1.0e9;
+    if (t_ref_rise >= 0.0 && t_code_change - t_ref_rise < 2.0e-9)
+      fail($sformatf("code change %0.3f ns after a reference rising edge", (t_code_change - t_ref_rise) * 1.0e9));
+  end
+  always @(posedge ref_clk) if (t_code_change >= 0.0 && $realtime / 1.0e9 - t_code_change < 2.0e-9)
+    fail($sformatf("code change %0.3f ns before a reference rising edge",
+                   ($realtime / 1.0e9 - t_code_change) * 1.0e9));
+
+  // Report at tstop; a testbench around the model gives its verdict on done
+  logic done = 1'b0;
+
+  initial begin
+    #3;
+    #(pll_model_pkg::delay_to(tstop, $realtime));
+    if (out_path != "") $fclose(out_fd);
+    $display("lock_us = %0.4f", (lock === 1'b1) ? lock_rise_at * 1.0e6 : -1.0);
+    $display("vctl_v = %0.4f", vctl_at($realtime / 1.0e9));
+    $display("f_mhz = %0.3f", f_now * 1.0e-6);
+    $display("kvco_mhz_per_v = %0.2f", $bitstoreal(kvco_bits) * 1.0e-6);
+    $display("band = %0d", band);
+    $display("trim = %0d", trim);
+    $display("ndiv = %0d", ndiv);
+    $display("cycles = %0d", cycle);
+    $display("failures = %0d", failures);
+    done = 1'b1;
+    #0.001 $finish;
+  end
+
+endmodule

@@ -1,0 +1,83 @@
+"""Known answers of the loop model (model/*.sv with the logic, in Icarus): the sign of the first
+correction after a phase step, the settled frequency, and the static phase error that a planted
+pump mismatch leaves (t_rst * mismatch / kpd, fb lagging when the source is the strong side)."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop_model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PRESET = dict(n=13, cfg_mode=7, cfg_band=5, vctl0=0.626, tstop=6e-6)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return folder, loop_model.compile(folder)
+
+
+def run(compiled, name, params=None, **plusargs):
+    folder, image = compiled
+    params_file = CASES / "model_tt.params"
+    if params:
+        values = {}
+        for line in params_file.read_text().splitlines():
+            words = line.split("#")[0].split()
+            if words:
+                values[words[0]] = float(words[1])
+        values.update(params)
+        params_file = loop_model.write_params(folder / f"{name}.params", values)
+    figures = loop_model.run(image, folder, params_file, CASES / "model_tt.bands", name=name, **dict(PRESET, **plusargs))
+    return figures, loop_model.read_cycles(figures["out"])
+
+
+def test_phase_step_corrects_the_right_way_and_settles(compiled):
+    figures, rows = run(compiled, "step", phase0=1.0e-9)
+    first = next(k for k, row in enumerate(rows) if abs(row["phase_error_s"] - 1.0e-9) < 50e-12)
+    assert rows[first + 2]["vctl"] < 0.626                           # fb lags: pump sinks, vctl falls, ring speeds up
+    assert rows[first + 2]["phase_error_s"] < rows[first]["phase_error_s"]
+    assert abs(rows[-1]["phase_error_s"]) < 5e-12
+    assert figures["f_mhz"] == pytest.approx(650.0, abs=0.01)
+    assert figures["kvco_mhz_per_v"] == pytest.approx(-389.0, rel=0.03)     # the table's slope at the lock point
+    assert figures["failures"] == 0
+
+
+@pytest.mark.parametrize("mismatch", [0.10, -0.05])
+def test_static_phase_error_of_a_pump_mismatch(compiled, mismatch):
+    figures, rows = run(compiled, f"mismatch{mismatch}", params=dict(src_mismatch=mismatch), phase0=0.0)
+    # Equal charge: I_snk (t_rst + kpd e) = I_src t_rst, with e > 0 when fb lags
+    expected = 250e-12 * mismatch / 1.10
+    assert rows[-1]["phase_error_s"] == pytest.approx(expected, rel=0.02)
+    assert math.copysign(1, rows[-1]["phase_error_s"]) == math.copysign(1, mismatch)
+
+
+@pytest.mark.parametrize("bands", ["0 0.0 1e9\n0 0.9 x\n", "0 0.5 1e9\n0 0.4 9e8\n", "3 0.0 1e9\n3 1.8 5e8\n"])
+def test_garbled_band_table_fails(compiled, tmp_path, bands):
+    folder, image = compiled
+    path = tmp_path / "bad.bands"
+    path.write_text(bands)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.run(image, folder, CASES / "model_tt.params", path, name="bad_bands", **PRESET)
+
+
+def test_missing_parameter_fails(compiled, tmp_path):
+    folder, image = compiled
+    path = tmp_path / "bad.params"
+    path.write_text("\n".join(line for line in (CASES / "model_tt.params").read_text().splitlines()
+                              if not line.startswith("kpd")) + "\n")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.run(image, folder, path, CASES / "model_tt.bands", name="bad_params", **PRESET)
+
+
+def test_verilator_run_matches_icarus(compiled, tmp_path):
+    folder, image = compiled
+    binary = loop_model.compile_verilator(tmp_path)
+    plus = dict(n=13, cfg_mode=3, tstop=15e-6)
+    icarus = loop_model.run(image, folder, CASES / "model_tt.params", CASES / "model_tt.bands", name="cold_icarus", **plus)
+    verilator = loop_model.run(binary, tmp_path, CASES / "model_tt.params", CASES / "model_tt.bands", name="cold_verilator", **plus)
+    assert verilator["lock_us"] == icarus["lock_us"] > 0
+    assert verilator["out"].read_text() == icarus["out"].read_text()
