@@ -14,8 +14,8 @@ package pll_pkg;
 
   // Trim
   localparam int TRIM_SAMPLES     = 16;
-  localparam int TRIM_SETTLE      = 32;
-  localparam int TRIM_START       = 128;
+  localparam int TRIM_SETTLE      = 16;
+  localparam int TRIM_START       = 64;
   localparam int TRIM_REVERSALS   = 2;
 
   // Watchdog, in feedback edges
