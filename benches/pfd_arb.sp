@@ -1,26 +1,11 @@
-* pfd_arb: PFD and bang-bang arbiter bench (reset pulse, minimum pulse, transfer, arbiter offset)
-* ref and fb come from kit clock buffers (clkbuf_2), each driven through a
-* 2 kohm / 50 fF source impedance from a 100 ps PWL edge: real edges and drive.
-* ref is 50 MHz. fb sweeps its rising edge against ref's from -210 to +200 ps
-* in 5 ps steps (one step a reference cycle); then 10 reference cycles with fb
-* at 1.2x ref, then 10 with fb at 0.8x ref (frequency detection).
-* The PFD's outputs carry 10 fF each (the pump's steering switch gates, an
-* estimate until the pump reports its load); the arbiter's q drives a kit buf_1
-* (a logic input). The arbiter samples the same ref and fb nets as the PFD.
-* Figures (skew = fb edge - ref edge at the pins, 50% crossings):
-*   reset_pulse_ps  up/dn overlap at the PFD's balance point (up width = dn width)
-*   min_pulse_ps    narrowest up or dn pulse over the sweep (50% width)
-*   pfd_balance_ps  skew where up width = dn width (PFD path skew, up vs dn)
-*   pfd_gain        slope of (up width - dn width) against skew over +-200 ps
-*   pfd_lin_err_ps  largest departure from that straight line
-*   arb_flip_ps     skew where the arbiter's q changes (q = 1 when fb led)
-*   arb_offset_ps   arb_flip_ps - pfd_balance_ps (the static phase error budget's term)
-*   arb_flips       number of q changes over the sweep (must be 1)
-*   fd_fast, fd_slow  mean(up) - mean(dn) / vdd with fb at 1.2x and 0.8x ref (negative, positive)
-*   power_pfd_uw, power_arb_uw  supply power over 20 cycles near balance, 50 MHz
+* PFD and arbiter bench
+
+* supplies, one for each block's power
 Vdd vdd 0 {vdd}
 Vp vddp 0 {vdd}
 Va vdda 0 {vdd}
+
+* edges: skew sweep, frequency steps, phase flag sweep
 Vr r0 0 pwl(0 0 2000.0p 0 2100.0p {vdd} 12000.0p {vdd} 12100.0p 0 22000.0p 0 22100.0p {vdd} 32000.0p {vdd}
 + 32100.0p 0 42000.0p 0 42100.0p {vdd} 52000.0p {vdd} 52100.0p 0 62000.0p 0 62100.0p {vdd} 72000.0p {vdd}
 + 72100.0p 0 82000.0p 0 82100.0p {vdd} 92000.0p {vdd} 92100.0p 0 102000.0p 0 102100.0p {vdd} 112000.0p {vdd}
@@ -73,7 +58,53 @@ Vr r0 0 pwl(0 0 2000.0p 0 2100.0p {vdd} 12000.0p {vdd} 12100.0p 0 22000.0p 0 221
 + 1952100.0p 0 1962000.0p 0 1962100.0p {vdd} 1972000.0p {vdd} 1972100.0p 0 1982000.0p 0 1982100.0p {vdd} 1992000.0p {vdd}
 + 1992100.0p 0 2002000.0p 0 2002100.0p {vdd} 2012000.0p {vdd} 2012100.0p 0 2022000.0p 0 2022100.0p {vdd} 2032000.0p {vdd}
 + 2032100.0p 0 2042000.0p 0 2042100.0p {vdd} 2052000.0p {vdd} 2052100.0p 0 2062000.0p 0 2062100.0p {vdd} 2072000.0p {vdd}
-+ 2072100.0p 0)
++ 2072100.0p 0
++ 2082000.0p 0 2082100.0p {vdd} 2092000.0p {vdd} 2092100.0p 0
++ 2102000.0p 0 2102100.0p {vdd} 2112000.0p {vdd} 2112100.0p 0
++ 2122000.0p 0 2122100.0p {vdd} 2132000.0p {vdd} 2132100.0p 0
++ 2142000.0p 0 2142100.0p {vdd} 2152000.0p {vdd} 2152100.0p 0
++ 2162000.0p 0 2162100.0p {vdd} 2172000.0p {vdd} 2172100.0p 0
++ 2182000.0p 0 2182100.0p {vdd} 2192000.0p {vdd} 2192100.0p 0
++ 2202000.0p 0 2202100.0p {vdd} 2212000.0p {vdd} 2212100.0p 0
++ 2222000.0p 0 2222100.0p {vdd} 2232000.0p {vdd} 2232100.0p 0
++ 2242000.0p 0 2242100.0p {vdd} 2252000.0p {vdd} 2252100.0p 0
++ 2262000.0p 0 2262100.0p {vdd} 2272000.0p {vdd} 2272100.0p 0
++ 2282000.0p 0 2282100.0p {vdd} 2292000.0p {vdd} 2292100.0p 0
++ 2302000.0p 0 2302100.0p {vdd} 2312000.0p {vdd} 2312100.0p 0
++ 2322000.0p 0 2322100.0p {vdd} 2332000.0p {vdd} 2332100.0p 0
++ 2342000.0p 0 2342100.0p {vdd} 2352000.0p {vdd} 2352100.0p 0
++ 2362000.0p 0 2362100.0p {vdd} 2372000.0p {vdd} 2372100.0p 0
++ 2382000.0p 0 2382100.0p {vdd} 2392000.0p {vdd} 2392100.0p 0
++ 2402000.0p 0 2402100.0p {vdd} 2412000.0p {vdd} 2412100.0p 0
++ 2422000.0p 0 2422100.0p {vdd} 2432000.0p {vdd} 2432100.0p 0
++ 2442000.0p 0 2442100.0p {vdd} 2452000.0p {vdd} 2452100.0p 0
++ 2462000.0p 0 2462100.0p {vdd} 2472000.0p {vdd} 2472100.0p 0
++ 2482000.0p 0 2482100.0p {vdd} 2492000.0p {vdd} 2492100.0p 0
++ 2502000.0p 0 2502100.0p {vdd} 2512000.0p {vdd} 2512100.0p 0
++ 2522000.0p 0 2522100.0p {vdd} 2532000.0p {vdd} 2532100.0p 0
++ 2542000.0p 0 2542100.0p {vdd} 2552000.0p {vdd} 2552100.0p 0
++ 2562000.0p 0 2562100.0p {vdd} 2572000.0p {vdd} 2572100.0p 0
++ 2582000.0p 0 2582100.0p {vdd} 2592000.0p {vdd} 2592100.0p 0
++ 2602000.0p 0 2602100.0p {vdd} 2612000.0p {vdd} 2612100.0p 0
++ 2622000.0p 0 2622100.0p {vdd} 2632000.0p {vdd} 2632100.0p 0
++ 2642000.0p 0 2642100.0p {vdd} 2652000.0p {vdd} 2652100.0p 0
++ 2662000.0p 0 2662100.0p {vdd} 2672000.0p {vdd} 2672100.0p 0
++ 2682000.0p 0 2682100.0p {vdd} 2692000.0p {vdd} 2692100.0p 0
++ 2702000.0p 0 2702100.0p {vdd} 2712000.0p {vdd} 2712100.0p 0
++ 2722000.0p 0 2722100.0p {vdd} 2732000.0p {vdd} 2732100.0p 0
++ 2742000.0p 0 2742100.0p {vdd} 2752000.0p {vdd} 2752100.0p 0
++ 2762000.0p 0 2762100.0p {vdd} 2772000.0p {vdd} 2772100.0p 0
++ 2782000.0p 0 2782100.0p {vdd} 2792000.0p {vdd} 2792100.0p 0
++ 2802000.0p 0 2802100.0p {vdd} 2812000.0p {vdd} 2812100.0p 0
++ 2822000.0p 0 2822100.0p {vdd} 2832000.0p {vdd} 2832100.0p 0
++ 2842000.0p 0 2842100.0p {vdd} 2852000.0p {vdd} 2852100.0p 0
++ 2862000.0p 0 2862100.0p {vdd} 2872000.0p {vdd} 2872100.0p 0
++ 2882000.0p 0 2882100.0p {vdd} 2892000.0p {vdd} 2892100.0p 0
++ 2902000.0p 0 2902100.0p {vdd} 2912000.0p {vdd} 2912100.0p 0
++ 2922000.0p 0 2922100.0p {vdd} 2932000.0p {vdd} 2932100.0p 0
++ 2942000.0p 0 2942100.0p {vdd} 2952000.0p {vdd} 2952100.0p 0
++ 2962000.0p 0 2962100.0p {vdd} 2972000.0p {vdd} 2972100.0p 0
++ 2982000.0p 0 2982100.0p {vdd} 2992000.0p {vdd} 2992100.0p 0)
 Vf f0 0 pwl(0 0 1790.0p 0 1890.0p {vdd} 11790.0p {vdd} 11890.0p 0 21795.0p 0 21895.0p {vdd} 31795.0p {vdd}
 + 31895.0p 0 41800.0p 0 41900.0p {vdd} 51800.0p {vdd} 51900.0p 0 61805.0p 0 61905.0p {vdd} 71805.0p {vdd}
 + 71905.0p 0 81810.0p 0 81910.0p {vdd} 91810.0p {vdd} 91910.0p 0 101815.0p 0 101915.0p {vdd} 111815.0p {vdd}
@@ -125,7 +156,53 @@ Vf f0 0 pwl(0 0 1790.0p 0 1890.0p {vdd} 11790.0p {vdd} 11890.0p 0 21795.0p 0 218
 + 1920600.0p 0 1933000.0p 0 1933100.0p {vdd} 1945500.0p {vdd} 1945600.0p 0 1958000.0p 0 1958100.0p {vdd} 1970500.0p {vdd}
 + 1970600.0p 0 1983000.0p 0 1983100.0p {vdd} 1995500.0p {vdd} 1995600.0p 0 2008000.0p 0 2008100.0p {vdd} 2020500.0p {vdd}
 + 2020600.0p 0 2033000.0p 0 2033100.0p {vdd} 2045500.0p {vdd} 2045600.0p 0 2058000.0p 0 2058100.0p {vdd} 2070500.0p {vdd}
-+ 2070600.0p 0)
++ 2070600.0p 0
++ 2082000.0p 0 2082100.0p {vdd} 2092000.0p {vdd} 2092100.0p 0
++ 2102000.0p 0 2102100.0p {vdd} 2112000.0p {vdd} 2112100.0p 0
++ 2122400.0p 0 2122500.0p {vdd} 2132400.0p {vdd} 2132500.0p 0
++ 2142500.0p 0 2142600.0p {vdd} 2152500.0p {vdd} 2152600.0p 0
++ 2162600.0p 0 2162700.0p {vdd} 2172600.0p {vdd} 2172700.0p 0
++ 2182700.0p 0 2182800.0p {vdd} 2192700.0p {vdd} 2192800.0p 0
++ 2202800.0p 0 2202900.0p {vdd} 2212800.0p {vdd} 2212900.0p 0
++ 2222900.0p 0 2223000.0p {vdd} 2232900.0p {vdd} 2233000.0p 0
++ 2243000.0p 0 2243100.0p {vdd} 2253000.0p {vdd} 2253100.0p 0
++ 2263100.0p 0 2263200.0p {vdd} 2273100.0p {vdd} 2273200.0p 0
++ 2283200.0p 0 2283300.0p {vdd} 2293200.0p {vdd} 2293300.0p 0
++ 2303300.0p 0 2303400.0p {vdd} 2313300.0p {vdd} 2313400.0p 0
++ 2323400.0p 0 2323500.0p {vdd} 2333400.0p {vdd} 2333500.0p 0
++ 2343500.0p 0 2343600.0p {vdd} 2353500.0p {vdd} 2353600.0p 0
++ 2363600.0p 0 2363700.0p {vdd} 2373600.0p {vdd} 2373700.0p 0
++ 2383700.0p 0 2383800.0p {vdd} 2393700.0p {vdd} 2393800.0p 0
++ 2403800.0p 0 2403900.0p {vdd} 2413800.0p {vdd} 2413900.0p 0
++ 2423900.0p 0 2424000.0p {vdd} 2433900.0p {vdd} 2434000.0p 0
++ 2444000.0p 0 2444100.0p {vdd} 2454000.0p {vdd} 2454100.0p 0
++ 2464100.0p 0 2464200.0p {vdd} 2474100.0p {vdd} 2474200.0p 0
++ 2484200.0p 0 2484300.0p {vdd} 2494200.0p {vdd} 2494300.0p 0
++ 2504300.0p 0 2504400.0p {vdd} 2514300.0p {vdd} 2514400.0p 0
++ 2524400.0p 0 2524500.0p {vdd} 2534400.0p {vdd} 2534500.0p 0
++ 2542000.0p 0 2542100.0p {vdd} 2552000.0p {vdd} 2552100.0p 0
++ 2562000.0p 0 2562100.0p {vdd} 2572000.0p {vdd} 2572100.0p 0
++ 2581600.0p 0 2581700.0p {vdd} 2591600.0p {vdd} 2591700.0p 0
++ 2601500.0p 0 2601600.0p {vdd} 2611500.0p {vdd} 2611600.0p 0
++ 2621400.0p 0 2621500.0p {vdd} 2631400.0p {vdd} 2631500.0p 0
++ 2641300.0p 0 2641400.0p {vdd} 2651300.0p {vdd} 2651400.0p 0
++ 2661200.0p 0 2661300.0p {vdd} 2671200.0p {vdd} 2671300.0p 0
++ 2681100.0p 0 2681200.0p {vdd} 2691100.0p {vdd} 2691200.0p 0
++ 2701000.0p 0 2701100.0p {vdd} 2711000.0p {vdd} 2711100.0p 0
++ 2720900.0p 0 2721000.0p {vdd} 2730900.0p {vdd} 2731000.0p 0
++ 2740800.0p 0 2740900.0p {vdd} 2750800.0p {vdd} 2750900.0p 0
++ 2760700.0p 0 2760800.0p {vdd} 2770700.0p {vdd} 2770800.0p 0
++ 2780600.0p 0 2780700.0p {vdd} 2790600.0p {vdd} 2790700.0p 0
++ 2800500.0p 0 2800600.0p {vdd} 2810500.0p {vdd} 2810600.0p 0
++ 2820400.0p 0 2820500.0p {vdd} 2830400.0p {vdd} 2830500.0p 0
++ 2840300.0p 0 2840400.0p {vdd} 2850300.0p {vdd} 2850400.0p 0
++ 2860200.0p 0 2860300.0p {vdd} 2870200.0p {vdd} 2870300.0p 0
++ 2880100.0p 0 2880200.0p {vdd} 2890100.0p {vdd} 2890200.0p 0
++ 2900000.0p 0 2900100.0p {vdd} 2910000.0p {vdd} 2910100.0p 0
++ 2919900.0p 0 2920000.0p {vdd} 2929900.0p {vdd} 2930000.0p 0
++ 2939800.0p 0 2939900.0p {vdd} 2949800.0p {vdd} 2949900.0p 0
++ 2959700.0p 0 2959800.0p {vdd} 2969700.0p {vdd} 2969800.0p 0
++ 2979600.0p 0 2979700.0p {vdd} 2989600.0p {vdd} 2989700.0p 0)
 * source impedance into the clock buffers
 Rsr r0 r1 2k
 Csr r1 0 50f
@@ -133,26 +210,32 @@ Rsf f0 f1 2k
 Csf f1 0 50f
 xbr r1 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xbf f1 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
-xpfd ref fb up upb dn dnb vddp 0 pfd
+xpfd ref fb up upb dn dnb pherr vddp 0 pfd
 xarb ref fb q vdda 0 arb
-* loads: pump switch gates (estimate) and a logic input
+
+* pump switch gates and logic inputs
 Cu up 0 10f
 Cub upb 0 10f
 Cd dn 0 10f
 Cdb dnb 0 10f
 xql q 0 0 vdd vdd ql sky130_fd_sc_hd__buf_1
-* edge timing to well under 1 ps (checked against a 5 ps maximum step)
+xpl pherr 0 0 vdd vdd pl sky130_fd_sc_hd__buf_1
+
+* Tighten reltol and trtol, because edge times must be read to well under 1 ps (checked against a 5 ps maximum step).
 .option reltol=1e-4 trtol=1
-.tran 1p 2083000.0p 0 100p
+.tran 1p 3002000.0p 0 100p
 .control
 run
 let vd = v(vdd)[0]
 let vh = vd / 2
+
+* measure the skew sweep, one cycle a step
 let n = 82
 let sk = vector(n)
 let uw = vector(n)
 let dw = vector(n)
 let qq = vector(n)
+let pe = vector(n)
 let tu = vector(n)
 let td = vector(n)
 let trr = vector(n)
@@ -167,6 +250,7 @@ while k lt n
   let m_e = -1
   let m_f = -1
   let m_q = -100
+  let m_p = -100
   meas tran m_a when v(ref)=vh rise=$&i > /dev/null
   meas tran m_b when v(fb)=vh rise=$&i > /dev/null
   let w0 = m_a - 1e-9
@@ -177,21 +261,24 @@ while k lt n
   meas tran m_f when v(dn)=vh fall=1 from=$&m_d > /dev/null
   let w2 = m_a + 10e-9
   meas tran m_q find v(q) at=$&w2 > /dev/null
-  let bad = bad + (m_a lt 0) + (m_b lt 0) + (m_c lt 0) + (m_d lt 0) + (m_e lt 0) + (m_f lt 0) + ((m_q + 50) lt 0)
+  meas tran m_p find v(pherr) at=$&w2 > /dev/null
+  let bad = bad + (m_a lt 0) + (m_b lt 0) + (m_c lt 0) + (m_d lt 0) + (m_e lt 0) + (m_f lt 0) + ((m_q + 50) lt 0) + ((m_p + 50) lt 0)
   let sk[k] = (m_b - m_a) * 1e12
   let uw[k] = (m_e - m_c) * 1e12
   let dw[k] = (m_f - m_d) * 1e12
   let tu[k] = (m_c - m_a) * 1e12
   let td[k] = (m_d - m_b) * 1e12
   let qq[k] = m_q gt vh
+  let pe[k] = m_p gt vh
   let trr[k] = m_a
   let k = k + 1
 end
 if bad gt 0
-  echo "Error: measure failed in $&bad sweep cycles"
+  echo "Error: $&bad sweep cycles left an edge unmeasured"
 end
 let df = uw - dw
-* balance point: first sign change of up width - dn width
+
+* find the balance point, first sign change of up width - dn width
 let bal = 1e6
 let rp = 1e6
 let psk = 1e6
@@ -207,10 +294,12 @@ while k lt n - 1
   end
   let k = k + 1
 end
+* Void the run when no balance is found, because every figure below would rest on the 1e6 default.
 if bal gt 1e5
-  echo "Error: measure failed: no balance point in the sweep"
+  echo "Error: no balance point in the skew sweep"
 end
-* arbiter: q = 1 where fb leads (negative skew); count its changes
+
+* count arbiter changes, q = 1 where fb leads
 let nfl = 0
 let fl = 1e6
 let k = 0
@@ -222,18 +311,24 @@ while k lt n - 1
   let k = k + 1
 end
 if (qq[0] lt 0.5) + (qq[n-1] gt 0.5) gt 0
-  echo "Error: measure failed: arbiter polarity (q must be 1 with fb leading)"
+  echo "Error: arbiter polarity, q must be 1 with fb leading"
+end
+if fl gt 1e5
+  echo "Error: the arbiter never changed over the skew sweep"
 end
 let mp = vecmin(uw)
 if vecmin(dw) lt mp
   let mp = vecmin(dw)
 end
-* straight-line fit of up width - dn width against skew, +-200 ps
+let pbal = vecmax(pe)
+
+* fit a straight line to up width - dn width
 let ms = mean(sk)
 let md = mean(df)
 let gain = mean((sk - ms) * (df - md)) / mean((sk - ms) * (sk - ms))
 let lin = vecmax(abs(df - md - gain * (sk - ms)))
-* power: 20 cycles around the balance point
+
+* measure power over 20 cycles around balance
 let ka = kb - 10
 let kc = kb + 10
 let pa = trr[ka]
@@ -242,13 +337,80 @@ meas tran m_ip avg i(vp) from=$&pa to=$&pb > /dev/null
 meas tran m_ia avg i(va) from=$&pa to=$&pb > /dev/null
 let ppfd = -m_ip * vd * 1e6
 let parb = -m_ia * vd * 1e6
-* frequency detection
+
+* measure frequency detection
 meas tran m_uf avg v(up) from=1722000.0p to=1882000.0p > /dev/null
 meas tran m_df avg v(dn) from=1722000.0p to=1882000.0p > /dev/null
 meas tran m_us avg v(up) from=1922000.0p to=2082000.0p > /dev/null
 meas tran m_ds avg v(dn) from=1922000.0p to=2082000.0p > /dev/null
 let fdf = (m_uf - m_df) / vd
 let fds = (m_us - m_ds) / vd
+
+* measure the phase flag sweep, lag then lead
+let np = 21
+let lagsk = vector(np)
+let lagpe = vector(np)
+let leadsk = vector(np)
+let leadpe = vector(np)
+let bad = 0
+let k = 0
+while k lt 2 * np
+  let i = 107 + k + 2 * (k ge np)
+  let m_a = -1
+  let m_b = -1
+  let m_p = -100
+  meas tran m_a when v(ref)=vh rise=$&i > /dev/null
+  let w0 = m_a - 3e-9
+  meas tran m_b when v(fb)=vh rise=1 from=$&w0 > /dev/null
+  let w2 = m_a + 10e-9
+  meas tran m_p find v(pherr) at=$&w2 > /dev/null
+  let bad = bad + (m_a lt 0) + (m_b lt 0) + ((m_p + 50) lt 0)
+  if k lt np
+    let lagsk[k] = (m_b - m_a) * 1e12
+    let lagpe[k] = m_p gt vh
+  else
+    let j = k - np
+    let leadsk[j] = (m_b - m_a) * 1e12
+    let leadpe[j] = m_p gt vh
+  end
+  let k = k + 1
+end
+if bad gt 0
+  echo "Error: $&bad phase flag cycles left an edge unmeasured"
+end
+
+* find each threshold, the first change of pherr
+let thlag = 1e6
+let thlead = 1e6
+let nlag = 0
+let nlead = 0
+let k = 0
+while k lt np - 1
+  if lagpe[k] ne lagpe[k+1]
+    let nlag = nlag + 1
+    let thlag = (lagsk[k] + lagsk[k+1]) / 2
+  end
+  if leadpe[k] ne leadpe[k+1]
+    let nlead = nlead + 1
+    let thlead = (leadsk[k] + leadsk[k+1]) / 2
+  end
+  let k = k + 1
+end
+if (lagpe[0] gt 0.5) + (lagpe[np-1] lt 0.5) + (leadpe[0] gt 0.5) + (leadpe[np-1] lt 0.5) gt 0
+  echo "Error: pherr not low at 0.4 ns and high at 2.4 ns of skew"
+end
+if (nlag ne 1) + (nlead ne 1) gt 0
+  echo "Error: pherr changed $&nlag times in the lag sweep and $&nlead times in the lead sweep, not once each"
+end
+let thmin = thlag
+if abs(thlead) lt thmin
+  let thmin = abs(thlead)
+end
+let thmax = thlag
+if abs(thlead) gt thmax
+  let thmax = abs(thlead)
+end
+
 let arbo = fl - bal
 echo "reset_pulse_ps = $&rp"
 echo "min_pulse_ps = $&mp"
@@ -261,6 +423,11 @@ echo "arb_offset_ps = $&arbo"
 echo "arb_flips = $&nfl"
 echo "fd_fast = $&fdf"
 echo "fd_slow = $&fds"
+echo "pherr_in_sweep = $&pbal"
+echo "pherr_lag_threshold_ps = $&thlag"
+echo "pherr_lead_threshold_ps = $&thlead"
+echo "pherr_threshold_ps = $&thmin"
+echo "pherr_threshold_max_ps = $&thmax"
 echo "power_pfd_uw = $&ppfd"
 echo "power_arb_uw = $&parb"
 .endc

@@ -1,31 +1,4 @@
-"""Sign-off bench `trim` (cells bias, pfd, cp, lpf, arb): the pump's source trim moves the
-source current and the static phase error the way the polarity table says (DR-1).
-
-Run by sign-off (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, ...):
-    signoff sim signoff/pll.toml trim --corner tt
-
-Sign convention: phase error = t(fb edge) - t(ref edge), both rising edges at the PFD's inputs,
-crossing vdd/2. Positive: fb lags ref.
-
-Polarity table (architecture, section 1): locked with fb leading by D, dn is t_rst + D wide, so
-I_src (t_rst + D) = I_snk t_rst: the source is the weak side, and the fix is a stronger source.
-Hence a stronger source (higher trim code) balances with less dn width: fb leads less, and the
-phase error at zero net charge rises with the code: spe_t08 < spe_t16 < spe_t24.
-
-Two parts, N = 13:
-  dc    bias + pump; vctl held at vmid by a 0 V ammeter to the bias block's vmid. Source
-        current (inc steered in) for trim codes 0, 8, 16, 24, 31 and sink current (dec) at 16.
-  tran  bias + PFD + pump + filter + arbiter. ref and fb: two 50 MHz clocks of equal frequency,
-        each an ideal pulse through 1 kohm into a kit clock buffer (real edges); fb is an
-        ideal-frequency stand-in for the divided oscillator, there is no ring. vctl starts at
-        vmid (initial condition). The net charge per reference cycle into vctl (a 0 V ammeter
-        between the pump and the filter, integrated over whole cycles) is measured against the
-        measured fb - ref skew at the PFD's inputs: two transients at a first guess -/+ 20 ps,
-        a third at the interpolated zero (which also reads the arbiter's q), and the balance
-        point from the two points nearest zero charge: 9 transients in all.
-  Static code inputs are tied to vdd or ground through 1 kohm.
-Prints `name = number` lines; any failed simulation or measurement exits non-zero.
-"""
+"""Pump trim bench"""
 import os
 import re
 import sys
@@ -140,7 +113,7 @@ Xbref rref 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 Vfb afb 0 {fb}
 Rfb afb rfb 1k
 Xbfb rfb 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb up upb dn dnb pherr vdd 0 pfd
 * polarity table: inc = dn (source), dec = up (sink)
 Xcp dn dnb up upb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd 0 cp
 * ammeter between the pump and the filter: i(vq) > 0 is charge into vctl
@@ -169,7 +142,7 @@ def charge_per_cycle(path, vdd):
     if len(tr) < SKIP + 3 or len(tf) != len(tr):
         raise MeasureError(f"{path}: {len(tr)} ref and {len(tf)} fb edges")
     skew = float(np.mean(tf[SKIP:] - tr[SKIP:]))
-    # integrate over whole cycles centred half a period away from the edges
+    # integrate over whole cycles, half a period away from the edges
     bounds = tr[SKIP:] - PERIOD / 2
     q = []
     cum = np.concatenate(([0.0], np.cumsum(0.5 * (iq[1:] + iq[:-1]) * np.diff(t))))
@@ -189,7 +162,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     kit = kit_cells(env, folder)
 
-    # ---- part 1: DC currents at vctl = vmid
+    # measure the pump currents at vctl = vmid
+    print("trim: pump currents", flush=True)
     log = run(dc_deck(env, kit), folder, "trim_dc")
     res = {m.group(1): float(m.group(2)) for m in re.finditer(r"RESULT\s+(\S+)\s+([-+0-9.eE]+)", log)}
     need = [f"src_t{t:02d}" for t in DC_TRIMS] + ["snk_t16", "idle_t16", "vmid"]
@@ -212,15 +186,13 @@ def main():
     monotonic = int(bool(np.all(steps > 0)))
     print(f"isrc_rises_with_code = {monotonic}")
 
-    # ---- part 2: zero-charge skew for trim codes 8, 16, 24
-    # The charge measured at the pump's pin in the first cycles is the pump's charge times a
-    # settling factor (the pump's own pin capacitance shares the filter's ripple), the same
-    # factor at every skew: its zero is the pump's zero. Two transients at the first guess
-    # -/+ SKEW_STEP_PS give the line; a third at its zero checks it (and reads the arbiter),
-    # and the balance point comes from the two of the three points nearest zero charge.
+    # find the zero-charge skew for trim codes 8, 16, 24
+    # Interpolate to zero charge only, because the pump's pin capacitance scales the measured
+    # charge by the same factor at every skew, so only its zero is the pump's own.
     spe, runs = {}, 0
     for trim in TRAN_TRIMS:
-        # first guess from the DC ratio and a 300 ps reset pulse: D = t_rst (Isnk/Isrc - 1)
+        # guess from the DC ratio and a 300 ps reset pulse
+        print(f"trim: balance at code {trim}", flush=True)
         guess = -300.0 * (snk / src[trim] - 1.0)
         points = []
         for k, nominal in enumerate([guess - SKEW_STEP_PS, guess + SKEW_STEP_PS, None]):
@@ -228,7 +200,7 @@ def main():
                 (x0, q0), (x1, q1) = points
                 if q1 == q0:
                     raise MeasureError(f"trim {trim}: charge does not change with skew")
-                # skew at the PFD = nominal + (buffer delay difference): keep that offset
+                # keep the clock buffers' delay offset
                 nominal = x0 - q0 * (x1 - x0) / (q1 - q0) - offset
             name = f"tran_t{trim:02d}_{k}"
             run(tran_deck(env, kit, trim, nominal, name, res["vmid"]), folder, name)
@@ -245,7 +217,7 @@ def main():
         print(f"skew_bal_t{trim:02d}_ps = {points[-1][0]:.2f}")
         print(f"dq_dskew_t{trim:02d}_fc_per_ps = {(q1 - q0) / (x1 - x0) * 1e15:.4f}")
         print(f"arb_q_t{trim:02d} = {int(round(arbq / vdd))}")
-    ok = int(spe[8] < spe[16] < spe[24])
+    ok = int(spe[8] < spe[16] < spe[24] and monotonic)
     print(f"trim_direction_ok = {ok}")
     print(f"tran_runs = {runs}")
     print(f"runtime_s = {time.time() - start:.1f}")

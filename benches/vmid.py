@@ -1,20 +1,4 @@
-"""Sign-off bench `vmid` (cell bias): reference current, buffer reference, vmid under load,
-start-up and the filter precharge (DR-10).
-
-Run by sign-off (reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, ...):
-    signoff sim signoff/pll.toml vmid --corner tt
-
-Three decks:
-  dc         operating points: vmid with no load, sourcing and sinking 120 uA (kit current
-             mirrors fed from their own supply), Iu into a diode-connected NMOS like the pump's,
-             Iu with iu raised 0.3 V (compliance), Iu and Iu x R(res_high_po) at -40 C and 125 C,
-             the ibuf current (a copy of the diode), supply power, the block off (en low).
-  startup    supply ramp 0 -> vdd in 10 us with en high (startup_us), a 0.1 us ramp, and en
-             toggled at a steady supply.
-  precharge  vmid drives the filter (13.5 kohm + 47 pF, 1.9 pF, to vdd) through a transmission
-             gate (~300 ohm) from a filter at vdd: vmid's node, vctl and C1's plate settling to 20 mV.
-Prints `name = number` lines; any failed simulation or measurement exits non-zero.
-"""
+"""vmid and bias bench"""
 import sys
 import time
 from pathlib import Path
@@ -25,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from ngrun import SimulationError, measures, run, signoff_env  # noqa: E402
 
-LOAD_UA = 120.0   # Icp,max + (vdd - vmid)/R, DR-10
+LOAD_UA = 120.0   # Icp,max + (vdd - vmid)/R
 SETTLE_MV = 20.0  # precharge: within 20 mV
 
 
@@ -40,9 +24,7 @@ def head(env, title):
 
 
 def dc_deck(env):
-    # Load mirrors run from their own supply vl, so power_mw is the block's alone.
-    # Sourcing: NMOS mirror pulls from vmid; sinking: PMOS mirror pushes into vmid.
-    # The pump's iu termination: diode-connected nfet_01v8 (w=1, l=2) as a first estimate.
+    # Run the load mirrors from their own supply vl, so power_mw is the block's alone.
     n, p = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     return head(env, "vmid bench: operating points") + f"""
 Vdd vdd 0 {{vdd}}
@@ -223,7 +205,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     fig = {}
 
-    # ---- DC
+    # run the operating points
+    print("vmid: operating points", flush=True)
     log = run(dc_deck(env), folder, "dc")
     names = ["m_vmid0", "m_iu", "m_ibuf", "m_idd", "m_rf", "m_iu_comp", "m_v_iu_comp", "m_vsrc", "m_isrc",
              "m_vsnk", "m_isnk", "m_off_idd", "m_off_vmid", "m_off_ibuf", "m_off_iu", "m_iu_cold", "m_rf_cold",
@@ -241,7 +224,7 @@ def main():
     fig["iu_comp_v"] = m["m_v_iu_comp"]
     fig["ibuf_ua"] = -m["m_ibuf"] * 1e6
     fig["power_mw"] = -m["m_idd"] * vdd * 1e3
-    # Iu x R(res_high_po 13.5 kohm nominal), in mV: tracks with vdd only
+    # Iu x R of res_high_po, which should track vdd only
     fig["iu_rf_mv"] = m["m_iu"] / (-m["m_rf"]) * 1e3
     fig["iu_cold_ua"] = m["m_iu_cold"] * 1e6
     fig["iu_hot_ua"] = m["m_iu_hot"] * 1e6
@@ -254,7 +237,8 @@ def main():
     fig["off_ibuf_v"] = m["m_off_ibuf"]
     fig["off_iu_ua"] = m["m_off_iu"] * 1e6
 
-    # ---- start-up
+    # run the start-up cases
+    print("vmid: start-up", flush=True)
     tstop = 20.0
     run(startup_deck(env, tstop), folder, "startup")
     d = read_wrdata(folder / "startup.dat")
@@ -277,10 +261,11 @@ def main():
     at_off = np.searchsorted(t, 13.9e-6)
     fig["en_off_iu_ua"] = iu_c[at_off] * 1e6
     fig["en_off_vmid_v"] = d["v(vmidc)"][at_off]
-    # vmid settled after en rises (within 20 mV of its end value)
+    # measure vmid settling after en rises
     fig["vmid_en_us"] = last_outside(t, d["v(vmidc)"], d["v(vmidc)"][-1], SETTLE_MV * 1e-3, 14e-6) * 1e6
 
-    # ---- precharge
+    # run the filter precharge
+    print("vmid: precharge", flush=True)
     t_pre, tstop = 0.2, 8.0
     run(precharge_deck(env, t_pre, tstop), folder, "precharge")
     d = read_wrdata(folder / "precharge.dat")
@@ -291,7 +276,7 @@ def main():
     ts = t_pre * 1e-6
     fig["precharge_us"] = last_outside(t, vm, vm_end, SETTLE_MV * 1e-3, ts) * 1e6
     fig["vctl_settle_us"] = last_outside(t, vc, vm_end, SETTLE_MV * 1e-3, ts) * 1e6
-    # C1's plate: what vctl jumps to when pre opens (DR-10's 3 R C1 wait)
+    # measure C1's plate, where vctl jumps to when pre opens
     fig["c1_settle_us"] = last_outside(t, d["v(c1)"], vm_end, SETTLE_MV * 1e-3, ts) * 1e6
     after = t >= ts
     fig["precharge_kick_mv"] = float(np.max(np.abs(vm[after] - vm_end))) * 1e3

@@ -1,80 +1,81 @@
-* bias: reference current Iu, buffer reference ibuf, buffered mid-window voltage vmid.
-* Ports: en iu ibuf vmid vdd vss (en high = on).
-*
-* Reference: an amplifier (MA/MB, PMOS mirror load) forces Vr = vdd/2 (two equal
-* res_high_po) across Rb (res_high_po) through M1, so Iref = vdd/(2 Rb) ~ 5.25 uA.
-* Iu = Iref/3 (one unit finger of M1) = 1.75 uA at tt. Iu moves with vdd (+-5 %) and
-* with the res_high_po sheet (corner, temperature); Iu x R(res_high_po) depends on vdd
-* and the mirror alone. ibuf: diode MIbd carrying 20 uA (width of MIb sets it).
-* Start-up: weak pull-up on d, detector MSd on bn, injector MSi on pg; after start only
-* the ~0.4 uA pull-up flows. vmid: vdd*Rm2/(Rm1+Rm2) buffered by a two-stage amplifier
-* (PMOS lvt pair, NMOS mirror) with a class-AB push-pull output (MP/MN) set by a floating
-* pair (MFN/MFP) biased from translinear stacks; Miller caps to both output gates.
-* en low: pg to vdd and bn to vss (all currents off), ibuf to vss, dividers cut,
-* vmid parked at vdd through MP (no current into a filter returned to vdd).
+* Bias block
 .subckt bias en iu ibuf vmid vdd vss
-* enable: local inverter
+
+* enable inverter
 XMen1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ min-length inverter, only drives switch gates
 XMen2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ min-length inverter, only drives switch gates
-* ---- reference: Iref = Vr/Rb, Vr = vdd/2 from two equal res_high_po
+
+* reference, Iref = Vr/Rb
 XMsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ divider supply switch; ~150 ohm, 10 uA -> 1.5 mV drop, 0.1% of the ratios
 XRv1 dtop vr vss sky130_fd_pr__res_high_po_0p35 l=180 $ upper half of Vr divider, 180 kohm: 2.5 uA at 0.9 V
 XRv2 vr vss vss sky130_fd_pr__res_high_po_0p35 l=180 $ lower half, equal to XRv1 so Vr = vdd/2 by ratio alone
 XCv vr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: filters the divider's thermal noise (90 kohm source, 2 MHz corner)
-XRb x vss vss sky130_fd_pr__res_high_po_0p35 l=171.3 $ Rb = 171.4 kohm: Iref = 0.9 V / Rb = 5.25 uA at tt; res_high_po to track the filter R
-XM1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 nf=3 $ reference PMOS, 3 unit fingers of 2.8/2 (1.75 uA each); L = 2 for mirror accuracy
+XRb x vss vss sky130_fd_pr__res_high_po_0p35 l=199.9 $ Rb = 200 kohm: Iref = 0.9 V / Rb = 4.5 uA at tt, Iu = Iref/3 = 1.5 uA; res_high_po to track the filter R
+XM1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 nf=3 $ reference PMOS, 3 unit fingers of 2.8/2 (1.5 uA each); L = 2 for mirror accuracy
 XCc pg xc sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller across M1: splits the pg and x poles of the Vr loop (PM 78-80 deg at tt, ss, ff)
 XRz xc x vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm nulling resistor: moves the Miller zero to the left half plane
-* ref amplifier: NMOS pair, PMOS mirror load; output pg; x on the non-inverting side
+
+* reference amplifier
 XMA oa x ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, lvt: tail headroom at Vr = 0.855 V (ss, -40 C); W*L for offset (offset/Vr = Iu error)
 XMB pg vr ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ input pair, matched to MA
-XMLA oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ load diode, 3 uA: near the density of M1 so pg sits at the M1 gate voltage
+XMLA oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ load diode, 2.6 uA: near the density of M1 so pg sits at the M1 gate voltage
 XMLB pg oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ mirror load, matched to MLA
-XMT ta bnd vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ amp tail ~6 uA (1.2 x the bnd diode): slews the Miller cap fast enough to start in < 0.5 us
-* NMOS bias line bn
-XMPB bnd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ copies Iref (~5 uA) into the NMOS diode
-XMND bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ bnd diode, ~5 uA, L = 2 as every NMOS source mirrored from it
-* en low: bias lines off
+XMT ta bnd vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ amp tail ~5 uA (1.2 x the bnd diode): slews the Miller cap fast enough to start in < 0.5 us
+
+* NMOS bias line
+XMPB bnd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ copies Iref (~4.3 uA) into the NMOS diode
+XMND bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ bnd diode, ~4.3 uA, L = 2 as every NMOS source mirrored from it
+
+* shutdown of the bias lines
 XMoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: pg to vdd, every PMOS source off
 XMoffn bnd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: bnd to vss, every NMOS source off
-* start-up: d high while bnd is low pulls pg down; bnd rising pulls d low
+
+* start-up
+* The injector pulls pg down while bnd is low. Only the 0.4 uA pull-up flows after start.
 XMsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, two L = 10 in series (~0.4 uA): the only start-up current left after start
 XMsu2 d enb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second half of the weak pull-up
 XMsd d bnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ detector: at bnd it sinks ~10x the weak pull-up, so d falls once current flows
 XMsen d enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ en low: d held low, no injection
 XMsi pg d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ injector: pulls pg down (M1 on) until bnd rises; L = 1 limits the kick
-* ---- outputs
-XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu source 1.75 uA: one unit finger of M1 (1/3 Iref); L = 2; saturated up to iu ~1.3 V
-XMib ibuf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=11 $ ibuf 20 uA = 11.4 unit fingers (W = 32 is the one ratio to change)
+
+* outputs
+XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu source 1.5 uA: one unit finger of M1 (1/3 Iref); L = 2; saturated up to iu ~1.3 V
+XMib ibuf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.33 l=2 ad=10.83 as=10.83 pd=75.24 ps=75.24 nf=13 $ ibuf 20 uA = 13.3 unit fingers of 1.5 uA
 XMibd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ ibuf diode, 20 uA at Vov ~0.1 V; buffer tails mirror it with nfet_01v8, L = 1 (k x 8 um -> k x 20 uA)
 XMibo ibuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: ibuf to vss
-* ---- vmid: reference from a res_high_po divider, vmid = vdd * Rm2/(Rm1+Rm2)
+
+* vmid divider
 XRm1 dtop vmr vss sky130_fd_pr__res_high_po_0p35 l=250 $ upper leg, 250 kohm (divider 5 uA)
 XRm2 vmr vss vss sky130_fd_pr__res_high_po_0p35 l=110 $ lower leg, 110 kohm: vmid = vdd*Rm2/(Rm1+Rm2) = 0.306 vdd = 0.55 V at 1.8 V (the one ratio to change)
 XCm vmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: filters the divider and the input pair's kick-back
-* first stage: PMOS lvt pair (input common mode 0.55 V), NMOS mirror load; output n
-XMTT t1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ first-stage tail 20 uA (~3.8 x Iref): gm sets the loop gain for 10 mV at 120 uA
+
+* vmid buffer, first stage
+XMTT t1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ first-stage tail 17 uA (3.8 x Iref): gm sets the loop gain for 10 mV at 120 uA
 XMI1 o1 vmid t1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ inverting input (feedback); lvt for headroom at vmid = 0.52 V; W*L for offset
 XMI2 n vmr t1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ non-inverting input (reference), matched to MI1
 XML1 o1 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mirror load diode, 10 uA; lvt, L = 4: low Vgs keeps MI1 saturated, high ro for gain
 XML2 n o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mirror load output, matched to ML1
-* class-AB control: floating pair between p and n, biased by translinear loops
-XMSP p pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 5 uA into p: the floating pair carries 2.5 uA each side
-XMSN n bnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 5 uA out of n, equal to MSP
-XMFN p vbn n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ floating NMOS, 2.5 uA; matches MBN2
-XMFP n vbp p vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nf=1 $ floating PMOS, 2.5 uA; matches MBP2
-XMBNS vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2.5 uA into the vbn stack
+
+* class-AB control
+XMSP p pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 4.3 uA into p: the floating pair carries about 2.1 uA each side
+XMSN n bnd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 4.3 uA out of n, equal to MSP
+XMFN p vbn n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ floating NMOS, 2.1 uA; matches MBN2
+XMFP n vbp p vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nf=1 $ floating PMOS, 2.1 uA; matches MBP2
+XMBNS vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2.1 uA into the vbn stack
 XMBN2 vbn vbn nb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica of MFN
 XMBN1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica of MN / 8: vbn = Vgs(MBN1) + Vgs(MBN2) sets MN quiescent
-XMBPS vbp bnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2.5 uA out of the vbp stack
+XMBPS vbp bnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2.1 uA out of the vbp stack
 XMBP2 vbp vbp pb1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nf=1 $ replica of MFP
 XMBP1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nf=1 $ replica of MP / 8: vbp = vdd - Vsg(MBP1) - Vsg(MBP2) sets MP quiescent
-* output stage
-XMP vmid p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ source side: 8 x MBP1 -> ~20 uA quiescent; >250 uA with p down 0.3 V
-XMN vmid n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ sink side: 8 x MBN1 -> ~20 uA quiescent; >250 uA with n up 0.3 V
+
+* vmid output stage
+XMP vmid p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ source side: 8 x MBP1 -> ~17 uA quiescent; >250 uA with p down 0.3 V
+XMN vmid n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ sink side: 8 x MBN1 -> ~17 uA quiescent; >250 uA with n up 0.3 V
 XCcn vmid n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF Miller, sink side
 XCcp vmid p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF Miller, source side
-* en low: vmid parked at vdd (MP fully on), output-stage gates and stacks defined
+
+* shutdown of the vmid buffer
+* Park vmid at vdd when off, so no current flows into a filter returned to vdd.
 XMpk1 p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: p to vss, MP on: vmid = vdd
 XMpk2 n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: n to vss, MN off
 XMpk3 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: vbn to vss

@@ -1,48 +1,7 @@
-* cp: current-steering charge pump with source trim, precharge and clamps.
-*
-* Currents. The bias block sources Iu (1.75 uA tt) into iu; MN0 terminates it.
-* Elementary NMOS E = nfet_01v8 w=1 l=8 (long: matching, flicker, low lambda);
-* iu diode = 4 E, so E carries Iu/4.
-*   sink   = N * Iu          : n-group k = 4*2^k E (N = n[4:0] binary)
-*   DAC    = (48 + t) * Iu/4 : 48 E fixed + t-group k = 2^k E, into the PMOS
-*            diode MPD (16 P); P = pfet_01v8 w=4 l=4
-*   source = N * Iu * (48 + t)/64 : n-group k = 2^k P mirrored from MPD
-* so source/sink = 1 + (t - 16)/64: code 16 = balanced, -25 % at 0, +23.4 % at
-* 31, 1/64 = 1.56 % a step, monotonic by construction (one mirror, summed
-* units). Sink and source n-groups are switched at their gates (pass NMOS from
-* the bias line plus a pull-off device), so the code costs no headroom; N only
-* changes with pre = 1 (band search), where the bias lines have time to settle.
-* pre = 1 opens the pump's two paths into vctl (the pump stops; its currents
-* and bias lines are untouched) and closes the transmission gate vctl-vmid.
-* Trim groups are steered (to the PMOS diode or to vdd), never switched off,
-* so a trim step does not disturb the shared iu line.
-*
-* Steering. inc (PFD dn) steers the source into vctl, else into the dump node
-* dmp; dec (PFD up) steers the sink from vctl, else from dmp. dmp is held at
-* vctl by a rail-to-rail unity-gain buffer (NMOS-input and PMOS-input OTAs in
-* parallel, each able to carry the whole pump current), so the current sources
-* see the same drain voltage whether steered or not.
-*
-* Clamps (both current-threshold comparators feeding a mirror, so that inside
-* the window the clamp transistor's gate sits at its rail: leakage is the off
-* current of one transistor, pA):
-*   low : PMOS pair vctl vs vloref; when the vctl-side current exceeds Iu
-*         (half the tail) the excess is mirrored x36 into vctl (up to ~65 uA).
-*         Onset at vloref, 28 uA about 60 mV below it.
-*   high: NMOS pair vctl vs vhiref; the excess over Iu is mirrored x36 out of
-*         vctl (up to ~75 uA). Onset at vhiref, 28 uA about 40 mV above it.
-*   Levels from one resistor string vdd-RT-vhiref-RM-vloref-RB-vss (5.3 uA):
-*   vloref = vdd*RB/(RT+RM+RB) = 0.362 V, vhiref = vdd*(RM+RB)/(RT+RM+RB) =
-*   1.222 V at vdd = 1.8 V (both track vdd, as the ring's loads do). To move
-*   Vlo change the length of RB alone, to move Vhi that of RT alone
-*   (res_high_po_0p35: about 0.93 kohm a um; each 1 um of RB moves vloref by
-*   about +4 mV, each 1 um of RT moves vhiref by about -3.4 mV).
-* The clamps need no compensation: the filter's C2 at vctl is the dominant pole
-* (checked: no ringing when the pump holds vctl on either clamp).
-*
+* Charge pump
 .subckt cp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vctl vdd vss
 
-* ================= reference mirror and trim DAC =================
+* reference mirror and trim DAC
 XMN0 iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ iu diode, 4 E: Iu/4 per E, Vgs ~0.7 V, gm/Id ~11
 XMT48 vbp iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ DAC fixed part 48 E = 12 Iu (75 % of code-16 current)
 XMT0 dt0 iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ trim bit 0: 1 E = 1/64 of the code-16 DAC current
@@ -51,8 +10,9 @@ XMT2 dt2 iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58
 XMT3 dt3 iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ trim bit 3: 8 E
 XMT4 dt4 iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ trim bit 4: 16 E
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ source reference diode, 16 P: Iu per P at code 16; long for matching and flicker
-* DAC steering: each trim group always conducts and is steered to vbp (bit = 1)
-* or to vdd (bit = 0), so a trim step never moves charge on the iu line
+
+* trim steering
+* Steer every trim group to vbp or to vdd, never off, so a trim step moves no charge on the iu line.
 XMTS0 dt0 t0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vbp; a few mV drop at <= 7 uA
 XMTS1 dt1 t1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vbp; a few mV drop at <= 7 uA
 XMTS2 dt2 t2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vbp; a few mV drop at <= 7 uA
@@ -64,7 +24,7 @@ XMTV2 dt2 tb2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMTV3 dt3 tb3 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vdd (discarded)
 XMTV4 dt4 tb4 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vdd (discarded)
 
-* ================= sink array (N * Iu) =================
+* sink array, N x Iu
 XMS0 ns gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ n0: 1 Iu = 4 E, same E as the iu diode and the DAC
 XMS1 ns gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ n1: 2 Iu
 XMS2 ns gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ n2: 4 Iu
@@ -81,7 +41,7 @@ XMSD2 gn2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMSD3 gn3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down: group off, minimum size
 XMSD4 gn4 nb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down: group off, minimum size
 
-* ================= source array (N * Iu * (48 + t)/64) =================
+* source array, N x Iu x (48 + t)/64
 XMU0 ps gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ n0: 1 P; Vsd,sat ~0.2 V leaves vctl up to 1.25 V at 1.71 V
 XMU1 ps gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ n1: 2 P
 XMU2 ps gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ n2: 4 P
@@ -98,8 +58,7 @@ XMUU2 gp2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 XMUU3 gp3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up: group off, minimum size
 XMUU4 gp4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up: group off, minimum size
 
-* ================= code logic (static) =================
-* nb_k = not n_k (sink pull-downs), tb_k = not t_k (DAC discard switches)
+* code inverters
 XIP pre vss vss vdd vdd preb sky130_fd_sc_hd__inv_1 $ preb for the TG's PMOS
 XIN0 n0 vss vss vdd vdd nb0 sky130_fd_sc_hd__inv_1 $ code inverter
 XIN1 n1 vss vss vdd vdd nb1 sky130_fd_sc_hd__inv_1 $ code inverter
@@ -112,13 +71,8 @@ XIT2 t2 vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_1 $ trim complement
 XIT3 t3 vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1 $ trim complement
 XIT4 t4 vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1 $ trim complement
 
-* ================= steering switches =================
-* Every steering switch is the same transmission gate (n w=1, p w=2, l=0.15), on
-* the source side as on the sink side: below about 1 V its NMOS half conducts,
-* in triode, so both sides switch at the same gate level of their (identical)
-* PFD drive and the common nodes ps and ns follow vctl; above, the PMOS half
-* takes over. (A plain PMOS source switch sits in saturation at low vctl and
-* turns at a gate level near ground, far from the sink's: a timing skew.)
+* steering switches
+* Use the same transmission gate on both sides, because a plain PMOS source switch turns at a gate level far from the sink's and skews the timing.
 XMW1 ps inc psv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source into vctl (inc=1), n half; small: little channel charge
 XMW1P ps incb psv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source into vctl, p half: carries it near 1.25 V
 XMW2 ps incb psd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source into dump (inc=0), n half
@@ -128,15 +82,15 @@ XMW3P nsv decb ns vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XMW4 nsd decb ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink from dump (dec=0), n half
 XMW4P nsd dec ns vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink from dump, p half
 
-* ================= precharge: pump stopped, vctl tied to vmid =================
-* pre opens the pump's two paths into vctl (static series switches), so the
-* bias lines see no change when pre falls; the dump paths stay as they are.
+* precharge, vctl tied to vmid
+* Open the series switches on pre, not the steering, so the bias lines see no step when pre falls.
 XMQ1 psv pre vctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source path TG, p half: conducts at high vctl; open when pre = 1
-XMQ1N psv preb vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source path TG, n half: conducts at low vctl; ~10 mV at 28 uA
+XMQ1N psv preb vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source path TG, n half: conducts at low vctl; ~10 mV at 24 uA
 XMQ2 nsv preb vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink path TG, n half: conducts at low vctl; open when pre = 1
 XMQ2P nsv pre vctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink path TG, p half: conducts at high vctl
-* matched dummies, always on, in the dump paths: both steering states then
-* present the same drop, so ps and ns do not move when the pump steers
+
+* dump path dummies
+* Keep these always on, so both steering states see the same drop and ps and ns stay put.
 XMQ3 psd vss dmp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy of MQ1
 XMQ3N psd vdd dmp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy of MQ1N
 XMQ4 nsd vdd dmp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy of MQ2
@@ -144,37 +98,32 @@ XMQ4P nsd vss dmp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 XMRN vctl pre vmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pre: ~100 ohm at vmid 0.55 V, << R of the filter
 XMRP vctl preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pre: keeps the TG low-ohmic should vmid move up to ~1 V
 
-* ================= auxiliary bias =================
+* auxiliary bias
 XMNA vbpa iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ Iu into the aux PMOS diode
 XMPA vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 $ aux PMOS diode: Iu; l=1 keeps the tails small
 XMPB vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 $ Iu into the aux NMOS diode
 XMNB vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aux NMOS diode: Iu
 
-* ================= dump buffer: dmp follows vctl =================
-* PMOS-input half works for vctl 0 .. ~1.0 V, NMOS-input half for ~0.7 V .. vdd;
-* each tail (28 uA) carries the whole sink or source current when a pulse
-* runs long; the MIM cap on dmp absorbs the short pulses. The dump's offset
-* matters: each steering event shares (C(ps) + C(ns)) x (dmp - vctl), about
-* 0.2 pF x offset, with vctl once a cycle (1 mV ~ 0.2 fC ~ 9 ps of phase).
-XMBPT tp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 m=16 $ tail 16 Iu = 28 uA
+* dump buffer, dmp follows vctl
+* Keep its offset small, because each steering event shares about 0.2 pF x offset with vctl (1 mV is about 9 ps of phase).
+XMBPT tp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 m=16 $ tail 16 Iu = 24 uA: carries the whole pump current when a pulse runs long
 XMBP1 bd1 vctl tp vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=2 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 m=2 $ + input; lvt, wide: small Vsg, input range up to ~1 V; 10 % wider than MBP2: cancels the systematic offset (dmp within ~1.5 mV of vctl at 0.3..0.55 V)
 XMBP2 dmp dmp tp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 $ - input = output (unity gain); l=2 for low lambda
 XMBN3 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ mirror load; lvt leaves the pair Vsd at vctl 0.3 V; l=4 for low systematic offset
 XMBN4 dmp bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ mirror load output
-XMBNT tn vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ tail 16 Iu = 28 uA
+XMBNT tn vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ tail 16 Iu = 24 uA: carries the whole pump current when a pulse runs long
 XMBN1 be1 vctl tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ + input; lvt for range down to ~0.6 V
 XMBN2 dmp dmp tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ - input = output
 XMBP3 be1 be1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ mirror load; lvt leaves the pair Vds at vctl 1.25 V
 XMBP4 dmp be1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ mirror load output
-XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: a 1 ns, 28 uA pulse moves dmp by 35 mV
+XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: a 1 ns, 24 uA pulse moves dmp by 30 mV
 
-* ================= clamp references =================
-* 5.3 uA string (10 uW); vloref = 0.362 V, vhiref = 1.222 V at vdd = 1.8 V
-XRT vdd vhiref vss sky130_fd_pr__res_high_po_0p35 l=114 $ RT: sets Vhi (one length); 0.35 um wide: least area for a 360 kohm string
+* clamp references
+XRT vdd vhiref vss sky130_fd_pr__res_high_po_0p35 l=114 $ RT: sets Vhi, about -3.4 mV a um; 5.3 uA string, 0.35 um wide: least area
 XRM vhiref vloref vss sky130_fd_pr__res_high_po_0p35 l=170 $ RM: between the two levels
-XRB vloref vss vss sky130_fd_pr__res_high_po_0p35 l=71 $ RB: sets Vlo (one length)
+XRB vloref vss vss sky130_fd_pr__res_high_po_0p35 l=71 $ RB: sets Vlo = 0.362 V at 1.8 V, about +4 mV a um
 
-* ================= low clamp: sources into vctl below vloref =================
+* low clamp, sources below vloref
 XMLT lt vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 m=2 $ tail 2 Iu
 XMLA la vctl lt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vctl side; lvt: input range at 0.3 V
 XMLB vss vloref lt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference side
@@ -182,9 +131,9 @@ XMLN1 la la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XMLN2 ld la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it into ld
 XMLTH ld vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 $ threshold Iu = half the tail: no output until vctl < vloref
 XMLD ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries the excess over the threshold
-XMLC vctl ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 $ x36 into vctl: up to ~65 uA; gate at vdd inside the window
+XMLC vctl ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 $ x36 into vctl: up to ~56 uA; gate at vdd inside the window
 
-* ================= high clamp: sinks from vctl above vhiref =================
+* high clamp, sinks above vhiref
 XMHT ht vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ tail 2 Iu
 XMHA ha vctl ht vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vctl side
 XMHB vdd vhiref ht vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
@@ -192,5 +141,5 @@ XMHP1 ha ha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XMHP2 hd ha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it into hd
 XMHTH hd vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold Iu = half the tail
 XMHD hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries the excess over the threshold
-XMHC vctl hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=36 $ x36 out of vctl: up to ~75 uA; gate at vss inside the window
+XMHC vctl hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=36 $ x36 out of vctl: up to ~64 uA; gate at vss inside the window
 .ends

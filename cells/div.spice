@@ -1,95 +1,28 @@
-* div: programmable divide-by-N, N = n[4:0] = 10..16 (n0 LSB), for the PLL feedback.
-*
-* Topology
-*   Front end (full rate): a 2/3 dual-modulus prescaler of two true-single-phase-
-*   clock (TSPC) flip-flops with the logic merged into their first stage:
-*   Q1+ = NOR(Q1, Q2), Q2+ = Q1 AND mc. mc = 0: Q1 toggles (divide by 2);
-*   mc = 1 at an edge where Q1 = 1: one extra state (divide by 3).
-*   TSPC flop: stage 1 p-latch (transparent while its clock is low, gives NOT D),
-*   stage 2 n-precharge (evaluates at the rising edge), stage 3 n-latch; the
-*   output node is the complement of the sampled D. In stage 1 the data PMOS sit
-*   at vdd and the clock PMOS next to the output x (see "Charge sharing" below).
-*   Back end (prescaler rate, one tick a prescaler period): cclk = q1b through two
-*   inverters (rises as Q1 falls, at the same clk edge where the prescaler samples
-*   mc). A Johnson counter J1..J4 divides the prescaler by P = n[4:1] = 5..8:
-*   three stages (P = 5, 6) or four (P = 7, 8), odd P by NOR feedback of the last
-*   two stages. mc = s AND J2 AND NOT J3 is high for one prescaler period a cycle
-*   when N is odd, so N = 2P + n0.
-*   J1..J4 and the three shadow flops are static transmission-gate master-slave
-*   flops with keepers (revision 2, see "Slow clocks" below); only the two prescaler
-*   flops F1, F2 at the full clock rate are TSPC. J2..J4 are clocked by cclk and
-*   cclkb2 (their own inverter from cclk), the shadows by j1 and outb (= NOT j1).
-*   Self-correction: J3 takes J2 AND (J1 OR J3) instead of J2, which equals J2 on
-*   every state of the main cycles and removes every parasitic Johnson cycle.
-*   Mode bits k4 = n4 | n2&n1 (four stages), o = n1 (P odd), s = n0 (N odd) sit
-*   in shadow flops clocked by j1: they load as out rises (state 1000), where the
-*   next transition and mc are the same for every N, so a new N applies from the
-*   next output period on, with no short or long period.
-*   Both claims (from any of the 2^9 states of the logic the count is right after
-*   at most 2 output periods; every pair of N with a change at every time gives
-*   only old-N and new-N periods) were checked exhaustively on a cycle model of
-*   this logic, and on transistors by the divider bench.
-*   out = j1 through two inverters: one rising edge every N clk periods.
-*   rstb low resets synchronously: it forces J1's D to 0; with the prescaler
-*   running (it needs no reset: its fourth state Q1 = Q2 = 1 leaves at the next
-*   edge) the counter reaches 0000 within four prescaler periods; out stays low
-*   and mc = 0 (divide by 2) while rstb is low. Hold rstb low >= 10 ns.
-*
-* Slow clocks (revision 2: the divider miscounted with a 150..330 MHz clock when hot)
-* Two causes, both in dynamic TSPC nodes; the logic is unchanged.
-* 1) Charge sharing in stage 1 of every TSPC flop (divide by N/2 at 190 MHz).
-*   The first version had the clock PMOS at vdd and the data PMOS between it and x.
-*   While the clock is high, the node between them (a1) sits at vdd; when a data
-*   input falls in that phase (F1: its own q1b, one gate after the edge; F2: q1;
-*   J2..J4: j1, d3b, j3, one flop delay after the cclk edge) the data PMOS turns on
-*   and shares a1's charge onto x, which was low: x rose to about 0.7 V (ss, 125 C),
-*   the evaluate NMOS of stage 2 half turned on and discharged y within about 1 ns,
-*   so the output flipped back inside the same high phase. F1 toggled twice a clk
-*   period: the prescaler divided by 1 and the divider by P = N/2 (N = 10 counted 5
-*   at ss 125 C, 4 at tt 125 C, clk 190 MHz, in the scratch runs). Above about
-*   1 GHz the high phase ends and y is precharged before it has fallen, so fast
-*   clocks counted right. The clock PMOS now sits next to x (same devices, same
-*   widths, same clk load): x is cut off from a1 while the clock is high and stays low.
-* 2) Leakage in the back-end TSPC flops (N = 11 counted 9 at ff 125 C, 150 MHz, after
-*   fix 1). cclk stays high for up to 3 clk periods (the /3 state: 20 ns at 150 MHz)
-*   and j1 for up to 8 (53 ns). Over that time the off clock PMOS leaked J2's floating
-*   x node up until stage 2 discharged and j2b rose 10 ns after the edge: one extra
-*   counter step. The shadow output sb drifted from 0 to 0.74 V in its hold. These
-*   flops are now static (as J1 was): 16 devices each instead of 9, and the J2/J4
-*   true-output inverters are gone (the static flops give both polarities).
-*   F1, F2 hold a dynamic node for at most half a clk period (3.3 ns at 150 MHz),
-*   which holds at ff 125 C (their x leaks up no faster than J2's did: about 10 ns).
-*
-* Sizes: L = 0.15 um (minimum) everywhere, for speed. Junction areas on every
-* device: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger).
-* clk pin: 2 x (PMOS 2.0 + PMOS 1.5 + NMOS 1.5 + NMOS 1.0) = 12 um of gate,
-* about 14 fF switched (the divider bench prints clk_cap_ff); revision 2 keeps it
-* (13.0 fF at tt 650 MHz from the net charge of the rising edges, scratch run).
-* Devices: 188 (148 before revision 2).
-
+* Divide-by-N
 .subckt div clk n0 n1 n2 n3 n4 rstb out vdd vss
 
-*** F1: prescaler flop 1, D1 = Q1b AND Q2b (= NOR(Q1,Q2)); output node q1b = NOT Q1
-* stage 1: x1 = NAND(q1b, q2b), pulled up only while clk is low
+* prescaler flop F1, D1 = NOR(Q1, Q2)
+* Keep the clock PMOS next to x1, because with the data PMOS there charge sharing lifted x1 and F1 toggled twice a period at slow clocks.
+* stage 1, p-latch
 XP11 x1 clk a1 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ clock gate of the p-latch, next to x1 (isolates x1 from a1 while clk is high: no charge sharing lifts x1); wide so x1 rises within the low half period at 2.1 GHz
 XP12 a1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ data pull-up at vdd, in series with the clock PMOS: same width
 XP13 a1 q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ second NAND input, parallel to XP12, same width
 XN11 x1 q1b b1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ two NMOS in series: 1.0 um each pulls x1 down as fast as the PMOS pull it up
 XN12 b1 q2b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ series partner of XN11
-* stage 2: y1 precharged high while clk is low, falls at the rising edge when x1 is high
+* stage 2, precharge and evaluate
 XP14 y1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ precharge: y1 back high within the low half period
 XN13 y1 x1 c1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ evaluate stack stronger than stage 3's: y1 falls before q1b dips (limits the TSPC output glitch)
 XN14 c1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ clock foot of the evaluate stack, same width
-* stage 3: q1b = NOT y1 while clk is high, held while clk is low
+* stage 3, n-latch
 XP15 q1b y1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives q1b (two NAND inputs, inverter, clock buffer: about 8 fF)
 XN15 q1b clk d1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ weaker than stage 2's stack so the glitch on q1b stays shallow
 XN16 d1 y1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ series partner of XN15
 
-*** inverter q1b -> q1 (the true Q1 for F2's AND)
+* true Q1 for F2
 XP17 q1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives only F2's two stage-1 gates (about 4 fF)
 XN17 q1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half the PMOS width: equal rise and fall
 
-*** F2: prescaler flop 2, D2 = Q1 AND mc; output node q2b = NOT Q2
+* prescaler flop F2, D2 = Q1 AND mc
 XP21 x2 clk a2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XP11: clock PMOS next to x2
 XP22 a2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XP12
 XP23 a2 mc vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XP13 (mc is static for a whole prescaler period)
@@ -102,7 +35,7 @@ XP25 q2b y2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XN25 q2b clk d2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as XN15
 XN26 d2 y2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ as XN16
 
-*** counter clock: cclk = q1b through two inverters (rises as Q1 falls, once a prescaler period)
+* counter clock from q1b
 XPCA cclkb q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small: about 2 fF on q1b; drives inverter B and the J1 flop's cclkb gates
 XNCA cclkb q1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half the PMOS width: equal edges
 XPCB cclk cclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives the four static J flops' clock gates and the cclkb2 inverter (about 15 fF)
@@ -110,8 +43,9 @@ XNCB cclk cclkb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 XPCC cclkb2 cclk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ cclkb2 = NOT cclk for the static J2..J4 (about 7 um of TG and keeper gates), off q1b's load
 XNCC cclkb2 cclk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ half the PMOS width: equal edges
 
-*** J1: static transmission-gate master-slave flop (glitch-free: j1 clocks the shadows and makes out)
-* master, transparent while cclk is low: m = fd1
+* counter flop J1, static master-slave
+* Use static flops in the counter and shadows, because a dynamic node leaked over the long cclk and j1 phases at 150 MHz, 125 C.
+* master, open while cclk is low
 XNM1 m cclkb fd1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half
 XPM1 m cclk fd1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPM2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter
@@ -120,7 +54,7 @@ XPM3 mk mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XPM4 m cclkb mk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock PMOS: minimum size
 XNM3 m cclk ml vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock NMOS: minimum size
 XNM4 ml mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper NMOS: minimum size
-* slave, transparent while cclk is high: s = NOT fd1 (= J1b), j1 = NOT s
+* slave, open while cclk is high
 XNS1 s cclk mb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave transmission gate, NMOS half
 XPS1 s cclkb mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ slave transmission gate, PMOS half
 XPS2 j1 s vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ slave inverter drives j1: three shadow clock pins, out's inverter, J2, logic (about 20 fF)
@@ -130,7 +64,7 @@ XPS4 s cclk sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XNS3 s cclkb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNS4 sl j1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
 
-* J2: static transmission-gate master-slave flop (as J1), D = j1, clock cclk/cclkb2; j2b = NOT D sampled (slave node), j2 = D sampled. Static: the cclk high phase lasts up to 3 clk periods (20 ns at 150 MHz), too long for a TSPC node at 125 C.
+* counter flop J2, D = j1
 XNJ2M1 J2m cclkb2 j1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
 XPJ2M1 J2m cclk j1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPJ2M2 J2mb J2m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
@@ -147,7 +81,8 @@ XPJ2S3 J2sk j2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XPJ2S4 j2b cclk J2sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
 XNJ2S3 j2b cclkb2 J2sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNJ2S4 J2sl j2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
-* J3: static transmission-gate master-slave flop (as J1), D = d3b, clock cclk/cclkb2; j3 = NOT D sampled (slave node), j3n = D sampled. Static: the cclk high phase lasts up to 3 clk periods (20 ns at 150 MHz), too long for a TSPC node at 125 C. j3 = J2 AND (J1 OR J3) (self-correction).
+
+* counter flop J3, D = d3b, stores its complement
 XNJ3M1 J3m cclkb2 d3b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
 XPJ3M1 J3m cclk d3b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPJ3M2 J3mb J3m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
@@ -164,7 +99,8 @@ XPJ3S3 J3sk j3n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XPJ3S4 j3 cclk J3sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
 XNJ3S3 j3 cclkb2 J3sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNJ3S4 J3sl j3n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
-* J4: static transmission-gate master-slave flop (as J1), D = j3, clock cclk/cclkb2; j4b = NOT D sampled (slave node), j4 = D sampled. Static: the cclk high phase lasts up to 3 clk periods (20 ns at 150 MHz), too long for a TSPC node at 125 C.
+
+* counter flop J4, D = j3
 XNJ4M1 J4m cclkb2 j3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
 XPJ4M1 J4m cclk j3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPJ4M2 J4mb J4m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
@@ -182,9 +118,8 @@ XPJ4S4 j4b cclk J4sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XNJ4S3 j4b cclkb2 J4sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNJ4S4 J4sl j4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
 
-*** feedback (Johnson twist with tap and odd-length choice, plus synchronous reset)
-* fd1 = NOT(m1&J4 | m2&J3 | m3&J2 | rb), m1 = k4, m2 = NOT k4 | o, m3 = NOT k4 & o, rb = NOT rstb
-* (= rstb AND NOT(k4 ? J4 | o&J3 : J3 | o&J2)): one gate level; four-high PMOS stack, so wide
+* Johnson feedback and synchronous reset
+* fd1 = NOT(k4 & J4 | m2 & J3 | m3 & J2 | NOT rstb)
 XNF1 fa k4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ branch m1&J4, series pair
 XNF2 fd1 j4 fa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ branch m1&J4
 XNF3 fb m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ branch m2&J3, series pair
@@ -201,14 +136,16 @@ XPF6 f3 j2 f2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XPF7 fd1 rb f3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ PMOS group 4 (reset)
 XPRB rb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ reset inverter, static input
 XNRB rb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the PMOS width: equal edges
-* self-correction: d3b = NOT(J2 & (J1 | J3)); J3 flop stores its complement, so j3 = J2 & (J1 | J3)
+
+* self-correction, j3 = J2 AND (J1 OR J3)
 XNG1 ga j1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ OAI21: J1 or J3, parallel
 XNG2 ga j3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ OAI21: J1 or J3, parallel
 XNG3 d3b j2 ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ OAI21: series J2
 XPG1 d3b j2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ OAI21 pull-up J2
 XPG2 gb j1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ OAI21 pull-up J1 series J3: wider
 XPG3 d3b j3 gb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ OAI21 pull-up J1 series J3: wider
-* prescaler control: mc = NOR(sb, J2b, J3) = s & J2 & NOT J3, high in state 110(0) only
+
+* prescaler control, mc = s AND J2 AND NOT J3
 XPC1 ca sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ three PMOS in series: wide enough to raise mc (about 5 fF) within a prescaler period
 XPC2 cb j2b ca vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ series PMOS
 XPC3 mc j3 cb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ series PMOS
@@ -216,32 +153,56 @@ XNC1 mc sb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XNC2 mc j2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ NOR pull-down
 XNC3 mc j3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ NOR pull-down
 
-*** shadow mode register: static flops clocked by j1 (outb its complement), load as out rises (end of cycle)
-* kd = NOT(n2&n1 | n4) = NOT k4 for the new N
-XNK1 ka n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 series pair, static inputs: small
-XNK2 kd n1 ka vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 series pair
-XNK3 kd n4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 n4 branch
-XPK1 kb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up, static inputs: small
-XPK2 kb n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up
-XPK3 kd n4 kb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up series n4
-* SK: static transmission-gate master-slave flop (as J1), D = kd, clock j1/outb; k4 = NOT D sampled (slave node), k4n = D sampled. Static: it holds for up to 8 clk periods (53 ns at 150 MHz). Clock j1 with outb (= NOT j1, the output inverter) as its complement.
-XNSKM1 SKm outb kd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
-XPSKM1 SKm j1 kd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
-XPSKM2 SKmb SKm vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
-XNSKM2 SKmb SKm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master inverter, half the PMOS width
-XPSKM3 SKmk SKmb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper (tristate, on while the clock is high): minimum size
-XPSKM4 SKm outb SKmk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock PMOS: minimum size
-XNSKM3 SKm j1 SKml vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock NMOS: minimum size
-XNSKM4 SKml SKmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper NMOS: minimum size
-XNSKS1 k4 j1 SKmb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave transmission gate, NMOS half (open while the clock is high)
-XPSKS1 k4 outb SKmb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ slave transmission gate, PMOS half
-XPSKS2 k4n k4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slave inverter: drives the keeper and a few gates
-XNSKS2 k4n k4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave inverter, half the PMOS width
-XPSKS3 SKsk k4n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper (tristate, on while the clock is low): minimum size, holds the slave node statically
-XPSKS4 k4 j1 SKsk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
-XNSKS3 k4 outb SKsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
-XNSKS4 SKsl k4n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
-* SO: static transmission-gate master-slave flop (as J1), D = n1, clock j1/outb; ob = NOT D sampled (slave node), obn = D sampled. Static: it holds for up to 8 clk periods (53 ns at 150 MHz). Clock j1 with outb (= NOT j1, the output inverter) as its complement.
+* shadow mode register, loaded as out rises
+* Sample the raw n pins in four like flops and decode k4 after them, because decoding before the flop gave k4 a longer setup than o and s, and a change of N near out's edge loaded a mixed mode.
+
+* shadow flop S4, n4
+XNS4M1 S4m outb n4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
+XPS4M1 S4m j1 n4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
+XPS4M2 S4mb S4m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
+XNS4M2 S4mb S4m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master inverter, half the PMOS width
+XPS4M3 S4mk S4mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper (tristate, on while the clock is high): minimum size
+XPS4M4 S4m outb S4mk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock PMOS: minimum size
+XNS4M3 S4m j1 S4ml vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock NMOS: minimum size
+XNS4M4 S4ml S4mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper NMOS: minimum size
+XNS4S1 s4b j1 S4mb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave transmission gate, NMOS half (open while the clock is high)
+XPS4S1 s4b outb S4mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ slave transmission gate, PMOS half
+XPS4S2 s4 s4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slave inverter: drives the keeper and a few gates
+XNS4S2 s4 s4b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave inverter, half the PMOS width
+XPS4S3 S4sk s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper (tristate, on while the clock is low): minimum size, holds the slave node statically
+XPS4S4 s4b j1 S4sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
+XNS4S3 s4b outb S4sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
+XNS4S4 S4sl s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
+
+* shadow flop S2, n2
+XNS2M1 S2m outb n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
+XPS2M1 S2m j1 n2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
+XPS2M2 S2mb S2m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
+XNS2M2 S2mb S2m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master inverter, half the PMOS width
+XPS2M3 S2mk S2mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper (tristate, on while the clock is high): minimum size
+XPS2M4 S2m outb S2mk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock PMOS: minimum size
+XNS2M3 S2m j1 S2ml vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper clock NMOS: minimum size
+XNS2M4 S2ml S2mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ master keeper NMOS: minimum size
+XNS2S1 s2b j1 S2mb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave transmission gate, NMOS half (open while the clock is high)
+XPS2S1 s2b outb S2mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ slave transmission gate, PMOS half
+XPS2S2 s2 s2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slave inverter: drives the keeper and a few gates
+XNS2S2 s2 s2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ slave inverter, half the PMOS width
+XPS2S3 S2sk s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper (tristate, on while the clock is low): minimum size, holds the slave node statically
+XPS2S4 s2b j1 S2sk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
+XNS2S3 s2b outb S2sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
+XNS2S4 S2sl s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
+
+* k4 = n4 OR (n2 AND n1) of the sampled bits
+XNK1 ka s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 series pair, inputs from the shadow flops: small
+XNK2 kd obn ka vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 series pair
+XNK3 kd s4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ AOI21 n4 branch
+XPK1 kb s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up, inputs from the shadow flops: small
+XPK2 kb obn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up
+XPK3 kd s4 kb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ AOI21 pull-up series n4
+XPK4 k4 kd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ k4 driver: six gates of the feedback and mode lines (about 6 fF)
+XNK4 k4 kd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half the PMOS width
+
+* shadow flop SO, odd P
 XNSOM1 SOm outb n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
 XPSOM1 SOm j1 n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPSOM2 SOmb SOm vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
@@ -258,7 +219,8 @@ XPSOS3 SOsk obn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XPSOS4 ob j1 SOsk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
 XNSOS3 ob outb SOsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNSOS4 SOsl obn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
-* SS: static transmission-gate master-slave flop (as J1), D = n0, clock j1/outb; sb = NOT D sampled (slave node), sbn = D sampled. Static: it holds for up to 8 clk periods (53 ns at 150 MHz). Clock j1 with outb (= NOT j1, the output inverter) as its complement.
+
+* shadow flop SS, odd N
 XNSSM1 SSm outb n0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ master transmission gate, NMOS half (open while the clock is low)
 XPSSM1 SSm j1 n0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ master transmission gate, PMOS half
 XPSSM2 SSmb SSm vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ master inverter: drives the slave gate and the slave node's load
@@ -275,7 +237,8 @@ XPSSS3 SSsk sbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XPSSS4 sb j1 SSsk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock PMOS: minimum size
 XNSSS3 sb outb SSsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper clock NMOS: minimum size
 XNSSS4 SSsl sbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slave keeper NMOS: minimum size
-* mode lines: m2 = NAND(k4, ob) = NOT k4 | o, m3 = NOR(k4, ob) = NOT k4 & o (static between loads)
+
+* mode lines, m2 = NOT k4 OR o, m3 = NOT k4 AND o
 XPD1 m2 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ NAND2 pull-up
 XPD2 m2 ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ NAND2 pull-up
 XND1 m2 k4 da vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ NAND2 series
@@ -285,7 +248,7 @@ XPD4 m3 ob db vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XND3 m3 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR2 pull-down
 XND4 m3 ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR2 pull-down
 
-*** output: one rising edge every N clk periods
+* output inverters
 XPO1 outb j1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ first output inverter; outb is also the shadow flops' complementary clock (about 7 um of gates)
 XNO1 outb j1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ half the PMOS width: equal edges
 XPO2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives the PFD's fb input and wire (about 10 fF) with sharp edges

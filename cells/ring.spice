@@ -1,26 +1,7 @@
-* ring: two-stage differential ring oscillator, no tail source, SKY130.
-* Delay cell (after "Phase noise of two-stage cross-coupled pair unsaturated ring
-* oscillators, and their use in a second-order sigma-delta time-to-digital
-* converter", section 2.4, top cross-coupled pair cell): NMOS input pair with
-* sources on vss, LVT PMOS cross-coupled pair at the top, LVT PMOS triode loads
-* with gate on vctl, plus a fixed diode-connected LVT PMOS load on each output.
-* vctl up -> loads weaker -> swing larger -> ring slower (Kvco < 0).
-* Ring: stage 2 inputs = stage 1 outputs; stage 1 inputs = stage 2 outputs crossed
-* (the one inversion a differential two-stage ring needs).
-* Band bank: on each of the four outputs, MIM caps of 1, 2, 4, 8 units (unit 4 um x
-* 4 um, about 34 fF) from the output to an NMOS switch to vss, gate = b bit
-* (b = 1 puts the cap in; code 0 is the fastest band). Off-state node: a small PMOS
-* keeper (gate = b) ties the switch side of the cap to its output node, so the off
-* switch sees the output's own DC level: its drain never swings below vss (no
-* forward junction, no reverse conduction) nor above vdd (no overstress).
-* Each output carries an estimated wire load CW (15 fF + 2 fF for each of its 4
-* switches = 23 fF), a plain capacitor labelled as such, until the layout exists.
-* Sizes (reasons beside each device) come from scratch runs over tt/ss/ff at -40 and
-* 125 C: the oscillator bench prints the figures.
-* The repeated band-bank lines were first written out by a short design script; this
-* file is the source from then on and is edited by hand.
+* Ring oscillator
 .subckt ring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss
-* --- stage 1, inputs from stage 2 crossed
+* stage 1, inputs from stage 2 crossed
+* The delay cell follows "Phase noise of two-stage cross-coupled pair unsaturated ring oscillators, and their use in a second-order sigma-delta time-to-digital converter", section 2.4.
 XMN1A o1n o2n vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input: gm sets f (about gm/2piC); L 2x min for flicker; W small enough that the common mode stays stable
 XMN1B o1p o2p vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input, matched to MN1A
 XMX1A o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair: near-threshold at the high common mode, so wide; gm must beat load+diode at vctl=0 (start) and be >~gm_n/2 (common mode); LVT minimum L
@@ -29,7 +10,8 @@ XML1A o1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.
 XML1B o1n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load, matched to ML1A
 XMD1A o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load: keeps the ring running with vctl at vdd (no latch), clamps the low level, steadies the common mode; linearises s
 XMD1B o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load, matched to MD1A
-* --- stage 2, inputs from stage 1
+
+* stage 2, inputs from stage 1
 XMN2A o2n o1p vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input: gm sets f (about gm/2piC); L 2x min for flicker; W small enough that the common mode stays stable
 XMN2B o2p o1n vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input, matched to MN2A
 XMX2A o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair: near-threshold at the high common mode, so wide; gm must beat load+diode at vctl=0 (start) and be >~gm_n/2 (common mode); LVT minimum L
@@ -38,7 +20,9 @@ XML2A o2p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.
 XML2B o2n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load, matched to ML2A
 XMD2A o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load: keeps the ring running with vctl at vdd (no latch), clamps the low level, steadies the common mode; linearises s
 XMD2B o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load, matched to MD2A
-* --- band bank on o1p
+
+* band bank on o1p
+* These lines were first written by a short design script and are edited by hand since.
 XCo1p0 o1p o1p_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo1p0 o1p_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1p0 o1p_0 b0 o1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
@@ -52,7 +36,8 @@ XCo1p3 o1p o1p_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 
 XMSo1p3 o1p_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1p3 o1p_3 b3 o1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
 CWo1p o1p vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
-* --- band bank on o1n
+
+* band bank on o1n
 XCo1n0 o1n o1n_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo1n0 o1n_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1n0 o1n_0 b0 o1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
@@ -66,7 +51,8 @@ XCo1n3 o1n o1n_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 
 XMSo1n3 o1n_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1n3 o1n_3 b3 o1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
 CWo1n o1n vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
-* --- band bank on o2p
+
+* band bank on o2p
 XCo2p0 o2p o2p_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo2p0 o2p_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo2p0 o2p_0 b0 o2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
@@ -80,7 +66,8 @@ XCo2p3 o2p o2p_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 
 XMSo2p3 o2p_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo2p3 o2p_3 b3 o2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
 CWo2p o2p vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
-* --- band bank on o2n
+
+* band bank on o2n
 XCo2n0 o2n o2n_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo2n0 o2n_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo2n0 o2n_0 b0 o2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small

@@ -73,17 +73,92 @@ def test_osc_dead_step_and_garbled_file(tmp_path):
         osc.Segments(path, [0.3], seg, 1.8)
 
 
-# --- div: miscounted output periods (the bench's --selftest has more cases)
+# --- div: miscounted output periods, code changes on the n pins
 
-def test_div_judge_known_answers():
-    assert div.selftest() == 0
-    period = 1e-9
-    clk = np.arange(0, 300) * period + 0.3e-9
-    out = clk[5::13] - 0.1e-9
+def div_edges(plan, period=1e-9, first=5):
+    """Clock edges and output edges of a divider that counts plan = [(count, periods)]."""
+    clk = np.arange(0, 600) * period + 0.3 * period
+    edges, k = [], first
+    for count, periods in plan:
+        for _ in range(periods):
+            edges.append(clk[k] - 0.1 * period)
+            k += count
+    edges.append(clk[k] - 0.1 * period)
+    return clk, np.array(edges)
+
+
+def test_div_judge_steady_counts():
+    clk, out = div_edges([(13, 12)])
     assert div.judge(clk, out, [(0.0, 13)], 0.0)[0] == 0
-    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] > 0      # counted 13 where 12 was asked
-    out2 = clk[5::26] - 0.1e-9                                 # a divider dividing by twice N
-    assert div.judge(clk, out2, [(0.0, 13)], 0.0)[0] > 0
+    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] > 0           # counted 13 where 12 was asked
+    clk, out = div_edges([(26, 8)])
+    assert div.judge(clk, out, [(0.0, 13)], 0.0)[0] > 0           # dividing by twice N
+
+
+def test_div_judge_straddling_period():
+    clk, out = div_edges([(12, 10), (13, 8)])
+    change = out[10] + 5e-9                                        # inside the first period of 13
+    errors, got = div.judge(clk, out, [(0.0, 0.0, 12), (change, change + 50e-12, 13)], 0.0)
+    assert errors == 0 and got[12] == [12] * 7 and got[13] == [13] * 7
+    clk, out = div_edges([(12, 10), (14, 1), (13, 8)])             # neither old nor new
+    errors, _ = div.judge(clk, out, [(0.0, 12), (out[10] + 5e-9, 13)], 0.0)
+    assert errors == 1
+
+
+def test_div_judge_late_load_only_within_guard():
+    clk, out = div_edges([(12, 11), (13, 8)])                      # one more old period
+    near = out[11] - 0.5e-9                                        # pins change 0.5 ns before out rises
+    assert div.judge(clk, out, [(0.0, 12), (near, 13)], 0.0)[0] == 0
+    far = out[9] + 5e-9                                            # mid-period: the next one must be new
+    assert div.judge(clk, out, [(0.0, 12), (far, 13)], 0.0)[0] == 1
+
+
+def test_div_judge_swapped_order_and_too_few_periods():
+    clk, out = div_edges([(13, 10), (12, 8)])
+    assert div.judge(clk, out, [(0.0, 12), (out[10] + 5e-9, 13)], 0.0)[0] >= 14
+    clk, out = div_edges([(12, 10), (13, 8)])
+    assert div.judge(clk, out, [(0.0, 13), (out[10] + 5e-9, 12)], 0.0)[0] >= 14
+    clk, out = div_edges([(12, 4)])
+    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] == div.JUDGE_MIN - 1
+
+
+def code_pins(t, timeline, vdd=1.8, skew=0.0):
+    """n0..n4 for timeline = [(t_change, N)]; bit k lags by k * skew."""
+    pins = []
+    for k in range(5):
+        level = np.zeros_like(t)
+        for t_c, n in timeline:
+            level = np.where(t >= t_c + k * skew, vdd * ((n >> k) & 1), level)
+        pins.append(level)
+    return pins
+
+
+def test_div_pin_changes_from_the_pins_own_edges():
+    t = np.arange(0, 200e-9, 5e-12)
+    loads = [(5e-9, 13), (65e-9, 10)]
+    pins = code_pins(t, [(0.0, 13), (65.3e-9, 10)], skew=40e-12)
+    changes = div.pin_changes(t, pins, loads, 1.8)
+    assert changes[0][2] == 13 and changes[1][2] == 10
+    assert changes[1][0] == pytest.approx(65.3e-9, abs=10e-12)     # 13 -> 10 changes n0, n1, n2
+    assert changes[1][1] == pytest.approx(65.3e-9 + 2 * 40e-12, abs=10e-12)
+
+
+def test_div_pin_changes_refuse_missing_or_wrong_code():
+    t = np.arange(0, 200e-9, 5e-12)
+    loads = [(5e-9, 13), (65e-9, 10)]
+    with pytest.raises(MeasureError):
+        div.pin_changes(t, code_pins(t, [(0.0, 13)]), loads, 1.8)             # the pins never change
+    with pytest.raises(MeasureError):
+        div.pin_changes(t, code_pins(t, [(0.0, 12), (65.3e-9, 10)]), loads, 1.8)   # 12 held, not 13
+
+
+def test_div_forced_state_levels():
+    ic = div.state_ic(("0110", "10", "101"), 1.8)
+    level = dict(item.split("=") for item in ic.split()[1:])
+    assert level["v(xdiv.j1)"] == "0.000" and level["v(xdiv.j2)"] == "1.800"
+    assert level["v(xdiv.j3)"] == "1.800" and level["v(xdiv.J3m)"] == "0.000"   # J3 stores its complement
+    assert level["v(xdiv.q1b)"] == "0.000" and level["v(xdiv.k4)"] == "1.800" and level["v(xdiv.sb)"] == "0.000"
+    assert level["v(xdiv.s4)"] == "1.800" and level["v(xdiv.s2)"] == "0.000"                 # k4 from the sampled n4
 
 
 # --- vmid: settling times
