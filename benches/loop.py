@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole PLL on transistors at one corner.
-
-1. Measures the oscillator at this corner (ring, bias, both buffers with their loads and
-   the divider, vctl from a source through 1 kohm): f at vmid from the fastest band down
-   until a band runs slower than N*fref (N = 13), the band whose frequency at vmid lies
-   nearest N*fref, the control voltage that gives N*fref in
-   that band (secant, at most 6 runs), and the local gain there. No other bench's output
-   is read.
-2. Runs the whole loop (cells/pll.spice) from those preset codes, with vctl and the filter's
-   C1 preset at the lock point, the divider released from reset once the ring has started
-   (15 ns), and the first reference edge 1.3 ns ahead of the first feedback edge, for a fixed 1.6 us (bounded by its step count: at least 50 steps a ring cycle).
-3. Judges lock as the architecture's section 7 defines it (benches/measure.py lock_state),
-   averages the supply power over those last 10 reference cycles, and writes the phase-error
-   trajectory (phase_error.csv) into the run folder.
-
-Prints: locked, power_mw, phase_error_ps, phase_error_initial_ps and the oscillator figures.
-Design use only: --behavioural ring,div,... swaps those cells for model/spice/behavioural.spice
-(sign-off never passes it); --n, --tstop for other runs.
-"""
+"""Loop bench"""
 import argparse
 import csv
 import math
@@ -28,12 +10,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import cosim  # noqa: E402
+import loop_model  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = ngrun.ROOT
 FREF = 50e6
 BLOCKS = ["ring", "bias", "pfd", "cp", "lpf", "div", "buf", "arb"]
+
+# cfg_mode straps: enable, start and start_in_acquire (trim_en off)
+CFG_MODE = 0b0111
+
+# reference schedule
+# The reference starts high and falls at T_LOAD, so the logic loads its straps under reset
+# before any rising edge reaches the PFD. rst_n rises at T_RELEASE.
+T_LOAD = 0.1e-9
+T_RELEASE = 1.0e-9
+T_EDGE = 100e-12
+
+# logic lock held through the last reference cycles
+LOCK_CYCLES = 10
 
 
 def swap(text, behavioural):
@@ -52,11 +51,10 @@ def bits(value, width):
 
 
 def tie(node, bit):
-    """A static code bit: tied to a rail (the logic's kit buffers come with the logic)."""
     return f"R{node} {node} {'vdd' if bit else 'vss'} 1"
 
 
-# The reference driver: two inverters of kit transistors (the converter's clock tree ends so).
+# Reference driver: two kit-transistor inverters, as the converter's clock tree ends
 DRIVER = """.subckt refdrv a y vdd vss
 XMn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,16 +63,18 @@ XMp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 .ends"""
 
 
-def header(env, behavioural):
-    lines = [f"* {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+def header(env, behavioural, title="loop bench"):
+    lines = [f"* {title}, {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
     if behavioural:
         lines.append(f".include {ROOT / 'model/spice/behavioural.spice'}")
     lines += [".option method=trap", "vvss vss 0 0", DRIVER]
     return lines
 
 
+# --- oscillator at this corner
+
 def osc_deck(env, behavioural, band, vctl, n, tstop, step):
-    """The ring with its loop's loads, vctl from a source through 1 kohm; writes clk_out."""
     body = [f"Vsup vdd 0 {env['SIGNOFF_VDD']}", f"Vctl vc 0 {vctl:.6f}", "Rctl vc vctl 1k",
             "Cctl vctl vss 1p $ the filter's C2 side, so the 1 kohm source is no ideal node",
             "xbias vdd iu ibuf vmid vdd vss bias",
@@ -87,10 +87,11 @@ def osc_deck(env, behavioural, band, vctl, n, tstop, step):
             "Vrst rs 0 pwl(0 0 2n 0 2.05n {vdd})", "Rrst rs rstb 1k"]
     body += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
     body += [tie(f"n{k}", v) for k, v in enumerate(bits(n, 5))]
-    text = "\n".join(header(env, behavioural) + [swap("\n".join(body), behavioural)])
+    text = "\n".join(header(env, behavioural, "loop bench oscillator") + [swap("\n".join(body), behavioural)])
+    vdd = float(env["SIGNOFF_VDD"])
     return text + f"""
-.ic v(o1p)={float(env['SIGNOFF_VDD']) * 0.9:.3f} v(o1n)={float(env['SIGNOFF_VDD']) * 0.4:.3f}
-* the kick above starts the ring: a symmetric two-stage ring may never start in a noiseless run
+* Kick the ring with an .ic: a symmetric two-stage ring may never start in a noiseless run.
+.ic v(o1p)={vdd * 0.9:.3f} v(o1n)={vdd * 0.4:.3f}
 .tran {step:.4g} {tstop:.4g}
 .control
 set wr_singlescale
@@ -103,9 +104,8 @@ wrdata osc.txt v(clk_out)
 
 
 def osc_frequency(env, folder, behavioural, band, vctl, n, f_top, f_low, name):
-    """The ring's frequency at one band and vctl. The run is planned for a frequency between
-    f_low and f_top (at least 50 steps a cycle at f_top, 8 periods at f_low after 10 ns);
-    a result outside that plan is measured again with the plan widened (at most twice)."""
+    """The ring's frequency at one band and vctl, from a run planned for f_low..f_top
+    (52 steps a cycle at f_top, 8 periods at f_low after 10 ns), widened at most twice."""
     vdd = float(env["SIGNOFF_VDD"])
     for attempt in range(3):
         step, tstop = 1 / (52 * f_top), 10e-9 + 8 / f_low
@@ -124,59 +124,220 @@ def osc_frequency(env, folder, behavioural, band, vctl, n, f_top, f_low, name):
     raise measure.MeasureError(f"band {band} at vctl = {vctl:.3f} V: no frequency within the widened plan")
 
 
-def loop_deck(env, behavioural, band, n, trim, vlock, f_ring, t_ref, tstop, ref_on=True, ref_stop=0):
+def lock_point(env, folder, behavioural, n, band, v_start):
+    """The vctl that gives N*fref in the band, by secant on ln f from v_start, and the gain there."""
+    vdd = float(env["SIGNOFF_VDD"])
+    target = n * FREF
+
+    def frequency(v, name):
+        return osc_frequency(env, folder, behavioural, band, v, n, 1.4 * target, target / 1.4, name)
+
+    # Find the lock point by secant on ln f
+    points = [(v_start, frequency(v_start, "osc_s0")), (v_start + 0.03, frequency(v_start + 0.03, "osc_s1"))]
+    for k in range(6):
+        (va, fa), (vb, fb_) = points[-2], points[-1]
+        if abs(fb_ / target - 1) < 2e-4:
+            break
+        slope = (math.log(fb_) - math.log(fa)) / (vb - va)
+        if slope == 0:
+            raise measure.MeasureError("the oscillator does not tune: d ln f / dvctl = 0")
+        vn = min(max(vb + math.log(target / fb_) / slope, 0.0), vdd)
+        points.append((vn, frequency(vn, f"osc_s{k + 2}")))
+    vlock, flock = min(points, key=lambda point: abs(point[1] / target - 1))
+    if abs(flock / target - 1) > 2e-3:
+        raise measure.MeasureError(f"no control voltage in band {band} gives {target / 1e6:.0f} MHz "
+                                   f"(best {flock / 1e6:.1f} MHz at {vlock:.3f} V)")
+
+    # Measure the local gain
+    f_lo, f_hi = frequency(vlock - 0.02, "osc_g0"), frequency(vlock + 0.02, "osc_g1")
+    return {"band": band, "vlock": vlock, "flock": flock,
+            "s_lock": measure.ln_slope(f_lo, vlock - 0.02, f_hi, vlock + 0.02), "kvco": (f_hi - f_lo) / 0.04}
+
+
+# --- the loop deck
+
+def reference(t_first, tstop, vdd, stop_after=0, step=0.0, step_cycle=0):
+    """PWL of the reference: high from t = 0, a falling edge at T_LOAD, then 50 MHz from its
+    first rising edge at t_first; from cycle step_cycle on every edge comes `step` earlier
+    (a phase step), and after stop_after cycles the reference stops low (when given)."""
+    points = [(0.0, vdd), (T_LOAD, vdd), (T_LOAD + T_EDGE, 0.0)]
+    cycles = int((tstop - t_first) * FREF) + 1
+    if stop_after:
+        cycles = min(cycles, stop_after)
+    half = 0.5 / FREF
+    for k in range(cycles):
+        edge = t_first + k / FREF - (step if step_cycle and k >= step_cycle else 0.0)
+        points += [(edge, 0.0), (edge + T_EDGE, vdd), (edge + half, vdd), (edge + half + T_EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def logic_nodes():
+    """Analog nodes of the logic's ports, named as on the pll instance."""
+    nodes = {f"band{k}": f"b{k}" for k in range(4)}
+    nodes.update({f"trim{k}": f"t{k}" for k in range(5)})
+    nodes.update({f"n{k}": f"n{k}" for k in range(5)})
+    nodes.update({name: name for name in ("pre", "en", "rstb", "lock", "ref", "rst_n", "fb", "pherr", "early")})
+    nodes.update({"ref_lost": "ref_lost", "vdd": "vddb", "vss": "vss"})
+    return nodes
+
+
+def logic_straps(band, n, trim):
+    return {"n": n, "band": band, "trim": trim, "mode": CFG_MODE}
+
+
+def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True, ref_stop=0, step=0.0):
+    """The whole loop with the logic; logic is the list of d_cosim deck lines."""
     vdd = float(env["SIGNOFF_VDD"])
     top = (ROOT / "cells/pll.spice").read_text()
-    step = 1 / f_ring / 50
-    ref = (f"Vref refs 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p {1 / FREF / 2 - 100e-12:.6g} {1 / FREF:.6g})"
-           if ref_on else "Vref refs 0 0")
-    if ref_on and ref_stop:
-        # the reference stops, low, after ref_stop cycles (reference-loss run)
-        points = ["0 0"]
-        for k in range(ref_stop):
-            edge = t_ref + k / FREF
-            points += [f"{edge:.6g} 0", f"{edge + 100e-12:.6g} {vdd}", f"{edge + 1 / FREF / 2:.6g} {vdd}",
-                       f"{edge + 1 / FREF / 2 + 100e-12:.6g} 0"]
-        ref = f"Vref refs 0 pwl({' '.join(points)})"
+    max_step = 1 / preset["flock"] / 50
+    ref = f"Vref refs 0 {reference(t_ref, tstop, vdd, ref_stop, step, STEP_CYCLE) if ref_on else f'pwl(0 {vdd} {T_LOAD:.4g} {vdd} {T_LOAD + T_EDGE:.4g} 0)'}"
     body = [swap(top, behavioural),
             f"Vsup vdd 0 {vdd} $ the IP's supply, whose current is its power",
-            f"Vbench vddb 0 {vdd} $ the bench's own drivers",
+            f"Vbench vddb 0 {vdd} $ the bench's drivers and the logic's kit buffers",
             ref, "Rref refs refa 50 $ source impedance",
             "xrefbuf refa ref vddb vss refdrv $ real edges, as from the converter's clock tree",
             "Cout clk_out vss 200f $ the converter's clock input",
-            f"Vrst rs 0 pwl(0 0 {T_RST:.4g} 0 {T_RST + 50e-12:.4g} {vdd})", "Rrst rs rstb 1k $ the divider waits for the ring's start",
-            "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early vdd vss pll",
-            tie("en", 1), tie("pre", 0)]
-    body += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
-    body += [tie(f"n{k}", v) for k, v in enumerate(bits(n, 5))]
-    body += [tie(f"t{k}", v) for k, v in enumerate(bits(trim, 5))]
+            f"Vrstn rst_n 0 pwl(0 0 {T_RELEASE:.4g} 0 {T_RELEASE + T_EDGE:.4g} {vdd}) $ the logic's reset, released once the straps are loaded",
+            "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early pherr vdd vss pll"]
+    body += logic
+    vlock = preset["vlock"]
+    levels = {"en": 1, "pre": 0, "rstb": 0}
+    levels.update({f"b{k}": v for k, v in enumerate(bits(preset["band"], 4))})
+    levels.update({f"n{k}": v for k, v in enumerate(bits(straps["n"], 5))})
+    levels.update({f"t{k}": v for k, v in enumerate(bits(straps["trim"], 5))})
+    codes = " ".join(f"v({node})={vdd * level:.3f}" for node, level in levels.items())
+    probes = "v(ref) v(fb) v(xpll.vctl) v(xpll.iu) i(vsup) v(lock) v(pherr) v(pre) v(rstb) v(b0) v(b1) v(b2) v(b3) v(ref_lost)"
     return "\n".join(header(env, behavioural) + body) + f"""
+* Restore trtol to its default: ngspice lowers it to 1 when XSPICE devices are present, which doubles the steps.
+.option xtrtol=7
+* Preset vctl and C1 at the lock point and kick the ring (a symmetric ring may never start in a noiseless run).
+* Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the first edge of the other input.
 .ic v(xpll.vctl)={vlock:.5f} v(xpll.xlpf.nz)={vlock:.5f} v(xpll.o1p)={vdd * 0.9:.3f} v(xpll.o1n)={vdd * 0.4:.3f}
 .ic v(xpll.xpfd.rn)=0
-* vctl and C1 preset at the lock point; the PFD preset idle: its reset net held low through
-* the operating point clears both flops (a flop that came out of the operating point set
-* would pump until the other input's first edge); the ring kicked to start (a symmetric ring may never start in a noiseless run)
-.tran {step:.4g} {tstop:.6g}
+* Start the code pins at their strap values: d_cosim's outputs are 0 until the straps load at T_LOAD, and the bias would not start in time from en = 0.
+.ic {codes}
+.tran {max_step:.4g} {tstop:.6g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let steps = length(time)
 print steps
-wrdata loop.txt v(ref) v(fb) v(xpll.vctl) i(vsup)
+wrdata loop.txt {probes}
 .endc
 .end
 """
 
 
+# --- judgements
+
+def logic_lock_cycles(t, lock, ref_edges, level):
+    """Whole reference cycles, counted back from the last reference edge, through which the
+    logic's lock stayed above level; a low sample after the last edge gives 0."""
+    t, lock = measure._check(t, lock)
+    ref_edges = np.asarray(ref_edges, float)
+    if len(ref_edges) < 2:
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges; at least 2 needed")
+    low = t[lock <= level]
+    if len(low) == 0:
+        return len(ref_edges) - 1
+    last_low = low[-1]
+    return int(np.sum(ref_edges[:-1] > last_low)) if last_low < ref_edges[-1] else 0
+
+
+def lock_rise(t, lock, level):
+    """Time at which the logic's lock rose for the last time and stayed high (nan if it ends low)."""
+    t, lock = measure._check(t, lock)
+    if lock[-1] <= level:
+        return math.nan
+    rises = measure.crossings(t, lock, level, "rise")
+    return float(rises[-1]) if len(rises) else float(t[0])
+
+
+def step_error_pct(transistor, model, step):
+    """Largest |model - transistor| phase error over the transistor run's reference cycles, in
+    percent of the initial step; both trajectories start at the same reference cycle."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if step == 0 or not math.isfinite(step):
+        raise measure.MeasureError("the phase step is zero or not finite")
+    if len(transistor) < 2:
+        raise measure.MeasureError("fewer than two transistor cycles")
+    if len(model) < len(transistor):
+        raise measure.MeasureError(f"the model covers {len(model)} cycles of the transistors' {len(transistor)}")
+    difference = model[:len(transistor)] - transistor
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("a cycle without a phase error (a slip or a lost edge) in one of the runs")
+    return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
+def read_model_out(path):
+    """The model's per-cycle file: t_ref_s phase_error_s vctl band trim lock pre (phase_error_s is
+    nan in a cycle without a near fb edge)."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 7:
+            raise measure.MeasureError(f"{path}:{number}: {len(words)} columns where 7 are expected")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: a value that is not a number") from None
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two cycles")
+    data = np.array(rows)
+    if not np.all(np.isfinite(np.delete(data, 1, axis=1))) or np.any(np.diff(data[:, 0]) <= 0):
+        raise measure.MeasureError(f"{path}: a value that is not finite, or reference times out of order")
+    names = ["t_ref_s", "phase_error_s", "vctl", "band", "trim", "lock", "pre"]
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def model_step_cycles(model, phase0):
+    """The model's phase errors from its step cycle on: the reference edge at MODEL_STEP_EDGE,
+    whose phase error must be the preset phase0."""
+    at = int(np.argmin(np.abs(model["t_ref_s"] - MODEL_STEP_EDGE)))
+    if abs(model["t_ref_s"][at] - MODEL_STEP_EDGE) > 0.25 / FREF:
+        raise measure.MeasureError(f"the model has no reference edge near {MODEL_STEP_EDGE * 1e9:.1f} ns")
+    if not abs(model["phase_error_s"][at] - phase0) < 20e-12:
+        raise measure.MeasureError(f"the model's step cycle reads {model['phase_error_s'][at] * 1e12:.1f} ps, "
+                                   f"not the preset {phase0 * 1e12:.1f} ps")
+    return model["t_ref_s"][at:], model["phase_error_s"][at:]
+
+
+def settle_time(ref_edges, fb_edges):
+    """End of the first 10-cycle window from which every later window passes the lock test."""
+    settled = math.nan
+    for k in range(len(ref_edges), 10, -1):
+        if not measure.lock_state(ref_edges[:k], fb_edges[fb_edges < ref_edges[k - 1] + 0.5 / FREF], 1 / FREF)[0]:
+            break
+        settled = ref_edges[k - 1]
+    return settled
+
+
+def code_value(data, prefix, width, at, vdd):
+    """A code read from its analog nodes at the sample indices `at` (one value a sample)."""
+    value = np.zeros(len(at), int)
+    for k in range(width):
+        value += (data[f"v({prefix}{k})"][at] > vdd / 2).astype(int) << k
+    return value
+
+
+# --- main
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Loop bench")
     parser.add_argument("--behavioural", default="", help="design only: cells to swap for behavioural stand-ins")
     parser.add_argument("--n", type=int, default=13)
-    parser.add_argument("--tstop", type=float, default=1.6e-6)
+    parser.add_argument("--tstop", type=float, default=1.5e-6)
     parser.add_argument("--trim", type=int, default=16)
+    parser.add_argument("--step", type=float, default=PHASE_STEP, help="phase step of the reference, s")
     parser.add_argument("--ref-stop", type=int, default=0,
-                        help="design only: stop the reference after this many cycles and report whether the ring runs on")
+                        help="design only: stop the reference after this many cycles (watchdog run)")
     args = parser.parse_args()
     behavioural = {name for name in args.behavioural.split(",") if name}
     if behavioural - set(BLOCKS):
@@ -185,81 +346,102 @@ def main():
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    target = args.n * FREF
-    vmid = float(VMID)
 
-    # 1. the oscillator at this corner
-    f_at_vmid = {}
-    f_top = 2.6e9
-    for band in range(16):
-        # from the fastest band down, until a band runs slower than the target at vmid
-        f_at_vmid[band] = osc_frequency(env, folder, behavioural, band, vmid, args.n, f_top, f_top / 2.5, f"osc_b{band:02d}")
-        f_top = 1.05 * f_at_vmid[band]
-        if f_at_vmid[band] < target:
-            break
-    band = min(f_at_vmid, key=lambda b: abs(math.log(f_at_vmid[b] / target)))
-    points = [(vmid, f_at_vmid[band])]
-    v2 = vmid + 0.1
-    points.append((v2, osc_frequency(env, folder, behavioural, band, v2, args.n, 1.4 * target, target / 1.4, "osc_s0")))
-    for k in range(6):
-        (va, fa), (vb, fb_) = points[-2], points[-1]
-        if abs(fb_ / target - 1) < 2e-3:
-            break
-        slope = (math.log(fb_) - math.log(fa)) / (vb - va)
-        if slope == 0:
-            raise SystemExit("the oscillator does not tune: d ln f / dvctl = 0")
-        vn = min(max(vb + math.log(target / fb_) / slope, 0.0), vdd)
-        points.append((vn, osc_frequency(env, folder, behavioural, band, vn, args.n, 1.4 * target, target / 1.4, f"osc_s{k + 1}")))
-    vlock, flock = points[-1]
-    if abs(flock / target - 1) > 0.01:
-        raise SystemExit(f"no control voltage in band {band} gives {target / 1e6:.0f} MHz (best {flock / 1e6:.1f} MHz at {vlock:.3f} V)")
-    f_lo = osc_frequency(env, folder, behavioural, band, vlock - 0.02, args.n, 1.4 * target, target / 1.4, "osc_g0")
-    f_hi = osc_frequency(env, folder, behavioural, band, vlock + 0.02, args.n, 1.4 * target, target / 1.4, "osc_g1")
-    s_lock = measure.ln_slope(f_lo, vlock - 0.02, f_hi, vlock + 0.02)
-    kvco = (f_hi - f_lo) / 0.04
+    # Measure every block at this corner, as the model bench does
+    print("loop: block measurements (model bench)", flush=True)
+    found = blocks.measure_blocks(env, folder, log=lambda text: print(text, flush=True))
+    found["corner"] = env["SIGNOFF_CORNER"]
+    files = model.write_model_files(found, folder)
+    point = found["points"][args.n]
+    t_blocks = time.time() - start
 
-    # 2. the loop: find the first feedback edge with the reference held, then start the
-    # reference 1.3 ns ahead of it
-    pre_stop = T_RST + (args.n + 3) / target + 10e-9
-    ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, 1e-6, pre_stop, ref_on=False), folder, "loop_pre")
+    # Refine the lock point in the band that the search would choose
+    print(f"loop: lock point in band {point['band']} from {point['vctl']:.4f} V", flush=True)
+    preset = lock_point(env, folder, behavioural, args.n, point["band"], point["vctl"])
+    t_osc = time.time() - start - t_blocks
+
+    # Fit the model's ring to the held point: the ramp table is good to about 0.5 %, and an
+    # offset at the preset would act as a frequency step on top of the phase step.
+    ring_scale = preset["flock"] / blocks.table_frequency(found["grid"], found["table"][preset["band"]], preset["vlock"])
+
+    # Build the logic for co-simulation
+    so_path = cosim.build(folder)
+    straps = logic_straps(preset["band"], args.n, args.trim)
+    logic = cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"])
+
+    # Find the first feedback edge with no rising reference edge
+    print("loop: first feedback edge", flush=True)
+    pre_stop = 45e-9
+    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, 0, pre_stop, ref_on=False), folder, "loop_pre")
     pre = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
     if len(fb_edges) == 0:
-        raise SystemExit("no feedback edge before the reference starts: the ring or divider did not run")
-    t_ref = fb_edges[0] - 1.3e-9
-    if t_ref < 1e-9:
-        t_ref += 1 / FREF
-    log = ngrun.run(loop_deck(env, behavioural, band, args.n, args.trim, vlock, flock, t_ref, args.tstop,
-                              ref_stop=args.ref_stop), folder, "loop")
+        raise measure.MeasureError("no feedback edge before the reference starts: the ring, divider or logic did not run")
+    t_ref = fb_edges[0]
+    if t_ref < T_RELEASE + 1e-9:
+        raise measure.MeasureError(f"the first feedback edge ({fb_edges[0] * 1e9:.2f} ns) comes before the logic is released")
+
+    # Run the whole loop: in phase from fb's first edge, then the phase step
+    print(f"loop: transistor loop with the logic, {args.tstop * 1e6:.2f} us, "
+          f"{args.step * 1e9:.2f} ns step at cycle {STEP_CYCLE}", flush=True)
+    t_loop = time.time()
+    log = ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, args.tstop, ref_stop=args.ref_stop,
+                              step=0.0 if args.ref_stop else args.step), folder, "loop")
+    t_loop = time.time() - t_loop
     steps = ngrun.measures(log, ["steps"])["steps"]
     data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     if args.ref_stop:
-        return ref_loss_report(t, data, ref_edges, fb_edges, args, start)
+        return ref_loss_report(t, data, ref_edges, fb_edges, args, vdd, start)
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
-    locked, details = measure.lock_state(ref_edges, fb_edges, 1 / FREF)
+    analog_locked, details = measure.lock_state(ref_edges, fb_edges, 1 / FREF)
+    lock_cycles = logic_lock_cycles(t, data["v(lock)"], ref_edges, vdd / 2)
+    rise = lock_rise(t, data["v(lock)"], vdd / 2)
+    locked = analog_locked and lock_cycles >= LOCK_CYCLES
 
-    # 3. power over the last 10 reference cycles, and the trajectory
+    # Check the preset held (DR-7): pre low, band at its preset after the strap load
+    after = t > ref_edges[0]
+    pre_rose = bool(np.any(data["v(pre)"][after] > vdd / 2))
+    bands = code_value(data, "b", 4, np.nonzero(after)[0], vdd)
+    band_held = bool(np.all(bands == preset["band"]))
+    pherr_at = np.interp(ref_edges + 0.5 / FREF, t, data["v(pherr)"])
+    pherr_last = int(np.nonzero(pherr_at > vdd / 2)[0][-1]) if np.any(pherr_at > vdd / 2) else -1
+
+    # Average the supply power over the last 10 reference cycles
     window = (t >= ref_edges[-11]) & (t <= ref_edges[-1])
     tw, iw = t[window], data["i(vsup)"][window]
     power = -vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0])
+
+    # Write the trajectory
     vctl_at = np.interp(ref_edges, t, data["v(xpll.vctl)"])
+    iu_at = np.interp(ref_edges, t, data["v(xpll.iu)"])
+    lock_at = np.interp(ref_edges, t, data["v(lock)"]) > vdd / 2
     with open(folder / "phase_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "vctl_v"])
+        writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "vctl_v", "lock", "pherr"])
         for k, (edge, error, v) in enumerate(zip(ref_edges, errors, vctl_at)):
-            writer.writerow([k, f"{edge * 1e9:.4f}", "" if math.isnan(error) else f"{error * 1e12:.2f}", f"{v:.5f}"])
+            writer.writerow([k, f"{edge * 1e9:.4f}", "" if math.isnan(error) else f"{error * 1e12:.2f}", f"{v:.5f}",
+                             int(lock_at[k]), int(pherr_at[k] > vdd / 2)])
 
-    print(f"band = {band}")
-    for b in sorted(f_at_vmid):
-        print(f"f_vmid_b{b:02d}_mhz = {f_at_vmid[b] / 1e6:.2f}")
-    print(f"vctl_lock_v = {vlock:.4f}")
-    print(f"f_lock_mhz = {flock / 1e6:.2f}")
-    print(f"s_lock_per_v = {s_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"phase_error_initial_ps = {errors[0] * 1e12:.1f}" if np.isfinite(errors[0]) else "phase_error_initial_ps = nan")
+    # Compare with the loop model from the state at the step
+    print("loop: loop model from the state at the step", flush=True)
+    step_pct, model_figures = model_comparison(folder, files, ring_scale, preset, straps, errors[STEP_CYCLE:],
+                                               ref_edges[STEP_CYCLE:], vctl_at[STEP_CYCLE])
+
+    print(f"band = {preset['band']}")
+    print(f"vctl_table_v = {point['vctl']:.4f}")
+    print(f"vctl_lock_v = {preset['vlock']:.4f}")
+    print(f"f_lock_mhz = {preset['flock'] / 1e6:.2f}")
+    print(f"s_lock_per_v = {preset['s_lock']:.4f}")
+    print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.2f}")
+    print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
+    print(f"phase_error_step_ps = {errors[STEP_CYCLE] * 1e12:.1f}")
+    print(f"vctl_step_v = {vctl_at[STEP_CYCLE]:.5f}")
+    print(f"iu_start_v = {iu_at[0]:.4f}")
+    print(f"iu_step_v = {iu_at[STEP_CYCLE]:.4f}")
+    print(f"iu_end_v = {iu_at[-1]:.4f}")
     print(f"phase_error_ps = {details['final_s'] * 1e12:.2f}")
     print(f"phase_drift_ps = {details['drift_s'] * 1e12:.2f}")
     print(f"fb_count = {details['fb_count']}")
@@ -269,28 +451,76 @@ def main():
         print(f"settled_us = {settled * 1e6:.3f}")
     else:
         print("the last 10 cycles fail the lock test: no settling time")
+    print(f"pherr_last_cycle = {pherr_last}")
+    print(f"pre_rose = {int(pre_rose)}")
+    print(f"band_held = {int(band_held)}")
+    print(f"logic_lock_cycles = {lock_cycles}")
+    print(f"lock_rise_us = {rise * 1e6:.3f}" if math.isfinite(rise) else "lock_rise_us = -1")
+    print(f"analog_locked = {int(analog_locked)}")
     print(f"steps = {steps:.0f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"model_ring_scale = {ring_scale:.5f}")
+    print(f"model_lock_us = {model_figures['lock_us']:.3f}")
+    print(f"step_error_pct = {step_pct:.2f}")
     print(f"locked = {1 if locked else 0}")
+    print(f"blocks_s = {t_blocks:.0f}")
+    print(f"oscillator_s = {t_osc:.0f}")
+    print(f"loop_run_s = {t_loop:.0f}")
     print(f"runtime_s = {time.time() - start:.0f}")
-    if not np.isfinite(errors[0]) or abs(errors[0]) < 1e-9:
-        print("the first reference cycle's phase error is not at least 1 ns", file=sys.stderr)
+    if not abs(errors[STEP_CYCLE] - errors[STEP_CYCLE - 1] - args.step) < 0.1e-9:
+        print(f"the step cycle's phase error does not rise by the preset {args.step * 1e9:.2f} ns", file=sys.stderr)
         return 1
     return 0
 
 
-def ref_loss_report(t, data, ref_edges, fb_edges, args, start):
-    """Reference-loss run: after the last reference edge, does fb keep running, and where
-    does vctl go (the pump sources while dn stays high)?"""
+def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edges, vctl0):
+    """Run the loop model from the transistor loop's state at the phase step (errors and
+    ref_edges from the step cycle on); write both trajectories and return step_error_pct over
+    the transistor run's cycles."""
+    params, bands = files
+    compiled = loop_model.compile(folder)
+    tstop = MODEL_STEP_EDGE + (ref_edges[-1] - ref_edges[0]) + 3 / FREF
+    result = loop_model.run(compiled, folder, params, bands, name="model_step", n=straps["n"], cfg_mode=CFG_MODE,
+                            cfg_band=preset["band"], cfg_trim=straps["trim"], vctl0=f"{vctl0:.6f}",
+                            phase0=f"{errors[0]:.6e}", tstop=f"{tstop:.6e}", ring_scale=f"{ring_scale:.6f}")
+    if result["failures"]:
+        raise measure.MeasureError(f"{result['failures']:.0f} model assertions failed in the step run")
+    t_model, model = model_step_cycles(read_model_out(result["out"]), errors[0])
+
+    # Compare every cycle but the last, whose fb edge may fall after the run's end
+    transistor = errors[:-1]
+    pct = step_error_pct(transistor, model, errors[0])
+    with open(folder / "step_response.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "t_ref_ns", "transistor_ps", "model_ps", "difference_ps"])
+        for k, (edge, a, b) in enumerate(zip(ref_edges, transistor, model)):
+            writer.writerow([k, f"{edge * 1e9:.4f}", f"{a * 1e12:.2f}", f"{b * 1e12:.2f}", f"{(b - a) * 1e12:.2f}"])
+    return pct, result
+
+
+def ref_loss_report(t, data, ref_edges, fb_edges, args, vdd, start):
+    """Reference-loss run: does the watchdog clear lock and force pre, and does fb run on?"""
     last_ref = ref_edges[-1]
     tail = fb_edges[fb_edges > t[-1] - 300e-9]
     if len(tail) < 3:
         raise measure.MeasureError("fb stopped after the reference was lost: the ring or divider died")
     f_fb = (len(tail) - 1) / (tail[-1] - tail[0])
+    after = fb_edges[fb_edges > last_ref]
+    lock_fall = measure.crossings(t, data["v(lock)"], vdd / 2, "fall")
+    pre_rise = measure.crossings(t, data["v(pre)"], vdd / 2, "rise")
+    lost_rise = measure.crossings(t, data["v(ref_lost)"], vdd / 2, "rise")
+    lock_fall, pre_rise = lock_fall[lock_fall > last_ref], pre_rise[pre_rise > last_ref]
+    lost_rise = lost_rise[lost_rise > last_ref]
     vctl = data["v(xpll.vctl)"]
     print(f"ref_edges = {len(ref_edges)}")
     print(f"ref_lost_after_ns = {last_ref * 1e9:.1f}")
-    print(f"fb_edges_after_loss = {int(np.sum(fb_edges > last_ref))}")
+    print(f"lock_before_loss = {int(np.interp(last_ref, t, data['v(lock)']) > vdd / 2)}")
+    print(f"fb_edges_after_loss = {len(after)}")
+    print(f"fb_edges_to_lock_clear = {int(np.sum(after < lock_fall[0])) if len(lock_fall) else -1}")
+    print(f"fb_edges_to_pre = {int(np.sum(after < pre_rise[0])) if len(pre_rise) else -1}")
+    print(f"fb_edges_to_ref_lost = {int(np.sum(after < lost_rise[0])) if len(lost_rise) else -1}")
+    print(f"lock_end = {int(data['v(lock)'][-1] > vdd / 2)}")
+    print(f"pre_end = {int(data['v(pre)'][-1] > vdd / 2)}")
     print(f"fb_mhz_end = {f_fb / 1e6:.2f}")
     print(f"ring_mhz_end = {f_fb * args.n / 1e6:.1f}")
     print(f"vctl_end_v = {vctl[-1]:.4f}")
@@ -299,27 +529,22 @@ def ref_loss_report(t, data, ref_edges, fb_edges, args, start):
     return 0
 
 
-def settle_time(ref_edges, fb_edges):
-    """The end of the first 10-cycle window from which every later window passes the lock test
-    (nan if the last one fails)."""
-    settled = math.nan
-    for k in range(len(ref_edges), 10, -1):
-        if not measure.lock_state(ref_edges[:k], fb_edges[fb_edges < ref_edges[k - 1] + 0.5 / FREF], 1 / FREF)[0]:
-            break
-        settled = ref_edges[k - 1]
-    return settled
+# The loop model places its phase step on this reference edge.
+MODEL_STEP_EDGE = 5e-9 + 9 / FREF
 
+# Step the reference 0.5 ns ahead of fb: the phase flag rises at 644 ps (ff) to 1041 ps (ss),
+# and the lock windows must count through the step.
+PHASE_STEP = 0.5e-9
 
-# the divider's reset is released once the ring has started from its kick
-T_RST = 15e-9
-
-# vmid: the bias block's nominal mid-window voltage (cells/bias.spice), the control voltage at
-# which the band search compares bands.
-VMID = 0.55
+# Apply the step at this reference cycle, 0.5 us after the start, once the loop has pulled
+# in the start's offset: the code pins dip for about 0.35 ns until the straps load, and the
+# pump's iu line then takes microseconds to recover.
+STEP_CYCLE = 25
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngrun.SimulationError, measure.MeasureError) as error:
+    except (ngrun.SimulationError, measure.MeasureError, cosim.CosimError, loop_model.ModelError,
+            model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

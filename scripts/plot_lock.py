@@ -1,39 +1,67 @@
 #!/usr/bin/env python3
-"""Plot the loop bench's lock transient: phase error and vctl at each reference edge.
-
-Usage: plot_lock.py PHASE_ERROR_CSV OUT_PNG "RUN"   (RUN names the command that made the CSV)
-Generator of doc/img/lock_tt.png.
-"""
+"""Lock transient plot"""
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+USAGE = "usage: plot_lock.py PHASE_ERROR_CSV OUT_PNG RUN  (generator of doc/img/lock_tt.png; RUN names the command)"
+
+
+def read(path, columns):
+    """Rows of a CSV written by the loop bench, as floats (nan for an empty cell)."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    missing = [name for name in columns if name not in rows[0]]
+    if missing:
+        raise SystemExit(f"{path}: no column {', '.join(missing)}")
+    try:
+        return {name: [float(row[name]) if row[name] != "" else float("nan") for row in rows] for name in columns}
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}") from None
+
 
 def main(source, out, run):
-    rows = list(csv.DictReader(open(source)))
-    if not rows:
-        raise SystemExit(f"{source}: no rows")
-    t = [float(row["t_ref_ns"]) / 1e3 for row in rows]
-    error = [float(row["phase_error_ps"]) if row["phase_error_ps"] else float("nan") for row in rows]
-    vctl = [float(row["vctl_v"]) for row in rows]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=90)
-    top.plot(t, [e / 1e3 for e in error], ".-", ms=2, lw=0.8)
+    print(f"plot_lock: reading {source}", flush=True)
+    loop = read(source, ["t_ref_ns", "phase_error_ps", "vctl_v", "lock", "pherr"])
+    t = [x / 1e3 for x in loop["t_ref_ns"]]
+
+    # Read the model's trajectory from the same run, when it was made
+    model_path = Path(source).with_name("step_response.csv")
+    model = read(model_path, ["t_ref_ns", "model_ps"]) if model_path.is_file() else None
+
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), sharex=True, dpi=90,
+                                              gridspec_kw={"height_ratios": [3, 2, 1]})
+    top.plot(t, [e / 1e3 for e in loop["phase_error_ps"]], ".-", ms=2, lw=0.8, label="transistors (schematic)")
+    if model:
+        top.plot([x / 1e3 for x in model["t_ref_ns"]], [e / 1e3 for e in model["model_ps"]], "--", lw=0.9,
+                 color="tab:green", label="loop model, from the state at the step")
     top.axhline(0, color="grey", lw=0.5)
     top.set_ylabel("fb - ref (ns)")
-    top.set_title("Lock transient, transistor loop (schematic)", fontsize=9)
-    bottom.plot(t, vctl, ".-", ms=2, lw=0.8, color="tab:red")
-    bottom.set_ylabel("vctl (V)")
+    top.legend(fontsize=7, loc="upper right")
+    top.set_title("Lock transient with the logic in the loop", fontsize=9)
+    middle.plot(t, loop["vctl_v"], ".-", ms=2, lw=0.8, color="tab:red")
+    middle.set_ylabel("vctl (V)")
+    bottom.step(t, loop["lock"], where="post", lw=0.9, color="tab:purple", label="lock")
+    bottom.step(t, [0.5 * x for x in loop["pherr"]], where="post", lw=0.8, color="tab:orange", label="pherr / 2")
+    bottom.set_ylim(-0.1, 1.2)
+    bottom.set_yticks([0, 1])
+    bottom.set_ylabel("logic")
+    bottom.legend(fontsize=7, loc="center right")
     bottom.set_xlabel("time (us)")
     fig.text(0.01, 0.005, f"run: {run}", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out)
+    print(f"plot_lock: wrote {out}", flush=True)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     main(*sys.argv[1:])
