@@ -1,0 +1,415 @@
+"""Model bench measurements"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import blocks  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from ngrun import SimulationError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+# ---- instantaneous frequency
+
+def clock(f_of_t, stop, dt=2e-12, vdd=VDD):
+    """A rail-to-rail clock whose frequency follows f_of_t, and a 1.2 V p-p ring swing."""
+    t = np.arange(0, stop, dt)
+    phase = 2 * np.pi * np.cumsum(f_of_t(t)) * dt
+    out = np.where(np.sin(phase) > 0, vdd, 0.0)
+    diff = 0.6 * np.sin(phase)
+    return t, out, diff
+
+
+def test_instantaneous_frequency_known_answer():
+    t, out, diff = clock(lambda t: np.full_like(t, 800e6), 40e-9)
+    vctl = 0.5 + 10e6 * t
+    mid, v, f = blocks.instantaneous_frequency(t, out, vctl, diff, VDD)
+    assert np.allclose(f, 800e6, rtol=2e-3)
+    assert np.allclose(v, 0.5 + 10e6 * mid, atol=1e-4)
+    assert len(f) > 25
+
+
+def test_instantaneous_frequency_follows_a_ramp():
+    t, out, diff = clock(lambda t: 500e6 + 10e15 * t, 50e-9)
+    mid, v, f = blocks.instantaneous_frequency(t, out, 2 * t, diff, VDD)
+    assert np.allclose(f, 500e6 + 10e15 * mid, rtol=3e-3)
+
+
+def test_instantaneous_frequency_drops_small_swing_and_kicks():
+    t, out, diff = clock(lambda t: np.full_like(t, 1e9), 40e-9)
+    small = t > 20e-9
+    diff = np.where(small, 0.2 * diff, diff)
+    mid, v, f = blocks.instantaneous_frequency(t, out, np.zeros_like(t), diff, VDD, drop=[10.3e-9])
+    assert mid.max() < 20.5e-9
+    assert not np.any((mid > 10e-9) & (mid < 11e-9))
+
+
+def test_instantaneous_frequency_refuses_garbled_input():
+    t, out, diff = clock(lambda t: np.full_like(t, 1e9), 10e-9)
+    with pytest.raises(MeasureError):
+        blocks.instantaneous_frequency(t, out, np.zeros(3), diff, VDD)
+    with pytest.raises(MeasureError):
+        blocks.instantaneous_frequency(t, np.zeros_like(t), np.zeros_like(t), diff, VDD)
+    with pytest.raises(MeasureError):
+        blocks.instantaneous_frequency(t[::-1], out, np.zeros_like(t), diff, VDD)
+
+
+# ---- band rows from the two sweeps
+
+def sweeps(lag, stop_down=0.0, start_up=0.0):
+    true = lambda v: 1.2e9 - 400e6 * v
+    v_down = np.arange(VDD, stop_down - 1e-9, -0.04)
+    v_up = np.arange(start_up, VDD + 1e-9, 0.04)
+    return true, (v_down, true(v_down + lag)), (v_up, true(v_up - lag))
+
+
+def test_band_row_cancels_the_lag():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    true, down, up = sweeps(0.03)
+    row, lag = blocks.band_row(down, up, grid)
+    assert np.allclose(row, true(grid), rtol=1e-9)
+    # half the difference of the sweeps, largest where f is lowest (vdd)
+    assert lag == pytest.approx(100 * 400e6 * 0.03 / true(VDD), rel=1e-6)
+
+
+def test_band_row_is_zero_where_a_sweep_stops():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    true, down, up = sweeps(0.0, stop_down=0.4, start_up=0.5)
+    row, _ = blocks.band_row(down, up, grid)
+    assert np.all(row[grid < 0.4] == 0)
+    assert np.all(row[grid > 0.55] > 0)
+
+
+def test_band_row_refuses_a_hole():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    true, down, up = sweeps(0.0)
+    keep = (up[0] < 0.8) | (up[0] > 1.2)
+    with pytest.raises(MeasureError):
+        blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
+
+
+def test_band_row_refuses_sweeps_that_share_nothing():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    with pytest.raises(MeasureError):
+        blocks.band_row((np.array([1.5, 1.7]), np.array([1e9, 1e9])), (np.array([0.1, 0.2]), np.array([1e9, 1e9])), grid)
+    with pytest.raises(MeasureError):
+        blocks.sweep_on_grid(np.array([0.1, 0.2]), np.array([1e9]), grid)
+
+
+# ---- lock point and slope
+
+GRID = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+
+
+def test_lock_point_known_answer():
+    row = 1.0e9 - 500e6 * GRID
+    assert blocks.lock_point(GRID, row, 700e6, 0.55) == pytest.approx(0.6, abs=1e-9)
+    assert blocks.lock_point(GRID, row, 800e6, 0.55) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_lock_point_takes_the_crossing_the_loop_meets():
+    # f falls to 480 MHz at 1.2 V and rises again: 500 MHz at about 0.942 V and 1.458 V
+    row = 480e6 + 300e6 * (GRID - 1.2) ** 2
+    crossing = 1.2 - math.sqrt(20 / 300)
+    assert blocks.lock_point(GRID, row, 500e6, 0.5) == pytest.approx(crossing, abs=0.005)
+    assert blocks.lock_point(GRID, row, 500e6, 1.1) == pytest.approx(crossing, abs=0.005)
+    # above the minimum a fast ring raises vctl, away from both crossings
+    with pytest.raises(MeasureError):
+        blocks.lock_point(GRID, row, 500e6, 1.7)
+
+
+def test_lock_point_refuses_a_dead_start_and_no_crossing():
+    row = np.where(GRID < 0.3, 0.0, 1.0e9 - 500e6 * GRID)
+    with pytest.raises(MeasureError):
+        blocks.lock_point(GRID, row, 700e6, 0.2)
+    with pytest.raises(MeasureError):
+        blocks.lock_point(GRID, row, 2e9, 0.55)
+    with pytest.raises(MeasureError):
+        blocks.lock_point(GRID[::-1], row, 700e6, 0.55)
+
+
+def test_local_slope_known_answer_and_sign():
+    assert blocks.local_slope(GRID, 1.0e9 - 400e6 * GRID, 0.6) == pytest.approx(-400e6, rel=1e-9)
+    assert blocks.local_slope(GRID, 0.2e9 + 400e6 * GRID, 0.6) == pytest.approx(400e6, rel=1e-9)
+    row = np.where(GRID < 0.3, 0.0, 1.0e9 - 400e6 * GRID)
+    with pytest.raises(MeasureError):
+        blocks.local_slope(GRID, row, 0.3)
+
+
+def test_table_frequency_outside_the_grid_fails():
+    with pytest.raises(MeasureError):
+        blocks.table_frequency(GRID, 1e9 - 0 * GRID, 2.0)
+
+
+# ---- band search mirror
+
+def counts_to_frequencies(counts, n):
+    return [(c + 0.5) * n * blocks.FREF / blocks.WINDOW for c in counts]
+
+
+def test_window_count_known_answer():
+    assert blocks.window_count(650e6, 13) == 32
+    assert blocks.window_count(1300e6, 13) == 64
+    assert blocks.window_count(640e6, 13) == 31
+    with pytest.raises(MeasureError):
+        blocks.window_count(-1.0, 13)
+
+
+def test_band_search_on_a_geometric_table():
+    f_vmid = [1.6e9 / (1 + 0.18 * b) for b in range(16)]
+    chosen = blocks.band_search(f_vmid, 13)
+    # 650 MHz: band 8 runs 653 MHz (count 32), band 9 is 615 MHz (30): band 8 is kept
+    assert chosen == 8
+    # 500 MHz: band 12 runs 506 MHz (32), band 13 is 479 MHz (30): band 12 is kept
+    assert blocks.band_search(f_vmid, 10) == 12
+
+
+def test_band_search_neighbour_rule_both_ways():
+    counts = [90 - 4 * b for b in range(16)]
+    # the search ends on the last band counting at least 32: band 14 (34); band 15 counts 30
+    assert blocks.band_search(counts_to_frequencies(counts, 13), 13) == 14
+    counts[14], counts[15] = 35, 30
+    assert blocks.band_search(counts_to_frequencies(counts, 13), 13) == 15
+    counts[14], counts[15] = 33, 29
+    assert blocks.band_search(counts_to_frequencies(counts, 13), 13) == 14
+
+
+def test_band_search_keeps_a_bit_on_an_exact_count():
+    counts = [64 - 4 * b for b in range(16)]
+    # band 8 counts exactly 32: its bit stays, and band 9 (28) is farther
+    assert blocks.band_search(counts_to_frequencies(counts, 12), 12) == 8
+
+
+def test_band_choices_hold_both_sides_of_a_close_call():
+    counts = [90 - 4 * b for b in range(16)]
+    f_vmid = counts_to_frequencies(counts, 13)
+    # band 14 reads 34 or 35 and band 15 30 or 31: the final sum is 64 to 66
+    assert blocks.band_choices(f_vmid, 13) == [14, 15]
+    assert blocks.band_search(f_vmid, 13) in blocks.band_choices(f_vmid, 13)
+
+
+def test_band_choices_single_when_clear():
+    counts = [90 - 4 * b for b in range(16)]
+    counts[14], counts[15] = 40, 20
+    assert blocks.band_choices(counts_to_frequencies(counts, 13), 13) == [14]
+    assert blocks.count_options(650e6, 13) == (32,)
+    assert blocks.count_options(660e6, 13) == (32, 33)
+    with pytest.raises(MeasureError):
+        blocks.band_choices([1e9] * 15, 13)
+
+
+def test_band_search_refuses_a_short_table():
+    with pytest.raises(MeasureError):
+        blocks.band_search([1e9] * 15, 13)
+
+
+# ---- PFD and arbiter
+
+def test_pulse_widths_known_answer():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = np.where(((t > 1e-9) & (t < 1.3e-9)) | ((t > 21e-9) & (t < 21.5e-9)), VDD, 0.0)
+    widths = blocks.pulse_widths(t, v, VDD / 2, [0.5e-9, 20.5e-9], 1.5e-9)
+    assert widths == pytest.approx([0.3e-9, 0.5e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.pulse_widths(t, v, VDD / 2, [5e-9], 1.5e-9)
+
+
+def test_pfd_transfer_known_answer():
+    skews = np.array([-200, -100, -20, 0, 20, 100, 200]) * 1e-12
+    up = 250e-12 + 0.55 * (skews - 4e-12)
+    dn = 250e-12 - 0.55 * (skews - 4e-12)
+    gain, balance, reset = blocks.pfd_transfer(skews, up, dn)
+    assert gain == pytest.approx(1.1, rel=1e-9)
+    assert balance == pytest.approx(4e-12, abs=1e-15)
+    assert reset == pytest.approx(250e-12, rel=1e-6)
+
+
+def test_pfd_transfer_refuses_a_swapped_sign_and_too_few_cycles():
+    skews = np.array([-100, 0, 100]) * 1e-12
+    up = 250e-12 + 0.5 * skews
+    dn = 250e-12 - 0.5 * skews
+    with pytest.raises(MeasureError):
+        blocks.pfd_transfer(skews, dn, up)
+    with pytest.raises(MeasureError):
+        blocks.pfd_transfer(skews[:2], up[:2], dn[:2])
+
+
+def test_arbiter_flip_both_orders():
+    skews = np.array([-20, -10, 0, 10, 20, 30]) * 1e-12
+    q = (skews < 15e-12).astype(int)
+    flip, resolution = blocks.arbiter_flip(skews, q)
+    assert flip == pytest.approx(15e-12)
+    assert resolution == pytest.approx(10e-12)
+    assert blocks.arbiter_flip(skews[::-1], q[::-1])[0] == pytest.approx(15e-12)
+
+
+def test_arbiter_flip_refuses_wrong_sense_and_chatter():
+    skews = np.array([-20, -10, 0, 10, 20]) * 1e-12
+    with pytest.raises(MeasureError):
+        blocks.arbiter_flip(skews, (skews > 5e-12).astype(int))
+    with pytest.raises(MeasureError):
+        blocks.arbiter_flip(skews, np.array([1, 0, 1, 0, 0]))
+    with pytest.raises(MeasureError):
+        blocks.arbiter_flip(skews, np.ones(5, int))
+
+
+# ---- filter
+
+FREQS = np.array(blocks.FILTER_FREQS)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(13.5e3, 47e-12, 1.9e-12), (27e3, 20e-12, 8e-12)])
+def test_filter_values_known_answer(r, c1, c2):
+    y = blocks.filter_admittance(FREQS, r, c1, c2)
+    fitted = blocks.filter_values(FREQS, y)
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-5)
+
+
+def test_filter_values_refuse_garbled_admittance():
+    y = blocks.filter_admittance(FREQS, 13.5e3, 47e-12, 1.9e-12)
+    with pytest.raises(MeasureError):
+        blocks.filter_values(FREQS, np.conj(y))
+    with pytest.raises(MeasureError):
+        blocks.filter_values(FREQS[:2], y[:2])
+    with pytest.raises(MeasureError):
+        blocks.filter_values(FREQS[::-1], y)
+
+
+# ---- clamps and settling
+
+def clamp_current(v):
+    low = np.where(v < 0.36, 28e-6 * (0.36 - v) / 0.06, 0.0)
+    high = np.where(v > 1.22, -28e-6 * (v - 1.22) / 0.04, 0.0)
+    return low + high
+
+
+def test_clamp_level_known_answer_both_sides():
+    v = np.arange(0.1, 1.5, 0.005)
+    assert blocks.clamp_level(v, clamp_current(v), 28e-6) == pytest.approx(0.30, abs=1e-6)
+    assert blocks.clamp_level(v, clamp_current(v), -28e-6) == pytest.approx(1.26, abs=1e-6)
+    assert blocks.clamp_level(v, clamp_current(v), 14e-6) == pytest.approx(0.33, abs=1e-6)
+
+
+def test_clamp_level_refuses_a_sweep_that_misses_the_current():
+    v = np.arange(0.32, 1.23, 0.005)
+    with pytest.raises(MeasureError):
+        blocks.clamp_level(v, clamp_current(v), 28e-6)
+    with pytest.raises(MeasureError):
+        blocks.clamp_level(v, clamp_current(v), -28e-6)
+    with pytest.raises(MeasureError):
+        blocks.clamp_level(v[::-1], clamp_current(v), 1e-6)
+
+
+def test_settle_time_known_answer():
+    t = np.arange(0, 5e-6, 1e-9)
+    tau = 0.2e-6
+    v = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
+    assert blocks.settle_time(t, v, 1.0, 0.1, 1e-6) == pytest.approx(tau * math.log(10), rel=1e-3)
+    with pytest.raises(MeasureError):
+        blocks.settle_time(t, v, 2.0, 0.1, 1e-6)
+
+
+# ---- control-section results
+
+def test_results_read_and_refuse():
+    log = (CASES / "model_results.log").read_text()
+    assert blocks.results(log, ["src_n13", "vmid"]) == {"src_n13": pytest.approx(2.2766e-05), "vmid": pytest.approx(0.552218)}
+    with pytest.raises(SimulationError):
+        blocks.results(log, ["snk_n13"])
+    with pytest.raises(SimulationError):
+        blocks.results((CASES / "model_results_garbled.log").read_text(), ["src_n13"])
+
+
+# ---- model bench: worst, pump current, files
+
+def test_worst_both_orders_and_refusals():
+    assert model.worst({10: 1.8e6, 16: 3.2e6}, True) == (16, 3.2e6)
+    assert model.worst({16: 3.2e6, 10: 1.8e6}, True) == (16, 3.2e6)
+    assert model.worst({10: 1.8e6, 16: 3.2e6}, False) == (10, 1.8e6)
+    assert model.worst({16: 3.2e6, 10: 1.8e6}, False) == (10, 1.8e6)
+    with pytest.raises(model.ModelError):
+        model.worst({}, True)
+    with pytest.raises(model.ModelError):
+        model.worst({10: math.nan, 16: 1.0}, True)
+
+
+def pump_found(iu=1.5e-6):
+    found = {}
+    for n in blocks.PUMP_NS:
+        found[f"src_n{n}"] = n * iu * 1.01
+        found[f"snk_n{n}"] = n * iu * 0.99
+    return found
+
+
+def test_pump_current_known_answer():
+    found = pump_found()
+    assert model.pump_current(found, 13) == pytest.approx(13 * 1.5e-6)
+    assert model.pump_current(found, 11) == pytest.approx(11 * 1.5e-6)
+    found["src_n16"] = -1.0
+    with pytest.raises(model.ModelError):
+        model.pump_current(found, 16)
+
+
+def full_found():
+    found = {key: 1.0 for key in model.PARAM_KEYS}
+    found.update(pump_found(), kpd=1.1, r_lpf=13.5e3, c1=47e-12, c2=1.9e-12, fref=50e6, corner="tt")
+    found["grid"] = GRID
+    found["table"] = {band: (1.6e9 / (1 + 0.18 * band)) * (1 - 0.3 * GRID) for band in range(16)}
+    found["points"] = {n: {"band": 5, "vctl": 0.6, "kvco": -389e6, "others": {}} for n in blocks.N_RANGE}
+    found["points"][11]["others"] = {6: {"band": 6, "vctl": 0.45, "kvco": -350e6}, 4: None}
+    return found
+
+
+def test_loop_parameters_keep_the_sign_of_kvco():
+    loops = model.loop_parameters(full_found())
+    assert [loop["n"] for loop in loops] == list(range(10, 17))
+    assert all(loop["kvco"] == -389e6 for loop in loops)
+    assert loops[0]["icp"] == pytest.approx(10 * 1.5e-6)
+    others = model.loop_parameters(full_found(), others=True)
+    assert [(loop["n"], loop["band"], loop["kvco"]) for loop in others] == [(11, 6, -350e6)]
+
+
+def test_write_model_files(tmp_path):
+    params, bands = model.write_model_files(full_found(), tmp_path)
+    values = dict(line.split() for line in params.read_text().splitlines() if not line.startswith("#"))
+    assert set(model.PARAM_KEYS) <= set(values)
+    assert float(values["kpd"]) == pytest.approx(1.1)
+    rows = [line.split() for line in bands.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 16 * len(GRID)
+    assert float(rows[0][2]) == pytest.approx(1.6e9)
+
+
+def test_write_model_files_refuses_missing_values(tmp_path):
+    found = full_found()
+    del found["r_vmid"]
+    with pytest.raises(model.ModelError):
+        model.write_model_files(found, tmp_path)
+    found = full_found()
+    del found["table"][7]
+    with pytest.raises(model.ModelError):
+        model.write_model_files(found, tmp_path)
+
+
+# ---- phase-noise refusal
+
+def test_theta_refusal_reads_the_budget_line():
+    lines = ["waveform: 50 cycles", "correlation model refused: theta 1.777 is outside (-1, 1): the correlation model does not apply"]
+    assert model.theta_refusal({"correlation_model_applies": 0}, lines) == pytest.approx(1.777)
+    assert model.theta_refusal({"correlation_model_applies": 0}, [lines[1].replace("1.777", "-1.2")]) == pytest.approx(-1.2)
+
+
+def test_theta_refusal_ignores_other_outcomes():
+    refused = "correlation model refused: theta 1.777 is outside (-1, 1)"
+    assert model.theta_refusal({"correlation_model_applies": 1}, [refused]) is None
+    assert model.theta_refusal({}, [refused]) is None
+    assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: Vbk 1.079 V is outside the swing"]) is None
+    assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: theta 1.7.7 is outside (-1, 1)"]) is None
+    assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: theta 0.5 is outside (-1, 1)"]) is None
