@@ -44,6 +44,11 @@ noise: model
 
 plots: lock osc noise
 
+# Pump bench, 10 mismatch samples at one corner (about 16 minutes of a core each)
+CORNER ?= tt
+pump:
+	signoff sim sweeps/pll.toml pump --corner $(CORNER)
+
 # Divider self-start from forced states (design run, tt)
 # This mode prints self_start_errors, not the row's figure, so sign-off reports the row unmeasured;
 # the target judges the mode's own figure instead.

@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""Buffer bench: duty cycle of the sampling clock at 800 MHz, driven by the ring.
-
-One run of this command is one sample (sign-off's header carries the corner, and under
-mismatch the mismatch models and the seed; every deck below has the same elements in the
-same order, so each ngspice run of one sample draws the same mismatch).
-
-Circuit (the loop's oscillator with its loads): bias block (en tied high), ring with vctl
-from a source through 10 kohm and 1 pF (the filter's C2 side), main buffer on o1p/o1n
-(out: 200 fF, the converter's clock input; outd: the divider, N = 16, as its load), dummy
-buffer on o2p/o2n (out: 200 fF; outd: 20 fF, a divider-sized load). iu is terminated by a
-diode as the pump terminates it. The ring is kicked by an .ic (a symmetric two-stage ring
-may never start in a noiseless run).
-
-1. Band: the ring's frequency (differential crossing of o1p - o1n) at vctl = vmid (0.55 V)
-   in bands 0 and 8; 1/f is close to linear in the binary-weighted code, so the band for
-   800 MHz is interpolated (code 0 fastest).
-2. vctl: secant on ln f in that band from vmid (vctl raises -> slower) until within 0.5 %
-   of 800 MHz; if the band cannot reach it, the neighbour toward 800 MHz. Short runs of
-   50 steps a ring cycle, at most MAX_RUNS in all.
-3. Final run at that band and vctl, 100 steps a ring cycle (duty moved < 0.01 % between
-   50 and 200 steps in stand-in runs): duty cycle of out at vdd/2, mean over 12 whole
-   periods after 8 ns (the buffer's self-bias settles within ~6 periods of the start).
-
-Prints: duty_pct (row duty_cycle), f_mhz (frequency reached), band, vctl_v,
-duty_outd_pct, buf_power_800_mw (main buffer alone, its own supply source, 200 fF load
-included), runs, runtime_s. Exits non-zero when a run or a measure fails, or 800 MHz is
-not reached within 1 %.
-"""
+"""Buffer bench"""
 import math
 import sys
 import time
@@ -58,12 +31,7 @@ def tie(node, bit):
     return f"R{node} {node} {'vdd' if bit else 'vss'} 1"
 
 
-# The storage nodes of the divider's static flops (cells/div.spice: the node each keeper
-# holds), master then slave, with the start level of each as a share of vdd.
-DIV_LATCH_NODES = [("m", 0), ("s", 1), ("J2m", 0), ("j2b", 1), ("J3m", 0), ("j3", 1), ("J4m", 0), ("j4b", 1),
-                   ("SKm", 0), ("k4", 1), ("SOm", 0), ("ob", 1), ("SSm", 0), ("sb", 1)]
-
-
+# Keep the same elements in the same order in every deck, so that each run of one sample draws the same mismatch.
 def deck(env, band, vctl, tstop, step):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -94,10 +62,9 @@ def deck(env, band, vctl, tstop, step):
     lines += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
     lines += [tie(f"n{k}", v) for k, v in enumerate(bits(N_DIV, 5))]
     return "\n".join(lines) + f"""
-.ic {" ".join(f"v(xdiv.{node})={level * vdd:g}" for node, level in DIV_LATCH_NODES)}
-* the divider's seven static flops start in a set state (masters low, slaves high): they are
-* bistable, and with some mismatch samples at ff neither gmin nor source stepping found an
-* operating point without it (the transient operating point then ran on past the limit)
+{ngrun.divider_start(vdd)}
+* the divider's static flops start in a set state: they are bistable, and with some mismatch
+* samples at ff neither gmin nor source stepping found an operating point without it
 .ic v(o1p)={vdd * 0.9:.3f} v(o1n)={vdd * 0.4:.3f}
 * the kick above starts the ring: a symmetric two-stage ring may never start in a noiseless run
 .tran {step:.4g} {tstop:.6g} 0 {step:.4g}
@@ -155,8 +122,7 @@ def tune(run, band, vdd):
 
 def search(run, vdd):
     """Band and vctl that give 800 MHz, in at most MAX_RUNS short runs."""
-    # band: the caps are binary weighted, so 1/f is close to linear in the code; interpolate
-    # between bands 0 and 8 at vmid
+    # Interpolate the band between bands 0 and 8 at vmid, as 1/f is close to linear in the binary-weighted code.
     f0, f8 = run.frequency(0, VMID), run.frequency(8, VMID)
     if not f0 > f8:
         raise measure.MeasureError(f"band 8 ({f8 / 1e6:.1f} MHz) is not slower than band 0 ({f0 / 1e6:.1f} MHz)")
@@ -164,7 +130,7 @@ def search(run, vdd):
     band = min(max(round(8 * x), 0), 15)
     vctl, f_found = tune(run, band, vdd)
     if abs(f_found / F_TARGET - 1) > 0.01:
-        # out of this band's reach: the neighbour toward 800 MHz
+        # Try the neighbour toward 800 MHz
         neighbour = band + (1 if f_found > F_TARGET else -1)
         if 0 <= neighbour <= 15:
             band = neighbour
@@ -180,12 +146,16 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     run = Runner(env, folder)
+
+    # Search band and vctl for 800 MHz
     band, vctl = search(run, vdd)
 
-    # 3. final run: STEPS a ring cycle, duty over whole periods after T_SETTLE
+    # Run the final deck at STEPS a ring cycle
     period = 1 / F_TARGET
     tstop = T_SETTLE + (PERIODS + 1.5) * period
     ngrun.run(deck(env, band, vctl, tstop, period / STEPS), folder, "final")
+
+    # Measure duty over whole periods after T_SETTLE
     data = measure.read_wrdata(folder / "buf.txt")
     t = data["time"]
     rise = measure.crossings(t, data["v(out)"], vdd / 2, "rise")
@@ -198,6 +168,7 @@ def main():
     window = (t >= rise[0]) & (t <= rise[-1])
     power = -vdd * np.trapezoid(data["i(vbuf)"][window], t[window]) / (rise[-1] - rise[0])
 
+    # Print the figures
     print(f"duty_pct = {duty * 100:.3f}")
     print(f"f_mhz = {f / 1e6:.2f}")
     print(f"band = {band}")

@@ -333,7 +333,7 @@ def main():
     parser = argparse.ArgumentParser(description="Loop bench")
     parser.add_argument("--behavioural", default="", help="design only: cells to swap for behavioural stand-ins")
     parser.add_argument("--n", type=int, default=13)
-    parser.add_argument("--tstop", type=float, default=1.5e-6)
+    parser.add_argument("--tstop", type=float, default=1.8e-6)
     parser.add_argument("--trim", type=int, default=16)
     parser.add_argument("--step", type=float, default=PHASE_STEP, help="phase step of the reference, s")
     parser.add_argument("--ref-stop", type=int, default=0,

@@ -53,3 +53,16 @@ def measures(log, names):
             raise SimulationError(f"measure {name} missing or failed")
         values[name] = float(found[-1])
     return values
+
+
+# Divider flop storage nodes
+# Each pair is a node that a keeper holds, master then slave, and its start level as a share of vdd.
+DIV_LATCH_NODES = [("m", 0), ("s", 1), ("J2m", 0), ("j2b", 1), ("J3m", 0), ("j3", 1), ("J4m", 0), ("j4b", 1),
+                   ("S4m", 0), ("s4b", 1), ("S2m", 0), ("s2b", 1), ("SOm", 0), ("ob", 1), ("SSm", 0), ("sb", 1)]
+
+
+def divider_start(vdd, instance="xdiv"):
+    """An .ic line that starts the divider's static flops in a set state (masters low, slaves high).
+    The flops are bistable, and at ss, -40 C and at some ff mismatch samples neither gmin nor source
+    stepping found an operating point without it."""
+    return ".ic " + " ".join(f"v({instance}.{node})={level * vdd:g}" for node, level in DIV_LATCH_NODES)

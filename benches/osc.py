@@ -1,58 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench (rows range_low, range_high, band_overlap; DR-3, DR-5, DR-6).
-
-Circuit: the ring with its real loads, as in the loop: bias block (en tied high; its ibuf
-biases the buffers, iu terminated by a diode as the pump terminates it), main buffer on
-o1p/o1n (out: 200 fF, the converter's clock input; outd: the divider), dummy buffer on
-o2p/o2n (out: 200 fF; outd: 20 fF, a divider-sized load) and the divider. vctl comes from
-a source through 1 kohm with 0.2 pF to vdd (the filter's shunt side, kept small so that a
-staircase of vctl settles in ~1.5 ns). The ring has its own supply source, for its power.
-Code bits are tied to a rail through a resistor.
-
-Start: an .ic kick on o1p/o1n, and a small charge kick (30 uA for 0.1 ns into o1p) at the
-start of each vctl step: a symmetric two-stage ring may never start in a noiseless run, and
-a real ring starts from its noise wherever it can oscillate.
-
-Run time: the divider's standard cells cost ~4x the rest of the circuit a time step, so
-runs 1 and 2 put the divider's clock-pin capacitance (C_DIV_CLK) on outd in its place (the
-buffer stands between it and the ring), and run 3 has the real divider. Run 3 also measures
-the ring at Vlo and Vhi with the real divider, and the bench fails if those frequencies
-differ from run 1's by more than DIV_LOAD_TOL (figure div_load_df_pct).
-
-Runs (ngspice, trap, at least 50 steps a ring cycle: max step from the band's expected top
-frequency; one deck after another, never in parallel):
-1. Band table: one run a band, vctl a staircase over Vlo, vmid, Vhi, each -DELTA and +DELTA;
-   frequency of o1p - o1n from its rising zero crossings over the last periods of each step.
-   s = d ln f / d vctl from each +-DELTA pair; f at the point itself is the geometric mean
-   of the pair (exact to second order in DELTA: under 0.05 % for these curves).
-2. Sweeps: fastest (0) and slowest (15) band, vctl 0 .. vdd in SWEEP_STEP steps: where the
-   ring oscillates with full swing (differential peak-to-peak of o1p - o1n >= FULL_SWING_V
-   over the second half of the step, at least 4 periods).
-0. Probe: band 0 at Vlo with wide bounds; scales the nominal tuning (F0_NOM) to the corner
-   for the plans of the other runs (each run checks its plan after, and reruns once with
-   wider margins where a step held too few periods or ran over 50 steps a cycle).
-3. Divider: the real divider, N = N_DIV (10, the bottom of the range, for the shortest
-   check), band 0 (the fastest) at vctl = 0, Vlo and Vhi, band 15 (the slowest: dynamic
-   nodes hold longest) at Vhi; only these points, as the divider's cells cost ~4x the rest
-   a time step (a full sweep with it would take ~10 minutes a corner): the divider counts right
-   when every complete fb period spans exactly N_DIV rising edges of outd (at least one
-   complete fb period a step; in a run's first step the first period, which starts from
-   the divider's reset state, is not counted).
-
-Overlap (the definition of measure.overlap_pct, used everywhere in the project): each band's
-range is [f(Vhi), f(Vlo)]; adjacent bands A (slower) and B (faster) overlap by
-100 * (f_A(Vlo) / f_B(Vhi) - 1) percent, the share by which the slower band's top reaches past
-the faster band's bottom (negative: a gap); the least over the pairs that reach into
-500 .. 800 MHz.
-
-Prints (name = number): fmin_mhz (band 15 at Vhi), fmax_mhz (band 0 at Vlo), overlap_pct,
-f_bNN_{lo,mid,hi}_mhz, s_bNN_{lo,mid,hi}_per_v, s_lock_{min,max}_per_v (s at vmid over the
-bands whose vmid frequency is in 500 .. 800 MHz), vctl_osc_{min,max}_bNN_v (the contiguous
-full-swing range around vmid), osc_at_vdd_bNN, div_ok_bNN_at_{0,vlo,vhi,vdd} (1: counts
-right), div_load_df_pct, swing_min_v (least swing in the band table), power_mw (ring alone,
-band whose vmid frequency is nearest 650 MHz, vctl = vmid), band_650, vlo_v, vmid_v, vhi_v,
-n_div, runs, runtime_s. Writes tuning.csv (band, vctl_v, f_mhz, swing_v) into SIGNOFF_DIR.
-"""
+"""Oscillator bench"""
 import math
 import sys
 import time
@@ -78,8 +25,8 @@ STEPS_PER_CYCLE = 52                # >= 50 steps a ring cycle at the band's top
 KICK = "30u"
 
 
-# Nominal tuning (tt, 27 C, from the design runs): band 0 against vctl, and the band
-# spacing; a probe run scales it to the corner, and every run checks its own plan after.
+# Nominal tuning at tt, 27 C
+# A probe run scales it to the corner, and every run checks its own plan afterwards.
 F0_NOM = [(0.0, 1.60e9), (0.3, 1.44e9), (0.6, 1.21e9), (0.9, 1.03e9), (1.8, 0.89e9)]
 BAND_STEP = 0.18                    # f(band) ~ f(0) / (1 + BAND_STEP * band)
 
@@ -137,18 +84,19 @@ def deck(env, band, levels, seg, step, name, divider):
         "xbuf o1p o1n ibuf out outd vdd vss buf",
         "xbufq o2p o2n ibuf outq outdq vdd vss buf",
         "xdiv outd n0 n1 n2 n3 n4 rstb fb vdd vss div" if divider else
-        f"Cdiv outd vss {C_DIV_CLK} $ the divider's clock-pin load (this run leaves the divider out; see the header)",
+        f"Cdiv outd vss {C_DIV_CLK} $ the divider's clock-pin load in its place, because its cells cost about 4x the rest a time step",
         "Cout out vss 200f $ the converter's clock input",
         "Coutq outq vss 200f $ the dummy's output carries the same load",
         "Coutdq outdq vss 20f $ a divider-sized load on the dummy's outd",
         "Cfb fb vss 5f $ the divider output's wire" if divider else "* (no divider: no fb)",
         f"Vrst rs 0 pwl(0 0 1n 0 1.05n {vdd})",
         "Rrst rs rstb 1k",
-        f"Ikick vss o1p pwl({' '.join(kick)}) $ small charge kick at each vctl step (see the header)",
+        f"Ikick vss o1p pwl({' '.join(kick)}) $ small charge kick at each vctl step, as a real ring starts from its noise",
     ]
     lines += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
     lines += [tie(f"n{k}", v) for k, v in enumerate(bits(N_DIV, 5))]
     return "\n".join(lines) + f"""
+{ngrun.divider_start(vdd) if divider else "* (no divider: no flops to start)"}
 .ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}
 * the .ic above kicks the ring: a symmetric two-stage ring may never start in a noiseless run
 .tran {step:.4g} {seg * len(levels):.6g} 0 {step:.4g}
@@ -234,7 +182,7 @@ def main():
     points = [v + d for v in centres for d in (-DELTA, DELTA)]
     table, swing_min, power_at = {}, math.inf, {}
 
-    # 0. probe: band 0 at Vlo with wide bounds (0.4x .. 2x nominal) scales the plan to the corner
+    # Probe band 0 at Vlo within 0.4x .. 2x nominal
     wide = Plan(1.0)
     step, _ = wide.step(0, [VLO], 2.0)
     seg = wide.seg(0, [VLO], 6, 2.5)
@@ -245,7 +193,7 @@ def main():
         raise measure.MeasureError("probe: the ring does not oscillate in band 0 at Vlo")
     plan = Plan(f_probe / f_nominal(0, VLO))
 
-    # 1. band table (divider's clock-pin load in place of the divider)
+    # Measure the band table
     for band in range(16):
         name = f"band{band:02d}"
         s, rings = checked_run(env, folder, plan, band, points, 4, name, False)
@@ -267,7 +215,7 @@ def main():
         table[band] = row
         power_at[band] = 0.5 * (s.power(2) + s.power(3))
 
-    # 2. sweeps 0 .. vdd in the fastest and slowest bands (divider's clock-pin load)
+    # Sweep bands 0 and 15 over 0 .. vdd
     sweep = {}
     levels = [round(k * SWEEP_STEP, 4) for k in range(int(round(vdd / SWEEP_STEP)) + 1)]
     if levels[-1] < vdd - 1e-6:
@@ -283,8 +231,7 @@ def main():
             csv.append(f"{band},{v:.4f},{fk / 1e6 if fk else 0:.3f},{swing:.3f}")
         sweep[band] = osc
 
-    # 3. the real divider: counts in band 0 at 0, Vlo and Vhi, band 15 at Vhi; the
-    #    ring's frequency there against run 1's stand-in load at Vlo and Vhi
+    # Check the real divider's counts and its load on the ring
     div_ok, df_worst = {}, 0.0
     for band, div_levels in ((0, [0.0, VLO, VHI]), (15, [VHI])):
         name = f"div{band:02d}"
@@ -294,8 +241,7 @@ def main():
             fk, swing, _ = rings[k]
             counts = s.divider_counts(k)
             if k == 0:
-                # the divider leaves reset at the start of the run: its first output period
-                # starts from the reset state and is no count of N
+                # Drop the first period, which starts from the divider's reset state and is no count of N.
                 counts = counts[1:]
             if not counts:
                 raise measure.MeasureError(f"{name}: no complete divider period at vctl = {v:.2f} V")
@@ -303,15 +249,16 @@ def main():
             if v in (VLO, VHI):
                 if fk is None:
                     raise measure.MeasureError(f"band {band}: no oscillation at {v:.2f} V with the divider")
-                # run 1 has f at v - DELTA and v + DELTA; ln f is linear there to 0.05 %
+                # Compare with run 1's geometric mean of v - DELTA and v + DELTA, exact to 0.05 % here.
                 ref = table[band]["f_lo" if v == VLO else "f_hi"]
                 df_worst = max(df_worst, abs(100 * (fk / ref - 1)))
     if df_worst > DIV_LOAD_TOL:
         raise measure.MeasureError(f"the divider's stand-in load moves the ring by {df_worst:.2f} % (> {DIV_LOAD_TOL} %)")
 
+    # Write the tuning table
     (folder / "tuning.csv").write_text("\n".join(csv) + "\n")
 
-    # figures
+    # Print the figures
     fmin = table[15]["f_hi"]
     fmax = table[0]["f_lo"]
     overlap = measure.overlap_pct([(table[b]["f_hi"], table[b]["f_lo"]) for b in range(16)])
