@@ -127,7 +127,9 @@ def run_loop_model(env, folder, params, bands, found, log=print):
             if result["failures"]:
                 raise ModelError(f"N = {n}: {result['failures']:.0f} model assertions failed")
             if result["lock_us"] < 0:
-                raise ModelError(f"N = {n}: the loop model did not lock within {LOCK_TSTOP * 1e6:.0f} us")
+                log(f"loop model: N = {n} did not lock within {LOCK_TSTOP * 1e6:.0f} us")
+                lock[n] = (None, result.get("band"))
+                continue
             band = result.get("band")
             allowed = {point["band"], *[b for b, p in point["others"].items() if p is not None]}
             if band is None or int(band) not in allowed:
@@ -231,9 +233,16 @@ def model_figures(env, folder, found, params, bands, log=print):
     try:
         lock = run_loop_model(env, folder, params, bands, found, log)
         for n, (value, band) in lock.items():
-            figures[f"lock_n{n}_us"] = value
-            figures[f"model_band_n{n}"] = band
-        figures["lock_n"], figures["lock_us"] = worst({n: value for n, (value, band) in lock.items()}, True)
+            if value is not None:
+                figures[f"lock_n{n}_us"] = value
+                figures[f"model_band_n{n}"] = band
+        unlocked = sorted(n for n, (value, band) in lock.items() if value is None)
+        # A loop that never locks is a result, not a failed run: the row lock_time is left
+        # without a figure, so it fails, and the bench's other figures stand.
+        if unlocked:
+            log(f"lock_us not reported: the loop model did not lock at N = {', '.join(map(str, unlocked))}")
+        else:
+            figures["lock_n"], figures["lock_us"] = worst({n: value for n, (value, band) in lock.items()}, True)
     except ModelError as error:
         failures.append(f"loop model: {error}")
     figures["time_loop_model_s"] = time.time() - t0
