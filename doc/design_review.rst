@@ -1,0 +1,323 @@
+Design review
+=============
+
+The architecture plan was reviewed before any circuit existed, by reviewers who had no part in
+it and had only the specification and the plan. They worked concrete cases through it (headroom,
+range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the
+longest run) and reported only faults that they could show with a failing case (DR-1 to DR-12).
+A second reading of the plan added R2-1 and R2-2, and the first loop that locked on transistors
+was reviewed the same way (R3-1 to R3-7). The plan was fixed after each round, and no limit of
+the specification was eased. Every finding has a test or run in the project, and its result
+names the run that made it. Figures come from the schematic (transistors with junction areas
+and estimated wire loads) unless they are marked model. No block has been drawn, so no figure
+comes from an extracted layout. A finding that is still open says so and names what it waits
+for. Severity is high where a binding row or lock would fail, medium where a row is at risk or a
+figure would be wrong, and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 20 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result with its run
+   * - DR-1
+     - Kvco < 0 puts the PFD's dn on the pump's source. Locked with fb leading by Δ, the source
+       is the weak side, so a trim rule "fb leads, less up current" runs to an end stop and
+       leaves about 0.33·t_rst of phase error (up to 133 ps at ss).
+     - high
+     - One polarity table (Blocks, ports and polarity, section Polarity) for every sign, wired
+       so in the top (dn to inc, up to dec). Rule: fb leads, raise the source current.
+     - Trim bench (source current and zero-charge phase against the code). Logic bench
+       trim_plus10, trim_minus10, trim_fail. Pump bench with the logic, unplanted and with a
+       planted source error. Fault logic_trim_direction.
+     - Trim bench: the source rises 1.555 % a code and the zero-charge phase rises with the code,
+       -55.4 / +6.9 / +63.4 ps at codes 8 / 16 / 24, trim_direction_ok = 1 (``signoff sim
+       signoff/pll.toml trim --corner tt``, after R3-1). Logic bench (model): +10 % walks
+       16 -> 9 (null 9.5), -10 % walks 16 -> 23 (null 22.5), the phase error falling each step
+       (``signoff sim signoff/pll.toml logic``). The fault is caught, failures = 2 on a patched
+       copy. Pump bench at tt, sample 1: unplanted the code walks 16 -> 23 and the phase error
+       falls from -24.5 ps to the PFD's balance, then dithers 22/23 at the arbiter's null,
+       +11.85 ps (``python3 benches/pump.py``). With +10 % planted it walks 16 -> 20, final
+       +13.19 ps (``--planted-mismatch 0.1``), though the plant acts at about half its nominal
+       strength. With -10 % planted the code walks 16 -> 27 and back to 26, the phase error
+       falling from -51.3 ps to +1.35 ps at code 24, and the run fails at its bound of 12
+       decisions before the second reversal (``--planted-mismatch -0.1``, failure note PB-8). So
+       the null moves from 23 to 20 (+10 %) and to 26 or 27 (-10 %), the way the polarity table
+       says. **Open**: the -10 % case converging within the bench's bound, and the pump bench at
+       ss and ff.
+   * - DR-2
+     - The plan sized crossover, but the row holds the closed-loop -3 dB bandwidth: 2.22, 2.97
+       and 3.80 MHz at N = 10, 13, 16 (tt, sampling delay included), so bandwidth_max fails at
+       N = 16.
+     - high
+     - Bandwidth is the -3 dB point of the reference-to-output transfer with the delay, and
+       the loop was retargeted (Iu, R, C1, C2 = C1/25).
+     - Budget unit test on a textbook second-order loop. Model bench rows bandwidth_min,
+       bandwidth_max, phase_margin.
+     - Unit test: f-3dB = 2.06·fn at ζ = 0.707 within 2 %, the delay's sign and a factor 2 in Icp
+       caught, 21 passed (``python3 -m pytest -q tests/test_budget_loop.py``). Model bench, every
+       N and every band the search can end on: 1.513 to 2.724 MHz, PM ≥ 61.1 deg (tt); 1.263 to
+       2.588 MHz, PM ≥ 59.9 deg (ss); 1.531 to 2.693 MHz, PM ≥ 61.3 deg (ff), all met (model fed
+       by schematic measurements, ``signoff sim signoff/pll.toml model --corner tt`` and ss, ff).
+   * - DR-3
+     - A full-period pulse kicks vctl below Vlo within R·C2, the ring's swing collapses, the
+       divider drops edges and fb stops. The PFD then holds up, the sink holds vctl at its
+       compliance, and the loop sits in a stable dead state.
+     - high
+     - Pump clamp at Vlo with the ring still running there. The logic pulses pre after two
+       cycles without fb. The model's ring gives f = 0 outside its measured range.
+     - Oscillator bench sweeps of vctl in bands 0 and 15. Divider bench at the clamp. Logic
+       bench dead_ring. Loop release with fb lagging 0.9 of a period at N = 16.
+     - The ring swings fully over 0 to vdd in bands 0 and 15 at every corner and temperature
+       end, except band 15 at ff, 125 C from 0.1 V (``.ci/run``, bench osc). The low clamp holds
+       vctl at 0.304 / 0.275 / 0.335 V (tt / ss / ff), and the divider counts every N right there
+       (``signoff sim signoff/pll.toml div --corner tt`` and ss, ff). Logic bench dead_ring (model):
+       pre pulsed, lock at 3.27 us. At the crossing ff_hot_low the ring is under full swing below
+       vctl = 0.1 V in band 0 and 0.2 V in band 15, near the clamp, with no row yet (``signoff sim -j
+       1 crossings/pll.toml osc --corner ff_hot_low --at temp=125``). **Open**: the release with fb
+       lagging 0.9 of a period at N = 16 (the model's phase preset takes at most 0.4 of a period,
+       and the logic bench's worst is 7.5 ns).
+   * - DR-4
+     - The binary search at vmid with thin overlap keeps a band that cannot reach the target, so
+       every loss of lock picks it again. At the range edges (ss, N = 16) the fastest band reads
+       too slow and the search reports a false band fail.
+     - high
+     - After the search the result and its slower neighbour are counted and the nearer kept;
+       acquire time-outs step the band at most twice before band fail.
+     - Oscillator bench band overlap. Logic bench overlap_5pct and band_fail. Model bench: a
+       mirror of the logic's search on the measured band table, and a cold start at every N at
+       each corner.
+     - Least overlap 28.0 / 12.2 % (tt, -40 / 125 C), 22.7 / 18.5 % (ss), 25.9 / 7.3 % (ff), the
+       5 % limit met and the 20 % design target missed at 125 C (``.ci/run``, bench osc).
+       overlap_5pct (model): band 7, lock 12.21 us, no band fail; band_fail: band fail with pre
+       held (``signoff sim signoff/pll.toml logic``). Model bench (model fed by schematic
+       measurements): every N locks from power-up in a band the mirror allows, worst 12.54 us
+       (tt), 13.18 us (ss, 125 C, N = 16 included), 12.22 us (ff, -40 C, N = 10 included).
+   * - DR-5
+     - A target of 900 MHz on the schematic, times 0.45 to 0.8 after extraction, gives 405 to
+       720 MHz, so range_high fails once the core is drawn.
+     - high
+     - Schematic targets of at most 400 MHz at ff, -40 C and at least 1.0 GHz at ss, 125 C, with
+       estimated wire loads, and the band plan re-centred on the extracted core.
+     - Oscillator bench at every corner and both temperature ends. Ring core bench (row
+       core_range_high). Extracted-to-schematic ratio when the core is drawn.
+     - fmax 1053 MHz at ss, 125 C (target met), fmin 410 MHz at ff, -40 C (target missed by
+       10 MHz, limit 500 met) (``.ci/run``, bench osc). Core bench: worst 1054.5 MHz at ss, 125 C,
+       so the drawn core may lose about 24 % (``signoff sim -j 1 signoff/ring.toml core --corner
+       tt,ss,ff``). **Open**: the layout and its extracted ratio.
+   * - DR-6
+     - s is about 1/(vdd - vctl - abs(Vtp)), 0.95 /V at Vlo and 2.2 /V at Vhi, so a lock point
+       anywhere in the window breaks the bandwidth spread.
+     - medium
+     - Lock points confined to a sub-window, bands fine enough that every N has one, and BW, PM
+       and jitter evaluated at the actual lock point with the local slope.
+     - Oscillator bench s at Vlo, vmid, Vhi for every band. Model bench: each N at its own band
+       and lock point.
+     - Within one corner s at vmid varies ±5 % over the bands in use, and across corners from
+       -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C) (``.ci/run``, bench osc). Model bench: lock
+       points 0.359 to 0.683 V over every band the search can reach, all inside the clamps, Kvco
+       -252 to -483 MHz/V, so the ±15 % of the plan is not held, yet the bandwidth rows are met at
+       tt, ss and ff (model, ``signoff sim signoff/pll.toml model --corner tt`` and ss, ff). The
+       spread over temperature is R3-2.
+   * - DR-7
+     - The sequencer always runs bias wait and band search with pre = 1, which erases the preset
+       vctl and phase error. The transistor run becomes an 11 us cold start, and a logic held in
+       reset keeps lock low on a good loop.
+     - high
+     - start_in_acquire: pre = 0 and the divider running from the strap load under reset, band and
+       trim from the presets, lock windows armed at once.
+     - Loop bench with the logic in co-simulation. Logic bench acquire_n10_late,
+       acquire_n16_early. Co-simulation tests.
+     - Loop bench (schematic, final form with a 0.5 ns step at cycle 25): at tt, ss and ff pre
+       never rose and the band pins held the preset. The logic's lock rose at 1.061 us (tt) and
+       1.052 us (ff) and held 21 cycles to the end, locked = 1, run time 1241 s and 1966 s
+       (``signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt``, ``--corner ff
+       --out build/lead/loop_ff``). At ss the logic's lock rose only at 1.375 us and the run ended
+       with locked = 0 (``--corner ss --out build/lead/loop_ss``, failure note LB-6). Logic bench
+       (model): lock at 2.13 and 1.81 us, pre never high, band held. Co-simulation: straps reach
+       the pins, lock rises 53 cycles after reset, 16 passed (``python3 -m pytest -q
+       tests/test_cosim.py``). The model starts from the transistor loop's state at the step, and
+       model_match reads 23.30 % (tt), 37.4 % (ss) and 14.31 % (ff), missed at tt and ss (failure
+       note LB-4). **Open**: lock at ss and model_match at tt and ss.
+   * - DR-8
+     - A count sampled half a period from fb edges passes any loop within 3.1 %, so lock and the
+       trim can start on a slipping loop, and a loss checked during acquire can send the first
+       window back to search.
+     - high
+     - Lock needs the count exactly on target in 3 windows of 16 and the PFD's phase flag low in
+       every cycle of them (R3-3). Loss of lock is checked only once locked.
+     - Logic bench slow_on_clamp and acquisitions at N = 10 and 16 from ±7.5 ns. The model's
+       lock assertion in every case. The loop bench's lock test and the logic's lock.
+     - slow_on_clamp (model, ring 0.3 % slow on the clamp, 60 ps a cycle): never locked in the
+       slow band, stepped to band 5, lock at 19.25 us. The acquisitions never return to band
+       search, and no lock assertion failed (``signoff sim signoff/pll.toml logic``). The plan's
+       2 % case is not run on its own, because the 0.3 % case is the harder one. The loop bench's
+       lock test is tested on slipping and drifting cases (``make test``).
+   * - DR-9
+     - The logic runs on ref, so with ref stopped it freezes with lock = 1 while the PFD holds
+       dn and vctl runs to its limit.
+     - high
+     - A watchdog in the fb domain (10 fb edges with no ref edge) clears lock, sets the sticky
+       bits and holds pre, and the sequencer restarts at band search when ref returns.
+     - Logic bench ref_loss. Transistor run of the whole loop with the reference stopped.
+       Loop bench with the logic and ``--ref-stop``.
+     - ref_loss (model, ref stopped 15 to 17 us): lock cleared at the 13th fb edge after the last
+       ref edge, pre held, both sticky bits set, relock at 25.05 us (``signoff sim
+       signoff/pll.toml logic``). Transistors at tt: the ring runs on, fb at 38.5 MHz, vctl held
+       by the pump's high clamp at 1.248 V (``benches/loop.py --ref-stop 5 --tstop 2.5e-6``, design
+       run before the logic). **Open**: the loop bench with the logic and ``--ref-stop`` (not run
+       in this round), and the transistor run at ss and ff.
+   * - DR-10
+     - The filter returns to vdd, so vctl rises with the supply and C1 is not precharged; the
+       first trial of 320 ns is under R·C1, the first decision reads "too slow" and the search
+       lands in the wrong band.
+     - high
+     - pre = 1 from reset through a bias wait, and vmid buffered to source and sink Icp,max plus
+       the precharge current.
+     - vmid bench (regulation and C1's settling through the pre gate). The logic's bias wait.
+       Transistor power-up with a 10 us supply ramp through the first count.
+     - vmid moves 3.17 mV against ±120 uA at tt (``signoff sim signoff/pll.toml vmid --corner
+       tt``, after R3-1), worst 4.22 mV at ss (``.ci/run``). C1 reaches vmid within 20 mV in
+       2.72 / 3.54 / 2.08 us (tt / ss / ff), so the plan's 128 cycles were too short and the logic
+       waits 200 cycles (4 us). **Open**: the power-up run with a 10 us ramp (a make target with
+       the logic), not built.
+   * - DR-11
+     - 30 minutes on 8 cores is 240 core-minutes, 120 on 2, before the faults rerun their rows and
+       the loop repeats the block measurements.
+     - medium
+     - At most 150 core-minutes in all: the transistor loop at most 6 minutes a corner, block
+       measurements at most 4, faults aimed at short benches.
+     - CI prints each bench's time. One recorded timing of the whole run on two cores.
+     - Last whole run: 1393 s on 8 cores, 91 core-minutes of command benches (``.ci/run`` on a
+       clean clone). This round, on a loaded machine: loop bench 1241 s at tt, of which the loop
+       958 s, 1126 s at ss and 1966 s at ff, of which the loop 1627 s (``signoff sim
+       signoff/pll.toml loop --corner tt --out build/loop/tt``, ss and ff likewise), model bench 331 to 447 s a corner, divider bench 568
+       to 652 s a corner, pfdarb about 10 min at tt, logic 53 s. The pump bench takes 956 s a
+       sample at tt, so its 30 samples need 5 to 8 core-hours (``python3 benches/pump.py``, tt
+       sample 1). The loop and pump benches miss the plan, and the loop bench at ff passes the
+       30 minutes a corner beyond which the specification lets two shorter runs serve in its
+       place. **Open**: a faster pump bench, the
+       loop bench's time, and the two-core timing.
+   * - DR-12
+     - Band, trim, N and pre change on the reference's rising edge, where the pump pulses and the
+       arbiter samples.
+     - minor
+     - Codes change on the reference's falling edge.
+     - Model assertion (no code change within 2 ns of a reference rising edge). Logic bench check
+       (every code within 1 ns after a falling edge). Co-simulation test at the kit buffers'
+       outputs.
+     - 0 violations in every logic bench case (model, ``signoff sim signoff/pll.toml logic``), and
+       every crossing at the kit buffers within 1 ns after a falling edge (``python3 -m pytest -q
+       tests/test_cosim.py``).
+   * - R2-1
+     - With the reference stopped the ring latches before the watchdog trips, so fb stops and lock
+       stays high.
+     - high
+     - A fixed diode load beside each triode load keeps the ring running with vctl at vdd, and the
+       pump's high clamp stops vctl near 1.26 V, so fb keeps running and the fb-domain watchdog
+       can trip.
+     - Oscillator sweeps to vdd. Transistor loop with the reference stopped. Logic bench ref_loss.
+     - The ring oscillates with vctl at vdd in every band checked (``.ci/run``, bench osc), and the
+       transistor loop ran on with fb at 38.5 MHz (``benches/loop.py --ref-stop 5 --tstop
+       2.5e-6``, tt). The watchdog is built (10 fb edges) and ref_loss passes (model). **Open**: the
+       watchdog on transistors (loop bench with the logic and ``--ref-stop``).
+   * - R2-2
+     - The drawn ring core has no configuration that checks its DRC, LVS or extraction.
+     - medium
+     - A configuration of kind analog for the ring, with its layout, schematic and layout fault,
+       and the osc, model and loop benches on its extracted netlist.
+     - Ring configuration with the core bench.
+     - The configuration exists with the core bench (row core_range_high), and its keys and limits
+       validate (``signoff validate signoff/ring.toml``). The row fails as "ring has no layout
+       yet" and is met on the schematic at 1054.5 MHz. **Open**: the layout, its fault and the
+       benches on the extracted core.
+   * - R3-1
+     - With Iu = 1.75 uA and s about -0.6 /V the bandwidth is 3.22 MHz at N = 16, tt (3.17 ff,
+       3.00 ss).
+     - high
+     - Iu re-centred to 1.5 uA (Rb 200 kohm), ibuf held at 20 uA.
+     - vmid and trim benches after the change. Model bench bandwidth rows. Loop bench at N = 16.
+     - Iu 1.512 uA, Icp = N·1.503 uA, ibuf 20.11 uA (``signoff sim signoff/pll.toml vmid --corner
+       tt`` and ``trim --corner tt``). Model bench (model): 1.513 to 2.724 MHz at tt, 1.263 to 2.588
+       at ss, 1.531 to 2.693 at ff, PM ≥ 59.9 deg, so the rows are met. The review's own target
+       (1.5 to 2.6 MHz, PM ≥ 60 deg) is missed at the top (2.72 tt, 2.69 ff) and at ss (1.26 MHz
+       when N = 10 ends on band 5). **Open**: the loop bench at N = 16 (not run).
+   * - R3-2
+     - s spreads from -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C), 3.7x with N against the 2.5x
+       that 1.2 to 3 MHz allows: 0.81 MHz at ff, 125 C, N = 10.
+     - high
+     - Icp must follow N/abs(s), through the reserved ICPSCALE register set from two counts of the
+       chosen band, or a flatter s in the ring. Not built: the register drives nothing yet.
+     - Model bench at the crossings ff, 125 C; tt, -40 C; ss, -40 C.
+     - ff, 125 C: bw_min 0.810 MHz (N = 11, band 8), missed; tt, -40 C: bw_max 3.039 MHz when
+       N = 16 ends on band 5, missed; ss, -40 C: 1.614 to 2.959 MHz, met. The crossings need about
+       1.8 times the built Icp hot and 0.9 times cold (model, ``signoff sim signoff/pll.toml model
+       --corner ff --at temp=125`` and ``--corner tt --at temp=-40``, ``--corner ss --at
+       temp=-40``). **Open**: listed miss until the current scale is built.
+   * - R3-3
+     - The top exports no PFD state. Sampling up and dn at ref's falling edge flags only errors over
+       10 ns, so a ring 0.3 % slow on the clamp, slipping 60 ps a cycle, reads lock about a third of
+       the time and the band never steps.
+     - high
+     - A pherr port: up sampled 1.6 ns after ref, OR dn sampled 1.6 ns after fb, inside the PFD,
+       with the pairs loaded alike. A loss within the acquire time-out counts toward a band step.
+     - pfdarb bench with the flag at tt, ss, ff. Logic bench slow_on_clamp. Loop bench with pherr
+       to the logic.
+     - Flag thresholds +844 / -856.5 ps (tt), +1041 / -1058.5 ps (ss), +644 / -656 ps (ff), low over
+       the whole ±200 ps sweep, min pulse 164.1 ps at ff, still met (``signoff sim
+       signoff/pll.toml pfdarb --corner tt`` and ss, ff). slow_on_clamp passes (model). In the loop
+       bench a 0.8 ns step set pherr at tt (865 ps against 844 ps) and the logic's lock did not
+       rise in the run (``signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt``), so
+       the flag and the lock test work together on transistors. With the final 0.5 ns step pherr
+       never rose at tt and ff, and lock rose 53 cycles after reset at tt (same command, final
+       form, and ``--corner ff --out build/lead/loop_ff``). At ss pherr was high once, in cycle 5,
+       with no cause found (failure note LB-6).
+   * - R3-4
+     - The divider's ff miss (14 counted at a change 10 -> 16) came from the bench, whose N bits
+       came from independent sources timed for another clock.
+     - medium
+     - N from a kit register clocked as the logic clocks it, the change judged from the n pins'
+       own edges, and the divider mended only if a miss remains.
+     - Divider bench writing the n pins and the divider's mode nodes, at tt, ss, ff and the
+       crossings.
+     - With the cell as it stood: 0 errors at tt and ff, so the ff miss was the bench's; 1 error
+       at ss in the fast case, a real setup skew of k4, mended with four like shadow flops. After
+       the mend: 0 errors at tt, ss and ff in both cases (``signoff sim signoff/pll.toml div
+       --corner tt`` and ss, ff). **Open**: 1 error in the fast case at the crossing ss_rc_low, a
+       change 0.20 ns before fb rose (``signoff sim -j 1 crossings/pll.toml div --corner
+       ss_rc_low``, mended cell, bench before its clamp fix).
+   * - R3-5
+     - -60 ps passes a row with only a maximum, and a failed balance search leaves 1e6 ps, which
+       passes too.
+     - medium
+     - The row arbiter_offset holds -30 to +30 ps, and a failed search voids the run.
+     - pfdarb bench.
+     - 12.15 / 19.46 / 8.33 ps at tt / ss / ff (``signoff sim signoff/pll.toml pfdarb --corner tt``
+       and ss, ff), 27.13 ps at the crossing ff_hot_low. The old error line was read as a failed
+       measure, and the new wording voids the run (scratch deck read by sign-off's log reader; a
+       whole run with a failing search was not made).
+   * - R3-6
+     - The pump-side benches balance 7 to 25 ps away from the loop, because ref and fb come from
+       identical buffers at vmid and not from the loop's drivers.
+     - medium
+     - The pump bench drives fb through the divider's own output stage and ref through the loop's
+       reference driver, at the lock point's vctl.
+     - Pump bench rows static_phase_error and ref_spur.
+     - At trim 16 the pump bench settles at -24.5 ps, near the loop bench's -19.5 ps and unlike the
+       trim bench's +2.7 ps. After the trim: +11.85 ps and -97.7 dBc at tt, sample 1 (schematic with
+       the bench oscillator, ``python3 benches/pump.py`` with the environment of tt sample 1).
+       **Open**: ``signoff sim`` of the bench, ss and ff, and the other samples.
+   * - R3-7
+     - The plan asks the divider to count right 10 % above the ring's top at the clamp, and the
+       bench ran only at the clamp.
+     - medium
+     - A case 10 % above the clamp.
+     - Divider bench fast case (a bench source at 1.10 times the measured clamp clock into the
+       real buffer).
+     - 0 errors at 1620.9 / 1174.0 / 2096.4 MHz (tt / ss / ff), every N counted right (``signoff
+       sim signoff/pll.toml div --corner tt`` and ss, ff). **Open**: the crossing ss_rc_low (see
+       R3-4).

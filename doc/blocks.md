@@ -1,47 +1,37 @@
 # Blocks, ports and polarity
 
-One cell a file in `cells/`, hand-written SPICE; `cells/pll.spice` wires them (it is
-not a listed cell). Ports are those of the architecture's section 3 unless a row
-below says what changed and why.
+The PLL is an integer-N charge-pump loop on SKY130 at 1.8 V. A tri-state PFD drives a
+current-steering pump whose sink current is N·Iu and whose source carries a 5-bit trim. The
+pump feeds a passive second-order filter returned to vdd, whose voltage vctl tunes a two-stage
+differential ring with no tail source. The ring is tuned by PMOS triode loads on vctl and
+banded by switched MIM capacitors, and Kvco is negative. A CML-to-CMOS buffer gives the
+sampling clock, a TSPC divider closes the loop, a bias block supplies Iu, the buffers' bias and
+vmid, and a bang-bang arbiter tells the logic which way to trim the pump. The control logic
+pll_ctrl runs at the reference and sets every code.
+
+Every analog block is one hand-written SPICE file in `cells/`, and `cells/pll.spice` wires
+them (it is not a listed cell). The logic is in `rtl/`, the real-number model in `model/`, the
+budget in `budget/` and the benches in `benches/`. Figures below name the run that made them
+and say whether they come from the schematic (transistors with junction areas and estimated
+wire loads) or the model. No block has been drawn yet, so no figure comes from an extracted
+layout.
 
 | cell | ports (SPICE order) | what the ports carry |
 |---|---|---|
 | ring | vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss | two-stage differential ring, no tail source; b[3:0] band code, binary capacitor weights, 1 = capacitor in, code 0 fastest; raising vctl slows it |
 | bias | en iu ibuf vmid vdd vss | en high = on; iu sources Iu into the pump's diode; ibuf is a gate voltage (see below); vmid buffered mid-window voltage |
-| pfd | ref fb up upb dn dnb vdd vss | tri-state PFD, up on ref, dn on fb |
+| pfd | ref fb up upb dn dnb pherr vdd vss | tri-state PFD, up on ref, dn on fb; pherr high on a phase error beyond about 0.85 ns (tt) |
 | cp | inc incb dec decb n0..n4 t0..t4 pre vmid iu vctl vdd vss | inc sources into vctl, dec sinks; Icp = N·Iu; t trims the source |
 | lpf | vctl vdd vss | R + C1 in series, C2 in shunt, both to vdd |
 | div | clk n0..n4 rstb out vdd vss | TSPC ÷N, N = 10..16 |
 | buf | ip in ibuf out outd vdd vss | CML-to-CMOS; out to the converter (200 fF), outd to the divider |
 | arb | clk d q vdd vss | sense-amplifier flop; q = 1 when fb led ref |
-
-## Changed or defined ports
-
-- **bias.ibuf, buf.ibuf**: the plan names a current; here `ibuf` is the gate voltage of
-  an NMOS diode inside the bias block that carries the buffers' reference current, and
-  each buffer's tail mirrors it. Reason: two buffers share the line, and a gate
-  voltage splits no current between them (two diodes on one current line would
-  share it by their mismatch).
-- **bias.iu**: a current that the bias block sources into the pump's own
-  diode-connected NMOS, so the pump's mirror sits next to its devices.
-- **pll top**: ports `ref en rstb b0..b3 n0..n4 t0..t4 pre clk_out fb early vdd vss`.
-  The code inputs are tied to the rails in the benches for now; with the logic they
-  arrive through kit buffer cells. The dummy buffer's outputs (`clk_q`, `outdq`) stay
-  inside (later the quadrature output).
-
-## Interface conditions
-
-- **div.n[4:0]**: stable from 1 ns before to 1 ns after `out` rises, where the divider loads
-  a new N (the logic changes codes on the reference's falling edge, half a period away).
-  `rstb` is synchronous and must stay low for at least 10 ns.
-- **cp.iu**: the pump's diode holds iu near 0.72 V (tt); the bias block's output keeps its
-  current within 1.5 % up to about 1.04 V.
-- **pfd outputs**: each drives one steering transmission gate of the pump.
+| pll | ref en rstb b0..b3 n0..n4 t0..t4 pre clk_out fb early pherr vdd vss | the top |
 
 ## Polarity (DR-1)
 
 Raising vctl weakens the triode loads and slows the ring: Kvco < 0. Every sign in
-the cells, benches and (later) the model follows this one table.
+the cells, benches and the model follows this one table.
 
 | event | PFD | pump | vctl | ring | arbiter q | trim step |
 |---|---|---|---|---|---|---|
@@ -53,3 +43,959 @@ the cells, benches and (later) the model follows this one table.
 In `cells/pll.spice` the PFD's `dn` drives the pump's `inc` and `up` drives `dec`.
 The "up current" of the specification is the source current, which carries the trim.
 Phase error in every bench is t(fb edge) - t(ref edge): positive when fb lags.
+
+## Changed or defined ports
+
+- **bias.ibuf, buf.ibuf**: the plan names a current. Here `ibuf` is the gate voltage of
+  an NMOS diode inside the bias block that carries the buffers' reference current, and
+  each buffer's tail mirrors it. Two buffers share the line, and a gate voltage splits no
+  current between them, whereas two diodes on one current line would share it by their
+  mismatch.
+- **bias.iu**: a current that the bias block sources into the pump's own diode-connected
+  NMOS, so the pump's mirror sits next to its devices.
+- **pfd.pherr, pll.pherr** (added, R3-3): the logic needs a phase signal for its lock test,
+  because a count alone passes a loop that slips. Sampling up and dn at the reference's falling
+  edge would flag only errors over 10 ns, so the PFD itself samples them about 1.6 ns after
+  each edge and brings out one flag.
+- **pll top**: the code inputs (b, n, t, pre, en, rstb) arrive from the logic through one kit
+  buffer cell each (sky130_fd_sc_hd__buf_2). The dummy buffer's outputs (`clk_q`, `outdq`)
+  stay inside (later the quadrature output).
+- **pll_ctrl straps** (cfg_n, cfg_band, cfg_trim, cfg_mode): pin straps that the registers load
+  while reset is held, so the chip has codes before any register write and a bench can start
+  the loop in acquire from a preset.
+
+## Interface conditions
+
+- **div.n[4:0]**: may change at any phase. A period within 1 ns of the change counts the old or
+  the new N, and every other period counts exactly its N (divider bench at tt, ss and ff, with
+  the listed miss D-9 at one crossing). `rstb` is synchronous and must stay low for at least 10 ns.
+- **cp.n[4:0]**: change N only with pre high. Each new N connects sink-group gates (about
+  3.4 pF at N = 13) to the iu line, which then needs over 1 us to recharge.
+- **cp.iu**: the pump's diode holds iu near 0.72 V (tt). The bias block's output keeps its
+  current within 1.6 % up to about 1.02 V.
+- **pfd outputs**: each drives one steering transmission gate of the pump. pherr changes about
+  1.7 ns after a ref or fb rising edge, and the logic samples it at the reference's falling
+  edge.
+- **logic codes**: every code and lock change on the reference's falling edge (DR-12), half a
+  period from the pump's pulses and from the divider's loading edge.
+
+## Ring oscillator (`ring`)
+
+The ring has two differential delay cells with no tail source. Each cell has an NMOS input pair
+with its sources on vss, a low-Vt PMOS cross-coupled pair at the top, low-Vt PMOS triode loads
+whose gates are on vctl, and a fixed diode-connected low-Vt PMOS load on each output. The delay
+cell follows "Phase noise of two-stage cross-coupled pair unsaturated ring oscillators, and
+their use in a second-order sigma-delta time-to-digital converter" (a master's thesis),
+section 2.4. Stage 2 takes stage 1's outputs, and stage 1 takes stage 2's outputs crossed, which
+is the one inversion a two-stage differential ring needs.
+
+When you raise vctl, the loads weaken, the swing grows and the ring slows, so Kvco is negative.
+The diode loads keep the ring running with vctl at vdd and steady its common mode.
+
+Each of the four outputs carries a band bank of 1, 2, 4 and 8 MIM units (4 x 4 um, about 34 fF
+each) switched to vss by NMOS switches. A b bit of 1 puts its capacitors in, so code 0 is the
+fastest band. When a switch is off, a small PMOS keeper ties the floating plate to its output,
+so the off switch never sees its drain swing beyond the rails. Each output carries a 23 fF
+estimated wire load (15 fF plus 2 fF a switch) until the layout is extracted.
+
+| port | direction | function |
+|---|---|---|
+| vctl | in | control voltage; higher is slower |
+| b0..b3 | in | band code, binary capacitor weights, 0 fastest |
+| o1p, o1n | out | stage 1 outputs, to the main buffer |
+| o2p, o2n | out | stage 2 outputs, to the dummy buffer |
+
+A symmetric two-stage ring can stay at its DC point in a noiseless run, so every bench starts
+it with an .ic kick.
+
+## Bias block (`bias`)
+
+An amplifier forces Vr = vdd/2, taken from two equal res_high_po resistors, across Rb
+(res_high_po, 200 kohm) through the reference PMOS M1. Iref = Vr/Rb = 4.5 uA at tt, and Iu is one
+of M1's three unit fingers, Iu = Iref/3 = 1.5 uA (R3-1). Iu moves with vdd and with the
+res_high_po sheet, so Iu·R of the filter depends on vdd and the mirror alone. The ibuf output
+is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
+
+A start-up circuit (a weak pull-up, a detector on the NMOS bias line and an injector on pg)
+pulls the reference on. After start only its 0.4 uA pull-up flows.
+
+vmid is vdd·110/360 = 0.55 V from a res_high_po divider, buffered by a two-stage amplifier with a
+class-AB push-pull output. It sources and sinks 120 uA (Icp,max plus the filter's precharge
+current) within 10 mV.
+
+With en low every current is off, ibuf goes to vss and vmid is parked at vdd through the output
+PMOS, so no current flows into a filter returned to vdd.
+
+| port | direction | function |
+|---|---|---|
+| en | in | high = on |
+| iu | out | Iu = 1.5 uA (tt), sourced into the pump's diode |
+| ibuf | out | gate voltage of the buffers' 20 uA reference diode |
+| vmid | out | buffered 0.55 V (at 1.8 V) for the pump's precharge |
+
+| figure (schematic) | value |
+|---|---|
+| iu_ua | 1.512 |
+| ibuf_ua | 20.11 |
+| vmid_v | 0.5524 |
+| vmid_drop_mv (±120 uA) | 3.17 |
+| iu_comp_pct (iu raised to 1.02 V) | -1.56 |
+| iu_rf_mv (Iu·R of res_high_po) | 20.41 (cold 20.42, hot 20.38) |
+| startup_us (10 us supply ramp) | 9.25 |
+| power_mw | 0.154 |
+
+Run: `signoff sim signoff/pll.toml vmid --corner tt`, after the Iu change of R3-1.
+
+## PFD (`pfd`)
+
+Two kit resettable flops with D tied high give qu on ref's rising edge and qd on fb's. Both are
+cleared through their RESET_B pins by NAND(qu, qd). The reset pulse is long enough for the pump's
+switches to switch fully (no dead zone) and short enough to keep the overlap charge small. The
+NAND is drawn as two stacks with swapped inputs, because one kit NAND2 gave 5 to 9 ps of up/dn
+skew. Its NMOS width sets the pulse.
+
+Each output pair comes from the flop's Q by two matched paths, so up and upb (dn and dnb) cross
+near mid-supply. The up and dn halves are identical, and the NAND loads qu and qd alike.
+
+The phase flag pherr is up sampled by a kit flop 1.6 ns after ref rises, OR dn sampled by a like
+flop 1.6 ns after fb rises (four kit clkdlybuf4s50_1 on each clock, a kit or2_1 at the output).
+The dn sampler is clocked from fb, because dn has already been reset when a delayed ref
+arrives. Dummy flops on upb and dnb keep each output pair loaded alike. pherr changes only when
+the error crosses the threshold.
+
+| port | direction | function |
+|---|---|---|
+| ref, fb | in | reference and divided clock, rising edges compared |
+| up, upb | out | ref leads: up wider; drives the pump's dec pair |
+| dn, dnb | out | fb leads: dn wider; drives the pump's inc pair |
+| pherr | out | high when abs(phase error) exceeds the threshold; to the logic |
+
+| corner (schematic) | reset pulse | min pulse | arbiter offset | pherr lag / lead threshold | pfd_gain | PFD power |
+|---|---|---|---|---|---|---|
+| tt | 253.2 ps | 229.3 ps | 12.15 ps | +844 / -856.5 ps | 1.103 | 50.5 uW |
+| ss | 363.4 ps | 330.5 ps | 19.46 ps | +1041 / -1058.5 ps | 1.105 | 46.3 uW |
+| ff | 183.9 ps | 164.1 ps | 8.33 ps | +644 / -656 ps | 1.102 | 55.4 uW |
+
+Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). pherr stayed low over the
+whole ±200 ps sweep at every corner.
+
+## Charge pump (`cp`)
+
+The bias block sources Iu into the pump's diode MN0 (4 elementary NMOS E of 1/8 um, long for
+matching, flicker and output resistance, so E carries Iu/4).
+
+| current | how | value |
+|---|---|---|
+| sink | n-group k = 4·2^k E | N·Iu |
+| trim DAC | 48 E fixed plus t-group k = 2^k E, into the PMOS diode MPD (16 P of 4/4 um) | (48 + t)·Iu/4 |
+| source | n-group k = 2^k P mirrored from MPD | N·Iu·(48 + t)/64 |
+
+Source over sink is 1 + (t - 16)/64. Code 16 is nominally balanced, code 0 gives -25 % and
+code 31 +23.4 %, 1.56 % a step, monotonic by construction. The n-groups are switched at their
+gates, so the code costs no headroom. Trim groups are steered to the PMOS diode or to vdd, never
+switched off, so a trim step does not disturb the shared iu line.
+
+inc (the PFD's dn) steers the source into vctl, otherwise into the dump node dmp. dec (up)
+steers the sink from vctl, otherwise from dmp. A rail-to-rail unity-gain buffer holds dmp at
+vctl, so the current sources see the same drain voltage steered or not. Every steering switch
+is the same transmission gate.
+
+pre opens the pump's two paths into vctl and closes the transmission gate from vctl to vmid.
+
+The clamps are current-threshold comparators feeding a mirror. The low clamp sources into vctl
+below vloref = 0.362 V (at 1.8 V), and the high clamp sinks above vhiref = 1.222 V. Both come
+from one 5.3 uA res_high_po string and track vdd. To move Vlo you change RB alone (about +4 mV
+a um), to move Vhi RT alone (about -3.4 mV a um). The filter's C2 is the dominant pole, so the
+clamps need no compensation.
+
+| port | direction | function |
+|---|---|---|
+| inc, incb | in | source into vctl (from the PFD's dn, dnb) |
+| dec, decb | in | sink from vctl (from the PFD's up, upb) |
+| n0..n4 | in | N, binary, sets Icp = N·Iu; change only with pre high |
+| t0..t4 | in | source trim, 16 nominal |
+| pre | in | stops the pump and ties vctl to vmid |
+| vmid, iu | in | from the bias block |
+| vctl | inout | control voltage |
+
+| figure (schematic, tt) | value |
+|---|---|
+| isnk_ua (N = 13) | 19.536 (Icp = N·1.503 uA: 15.0 at N = 10, 24.0 at N = 16) |
+| isrc_t16_ua | 19.575 (+0.20 %) |
+| trim_step_pct, range | 1.555 %, -24.9 / +23.3 % |
+| spe_t08 / t16 / t24 (zero-charge phase) | -55.4 / +6.9 / +63.4 ps |
+| trim_direction_ok | 1 |
+
+Run: `signoff sim signoff/pll.toml trim --corner tt`, after the Iu change of R3-1.
+
+## Loop filter (`lpf`)
+
+R (13.5 kohm, res_high_po 0.69 um wide) in series with C1 (47 pF, 26 MIM units of 30 x 30 um),
+and C2 (1.9 pF = C1/25) in shunt, all returned to vdd. The filter returns to vdd because the
+ring's PMOS loads have their sources on vdd, so supply noise moves vctl with them. The model
+bench checks the bandwidth and phase margin.
+
+## Divider (`div`)
+
+A 2/3 dual-modulus prescaler of two TSPC flops (F1, F2, the only full-rate flops) feeds a
+Johnson counter J1..J4 of static master-slave flops, clocked once a prescaler period by cclk.
+The counter divides the prescaler by P = n[4:1] = 5 to 8, with three stages for P = 5, 6 and
+four for P = 7, 8, and odd P by NOR feedback of the last two stages. mc = s AND J2 AND NOT J3 is
+high for one prescaler period a cycle when N is odd, so N = 2P + n0. J3 takes J2 AND (J1 OR J3)
+instead of J2, which equals J2 on every state of the main cycles and removes every parasitic
+Johnson cycle.
+
+Four like shadow flops clocked by j1 sample the raw pins n4, n2, n1 and n0 as out rises, and the
+mode bits k4 = n4 OR (n2 AND n1), o = n1 and s = n0 are taken from them. k4 is decoded after the
+flops, so every pin sees the same setup. A new N applies from the next output period on, with no
+short or long period. On a cycle model of this logic the count was right after at most 2 output
+periods from any of its 2^9 states, and every change of N at every time gave only old-N and
+new-N periods (exhaustive).
+
+rstb low resets synchronously. It forces J1's D low, and with the prescaler running the counter
+reaches 0000 within four prescaler periods, so out stays low and mc = 0. Hold rstb low for at
+least 10 ns. The prescaler needs no reset, because its fourth state leaves at the next edge.
+
+Two hazards shaped the flops, both at slow, hot clocks of 150 to 330 MHz. In the TSPC first
+stage the clock PMOS sits next to the output node, because with the data PMOS there, charge
+sharing made F1 toggle twice a period. The counter and shadow flops are static, because a
+dynamic node leaked over the long cclk and j1 high phases. All devices are minimum length, and
+the clk pin is 12 um of gate, about 14 fF.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | ring clock from the buffer's outd |
+| n0..n4 | in | N = 10 to 16, any phase (see the interface conditions) |
+| rstb | in | synchronous reset, low for at least 10 ns |
+| out | out | fb, one rising edge every N clk periods |
+
+From seven forced states (N = 13, 1.5 GHz, rstb high) the divider counted right from the
+second whole output period at worst (schematic, design run `DIV_SELF_START=1 signoff sim
+signoff/pll.toml div --corner tt`, tt only).
+
+## Output buffer (`buf`)
+
+The path stays differential up to the drivers, so the duty cycle follows the differential
+crossing of ip - in rather than the threshold of one stage. An NMOS pair with a tail mirroring
+ibuf (6 x 20 uA = 120 uA) and res_high_po loads of about 6.5 kohm switches fully for the ring's
+swing. MIM coupling capacitors feed self-biased inverters (55 kohm feedback), so each side is
+sliced at its own trip point. RF·CC is about 3 ns, which settles within about 6 periods of a
+start. Two weak cross-coupled pairs force the two sides to switch together. The drivers give out
+(200 fF, the converter's clock input) from one side and outd (the divider's clock) from the
+other.
+
+| port | direction | function |
+|---|---|---|
+| ip, in | in | ring stage outputs (swing to about 0.3 to 0.6 V below vdd, common mode 1.0 to 1.3 V) |
+| ibuf | in | gate of the bias block's buffer diode |
+| out | out | sampling clock to the converter (200 fF), in phase with ip - in |
+| outd | out | clock to the divider, in antiphase with out |
+
+## Arbiter (`arb`)
+
+A StrongARM latch clocked by ref compares fb (d) with its local complement, and an SR latch of
+two kit NAND2 holds the decision while the latch precharges. q = 1 when fb led ref. The
+complement comes from an inverter and a transmission gate beside the latch, so it needs no
+divider current and tracks supply and process with fb's own edge. Two gate delays sit before
+the latch, because without them the latch decided some tens of ps after ref rose and read fb as
+early up to 30 to 60 ps after ref's edge. q drives a logic input through a kit inverter.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | ref |
+| d | in | fb |
+| q | out | 1 when fb led ref (early) |
+
+## Top (`pll`)
+
+`cells/pll.spice` wires the leaf cells by the polarity table: the PFD's up drives the pump's dec
+(sink) and dn drives inc (source). The main buffer sits on stage 1 (clk_out, and outd to the
+divider). An identical dummy on stage 2 keeps both stages equally loaded. pherr goes out to the
+logic.
+
+| port | direction | function |
+|---|---|---|
+| ref | in | 50 MHz reference |
+| en, rstb, pre | in | bias enable, divider reset, precharge (from the logic) |
+| b0..b3, n0..n4, t0..t4 | in | band, N and trim codes (from the logic) |
+| clk_out | out | sampling clock |
+| fb, early, pherr | out | divider output, arbiter decision and phase flag, to the logic |
+
+## Control logic (`rtl/`, pll_ctrl)
+
+The control logic is synthesisable SystemVerilog clocked by the reference. It runs the start-up
+sequence, searches the band by counting fb edges, detects lock and its loss, trims the pump's
+source current from the arbiter, and watches for a lost reference. Every code it drives and
+lock change on the reference's falling edge. Two signals are the exception: when the fb-domain
+watchdog finds the reference gone, it forces pre high and lock low at once, because the
+reference-clocked registers no longer update.
+
+One block is one file: `pll_pkg.sv` (constants, compile it first), `pll_reset_sync.sv`,
+`pll_fbcount.sv`, `pll_watchdog.sv`, `pll_regs.sv`, `pll_seq.sv` (sequencer, band search, lock),
+`pll_trim.sv` and the top `pll_ctrl.sv`. `pll_ctrl_cosim.sv` wraps the top for ngspice.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low; the reference must run while it is held |
+| fb | in | 1 | divider output |
+| pherr | in | 1 | phase flag of the PFD, sampled on ref's falling edge |
+| early | in | 1 | arbiter output (1 = fb led), sampled on ref's falling edge |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 8 | register write, sampled on ref's rising edge |
+| reg_rdata | out | 8 | the register at reg_addr (combinational) |
+| cfg_n, cfg_band, cfg_trim | in | 5, 4, 5 | straps: N, band preset, trim preset |
+| cfg_mode | in | 4 | straps: {trim_en, start_in_acquire, start, enable} |
+| band, trim, ndiv | out | 4, 5, 5 | codes to the ring, the pump's trim, the divider and the pump's N |
+| pre | out | 1 | ties vctl to vmid |
+| en | out | 1 | bias enable |
+| div_rstb | out | 1 | divider reset, active low |
+| lock | out | 1 | lock |
+| ref_lost | out | 1 | reference lost (fb domain) |
+| icp_scale | out | 4 | reserved pump-current scale; drives nothing yet |
+
+While reset is held the registers load the straps, and from the first falling edge the codes
+are band = cfg_band, trim = cfg_trim, ndiv = cfg_n, en = enable, pre = NOT start_in_acquire,
+div_rstb = enable AND start_in_acquire and lock = 0. A cfg_n outside 10 to 16 loads 13 and sets
+the error bit. pre = the pre register OR ref_lost, and lock = the lock register AND NOT ref_lost.
+
+### Registers
+
+| address | name | bits | access | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable [1] start [2] start_in_acquire [3] trim_en [4] band_ovr [5] trim_ovr | read/write | reset value cfg_mode, overrides 0 |
+| 1 | NDIV | [4:0] N | read/write | 10 to 16; another value sets the error bit and changes nothing; a new N restarts at band search |
+| 2 | BAND | [3:0] | write preset, read code | band_ovr: the band follows the preset, no search and no band steps |
+| 3 | TRIM | [4:0] | write preset, read code | every start begins the trim at the preset; trim_ovr: the trim follows the preset and is not trimmed |
+| 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear |
+| 5 | COUNT | [7:0] | read | fb count of the last search or lock window |
+| 6 | ICPSCALE | [3:0] | read/write | reserved pump-current scale, reset 0, no effect yet |
+| 7 to 15 | reserved | | | a write sets the error bit and changes nothing |
+
+### Sequence
+
+| state | pre | div_rstb | lock | leaves for |
+|---|---|---|---|---|
+| IDLE | NOT start_in_acquire | enable AND start_in_acquire | 0 | ACQUIRE (start_in_acquire) or BIAS, when enable and start |
+| BIAS | 1 | 1 | 0 | SEARCH after 200 cycles (ACQUIRE with band_ovr) |
+| SEARCH | 1 | 1 | 0 | ACQUIRE with the chosen band |
+| PRECHARGE | 1 | 1 | 0 | ACQUIRE after 16 cycles (after a band step, or a restart with band_ovr) |
+| ACQUIRE | 0 (a 4-cycle pulse on a dead ring) | 1 | 0 | TRIM or TRACK on lock; PRECHARGE with the next band, or FAIL, on a time-out |
+| TRIM | 0 | 1 | 1 | TRACK when the trim is done or failed |
+| TRACK | 0 | 1 | 1 | SEARCH on loss of lock |
+| FAIL | 1 | 1 | 0 | SEARCH on a new N; IDLE when enable or start falls |
+
+Clearing enable or start returns to IDLE from any state. Loss of lock, a new N or the
+reference's return after a loss restart at band search (at PRECHARGE with band_ovr). The
+sequencer leaves IDLE on the 5th reference rising edge after rst_n rises, after the fb counter
+runs, so the first lock window counts in full.
+
+### Timing
+
+| step | reference cycles | rule |
+|---|---|---|
+| bias wait | 200 | pre = 1, so C1 reaches vmid before the first count |
+| search trial | 16 settle + 32 count | on target the count is 32; a trial at or above 32 keeps its bit |
+| search | 4 trials, then the result and its slower neighbour | the nearer to 32 is kept (the result on a tie) |
+| lock window | 16 | good: count exactly 16 and pherr low in every cycle |
+| lock | 3 good windows in a row | windows start at once on entering ACQUIRE |
+| loss of lock | once locked | a window count outside 15 to 17, or any cycle with pherr high |
+| acquire time-out | 256 from entering ACQUIRE | a loss of lock within it also counts as a failed acquire |
+| band step | at most 2, then band fail | toward the side that more windows counted, the arbiter on a tie |
+| dead ring | 2 cycles with no fb edge in ACQUIRE | pre pulses for 4 cycles; the first 8 cycles of ACQUIRE are exempt while the divider starts |
+| watchdog | 10 fb edges with no ref edge | ref_lost forces pre and clears lock; sticky loss of lock and reference lost set when ref returns |
+| trim start | 64 after lock | the first decision waits for the loop's settling tail |
+| trim decision | 16 samples of early | more than 8 ones: trim + 1; fewer: trim - 1; exactly 8: cal done |
+| trim settle | 16 after each step | |
+| trim end | 2 reversals: cal done; an end stop still one-sided: trim fail | the trim then holds (TRACK) |
+
+With a start in acquire, fb in phase with ref and pherr low, lock rises 53 reference cycles
+after rst_n rises (tests/test_cosim.py).
+
+The fb counter is an 8-bit Gray counter clocked by fb, sampled on ref's falling edge and passed
+through two flops on ref's rising edge, so a count is never read mid-change. The watchdog counts
+ref edges in a 3-bit Gray code and compares it in the fb domain, so it sees every reference edge
+as long as fb is faster than one eighth of the reference.
+
+### Co-simulation
+
+`pll_ctrl_cosim` has one input vector and one output vector for d_cosim, and `benches/cosim.py`
+puts it into a deck. `cosim.build(folder)` compiles it with Icarus, and `cosim.lines(...)`
+returns the d_cosim instance, an adc_bridge on the analog inputs (threshold vdd/2), the straps
+tied by d_pullup and d_pulldown, and a dac_bridge with 100 ps edges feeding one kit buffer cell
+(sky130_fd_sc_hd__buf_2) per code pin. Port index 0 of each vector is its most significant bit.
+
+| d_in bit | signal | d_out bit | signal |
+|---|---|---|---|
+| 22 | ref_clk | 30:27 | band[3:0] |
+| 21 | rst_n | 26:22 | trim[4:0] |
+| 20 | fb | 21:17 | ndiv[4:0] |
+| 19 | pherr | 16 | pre |
+| 18 | early | 15 | en |
+| 17:14 | cfg_mode[3:0] | 14 | div_rstb |
+| 13:9 | cfg_n[4:0] | 13 | lock |
+| 8:5 | cfg_band[3:0] | 12 | ref_lost |
+| 4:0 | cfg_trim[4:0] | 11:8 | icp_scale[3:0] |
+| | | 7:0 | STATUS |
+
+Register writes in a co-simulation come from a file of lines `cycle address value`, counted in
+reference rising edges from the release of rst_n (5 or more, because the registers load the
+straps until the 4th). The wrapper takes its name as `+writes+PATH`, because ngspice refuses an
+equals sign inside sim_args. Note that d_cosim drives every output 0 through the operating point,
+so a bench must put an .ic on each code pin at its strap value.
+
+### Size and checks
+
+| check | result | command |
+|---|---|---|
+| lint | clean | `verilator --lint-only -Wall rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_fbcount.sv rtl/pll_watchdog.sv rtl/pll_regs.sv rtl/pll_trim.sv rtl/pll_seq.sv rtl/pll_ctrl.sv --top-module pll_ctrl` |
+| synthesis | 1010 generic cells; 1005 kit cells (sky130_fd_sc_hd, tt), 9146 um², half of it in 207 flops | `yosys -p "read_slang <rtl files> --top pll_ctrl; synth -top pll_ctrl"`, then dfflibmap and abc on the tt liberty |
+| reset test | unknown_outputs = 0 | `python3 benches/logic_reset.py <folder>` (Icarus, tb/reset_tb.sv) |
+| co-simulation | 16 tests pass | `python3 -m pytest -q tests/test_cosim.py` (ngspice with Icarus, kit buffers at tt) |
+
+The logic is about 1000 kit cells, over the few hundred aimed at. The stock OpenROAD flow has
+not been run.
+
+## Loop model (`model/`)
+
+The loop model is real-number SystemVerilog, one block a module, around the real control logic.
+It runs the whole loop event by event, so a 25 us cold start with band search takes about 3 s in
+Icarus and 0.03 s in Verilator, which give identical per-cycle files. You use it for cold start,
+calibration, mode changes and long runs, and the loop bench compares it with the transistor loop
+on a phase step.
+
+Every VCO edge comes from the phase integral. The filter publishes, at each change of its
+inputs, the exact solution of its segment, vctl(t) = c + a1·e^(l1·t) + a2·e^(l2·t) + b·t. The VCO
+integrates f(band, vctl(t)) along it (Simpson, panels of at most 0.5 ns, Newton on the edge time)
+and schedules its next rising edge. When the inputs change first, the edge is rescheduled from
+the phase reached. Reals that change during a run cross module ports as 64-bit vectors, so that
+every simulator updates them at once.
+
+| module | block | equations and behaviour |
+|---|---|---|
+| pll_reference | reference | rising edges at 5 ns + k/fref; held low from ref_stop_at to ref_back_at |
+| pll_bias | bias | ready rises t_bias after en (a step); pump and vmid are off until then |
+| pll_vmid | vmid buffer | with pre = 1 and ready: vmid behind r_vmid onto vctl |
+| pll_pfd | PFD | up on ref, dn on fb; the lagging side resets t_rst after its edge, the leading side (kpd - 1)·Δ later, so the width difference is kpd·Δ; pherr = up sampled t_rst + kpd·pherr_threshold after ref, OR dn sampled as long after fb |
+| pll_pump | pump | I_sink = N·iu on up; I_source = I_sink·(1 + trim_step·(trim - 16) + src_mismatch) on dn; off while pre = 1 |
+| pll_filter | filter, clamps | C2·dv/dt = i + g·(vmid - v) - (v - v1)/R, C1·dv1/dt = (v - v1)/R (both to vdd), solved exactly between events; vctl held at vlo or vhi when driven past it, released when the net current turns back |
+| pll_vco | ring | f = ring_scale·f(band, vctl), linear between table points, 0 where either neighbouring point is 0; a stopped ring is re-checked every 1 ns |
+| pll_divider | TSPC ÷N | fb rises every N counted edges, N loaded at the end of a cycle; an edge closer than 1/div_fmax to the previous one is lost |
+| pll_arbiter | arbiter | early = 1 when the last fb edge led ref by more than arb_offset (and by less than half a period) |
+| pll_model | top | parameters, straps, reset (5.5 reference cycles), presets, per-cycle record, assertions |
+
+Signs follow the polarity table.
+
+### Parameters
+
+The parameter file (`+params=`) holds lines `name value` in SI units, with `#` comments. Every
+key but the last is required. tests/cases/model_tt.params and model_tt.bands hold typed-in tt
+values for tests, not measurements. The model bench writes measured files at each corner.
+
+| key | meaning | tt test value |
+|---|---|---|
+| fref | reference frequency | 50e6 |
+| kpd | PFD phase-to-pulse gain | 1.10 |
+| t_rst | PFD reset delay | 250e-12 |
+| iu | unit pump current (Icp = N·iu) | 1.5e-6 |
+| trim_step | source change a trim code | 0.0155 |
+| src_mismatch | source error at trim 16 | 0 |
+| r_lpf, c1, c2 | filter | 13.5e3, 47e-12, 1.9e-12 |
+| vmid, r_vmid | pre source and its resistance | 0.55, 400 |
+| vlo, vhi | clamps | 0.30, 1.26 |
+| arb_offset | arbiter time offset | 0 |
+| div_fmax | divider's top input frequency | 2.2e9 |
+| t_bias | bias start-up | 0.5e-6 |
+| vdd | supply (initial vctl of a cold start) | 1.8 |
+| pherr_threshold | optional phase-flag threshold | 0.85e-9 |
+
+The band table (`+bands=`) holds lines `band vctl f_hz`, vctl rising in each band from 0 to vdd,
+with f = 0 where the ring stops.
+
+| plusarg | meaning | default |
+|---|---|---|
+| +n= | divide ratio strap | 13 |
+| +cfg_mode= | {trim_en, start_in_acquire, start, enable} | 3 |
+| +cfg_band=, +cfg_trim= | band and trim straps | 8, 16 |
+| +vctl0= | preset of vctl and C1 | vdd (uncharged capacitors) |
+| +phase0= | the first fb edge lands phase0 after the 4th reference rising edge past reset (abs(phase0) < 0.4/fref); the bias counts as settled | none (cold start) |
+| +tstop= | end of the run | 25e-6 |
+| +ref_stop_at=, +ref_back_at= | reference gap | none |
+| +ring_scale= | frequency factor | 1 |
+| +seed= | ring's initial phase | 1 |
+| +write_at=, +write_addr=, +write_data= | one register write on a reference falling edge | none |
+| +out= | per-cycle file: t_ref_s phase_error_s vctl band trim lock pre (nan: no fb edge within half a period) | none |
+
+The model prints lock_us (the last rise of lock if lock is high at tstop, else -1), vctl_v,
+f_mhz, kvco_mhz_per_v (the table's local slope at the final vctl, over ±5 mV), band, trim, ndiv,
+cycles and failures, the count of failed assertions.
+
+| assertion | rule |
+|---|---|
+| window | vctl inside [vlo, vhi] (1 mV) in every locked cycle |
+| unknown outputs | no X or Z on band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata at any reference falling edge after reset |
+| lock | when lock rises, each of the 40 cycles before it (the last two left out for the logic's samplers) had one fb edge and abs(phase error) ≤ 1.1·pherr_threshold |
+| DR-12 | no change of band, trim, ndiv or pre within 2 ns of a reference rising edge |
+
+From Python, `benches/loop_model.py` gives `compile(folder)`, `compile_verilator(folder)` and
+`run(compiled, folder, params_file, bands_file, name=..., **plusargs)`, which returns the printed
+figures and the per-cycle file and raises `loop_model.ModelError` on any failure.
+
+## Budget (`budget/`, `benches/ring_noise.py`)
+
+### Loop budget
+
+`budget/loop.py` computes the open-loop gain of the charge-pump loop from measured values,
+G(s) = kpd·Icp/(2π)·Z(s)·2π·abs(Kvco)/(s·N)·e^(-s·Tref/2), where Z(s) is R in series with C1,
+with C2 in shunt. Both capacitors return to vdd, a small-signal ground, so the return does not
+change Z. The loop is negative feedback with Kvco < 0 because the pump's polarity is inverted,
+so you pass Kvco with its sign and the code uses its magnitude. `figures()` returns the
+closed-loop -3 dB bandwidth of the reference-to-output transfer N·G/(1 + G), the crossover
+frequency and the phase margin, delay included. A loop whose -3 dB point lies above fref/2 is
+refused, because the continuous-time model no longer holds there.
+
+| N | bw (MHz) | fc (MHz) | PM (deg) |
+|---|---|---|---|
+| 10 | 1.594 | 1.038 | 63.5 |
+| 13 | 2.129 | 1.325 | 62.9 |
+| 16 | 2.704 | 1.606 | 61.4 |
+
+These are model figures at the plan's values (kpd 1.10, Iu 1.5 uA, R 13.5 kohm, C1 47 pF,
+C2 1.9 pF, s = -0.6 /V), from `python3 -m budget.loop`. The measured figures at each corner are
+the model bench's.
+
+### Ring phase noise
+
+Two estimates are made at the lock point, with the ring loaded by both buffers and the divider.
+
+The cycle-to-cycle correlation model follows the thesis named under the ring, section 3.4.2,
+equations 3.21 to 3.25 and Appendix A. Its inputs are measured as follows:
+
+| input | how it is measured |
+|---|---|
+| f0 | rising zero crossings of o1p - o1n, 200 steps a cycle, last 8 periods |
+| Vcm | mean of (o1p + o1n)/2 at the zero crossings of o1p - o1n |
+| A | differential peak amplitude of o1p - o1n over the last cycle |
+| Vbk | 2·(vdd - abs(Vtp) - Vcm), Vtp of the cross-coupled PMOS at the crossing point |
+| IDON | largest drain current of the input NMOS over 16 points of the cycle |
+| Sc, Ss | normalised slope (gm of both cross devices minus the load conductance of both sides, over 2·IDON) averaged over the points with abs(o1p - o1n) below Vbk (Sc) and above it (Ss) |
+| sigma-epsilon | each of the eight segments of the cycle adds b·σ²/μ³ (b its span, μ its average slew rate), σ² from the held points' white noise and capacitance; divided by four for one quarter period |
+
+The model refuses a point where equation 3.21 gives theta outside (-1, 1) and reports nothing
+for it. The present ring is refused at every corner (theta 1.775 at tt), so the row
+pn_crosscheck has no figure (see the failure notes, N-4, and the design attempt recorded there).
+
+The ISF estimate follows Hajimiri and Lee, "A general theory of phase noise in electrical
+oscillators" (IEEE Journal of Solid-State Circuits, 1998). One transient carries 32 kicks of
+2 fC into o1p, 5.618 cycles apart so that their phases spread over the cycle, and the phase shift
+of each kick per unit charge gives Gamma(x)/q_max directly. ngspice has no periodic noise
+analysis, so the noise currents come from 16 operating points with the ring's four nodes held by
+bench sources at the cycle's voltages (.noise for the current, an AC run for the capacitance).
+The white part is weighted by Gamma² over the cycle and the flicker excess through the ISF's
+mean. The kick run uses the divider's 15 fF clock-pin load in place of the divider, and the
+bench fails if the ring's frequency moves by more than 0.2 % between the two.
+
+### Jitter
+
+For each N the ring's free-running noise is the larger of the two estimates (the ISF alone while
+the correlation model refuses the point), scaled by 20·log10(N·fref/f0) and shaped by 1/(1 + G).
+
+| source | how it is found | shaping |
+|---|---|---|
+| pump | .noise of the on-state current at the lock point, every device but the bias block's, times the duty 0.4 ns·fref | Z(s)·2π·abs(Kvco)/s/(1 + G) |
+| bias | the bias block's devices in the same run, same duty | as the pump |
+| filter resistor | 4kTR (res_high_po thermal only) | C1/(C1 + C2)/(1 + s·R·C1·C2/(C1 + C2))·2π·abs(Kvco)/s/(1 + G) |
+| reference | -140 dBc/Hz floor at 50 MHz, 1/f³ below 10 kHz | N·G/(1 + G) |
+| divider | -150 dBc/Hz flat at 50 MHz (assumed, not simulated) | N·G/(1 + G) |
+
+The jitter is sqrt(2·∫L df)/(2π·fout) from 10 kHz to 25 MHz, and the worst N is reported. Every
+jitter figure is an estimate from simulated sensitivities and device noise, never the jitter of
+a noiseless run.
+
+| corner (schematic inputs, budget estimate) | band, vctl | L(1 MHz), ISF | theta | jitter, worst N (N = 10) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 5, 0.626 V | -105.4 dBc/Hz | 1.775 (refused) | 3.42 ps |
+| ss, 1.71 V, 125 C | 2, 0.614 V | -101.9 dBc/Hz | 1.784 (refused) | 4.63 ps |
+| ff, 1.89 V, -40 C | 10, 0.548 V | -107.6 dBc/Hz | 1.514 (refused) | 2.87 ps |
+
+Run: `signoff sim signoff/pll.toml noise --corner tt` (and ss, ff), loops at the plan's values.
+At tt, N = 10, the sources alone give (ps rms): ring 2.61, pump 1.05, bias 0.01, resistor 1.81,
+reference 0.67, divider 0.21.
+
+Limits of the budget: the pump's on-time is taken as 0.4 ns and its flicker averaged with the
+duty, which overstates the pump's in-band flicker. The divider's noise is an assumed floor. The
+ring is measured at one lock point a corner, and the kicks inject single-ended charge, so Gamma
+includes the common-mode path (kick linearity within 5 % at 1, 2 and -2 fC, checked once at tt).
+
+## Benches
+
+### Oscillator bench (`benches/osc.py`, bench osc)
+
+The oscillator bench measures the ring with its real loads, as in the loop: the bias block (en
+tied high, iu terminated by a diode), the main buffer on o1p/o1n (out with 200 fF, outd driving
+the divider), the dummy buffer on o2p/o2n (out with 200 fF, outd with 20 fF) and the divider.
+vctl comes from a source through 1 kohm with 0.2 pF to vdd, so a staircase settles in about
+1.5 ns. The ring is started by an .ic and by a small charge kick (30 uA for 0.1 ns into o1p) at
+the start of each vctl step.
+
+Runs 1 and 2 put the divider's clock-pin capacitance (15 fF) on outd in its place, because the
+divider's standard cells cost about four times the rest a time step. Run 3 has the real divider
+and fails the bench if its frequencies differ from run 1's by more than 1 %. Every run uses trap
+with at least 50 steps a ring cycle.
+
+| run | what it does |
+|---|---|
+| 0, probe | band 0 at Vlo with wide bounds; scales the nominal tuning to the corner |
+| 1, band table | one run a band; vctl steps over Vlo, vmid and Vhi, each 0.05 V below and above |
+| 2, sweeps | bands 0 and 15, vctl from 0 to vdd in 0.1 V steps; a step oscillates when o1p - o1n swings at least 0.8 V peak-to-peak with at least 4 periods |
+| 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted |
+
+Adjacent bands A (slower) and B (faster) overlap by 100·(f_A(Vlo)/f_B(Vhi) - 1) %, and the figure
+is the least over the pairs that reach into 500 to 800 MHz.
+
+| figure | meaning |
+|---|---|
+| fmin_mhz | band 15 at Vhi (row range_low) |
+| fmax_mhz | band 0 at Vlo (row range_high) |
+| overlap_pct | least band overlap (row band_overlap) |
+| f_bNN_{lo,mid,hi}_mhz, s_bNN_{lo,mid,hi}_per_v | frequency and s of each band at Vlo, vmid and Vhi |
+| s_lock_min_per_v, s_lock_max_per_v | s at vmid over the bands whose vmid frequency is in 500 to 800 MHz |
+| vctl_osc_min_bNN_v, vctl_osc_max_bNN_v | contiguous full-swing range around vmid, bands 0 and 15 |
+| osc_at_vdd_bNN | 1 when the ring swings fully at vctl = vdd (rows ring_runs_at_vdd_*) |
+| div_ok_bNN_at_{0,vlo,vhi}, div_count_bNN_at_* | 1 when the divider counts right; the count furthest from N |
+| div_load_df_pct | frequency change from the stand-in load to the real divider |
+| power_mw | ring alone, band nearest 650 MHz at vmid |
+
+The bench also writes tuning.csv (band, vctl_v, f_mhz, swing_v) into its run folder.
+
+### Ring core bench (`benches/core.py`, bench core, `signoff/ring.toml`)
+
+The core bench holds the ring alone to the row core_range_high, at least 800 MHz in the fastest
+band with vctl at the fast end of the window, which the specification sets on the drawn and
+extracted core. The ring runs in band 0 with vctl = 0.30 V through 10 kohm and 1 pF to vdd. Each
+output is loaded by a replica of the buffer's input pair, tail and load resistors, biased from a
+copy of the bias block's ibuf diode. The ring is started by an .ic. The run lasts 23 ns with a
+maximum step of 8 ps, and the bench fails above 2.5 GHz, on fewer than 10 periods, on a swing
+under 0.8 V or when the two halves of the window differ by more than 0.2 %.
+
+| corner (schematic) | -40 C | 125 C |
+|---|---|---|
+| tt, 1.8 V | 1757.0 MHz | 1120.8 MHz |
+| ss, 1.71 V | 1477.8 MHz | 1054.5 MHz |
+| ff, 1.89 V | 1932.4 MHz | 1194.2 MHz |
+
+Run: `signoff sim -j 1 signoff/ring.toml core --corner tt,ss,ff`. Until the core is drawn,
+`layout` is "" and the row is held on the schematic. An extracted ring runs at 0.45 to 0.8 of its
+schematic, so the drawn core must lose less than about 24 % at ss, 125 C.
+
+### Divider bench (`benches/div.py`, bench div)
+
+The bench runs the divider twice at each corner.
+
+- Clamp case: the ring in band 0 with vctl on the pump's low clamp, through the main buffer (out
+  loaded with 200 fF) into the divider. The pump runs with pre = 0, no pulses and a static N of
+  16, so its low clamp holds vctl, and a 12 kohm resistor to vss sinks about Icp,max.
+- Fast case, 10 % above the clamp: a bench element (a differential sine at 1.10 times the clamp
+  case's clock, with the ring's measured swing and common mode) drives the same buffer through
+  200 ohm. It tests the divider's margin, not the ring.
+
+In both, N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five kit
+dfxtp_1 flops clocked by the falling edge of a 50 MHz reference, each bit through a kit buf_2,
+as the logic drives the top. The reference is not locked to the ring, so the n pins change at
+any phase. An output period that overlaps a change, widened by 1 ns on each side, may count the
+old or the new N, and every other period must count exactly its N, with at least 4 such periods
+an N. The run also writes the divider's mode nodes and checks the shadow bits two periods after
+each change.
+
+| corner (schematic) | vctl at the clamp | clamp clock | fast clock | errors (clamp, fast) | run time |
+|---|---|---|---|---|---|
+| tt | 0.3039 V | 1473.6 MHz | 1620.9 MHz | 0, 0 | 652 s |
+| ss | 0.2752 V | 1067.3 MHz | 1174.0 MHz | 0, 0 | 568 s |
+| ff | 0.3351 V | 1905.8 MHz | 2096.4 MHz | 0, 0 | 573 s |
+
+Run: `signoff sim signoff/pll.toml div --corner tt` (and ss, ff). Every N = 10 to 16 counted
+exactly in every judged period, with 5 or more judged periods each.
+
+### Buffer bench (`benches/buffer.py`, bench buffer)
+
+The buffer bench measures the sampling clock's duty cycle at 800 MHz with the buffer driven by
+the ring. One run is one mismatch sample, and every deck of a run has the same elements in the
+same order, so each ngspice run of a sample draws the same mismatch. The circuit is the loop's
+oscillator with its loads (vctl through 10 kohm and 1 pF to vdd, the divider at N = 16). The
+ring is started by an .ic, and the divider's seven static flops start in a set state, because
+with some mismatch samples at ff no operating point was found without it.
+
+The bench finds the band and vctl for 800 MHz in at most nine short runs, then makes a final run
+at 100 steps a cycle and takes the duty cycle of out at vdd/2 as the mean over 12 whole periods
+after 8 ns. It fails when a run or measure fails, or 800 MHz is not reached within 1 %.
+
+| figure | meaning |
+|---|---|
+| duty_pct | duty cycle of out (row duty_cycle) |
+| f_mhz, band, vctl_v | operating point reached |
+| duty_outd_pct | duty cycle of outd |
+| buf_power_800_mw | main buffer alone, 200 fF load included |
+
+### Pump trim bench (`benches/trim.py`, bench trim)
+
+The bench checks that the source trim moves the source current and the static phase error the
+way the polarity table says. A stronger source balances with less dn width, so the phase error
+at zero net charge rises with the code (spe_t08 < spe_t16 < spe_t24). The DC part holds vctl at
+vmid through a 0 V ammeter and reads the source current at codes 0, 8, 16, 24 and 31 and the sink
+at 16 (N = 13). The transient part runs bias, PFD, pump, filter and arbiter with two equal 50 MHz
+clocks through 1 kohm into kit clock buffers, integrates the charge into vctl over whole
+reference cycles, and finds the zero-charge skew from three transients a code.
+trim_direction_ok is 1 only if the source current rises with every code step and the three
+balance points are in order.
+
+### vmid bench (`benches/vmid.py`, bench vmid)
+
+Three decks. The DC deck reads vmid unloaded and with 120 uA sourced and sunk, Iu into a
+pump-like NMOS diode and with iu raised 0.3 V, Iu and Iu·R at -40 and 125 C, the ibuf copy,
+supply power and the block off. The start-up deck ramps the supply in 10 us and in 0.1 us with
+en high, and toggles en at a steady supply. The precharge deck lets vmid drive the filter from
+vdd through a transmission gate and reads when vmid, vctl and C1's plate settle within 20 mV.
+
+### PFD and arbiter bench (`benches/pfd_arb.sp`, bench pfdarb)
+
+ref and fb come from kit clock buffers (clkbuf_2), each driven through 2 kohm and 50 fF from a
+100 ps edge. fb first sweeps its rising edge from -210 to +200 ps against ref's in 5 ps steps, one
+step a reference cycle. Then it runs 10 cycles at 1.2 times ref and 10 at 0.8 times ref, and
+last the flag sweep: fb lags by 0.4 to 2.4 ns in 100 ps steps, then leads by the same. The PFD's
+outputs carry 10 fF each, and q and pherr each drive a kit buf_1. A missing edge, a balance point
+not found, an arbiter that never changes, or a flag that is not low at 0.4 ns and high at 2.4 ns
+prints an `Error:` line, which voids the run.
+
+| figure | meaning |
+|---|---|
+| reset_pulse_ps | up/dn overlap at the PFD's balance point |
+| min_pulse_ps | narrowest up or dn pulse over the sweep |
+| pfd_balance_ps | skew where the up width equals the dn width |
+| pfd_gain | slope of (up width - dn width) against skew over ±200 ps |
+| arb_offset_ps | arbiter flip point less pfd_balance_ps, held to -30..+30 ps |
+| fd_fast, fd_slow | (mean(up) - mean(dn))/vdd with fb at 1.2 and 0.8 times ref |
+| pherr_in_sweep | highest pherr over the ±200 ps sweep |
+| pherr_lag_threshold_ps, pherr_lead_threshold_ps | skew where pherr rises, fb lagging and leading |
+
+### Model bench (`benches/model.py`, `benches/blocks.py`, bench model)
+
+The model bench measures every block on transistors at one corner, writes the loop model's
+parameter and band files from those measurements, and then runs the loop budget, the loop model
+and the phase-noise budget. No result of another bench is read. You run it with `signoff sim
+signoff/pll.toml model --corner tt`, and it takes about 6 minutes of one core.
+
+| block | figure | how it is measured |
+|---|---|---|
+| ring | band table f(band, vctl), 16 bands, 25 mV grid | one transient a band, the ring with its loop loads, vctl ramped from vdd to 0 and back over 48 periods of the band's top each way; the down and up sweeps are averaged; a point where either sweep does not run is 0 |
+| ring (check) | ramp_check_pct | the ring held at the lock points of N = 10, 13 and 16 with the real divider must agree with the table within 0.5 % |
+| band choice | band_nN, vctl_nN_v, kvco_nN_mhz_per_v | a mirror in Python of the logic's band search on the table at vmid; Kvco is the table's slope over ±50 mV at the lock point |
+| band choice (others) | vctl_nN_bB_v, kvco_nN_bB_mhz_per_v | every band the search can end on under either count of a window, each with its own lock point |
+| pump | isrc_nN_ua, isnk_nN_ua, iu_ua, trim_step_pct, src_mismatch_pct | DC operating points of bias and pump with vctl held at each lock point |
+| clamps | vlo_v, vhi_v | DC sweeps of vctl over the two clamp windows with the pump idle |
+| vmid | vmid_v, r_vmid_ohm | unloaded, and sourcing and sinking 40 uA |
+| PFD | kpd, t_rst_ps, pfd_balance_ps | one transient, 13 skews from -200 to +200 ps, the PFD loaded by the pump |
+| arbiter | arb_offset_ps | the skew where q changes, less the PFD's balance point (±5 ps) |
+| filter | r_lpf_kohm, c1_pf, c2_pf | AC admittance of the lpf cell at 8 frequencies, R, C1 and C2 fitted |
+| bias | t_bias_us | en rising with the pump and filter attached |
+| divider | div_fmax_mhz | the fastest band at vlo plus 10 %, the margin the divider bench proves |
+
+The loop model then runs a cold start from power-up at every N (straps enable and start, trim
+16, 40 us) and must lock with no failed assertion, in a band that the mirror allows.
+
+| printed figure | meaning | row |
+|---|---|---|
+| bw_min_mhz, bw_max_mhz | least and largest closed-loop -3 dB bandwidth over every N and every band the search can end on | bandwidth_min, bandwidth_max |
+| pm_min_deg | least phase margin over the same loops | phase_margin |
+| lock_us, lock_nN_us, model_band_nN | loop model: power-up to lock, worst N; each N and its band | lock_time |
+| jitter_ps, pn_isf_dbc_1mhz, pn_vco_dbc_1mhz, pn_check_db | phase-noise budget at N = 13's lock point (an estimate) | jitter, jitter_stretch, pn_crosscheck |
+
+Where the correlation model refuses the lock point, the bench prints every other figure and the
+line "pn_check_db not reported: correlation model refused, theta = X at the lock point", and
+exits 0 in that case alone, so the row pn_crosscheck fails as missing.
+
+| corner (model fed by schematic measurements) | Iu | bw_min | bw_max | pm_min | lock_us | jitter (estimate) | run time |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.507 uA | 1.513 MHz (N = 10, band 9) | 2.724 MHz (N = 16) | 61.1 deg | 12.54 | 3.44 ps | 374 s |
+| ss, 1.71 V, 125 C | 1.210 uA | 1.263 MHz (N = 10, band 5) | 2.588 MHz (N = 16) | 59.9 deg | 13.18 | 4.94 ps | 331 s |
+| ff, 1.89 V, -40 C | 1.866 uA | 1.531 MHz (N = 10) | 2.693 MHz (N = 16) | 61.3 deg | 12.22 | 2.74 ps | 405 s (447 s in a later run) |
+
+Run: `signoff sim signoff/pll.toml model --corner tt --out build/modelbench/tt` (and ss, ff).
+
+### Loop bench (`benches/loop.py`, bench loop)
+
+The loop bench runs the whole PLL on transistors at one corner with the control logic in
+co-simulation, starting from preset codes with a phase step, and compares the result with the
+loop model started from the same preset. It first calls the model bench's block measurements
+and writes the model's files, so the model and the transistor loop see the same corner.
+
+1. The block measurements give the band for N = 13 and its lock point. The lock point is then
+   refined on held oscillator runs (a secant on ln f until f is within 0.1 % of 650 MHz), and
+   Kvco is taken from ±20 mV around it.
+2. pll_ctrl is compiled for d_cosim with the straps cfg_mode = enable + start +
+   start_in_acquire, the chosen band, trim 16 and N = 13. Every code reaches the IP through a
+   dac_bridge and one kit buffer on the bench supply `vddb`, so the IP's supply current is its
+   own power.
+3. A short pre-run finds fb's first rising edge with the reference held low.
+4. The whole loop runs for 1.5 us. The reference's first rising edge comes with fb's first edge,
+   and from reference cycle 25 on every reference edge comes 0.5 ns earlier, a phase step with
+   the reference ahead.
+5. The loop model runs from the transistor loop's state at the step, with its ring scaled to the
+   held oscillator run (`ring_scale`), and its per-cycle phase error is compared with the
+   transistors' from the step on.
+
+| item | preset | why |
+|---|---|---|
+| vctl and C1 | the refined lock point | the loop starts at its frequency |
+| ring | .ic kick on o1p/o1n | a symmetric two-stage ring may never start in a noiseless run |
+| PFD reset net | held low through the operating point | a flop that came out of the operating point set would pump until the other input's first edge |
+| code pins | .ic at the strap values | d_cosim drives every output 0 through the operating point |
+| reference | high at t = 0, falls at 0.1 ns | the logic loads its straps under reset on that falling edge, before any rising edge reaches the PFD |
+| rst_n | released at 1 ns | after the strap load |
+
+The step is 0.5 ns, because pherr rises at 644 ps at ff, and a larger step would fail a lock
+window. `locked` is 1 when the lock test passes over the last 10 reference cycles (equal counts,
+every abs(phase error) under 0.5 ns, under 20 ps of drift) and the logic's lock stayed high
+through them.
+
+| figure | meaning |
+|---|---|
+| band, vctl_lock_v, f_lock_mhz, kvco_mhz_per_v | band and refined lock point |
+| phase_error_start_ps, phase_error_step_ps | phase error of the first cycle and of the step cycle |
+| phase_error_ps, phase_drift_ps, settled_us | the lock test's figures |
+| pherr_last_cycle | last reference cycle with pherr high (-1: never) |
+| pre_rose, band_held | DR-7: pre never rises after the first reference edge, the band pins hold the preset |
+| lock_rise_us, logic_lock_cycles | when the logic's lock last rose; cycles held at the end |
+| locked | the row's figure |
+| power_mw | IP supply power over the last 10 reference cycles |
+| step_error_pct | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
+
+| run (schematic; step_error_pct compares the model with it) | band | vctl at lock | Kvco | phase error at the step, final | settled | logic's lock | power | step_error_pct | locked |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.5 ns step at cycle 25 | 5 | 0.6259 V | -388.9 MHz/V | 551.5 ps, -24.4 ps | 1.011 us | rose 1.061 us, held 21 cycles | 6.425 mW | 23.30 | 1 |
+| ss, 0.5 ns step at cycle 25 | 2 | 0.6141 V | -386 MHz/V | 448.5 ps, -62.4 ps | 1.365 us | rose 1.375 us, held 5 cycles | 4.731 mW | 37.4 | 0 |
+| ff, 0.5 ns step at cycle 25 | 9 | 0.6644 V | -373.6 MHz/V | 529.2 ps, -17.3 ps | 1.462 us | rose 1.052 us, held 21 cycles | 8.94 mW | 14.31 | 1 |
+| tt, 0.8 ns step at cycle 20 (superseded) | 5 | 0.6259 V | -388.9 MHz/V | 865.5 ps, -36.0 ps | 1.371 us | never (pherr at the step) | 6.425 mW | 19.61 | 0 |
+
+Runs: `signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt` (1241 s, of which the
+loop 958 s), `signoff sim signoff/pll.toml loop --corner ss --out build/lead/loop_ss` (1126 s)
+and `signoff sim signoff/pll.toml loop --corner ff --out build/lead/loop_ff` (1966 s). At tt and
+ff pherr never rose, and at every corner pre never rose and the band pins held their preset. At
+ss pherr was last high in reference cycle 5, and the logic's lock rose late and held only 5 of
+the 10 cycles the bench judges (failure note LB-6). model_match is met at ff and missed at tt
+and ss (failure notes LB-3, LB-4).
+
+`benches/loop.py --ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
+`--behavioural ring,div,...` swaps cells for the stand-ins of model/spice/behavioural.spice.
+`scripts/plot_lock.py` draws doc/img/lock_tt.png from a run's phase_error.csv and
+step_response.csv.
+
+### Pump bench (`benches/pump.py`, bench pump)
+
+The pump bench closes the loop on the transistor PFD, pump, filter, bias and arbiter around a
+behavioural oscillator and divider counter, and lets the logic trim the pump as it does in the
+chip. It signs off the rows ref_spur and static_phase_error, ten mismatch samples at each of tt,
+ss and ff.
+
+1. The ring is measured at this corner and sample with its buffers and divider, at two control
+   voltages 40 mV apart, which give the lock point (650 MHz, N = 13) and Kvco. A lock point
+   outside 0.40 to 0.85 V fails the run.
+2. The logic is compiled and strapped for a start in acquire with trim enabled.
+3. A half-cycle run measures the delay of the divider's output stage against the reference
+   driver, and the bench oscillator's start phase is set so that the first fb edge meets the
+   first ref edge at the PFD.
+4. The loop runs in stretches of 4 reference cycles, and at each stop the trim code is read from
+   the pump's t pins. The run ends 28 cycles after the code has reversed twice, on trim fail, or
+   at the bound of 12 decisions.
+5. The code may move only one step at a time and must reverse twice. The window is the last 16
+   cycles at one code, at least 8 cycles after the second reversal. The static phase error is
+   the mean of t(fb) - t(ref) over the window. The spur comes from the vctl ripple at 50 MHz over
+   the same cycles (cosine and sine fitted with an offset and a slope), by narrow-band FM,
+   spur = 20·log10(abs(Kvco)·Vp/(2·fref)).
+
+| part | in the bench |
+|---|---|
+| PFD (with pherr), pump, filter, bias, arbiter | the cells, with mismatch at the sample's seed |
+| logic | pll_ctrl in Icarus through d_cosim; trim and N through kit buffers |
+| reference | the loop's driver (two transistor inverters) fed through 50 ohm with 100 ps edges |
+| ring | bench element `pump_bench_vco`: a phase integrator, f = f0 + Kvco·(vctl - v0), fitted in step 1 |
+| ring's load on vctl | the ring's four triode loads, drains on a bench source |
+| divider counter | part of the bench element, driving the slave node of the divider's J1 flop |
+| divider output | J1's slave inverter and the two output inverters, copied from the div cell |
+
+| figure (tt, sample seed 1, schematic with the bench oscillator) | value |
+|---|---|
+| band, vctl_lock_v, kvco_mhz_per_v | 5, 0.6216 V, -384.98 MHz/V |
+| trim_code_start, trim_code_final, trim_steps | 16, 23, 9 |
+| phase_error_signed_ps | +11.85 |
+| ripple_uv, spur_dbc | 3.387, -97.70 |
+| logic_lock_in_window, logic_cal_done, logic_trim_fail | 1, 1, 0 |
+| steps, runtime_s | 107828, 956 |
+
+Run: `python3 benches/pump.py` with the sign-off environment of tt sample 1, because `signoff
+sim` takes no single sample. The bench was not run under `signoff sim`, and the loop was not run
+at ss or ff. The oscillator fit alone gives band 2, 0.6095 V, -381.5 MHz/V at ss and band 10,
+0.5436 V, -364.6 MHz/V at ff (sample seed 1). A sample takes about 16 minutes (failure note
+PB-6). `--planted-mismatch 0.1` adds a bench current
+source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.
+
+### Logic bench (`benches/logic.py`, bench logic)
+
+The logic bench compiles the model, the logic and tb/logic_tb.sv once, writes its band tables
+from formulas (typed-in, not measurements), runs each case in Icarus and reads one verdict a
+case. It then runs the Icarus reset test (`benches/logic_reset.py`, tb/reset_tb.sv), which fails
+on any unknown output. Every case also checks the model's assertions and that every code changes
+within 1 ns after a reference falling edge while the reference runs. A case that crashes or
+prints no verdict, or a missing tool, stops the bench with exit 1.
+
+| case | what | result (model, typed-in tt tables) |
+|---|---|---|
+| cold_n10 / n13 / n16 | cold start, lock within 20 us and held, no band fail | pass: 11.57 / 11.89 / 12.21 us |
+| n_change_13_16 | NDIV = 16 written at 15 us while locked | pass: relock at 23.05 us |
+| ref_loss | reference stopped 15 to 17 us | pass: lock cleared at the 13th fb edge, pre held, sticky bits set, relock 25.05 us |
+| acquire_n10_late | start in acquire at the lock point, fb 7.5 ns late | pass: lock 2.13 us, pre never high, band held |
+| acquire_n16_early | start in acquire at the lock point, fb 7.5 ns early | pass: lock 1.81 us, pre never high, band held |
+| dead_ring | ring stopped below 0.42 V, start in acquire from 0.35 V | pass: pre pulsed, lock 3.27 us |
+| overlap_5pct | 5 % overlap, target between band 6 f(vhi) and band 7 f(vmid) | pass: band 7, lock 12.21 us, no band fail |
+| slow_on_clamp | band 6 0.3 % slow on the clamp (60 ps a cycle) | pass: never locked in band 6, stepped to band 5, lock 19.25 us |
+| band_fail | N = 16 above every band | pass: band fail, pre held, never locked |
+| trim_fail | trim strap 31, source -40 % | pass: trim fail, trim 31 |
+| trim_plus10 | source +10 %, trim on | pass: 16 -> 9 (null 9.5), phase error falls each step |
+| trim_minus10 | source -10 %, trim on | pass: 16 -> 23 (null 22.5), phase error falls each step |
+
+Run: `signoff sim signoff/pll.toml logic` (failures = 0, unknown_outputs = 0, 53 s), with the
+trim waits then at 128 and 32 cycles. The waits were then cut to the present 64 and 16 cycles,
+and a later run of `python3 benches/logic.py` passed every case with them (its figures are not
+copied here). The fault `logic_trim_direction`
+(tests/faults/logic_trim_direction.patch) turns the trim's step round, and on a patched copy the
+bench gave failures = 2 (trim_plus10 walked 16 -> 27, trim_minus10 16 -> 5).
+
+### Crossings (`crossings/pll.toml`)
+
+The specification's ranges allow corners that the three sign-off corners do not hold. You run
+each block's shortest bench once at these crossings, outside CI, and keep the results. The
+configuration lives in crossings/ because CI runs every configuration in signoff/. It includes
+signoff/pll.toml and adds four corners.
+
+| corner | devices | vdd | temp | res and cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_rc_low | ss | 1.71 V | 125 C | low |
+| ff_rc_high | ff | 1.89 V | -40 C | high |
+
+Run one bench at one crossing at a time, for example `signoff sim -j 1 crossings/pll.toml div
+--corner ff_hot_low --out build/crossings/div_ff_hot_low`. Give the osc bench the crossing's
+temperature again with `--at temp=125` (or -40), and the buffer `--samples 0` for one run at
+nominal device values.
+
+| block | bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| ring | core | 1477.8 MHz | 1153.8 MHz | 1055.3 MHz | 1931.0 MHz |
+| ring | osc | every row met once the divider's flops start set (X-1); fmin 235.8, fmax 1482.4 MHz, overlap 22.7 % | every row met; fmin 302.2, fmax 1152.9 MHz, overlap 10.98 % | not run | not run |
+| bias | vmid | drop 3.03 mV, Iu 1.318 uA | drop 6.26 mV, Iu 1.547 uA | drop 4.08 mV, Iu 1.621 uA | drop 2.71 mV, Iu 1.409 uA |
+| pump | trim | met, spe_t16 -2.8 ps | met, +6.0 ps | met, +2.8 ps | met, +11.8 ps |
+| pfd, arb | pfdarb | met; offset 12.45 ps, pherr +1140/-1159 ps | met; offset 27.13 ps | met; offset 19.46 ps | met; min pulse 164.1 ps |
+| buf | buffer (nominal) | 49.13 % | 49.74 % | 50.29 % | 49.58 % |
+| div | div | errors 0 (clamp case only, earlier bench) | errors 0 (both cases) | errors 1 in the fast case (D-9) | errors 0 (both cases) |
+
+All figures are schematic. The model bench's crossings (bandwidth over temperature, R3-2) are
+in the design review table.

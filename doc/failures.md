@@ -80,6 +80,32 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
 - **P-4** Symptom: 5..9 ps up/dn skew. Cause: a single NAND2's stacked inputs. Fix: the
   swapped-input pair (3..5 ps left). Run: `benches/pfd_arb.sp`.
 
+- **P-5** (phase flag, found on reading the timing, no run of the faulty form) Symptom: with
+  one kit flop clocked by ref delayed 1.6 ns sampling up OR dn, as first planned, a leading fb
+  would never set pherr. Cause: when fb leads, dn is reset about 0.3 ns after ref's edge, long
+  before the delayed sample. Fix: dn is sampled by a like flop clocked by fb through a like
+  delay line, and the two samples are ORed (dummy flops on upb and dnb keep the pairs loaded
+  alike). Run: `signoff sim signoff/pll.toml pfdarb --corner tt|ss|ff`: lead thresholds
+  -856.5 / -1058.5 / -656 ps, lag +844 / +1041 / +644 ps.
+- **P-6** (bench) Symptom: the pfdarb bench at tt stopped at its 5 minute time-out once the flag
+  was in. Cause: the flag's eight delay cells and four flops make each simulated ns about four
+  times dearer under the deck's tight trtol, and the deck runs 0.92 us longer. Fix: the bench
+  entry's limit raised from 5 to 15 minutes. Run: `signoff sim signoff/pll.toml pfdarb --corner
+  tt` (time-out), then the same run in 10 min; a 300 ns scratch slice of the deck took 25 s
+  against 5.8 s with the old PFD.
+- **P-7** (bench, R3-5) Symptom: a failed balance search left pfd_balance_ps = 1e6 and the run
+  passed. Cause: sign-off reads a line `Error: measure failed: ...` as a failed measure named
+  `failed:`, not as an error. Fix: every failed search or missing edge prints an `Error:` line
+  that does not begin with `measure`, which voids the run. Run: a scratch control-block deck
+  of both wordings, its log parsed by sign-off's own log reader. A whole pfdarb run with a
+  failing search was not made.
+- **P-8** (delay cell choice) Symptom: the kit's dlygate4sd3_1 gave 0.40 ns at tt and 0.34 ns at
+  ss, and with model checks on, its long high-Vt PMOS stopped the ss run with "Fatal: Dsub =
+  -0.14 is negative". Cause: the device lies at the edge of the kit's model bins (sign-off's
+  runs set ng_nomodcheck). Fix: clkdlybuf4s50_1, 0.41 / 0.54 / 0.32 ns a cell (tt / ss / ff),
+  four in a line. Run: a scratch deck of seven kit delay cells, each driven by a clkbuf_2 into
+  3 fF, at tt, ss 1.71 V 125 C and ff 1.89 V -40 C.
+
 ## Charge pump (schematic; scratch DC decks and `signoff sim signoff/pll.toml trim --corner tt`)
 
 - **C-1** Symptom: dump node 100 mV below vctl at 1.25 V. Cause: regular-Vt mirror loads in
@@ -165,6 +191,42 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   125 C at 1.6 GHz, ff -40 C at 2.1 GHz; power 0.106 mW at tt, 650 MHz, N = 13; clock pin
   13.0 fF.
 
+- **D-7** Symptom: the reworked divider bench (N from a kit register, R3-4) counted 16 at ss in
+  the case 10 % above the clamp (1257 MHz), in the period after a change 15 -> 12 that reached
+  the n pins 0.31 ns before out rose; the period holding the change counted 15 (old N,
+  allowed). Every other period at tt, ss and ff counted right. Cause: the shadow register
+  decoded k4 = n4 OR (n2 AND n1) in an AOI before its flop, so k4 needed about 0.2 ns more setup
+  than o and s. The late change reached o and s but not k4, a mixed mode (k4 = 1, o = 0, s = 0)
+  that divides by 16. The code register's reference is not locked to the ring during band
+  search, so such a change can come at any phase. Fix: four like shadow flops sample the raw
+  pins n4, n2, n1 and n0, and k4 is decoded after them (188 -> 206 devices). Run: `signoff sim
+  signoff/pll.toml div --corner ss` (errors_fast = 1 before the fix), then the same at tt, ss
+  and ff after it (errors = 0 in both cases).
+- **D-8** (bench) Symptom: in the divider bench's clamp case vctl did not stay on the pump's low
+  clamp. From its .ic of 0.30 V it slid to 0.040 V (tt), 0.035 V (ss) and 0.051 V (ff) by the
+  end of the run, so vctl_v was a mean over a slide and the ring ran faster than at the clamp.
+  The old bench had the same set-up, so the "2.06 GHz at the clamp" of D-6 was such a mean too.
+  Cause: the pump's n pins followed the divider's code, and each new N connects sink-group
+  gates (about 3.4 pF at N = 13) to the 1.5 uA iu line, which sagged from 0.708 to 0.40 V and
+  took the clamp's threshold with it. Fix: the pump's own n pins are held static (N = 16) by a
+  kit buffer, and the register drives only the divider. Note that after a new N the pump needs
+  over 1 us before its currents are right, so N must change with pre high. Run: a scratch bias
+  and pump deck (600 ns, vctl 0.304 V throughout) and a 200 ns slice of the clamp deck at tt;
+  after the fix `signoff sim signoff/pll.toml div --corner tt|ss|ff` holds vctl at 0.304 /
+  0.275 / 0.335 V.
+- **D-9** (open, crossing) Symptom: at the crossing ss_rc_low (ss devices, low res and cap,
+  1.71 V, 125 C), in the case 10 % above the clamp (1252.5 MHz), the change 13 -> 10 reached the
+  n pins 0.20 ns before fb rose; the period holding it counted 13 (allowed) and the next one
+  counted 12, neither N. mode_errors_fast was 0, so the shadow bits held the right code one
+  period later, and every other period counted exactly its N. The clamp case counted right
+  (1138.6 MHz). The cell was the mended one of D-7; the bench was the one before D-8's fix
+  (vctl 0.117 V at the clamp). Cause: not settled. The change landed inside the divider's
+  interface window (n stable from 1 ns before to 1 ns after out rises), which the bench's free
+  reference allows and the judge reads as a miscount. Either the divider must load N whole
+  even inside its window, or the logic must keep N changes out of it. Fix: none yet; listed.
+  Run: `signoff sim -j 1 crossings/pll.toml div --corner ss_rc_low --out
+  build/crossings/div_ss_rc_low`.
+
 ## Benches in the first whole sign-off runs
 
 - **O-1** Symptom: the oscillator bench failed at ss, -40 C: "div15: no complete divider
@@ -182,13 +244,17 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   not finished after 10 minutes". Cause: the ring-driven divider bench takes 5..10 min a
   corner on a loaded machine. Fix: the bench's limit raised to 25 min (the run time stays
   printed, DR-11). Run: `signoff run signoff/pll.toml` (first whole run).
-- **D-6** (open) Symptom: the divider bench at ff (ring at the clamp, 2.06 GHz) counted one
+- **D-6** (closed, see its outcome) Symptom: the divider bench at ff (ring at the clamp, 2.06 GHz) counted one
   period of 14 where N changed from 10 to 16 (neither the old nor the new N); every other
   period of every N counted right, and tt and ss gave 0 errors. Cause: not found yet (the
   mode-bit shadow flops load on out's rising edge; their timing against the counter at
   the top clock is the first suspect). Kept as a listed miss (row divider_speed and
   `div-n-change` in signoff/pending). Run: `.ci/run` on a clean clone (`signoff run
   signoff/pll.toml`, bench div, corner ff).
+  Outcome: the miss was the bench's. It drove the N bits from independent PWL sources timed for
+  1.9 GHz, so the bits landed on different fb edges (R3-4). The bench now drives N from a kit
+  register clocked as the logic clocks it, and with the cell as it then stood counted 0 errors
+  at tt and ff (ff 2071 MHz at the clamp). It found the real setup fault D-7 at ss.
 - **O-4** Symptom: the oscillator bench reported the divider miscounting (6 where 10) at
   ff, -40 C in band 15 at Vhi and band 0 at vctl = 0. Cause: the bench: with the longer
   divider steps (O-1), the first output period after the divider's reset fell inside the
@@ -202,3 +268,300 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   masters low, slaves high); a `.nodeset` hint alone was not enough for sample 9. The three
   decks then converged by gmin stepping. Run: `.ci/run` on a clean clone (bench buffer, ff
   samples 2, 8, 9), then the three samples rerun outside sign-off (the bench script with those samples' header and netlist) with the fix.
+
+## Logic (RTL; Icarus 13, Verilator 5.046 lint, and the logic bench on the model)
+
+- **L-1** Symptom: in the logic bench case trim_minus10 (source -10 %, null at code 22.5) the
+  first trim step went 16 -> 15, away from the null, and the walk reversed once before it
+  reached 22. Cause: the first block of 16 arbiter samples began as lock rose, while the loop
+  still settled from acquisition with a tail of tens of ps (time constant about R·C1), so the
+  arbiter read the tail, not the mismatch. Fix: the first trim decision waits TRIM_START
+  reference cycles after lock (128 in the first fix, later 64 with 16 cycles of settling a
+  step, the values in rtl/pll_pkg.sv). Run: `signoff sim
+  signoff/pll.toml logic` (failures = 1); after the fix `python3 benches/logic.py` gave
+  failures = 0, trim_minus10 16 -> 23 with the phase error falling each step.
+- **L-2** Symptom: the co-simulation deck stopped at parse time with "Undefined parameter
+  [tmp]" and "Cannot compute substitute". Cause: ngspice parses an `=` inside a quoted sim_args
+  string of a .model line as an expression, and the plusarg `+writes=PATH` carried one. Fix:
+  the wrapper takes `+writes+PATH`. Run: `python3 -m pytest -q tests/test_cosim.py` (first run).
+- **L-3** Symptom: in the co-simulation test lock rose one lock window late, and the first
+  window counted 14 fb edges of 16. Cause: the fb counter leaves reset two fb edges after
+  rst_n rises, but the sequencer took the window's start count on the 3rd reference edge,
+  before the counter ran. Fix: the reference-side reset synchroniser has 4 stages, so ACQUIRE
+  begins after the counter runs; lock now rises 53 cycles after rst_n. Run: `python3 -m pytest
+  -q tests/test_cosim.py`.
+- **L-4** Symptom: `iverilog -g2012` stopped with "sorry: "inside" expressions not supported yet"
+  and "This assignment requires an explicit cast". Fix: plain comparisons and localparam state
+  codes in rtl/pll_seq.sv, so Icarus and Verilator read the same source. Run: the first Icarus
+  compile of a scratch sequencer testbench.
+- **L-5** Symptom: with start_in_acquire strapped, div_rstb stayed low until the sequencer left
+  reset, which takes rising reference edges that the PFD sees with fb static. Cause: the
+  falling-edge register block loaded `div_rstb <= 0` under reset. Fix: with enable and
+  start_in_acquire strapped, div_rstb = 1 from the strap load under reset. Run: found by
+  reading rtl/pll_ctrl.sv; the loop bench at tt with a copy of rtl/ so changed then found fb's
+  first edge at 11.7 ns.
+
+## Model (real-number SystemVerilog; Icarus 13 and Verilator 5.046)
+
+- **M-1** Symptom: VVP ERROR "%cmp/u operand width mismatch" when the model read its parameter
+  file. Cause: Icarus 13 does not compare strings in a case statement. Fix: if/else chains.
+  Run: the first model run.
+- **M-2** Symptom: "vpip_scope_from_handle called with object handle type=600" by the hundred
+  thousand. Cause: `$realtime` called inside a package function has no scope in Icarus. Fix:
+  callers pass `$realtime` in. Run: the first model run.
+- **M-3** Symptom: the unknown-output assertion fired while every printed output was 0 or 1.
+  Cause: `$isunknown` on a concatenation of the outputs in Icarus. Fix: one `$isunknown` a
+  signal. Run: cold start at N = 13 with the real logic.
+- **M-4** Symptom: "lock rose with 43 of the last 48 cycles off count". Cause: fb edges were
+  counted from the reference's rising edge to its falling edge, so a leading fb edge fell in
+  the previous cycle. Fix: fb edges are counted between reference falling edges. Run: the same
+  cold start.
+- **M-5** Symptom: the logic bench case dead_ring never locked, with no fb edge while f = 683 MHz.
+  Cause: the ring's phase passed 1 between two 1 ns polls of a stopped ring, so its next edge
+  was always in the past. Fix: that edge is given at once. Run: logic bench, dead_ring.
+- **M-6** Symptom: Verilator gave phase errors on a 1 ns grid. Cause: Verilator 5.046 evaluates
+  `$realtime * 1.0e-9` in whole time units, while `$realtime / 1.0e9` is right. Fix: every time
+  conversion divides. Run: a four-line Verilator test.
+- **M-7** Symptom: under Verilator the filter's segments lagged one pump event behind Icarus.
+  Cause: Verilator woke the filter on the PFD's change before the pump's current was updated.
+  Fix: the filter waits `#0` before it reads its inputs (Icarus unchanged byte for byte). Run:
+  cold start at N = 13 in both simulators.
+- **M-8** Symptom: under Verilator vctl read 0 after the power-up preset. Cause: plate voltages
+  written just before a call to an automatic task read as 0 inside it. Fix: the task takes them
+  as arguments, and reals that change during a run cross ports as 64-bit vectors
+  (`$realtobits`), which update at once in both simulators. Run: the same cold start.
+- **M-9** Symptom: free-running phase errors before lock differed between Icarus and Verilator.
+  Cause: `$random(seed)` differs between the simulators. Fix: the seed sets the ring's starting
+  phase by a golden-ratio step. After M-6 to M-9 the two give identical per-cycle files. Run:
+  cold start at N = 13, 25 us, with the tables of tests/cases.
+- **M-10** Symptom: the preset fb edge landed one ring period late (2.716 ns for 1.2 ns). Cause:
+  the ring's previous pulse was still high at the preset edge, so no rising edge was seen, and
+  the short first period after the preset fell under the divider's 1/div_fmax rule. Fix: the
+  ring drops a pulse still high 1 fs before the next edge, and the divider's preset clears its
+  last-edge time. Run: the model alone with `+phase0=1.2e-9` at N = 13 and a stand-in logic.
+
+## Budget (loop and phase noise; design runs of benches/ring_noise.py)
+
+- **N-1** Symptom: .noise of the pump deck aborted with "Too many iterations without
+  convergence" although the preceding operating point converged by gmin stepping. Cause: the
+  operating point inside .noise runs with the default iteration limit. Fix: `.option itl1=2000
+  gminsteps=200 srcsteps=200` in the pump deck. Run: the pump deck at tt.
+- **N-2** Symptom: the first kick's phase shift read 2 ps where its neighbours read under 1 ps,
+  with a 1.6 ps fit residual. Cause: the period still drifted 13 fs a cycle 25 cycles after
+  start, and one period was fitted to the whole run. Fix: 40 cycles of settling and a local
+  line before and after each kick (worst residual 0.9 fs). Run: the kick transient at tt.
+- **N-3** (bench) Symptom: progress lines "N = 10: jitter ..." were read by sign-off as a figure
+  n = none. Fix: progress lines carry no " = ". Run: `signoff sim signoff/pll.toml noise
+  --corner tt`.
+- **N-4** (open) Symptom: the correlation model refuses the ring's lock point at every corner:
+  equation 3.21 gives theta = 1.775 (tt), 1.784 (ss) and 1.514 (ff), so no pn_check_db is made
+  and the row pn_crosscheck has no figure. Cause: theta < 1 needs Ss·(1.5 A - 2.5 Vbk) + 2·Sc·Vbk
+  < 0. The cell's strong low-Vt cross pair (32/0.35) gives Sc·Vbk = 0.43, and A is only 1.6 Vbk
+  (Vbk 0.719 V, A 1.169 V at tt), so the sum is +0.91. Fix: none in this round (see the design
+  attempt below). The jitter rests on the impulse-sensitivity estimate alone, and the bench
+  says so. Run: `signoff sim signoff/pll.toml noise --corner tt` (and ss, ff).
+- **N-5** (open, finding) The reading of equations 3.24 and 3.25 that reproduces the worked
+  example of the thesis (-91.6 dBc/Hz at 1 MHz) lies 4π² (16.0 dB) below the random-walk
+  Lorentzian of the same quarter-period process (-75.6 dBc/Hz for that example). The budget
+  keeps the reading that matches the example. Once the model applies to this ring it will read
+  about 16 dB optimistic against the impulse-sensitivity estimate. Run: tests/test_phase_noise.py
+  (arithmetic, no simulation).
+
+### Row pn_crosscheck, attempt 1: a delay cell inside the correlation model
+
+This records the first of the attempts that a row needs before it can be shown out of reach.
+Scratch runs on the kit's models, outside the project, varied the ring cell and evaluated each
+variant with `ring_noise.figures()` unchanged, at a 650 MHz lock point found by a vctl staircase
+(schematic). The harness writes sign-off's start-up file into every run, and with it the
+present cell reproduces the budget's tt figures (650.21 MHz, theta 1.775).
+
+What was tried and why it failed or passed:
+
+- Every low-Vt sizing stays refused (theta 1.15 to 1.50): a longer or narrower cross pair, a
+  wider diode or triode load, and longer inputs. Each change moves Vcm along with Vbk, and the
+  swing above the cross pair's turn-off point can never exceed 2|Vtp| (about 0.45 V here).
+- A standard-Vt cross pair at L = 0.15 (|Vtp| 0.69 V) separates the swing from Vbk, but with the
+  present loads the tuning curve turns round under 0.6 V. Standard-Vt and high-Vt pairs at
+  L = 0.35 do not oscillate, and a high-Vt pair at 0.15 runs with its cross pair off at the
+  crossing (Vbk < 0), where the model has no inputs.
+- Two variants meet theta < 1 at tt, ss and ff and cover 500 to 800 MHz with vctl in 0.30 to
+  1.2 V, start at vctl = 0 and run at vctl = vdd in bands 0 and 15 at five corner points. A1
+  has a standard-Vt cross pair 32/0.15, triode loads 3 um and diode loads 2.7 um. A5 adds
+  input devices of 7.2/0.5.
+
+| variant, corner | band, vctl | theta (16 / 64 points) | L(1 MHz) model / ISF | pn_check_db (16 / 64 points) | jitter, worst N |
+|---|---|---|---|---|---|
+| A5, tt | 5, 0.468 V | 0.721 / 0.624 | -106.0 / -106.1 dBc/Hz | 0.13 / 2.48 dB | 3.29 ps |
+| A5, ss | 2, 0.403 V | 0.679 / 0.591 | -103.3 / -101.4 dBc/Hz | 1.81 / 3.98 dB | 4.80 ps |
+| A5, ff | 9, 0.550 V | 0.819 / 0.705 | -104.8 / -109.0 dBc/Hz | 4.16 / 0.00 dB | 3.45 ps |
+| A1, tt | 5, 0.559 V | 0.872 / 0.729 | -99.0 / -105.3 dBc/Hz | 6.36 / 0.02 dB | 5.90 ps |
+| present cell, tt | 5, 0.626 V | 1.775 / 1.637 | refused / -105.4 dBc/Hz | none | 3.42 ps (ISF alone) |
+
+Run: `python3 full.py A5 tt 5 0.468 cross=svt,32,0.15,4 diode=lvt,2.7,0.35,2 load=lvt,3,0.35,2
+input=n,7.2,0.5,2` (and ss 2 0.403, ff 9 0.550; `POINTS=64` in front for 64 points), a scratch
+harness around benches/ring_noise.py, not part of the project.
+
+Why the ring was not changed in this round: A5's Kvco spreads far more over the corners
+(about -430 / -521 / -349 MHz/V at tt / ss / ff, against -389 / -386 / -367 MHz/V for the
+present cell). With the present pump current the loop budget then puts N = 16 at 3.02 MHz (tt)
+and 3.75 MHz (ss), over the 3 MHz limit, and the span from ss N = 16 to ff N = 10 is 2.65x,
+wider than the 2.5x that 1.2 to 3 MHz allows. The ring's common mode falls from 1.09 to 0.93 V
+(the buffer's duty-cycle row must be rerun), its top frequency at ff, -40 C rises 4 %, and the
+minimum-length cross pair's mismatch was not simulated. No buffer, divider, loop or pump bench
+was run on A1 or A5.
+
+Two findings for the bench: Sc and Ss are means over 16 points of the cycle, and once Vbk is
+small only two points fall inside it, so theta moves from 0.872 to 0.729 (A1, tt) between 16 and
+64 points, and the cross-check with it by 6 dB. Use 64 points (about 40 s more a corner) before
+the figure is trusted. If the cross pair's model changes, the DEVICES table of
+benches/ring_noise.py must name it, or the points run fails.
+
+## Model bench (`benches/model.py`, `benches/blocks.py`)
+
+- **MB-1** Symptom: at ss, "the ring does not run at the start point 0.525 V" after the band
+  table. Cause: band 0 was planned for 2.2 GHz and ran at 1.17 GHz, so 48 periods of the planned
+  top made too few real periods a ramp, and the periods dropped around the kicks left holes
+  (f = 0) inside the row. Fix: a band that runs under 1/1.4 of its plan is replanned, the kick
+  comes only when the ring stopped on the way down, and a row with a hole is refused. Run:
+  `signoff sim signoff/pll.toml model --corner ss`.
+- **MB-2** Symptom: at tt, "the sweeps leave a hole between running points" in band 0. Cause:
+  MB-1, now caught by the hole check (earlier tt and ff runs had holes in band 0, which no N
+  used). Fix: as MB-1. Run: `signoff sim signoff/pll.toml model --corner tt --out
+  build/modelbench/tt`.
+- **MB-3** Symptom: the pump's DC run took 41 s instead of 3 s under sign-off. Cause: with
+  `ngbehavior=hsa` every point of a 360-point DC sweep of bias and pump went through dynamic gmin
+  stepping. Fix: only the two clamp windows are swept (0.10 to 0.25 and 0.62 to 0.78 of vdd,
+  5 mV steps), and vmid is read from the bias start-up run (14 s). Run: `signoff sim
+  signoff/pll.toml model --corner tt`.
+- **MB-4** Symptom: the PFD transient took 189 s. Cause: a 5 ps fixed step over 14 cycles of
+  20 ns with the pump and the phase flag. Fix: a 25 ps maximum step and 10 ns cycles (28 s, kpd
+  within 0.1 % and t_rst within 2 ps of the 5 ps run). Run: the same.
+- **MB-5** Symptom: at tt, -40 C the held point with the real divider ran 6.5 minutes without end.
+  Cause: the operating point failed (gmin and source stepping both failed) with the divider's
+  nodes at -40 C, and ngspice's transient operating point crawled. Fix: `.option rshunt=1e12`
+  in every deck of the bench (1.8 pA at most a node), after which the deck converges in 3 s.
+  Run: `signoff sim signoff/pll.toml model --corner tt --at temp=-40 --out
+  build/modelbench/tt_m40`.
+- **MB-6** Symptom: the bench exited 1 at every corner. Cause: the correlation model refuses the
+  lock point (N-4), so no pn_check_db is made. Fix: the bench prints every figure it has, with
+  jitter_ps from the impulse-sensitivity estimate, prints the plain line "pn_check_db not
+  reported: correlation model refused, theta = X at the lock point" and exits 0 in that case
+  alone, so pn_crosscheck has no figure and fails. Any other failure inside the budget still
+  exits 1. Run: `signoff sim signoff/pll.toml model --corner tt --out build/modelbench/tt` (exit
+  1 before the fix, exit 0 after it; ss and ff exit 0 too, theta 1.777 / 1.785 / 1.604).
+- **MB-7** (open) Symptom: the phase-noise budget failed at two temperature crossings with its own errors:
+  "Vbk = 1.079 V is not inside the swing" at ff, 125 C and "pump16.txt: the devices' parts do
+  not add up to the total" at ss, -40 C. Cause: not found. Fix: none yet. Runs: `signoff sim
+  signoff/pll.toml model --corner ff --at temp=125 --out build/modelbench/ff_125` and `--corner
+  ss --at temp=-40 --out build/modelbench/ss_m40`.
+
+## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
+
+- **LB-1** Symptom: the pre-run found no fb edge in 45 ns. vmid sat at 1.8 V and outd stayed low.
+  Cause: d_cosim sets every output to 0 at its initialisation, so en and the code pins were 0
+  through the operating point, and the bias did not start within 40 ns. Fix: an .ic on every
+  code pin at its strap value, and a first falling reference edge at 0.1 ns, so the straps load
+  within about 0.35 ns. A dip of the code pins for those 0.35 ns remains (see LB-4). Run: loop
+  bench pre-run at tt with a copy of rtl/.
+- **LB-2** Symptom: 100 ns of the loop deck took 6936 steps (135 s) with the logic in
+  co-simulation and 3545 steps (57 s) with the codes tied. Cause: ngspice lowers trtol from 7 to
+  1 when XSPICE devices are present. Fix: `.option xtrtol=7` in the loop deck (3587 steps,
+  71.5 s). Run: three 100 ns variants of the loop deck at tt.
+- **LB-3** Symptom: `step_error_pct` = 42.13 % (limit 20) at tt. The model's phase error fell
+  about three times faster in the first cycles and undershot to -185 ps where the transistors
+  reached -51 ps. Cause, part 1: the model's ring ran 0.11 % fast at the preset vctl, because its
+  band table comes from a ramp, a frequency step of 22 ps a cycle on top of the phase step.
+  Fix, part 1: the bench passes the model `+ring_scale` = f(held) / f(table) at the preset
+  (0.99892 at tt), 27.7 % on the same run. Run: `signoff sim signoff/pll.toml loop --corner tt`
+  (step at the start).
+- **LB-4** (open) Symptom: after LB-3 the model still corrects faster in the first cycles after
+  the step. The transistor loop corrects 23, 45, 45, 57 and 58 ps in its first five cycles against
+  about 78 ps a cycle in the model, then catches up. step_error_pct is 19.61 % with a 0.8 ns step
+  at cycle 20 and 23.30 % with the final 0.5 ns step at cycle 25 (largest difference -125 ps at
+  the 8th cycle after the step). Cause: the code pins dip for about 0.35 ns before the straps
+  load (LB-1), the pump's n pins then reconnect its sink groups to the iu line, and iu needs
+  microseconds to recover (0.686 V at the first reference edge, 0.702 V at the step, 0.707 V at
+  the end), so the pump current at the step is below the model bench's value. A logic that
+  drives the code outputs from the straps at once under reset would remove the dip. Fix: none
+  yet; row model_match is missed at tt (23.30 %) and ss (37.4 %) and met at ff (14.31 %). Runs:
+  `signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt` (both step forms), and
+  `--corner ss --out build/lead/loop_ss`, `--corner ff --out build/lead/loop_ff`.
+- **LB-5** Symptom: with a 0.8 ns step at cycle 20, locked = 0 at tt although the analog lock
+  test passed; the logic's lock never rose and pherr was high in the step cycle. Cause: the step
+  cycle's error was 865 ps (the step on a +65 ps residual), over the flag's 844 ps at tt (644 ps
+  at ff), so that lock window failed and three more good windows did not fit in 1.5 us. Fix: a
+  0.5 ns step at cycle 25. Run: the same.
+
+- **LB-6** Symptom: at ss the loop bench gave locked = 0 in a 1.5 us run. The analog lock test
+  passed (final phase error -62.4 ps, drift 12.5 ps), but the logic's lock rose only at 1.375 us
+  and was high for 5 of the last 10 cycles. The phase error jumped from -138 ps in cycle 0 to
+  +1444 ps in cycle 1, so pherr was high in cycles 1 to 5 and spoiled the first lock window.
+  Cause: not found yet. The suspect is the co-simulation's start-up, whose outputs are 0 through
+  the operating point, so the pump's N code and en dip for about 0.35 ns before the straps load
+  (listed as pump-iu-line). Fix: the loop bench runs 1.8 us, so a lock one window late still
+  holds through the last 10 cycles. Run: `signoff sim signoff/pll.toml loop --corner ss --out
+  build/lead/loop_ss` (1.5 us), then `.ci/run` (1.8 us).
+
+## Pump bench (`benches/pump.py`, logic in co-simulation)
+
+- **PB-1** Symptom: fb moved by up to 10 ps from cycle to cycle (standard deviation 3.8 ps at a
+  50 ps step). Cause: the bench oscillator's B-source edge has no time constant, so the step
+  control did not see it coming and the time point fell anywhere on the edge. Fix: a 20 ps RC
+  after the B-source inside the bench element (0.3 ps at a 200 ps step). Run: scratch runs at
+  tt, seed 1, tied code 16, 800 ns.
+- **PB-2** Symptom: the loop settled over microseconds from a start 123 ps off. Cause: the
+  divider's output stage is about 123 ps slower than the reference driver, so a phase preset on
+  the source times was no preset at the PFD. Fix: a half-cycle alignment run sets the bench
+  oscillator's start phase. Run: tt seed 1, +124 ps at the first cycle and still -30 ps at
+  cycle 58.
+- **PB-3** Symptom: ngspice reported "Unable to open input file" for the logic's .vvp. Cause:
+  ngspice lower-cases the d_cosim sim_args path, so a run folder with capitals is not found. Fix:
+  none needed in sign-off, whose folders are lower case. Run: a scratch folder with capitals.
+- **PB-4** Symptom: "trim not converged within 6 decisions: 7 steps, codes 16 -> 23". Cause: at tt
+  the null lies about 7 codes above 16. The PFD balances between codes 20 and 21, so the pump's
+  source is about 7 % weak against its sink in the loop, and the arbiter's offset adds about 2
+  codes. Fix: the bound raised to 12 decisions. Run: t1, scratch, tt seed 1.
+- **PB-5** Symptom: a 360-cycle run held 1.5 GB and ran over 20 minutes. Cause: every node was
+  saved. Fix: `.save` of the bench's vectors only. Run: a scratch run at tt.
+- **PB-6** (open, DR-11) Symptom: one mismatch sample takes about 16 minutes at tt (run t2, 417
+  cycles, 956 s, 107828 time points), against the plan's 90 s a run, so the 30 samples of rows
+  ref_spur and static_phase_error would take 5 to 8 core-hours. Cause: the deck holds 2449
+  equations (the phase flag's kit cells and the logic's kit buffers add about 900) and takes
+  about 2.3 s a cycle. Most time points fall within 3 ns after each reference rising edge and
+  2.5 ns after each falling edge, at about 10 ps spacing, so a larger maximum step between edges
+  gained nothing (200 and 500 ps alike). A sample whose null lies k codes from 16 needs about
+  133 + 32·(k + 1) + 28 cycles, and k is 7 at tt. Fix: none yet. A source re-centred so that
+  the null lies near 16 would give about 260 cycles (10 minutes), and shorter trim waits about
+  190 cycles (7 minutes). Two minutes a sample is out of reach with the logic trimming on
+  transistors. Run: t2, `python3 benches/pump.py` with the sign-off environment of tt sample 1.
+- **PB-7** (bench limitation) Symptom: the planted +10 % source moved the balance by 16 ps and
+  the trim's null by 3 codes, not the 35 ps and 6.4 codes that 10 % of the source's charge would
+  give. Cause: the plant is a current gated by dn, while the pump's own charge a pulse is larger
+  than its current times the dn width (switches and source-node capacitance), so the plant is
+  about half as strong as its name. Fix: none yet; a plant scaled on the pump's own output
+  current would be exact. Run: d1, `python3 benches/pump.py --planted-mismatch 0.1`, tt seed 1.
+
+- **PB-8** (open) Symptom: with -10 % planted the run failed with "trim not converged within 12
+  decisions: 12 steps, codes 16 -> 26". The code walked the right way, the phase error falling
+  from -51.3 ps at 16 to +1.35 ps at 24 (the PFD's balance), and went on to the arbiter's null
+  near 26 and 27. Cause: the null lay about 10 codes from the start, beyond what 12 decisions
+  allow. A sample whose own null lies that far will fail the same way. Fix: none yet (PB-6's
+  re-centred source would also cure it). Run: d2, `python3 benches/pump.py --planted-mismatch
+  -0.1`, tt seed 1.
+
+## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
+
+- **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
+  20 minutes in its real-divider run (div00), after the probe, the band table and both sweeps had
+  finished. A second bench run stuck in the same run. Cause: no operating point for the divider's
+  static flops, which are bistable. Under sign-off's ngspice settings (its start-up file with
+  `ngbehavior=hsa`) gmin and source stepping both fail and ngspice's transient operating point
+  runs on. Without that file the same deck reached its end in 44 s, which at first hid the cause.
+  The buffer bench met the same fault at ff mismatch samples (O-5), and its list of storage nodes
+  still named the divider's old k4 flop. Fix: one start state for the divider's flops
+  (benches/ngrun.py, divider_start, with the mended divider's node names) in the osc bench's
+  decks with the real divider and in the buffer bench. This corner is the sign-off corner ss at
+  -40 C, so the osc rows there depend on it. Run: `signoff sim -j 1 crossings/pll.toml osc
+  --corner ss_cold --at temp=-40` (time-out); the div00 deck with the .ic alone in 43 s; then
+  `signoff sim signoff/pll.toml osc --corner ss --at temp=-40 --out build/lead/osc_ss_m40`:
+  fmin 235.8 MHz, fmax 1482.4 MHz, overlap 22.7 %, 298 s.
