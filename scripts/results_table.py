@@ -12,7 +12,8 @@ CONFIGS = ["pll", "ring"]
 
 # Benches whose figures come from the loop model and the budget
 MODEL_BENCHES = {"model"}
-SOURCES = {"loop.step_error_pct": "model against schematic"}
+SOURCES = {"loop.step_error_pct": "model against schematic", "logic.failures": "logic around the model",
+           "logic.unknown_outputs": "logic in Icarus"}
 
 
 def pending_rows(path, config):

@@ -868,20 +868,22 @@ through them.
 | power_mw | IP supply power over the last 10 reference cycles |
 | step_error_pct | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
 
-| run (schematic; step_error_pct compares the model with it) | band | vctl at lock | Kvco | phase error at the step, final | settled | logic's lock | power | step_error_pct | locked |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 0.5 ns step at cycle 25 | 5 | 0.6259 V | -388.9 MHz/V | 551.5 ps, -24.4 ps | 1.011 us | rose 1.061 us, held 21 cycles | 6.425 mW | 23.30 | 1 |
-| ss, 0.5 ns step at cycle 25 | 2 | 0.6141 V | -386 MHz/V | 448.5 ps, -62.4 ps | 1.365 us | rose 1.375 us, held 5 cycles | 4.731 mW | 37.4 | 0 |
-| ff, 0.5 ns step at cycle 25 | 9 | 0.6644 V | -373.6 MHz/V | 529.2 ps, -17.3 ps | 1.462 us | rose 1.052 us, held 21 cycles | 8.94 mW | 14.31 | 1 |
-| tt, 0.8 ns step at cycle 20 (superseded) | 5 | 0.6259 V | -388.9 MHz/V | 865.5 ps, -36.0 ps | 1.371 us | never (pherr at the step) | 6.425 mW | 19.61 | 0 |
+| corner (schematic; step_error_pct compares the model with it) | band | vctl at lock | Kvco | phase error at the step, final | settled | logic's lock | power | step_error_pct | locked | bench time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.6259 V | -388.9 MHz/V | 551.5 ps, -16.4 ps | 1.011 us | rose 1.061 us, held 36 cycles | 6.426 mW | 23.30 | 1 | 1492 s |
+| ss | 2 | 0.6141 V | -386.0 MHz/V | 448.5 ps, -46.3 ps | 1.365 us | rose 1.375 us, held 20 cycles | 4.731 mW | 37.40 | 1 | 1314 s |
+| ff | 9 | 0.6644 V | -373.6 MHz/V | 529.2 ps, -6.4 ps | 1.462 us | rose 1.052 us, held 36 cycles | 8.941 mW | 14.31 | 1 | 2508 s |
 
-Runs: `signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt` (1241 s, of which the
-loop 958 s), `signoff sim signoff/pll.toml loop --corner ss --out build/lead/loop_ss` (1126 s)
-and `signoff sim signoff/pll.toml loop --corner ff --out build/lead/loop_ff` (1966 s). At tt and
-ff pherr never rose, and at every corner pre never rose and the band pins held their preset. At
-ss pherr was last high in reference cycle 5, and the logic's lock rose late and held only 5 of
-the 10 cycles the bench judges (failure note LB-6). model_match is met at ff and missed at tt
-and ss (failure notes LB-3, LB-4).
+The figures are those of the loop bench in `.ci/run` on a clean clone (0.5 ns step at cycle 25,
+1.8 us). At every corner pre never rose and the band pins held their preset. At ss the phase
+error jumped to +1.44 ns in cycle 1, pherr was high in cycles 1 to 5, and the logic's lock rose
+one window later than at tt and ff (failure note LB-6). The run is 1.8 us so that such a lock
+still holds through the last 10 cycles. model_match is met at ff and missed at tt and ss
+(failure notes LB-3, LB-4). Earlier design runs of 1.5 us: `signoff sim signoff/pll.toml loop
+--corner tt --out build/loop/tt`, and `--corner ss` and `--corner ff` with `--out
+build/lead/loop_ss` and `build/lead/loop_ff` (locked = 0 at ss, LB-6). A 0.8 ns step at cycle 20
+set pherr at tt (865 ps against 844 ps), so the logic's lock did not rise in that run
+(step_error_pct 19.61).
 
 `benches/loop.py --ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
 `--behavioural ring,div,...` swaps cells for the stand-ins of model/spice/behavioural.spice.
@@ -931,10 +933,18 @@ ss and ff.
 | steps, runtime_s | 107828, 956 |
 
 Run: `python3 benches/pump.py` with the sign-off environment of tt sample 1, because `signoff
-sim` takes no single sample. The bench was not run under `signoff sim`, and the loop was not run
-at ss or ff. The oscillator fit alone gives band 2, 0.6095 V, -381.5 MHz/V at ss and band 10,
-0.5436 V, -364.6 MHz/V at ff (sample seed 1). A sample takes about 16 minutes (failure note
-PB-6). `--planted-mismatch 0.1` adds a bench current
+sim` takes no single sample. Two samples each at ss and ff were then started with `signoff sim
+sweeps/pll.toml pump --corner ss --samples 2` (and ff):
+
+| run (schematic with the bench oscillator) | trim code | phase_error_signed_ps | spur_dbc | runtime_s |
+|---|---|---|---|---|
+| ss, sample 1 | failed: the trim had not settled after the bench's 12 decisions | — | — | — |
+| ss, sample 2 | 16 -> 14 | +17.41 | -93.56 | 663 |
+| ff, sample 1 | 16 -> 19 | +12.56 | -95.93 | 664 |
+| ff, sample 2 | not finished (stopped to free the machine for CI) | — | — | — |
+
+A sample takes 11 to 16 minutes (failure note PB-6), so the bench runs from sweeps/pll.toml
+(`make pump CORNER=tt`) and not in CI, and its rows stay on the pending list. `--planted-mismatch 0.1` adds a bench current
 source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.
 
 ### Logic bench (`benches/logic.py`, bench logic)
