@@ -279,7 +279,10 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   reference cycles after lock (128 in the first fix, later 64 with 16 cycles of settling a
   step, the values in rtl/pll_pkg.sv). Run: `signoff sim
   signoff/pll.toml logic` (failures = 1); after the fix `python3 benches/logic.py` gave
-  failures = 0, trim_minus10 16 -> 23 with the phase error falling each step.
+  failures = 0, trim_minus10 16 -> 23 with the phase error falling each step. With 32 cycles
+  before the first decision, or 48, trim_minus10 failed again (one step without a fall), and
+  64 with 16 passed every case (`python3 benches/logic.py` on scratch copies with those
+  values), then in `.ci/run` (failures = 0).
 - **L-2** Symptom: the co-simulation deck stopped at parse time with "Undefined parameter
   [tmp]" and "Cannot compute substitute". Cause: ngspice parses an `=` inside a quoted sim_args
   string of a .model line as an expression, and the plusarg `+writes=PATH` carried one. Fix:
