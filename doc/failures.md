@@ -458,6 +458,16 @@ benches/ring_noise.py must name it, or the points run fails.
   signoff/pll.toml model --corner ff --at temp=125 --out build/modelbench/ff_125` and `--corner
   ss --at temp=-40 --out build/modelbench/ss_m40`.
 
+- **MB-8** (bench) Symptom: with the planted filter fault (R a tenth of its value) the model
+  bench printed bw_min 0.78 MHz and pm_min 12.8 deg and then exited 1, because the loop model
+  did not lock at N = 10 within 40 us, so sign-off read every row of the bench as unmeasured
+  and the fault would have counted as a crash, not a catch. Cause: a loop model that never
+  locks was treated as a failed run, not as a result. Fix: such an N leaves lock_us without a
+  figure (row lock_time fails on its own) and says so in the log, and the other figures stand.
+  Run: `signoff sim signoff/pll.toml model --corner tt` on a copy with
+  tests/faults/lpf_resistor_length.patch applied (before and after), then `.ci/run` (faults
+  3 of 3 caught).
+
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
 - **LB-1** Symptom: the pre-run found no fb edge in 45 ns. vmid sat at 1.8 V and outd stayed low.
