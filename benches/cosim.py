@@ -130,7 +130,7 @@ def kit_include(folder, netlist=None):
     return [f".include {path}"]
 
 
-def lines(so_path, nodes, cfg, writes=None, vdd=1.8, netlist=None):
+def lines(so_path, nodes, cfg, writes=None, vdd=1.8, netlist=None, hold=None, hold_until=1e-9):
     """Deck lines that put the logic into a deck.
 
     nodes: analog node names by key (band0..3, trim0..4, n0..4, pre, en, rstb, lock, ref,
@@ -139,6 +139,8 @@ def lines(so_path, nodes, cfg, writes=None, vdd=1.8, netlist=None):
     cfg: straps n, band, trim and the mode (see mode_bits). writes: optional register
     writes [(cycle, address, value)]. vdd: the supply in volts, for the bridges.
     netlist: the deck's cell netlist, to skip the kit buffer cell if it has it already.
+    hold: optional preset levels {code: 0 or 1} that the code outputs keep from t = 0 to
+    hold_until, while the logic's own outputs are still 0 before its straps load.
     """
     so_path = Path(so_path)
     if not so_path.is_file():
@@ -159,6 +161,13 @@ def lines(so_path, nodes, cfg, writes=None, vdd=1.8, netlist=None):
         args.append(f"+writes+{_writes_file(so_path.parent, writes)}")
     sim_args = " ".join(f'"{arg}"' for arg in args)
 
+    hold = dict(hold or {})
+    wrong = [name for name in hold if name not in CODES or hold[name] not in (0, 1)]
+    if wrong:
+        raise CosimError("hold levels not 0 or 1 on a code output: " + ", ".join(wrong))
+    high = [name for name in CODES if hold.get(name) == 1]
+    low = [name for name in CODES if hold.get(name) == 0]
+
     inputs = [f"cosim_{name}" for name in ANALOG_INPUTS] + [
         "cosim_one" if straps[name] else "cosim_zero" for name in INPUTS[len(ANALOG_INPUTS):]]
     brought = [name for name in OUTPUTS if name in nodes]
@@ -175,11 +184,25 @@ def lines(so_path, nodes, cfg, writes=None, vdd=1.8, netlist=None):
         ".model cosim_pulldown d_pulldown",
         f"acosim [{' '.join(inputs)}] [{' '.join(f'cosim_{name}' for name in OUTPUTS)}] cosim_logic",
         f".model cosim_logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay={BRIDGE_DELAY:.3g}",
-        f"acosim_dac [{' '.join(f'cosim_{name}' for name in brought)}] "
+        f"acosim_dac [{' '.join(f'cosim_h{name}' if name in hold else f'cosim_{name}' for name in brought)}] "
         f"[{' '.join(f'cosim_a{name}' if name in CODES else nodes[name] for name in brought)}] cosim_dac",
         f".model cosim_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
         f"t_rise={EDGE:.3g} t_fall={EDGE:.3g}",
     ]
+    # Hold the preset codes until the straps have loaded
+    # d_cosim's outputs are unknown until the logic loads its straps on the reference's first
+    # falling edge, and the bridge gives an unknown half the supply; without the hold the pump's
+    # N code would dip and discharge its sink gates.
+    if hold:
+        out += [f"Vcosim_hold cosim_vhold {ground} pwl(0 {vdd:.4g} {hold_until:.4g} {vdd:.4g} "
+                f"{hold_until + EDGE:.4g} 0) $ bench element: preset hold",
+                "acosim_hadc [cosim_vhold] [cosim_hold] cosim_adc",
+                "acosim_hinv cosim_hold cosim_holdn cosim_inv"]
+        out += [f"acosim_h{name} [cosim_{name} cosim_hold] cosim_h{name} cosim_or" for name in high]
+        out += [f"acosim_h{name} [cosim_{name} cosim_holdn] cosim_h{name} cosim_and" for name in low]
+        out += [f".model {name} {kind} rise_delay={BRIDGE_DELAY:.3g} fall_delay={BRIDGE_DELAY:.3g}"
+                for name, kind in (("cosim_or", "d_or"), ("cosim_and", "d_and"), ("cosim_inv", "d_inverter"))]
+
     # Drive every code through its own kit buffer cell
     for name in CODES:
         out.append(f"Xcosim_b{name} cosim_a{name} {ground} {ground} {supply} {supply} {nodes[name]} {KIT_BUFFER}")

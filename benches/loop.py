@@ -34,6 +34,10 @@ T_EDGE = 100e-12
 # logic lock held through the last reference cycles
 LOCK_CYCLES = 10
 
+# reference cycles before the run may end on the logic's lock
+# The logic needs 3 windows of 16 cycles, so its lock can't rise before about cycle 50.
+STOP_FLOOR = 50
+
 
 def swap(text, behavioural):
     """Instance lines that name a swapped cell name its behavioural stand-in instead."""
@@ -89,10 +93,13 @@ def osc_deck(env, behavioural, band, vctl, n, tstop, step):
     body += [tie(f"n{k}", v) for k, v in enumerate(bits(n, 5))]
     text = "\n".join(header(env, behavioural, "loop bench oscillator") + [swap("\n".join(body), behavioural)])
     vdd = float(env["SIGNOFF_VDD"])
+    # Start the divider's flops in a set state: at some mismatch samples neither gmin nor source
+    # stepping finds their operating point, and the transient's operating point runs on.
+    start = "" if "div" in behavioural else ngrun.divider_start(vdd, "xdiv") + "\n"
     return text + f"""
 * Kick the ring with an .ic: a symmetric two-stage ring may never start in a noiseless run.
 .ic v(o1p)={vdd * 0.9:.3f} v(o1n)={vdd * 0.4:.3f}
-.tran {step:.4g} {tstop:.4g}
+{start}.tran {step:.4g} {tstop:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -156,17 +163,19 @@ def lock_point(env, folder, behavioural, n, band, v_start):
 
 # --- the loop deck
 
-def reference(t_first, tstop, vdd, stop_after=0, step=0.0, step_cycle=0):
+def reference(t_first, tstop, vdd, stop_after=0, step=0.0, step_cycle=0, first_period=None):
     """PWL of the reference: high from t = 0, a falling edge at T_LOAD, then 50 MHz from its
     first rising edge at t_first; from cycle step_cycle on every edge comes `step` earlier
-    (a phase step), and after stop_after cycles the reference stops low (when given)."""
+    (a phase step), and after stop_after cycles the reference stops low (when given). A
+    first_period stretches the first cycle alone to the divider's first period."""
     points = [(0.0, vdd), (T_LOAD, vdd), (T_LOAD + T_EDGE, 0.0)]
-    cycles = int((tstop - t_first) * FREF) + 1
+    extra = (first_period - 1 / FREF) if first_period else 0.0
+    cycles = int((tstop - t_first - extra) * FREF) + 1
     if stop_after:
         cycles = min(cycles, stop_after)
     half = 0.5 / FREF
     for k in range(cycles):
-        edge = t_first + k / FREF - (step if step_cycle and k >= step_cycle else 0.0)
+        edge = t_first + k / FREF + (extra if k >= 1 else 0.0) - (step if step_cycle and k >= step_cycle else 0.0)
         points += [(edge, 0.0), (edge + T_EDGE, vdd), (edge + half, vdd), (edge + half + T_EDGE, 0.0)]
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
@@ -181,16 +190,27 @@ def logic_nodes():
     return nodes
 
 
+def preset_codes(band, straps):
+    """The codes that the deck starts from, by the logic's output names: the preset band, N and
+    trim, en high, pre low and the divider in reset."""
+    codes = {"en": 1, "pre": 0, "rstb": 0}
+    codes.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
+    codes.update({f"n{k}": v for k, v in enumerate(bits(straps["n"], 5))})
+    codes.update({f"trim{k}": v for k, v in enumerate(bits(straps["trim"], 5))})
+    return codes
+
+
 def logic_straps(band, n, trim):
     return {"n": n, "band": band, "trim": trim, "mode": CFG_MODE}
 
 
-def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True, ref_stop=0, step=0.0):
+def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True, ref_stop=0, step=0.0,
+              first_period=None):
     """The whole loop with the logic; logic is the list of d_cosim deck lines."""
     vdd = float(env["SIGNOFF_VDD"])
     top = (ROOT / "cells/pll.spice").read_text()
     max_step = 1 / preset["flock"] / 50
-    ref = f"Vref refs 0 {reference(t_ref, tstop, vdd, ref_stop, step, STEP_CYCLE) if ref_on else f'pwl(0 {vdd} {T_LOAD:.4g} {vdd} {T_LOAD + T_EDGE:.4g} 0)'}"
+    ref = f"Vref refs 0 {reference(t_ref, tstop, vdd, ref_stop, step, STEP_CYCLE, first_period) if ref_on else f'pwl(0 {vdd} {T_LOAD:.4g} {vdd} {T_LOAD + T_EDGE:.4g} 0)'}"
     body = [swap(top, behavioural),
             f"Vsup vdd 0 {vdd} $ the IP's supply, whose current is its power",
             f"Vbench vddb 0 {vdd} $ the bench's drivers and the logic's kit buffers",
@@ -201,10 +221,8 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
             "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early pherr vdd vss pll"]
     body += logic
     vlock = preset["vlock"]
-    levels = {"en": 1, "pre": 0, "rstb": 0}
-    levels.update({f"b{k}": v for k, v in enumerate(bits(preset["band"], 4))})
-    levels.update({f"n{k}": v for k, v in enumerate(bits(straps["n"], 5))})
-    levels.update({f"t{k}": v for k, v in enumerate(bits(straps["trim"], 5))})
+    nodes = logic_nodes()
+    levels = {nodes[name]: v for name, v in preset_codes(preset["band"], straps).items()}
     codes = " ".join(f"v({node})={vdd * level:.3f}" for node, level in levels.items())
     probes = "v(ref) v(fb) v(xpll.vctl) v(xpll.iu) i(vsup) v(lock) v(pherr) v(pre) v(rstb) v(b0) v(b1) v(b2) v(b3) v(ref_lost)"
     return "\n".join(header(env, behavioural) + body) + f"""
@@ -220,13 +238,35 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
 .control
 set wr_singlescale
 set wr_vecnames
-run
+{stop_script(t_ref, tstop, vdd) if ref_on and not ref_stop else "run"}
 let steps = length(time)
 print steps
 wrdata loop.txt {probes}
 .endc
 .end
 """
+
+
+def stop_script(t_ref, tstop, vdd):
+    """Control lines that end the run LOCK_CYCLES + 3 reference cycles after the logic's lock
+    rises, and not before STOP_FLOOR cycles; without a lock the run goes on to tstop."""
+    floor = t_ref + STOP_FLOOR / FREF
+    after = (LOCK_CYCLES + 3) / FREF
+    return f"""stop when time > {floor:.6g}
+run
+let tl = time[length(time) - 1]
+if tl lt {0.999 * tstop:.6g}
+  delete all
+  stop when v(lock) > {vdd / 2:.3f}
+  resume
+  let tl = time[length(time) - 1]
+  if tl lt {0.999 * tstop:.6g}
+    delete all
+    let tnext = tl + {after:.6g}
+    stop when time > $&tnext
+    resume
+  end
+end"""
 
 
 # --- judgements
@@ -367,11 +407,12 @@ def main():
     # Build the logic for co-simulation
     so_path = cosim.build(folder)
     straps = logic_straps(preset["band"], args.n, args.trim)
-    logic = cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"])
+    logic = cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"],
+                        hold=preset_codes(preset["band"], straps), hold_until=T_RELEASE)
 
     # Find the first feedback edge with no rising reference edge
     print("loop: first feedback edge", flush=True)
-    pre_stop = 45e-9
+    pre_stop = 30e-9
     ngrun.run(loop_deck(env, behavioural, logic, straps, preset, 0, pre_stop, ref_on=False), folder, "loop_pre")
     pre = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
@@ -381,12 +422,27 @@ def main():
     if t_ref < T_RELEASE + 1e-9:
         raise measure.MeasureError(f"the first feedback edge ({fb_edges[0] * 1e9:.2f} ns) comes before the logic is released")
 
+    # Find the divider's first period with the reference on from that edge
+    # The first period after the divider's reset may hold N + 1 ring cycles, so the reference's
+    # first cycle is stretched to it: otherwise the loop would start a ring period out of phase.
+    # Without the reference the PFD's dn would stay high after fb's first edge and move vctl.
+    print("loop: first feedback period", flush=True)
+    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, t_ref + 1.3 / FREF), folder, "loop_first")
+    first = measure.read_wrdata(folder / "loop.txt")
+    fb_edges = measure.crossings(first["time"], first["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > t_ref + 0.5 / FREF]
+    if len(fb_edges) == 0:
+        raise measure.MeasureError("no second feedback edge within 1.3 reference periods of the first")
+    first_period = fb_edges[0] - t_ref
+    if abs(first_period * FREF - 1) > 0.15:
+        raise measure.MeasureError(f"the divider's first period is {first_period * 1e9:.2f} ns, not within 15 % of the reference's")
+
     # Run the whole loop: in phase from fb's first edge, then the phase step
     print(f"loop: transistor loop with the logic, {args.tstop * 1e6:.2f} us, "
           f"{args.step * 1e9:.2f} ns step at cycle {STEP_CYCLE}", flush=True)
     t_loop = time.time()
     log = ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, args.tstop, ref_stop=args.ref_stop,
-                              step=0.0 if args.ref_stop else args.step), folder, "loop")
+                              step=0.0 if args.ref_stop else args.step, first_period=first_period), folder, "loop")
     t_loop = time.time() - t_loop
     steps = ngrun.measures(log, ["steps"])["steps"]
     data = measure.read_wrdata(folder / "loop.txt")
@@ -436,6 +492,7 @@ def main():
     print(f"f_lock_mhz = {preset['flock'] / 1e6:.2f}")
     print(f"s_lock_per_v = {preset['s_lock']:.4f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.2f}")
+    print(f"first_fb_period_ns = {first_period * 1e9:.3f}")
     print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
     print(f"phase_error_step_ps = {errors[STEP_CYCLE] * 1e12:.1f}")
     print(f"vctl_step_v = {vctl_at[STEP_CYCLE]:.5f}")

@@ -18,7 +18,8 @@ PARAM_KEYS = ("fref", "kpd", "t_rst", "iu", "trim_step", "src_mismatch", "r_lpf"
               "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd")
 NOISE_N = 13
 NOISE_KEYS = ("pn_vco_dbc_1mhz", "pn_isf_dbc_1mhz", "pn_check_db", "jitter_ps")
-LOCK_TSTOP = 40e-6
+# cold-start run length: the lock_time row's 20 us, then 6 us (300 cycles) of lock held
+LOCK_TSTOP = 26e-6
 CFG_ENABLE_START = 0b0011
 
 

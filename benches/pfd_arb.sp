@@ -375,8 +375,23 @@ while k lt 2 * np
   end
   let k = k + 1
 end
+
+* check the flag clears on the balanced cycle after each flagged stretch
+let nclr = 0
+foreach cyc 106 129
+  let m_a = -1
+  let m_p = -100
+  meas tran m_a when v(ref)=vh rise=$cyc > /dev/null
+  let w2 = m_a + 10e-9
+  meas tran m_p find v(pherr) at=$&w2 > /dev/null
+  let bad = bad + (m_a lt 0) + ((m_p + 50) lt 0)
+  let nclr = nclr + (m_p lt vh)
+end
 if bad gt 0
   echo "Error: $&bad phase flag cycles left an edge unmeasured"
+end
+if nclr lt 2
+  echo "Error: pherr stayed high on a balanced cycle after a flagged one"
 end
 
 * find each threshold, the first change of pherr
@@ -424,6 +439,7 @@ echo "arb_flips = $&nfl"
 echo "fd_fast = $&fdf"
 echo "fd_slow = $&fds"
 echo "pherr_in_sweep = $&pbal"
+echo "pherr_clears = $&nclr"
 echo "pherr_lag_threshold_ps = $&thlag"
 echo "pherr_lead_threshold_ps = $&thlead"
 echo "pherr_threshold_ps = $&thmin"

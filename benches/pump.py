@@ -36,7 +36,7 @@ FB_STAGE = ("XPS2", "XNS2", "XPO1", "XNO1", "XPO2", "XNO2")
 # Run plan in reference cycles: the logic's lock (about 55 cycles), its wait of 64 cycles and
 # first 16 samples, then one decision every 16 cycles of settling and 16 samples, then
 # settling and the window at the final code.
-DECISIONS = 12
+DECISIONS = 16
 LOCK_CYCLES = 136
 DECISION_CYCLES = 33
 SETTLE_CYCLES = 8
@@ -462,7 +462,11 @@ def main():
         so_path = cosim.build(folder / "logic")
         straps = {"n": N_DIV, "band": fit["band"], "trim": TRIM_START,
                   "enable": 1, "start": 1, "start_in_acquire": 1, "trim_en": 1}
-        logic = unloaded(cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"]))
+        hold = {"en": 1, "pre": 0}
+        hold.update({f"n{k}": b for k, b in enumerate(bits(N_DIV, 5))})
+        hold.update({f"trim{k}": b for k, b in enumerate(bits(TRIM_START, 5))})
+        logic = unloaded(cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"],
+                                     hold=hold, hold_until=T_RELEASE))
     theta0 = align_feedback(env, fit, folder, trim, args.planted_mismatch, t_ref, with_pherr, logic)
     deck = loop_deck(env, fit, tstop, STEP, trim, args.planted_mismatch, theta0, t_ref, with_pherr, control, logic)
     print(f"loop run: up to {cycles} reference cycles, pherr {'from the pfd cell' if with_pherr else 'tied low'}",

@@ -16,7 +16,7 @@ from budget import phase_noise  # noqa: E402
 from budget.loop import BudgetError  # noqa: E402
 
 STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 16                  # amplitude and period settle within 2 cycles
 NODES = ("o1p", "o1n", "o2p", "o2n")
 
 
@@ -130,7 +130,7 @@ def points_deck(env, circuit, voltages, f_cap):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-KICKS = 32
+KICKS = 24                          # within the budget's 20 to 50
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 40e-12
 KICK_SPACING = 5.618   # cycles between kicks: the golden fraction spreads their phases over the cycle

@@ -34,23 +34,20 @@ XMdtp qd vss dt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XMdb2n dnb dt vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as up path
 XMdb2p dnb dt vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as up path
 
-* phase flag delay lines
-* The dn flop is clocked by delayed fb, not ref, because dn has already been reset when a delayed ref arrives.
-Xrd1 ref vss vss vdd vdd rd1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ four cells: 1.6 ns at tt, 1.3 (ff) to 2.2 ns (ss)
-Xrd2 rd1 vss vss vdd vdd rd2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ ref delay, second cell
-Xrd3 rd2 vss vss vdd vdd rd3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ ref delay, third cell
-Xrd4 rd3 vss vss vdd vdd refd sky130_fd_sc_hd__clkdlybuf4s50_1 $ ref delay, fourth cell
-Xfbd1 fb vss vss vdd vdd fd1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ same line as ref's: ref and fb loaded alike
-Xfbd2 fd1 vss vss vdd vdd fd2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ fb delay, second cell
-Xfbd3 fd2 vss vss vdd vdd fd3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ fb delay, third cell
-Xfbd4 fd3 vss vss vdd vdd fbd sky130_fd_sc_hd__clkdlybuf4s50_1 $ fb delay, fourth cell
-
-* phase flag samplers
-Xsu refd up vss vss vdd vdd su sky130_fd_sc_hd__dfxtp_1 $ up still high 1.6 ns after ref: ref leads by over ~1.2 ns
-Xsd fbd dn vss vss vdd vdd sd sky130_fd_sc_hd__dfxtp_1 $ dn still high 1.6 ns after fb: fb leads by over ~1.2 ns
-Xsub refd upb vss vss vdd vdd sudum sky130_fd_sc_hd__dfxtp_1 $ dummy: upb loaded as up
-Xsdb fbd dnb vss vss vdd vdd sddum sky130_fd_sc_hd__dfxtp_1 $ dummy: dnb loaded as dn
-Xor su sd vss vss vdd vdd pherr sky130_fd_sc_hd__or2_1 $ smallest OR; drives one logic input
+* phase flag
+* Sample the PFD's own output one delay after it rises: up OR dn is high for the phase error plus
+* the reset pulse, so one line and one flop flag either sign alike. It holds high if the PFD
+* stops resetting (a missing edge), and needs no ref or fb edge of its own.
+* Launch the line from a one-shot, not from up OR dn itself: the delay cells swallow a pulse
+* as short as the reset pulse, and the flag would then hold its last value in lock.
+Xpo up dn vss vss vdd vdd px sky130_fd_sc_hd__or2_1 $ px = up OR dn: up on A, dn on B
+Xpob upb dnb vss vss vdd vdd pxdum sky130_fd_sc_hd__or2_1 $ dummy: upb and dnb loaded as up and dn, same pins
+Xpg px vdd pgr vss vss vdd vdd pq sky130_fd_sc_hd__dfrtp_1 $ one-shot: set as px rises, cleared once its edge has run the line
+Xpd1 pq vss vss vdd vdd pd1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ kit delay cell, about 0.4 ns at tt
+Xpd2 pd1 vss vss vdd vdd pd2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ second cell
+Xpd3 pd2 vss vss vdd vdd pxd sky130_fd_sc_hd__clkdlybuf4s50_1 $ three cells and the one-shot's flop: about 1.6 ns at tt
+Xpi pxd vss vss vdd vdd pgr sky130_fd_sc_hd__inv_1 $ clears the one-shot
+Xps pxd px vss vss vdd vdd pherr sky130_fd_sc_hd__dfxtp_1 $ px still high one delay after it rose: phase error over the threshold
 
 * estimated wire loads
 Cwqu qu vss 2f $ estimated wire load, flop Q to NAND and drivers

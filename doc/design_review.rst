@@ -263,13 +263,15 @@ figure would be wrong, and minor otherwise.
        10 ns, so a ring 0.3 % slow on the clamp, slipping 60 ps a cycle, reads lock about a third of
        the time and the band never steps.
      - high
-     - A pherr port: up sampled 1.6 ns after ref, OR dn sampled 1.6 ns after fb, inside the PFD,
-       with the pairs loaded alike. A loss within the acquire time-out counts toward a band step.
+     - A pherr port: up OR dn sampled by one kit flop about 1.6 ns after it rises (a one-shot
+       and three kit delay cells), inside the PFD, with the pairs loaded alike. A loss within the acquire time-out
+       counts toward a band step.
      - pfdarb bench with the flag at tt, ss, ff. Logic bench slow_on_clamp. Loop bench with pherr
        to the logic.
-     - Flag thresholds +844 / -856.5 ps (tt), +1041 / -1058.5 ps (ss), +644 / -656 ps (ff), low over
-       the whole ±200 ps sweep, min pulse 164.1 ps at ff, still met (``signoff sim
-       signoff/pll.toml pfdarb --corner tt`` and ss, ff). slow_on_clamp passes (model). In the loop
+     - Flag thresholds +942 / -957.5 ps (tt), +1241 / -1159 ps (ss), +743 / -757 ps (ff), low over
+       the whole ±200 ps sweep and again on the balanced cycle after each flagged stretch, min
+       pulse 164.3 ps at ff, still met (``signoff sim signoff/pll.toml pfdarb --corner tt`` and
+       ss, ff, schematic). slow_on_clamp passes (model). In the loop
        bench a 0.8 ns step set pherr at tt (865 ps against 844 ps) and the logic's lock did not
        rise in the run (``signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt``), so
        the flag and the lock test work together on transistors. With the final 0.5 ns step pherr

@@ -96,7 +96,7 @@ module pll_model;
       param_error = 1;
       return;
     end
-    pherr_threshold = 0.85e-9;
+    pherr_threshold = 0.95e-9;
     fref = UNSET;
     kpd = UNSET;
     t_rst = UNSET;

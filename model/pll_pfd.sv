@@ -67,33 +67,17 @@ module pll_pfd (
     end
   endtask
 
-  // Flag a phase error: up sampled a delay after ref rises, or dn a delay after fb rises, by a flop
-  // each; the delay t_rst + kpd * threshold makes the flag rise when |phase error| passes the threshold
-  logic up_late, dn_late;
+  // Flag a phase error: up OR dn sampled by one flop a delay after it rises; up OR dn is high for
+  // the phase error plus the reset, so the delay t_rst + kpd * threshold flags either sign alike
+  wire px = up | dn;
 
-  initial begin
-    up_late = 1'b0;
-    dn_late = 1'b0;
-  end
-
-  always @(posedge ref_clk) fork
-    sample_up();
+  always @(posedge px) fork
+    sample();
   join_none
 
-  always @(posedge fb) fork
-    sample_dn();
-  join_none
-
-  task automatic sample_up();
+  task automatic sample();
     #((t_rst + kpd * pherr_threshold) * 1.0e9);
-    up_late = up;
-    pherr = up_late | dn_late;
-  endtask
-
-  task automatic sample_dn();
-    #((t_rst + kpd * pherr_threshold) * 1.0e9);
-    dn_late = dn;
-    pherr = up_late | dn_late;
+    pherr = up | dn;
   endtask
 
 endmodule

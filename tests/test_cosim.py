@@ -19,6 +19,11 @@ T_RESET = 100e-9          # rst_n released
 T_STOP = 1.6e-6
 STRAPS = {"n": 13, "band": 5, "trim": 17, "enable": 1, "start": 1, "start_in_acquire": 1}
 WRITES = [(20, 0, 0x27), (22, 3, 9)]      # CTRL: enable, start, start-in-acquire, trim_ovr; TRIM = 9
+# Preset levels held until T_HOLD: band 6, n 11, trim 0, en, no pre, divider in reset; the
+# straps load later, at ref's first falling edge.
+HOLD = {**{f"band{k}": (6 >> k) & 1 for k in range(4)}, **{f"n{k}": (11 >> k) & 1 for k in range(5)},
+        **{f"trim{k}": 0 for k in range(5)}, "en": 1, "pre": 0, "rstb": 0}
+T_HOLD = 2e-9
 # Ref falling edge to a code's crossing at the kit buffer's output: bridge, buffer and edge.
 CODE_DELAY_MAX = 1.0e-9
 # Lock: reset synchroniser and idle (5 cycles), then three windows of 16 cycles.
@@ -42,7 +47,7 @@ def clock(delay):
 
 def deck(so_path):
     pdk = os.environ["PDK_ROOT"]
-    body = cosim.lines(so_path, node_map(), STRAPS, writes=WRITES, vdd=VDD)
+    body = cosim.lines(so_path, node_map(), STRAPS, writes=WRITES, vdd=VDD, hold=HOLD, hold_until=T_HOLD)
     return "\n".join([
         "* co-simulation smoke test of the control logic",
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -97,6 +102,23 @@ def test_straps_reach_the_analog_nodes(waves):
     assert code_value(waves, "t", 5, t) == 17
     assert code_value(waves, "n", 5, t) == 13
     assert level(waves, "en", t) and level(waves, "rstb", t) and not level(waves, "pre", t)
+
+
+def test_hold_keeps_the_preset_codes(waves):
+    # Without the hold the logic's outputs are unknown here, half the supply at the bridges.
+    t = 0.5 * T_HOLD
+    assert code_value(waves, "b", 4, t) == 6
+    assert code_value(waves, "n", 5, t) == 11
+    assert code_value(waves, "t", 5, t) == 0
+    assert level(waves, "en", t) and not level(waves, "pre", t) and not level(waves, "rstb", t)
+
+
+def test_hold_on_a_wrong_output_or_level_is_refused(tmp_path):
+    so_path = tmp_path / "x.vvp"
+    so_path.write_text("")
+    for hold in ({"lock": 1}, {"n0": 2}):
+        with pytest.raises(cosim.CosimError):
+            cosim.lines(so_path, node_map(), STRAPS, hold=hold)
 
 
 def test_register_write_moves_the_trim(waves):

@@ -205,6 +205,25 @@ def test_reference_phase_step():
     assert rises[25] == pytest.approx(40e-9 + 25 * PERIOD - 0.8e-9)
 
 
+def test_reference_first_period_stretches_only_the_first_cycle():
+    long_first = PERIOD + 1.54e-9           # one ring period at 650 MHz on top
+    text = loop.reference(40e-9, 600e-9, 1.8, step=0.5e-9, step_cycle=25, first_period=long_first)
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) > 0)
+    rises = t[np.nonzero((v[:-1] < 0.9) & (v[1:] > 0.9))[0]]
+    assert rises[0] == pytest.approx(40e-9)
+    assert rises[1] - rises[0] == pytest.approx(long_first)
+    assert np.diff(rises[1:25]) == pytest.approx(np.full(23, PERIOD))
+    assert rises[25] == pytest.approx(40e-9 + long_first + 24 * PERIOD - 0.5e-9)
+    # A short first period moves the later edges the other way.
+    short = loop.reference(40e-9, 200e-9, 1.8, first_period=PERIOD - 1e-9)
+    values = [float(word) for word in short[len("pwl("):-1].split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    rises = t[np.nonzero((v[:-1] < 0.9) & (v[1:] > 0.9))[0]]
+    assert rises[1] - rises[0] == pytest.approx(PERIOD - 1e-9)
+
+
 def test_loop_deck_carries_the_step_and_the_time_step():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
            "SIGNOFF_VDD": "1.8"}

@@ -20,7 +20,7 @@ layout.
 |---|---|---|
 | ring | vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss | two-stage differential ring, no tail source; b[3:0] band code, binary capacitor weights, 1 = capacitor in, code 0 fastest; raising vctl slows it |
 | bias | en iu ibuf vmid vdd vss | en high = on; iu sources Iu into the pump's diode; ibuf is a gate voltage (see below); vmid buffered mid-window voltage |
-| pfd | ref fb up upb dn dnb pherr vdd vss | tri-state PFD, up on ref, dn on fb; pherr high on a phase error beyond about 0.85 ns (tt) |
+| pfd | ref fb up upb dn dnb pherr vdd vss | tri-state PFD, up on ref, dn on fb; pherr high on a phase error beyond about 0.95 ns (tt) |
 | cp | inc incb dec decb n0..n4 t0..t4 pre vmid iu vctl vdd vss | inc sources into vctl, dec sinks; Icp = N·Iu; t trims the source |
 | lpf | vctl vdd vss | R + C1 in series, C2 in shunt, both to vdd |
 | div | clk n0..n4 rstb out vdd vss | TSPC ÷N, N = 10..16 |
@@ -55,8 +55,8 @@ Phase error in every bench is t(fb edge) - t(ref edge): positive when fb lags.
   NMOS, so the pump's mirror sits next to its devices.
 - **pfd.pherr, pll.pherr** (added, R3-3): the logic needs a phase signal for its lock test,
   because a count alone passes a loop that slips. Sampling up and dn at the reference's falling
-  edge would flag only errors over 10 ns, so the PFD itself samples them about 1.6 ns after
-  each edge and brings out one flag.
+  edge would flag only errors over 10 ns, so the PFD itself samples up OR dn about 1.6 ns after
+  it rises and brings out one flag.
 - **pll top**: the code inputs (b, n, t, pre, en, rstb) arrive from the logic through one kit
   buffer cell each (sky130_fd_sc_hd__buf_2). The dummy buffer's outputs (`clk_q`, `outdq`)
   stay inside (later the quadrature output).
@@ -74,7 +74,7 @@ Phase error in every bench is t(fb edge) - t(ref edge): positive when fb lags.
 - **cp.iu**: the pump's diode holds iu near 0.72 V (tt). The bias block's output keeps its
   current within 1.6 % up to about 1.02 V.
 - **pfd outputs**: each drives one steering transmission gate of the pump. pherr changes about
-  1.7 ns after a ref or fb rising edge, and the logic samples it at the reference's falling
+  2 ns after the first of ref and fb rises, and the logic samples it at the reference's falling
   edge.
 - **logic codes**: every code and lock change on the reference's falling edge (DR-12), half a
   period from the pump's pulses and from the divider's loading edge.
@@ -157,11 +157,14 @@ skew. Its NMOS width sets the pulse.
 Each output pair comes from the flop's Q by two matched paths, so up and upb (dn and dnb) cross
 near mid-supply. The up and dn halves are identical, and the NAND loads qu and qd alike.
 
-The phase flag pherr is up sampled by a kit flop 1.6 ns after ref rises, OR dn sampled by a like
-flop 1.6 ns after fb rises (four kit clkdlybuf4s50_1 on each clock, a kit or2_1 at the output).
-The dn sampler is clocked from fb, because dn has already been reset when a delayed ref
-arrives. Dummy flops on upb and dnb keep each output pair loaded alike. pherr changes only when
-the error crosses the threshold.
+The phase flag pherr is up OR dn (a kit or2_1) sampled by one kit flop about 1.6 ns after it
+rises. Up OR dn is high for the phase error plus the reset pulse, so the one flop flags a leading
+ref and a leading fb alike. The delay runs from a one-shot (a kit dfrtp_1 set as up OR dn rises,
+cleared by the line's end) through three kit clkdlybuf4s50_1: the delay cells swallow a pulse as
+short as the reset pulse, so up OR dn can't drive the line itself (failure note P-10). If the
+PFD stops resetting (an edge is missing) the flag holds high. A dummy or2_1 on upb and dnb, on
+the same pins, keeps each output pair loaded alike. pherr changes only when the error crosses
+the threshold.
 
 | port | direction | function |
 |---|---|---|
@@ -172,12 +175,13 @@ the error crosses the threshold.
 
 | corner (schematic) | reset pulse | min pulse | arbiter offset | pherr lag / lead threshold | pfd_gain | PFD power |
 |---|---|---|---|---|---|---|
-| tt | 253.2 ps | 229.3 ps | 12.15 ps | +844 / -856.5 ps | 1.103 | 50.5 uW |
-| ss | 363.4 ps | 330.5 ps | 19.46 ps | +1041 / -1058.5 ps | 1.105 | 46.3 uW |
-| ff | 183.9 ps | 164.1 ps | 8.33 ps | +644 / -656 ps | 1.102 | 55.4 uW |
+| tt | 253.3 ps | 229.4 ps | 11.65 ps | +942 / -957.5 ps | 1.106 | 35.8 uW |
+| ss | 363.5 ps | 330.4 ps | 18.90 ps | +1241 / -1159 ps | 1.107 | 32.8 uW |
+| ff | 184.0 ps | 164.3 ps | 7.94 ps | +743 / -757 ps | 1.103 | 39.1 uW |
 
-Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). pherr stayed low over the
-whole ±200 ps sweep at every corner.
+Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). The thresholds are the
+midpoints of the bench's 100 ps sweep steps. pherr stayed low over the whole ±200 ps sweep at
+every corner, and fell on the balanced cycle after each flagged stretch (pherr_clears = 2).
 
 ## Charge pump (`cp`)
 
@@ -506,7 +510,7 @@ values for tests, not measurements. The model bench writes measured files at eac
 | div_fmax | divider's top input frequency | 2.2e9 |
 | t_bias | bias start-up | 0.5e-6 |
 | vdd | supply (initial vctl of a cold start) | 1.8 |
-| pherr_threshold | optional phase-flag threshold | 0.85e-9 |
+| pherr_threshold | optional phase-flag threshold (the pfdarb bench's at tt) | 0.95e-9 |
 
 The band table (`+bands=`) holds lines `band vctl f_hz`, vctl rising in each band from 0 to vdd,
 with f = 0 where the ring stops.
@@ -585,7 +589,7 @@ for it. The present ring is refused at every corner (theta 1.775 at tt), so the 
 pn_crosscheck has no figure (see the failure notes, N-4, and the design attempt recorded there).
 
 The ISF estimate follows Hajimiri and Lee, "A general theory of phase noise in electrical
-oscillators" (IEEE Journal of Solid-State Circuits, 1998). One transient carries 32 kicks of
+oscillators" (IEEE Journal of Solid-State Circuits, 1998). One transient carries 24 kicks of
 2 fC into o1p, 5.618 cycles apart so that their phases spread over the cycle, and the phase shift
 of each kick per unit charge gives Gamma(x)/q_max directly. ngspice has no periodic noise
 analysis, so the noise currents come from 16 operating points with the ring's four nodes held by
@@ -799,7 +803,8 @@ signoff/pll.toml model --corner tt`, and it takes about 6 minutes of one core.
 | divider | div_fmax_mhz | the fastest band at vlo plus 10 %, the margin the divider bench proves |
 
 The loop model then runs a cold start from power-up at every N (straps enable and start, trim
-16, 40 us) and must lock with no failed assertion, in a band that the mirror allows.
+16, 26 us: the lock_time row's 20 us and 6 us of lock held) and must lock with no failed
+assertion, in a band that the mirror allows.
 
 | printed figure | meaning | row |
 |---|---|---|
@@ -834,10 +839,13 @@ and writes the model's files, so the model and the transistor loop see the same 
    start_in_acquire, the chosen band, trim 16 and N = 13. Every code reaches the IP through a
    dac_bridge and one kit buffer on the bench supply `vddb`, so the IP's supply current is its
    own power.
-3. A short pre-run finds fb's first rising edge with the reference held low.
-4. The whole loop runs for 1.5 us. The reference's first rising edge comes with fb's first edge,
-   and from reference cycle 25 on every reference edge comes 0.5 ns earlier, a phase step with
-   the reference ahead.
+3. A short pre-run finds fb's first rising edge with the reference held low, and a second, with
+   the reference on from that edge, the divider's first period.
+4. The whole loop runs until 13 reference cycles after the logic's lock rises (not before cycle
+   50, at most 1.8 us). The reference's first rising edge comes with fb's first edge, and its
+   first cycle is stretched to the divider's first period, which after the divider's reset may
+   hold N + 1 ring cycles. From reference cycle 25 on every reference edge comes 0.5 ns
+   earlier, a phase step with the reference ahead.
 5. The loop model runs from the transistor loop's state at the step, with its ring scaled to the
    held oscillator run (`ring_scale`), and its per-cycle phase error is compared with the
    transistors' from the step on.
@@ -847,12 +855,13 @@ and writes the model's files, so the model and the transistor loop see the same 
 | vctl and C1 | the refined lock point | the loop starts at its frequency |
 | ring | .ic kick on o1p/o1n | a symmetric two-stage ring may never start in a noiseless run |
 | PFD reset net | held low through the operating point | a flop that came out of the operating point set would pump until the other input's first edge |
-| code pins | .ic at the strap values | d_cosim drives every output 0 through the operating point |
+| code pins | .ic at the strap values, and held there by bench gates until 1 ns | d_cosim's outputs are unknown until the straps load; a dip of the N code would discharge the pump's sink gates, and the iu line would take microseconds to recover (failure note LB-7) |
 | reference | high at t = 0, falls at 0.1 ns | the logic loads its straps under reset on that falling edge, before any rising edge reaches the PFD |
 | rst_n | released at 1 ns | after the strap load |
+| divider reset | held until 1 ns | released with the code hold |
 
-The step is 0.5 ns, because pherr rises at 644 ps at ff, and a larger step would fail a lock
-window. `locked` is 1 when the lock test passes over the last 10 reference cycles (equal counts,
+The step is 0.5 ns, below the phase flag's threshold at every corner (743 ps at ff), so the
+step fails no lock window. `locked` is 1 when the lock test passes over the last 10 reference cycles (equal counts,
 every abs(phase error) under 0.5 ns, under 20 ps of drift) and the logic's lock stayed high
 through them.
 

@@ -106,6 +106,33 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   four in a line. Run: a scratch deck of seven kit delay cells, each driven by a clkbuf_2 into
   3 fF, at tt, ss 1.71 V 125 C and ff 1.89 V -40 C.
 
+- **P-9** (CI time) Symptom: the loop bench took 1223 s of transistor loop at tt and 2165 s at ff
+  in the clean-clone CI run, and the pump bench 11 to 16 minutes a mismatch sample. Cause: the
+  flag of P-5 had two lines of four delay cells and four flops (about 170 devices), toggling
+  every cycle, in every deck with the PFD. Fix: one line on up OR dn and one sampling flop (about
+  60 devices): up OR dn is high for the phase error plus the reset pulse, so one sample flags
+  either sign. With four dlygate4sd3_1 the ss threshold fell to 0.64 ns (its long high-Vt
+  devices speed up at 125 C while the reset pulse grows); with three clkdlybuf4s50_1 the ff
+  threshold was 0.54 ns, next to the loop bench's 0.5 ns step; so the line has four
+  clkdlybuf4s50_1. This line still swallowed short pulses (P-10). Runs: a 1.2 us slice of
+  the pump bench's ss sample 2 deck, 116 s with the old PFD and 73 s with the new (four
+  dlygate4sd3_1); `signoff sim signoff/pll.toml loop --corner tt --out /tmp/loop_tt` with the
+  same cells, loop_run_s 883 against 1223 (its lock is void: the flag was stuck low, P-10);
+  `signoff sim signoff/pll.toml pfdarb --corner tt|ss|ff` for the thresholds.
+
+- **P-10** Symptom: in the pump bench at tt without mismatch the loop sat at -10 ps, but pherr
+  stayed high for 260 cycles and the logic never read lock until an acquire time-out's
+  precharge. Cause: the line of P-9, launched by up OR dn itself, swallowed every pulse up to
+  about 390 ps wide (the reset pulse plus 140 ps of error), so in lock the flop never clocked
+  and kept its power-up 1. The pfdarb bench missed it: its balanced cycles after the flagged
+  sweeps read the held 1 and nothing checked them. Fix: a kit dfrtp one-shot, set as up OR dn
+  rises and cleared by the line's end, launches the line, so the line always carries a pulse
+  as long as itself (three cells then give the thresholds in the PFD's design note). The pfdarb
+  bench now requires pherr low on the balanced cycle after each flagged stretch
+  (pherr_clears = 2). Runs: `signoff sim sweeps/pll.toml pump --corner tt --samples 0`; a trace
+  of the pfdarb deck's px, line and pherr with the old line (pherr 1.8 on the balanced cycles
+  106, 128 and 129); `signoff sim signoff/pll.toml pfdarb --corner tt|ss|ff` with the one-shot.
+
 ## Charge pump (schematic; scratch DC decks and `signoff sim signoff/pll.toml trim --corner tt`)
 
 - **C-1** Symptom: dump node 100 mV below vctl at 1.25 V. Cause: regular-Vt mirror loads in
@@ -352,7 +379,10 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
 - **N-2** Symptom: the first kick's phase shift read 2 ps where its neighbours read under 1 ps,
   with a 1.6 ps fit residual. Cause: the period still drifted 13 fs a cycle 25 cycles after
   start, and one period was fitted to the whole run. Fix: 40 cycles of settling and a local
-  line before and after each kick (worst residual 0.9 fs). Run: the kick transient at tt.
+  line before and after each kick (worst residual 0.9 fs). Run: the kick transient at tt. For
+  CI time the settling was later cut to 16 cycles and the kicks from 32 to 24; the local lines
+  keep the worst residual at 1.93 fs, and the ISF estimate moved from -105.37 to -105.43 dBc/Hz
+  at 1 MHz (jitter 3.44 to 3.43 ps; `signoff sim signoff/pll.toml model --corner tt`, schematic).
 - **N-3** (bench) Symptom: progress lines "N = 10: jitter ..." were read by sign-off as a figure
   n = none. Fix: progress lines carry no " = ". Run: `signoff sim signoff/pll.toml noise
   --corner tt`.
@@ -498,7 +528,15 @@ benches/ring_noise.py must name it, or the points run fails.
   drives the code outputs from the straps at once under reset would remove the dip. Fix: none
   yet; row model_match is missed at tt (23.30 %) and ss (37.4 %) and met at ff (14.31 %). Runs:
   `signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt` (both step forms), and
-  `--corner ss --out build/lead/loop_ss`, `--corner ff --out build/lead/loop_ff`.
+  `--corner ss --out build/lead/loop_ss`, `--corner ff --out build/lead/loop_ff`. LB-7 and
+  LB-8 removed the dip and the start's jump: iu then stayed at 0.7075 V from the first cycle to
+  the last, and step_error_pct was 18.30 % at tt and 12.20 % at ff, but 43.55 % at ss, where the
+  transistor loop corrects about 0.64 of the model's phase over the first 10 cycles after the
+  step and does not overshoot while the model overshoots to -238 ps. That cause is not found;
+  the suspects are the pump's charge a pulse at ss, the vctl node's capacitance beyond the
+  filter cell's, and the ring's response to fast vctl steps. Runs: `signoff sim
+  signoff/pll.toml loop --corner tt --out /tmp/loop_tt4`, `--corner ss --out /tmp/loop_ss`,
+  `--corner ff --out /tmp/loop_ff`.
 - **LB-5** Symptom: with a 0.8 ns step at cycle 20, locked = 0 at tt although the analog lock
   test passed; the logic's lock never rose and pherr was high in the step cycle. Cause: the step
   cycle's error was 865 ps (the step on a +65 ps residual), over the flag's 844 ps at tt (644 ps
@@ -513,7 +551,30 @@ benches/ring_noise.py must name it, or the points run fails.
   the operating point, so the pump's N code and en dip for about 0.35 ns before the straps load
   (listed as pump-iu-line). Fix: the loop bench runs 1.8 us, so a lock one window late still
   holds through the last 10 cycles. Run: `signoff sim signoff/pll.toml loop --corner ss --out
-  build/lead/loop_ss` (1.5 us), then `.ci/run` (1.8 us).
+  build/lead/loop_ss` (1.5 us), then `.ci/run` (1.8 us). The cause was found later (LB-8).
+
+- **LB-7** Symptom: row model_match missed (LB-4); iu at 0.686 V in the first cycle, 0.702 V at
+  the step and 0.707 V at the end. Cause: d_cosim's outputs are unknown, not 0, until the logic
+  loads its straps; the bridges give half the supply and the kit buffers a code the pump reads
+  as changing, so its sink gates were discharged and recharged from the 1.5 uA iu line. Fix:
+  bench gates in benches/cosim.py hold each code output at its preset until 1 ns (the logic has
+  loaded the same values by then), in the loop and pump benches. Runs: `make test`
+  (tests/test_cosim.py: the preset read at 1 ns, band 6 and N 11 where the logic's outputs are
+  still unknown); `signoff sim signoff/pll.toml loop --corner tt --out /tmp/loop_tt2` (iu 0.7075
+  V throughout, step_error_pct 12.46 % in a run that also had LB-8's start jump) and `--corner
+  ff --out /tmp/loop_ff` (12.20 %, locked).
+- **LB-8** Symptom: with LB-7's hold, the tt run's phase error jumped from -117 ps in cycle 0 to
+  +1455 ps in cycle 1, pherr was high in cycles 1 to 4 and the logic's lock rose one window late
+  (1.375 us), as at ss before (LB-6). Cause: the divider's first period after its reset held
+  N + 1 ring cycles (1.57 ns is one ring period at 650 MHz); which count it gets depends on the
+  ring's phase when the reset lets go, so it came and went with the start. A first fix took the
+  period from the pre-run's first two fb edges with the reference held low, but cycle 1 then
+  read -849 ps: without the reference the PFD's dn stayed high after fb's first edge and moved
+  vctl, so that period was 0.85 ns long. Fix: a second short pre-run with the reference on from
+  fb's first edge measures the divider's first period, and the reference's first cycle is
+  stretched to it, so the loop starts in phase. Runs: `signoff sim signoff/pll.toml loop
+  --corner tt --out /tmp/loop_tt2` (the jump), `--out /tmp/loop_tt3` (first fix), then `--out
+  /tmp/loop_tt4` and `--corner ss --out /tmp/loop_ss` with the fix.
 
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
@@ -533,7 +594,10 @@ benches/ring_noise.py must name it, or the points run fails.
 - **PB-4** Symptom: "trim not converged within 6 decisions: 7 steps, codes 16 -> 23". Cause: at tt
   the null lies about 7 codes above 16. The PFD balances between codes 20 and 21, so the pump's
   source is about 7 % weak against its sink in the loop, and the arbiter's offset adds about 2
-  codes. Fix: the bound raised to 12 decisions. Run: t1, scratch, tt seed 1.
+  codes. Fix: the bound raised to 12 decisions. Run: t1, scratch, tt seed 1. Later, without
+  mismatch, the null lay between 17 and 18 (trim 16 -> 18, +6.3 ps, -94.7 dBc), so the 7 codes
+  were that sample's own mismatch, not a weak source; the source is not re-centred. Run:
+  `signoff sim sweeps/pll.toml pump --corner tt --samples 0 --out /tmp/pump_tt0`.
 - **PB-5** Symptom: a 360-cycle run held 1.5 GB and ran over 20 minutes. Cause: every node was
   saved. Fix: `.save` of the bench's vectors only. Run: a scratch run at tt.
 - **PB-6** (open, DR-11) Symptom: one mismatch sample takes about 16 minutes at tt (run t2, 417
@@ -561,6 +625,22 @@ benches/ring_noise.py must name it, or the points run fails.
   allow. A sample whose own null lies that far will fail the same way. Fix: none yet (PB-6's
   re-centred source would also cure it). Run: d2, `python3 benches/pump.py --planted-mismatch
   -0.1`, tt seed 1.
+
+- **PB-9** (run time, not adopted) Symptom: with `.option xtrtol=7`, as the loop bench uses, the
+  pump bench's loop ran away: the phase error grew by about 700 ps a cycle from cycle 2. With a
+  1 ns largest time step instead of 200 ps the phase errors scattered by about ±50 ps from cycle
+  to cycle. Cause: not found for xtrtol (the run away is the size of vctl moving to vmid, as a
+  precharge would); the coarse step places the bench oscillator's edges loosely. Fix: neither
+  change kept; the bench keeps its default trtol and 200 ps step. Runs: 0.4 us slices of the ss
+  sample 2 deck, with each change alone and with the old and new PFD.
+
+- **PB-10** Symptom: ff mismatch sample 2 stopped at the bench's 60 minute limit in its first
+  oscillator run (osc_0_lo), which wrote nothing. Cause: the divider's static flops had no
+  operating point at that sample, as in X-1; the loop bench's oscillator deck, which this bench
+  borrows, had no start state for them. Fix: that deck now starts the divider's flops in a set
+  state (ngrun.divider_start), as the osc and buffer benches do. Runs: `signoff sim -j 2
+  sweeps/pll.toml pump --corner ff --samples 2 --out /tmp/pumps_ff` (time-out); the same deck
+  with the start state ended in seconds.
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
