@@ -915,7 +915,7 @@ ss and ff.
    first ref edge at the PFD.
 4. The loop runs in stretches of 4 reference cycles, and at each stop the trim code is read from
    the pump's t pins. The run ends 28 cycles after the code has reversed twice, on trim fail, or
-   at the bound of 12 decisions.
+   at the bound of 16 decisions.
 5. The code may move only one step at a time and must reverse twice. The window is the last 16
    cycles at one code, at least 8 cycles after the second reversal. The static phase error is
    the mean of t(fb) - t(ref) over the window. The spur comes from the vctl ripple at 50 MHz over
@@ -932,28 +932,29 @@ ss and ff.
 | divider counter | part of the bench element, driving the slave node of the divider's J1 flop |
 | divider output | J1's slave inverter and the two output inverters, copied from the div cell |
 
-| figure (tt, sample seed 1, schematic with the bench oscillator) | value |
-|---|---|
-| band, vctl_lock_v, kvco_mhz_per_v | 5, 0.6216 V, -384.98 MHz/V |
-| trim_code_start, trim_code_final, trim_steps | 16, 23, 9 |
-| phase_error_signed_ps | +11.85 |
-| ripple_uv, spur_dbc | 3.387, -97.70 |
-| logic_lock_in_window, logic_cal_done, logic_trim_fail | 1, 1, 0 |
-| steps, runtime_s | 107828, 956 |
+Runs: `signoff sim sweeps/pll.toml pump --corner tt --samples 0` (no mismatch) and `signoff sim
+-j 2 sweeps/pll.toml pump --corner tt --samples 2` (and ss, ff), schematic with the bench
+oscillator, after the phase flag's one-shot (failure note P-10) and the co-simulation's preset
+hold (LB-7):
 
-Run: `python3 benches/pump.py` with the sign-off environment of tt sample 1, because `signoff
-sim` takes no single sample. Two samples each at ss and ff were then started with `signoff sim
-sweeps/pll.toml pump --corner ss --samples 2` (and ff):
+| run | trim code | trim steps | phase_error_signed_ps | spur_dbc | runtime_s |
+|---|---|---|---|---|---|
+| tt, no mismatch | 16 -> 18 | 6 | +6.32 | -94.69 | 552 |
+| tt, sample 1 | 16 -> 27 | 13 | +11.07 | -102.27 | 986 |
+| tt, sample 2 | 16 -> 12 | 6 | +4.21 | -89.66 | 586 |
+| ss, sample 1 | 16 -> 30 | 16 | +13.92 | -99.28 | 1122 |
+| ss, sample 2 | 16 -> 11 | 9 | +10.65 | -91.21 | 745 |
+| ff, sample 1 | 16 -> 22, then the logic ended its trim on a tied vote; the bench waits for two reversals, so the run failed at its 16 decisions (+5.37 ps over the last 16 cycles at 22) | 6 | — | — | — |
+| ff, sample 2 | 16 -> 13 | 5 | +3.76 | -91.94 | 627 |
 
-| run (schematic with the bench oscillator) | trim code | phase_error_signed_ps | spur_dbc | runtime_s |
-|---|---|---|---|---|
-| ss, sample 1 | failed: the trim had not settled after the bench's 12 decisions | — | — | — |
-| ss, sample 2 | 16 -> 14 | +17.41 | -93.56 | 663 |
-| ff, sample 1 | 16 -> 19 | +12.56 | -95.93 | 664 |
-| ff, sample 2 | not finished (stopped to free the machine for CI) | — | — | — |
-
-A sample takes 11 to 16 minutes (failure note PB-6), so the bench runs from sweeps/pll.toml
-(`make pump CORNER=tt`) and not in CI, and its rows stay on the pending list. `--planted-mismatch 0.1` adds a bench current
+Every run but ff sample 1 settled with the logic's lock high through the window. An earlier run
+of ff sample 1, with a bound of 12 decisions and so a shorter plan, walked 16 -> 23 -> 21 and
+ended at 22 (+6.44 ps, -95.20 dBc): near the null the arbiter's votes are marginal, and the
+runs' different time steps tipped them (failure note PB-11). The static phase error after
+trim is at most 13.9 ps and the spur at most -89.7 dBc, far inside the rows' 100 ps and -35 dBc.
+The nulls spread from code 11 to 30, so ss sample 1 ended one code from the top stop (pending
+pump-trim-range). Samples 3 to 10 were not run. A sample takes 9 to 19 minutes, so the bench runs
+from sweeps/pll.toml (`make pump CORNER=tt`) and not in CI, and its rows stay on the pending list. `--planted-mismatch 0.1` adds a bench current
 source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.
 
 ### Logic bench (`benches/logic.py`, bench logic)

@@ -611,6 +611,8 @@ benches/ring_noise.py must name it, or the points run fails.
   the null lies near 16 would give about 260 cycles (10 minutes), and shorter trim waits about
   190 cycles (7 minutes). Two minutes a sample is out of reach with the logic trimming on
   transistors. Run: t2, `python3 benches/pump.py` with the sign-off environment of tt sample 1.
+  The lighter phase flag (P-9, P-10) brought a sample to 9 to 19 minutes with six to eight runs
+  sharing the machine; the samples whose nulls lie far from 16 take the longest.
 - **PB-7** (bench limitation) Symptom: the planted +10 % source moved the balance by 16 ps and
   the trim's null by 3 codes, not the 35 ps and 6.4 codes that 10 % of the source's charge would
   give. Cause: the plant is a current gated by dn, while the pump's own charge a pulse is larger
@@ -641,6 +643,16 @@ benches/ring_noise.py must name it, or the points run fails.
   state (ngrun.divider_start), as the osc and buffer benches do. Runs: `signoff sim -j 2
   sweeps/pll.toml pump --corner ff --samples 2 --out /tmp/pumps_ff` (time-out); the same deck
   with the start state ended in seconds.
+
+- **PB-11** (open, bench) Symptom: ff sample 1 failed with "trim not converged within 16
+  decisions: 6 steps, codes 16 -> 22", although the phase error at 22 was +5.37 ps and the
+  logic's calibration had ended. Cause: a vote of 8 against 8 ends the logic's trim (a tie lies
+  at the null), but the bench takes only two reversals as convergence. The same sample had
+  converged by reversals (16 -> 23 -> 21 -> 22) in an earlier run with a 12-decision plan: near
+  the null the arbiter's votes are marginal, and the runs' different time steps tipped them.
+  Fix: none yet; the bench should also take the logic's calibration done as convergence. Runs:
+  `signoff sim -j 2 sweeps/pll.toml pump --corner ff --samples 2 --out /tmp/pumps2_ff`, and the
+  earlier `--out /tmp/pumps_ff`.
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
