@@ -35,8 +35,9 @@ T_EDGE = 100e-12
 LOCK_CYCLES = 10
 
 # reference cycles before the run may end on the logic's lock
-# The logic needs 3 windows of 16 cycles, so its lock can't rise before about cycle 50.
-STOP_FLOOR = 50
+# The logic's lock rises near cycle 53, but at ff the lock test's drift (under 20 ps over 10
+# cycles) needs about 80 cycles after the step at cycle 25.
+STOP_FLOOR = 80
 
 
 def swap(text, behavioural):

@@ -103,6 +103,14 @@ def judge_trim(codes, reversals_needed=2):
     return {"start": int(codes[0]), "steps": steps, "converged_cycle": converged, "directions": directions}
 
 
+def first_high(t, wave, edges, level):
+    """Index of the first edge at which wave is above level, or None."""
+    if len(edges) == 0:
+        raise measure.MeasureError("no edges to sample the signal at")
+    high = np.nonzero(np.interp(edges, t, wave) > level)[0]
+    return int(high[0]) if len(high) else None
+
+
 def quiet_window(codes, first, cycles=WINDOW):
     """The last run of `cycles` samples at one code that starts at or after index `first`:
     returns the index of its first sample."""
@@ -390,6 +398,11 @@ while k lt {checks}
     end
   end
   let last = code
+  if v(cal_done)[n] gt {level:.3f}
+    if kstop eq {checks}
+      let kstop = k + {after}
+    end
+  end
   if v(trim_fail)[n] gt {level:.3f}
     echo trim fail
     break
@@ -491,8 +504,13 @@ def main():
         for k, (edge, code, error) in enumerate(zip(ref_edges, codes, errors)):
             writer.writerow([k, f"{edge * 1e9:.3f}", code, f"{error * 1e12:.2f}"])
 
-    # judge the trim
+    # judge the trim: two reversals, or the logic's own end on a tied vote
     judged = judge_trim(codes)
+    done_cycle = first_high(t, data["v(cal_done)"], ref_edges, vdd / 2)
+    by = "reversals"
+    if judged["converged_cycle"] is None and done_cycle is not None and data["v(trim_fail)"][-1] < vdd / 2:
+        judged["converged_cycle"] = done_cycle
+        by = "vote"
     walk = step_errors(codes, errors)
     for code, error, count in walk:
         print(f"trim {code:2d}: mean phase error {error * 1e12:8.2f} ps over the last {count} cycles at it")
@@ -515,6 +533,7 @@ def main():
     print(f"trim_code_start = {judged['start']}")
     print(f"trim_code_final = {codes[begin]}")
     print(f"trim_steps = {judged['steps']}")
+    print(f"trim_converged_by_vote = {int(by == 'vote')}")
     print(f"planted_mismatch_pct = {100 * args.planted_mismatch:.1f}")
     print(f"phase_error_signed_ps = {error * 1e12:.2f}")
     print(f"phase_error_ps = {abs(error) * 1e12:.2f}")

@@ -87,6 +87,22 @@ def test_trim_jump_fails():
         pump.judge_trim([16, 16, 18, 17])
 
 
+def test_calibration_done_is_found_at_its_first_high_edge():
+    t = np.linspace(0, 100e-9, 1001)
+    done = np.where(t > 47e-9, 1.8, 0.0)
+    edges = np.arange(5e-9, 100e-9, 10e-9)
+    assert pump.first_high(t, done, edges, 0.9) == 5
+    assert pump.first_high(t, np.zeros_like(t), edges, 0.9) is None
+    with pytest.raises(MeasureError):
+        pump.first_high(t, done, np.array([]), 0.9)
+
+
+def test_stop_script_also_ends_on_calibration_done():
+    script = pump.stop_script(1e-9, 80e-9, 10, 3, 0.9)
+    assert "v(cal_done)[n] gt 0.900" in script
+    assert script.count("let kstop = k + 3") == 2
+
+
 def test_quiet_window_is_the_last_stretch_at_one_code():
     codes = [16] * 20 + [17] * 16 + [16] * 10
     assert pump.quiet_window(codes, 0, 16) == 20

@@ -842,7 +842,7 @@ and writes the model's files, so the model and the transistor loop see the same 
 3. A short pre-run finds fb's first rising edge with the reference held low, and a second, with
    the reference on from that edge, the divider's first period.
 4. The whole loop runs until 13 reference cycles after the logic's lock rises (not before cycle
-   50, at most 1.8 us). The reference's first rising edge comes with fb's first edge, and its
+   80, at most 1.8 us). The reference's first rising edge comes with fb's first edge, and its
    first cycle is stretched to the divider's first period, which after the divider's reset may
    hold N + 1 ring cycles. From reference cycle 25 on every reference edge comes 0.5 ns
    earlier, a phase step with the reference ahead.

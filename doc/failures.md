@@ -576,6 +576,14 @@ benches/ring_noise.py must name it, or the points run fails.
   --corner tt --out /tmp/loop_tt2` (the jump), `--out /tmp/loop_tt3` (first fix), then `--out
   /tmp/loop_tt4` and `--corner ss --out /tmp/loop_ss` with the fix.
 
+- **LB-9** Symptom: in `.ci/run` the loop bench at ff gave locked = 0: the logic's lock held, but
+  the lock test's drift over the last 10 cycles was 24.5 ps (limit 20). Cause: the run ended 13
+  cycles after the logic's lock rose (cycle 66), while the loop was still recovering from its
+  undershoot after the step; the filter's zero (R·C1 about 24 cycles at ff) sets that tail. A
+  design run had passed with 17.9 ps. Fix: the run ends no earlier than cycle 80. Run:
+  `.ci/run` on a clean clone of commit 33ab49b (stopped after the rows), then the next
+  `.ci/run`.
+
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
 - **PB-1** Symptom: fb moved by up to 10 ps from cycle to cycle (standard deviation 3.8 ps at a
