@@ -415,7 +415,7 @@ if (lagpe[0] gt 0.5) + (lagpe[np-1] lt 0.5) + (leadpe[0] gt 0.5) + (leadpe[np-1]
   echo "Error: pherr not low at 0.4 ns and high at 2.4 ns of skew"
 end
 if (nlag ne 1) + (nlead ne 1) gt 0
-  echo "Error: pherr changed $&nlag times in the lag sweep and $&nlead times in the lead sweep, not once each"
+  echo "Error: pherr changed $&nlag times with ref ahead and $&nlead times with fb ahead, not once each"
 end
 let thmin = thlag
 if abs(thlead) lt thmin

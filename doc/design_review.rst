@@ -132,16 +132,15 @@ figure would be wrong, and minor otherwise.
        trim from the presets, lock windows armed at once.
      - Loop bench with the logic in co-simulation. Logic bench acquire_n10_late,
        acquire_n16_early. Co-simulation tests.
-     - Loop bench (schematic, 0.5 ns step at cycle 25, 1.8 us, ``.ci/run`` on a clean clone): at
-       tt, ss and ff pre never rose and the band pins held the preset. The logic's lock rose at
-       1.061 / 1.375 / 1.052 us (tt / ss / ff) and held to the end, locked = 1 at every corner,
-       bench time 1492 / 1314 / 2508 s. At ss a phase excursion in cycle 1 spoiled the first lock
-       window (failure note LB-6), which a 1.5 us design run did not survive. Logic bench
-       (model): lock at 2.13 and 1.81 us, pre never high, band held. Co-simulation: straps reach
-       the pins, lock rises 53 cycles after reset, 16 passed (``python3 -m pytest -q
-       tests/test_cosim.py``). The model starts from the transistor loop's state at the step, and
-       model_match reads 23.30 % (tt), 37.40 % (ss) and 14.31 % (ff), missed at tt and ss (failure
-       note LB-4). **Open**: model_match at tt and ss.
+     - Loop bench (schematic, 0.5 ns step at cycle 25, ``.ci/run`` on a clean clone of commit
+       fb663d8): at tt, ss and ff pre never rose and the band pins held the preset. The logic's
+       lock rose at 1.057 / 1.055 / 1.064 us (tt / ss / ff) and held to the end, locked = 1 at
+       every corner, bench time 1282 / 1108 / 2000 s. The preset codes are held through the
+       co-simulation's start and the reference's first period matches the divider's (failure
+       notes LB-7, LB-8). Logic bench (model): lock at 2.13 and 1.81 us, pre never high, band
+       held. Co-simulation: 18 passed (``python3 -m pytest -q tests/test_cosim.py``). The model
+       starts from the transistor loop's state at the step, and model_match reads 18.60 % (tt),
+       43.55 % (ss) and 14.22 % (ff), missed at ss (failure note LB-4). **Open**: model_match at ss.
    * - DR-8
      - A count sampled half a period from fb edges passes any loop within 3.1 %, so lock and the
        trim can start on a slipping loop, and a loss checked during acquire can send the first
@@ -191,17 +190,15 @@ figure would be wrong, and minor otherwise.
      - At most 150 core-minutes in all: the transistor loop at most 6 minutes a corner, block
        measurements at most 4, faults aimed at short benches.
      - CI prints each bench's time. One recorded timing of the whole run on two cores.
-     - Earlier whole run: 1393 s on 8 cores, 91 core-minutes of command benches. This round's
-       ``.ci/run`` on a clean clone (commit 1f52569): 3953 s on 8 cores and 226 core-minutes in
-       all (user and system time of every process CI waited for, faults included). Within it the
-       loop bench took 1492 / 1314 / 2508 s at tt / ss / ff (block measurements 193 to 241 s,
-       the transistor loop 1057 to 2165 s), the model bench 346 to 415 s a corner, the divider
-       bench 558 to 619 s, the oscillator bench 181 to 344 s a point, the logic bench 62 s, and
-       the three faults 816 s after the rows. The pump bench takes 11 to 16 minutes a sample,
-       so its 30 samples run outside CI (sweeps/pll.toml). The plan's budgets are missed: the
-       loop bench passes 30 minutes a corner at ff, and CI passes its 30-minute aim and 200
-       core-minutes. **Open**: a cheaper phase-flag delay, a faster pump bench, the loop bench's
-       time, and the two-core timing.
+     - Earlier whole run: 1393 s on 8 cores, 91 core-minutes of command benches. ``.ci/run`` on a
+       clean clone of commit 1f52569: 3953 s and 226 core-minutes. After the lighter phase flag
+       (failure note P-9), the loop run ended on lock and the shorter noise run: ``.ci/run`` on a
+       clean clone of commit fb663d8, 3171 s on 8 cores and 186 core-minutes in all (user and
+       system time of every process CI waited for, faults included); the loop bench took 1282 /
+       1108 / 2000 s at tt / ss / ff and the three faults 630 s after the rows. The pump bench
+       takes 9 to 19 minutes a sample, so its 30 samples run outside CI (sweeps/pll.toml). The
+       200 core-minutes are met; the 30-minute aim and the plan's 6 minutes a loop corner are
+       missed. **Open**: CI's wall time, the pump bench in CI, and the two-core timing.
    * - DR-12
      - Band, trim, N and pre change on the reference's rising edge, where the pump pulses and the
        arbiter samples.
@@ -271,14 +268,13 @@ figure would be wrong, and minor otherwise.
      - Flag thresholds +942 / -957.5 ps (tt), +1241 / -1159 ps (ss), +743 / -757 ps (ff), low over
        the whole ±200 ps sweep and again on the balanced cycle after each flagged stretch, min
        pulse 164.3 ps at ff, still met (``signoff sim signoff/pll.toml pfdarb --corner tt`` and
-       ss, ff, schematic). slow_on_clamp passes (model). In the loop
-       bench a 0.8 ns step set pherr at tt (865 ps against 844 ps) and the logic's lock did not
-       rise in the run (``signoff sim signoff/pll.toml loop --corner tt --out build/loop/tt``), so
-       the flag and the lock test work together on transistors. With the final 0.5 ns step pherr
-       never rose at tt and ff, and lock rose 53 cycles after reset at tt (same command, final
-       form, and ``--corner ff --out build/lead/loop_ff``). At ss pherr was high in cycles 1 to 5 after a
-       phase excursion whose cause is not found yet, and the logic's lock rose one window later
-       (failure note LB-6, ``.ci/run``).
+       ss, ff, schematic). slow_on_clamp passes (model). In the loop bench, with the earlier
+       two-line flag, a 0.8 ns step set pherr at tt (865 ps against 844 ps) and the logic's lock
+       did not rise in the run (``signoff sim signoff/pll.toml loop --corner tt --out
+       build/loop/tt``), so the flag and the lock test work together on transistors. With the
+       present flag and the 0.5 ns step pherr never rose at tt, ss or ff, and lock rose at about
+       1.06 us at each (``.ci/run`` on a clean clone of commit fb663d8). The first form of the
+       one-line flag held its last value in lock; the pump bench found it (failure note P-10).
    * - R3-4
      - The divider's ff miss (14 counted at a change 10 -> 16) came from the bench, whose N bits
        came from independent sources timed for another clock.

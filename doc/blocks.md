@@ -879,20 +879,14 @@ through them.
 
 | corner (schematic; step_error_pct compares the model with it) | band | vctl at lock | Kvco | phase error at the step, final | settled | logic's lock | power | step_error_pct | locked | bench time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0.6259 V | -388.9 MHz/V | 551.5 ps, -16.4 ps | 1.011 us | rose 1.061 us, held 36 cycles | 6.426 mW | 23.30 | 1 | 1492 s |
-| ss | 2 | 0.6141 V | -386.0 MHz/V | 448.5 ps, -46.3 ps | 1.365 us | rose 1.375 us, held 20 cycles | 4.731 mW | 37.40 | 1 | 1314 s |
-| ff | 9 | 0.6644 V | -373.6 MHz/V | 529.2 ps, -6.4 ps | 1.462 us | rose 1.052 us, held 36 cycles | 8.941 mW | 14.31 | 1 | 2508 s |
+| tt | 5 | 0.626 V | -389 MHz/V | 549 ps, -14.4 ps | 1.01 us | rose 1.057 us | 6.41 mW | 18.60 | 1 | 1282 s |
+| ss | 2 | 0.614 V | -386 MHz/V | 631 ps, -19.2 ps | 1.06 us | rose 1.055 us | 4.72 mW | 43.55 | 1 | 1108 s |
+| ff | 9 | 0.664 V | -374 MHz/V | 529 ps, -9.5 ps | 1.49 us | rose 1.064 us | 8.93 mW | 14.22 | 1 | 2000 s |
 
-The figures are those of the loop bench in `.ci/run` on a clean clone (0.5 ns step at cycle 25,
-1.8 us). At every corner pre never rose and the band pins held their preset. At ss the phase
-error jumped to +1.44 ns in cycle 1, pherr was high in cycles 1 to 5, and the logic's lock rose
-one window later than at tt and ff (failure note LB-6). The run is 1.8 us so that such a lock
-still holds through the last 10 cycles. model_match is met at ff and missed at tt and ss
-(failure notes LB-3, LB-4). Earlier design runs of 1.5 us: `signoff sim signoff/pll.toml loop
---corner tt --out build/loop/tt`, and `--corner ss` and `--corner ff` with `--out
-build/lead/loop_ss` and `build/lead/loop_ff` (locked = 0 at ss, LB-6). A 0.8 ns step at cycle 20
-set pherr at tt (865 ps against 844 ps), so the logic's lock did not rise in that run
-(step_error_pct 19.61).
+The figures are those of the loop bench in `.ci/run` on a clean clone of commit fb663d8 (0.5 ns
+step at cycle 25, the run ended 13 cycles after the logic's lock and not before cycle 80). At
+every corner pre never rose, the band pins held their preset and pherr never rose. model_match
+is met at tt and ff and missed at ss (failure notes LB-4, LB-7 to LB-9).
 
 `benches/loop.py --ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
 `--behavioural ring,div,...` swaps cells for the stand-ins of model/spice/behavioural.spice.

@@ -116,7 +116,7 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   threshold was 0.54 ns, next to the loop bench's 0.5 ns step; so the line has four
   clkdlybuf4s50_1. This line still swallowed short pulses (P-10). Runs: a 1.2 us slice of
   the pump bench's ss sample 2 deck, 116 s with the old PFD and 73 s with the new (four
-  dlygate4sd3_1); `signoff sim signoff/pll.toml loop --corner tt --out /tmp/loop_tt` with the
+  dlygate4sd3_1); `signoff sim signoff/pll.toml loop --corner tt` (run loop_tt) with the
   same cells, loop_run_s 883 against 1223 (its lock is void: the flag was stuck low, P-10);
   `signoff sim signoff/pll.toml pfdarb --corner tt|ss|ff` for the thresholds.
 
@@ -535,8 +535,8 @@ benches/ring_noise.py must name it, or the points run fails.
   step and does not overshoot while the model overshoots to -238 ps. That cause is not found;
   the suspects are the pump's charge a pulse at ss, the vctl node's capacitance beyond the
   filter cell's, and the ring's response to fast vctl steps. Runs: `signoff sim
-  signoff/pll.toml loop --corner tt --out /tmp/loop_tt4`, `--corner ss --out /tmp/loop_ss`,
-  `--corner ff --out /tmp/loop_ff`.
+  signoff/pll.toml loop --corner tt` (run loop_tt4), `--corner ss` (run loop_ss),
+  `--corner ff` (run loop_ff).
 - **LB-5** Symptom: with a 0.8 ns step at cycle 20, locked = 0 at tt although the analog lock
   test passed; the logic's lock never rose and pherr was high in the step cycle. Cause: the step
   cycle's error was 865 ps (the step on a +65 ps residual), over the flag's 844 ps at tt (644 ps
@@ -560,9 +560,9 @@ benches/ring_noise.py must name it, or the points run fails.
   bench gates in benches/cosim.py hold each code output at its preset until 1 ns (the logic has
   loaded the same values by then), in the loop and pump benches. Runs: `make test`
   (tests/test_cosim.py: the preset read at 1 ns, band 6 and N 11 where the logic's outputs are
-  still unknown); `signoff sim signoff/pll.toml loop --corner tt --out /tmp/loop_tt2` (iu 0.7075
+  still unknown); `signoff sim signoff/pll.toml loop --corner tt` (run loop_tt2) (iu 0.7075
   V throughout, step_error_pct 12.46 % in a run that also had LB-8's start jump) and `--corner
-  ff --out /tmp/loop_ff` (12.20 %, locked).
+  ff` (run loop_ff) (12.20 %, locked).
 - **LB-8** Symptom: with LB-7's hold, the tt run's phase error jumped from -117 ps in cycle 0 to
   +1455 ps in cycle 1, pherr was high in cycles 1 to 4 and the logic's lock rose one window late
   (1.375 us), as at ss before (LB-6). Cause: the divider's first period after its reset held
@@ -573,8 +573,8 @@ benches/ring_noise.py must name it, or the points run fails.
   vctl, so that period was 0.85 ns long. Fix: a second short pre-run with the reference on from
   fb's first edge measures the divider's first period, and the reference's first cycle is
   stretched to it, so the loop starts in phase. Runs: `signoff sim signoff/pll.toml loop
-  --corner tt --out /tmp/loop_tt2` (the jump), `--out /tmp/loop_tt3` (first fix), then `--out
-  /tmp/loop_tt4` and `--corner ss --out /tmp/loop_ss` with the fix.
+  --corner tt` (run loop_tt2) (the jump), the same (run loop_tt3) (first fix), then the same
+  (run loop_tt4) and `--corner ss` (run loop_ss) with the fix.
 
 - **LB-9** Symptom: in `.ci/run` the loop bench at ff gave locked = 0: the logic's lock held, but
   the lock test's drift over the last 10 cycles was 24.5 ps (limit 20). Cause: the run ended 13
@@ -605,7 +605,7 @@ benches/ring_noise.py must name it, or the points run fails.
   codes. Fix: the bound raised to 12 decisions. Run: t1, scratch, tt seed 1. Later, without
   mismatch, the null lay between 17 and 18 (trim 16 -> 18, +6.3 ps, -94.7 dBc), so the 7 codes
   were that sample's own mismatch, not a weak source; the source is not re-centred. Run:
-  `signoff sim sweeps/pll.toml pump --corner tt --samples 0 --out /tmp/pump_tt0`.
+  `signoff sim sweeps/pll.toml pump --corner tt --samples 0` (run pump_tt0).
 - **PB-5** Symptom: a 360-cycle run held 1.5 GB and ran over 20 minutes. Cause: every node was
   saved. Fix: `.save` of the bench's vectors only. Run: a scratch run at tt.
 - **PB-6** (open, DR-11) Symptom: one mismatch sample takes about 16 minutes at tt (run t2, 417
@@ -649,7 +649,7 @@ benches/ring_noise.py must name it, or the points run fails.
   operating point at that sample, as in X-1; the loop bench's oscillator deck, which this bench
   borrows, had no start state for them. Fix: that deck now starts the divider's flops in a set
   state (ngrun.divider_start), as the osc and buffer benches do. Runs: `signoff sim -j 2
-  sweeps/pll.toml pump --corner ff --samples 2 --out /tmp/pumps_ff` (time-out); the same deck
+  sweeps/pll.toml pump --corner ff --samples 2` (run pumps_ff) (time-out); the same deck
   with the start state ended in seconds.
 
 - **PB-11** (open, bench) Symptom: ff sample 1 failed with "trim not converged within 16
@@ -659,8 +659,8 @@ benches/ring_noise.py must name it, or the points run fails.
   converged by reversals (16 -> 23 -> 21 -> 22) in an earlier run with a 12-decision plan: near
   the null the arbiter's votes are marginal, and the runs' different time steps tipped them.
   Fix: none yet; the bench should also take the logic's calibration done as convergence. Runs:
-  `signoff sim -j 2 sweeps/pll.toml pump --corner ff --samples 2 --out /tmp/pumps2_ff`, and the
-  earlier `--out /tmp/pumps_ff`.
+  `signoff sim -j 2 sweeps/pll.toml pump --corner ff --samples 2` (run pumps2_ff), and the
+  earlier the same (run pumps_ff).
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
