@@ -59,7 +59,20 @@ def tie(node, bit):
     return f"R{node} {node} {'vdd' if bit else 'vss'} 1k $ code bit tied to a rail through a resistor"
 
 
-def deck(env, band, levels, seg, step, name, divider):
+def schematic_ring(folder, source=None):
+    """The ring's own schematic as subckt ring_schematic, beside whatever netlist the run signs off."""
+    source = Path(source or Path(__file__).resolve().parent.parent / "cells" / "ring.spice")
+    if not source.is_file():
+        raise measure.MeasureError(f"no ring schematic at {source}")
+    text = source.read_text()
+    if ".subckt ring " not in text or ".ends ring" not in text:
+        raise measure.MeasureError("cells/ring.spice holds no subckt ring")
+    path = Path(folder) / "ring_schematic.spice"
+    path.write_text(text.replace(".subckt ring ", ".subckt ring_schematic ").replace(".ends ring", ".ends ring_schematic"))
+    return path
+
+
+def deck(env, band, levels, seg, step, name, divider, ring_cell="ring", extra_include=None):
     vdd = float(env["SIGNOFF_VDD"])
     pwl, kick = [], []
     for k, v in enumerate(levels):
@@ -70,6 +83,7 @@ def deck(env, band, levels, seg, step, name, divider):
         f"* oscillator bench, corner {env['SIGNOFF_CORNER']}, band {band}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        f".include {extra_include}" if extra_include else "* (no second ring)",
         ".option method=trap",
         "vvss vss 0 0",
         f"Vsup vdd 0 {vdd} $ bias, buffers, divider",
@@ -80,7 +94,7 @@ def deck(env, band, levels, seg, step, name, divider):
         tie("en", 1),
         "xbias en iu ibuf vmid vdd vss bias",
         "XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the pump's diode that terminates iu",
-        "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vddr vss ring",
+        f"xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vddr vss {ring_cell}",
         "xbuf o1p o1n ibuf out outd vdd vss buf",
         "xbufq o2p o2n ibuf outq outdq vdd vss buf",
         "xdiv outd n0 n1 n2 n3 n4 rstb fb vdd vss div" if divider else
@@ -150,14 +164,14 @@ class Segments:
         return -self.vdd * np.trapezoid(self.d["i(vring)"][m], self.t[m]) / (edges[-1] - edges[0])
 
 
-def checked_run(env, folder, plan, band, levels, periods, name, divider, need_all=True):
+def checked_run(env, folder, plan, band, levels, periods, name, divider, need_all=True, **ring):
     """Run a staircase; rerun once with wider margins if a step held too few periods or the
     ring ran over its planned top frequency (under 50 steps a cycle)."""
     vdd = float(env["SIGNOFF_VDD"])
     for margin in (1.0, 1.5):
         step, top = plan.step(band, levels, 1.1 * margin)
         seg = plan.seg(band, levels, periods, 1.15 * margin)
-        ngrun.run(deck(env, band, levels, seg, step, name, divider), folder, name)
+        ngrun.run(deck(env, band, levels, seg, step, name, divider, **ring), folder, name)
         seen = Segments(folder / f"{name}.txt", levels, seg, vdd)
         rings = [seen.ring(k) for k in range(len(levels))]
         fast = any(r[0] is not None and r[0] > top * STEPS_PER_CYCLE / 50 for r in rings)
@@ -255,6 +269,20 @@ def main():
     if df_worst > DIV_LOAD_TOL:
         raise measure.MeasureError(f"the divider's stand-in load moves the ring by {df_worst:.2f} % (> {DIV_LOAD_TOL} %)")
 
+    # Compare each band with the ring's own schematic
+    # Where the ring is drawn, the signed-off netlist is the extracted core, so this ratio is
+    # the extraction's slow-down; with the schematic in both runs it is 1.
+    schematic = schematic_ring(folder)
+    ratio = {}
+    for band in range(16):
+        name = f"schematic{band:02d}"
+        _, rings = checked_run(env, folder, plan, band, points[2:4], 4, name, False,
+                               ring_cell="ring_schematic", extra_include=schematic)
+        runs += 1
+        if rings[0][0] is None or rings[1][0] is None:
+            raise measure.MeasureError(f"band {band}: the schematic ring does not oscillate near vctl = {VMID:.2f} V")
+        ratio[band] = table[band]["f_mid"] / math.sqrt(rings[0][0] * rings[1][0])
+
     # Write the tuning table
     (folder / "tuning.csv").write_text("\n".join(csv) + "\n")
 
@@ -295,6 +323,10 @@ def main():
         print(f"div_ok_b{b:02d}_at_{tag} = {int(ok)}")
         print(f"div_count_b{b:02d}_at_{tag} = {max(counts, key=lambda c: abs(c - N_DIV))}")
     print(f"div_load_df_pct = {df_worst:.3f}")
+    for b in range(16):
+        print(f"f_ratio_b{b:02d} = {ratio[b]:.4f}")
+    print(f"f_ratio_min = {min(ratio.values()):.4f}")
+    print(f"f_ratio_max = {max(ratio.values()):.4f}")
     print(f"swing_min_v = {swing_min:.3f}")
     print(f"power_mw = {power_at[band650] * 1e3:.3f}")
     print(f"band_650 = {band650}")

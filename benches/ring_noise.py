@@ -93,19 +93,64 @@ def cycle(path, vdd):
     return period, float(edges[-2]), data
 
 
+# Stage 1's devices by model, drain, gate and source, so that the schematic and the extracted
+# core (fingers apart, drain and source in either order) are read alike.
 DEVICES = {
-    "driver_p": "m.xring.xmn1b.msky130_fd_pr__nfet_01v8",
-    "cross_p": "m.xring.xmx1a.msky130_fd_pr__pfet_01v8_lvt",
-    "cross_n": "m.xring.xmx1b.msky130_fd_pr__pfet_01v8_lvt",
-    "load_p": "m.xring.xml1a.msky130_fd_pr__pfet_01v8_lvt",
-    "load_n": "m.xring.xml1b.msky130_fd_pr__pfet_01v8_lvt",
-    "diode_p": "m.xring.xmd1a.msky130_fd_pr__pfet_01v8_lvt",
-    "diode_n": "m.xring.xmd1b.msky130_fd_pr__pfet_01v8_lvt",
+    "driver_p": ("sky130_fd_pr__nfet_01v8", "o1p", "o2p", "vss"),
+    "cross_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "o1n", "vdd"),
+    "cross_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "o1p", "vdd"),
+    "load_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "vctl", "vdd"),
+    "load_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "vctl", "vdd"),
+    "diode_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "o1p", "vdd"),
+    "diode_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "o1n", "vdd"),
 }
 PARAMS = ("id", "gm", "gds", "vth")
 
 
-def points_deck(env, circuit, voltages, f_cap):
+def ring_devices(text, instance="xring"):
+    """Each tag of DEVICES as the ngspice names of its devices (fingers) in the ring subcircuit
+    of a netlist. Drain and source may be listed either way round: ngspice reports id, gm and
+    gds of a reversed device as of one in its own order."""
+    lines, body = [], None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[:2] == [".subckt", "ring"]:
+            body = []
+        elif body is not None and words[0] == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise measure.MeasureError("no subcircuit ring in the netlist")
+    found = {tag: [] for tag in DEVICES}
+    for words in body:
+        if not words[0].startswith("x") or len(words) < 6:
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        for tag, (kind, d, g, s) in DEVICES.items():
+            if model == kind and gate == g and {drain, source} == {d, s}:
+                found[tag].append(f"m.{instance}.{words[0]}.m{model}")
+    missing = [tag for tag, devices in found.items() if not devices]
+    if missing:
+        raise measure.MeasureError(f"the ring has no device for {', '.join(missing)}")
+    return found
+
+
+def device_expression(devices, name):
+    """A device figure summed over fingers, or vth averaged over them."""
+    total = " + ".join(f"@{dev}[{name}]" for dev in devices)
+    return f"({total}) / {len(devices)}" if name == "vth" else total
+
+
+def points_deck(env, circuit, voltages, f_cap, devices):
     """Operating points with the ring's four nodes held at the cycle's voltages: device figures,
     .noise of the current that holds o1p, and its capacitance from an AC run.
 
@@ -120,8 +165,8 @@ def points_deck(env, circuit, voltages, f_cap):
     for k, point in enumerate(voltages):
         control += [f"alter @Vh{node}[dc] = {point[node]:.6f}" for node in NODES]
         control += ["op"]
-        for tag, device in DEVICES.items():
-            control += [f"let p{k}_{tag}_{name} = @{device}[{name}]" for name in PARAMS]
+        for tag, fingers in devices.items():
+            control += [f"let p{k}_{tag}_{name} = {device_expression(fingers, name)}" for name in PARAMS]
             control += [f"print p{k}_{tag}_{name}" for name in PARAMS]
         control += ["noise v(sense) Vho1p dec 10 1k 1g", "setplot previous", f"wrdata point{k}.txt onoise_spectrum"]
         control += ["alter @Vho1p[acmag] = 1", f"ac lin 1 {f_cap:.4g} {f_cap:.4g}",
@@ -353,7 +398,8 @@ def ring_measurements(env, folder, band, vctl, n, c2, say):
     voltages = [{node: float(np.interp(t0 + x / (2 * math.pi) * period, data["time"], data[f"v({node})"]))
                  for node in NODES} for x in phases]
     light = ring_circuit(env, band, vctl, n, c2, divider=False)
-    log = ngrun.run(points_deck(env, light, voltages, 100e6), folder, "points")
+    devices = ring_devices(Path(env["SIGNOFF_NETLIST"]).read_text())
+    log = ngrun.run(points_deck(env, light, voltages, 100e6, devices), folder, "points")
     points = point_figures(log, count)
     spectra = []
     for k in range(count):

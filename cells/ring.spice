@@ -35,7 +35,6 @@ XMKo1p2 o1p_2 b2 o1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.
 XCo1p3 o1p o1p_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo1p3 o1p_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1p3 o1p_3 b3 o1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
-CWo1p o1p vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
 
 * band bank on o1n
 XCo1n0 o1n o1n_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
@@ -50,7 +49,6 @@ XMKo1n2 o1n_2 b2 o1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.
 XCo1n3 o1n o1n_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo1n3 o1n_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo1n3 o1n_3 b3 o1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
-CWo1n o1n vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
 
 * band bank on o2p
 XCo2p0 o2p o2p_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
@@ -65,7 +63,6 @@ XMKo2p2 o2p_2 b2 o2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.
 XCo2p3 o2p o2p_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo2p3 o2p_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo2p3 o2p_3 b3 o2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
-CWo2p o2p vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
 
 * band bank on o2n
 XCo2n0 o2n o2n_0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 1 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
@@ -80,5 +77,4 @@ XMKo2n2 o2n_2 b2 o2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.
 XCo2n3 o2n o2n_3 sky130_fd_pr__cap_mim_m3_1 w=8 l=16 $ 8 unit(s) of 4x4 um (~34 fF each); unit = ~0.16 of the band-0 node C so steps stay under the per-band tuning range; bottom plate (c1) on the switch side
 XMSo2n3 o2n_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ switch, 1.2 um a unit (about 400 ohm on per unit at ss: wRC ~0.1 at the unit's top band); min L for low Ron and small off-state junction
 XMKo2n3 o2n_3 b3 o2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: on when b=0, holds the floating node at the output's DC level; min W, L=1 keeps its own load small
-CWo2n o2n vss 23f $ estimated wire load (15 fF + 2 fF a switch x 4), until the layout is extracted
 .ends ring

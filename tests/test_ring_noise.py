@@ -191,3 +191,30 @@ def test_isf_estimate_of_a_sine_isf():
     assert g_rms == pytest.approx(amplitude / math.sqrt(2), rel=0.02)
     assert abs(g_dc) < 0.02 * amplitude
     assert pn(np.array([1e6]))[0] == pytest.approx(expected, abs=0.2)
+
+
+def test_ring_devices_takes_fingers_in_either_order():
+    print("stage 1's fingers are found whichever way round drain and source are listed")
+    found = ring_noise.ring_devices((CASES / "ring_fingers.spice").read_text())
+    names = {tag: [name.split(".")[2] for name in devices] for tag, devices in found.items()}
+    assert names == {"driver_p": ["x0", "x1"], "cross_p": ["x2", "x3"], "cross_n": ["x4"], "load_p": ["x5"],
+                     "load_n": ["x6"], "diode_p": ["x7"], "diode_n": ["x8"]}
+    assert found["driver_p"][0] == "m.xring.x0.msky130_fd_pr__nfet_01v8"
+    assert ring_noise.device_expression(found["cross_p"], "gm") == \
+        "@m.xring.x2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xring.x3.msky130_fd_pr__pfet_01v8_lvt[gm]"
+    assert ring_noise.device_expression(found["cross_p"], "vth").endswith(") / 2")
+
+
+def test_ring_devices_reads_the_schematic():
+    print("the ring's own schematic gives one device a tag")
+    found = ring_noise.ring_devices((Path(__file__).resolve().parents[1] / "cells" / "ring.spice").read_text())
+    assert found["driver_p"] == ["m.xring.xmn1b.msky130_fd_pr__nfet_01v8"]
+    assert found["diode_n"] == ["m.xring.xmd1b.msky130_fd_pr__pfet_01v8_lvt"]
+
+
+def test_ring_devices_missing_device_fails():
+    print("a ring without its triode load on o1n, or with no ring at all, is refused")
+    with pytest.raises(MeasureError, match="load_n"):
+        ring_noise.ring_devices((CASES / "ring_no_load_n.spice").read_text())
+    with pytest.raises(MeasureError, match="no subcircuit ring"):
+        ring_noise.ring_devices("* empty\n.subckt bias a b\n.ends\n")
