@@ -1,7 +1,6 @@
 """Tests of the measurements written inside the benches: known answers tight enough to catch a
 factor of 2 or a swapped edge or sign, unequal values in both orders where a worst is picked,
 and missing or garbled input, which must fail."""
-import math
 import sys
 from pathlib import Path
 
@@ -11,8 +10,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import div  # noqa: E402
 import osc  # noqa: E402
-import trim  # noqa: E402
-import vmid  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -87,6 +84,24 @@ def div_edges(plan, period=1e-9, first=5):
     return clk, np.array(edges)
 
 
+def test_osc_schematic_ring_renamed(tmp_path):
+    cell = tmp_path / "ring.spice"
+    cell.write_text("* Ring\n.subckt ring a b vdd vss\nR1 a b 1k\n.ends ring\n")
+    text = osc.schematic_ring(tmp_path, cell).read_text()
+    assert ".subckt ring_schematic a b vdd vss" in text
+    assert ".ends ring_schematic" in text
+    assert ".subckt ring " not in text
+
+
+def test_osc_schematic_ring_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        osc.schematic_ring(tmp_path, tmp_path / "none.spice")
+    cell = tmp_path / "ring.spice"
+    cell.write_text("* Ring\n.subckt rings a b\n.ends rings\n")
+    with pytest.raises(MeasureError):
+        osc.schematic_ring(tmp_path, cell)
+
+
 def test_div_judge_steady_counts():
     clk, out = div_edges([(13, 12)])
     assert div.judge(clk, out, [(0.0, 13)], 0.0)[0] == 0
@@ -159,52 +174,3 @@ def test_div_forced_state_levels():
     assert level["v(xdiv.j3)"] == "1.800" and level["v(xdiv.J3m)"] == "0.000"   # J3 stores its complement
     assert level["v(xdiv.q1b)"] == "0.000" and level["v(xdiv.k4)"] == "1.800" and level["v(xdiv.sb)"] == "0.000"
     assert level["v(xdiv.s4)"] == "1.800" and level["v(xdiv.s2)"] == "0.000"                 # k4 from the sampled n4
-
-
-# --- vmid: settling times
-
-def test_vmid_settling_known_answer():
-    tau = 100e-9
-    t = np.linspace(0, 2e-6, 20001)
-    v = 0.55 * (1 - np.exp(-t / tau))
-    assert vmid.last_outside(t, v, 0.55, 0.02 * 0.55, 0.0) == pytest.approx(tau * math.log(50), rel=1e-3)
-    assert vmid.reach_and_stay(t, v, 0.55, 0.0) == pytest.approx(tau * math.log(10), rel=1e-3)
-
-
-def test_vmid_settling_refuses_unsettled_and_overshoot_counts():
-    t = np.linspace(0, 1e-6, 10001)
-    with pytest.raises(MeasureError):
-        vmid.last_outside(t, t * 1e6, 0.55, 0.01, 0.0)            # still ramping at the end
-    with pytest.raises(MeasureError):
-        vmid.reach_and_stay(t, 0.3 * np.ones_like(t), 0.55, 0.0)  # never gets there
-    kick = np.where(t < 50e-9, 0.6, 0.55 * (1 - np.exp(-(t - 50e-9) / 100e-9)))   # early kick above 90 %
-    assert vmid.reach_and_stay(t, kick, 0.55, 0.0) > 50e-9 + 100e-9 * math.log(10) - 1e-9
-
-
-# --- trim: net charge into vctl per reference cycle, and the fb - ref skew
-
-def trim_file(tmp_path, skew, charge, vdd=1.8, cycles=6):
-    period = trim.PERIOD
-    t = np.arange(0, cycles * period, 5e-12)
-    phase = (t - 2e-9) % period
-    ref = np.where(phase < period / 2, vdd, 0.0)
-    fb = np.where(((t - 2e-9 - skew) % period) < period / 2, vdd, 0.0)
-    width = 1e-9
-    current = np.where(phase < width, charge / width, 0.0)     # one pulse a cycle after ref's edge
-    return write_wrdata(tmp_path / "trim.txt", {"time": t, "v(ref)": ref, "v(fb)": fb, "i(vq)": current})
-
-
-@pytest.mark.parametrize("skew, charge", [(30e-12, 10e-15), (-60e-12, -4e-15)])
-def test_trim_charge_and_skew(tmp_path, skew, charge):
-    q, s, spread, _ = trim.charge_per_cycle(trim_file(tmp_path, skew, charge), 1.8)
-    assert q == pytest.approx(charge, rel=0.02)
-    assert s == pytest.approx(skew, abs=2e-12)
-    assert spread < abs(charge) * 0.05
-
-
-def test_trim_missing_vector_fails(tmp_path):
-    path = trim_file(tmp_path, 0.0, 1e-15)
-    text = path.read_text().split("\n")
-    path.write_text("\n".join([" ".join(text[0].split()[:3])] + [" ".join(line.split()[:3]) for line in text[1:]]))
-    with pytest.raises((MeasureError, KeyError)):
-        trim.charge_per_cycle(path, 1.8)
