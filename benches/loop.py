@@ -225,7 +225,7 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
     nodes = logic_nodes()
     levels = {nodes[name]: v for name, v in preset_codes(preset["band"], straps).items()}
     codes = " ".join(f"v({node})={vdd * level:.3f}" for node, level in levels.items())
-    probes = "v(ref) v(fb) v(xpll.vctl) v(xpll.iu) i(vsup) v(lock) v(pherr) v(pre) v(rstb) v(b0) v(b1) v(b2) v(b3) v(ref_lost)"
+    probes = "v(ref) v(fb) v(xpll.vctl) v(xpll.xlpf.nz) v(xpll.iu) i(vsup) v(lock) v(pherr) v(pre) v(rstb) v(b0) v(b1) v(b2) v(b3) v(ref_lost)"
     return "\n".join(header(env, behavioural) + body) + f"""
 * Restore trtol to its default: ngspice lowers it to 1 when XSPICE devices are present, which doubles the steps.
 .option xtrtol=7
@@ -484,8 +484,9 @@ def main():
 
     # Compare with the loop model from the state at the step
     print("loop: loop model from the state at the step", flush=True)
+    vc1_at = np.interp(ref_edges, t, data["v(xpll.xlpf.nz)"])
     step_pct, model_figures = model_comparison(folder, files, ring_scale, preset, straps, errors[STEP_CYCLE:],
-                                               ref_edges[STEP_CYCLE:], vctl_at[STEP_CYCLE])
+                                               ref_edges[STEP_CYCLE:], vctl_at[STEP_CYCLE], vc1_at[STEP_CYCLE])
 
     print(f"band = {preset['band']}")
     print(f"vctl_table_v = {point['vctl']:.4f}")
@@ -497,6 +498,7 @@ def main():
     print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
     print(f"phase_error_step_ps = {errors[STEP_CYCLE] * 1e12:.1f}")
     print(f"vctl_step_v = {vctl_at[STEP_CYCLE]:.5f}")
+    print(f"vc1_step_v = {vc1_at[STEP_CYCLE]:.5f}")
     print(f"iu_start_v = {iu_at[0]:.4f}")
     print(f"iu_step_v = {iu_at[STEP_CYCLE]:.4f}")
     print(f"iu_end_v = {iu_at[-1]:.4f}")
@@ -531,15 +533,15 @@ def main():
     return 0
 
 
-def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edges, vctl0):
+def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edges, vctl0, vc1_0):
     """Run the loop model from the transistor loop's state at the phase step (errors and
-    ref_edges from the step cycle on); write both trajectories and return step_error_pct over
-    the transistor run's cycles."""
+    ref_edges from the step cycle on, vctl and C1's plate at the step); write both trajectories
+    and return step_error_pct over the transistor run's cycles."""
     params, bands = files
     compiled = loop_model.compile(folder)
     tstop = MODEL_STEP_EDGE + (ref_edges[-1] - ref_edges[0]) + 3 / FREF
     result = loop_model.run(compiled, folder, params, bands, name="model_step", n=straps["n"], cfg_mode=CFG_MODE,
-                            cfg_band=preset["band"], cfg_trim=straps["trim"], vctl0=f"{vctl0:.6f}",
+                            cfg_band=preset["band"], cfg_trim=straps["trim"], vctl0=f"{vctl0:.6f}", vc1_0=f"{vc1_0:.6f}",
                             phase0=f"{errors[0]:.6e}", tstop=f"{tstop:.6e}", ring_scale=f"{ring_scale:.6f}")
     if result["failures"]:
         raise measure.MeasureError(f"{result['failures']:.0f} model assertions failed in the step run")

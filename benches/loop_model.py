@@ -25,7 +25,7 @@ PARAMS = ["fref", "kpd", "t_rst", "iu", "trim_step", "src_mismatch", "r_lpf", "c
           "r_vmid", "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd"]
 
 # Plusargs that the model reads.
-PLUSARGS = ["n", "cfg_mode", "cfg_band", "cfg_trim", "vctl0", "phase0", "tstop", "ref_stop_at",
+PLUSARGS = ["n", "cfg_mode", "cfg_band", "cfg_trim", "vctl0", "vc1_0", "phase0", "tstop", "ref_stop_at",
             "ref_back_at", "ring_scale", "seed", "write_at", "write_addr", "write_data"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

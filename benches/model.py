@@ -132,9 +132,13 @@ def run_loop_model(env, folder, params, bands, found, log=print):
                 lock[n] = (None, result.get("band"))
                 continue
             band = result.get("band")
+            if band is None:
+                raise ModelError(f"N = {n}: the loop model reported lock but no band")
             allowed = {point["band"], *[b for b, p in point["others"].items() if p is not None]}
-            if band is None or int(band) not in allowed:
-                raise ModelError(f"N = {n}: the logic locked in band {band}, not one of {sorted(allowed)}")
+            if int(band) not in allowed:
+                log(f"loop model: N = {n} locked in band {int(band)}, not one of {sorted(allowed)}")
+                lock[n] = (None, int(band))
+                continue
             lock[n] = (result["lock_us"], int(band))
             log(f"loop model N = {n}: lock at {result['lock_us']:.2f} us in band {int(band)}")
     except loop_model.ModelError as error:
@@ -238,10 +242,12 @@ def model_figures(env, folder, found, params, bands, log=print):
                 figures[f"lock_n{n}_us"] = value
                 figures[f"model_band_n{n}"] = band
         unlocked = sorted(n for n, (value, band) in lock.items() if value is None)
-        # A loop that never locks is a result, not a failed run: the row lock_time is left
-        # without a figure, so it fails, and the bench's other figures stand.
+        # A loop that never locks, or locks in a band the search mirror does not allow, is a
+        # result, not a failed run: the row lock_time is left without a figure, so it fails,
+        # and the bench's other figures stand.
         if unlocked:
-            log(f"lock_us not reported: the loop model did not lock at N = {', '.join(map(str, unlocked))}")
+            log(f"lock_us not reported: the loop model did not lock in an allowed band at N = "
+                f"{', '.join(map(str, unlocked))}")
         else:
             figures["lock_n"], figures["lock_us"] = worst({n: value for n, (value, band) in lock.items()}, True)
     except ModelError as error:

@@ -11,6 +11,7 @@ module pll_filter (
   input  real  v_pre,
   input  logic preset,
   input  real  v_preset,
+  input  real  v1_preset,
   output pll_model_pkg::segment_t segment
 );
 
@@ -35,13 +36,13 @@ module pll_filter (
     return pll_model_pkg::segment_value(t0, cc, aa1, l1, aa2, l2, bb, t);
   endfunction
 
-  // Preset both plates, as the loop bench's initial condition does
+  // Preset both plates, as the loop bench's initial condition or its state at a step does
   always @(posedge preset) begin
     clamped = 1'b0;
     i_in = i_pump;
     g_in = g_pre;
     vp_in = v_pre;
-    plan($realtime / 1.0e9, v_preset, v_preset);
+    plan($realtime / 1.0e9, v_preset, v1_preset);
   end
 
   // Bring both plates to now on the old segment, then solve the new one. Wait for the inputs to

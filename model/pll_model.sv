@@ -8,7 +8,7 @@ module pll_model;
 
   // Run settings from plusargs
   integer n_set, cfg_mode_set, cfg_band_set, cfg_trim_set, seed, write_addr_set, write_data_set;
-  real    vctl0, phase0, tstop, ref_stop_at, ref_back_at, ring_scale, write_at, t_release;
+  real    vctl0, vc1_0, phase0, tstop, ref_stop_at, ref_back_at, ring_scale, write_at, t_release;
   logic   has_phase0;
   string  out_path;
   integer out_fd;
@@ -53,7 +53,8 @@ module pll_model;
                  .trim_step(trim_step), .src_mismatch(src_mismatch), .i_pump(i_pump), .i_sink(i_sink),
                  .i_source(i_source));
   pll_filter filter (.r_lpf(r_lpf), .c1(c1), .c2(c2), .vlo(vlo), .vhi(vhi), .i_pump(i_pump), .g_pre(g_pre),
-                     .v_pre(v_pre), .preset(preset), .v_preset(vctl0), .segment(segment));
+                     .v_pre(v_pre), .preset(preset), .v_preset(vctl0), .v1_preset(vc1_0),
+                     .segment(segment));
   pll_vco vco (.band(band), .ring_scale(ring_scale), .segment(segment), .preset(ring_preset),
                .preset_phase(ring_phase_bits), .ring(ring), .f_now(f_now_bits), .kvco_now(kvco_bits),
                .table_error(table_error));
@@ -177,6 +178,7 @@ module pll_model;
     if (!$value$plusargs("cfg_trim=%d", cfg_trim_set)) cfg_trim_set = 16;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("vctl0=%g", vctl0)) vctl0 = vdd;
+    if (!$value$plusargs("vc1_0=%g", vc1_0)) vc1_0 = vctl0;
     has_phase0 = $value$plusargs("phase0=%g", phase0);
     if (!$value$plusargs("tstop=%g", tstop)) tstop = 25.0e-6;
     if (!$value$plusargs("ref_stop_at=%g", ref_stop_at)) ref_stop_at = 1.0;

@@ -46,6 +46,21 @@ def test_phase_step_corrects_the_right_way_and_settles(compiled):
     assert figures["failures"] == 0
 
 
+@pytest.mark.parametrize("offset", [0.010, -0.010])
+def test_filter_preset_with_c1_apart_from_vctl(compiled, offset):
+    print("C1 preset 10 mV from vctl pulls vctl towards it through R, and fb lags when vctl rises")
+    figures, rows = run(compiled, f"vc1_{offset}", phase0=0.0, vc1_0=0.626 + offset, tstop=1e-6)
+    first = next(k for k, row in enumerate(rows) if abs(row["phase_error_s"]) < 5e-12)
+
+    # Share the charge: vctl -> (C1 v1 + C2 v) / (C1 + C2) with tau = R C1 C2 / (C1 + C2), 20 ns on
+    r, c1, c2 = 13.5e3, 47e-12, 1.9e-12
+    final = (c1 * (0.626 + offset) + c2 * 0.626) / (c1 + c2)
+    expected = final - (final - 0.626) * math.exp(-20e-9 / (r * c1 * c2 / (c1 + c2)))
+    assert rows[first + 1]["vctl"] == pytest.approx(expected, abs=0.1 * abs(offset))
+    assert math.copysign(1, rows[first + 2]["phase_error_s"]) == math.copysign(1, offset)
+    assert figures["failures"] == 0
+
+
 @pytest.mark.parametrize("mismatch", [0.10, -0.05])
 def test_static_phase_error_of_a_pump_mismatch(compiled, mismatch):
     figures, rows = run(compiled, f"mismatch{mismatch}", params=dict(src_mismatch=mismatch), phase0=0.0)
