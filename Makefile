@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_fbcount.sv rtl/pll_wat
              rtl/pll_regs.sv rtl/pll_trim.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 
 .PHONY: all test lint logic model lock osc pump noise plots signoff ci clean \
-        selfstart crossings
+        selfstart crossings layout bringup tables
 
 all: test
 
@@ -28,6 +28,10 @@ logic:
 model:
 	signoff sim $(CONFIG) model --corner tt
 
+# C bring-up code on the loop model in Verilator (build/sw)
+bringup:
+	$(MAKE) -C sw run
+
 # Whole transistor loop with the logic at the typical corner
 lock:
 	signoff sim $(CONFIG) loop --corner tt
@@ -36,7 +40,7 @@ lock:
 # Oscillator bench and tuning curves
 osc:
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py doc/img/tuning_tt.png "signoff sim signoff/pll.toml osc --corner tt" $(SIM).osc/spec/osc/tt_temp_-40/tuning.csv $(SIM).osc/spec/osc/tt_temp_125/tuning.csv
+	$(PYTHON) scripts/plot_tuning.py doc/img/tuning_tt.png "signoff sim signoff/pll.toml osc --corner tt" "extracted ring core" $(SIM).osc/spec/osc/tt_temp_-40/tuning.csv $(SIM).osc/spec/osc/tt_temp_125/tuning.csv
 
 # Phase noise by source at the typical corner
 noise: model
@@ -64,11 +68,22 @@ crossings:
 	  done; \
 	done
 
+# Ring core layout
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/ring.py
+
 # Whole sign-off of every configuration in signoff/
 signoff:
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 ci: test signoff
+
+# Datasheet and README tables from the last make signoff
+RUN ?= signoff run in make signoff
+tables:
+	$(PYTHON) scripts/results_table.py build/signoff "$(RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff "$(RUN)"
 
 clean:
 	rm -rf build

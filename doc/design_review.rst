@@ -1,17 +1,18 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit existed, by reviewers who had no part in
-it and had only the specification and the plan. They worked concrete cases through it (headroom,
-range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the
-longest run) and reported only faults that they could show with a failing case (DR-1 to DR-12).
+The architecture plan was reviewed before any circuit existed, against the specification and the
+plan alone. The review worked concrete cases through it (headroom, range, stability and start-up
+at the worst corner, the logic's sequences, the CPU time of the longest run) and kept only faults
+that a failing case could show (DR-1 to DR-12).
 A second reading of the plan added R2-1 and R2-2, and the first loop that locked on transistors
 was reviewed the same way (R3-1 to R3-7). The plan was fixed after each round, and no limit of
 the specification was eased. Every finding has a test or run in the project, and its result
-names the run that made it. Figures come from the schematic (transistors with junction areas
-and estimated wire loads) unless they are marked model. No block has been drawn, so no figure
-comes from an extracted layout. A finding that is still open says so and names what it waits
-for. Severity is high where a binding row or lock would fail, medium where a row is at risk or a
+names the run that made it. Figures come from the schematic (transistors with junction areas)
+unless they are marked model or extracted. Runs before the ring core was drawn carried 23 fF of
+estimated wire load on each ring output. Only the ring core is drawn, and since commit 858654b
+every bench that uses the ring simulates its extracted core. A finding that is still open says
+so and names what it waits for. Severity is high where a binding row or lock would fail, medium where a row is at risk or a
 figure would be wrong, and minor otherwise.
 
 .. list-table::
@@ -228,10 +229,12 @@ figure would be wrong, and minor otherwise.
      - A configuration of kind analog for the ring, with its layout, schematic and layout fault,
        and the osc, model and loop benches on its extracted netlist.
      - Ring configuration with the core bench.
-     - The configuration exists with the core bench (row core_range_high), and its keys and limits
-       validate (``signoff validate signoff/ring.toml``). The row fails as "ring has no layout
-       yet" and is met on the schematic at 1054.5 MHz. **Open**: the layout, its fault and the
-       benches on the extracted core.
+     - The core is drawn (``layout/ring.py``). ``signoff run signoff/ring.toml`` gives zero DRC
+       errors in both decks, an LVS match of 64 devices and 11 ports, and row core_range_high met
+       on the extracted core at 821.8 MHz (ss, 125 C, extracted). The layout fault
+       ring_switch_drain is caught by lvs. **Open**: ``signoff/pll.toml`` still simulates the
+       ring's schematic, so the osc, model and loop benches do not yet run on the extracted core
+       (pending row layout-configuration).
    * - R3-1
      - With Iu = 1.75 uA and s about -0.6 /V the bandwidth is 3.22 MHz at N = 16, tt (3.17 ff,
        3.00 ss).

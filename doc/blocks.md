@@ -13,8 +13,10 @@ Every analog block is one hand-written SPICE file in `cells/`, and `cells/pll.sp
 them (it is not a listed cell). The logic is in `rtl/`, the real-number model in `model/`, the
 budget in `budget/` and the benches in `benches/`. Figures below name the run that made them
 and say whether they come from the schematic (transistors with junction areas and estimated
-wire loads) or the model. No block has been drawn yet, so no figure comes from an extracted
-layout.
+wire loads), an extracted layout or the model. The ring core is the one drawn block: every bench
+of `signoff/pll.toml` simulates its extracted netlist (capacitance only) with the other blocks as
+schematics. Figures from runs made before the ring's layout key went into `signoff/pll.toml`
+say "schematic" and stand for the ring's schematic.
 
 | cell | ports (SPICE order) | what the ports carry |
 |---|---|---|
@@ -95,8 +97,9 @@ The diode loads keep the ring running with vctl at vdd and steady its common mod
 Each of the four outputs carries a band bank of 1, 2, 4 and 8 MIM units (4 x 4 um, about 34 fF
 each) switched to vss by NMOS switches. A b bit of 1 puts its capacitors in, so code 0 is the
 fastest band. When a switch is off, a small PMOS keeper ties the floating plate to its output,
-so the off switch never sees its drain swing beyond the rails. Each output carries a 23 fF
-estimated wire load (15 fF plus 2 fF a switch) until the layout is extracted.
+so the off switch never sees its drain swing beyond the rails. The schematic carries no wire
+load. The drawn core's extraction adds 66 to 68 fF to each output (see Layout below), and every
+bench of `signoff/pll.toml` simulates that extracted core.
 
 | port | direction | function |
 |---|---|---|
@@ -107,6 +110,38 @@ estimated wire load (15 fF plus 2 fF a switch) until the layout is extracted.
 
 A symmetric two-stage ring can stay at its DC point in a noiseless run, so every bench starts
 it with an .ic kick.
+
+### Layout (`layout/ring.py`, `make layout`)
+
+`make layout` runs the klayout.db script and writes build/gds/ring.gds. `layout/plot_ring.py`
+draws doc/img/layout_ring.png from it. The two stages are mirror images on either side of one
+channel of met1 lines 1.0 um apart (b0 b1 vss o1n o1p vctl o2p o2n vdd b2 b3), so every output
+has the same kind of neighbour. Each stage has four rows: the input pair (fingers ABBA), the
+cross pair (ABBAABBA, gates strapped in poly and li), the triode loads and the diode loads. Every
+row sits in its own tap ring, p-tap around NMOS and n-tap in the well around PMOS, and LVTN covers
+the low-Vt rows only. The input gates reach the other stage's outputs through met3 below the
+core, each on its own track. The four banks are mirrored copies, one in each quadrant, with
+every switch and keeper under its own MIM's met3 bottom plate. All 11 ports are pins and labels
+on met1 in the top cell.
+
+![Ring core layout](img/layout_ring.png)
+
+| figure (signoff run signoff/ring.toml, extracted, capacitance only) | value |
+|---|---|
+| DRC (KLayout kit deck, Magic full rules) | 0 errors |
+| LVS | 64 devices and 11 ports match |
+| area | 7448 um2 |
+| wiring capacitance, whole cell | 549.8 fF |
+| per output (o1p, o1n, o2p, o2n) | 67.7, 66.3, 68.2, 66.3 fF, of which about 29 fF to its own bank's bottom plates |
+| o1p to o1n coupling | 6.1 fF |
+
+The channel was first drawn with lines 0.7 um apart and op next to on in every row, which
+coupled 9.3 fF between o1p and o1n and left core_range_high at 806.7 MHz. The wider channel and a
+supply track between op and on in each row gave 821.8 MHz (failure note L-5). The four output
+wires are alike in their neighbours but not exactly in length (45 to 48 um).
+
+The fault ring_switch_drain (tests/faults/ring_switch_drain.patch, a deliberate test bug) leaves
+out the via2 from each band switch's drain to its bottom plate. LVS catches it.
 
 ## Bias block (`bias`)
 
@@ -456,8 +491,74 @@ so a bench must put an .ic on each code pin at its strap value.
 | reset test | unknown_outputs = 0 | `python3 benches/logic_reset.py <folder>` (Icarus, tb/reset_tb.sv) |
 | co-simulation | 16 tests pass | `python3 -m pytest -q tests/test_cosim.py` (ngspice with Icarus, kit buffers at tt) |
 
-The logic is about 1000 kit cells, over the few hundred aimed at. The stock OpenROAD flow has
-not been run.
+The logic is about 1000 kit cells, over the few hundred aimed at. Flow below gives the routed
+figures.
+
+### Flow (`flow/`, `benches/flow.py`, bench flow)
+
+The control logic goes through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform
+sky130hd) by `flow/Makefile`. `make -C flow RUN=FOLDER` synthesises the RTL with Yosys's built-in
+read_slang, then floorplans, places, builds the two clock trees, routes, fills and writes the
+GDS into FOLDER (build/flow by default), on one thread unless you give CORES=2. It then times
+the routed block in one OpenROAD session a corner, each extracted afresh. The slow session reads
+sky130_fd_sc_hd__ss_100C_1v60 with the maximum RC rules, and the fast one
+sky130_fd_sc_hd__ff_n40C_1v95 with the minimum. Both run with clocks propagated, 5 % early and
+late derates on cells and nets, and recovery and removal checks on.
+
+The flow's own `make lvs` fails as installed, so the Makefile stops at the GDS and no LVS of
+the block is run. Routing DRC is the router's own count, and antennas are checked by OpenROAD
+after the detailed route.
+
+| file | what it holds |
+|---|---|
+| `flow/Makefile` | targets route (ORFS up to the GDS), timing (both corners) and clean |
+| `flow/config.mk` | ORFS design settings: sources, corners, floorplan, repair margins, hooks |
+| `flow/pll_ctrl.sdc` | clocks, port budgets, derates and the crossing bounds |
+| `flow/post_cts.tcl` | repair after the clock tree |
+| `flow/padding.tcl` | conb_1 padding, read before each legalisation |
+| `flow/timing.tcl` | one corner's timing and size report |
+
+The flow repairs both corners at once (CORNERS = slow fast), with a hold margin of 0.2 ns and a
+setup margin of 0.1 ns. Its own repair after the clock tree is off (SKIP_CTS_REPAIR_TIMING).
+Instead `flow/post_cts.tcl` reads the SDC again with the tree built, so that the port budgets
+count from the tree's mean arrival at the registers, then repairs and legalises. The tie cell
+conb_1 gets one free site on each side at every legalisation, because beside some cells it
+breaks npc.2. ORFS reads the first period in an SDC as picoseconds for ABC, so the configuration
+gives ABC the 20 ns period itself.
+
+| constraint | value | why |
+|---|---|---|
+| ref_clk | 20 ns, setup uncertainty 2 ns, hold 0.1 ns | half of the 2 ns covers a reference duty cycle down to 45 % on the half-period paths |
+| fb | 4 ns, setup uncertainty 0.4 ns | the divider's top input of 2.2 GHz at N = 10 gives 220 MHz |
+| reg_we, reg_addr, reg_wdata, pherr, early | input 6 ns max, 1 ns min | from the reference's mean arrival at the registers |
+| cfg_n, cfg_band, cfg_trim, cfg_mode | input 2 ns max, 1 ns min | straps tied at the top, loaded under reset into falling-edge registers |
+| every output | 6 ns max, 0 ns min, 10 fF | codes settle well before the next rising edge |
+| rst_n | 5 ns max delay, no hold check | released by both synchronisers |
+| ref_clk to fb and back | 3.5 ns max delay without clock latency, no hold check | under one fb period, so a Gray count arrives at most one step apart |
+| fb to pre, lock, ref_lost | 10 ns max delay | ref_lost forces these past the reference registers, and the bound includes the 6 ns output budget |
+
+The bench `benches/flow.py` empties the ORFS folders of $SIGNOFF_DIR, runs `make -C flow timing`
+there with its output in flow.log, and prints a line at each stage. It then reads the router's
+last violation count and the antenna check from the detailed route's log, and the worst setup
+and hold slack of each corner from timing_slow.log and timing_fast.log. violations is the sum of
+routing and antenna violations, and each slack is the worse of the two corners. A flow that
+fails or times out (30 minutes), a missing report or section, or a number it can't read stops the
+bench with exit 1 and no figure. `python3 -m pytest -q tests/test_flow_bench.py` checks that
+reading against hand-written excerpts in tests/cases/flow_*.
+
+| figure | result |
+|---|---|
+| violations | 0 (router 0 after 5 iterations, antennas 0) |
+| setup_slack_ns | 0.216, slow (fb counter's increment); fast 1.499 |
+| hold_slack_ns | 0.196, fast (trim settle counter); slow 0.801 |
+| cells | 1219 without fill and taps (207 flops, 25 clock buffers, 44 clock inverters, 135 repair buffers) |
+| cell area | 12036.5 um² on a 160 x 160 um die (25670.4 um²) |
+| run time | 770 s on one thread, 438 s of it in detailed route and 205 s in global route, each of which spends about 200 s on pin access |
+
+Run: `python3 benches/flow.py` with the sign-off variables set by hand and SIGNOFF_DIR at a
+scratch folder, on a machine also running other simulations (load about 10 on 8 cores). An
+earlier `make -C flow timing` with the same settings on a quieter machine gave the same figures
+in 548 s.
 
 ## Loop model (`model/`)
 
@@ -630,6 +731,99 @@ duty, which overstates the pump's in-band flicker. The divider's noise is an ass
 ring is measured at one lock point a corner, and the kicks inject single-ended charge, so Gamma
 includes the common-mode path (kick linearity within 5 % at 1, 2 and -2 fC, checked once at tt).
 
+## C bring-up (`sw/`)
+
+The bring-up code is plain C99. It has a driver for the register block (`sw/pll_driver.h`,
+`sw/pll_driver.c`) and a bring-up sequence on top of it (`sw/pll_bringup.h`,
+`sw/pll_bringup.c`). The driver reaches the registers only through two functions that you
+supply in `struct pll`, a read and a write of one register address, each returning 0 when the
+access completed. On a target they are bus accesses. In simulation they drive the register pins
+of pll_ctrl cycle by cycle, so the same code runs in both places. Every wait is a bounded number
+of STATUS reads, and nothing in the driver depends on a clock of its own.
+
+| function | what it does | result other than PLL_OK |
+|---|---|---|
+| `pll_init(pll, read, write, context)` | binds the two access functions and their context | |
+| `pll_read`, `pll_write` | one register access | PLL_ERROR_BUS when the access did not complete |
+| `pll_set_n(pll, n)` | clears the error bit, writes NDIV, then reads STATUS and NDIV back | PLL_ERROR_RANGE when the block refused N (error bit set, NDIV kept) or n does not fit the register. PLL_ERROR_DEVICE when the block took a value outside 10 to 16 or NDIV reads back wrong |
+| `pll_read_n` | reads N from NDIV | |
+| `pll_set_trim_preset(pll, trim)` | writes the TRIM preset, 0 to 31 | PLL_ERROR_RANGE above 31 |
+| `pll_start(pll, options)` | writes CTRL = 0, then enable, start and the options (trim_en, start_in_acquire, band_ovr, trim_ovr), and reads CTRL back | PLL_ERROR_DEVICE on a wrong read-back |
+| `pll_stop(pll)` | writes CTRL = 0 and reads it back | |
+| `pll_read_status`, `pll_read_band`, `pll_read_trim`, `pll_read_count` | read one register (BAND and TRIM give the codes in use) | |
+| `pll_clear_sticky(pll, bits, status)` | writes 1 to the chosen sticky bits and reads STATUS | PLL_ERROR_LOST when a loss bit is set again by a new event |
+| `pll_wait_lock(pll, limit, wait)` | reads STATUS until lock | PLL_ERROR_BAND on band fail, PLL_ERROR_TIMEOUT at the bound |
+| `pll_wait_calibration(pll, limit, wait)` | reads STATUS until cal done | PLL_ERROR_TRIM on trim fail, PLL_ERROR_LOST when lock drops |
+| `pll_watch(pll, limit, wait)` | reads STATUS while the loop stays locked | PLL_ERROR_BUS or PLL_ERROR_LOST at the first sign of a loss |
+| `pll_recover(pll, limit, wait)` | waits for the block to answer and flag the loss, waits for the new lock, then clears the loss bits | the result of the step that failed |
+
+`struct pll_wait` returns the reads used, the reads without an answer, the last STATUS and the
+loss bits that `pll_recover` cleared.
+
+The register block runs on the reference, so while the reference is gone no write is taken and
+STATUS stands still. The loss bits appear only after the reference returns, and the
+reference-lost bit one cycle after the loss-of-lock bit. That is why `pll_recover` clears the
+loss bits only once the loop has locked again (failure note CB-2). If your bus bridge has no
+time-out, a read during the loss returns the last STATUS with lock set, and the driver sees the
+loss when the reference is back.
+
+### Bring-up sequence
+
+`pll_bringup(pll, settings, report)` runs these steps and stops at the first error, naming the
+step in the report.
+
+1. Read STATUS to check that the block answers.
+2. Stop the loop (CTRL = 0) and clear the sticky bits.
+3. Set N with `pll_set_n`.
+4. Write the trim preset (16 unless you give another).
+5. Start, with trim_en when `calibrate` is set.
+6. Wait for lock, at most `lock_limit` reads (2000 by default).
+7. With `calibrate` set, wait for cal done or trim fail, at most `calibration_limit` reads (2000).
+8. Read STATUS, NDIV, BAND, TRIM and COUNT into the report.
+
+At one read a reference cycle, the default bounds cover the sequencer's slowest path to band
+fail (about 1300 cycles) and a trim walk over all 32 codes (about 1100 cycles). A faster bus
+needs larger bounds. `pll_supervise(pll, settings, limit, report)` then watches the loop for up
+to limit reads and, on a loss, recovers it. Both take an optional note function that receives
+one line a step.
+
+### Simulation (`sw/sim/`, `make bringup`)
+
+`make bringup` compiles the C files with gcc (C99, -O2) and builds the harness
+`sw/sim/bringup_sim.cpp` with Verilator 5.046 (`--timing`, -O2, two jobs) into build/sw, then
+runs every case. The top `sw/sim/bringup_top.sv` instantiates pll_model unchanged, as the logic
+bench's testbench does, and drives the model's register port from its own pins. The logic
+bench's testbench has no such pins, because the model drives its register port itself with at
+most one write from plusargs. Every construct of the model builds in Verilator (reals, real
+ports, file reads, plusargs, forked tasks with delays) with the warning set the model runner
+already uses. One construct needed care in the top: a continuous assignment from the VCO's
+frequency never updated, so the top samples it on reference edges (failure note CB-1).
+
+The harness implements the two access functions on the pins. A read puts the address on a
+reference falling edge and takes reg_rdata after it settles. A write holds reg_we from one
+falling edge to the next, so the rising edge between them takes it. An access that finds no
+falling edge within 4 reference periods fails, as a bridge's time-out would. Each case runs in
+its own process with the straps off (cfg_mode = 0, so nothing runs until the driver starts the
+loop), the typed-in tt tables of tests/cases and at most 80 us of model time. Besides the
+driver's results, each case checks the pins (lock, ndiv), the ring at N·fref within 0.5 % and
+the model's own assertions. A case that crashes or prints no verdict fails, and the program
+exits non-zero on any failure. tests/test_bringup.py runs `make bringup` in `make test` and
+checks that all six cases ran and passed.
+
+| case | what the driver does | result (model, typed-in tt tables) |
+|---|---|---|
+| cold_n10 | bring-up at N = 10 | pass: lock seen after 584 reads (12.12 us), band 9, trim 16, 500.00 MHz |
+| cold_n13 | bring-up at N = 13 | pass: lock seen after 600 reads (12.44 us), band 5, 650.00 MHz |
+| cold_n16 | bring-up at N = 16 | pass: lock seen after 600 reads (12.44 us), band 3, 800.00 MHz |
+| n_out_of_range | locked at 13, then sets N = 9 and N = 17 | pass: both refused with STATUS 0x81, NDIV and the ndiv pins stayed 13, lock, CTRL, band and trim unchanged, error bit cleared. N = 300 refused without an access |
+| ref_loss | locked at 13, watches, the reference stops from 16 to 18 us | pass: no bus answer at 16.08 us, lock pin high again at 26.38 us, loss of lock and reference lost both found and cleared (0x06) with lock confirmed at 26.44 us, 443 reads (24 without answer) |
+| calibration_fail | source 40 % weak, trim preset 31, trim on | pass: trim fail at the first decision, 80 reads after lock, TRIM 31, lock held |
+
+Run: `make bringup` on the working tree (cases = 6, failures = 0). The driver starts the loop at
+0.435 us of model time, and the times above count from the model's start. From a clean build/sw
+the test took 17.5 s of wall time and 33 s of core time on two cores, almost all of it the
+Verilator build. The six cases themselves run in 0.25 s.
+
 ## Benches
 
 ### Oscillator bench (`benches/osc.py`, bench osc)
@@ -652,6 +846,7 @@ with at least 50 steps a ring cycle.
 | 1, band table | one run a band; vctl steps over Vlo, vmid and Vhi, each 0.05 V below and above |
 | 2, sweeps | bands 0 and 15, vctl from 0 to vdd in 0.1 V steps; a step oscillates when o1p - o1n swings at least 0.8 V peak-to-peak with at least 4 periods |
 | 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted |
+| 4, schematic | one run a band with the ring's own schematic (cells/ring.spice, renamed ring_schematic) in place of the signed-off ring, vctl 0.05 V below and above vmid |
 
 Adjacent bands A (slower) and B (faster) overlap by 100·(f_A(Vlo)/f_B(Vhi) - 1) %, and the figure
 is the least over the pairs that reach into 500 to 800 MHz.
@@ -668,8 +863,27 @@ is the least over the pairs that reach into 500 to 800 MHz.
 | div_ok_bNN_at_{0,vlo,vhi}, div_count_bNN_at_* | 1 when the divider counts right; the count furthest from N |
 | div_load_df_pct | frequency change from the stand-in load to the real divider |
 | power_mw | ring alone, band nearest 650 MHz at vmid |
+| f_ratio_bNN, f_ratio_min, f_ratio_max | band NN's frequency at vmid in run 1 over run 4's: the extracted core's slow-down where the ring is drawn, 1 while both runs use the schematic |
 
 The bench also writes tuning.csv (band, vctl_v, f_mhz, swing_v) into its run folder.
+
+With the ring's layout key in `signoff/pll.toml`, run 1 simulates the extracted core and run 4
+the bare schematic, so f_ratio is the drawn core's slow-down in each band. It is least in band 0,
+where the wiring is the largest share of the node, and most in band 15.
+
+| corner (extracted ring core, other blocks schematic) | fmin (range_low) | fmax (range_high) | overlap | f_ratio band 0 | band 15 | ring power | bench time |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 290.5 MHz | 1353.3 MHz | 27.70 % | 0.659 | 0.888 | 4.67 mW | 789 s |
+| tt, 125 C | 234.6 MHz | 887.9 MHz | 13.18 % | 0.698 | 0.891 | 4.06 mW | 969 s |
+| ss, -40 C | 218.4 MHz | 1120.4 MHz | 20.69 % | 0.642 | 0.895 | 3.34 mW | 836 s |
+| ss, 125 C | 178.0 MHz | 820.6 MHz | 19.81 % | 0.679 | 0.896 | 2.89 mW | 692 s |
+| ff, -40 C | 377.1 MHz | 1511.4 MHz | 25.36 % | 0.676 | 0.880 | 6.41 mW | 1138 s |
+| ff, 125 C | 302.0 MHz | 960.0 MHz | 7.64 % | 0.712 | 0.884 | 5.60 mW | 1068 s |
+
+Runs: `signoff sim signoff/pll.toml osc --corner tt` (and ss, ff) on the working tree that became
+the commit "Extracted ring core in the loop's benches", three corners at once on the 8 cores, so
+the bench times are under load. Every row of the bench is met at every corner; range_high has
+2.6 % of margin at ss, 125 C.
 
 ### Ring core bench (`benches/core.py`, bench core, `signoff/ring.toml`)
 
@@ -681,15 +895,17 @@ copy of the bias block's ibuf diode. The ring is started by an .ic. The run last
 maximum step of 8 ps, and the bench fails above 2.5 GHz, on fewer than 10 periods, on a swing
 under 0.8 V or when the two halves of the window differ by more than 0.2 %.
 
-| corner (schematic) | -40 C | 125 C |
-|---|---|---|
-| tt, 1.8 V | 1757.0 MHz | 1120.8 MHz |
-| ss, 1.71 V | 1477.8 MHz | 1054.5 MHz |
-| ff, 1.89 V | 1932.4 MHz | 1194.2 MHz |
+| corner | extracted core, -40 C | 125 C | bare schematic, -40 C | 125 C |
+|---|---|---|---|---|
+| tt, 1.8 V | 1350.4 MHz | 889.1 MHz | 1757.0 MHz | 1120.8 MHz |
+| ss, 1.71 V | 1118.1 MHz | 821.8 MHz | 1477.8 MHz | 1054.5 MHz |
+| ff, 1.89 V | 1508.3 MHz | 960.2 MHz | 1932.4 MHz | 1194.2 MHz |
 
-Run: `signoff sim -j 1 signoff/ring.toml core --corner tt,ss,ff`. Until the core is drawn,
-`layout` is "" and the row is held on the schematic. An extracted ring runs at 0.45 to 0.8 of its
-schematic, so the drawn core must lose less than about 24 % at ss, 125 C.
+The extracted figures come from `signoff run signoff/ring.toml` on the drawn core (row
+core_range_high met, 821.8 MHz at ss, 125 C). The schematic figures are from
+`signoff sim -j 1 signoff/ring.toml core --corner tt,ss,ff`, made while the schematic still held
+23 fF of estimated wire load on each output. The extracted core runs at 0.76 to 0.80 of that
+schematic.
 
 ### Divider bench (`benches/div.py`, bench div)
 
@@ -719,18 +935,25 @@ each change.
 Run: `signoff sim signoff/pll.toml div --corner tt` (and ss, ff). Every N = 10 to 16 counted
 exactly in every judged period, with 5 or more judged periods each.
 
-### Buffer bench (`benches/buffer.py`, bench buffer)
+### Buffer bench (`benches/buffer.sp`, bench buffer)
 
 The buffer bench measures the sampling clock's duty cycle at 800 MHz with the buffer driven by
-the ring. One run is one mismatch sample, and every deck of a run has the same elements in the
-same order, so each ngspice run of a sample draws the same mismatch. The circuit is the loop's
-oscillator with its loads (vctl through 10 kohm and 1 pF to vdd, the divider at N = 16). The
-ring is started by an .ic, and the divider's seven static flops start in a set state, because
-with some mismatch samples at ff no operating point was found without it.
+the ring. One run is one mismatch sample. Its analyses differ only in values that the control
+section alters, the band bits and vctl, so all of them see the same mismatch. The circuit is the
+loop's oscillator with its loads: vctl through 10 kohm with 1 pF to vdd, both buffers with 200 fF
+each, and the divider at N = 16 behind the main buffer's outd. The ring is started by an .ic, and
+the divider's static flops start in a set state, because with some mismatch samples at ff no
+operating point was found without it. The transistors stand in a fixed order, since a seed draws
+its mismatch in instance order.
 
-The bench finds the band and vctl for 800 MHz in at most nine short runs, then makes a final run
-at 100 steps a cycle and takes the duty cycle of out at vdd/2 as the mean over 12 whole periods
-after 8 ns. It fails when a run or measure fails, or 800 MHz is not reached within 1 %.
+Two short runs at vmid (0.55 V) in bands 0 and 8 give the band, interpolated in 1/f. A secant on
+ln f against vctl then tunes that band from vmid, its first step taken with the ring's nominal
+gain of -0.6 /V, until the ring is within 0.5 % of 800 MHz. Where the best point misses 800 MHz
+by more than 1 %, the neighbouring band toward 800 MHz is tuned as well. The search makes at
+most nine short runs of 10.25 ns at 50 steps a ring cycle, and each prints a progress line. The
+final run, at 100 steps a cycle, takes the duty cycle of out at vdd/2 as the mean over 12 whole
+periods after 8 ns. The run is void when a run or measure fails, the search needs more than nine
+runs, or 800 MHz is not reached within 1 %.
 
 | figure | meaning |
 |---|---|
@@ -738,26 +961,100 @@ after 8 ns. It fails when a run or measure fails, or 800 MHz is not reached with
 | f_mhz, band, vctl_v | operating point reached |
 | duty_outd_pct | duty cycle of outd |
 | buf_power_800_mw | main buffer alone, 200 fF load included |
+| periods, runs | periods measured, transients run |
 
-### Pump trim bench (`benches/trim.py`, bench trim)
+| figure (schematic, ring extracted), tt, 10 samples | least | greatest |
+|---|---|---|
+| duty_pct | 49.248 | 50.502 |
+| duty_outd_pct | 50.392 | 51.254 |
+| f_mhz | 800.26 | 800.48 |
+| vctl_v (band 2 in every sample) | 0.5123 V | 0.5219 V |
+| buf_power_800_mw | 1.218 | 1.227 |
+
+Run: `signoff sim -j 1 signoff/pll.toml buffer --corner tt`, 10 min 9 s for the ten samples,
+five transients each.
+
+### Pump trim bench (`benches/trim.sp`, bench trim)
 
 The bench checks that the source trim moves the source current and the static phase error the
 way the polarity table says. A stronger source balances with less dn width, so the phase error
-at zero net charge rises with the code (spe_t08 < spe_t16 < spe_t24). The DC part holds vctl at
-vmid through a 0 V ammeter and reads the source current at codes 0, 8, 16, 24 and 31 and the sink
-at 16 (N = 13). The transient part runs bias, PFD, pump, filter and arbiter with two equal 50 MHz
-clocks through 1 kohm into kit clock buffers, integrates the charge into vctl over whole
-reference cycles, and finds the zero-charge skew from three transients a code.
-trim_direction_ok is 1 only if the source current rises with every code step and the three
-balance points are in order.
+at zero net charge rises with the code (spe_t08 < spe_t16 < spe_t24).
 
-### vmid bench (`benches/vmid.py`, bench vmid)
+The deck holds two copies of bias and pump on one set of code pins (N = 13), each pin tied
+through 1 kohm to a source that the control section alters. In the first copy a 0 V ammeter holds
+vctl at vmid, and static inputs set the pump's switches. Operating points give the source current
+at codes 0, 8, 16, 24 and 31, and the sink and the idle pump at code 16. The second copy drives the
+filter through an ammeter, with PFD and arbiter fed by two equal 50 MHz clocks through 1 kohm into
+kit clock buffers. Its vctl starts at the vmid of the operating points, which the control section
+passes to the .ic by alterparam and a reset.
 
-Three decks. The DC deck reads vmid unloaded and with 120 uA sourced and sunk, Iu into a
-pump-like NMOS diode and with iu raised 0.3 V, Iu and Iu·R at -40 and 125 C, the ibuf copy,
-supply power and the block off. The start-up deck ramps the supply in 10 us and in 0.1 us with
-en high, and toggles en at a steady supply. The precharge deck lets vmid drive the filter from
-vdd through a transmission gate and reads when vmid, vctl and C1's plate settle within 20 mV.
+For each of codes 8, 16 and 24 the deck runs three 130 ns transients with fb delayed by a nominal
+skew. The first two take the guess from the DC currents and a 300 ps reset pulse, less and plus
+20 ps, and the third aims at the secant's zero, less the clock buffers' offset seen in the second.
+Each run measures the mean fb - ref skew over reference edges 2 to 6, integrates the charge into
+vctl over the four whole cycles between them, half a period from the edges, and prints a progress
+line. The balance point is interpolated between the run nearest zero charge and the nearest run
+across zero. Only when all three runs lie on one side does it extrapolate from the two nearest
+(failure note BD-3). trim_direction_ok is 1 only if the source current rises with every code step
+and the three balance points are in order.
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| isrc_t16_ua, isnk_ua | 19.575, 19.536 | 15.775, 15.698 | 24.238, 24.224 |
+| trim_step_pct | 1.555 | 1.554 | 1.555 |
+| spe_t08_ps | -55.8 | -82.9 | -35.0 |
+| spe_t16_ps | 6.2 | 7.5 | 9.6 |
+| spe_t24_ps | 63.7 | 86.7 | 50.3 |
+| trim_direction_ok (row trim_direction) | 1 | 1 | 1 |
+| run time | 6 min 23 s | 5 min 31 s | 5 min 56 s |
+
+Run: `signoff sim signoff/pll.toml trim --corner tt` (and ss, ff). A transient's charge moved by up
+to 0.07 fC between this deck and the Python bench it replaced, at the same nominal skew and with
+other time steps, so a balance point is good to about 4 ps, a tenth of the spacing between the
+three codes.
+
+### vmid bench (`benches/vmid.sp`, bench vmid)
+
+The deck holds four copies of the bias block, each on a supply of its own, so that no analysis
+disturbs another.
+
+- The first copy gives the operating points. Its iu output ends in a pump-like NMOS diode behind a
+  0 V ammeter, an equal nfet held at 0.7 V copies ibuf, NMOS and PMOS mirrors on their own supply
+  vl load vmid, and a res_high_po resistor of the filter's kind gives Iu·R. The control section
+  reads vmid unloaded, with iu raised 0.3 V, with 120 uA sourced, with 120 uA sunk and with en
+  low. Each load is set in two steps, so that exactly 120 uA flows through its mirror.
+- Copies A and B start with en high while the supply ramps up in 10 us and in 0.1 us. Copy C has a
+  steady supply and toggles en: low to 2 us, high to 12 us, low to 14 us, then high.
+- The last copy drives the loop filter, which starts at vdd with C1 uncharged, through the pump's
+  transmission gate, which turns on at 0.2 us.
+
+A start-up time ends when Iu has reached 90 % of its final value and stays within 10 % of it. A
+settling time ends when the node enters 20 mV of its final value for the last time. Both come from
+measures of the last crossing of each band edge, and an edge that is never crossed leaves its
+measure empty, so the bench lists those measures in may_fail. The start-up and precharge
+transients run one after the other, each with the other's sources held still, so that each takes
+only its own time steps. The points at -40 and 125 C run last, because a temperature set in the
+control section holds for every later analysis. The run is void when a load misses 120 uA by more
+than 1 uA, a reference does not start, vmid ends more than 10 mV from its unloaded value after the
+precharge, or vctl or C1's plate ends outside its 20 mV band.
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| vmid_v | 0.5524 V | 0.5253 V | 0.5799 V |
+| vmid_drop_mv (row vmid_regulation) | 3.17 | 4.40 | 2.42 |
+| iu_ua | 1.512 | 1.215 | 1.874 |
+| power_mw | 0.154 | 0.123 | 0.195 |
+| startup_us (10 us supply ramp) | 9.245 | 9.305 | 9.194 |
+| startup_fast_us (0.1 us ramp) | 0.354 | 0.449 | 0.283 |
+| startup_en_us, restart_en_us | 0.363, 0.370 | 0.473, 0.476 | 0.263, 0.257 |
+| precharge_us | 0.014 | 0.022 | 0.009 |
+| vctl_settle_us | 0.548 | 0.939 | 0.301 |
+| c1_settle_us | 2.72 | 3.54 | 2.08 |
+| run time | 36 s | 41 s | 36 s |
+
+Run: `signoff sim signoff/pll.toml vmid --corner tt` (and ss, ff). en_off_iu_ua, Iu at 13.9 us
+with en low, only says that Iu is off within ±0.02 uA, because the trapezoidal rule rings on that
+current from one time step to the next (failure note BD-2).
 
 ### PFD and arbiter bench (`benches/pfd_arb.sp`, bench pfdarb)
 
@@ -846,9 +1143,10 @@ and writes the model's files, so the model and the transistor loop see the same 
    first cycle is stretched to the divider's first period, which after the divider's reset may
    hold N + 1 ring cycles. From reference cycle 25 on every reference edge comes 0.5 ns
    earlier, a phase step with the reference ahead.
-5. The loop model runs from the transistor loop's state at the step, with its ring scaled to the
-   held oscillator run (`ring_scale`), and its per-cycle phase error is compared with the
-   transistors' from the step on.
+5. The loop model runs from the transistor loop's state at the step (phase error, vctl and C1's
+   plate, each at its own value), with its ring scaled to the held oscillator run
+   (`ring_scale`), and its per-cycle phase error is compared with the transistors' from the step
+   on.
 
 | item | preset | why |
 |---|---|---|

@@ -331,6 +331,21 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   reading rtl/pll_ctrl.sv; the loop bench at tt with a copy of rtl/ so changed then found fb's
   first edge at 11.7 ns.
 
+## Logic flow (`flow/`, `benches/flow.py`)
+
+- **LF-1** Symptom: the first routed run had a worst setup slack of -4.061 ns at the slow corner
+  (-2.999 ns at fast), on the paths from the watchdog's ref_lost register to the ports pre, lock
+  and ref_lost. Cause: the 3.5 ns bound on crossings from fb to ref_clk also covered these paths,
+  and OpenSTA subtracts the 6 ns output budget from a max delay, which left -2.5 ns. Fix: these
+  three ports get a bound of their own, 10 ns from fb, which leaves 4 ns inside the block. The
+  paths then had 1.835 ns of slack at slow. Run: the first `make -C flow timing` into a scratch
+  folder, and the second after the fix.
+- **LF-2** Symptom: the same run gave -0.070 ns at slow from cfg_n to the ndiv registers.
+  Cause: the straps had the register bus's input budget of 6 ns, but they pass the N check into
+  the falling-edge code registers, so only half a period less 2 ns of uncertainty was left. Fix:
+  the straps get a 2 ns budget. The worst reference path is now pre_q to pre, with 0.326 ns at
+  slow. Run: as LF-1.
+
 ## Model (real-number SystemVerilog; Icarus 13 and Verilator 5.046)
 
 - **M-1** Symptom: VVP ERROR "%cmp/u operand width mismatch" when the model read its parameter
@@ -497,6 +512,22 @@ benches/ring_noise.py must name it, or the points run fails.
   Run: `signoff sim signoff/pll.toml model --corner tt` on a copy with
   tests/faults/lpf_resistor_length.patch applied (before and after), then `.ci/run` (faults
   3 of 3 caught).
+- **MB-9** (bench) Symptom: in the CI run of commit 6537daf the fault lpf_resistor_length was not
+  caught: with the planted fault the model bench exited 1 at tt with "the logic locked in band 4,
+  not one of [5]" at N = 15, so sign-off read phase_margin there as unmeasured. Cause: a lock in a
+  band that the search mirror does not allow raised an error, where a loop that never locks
+  (MB-8) was already a result. Fix: such an N is treated as MB-8's: lock_us is left out, so the
+  row lock_time fails on its own, the log names the band, and the bench's other figures stand.
+  Run: `signoff sim signoff/pll.toml model --corner tt` on a copy with the patch applied.
+- **MB-10** Symptom: with the ring's layout key in signoff/pll.toml the model bench exited 1 at
+  tt: "ngspice run points failed", "no such device or model name
+  m.xring.xmd1a.msky130_fd_pr__pfet_01v8_lvt". Cause: the phase-noise budget read stage 1's
+  devices by their schematic instance names, which the extracted netlist does not keep (its
+  devices are X0 to X103, one a finger, drain and source in either order). Fix: the budget finds
+  each device by model, gate and drain-source pair in whichever ring netlist the run simulates,
+  sums id, gm and gds over the fingers and averages vth (ngspice reports a reversed device's id,
+  gm and gds as of one in its own order, checked on a pair of nfets at tt). Run: `signoff sim
+  signoff/pll.toml model --corner tt`, before and after.
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
@@ -583,6 +614,35 @@ benches/ring_noise.py must name it, or the points run fails.
   design run had passed with 17.9 ps. Fix: the run ends no earlier than cycle 80. Run:
   `.ci/run` on a clean clone of commit 33ab49b (stopped after the rows), then the next
   `.ci/run`.
+- **LB-10** (open, run time) Symptom: with the extracted ring core the loop bench at ff stopped at
+  its 60-minute limit, inside the transistor loop (band table 540 s, then more than 45 minutes of
+  the 1.8 us run), while tt took 2793 s and ss 2456 s. Cause: seven benches ran at once on the 8
+  cores, and ff has the fastest edges; the same bench took 2000 s at ff in the clean-clone CI of
+  commit fb663d8 with the ring's schematic. Fix: the bench's limit is 120 minutes. The run time
+  itself is not mended (pending row ci-time). Run: `signoff sim signoff/pll.toml loop --corner
+  ff`, with tt, ss and four other benches running beside it.
+- **LB-11** (partly mended) Symptom: row model_match missed by more with the extracted ring core,
+  26.6 % at tt and 53.9 % at ss, and the transistor loop always corrected less of the step than
+  the model. Cause: the loop was still settling at the step, with C1's plate 0.86 mV (tt) and
+  2.46 mV (ss) above vctl, and the model was started with both plates at vctl. That charge pulls
+  vctl up through R after the step, against the correction. Fix: the loop bench saves C1's plate
+  (xpll.xlpf.nz) and starts the model with vctl and C1 each at its own value (plusarg vc1_0).
+  Runs: the model comparison of the tt and ss loop runs repeated from their saved waveforms with
+  C1's plate estimated from vctl's slope between pulses (26.6 -> 8.8 % at tt, 53.9 -> 24.0 % at
+  ss, an estimate that overstated the plate's offset), then the loop bench in `.ci/run` on a
+  clean clone of commit 8800a8a with the plate read from the run: 19.6 % at tt (met) and 33.7 %
+  at ss. What is left: before the step the transistor loop sits at a phase error of about 80 ps
+  at tt that falls by only 2 ps a cycle, as if a small steady current reached vctl, which the
+  model does not carry. The idle pump's current at the lock point is not yet measured.
+- **LB-12** (open, run time) Symptom: the clean-clone `.ci/run` of commit 8800a8a failed after
+  9268 s (507 core-minutes): osc reached its 20-minute limit at 5 of its 6 points, div its
+  40-minute limit at every corner and model its 20-minute limit at ff, so their rows had no
+  value, and the fault lpf_resistor_length could catch nothing because phase_margin already had
+  no value at ff. The loop bench finished at every corner (locked = 1; step_error_pct 19.6 % at
+  tt, 33.7 % at ss). Cause: with the extracted ring every bench that runs the ring takes about
+  twice as long, and two helpers' scratch runs shared the 8 cores with CI. Fix: the limits of
+  osc, div and model are 40, 80 and 40 minutes; the run time itself is not mended (pending row
+  ci-time). No clean-clone run with these limits has been made.
 
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
@@ -678,3 +738,104 @@ benches/ring_noise.py must name it, or the points run fails.
   --corner ss_cold --at temp=-40` (time-out); the div00 deck with the .ic alone in 43 s; then
   `signoff sim signoff/pll.toml osc --corner ss --at temp=-40 --out build/lead/osc_ss_m40`:
   fmin 235.8 MHz, fmax 1482.4 MHz, overlap 22.7 %, 298 s.
+## Ring core layout (`layout/ring.py`; `signoff run signoff/ring.toml`, extracted)
+
+### L-1: li errors at every guard-ring corner
+- Symptom: li spacing and enclosure errors (li.3, li.5, li.c2) at each tap ring's corners, in
+  both the KLayout deck and Magic.
+- Cause: the ring's vertical li sides stopped at the inner box while the horizontal sides were
+  inset 0.06 um, which left 0.06 um gaps, and the licons of the horizontal sides sat 0.06 um from
+  the li ends.
+- Fix: the vertical li runs the ring's full height, and the horizontal sides' licons are inset
+  0.2 um.
+- Run: the first `signoff run signoff/ring.toml --only drc,lvs`.
+
+### L-2: nsdm spacing between stacked PMOS rings
+- Symptom: four nsdm.1 errors between the PMOS rows' rings.
+- Cause: rings 0.3 um apart put their nsdm 0.05 um apart.
+- Fix: rings 0.65 um apart (RING_GAP).
+- Run: as L-1.
+
+### L-3: mcon enclosure at the end of a gate bus
+- Symptom: two m1.4 errors in each deck at the right end of the input pair's top gate bus.
+- Cause: the last strap's mcon could sit flush with the end of the met1 bus.
+- Fix: the bus runs 0.1 um past the last strap.
+- Run: as L-1.
+
+### L-4: met3 spacing in the channel
+- Symptom: m3.2 errors (8 in KLayout, 58 in Magic) in the channel.
+- Cause: 0.6 um via2 pads beside met3 wires 0.7 um apart, and two stepped wires 0.6 um apart.
+- Fix: via2 pads of 0.36 um, the stepped wires 0.7 um apart, and a separate 0.5 um met3 pad in
+  each met4 via stack (met3 area rule).
+- Run: as L-1; clean in the second.
+
+### L-5: little margin on core_range_high after extraction
+- Symptom: the first extracted core gave 806.7 MHz at ss, 125 C (row core_range_high, at least
+  800 MHz).
+- Cause: 9.3 fF between o1p and o1n, from channel lines 0.4 um apart and op and on tracks side
+  by side in every row.
+- Fix: channel lines 1.0 um apart and a supply track between op and on in each row, which gave
+  6.1 fF of coupling and 821.8 MHz. The circuit was not resized.
+- Run: `signoff run signoff/ring.toml` before and after the change.
+
+## C bring-up (`sw/`, Verilator)
+
+### CB-1: the ring's frequency read 0 on the top's pins
+- Symptom: every case failed its frequency check with "0.00 MHz for 650.00 MHz" while lock and
+  ndiv on the pins were right.
+- Cause: the top passed model.f_now_bits to a pin by a continuous assignment. The VCO writes
+  that variable inside a task run from a forked process, and Verilator 5.046 evaluated the
+  assignment only in its initial settle, so the pin kept its time-0 value.
+- Fix: the top samples the frequency and the model's assertion count on every reference edge. A
+  planted assertion in a scratch copy of the top then failed its case ("1 failed").
+- Run: the first `make -C sw run`.
+
+### CB-2: recovery cleared the reference-lost bit unseen
+- Symptom: in the case ref_loss the driver relocked, but reported only loss of lock cleared
+  (0x02), not reference lost.
+- Cause: after the reference returns, the first read shows loss of lock (STATUS 0x42) and
+  reference lost comes one cycle later (0x46), after the event's crossing back from the fb
+  domain. `pll_recover` cleared the loss bits as soon as it saw one of them, and its clear
+  erased the late bit.
+- Fix: `pll_recover` waits for the new lock first and clears the bits it then reads (0x06).
+- Run: the first `make -C sw run`; a scratch case that read STATUS every cycle around the
+  reference's return (0x42 at 18.035 us, 0x46 at 18.055 us); then `make bringup`.
+
+### CB-3: a model that stopped with $fatal left its case without a verdict line
+- Symptom: with a parameter file that lacks kpd, the model stopped with "model inputs
+  unreadable" and the run printed no FAIL line for the case, although it counted the failure
+  and exited 1.
+- Cause: Verilator ends a `$fatal` with exit code 1, the code a case's process used after
+  printing FAIL, so the harness took the crash for a reported failure.
+- Fix: a failed case exits with code 10, and any other non-zero exit or a signal prints "FAIL
+  (ended abnormally ...)".
+- Run: a scratch build of the harness with that parameter file, before and after.
+
+## Bench decks (`benches/*.sp`)
+
+The vmid, trim and buffer benches were Python command benches that wrote and ran their own
+ngspice decks. Each is now one plain deck whose control section does the sweeps and searches,
+and each was run against the command bench at the same corner before its entry changed.
+
+- **BD-1** (vmid) Symptom: the first run of the vmid deck stopped at once with "device already
+  exists, bail out: m.xdb.msky130_fd_pr__nfet_01v8". Cause: the command bench's three decks
+  became one, and the ibuf copy and start-up B's diode were both named XDb. Fix: the ibuf copy
+  is XDi. Run: `signoff sim signoff/pll.toml vmid --corner tt`.
+- **BD-2** (vmid) Symptom: en_off_iu_ua read -0.0187 uA from the command bench and +0.0162 uA
+  from the deck at tt (ss +0.0063 and +0.0017, ff -0.0200 and +0.0052), while every other vmid
+  figure agreed within 0.06 %. Cause: with en low, the trapezoidal rule rings on Iu by up to
+  ±20 nA from one 2 ns step to the next. The command bench took the first sample after 13.9 us,
+  and the deck interpolates at 13.9 us. Fix: none. The figure shows only that Iu is off within
+  ±0.02 uA, and no row reads it. Run: `signoff sim signoff/pll.toml vmid --corner tt` (and ss, ff) with
+  each bench, and the command bench's start-up waveforms around 13.9 us.
+- **BD-3** (trim) Symptom: at ff the deck gave spe_t16_ps = -26.5 ps against 3.67 ps from the
+  command bench, only 8.5 ps above spe_t08_ps, although the first two transients of that code
+  agreed within 0.2 ps of skew and 0.005 fC of charge. Cause: the third transient landed 1.4 ps
+  from the second, both at about -0.05 fC, and the balance point came from the two runs nearest
+  zero charge. Their slope, -0.0014 fC/ps against -0.028 fC/ps over the first two runs, was set
+  by charge noise of a few hundredths of a fC, in the command bench as well (-0.0062 fC/ps). Fix:
+  the balance point is interpolated between the run nearest zero charge and the nearest run
+  across zero, and only runs that all lie on one side extrapolate from the two nearest. Run:
+  `signoff sim signoff/pll.toml trim --corner ff` before and after the fix (9.62 ps after), and
+  the command bench's nine transients at each corner evaluated with the new rule (9.65 ps at
+  ff; every balance point within 4 ps of the deck's).
