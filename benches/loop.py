@@ -24,11 +24,16 @@ BLOCKS = ["ring", "bias", "pfd", "cp", "lpf", "div", "buf", "arb"]
 # cfg_mode straps: enable, start and start_in_acquire (trim_en off)
 CFG_MODE = 0b0111
 
+# The ring's start: its frequency falls by 0.2 % over about 80 ns after the kick (ss,
+# extracted core), so lock points are measured after RING_START and each run holds the
+# divider in reset until then (failure note LB-16).
+RING_START = 100e-9
+
 # reference schedule
 # The reference starts high and falls at T_LOAD, so the logic loads its straps under reset
-# before any rising edge reaches the PFD. rst_n rises at T_RELEASE.
+# before any rising edge reaches the PFD. rst_n rises at T_RELEASE, once the ring has started.
 T_LOAD = 0.1e-9
-T_RELEASE = 1.0e-9
+T_RELEASE = RING_START
 T_EDGE = 100e-12
 
 # logic lock held through the last reference cycles
@@ -41,12 +46,16 @@ STOP_FLOOR = 80
 
 
 def swap(text, behavioural):
-    """Instance lines that name a swapped cell name its behavioural stand-in instead."""
+    """Instance lines that name a swapped cell name its behavioural stand-in instead, with the
+    stand-in's parameters where behavioural maps the cell to them."""
+    params = behavioural if isinstance(behavioural, dict) else {}
     out = []
     for line in text.split("\n"):
         words = line.split()
         if words and words[0][0] in "xX" and words[-1] in behavioural:
             line = line.rstrip()[: -len(words[-1])] + words[-1] + "_beh"
+            if params.get(words[-1]):
+                line += " " + params[words[-1]]
         out.append(line)
     return "\n".join(out)
 
@@ -113,14 +122,14 @@ wrdata osc.txt v(clk_out)
 
 def osc_frequency(env, folder, behavioural, band, vctl, n, f_top, f_low, name):
     """The ring's frequency at one band and vctl, from a run planned for f_low..f_top
-    (52 steps a cycle at f_top, 8 periods at f_low after 10 ns), widened at most twice."""
+    (52 steps a cycle at f_top, 8 periods at f_low after RING_START), widened at most twice."""
     vdd = float(env["SIGNOFF_VDD"])
     for attempt in range(3):
-        step, tstop = 1 / (52 * f_top), 10e-9 + 8 / f_low
+        step, tstop = 1 / (52 * f_top), RING_START + 2e-9 + 8 / f_low
         ngrun.run(osc_deck(env, behavioural, band, vctl, n, tstop, step), folder, name)
         data = measure.read_wrdata(folder / "osc.txt")
         edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rise")
-        edges = edges[edges >= 8e-9]
+        edges = edges[edges >= RING_START]
         if len(edges) < 5:
             f_low /= 3
             continue
@@ -206,12 +215,13 @@ def logic_straps(band, n, trim):
 
 
 def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True, ref_stop=0, step=0.0,
-              first_period=None):
+              first_period=None, step_cycle=None, stop_on_lock=True):
     """The whole loop with the logic; logic is the list of d_cosim deck lines."""
     vdd = float(env["SIGNOFF_VDD"])
     top = (ROOT / "cells/pll.spice").read_text()
     max_step = 1 / preset["flock"] / 50
-    ref = f"Vref refs 0 {reference(t_ref, tstop, vdd, ref_stop, step, STEP_CYCLE, first_period) if ref_on else f'pwl(0 {vdd} {T_LOAD:.4g} {vdd} {T_LOAD + T_EDGE:.4g} 0)'}"
+    step_cycle = STEP_CYCLE if step_cycle is None else step_cycle
+    ref = f"Vref refs 0 {reference(t_ref, tstop, vdd, ref_stop, step, step_cycle, first_period) if ref_on else f'pwl(0 {vdd} {T_LOAD:.4g} {vdd} {T_LOAD + T_EDGE:.4g} 0)'}"
     body = [swap(top, behavioural),
             f"Vsup vdd 0 {vdd} $ the IP's supply, whose current is its power",
             f"Vbench vddb 0 {vdd} $ the bench's drivers and the logic's kit buffers",
@@ -239,7 +249,7 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
 .control
 set wr_singlescale
 set wr_vecnames
-{stop_script(t_ref, tstop, vdd) if ref_on and not ref_stop else "run"}
+{stop_script(t_ref, tstop, vdd) if ref_on and not ref_stop and stop_on_lock else "run"}
 let steps = length(time)
 print steps
 wrdata loop.txt {probes}
@@ -368,67 +378,48 @@ def code_value(data, prefix, width, at, vdd):
     return value
 
 
-# --- main
+# --- the two runs
 
-def main():
-    parser = argparse.ArgumentParser(description="Loop bench")
-    parser.add_argument("--behavioural", default="", help="design only: cells to swap for behavioural stand-ins")
-    parser.add_argument("--n", type=int, default=13)
-    parser.add_argument("--tstop", type=float, default=1.8e-6)
-    parser.add_argument("--trim", type=int, default=16)
-    parser.add_argument("--step", type=float, default=PHASE_STEP, help="phase step of the reference, s")
-    parser.add_argument("--ref-stop", type=int, default=0,
-                        help="design only: stop the reference after this many cycles (watchdog run)")
-    args = parser.parse_args()
-    behavioural = {name for name in args.behavioural.split(",") if name}
-    if behavioural - set(BLOCKS):
-        raise SystemExit(f"unknown cells: {behavioural - set(BLOCKS)}")
-    start = time.time()
-    env = ngrun.signoff_env()
-    folder = Path(env["SIGNOFF_DIR"])
+def stand_ins(found, preset, n):
+    """Behavioural ring, buffers and divider fitted at this corner: the ring to the lock point
+    measured on transistors (f = N * fref at vlock, its gain s there) and to the band table's
+    step between its fastest band and the held one at vlock; the divider to N."""
+    band, vlock = preset["band"], preset["vlock"]
+    kc = 0.1
+    if band > 0:
+        f_fast = blocks.table_frequency(found["grid"], found["table"][0], vlock)
+        f_band = blocks.table_frequency(found["grid"], found["table"][band], vlock)
+        if f_fast > 0 and f_band > 0:
+            kc = (f_fast / f_band - 1) / band
+    f0 = preset["flock"] * (1 + kc * band)
+    ring = f"f0={f0:.6g} kc={kc:.6g} s={preset['s_lock']:.6g} vm={vlock:.6g}"
+    return {"ring": ring, "buf": "", "div": f"n={n}"}
+
+
+def start_runs(env, folder, behavioural, logic, straps, preset, tag):
+    """The first feedback edge with no reference (the reference's first rising edge goes there)
+    and the divider's first period with the reference on from it."""
     vdd = float(env["SIGNOFF_VDD"])
 
-    # Measure every block at this corner, as the model bench does
-    print("loop: block measurements (model bench)", flush=True)
-    found = blocks.measure_blocks(env, folder, log=lambda text: print(text, flush=True))
-    found["corner"] = env["SIGNOFF_CORNER"]
-    files = model.write_model_files(found, folder)
-    point = found["points"][args.n]
-    t_blocks = time.time() - start
-
-    # Refine the lock point in the band that the search would choose
-    print(f"loop: lock point in band {point['band']} from {point['vctl']:.4f} V", flush=True)
-    preset = lock_point(env, folder, behavioural, args.n, point["band"], point["vctl"])
-    t_osc = time.time() - start - t_blocks
-
-    # Fit the model's ring to the held point: the ramp table is good to about 0.5 %, and an
-    # offset at the preset would act as a frequency step on top of the phase step.
-    ring_scale = preset["flock"] / blocks.table_frequency(found["grid"], found["table"][preset["band"]], preset["vlock"])
-
-    # Build the logic for co-simulation
-    so_path = cosim.build(folder)
-    straps = logic_straps(preset["band"], args.n, args.trim)
-    logic = cosim.lines(so_path, logic_nodes(), straps, vdd=vdd, netlist=env["SIGNOFF_NETLIST"],
-                        hold=preset_codes(preset["band"], straps), hold_until=T_RELEASE)
-
     # Find the first feedback edge with no rising reference edge
-    print("loop: first feedback edge", flush=True)
-    pre_stop = 30e-9
-    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, 0, pre_stop, ref_on=False), folder, "loop_pre")
+    print(f"loop: first feedback edge ({tag})", flush=True)
+    pre_stop = T_RELEASE + 40e-9
+    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, 0, pre_stop, ref_on=False), folder, f"{tag}_pre")
     pre = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
+    # Take the first edge after the release: the divider's output rises about 1 ns after it
+    # leaves reset, and the PFD acts on that edge (failure note LB-18).
+    fb_edges = fb_edges[fb_edges > T_RELEASE]
     if len(fb_edges) == 0:
         raise measure.MeasureError("no feedback edge before the reference starts: the ring, divider or logic did not run")
     t_ref = fb_edges[0]
-    if t_ref < T_RELEASE + 1e-9:
-        raise measure.MeasureError(f"the first feedback edge ({fb_edges[0] * 1e9:.2f} ns) comes before the logic is released")
 
     # Find the divider's first period with the reference on from that edge
     # The first period after the divider's reset may hold N + 1 ring cycles, so the reference's
     # first cycle is stretched to it: otherwise the loop would start a ring period out of phase.
     # Without the reference the PFD's dn would stay high after fb's first edge and move vctl.
-    print("loop: first feedback period", flush=True)
-    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, t_ref + 1.3 / FREF), folder, "loop_first")
+    print(f"loop: first feedback period ({tag})", flush=True)
+    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, t_ref + 1.3 / FREF), folder, f"{tag}_first")
     first = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(first["time"], first["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > t_ref + 0.5 / FREF]
@@ -438,25 +429,42 @@ def main():
     if abs(first_period * FREF - 1) > 0.15:
         raise measure.MeasureError(f"the divider's first period is {first_period * 1e9:.2f} ns, not within 15 % of the reference's")
 
-    # Run the whole loop: in phase from fb's first edge, then the phase step
-    print(f"loop: transistor loop with the logic, {args.tstop * 1e6:.2f} us, "
-          f"{args.step * 1e9:.2f} ns step at cycle {STEP_CYCLE}", flush=True)
-    t_loop = time.time()
-    log = ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, args.tstop, ref_stop=args.ref_stop,
-                              step=0.0 if args.ref_stop else args.step, first_period=first_period), folder, "loop")
-    t_loop = time.time() - t_loop
+    # Move the reference's schedule earlier by its driver's delay, so that ref's first edge meets fb's
+    ref_edges = measure.crossings(first["time"], first["v(ref)"], vdd / 2, "rise")
+    if len(ref_edges) == 0 or not 0 <= ref_edges[0] - t_ref < 1e-9:
+        raise measure.MeasureError("no reference edge within 1 ns of its schedule in the first-period run")
+    return t_ref - (ref_edges[0] - t_ref), first_period
+
+
+def run_loop(deck, folder, name, vdd):
+    """Run a loop deck: its time, waveforms, reference and fb rising edges, step count and run time."""
+    t_run = time.time()
+    log = ngrun.run(deck, folder, name)
+    t_run = time.time() - t_run
     steps = ngrun.measures(log, ["steps"])["steps"]
     data = measure.read_wrdata(folder / "loop.txt")
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    return (t, data, measure.crossings(t, data["v(ref)"], vdd / 2, "rise"),
+            measure.crossings(t, data["v(fb)"], vdd / 2, "rise"), steps, t_run)
+
+
+def settling_run(env, folder, behavioural, logic, straps, preset, files, ring_scale, args):
+    """The loop from preset codes and voltages with the logic, a phase step at STEP_CYCLE, until
+    the logic's lock has held; then the loop model from the state at the step. Returns the
+    figures, by name."""
+    vdd = float(env["SIGNOFF_VDD"])
+    t_ref, first_period = start_runs(env, folder, behavioural, logic, straps, preset, "settle")
+    print(f"loop: settling run with the logic, {args.tstop * 1e6:.2f} us, "
+          f"{args.step * 1e9:.2f} ns step at cycle {STEP_CYCLE}", flush=True)
+    t, data, ref_edges, fb_edges, steps, t_run = run_loop(
+        loop_deck(env, behavioural, logic, straps, preset, t_ref, args.tstop, ref_stop=args.ref_stop,
+                  step=0.0 if args.ref_stop else args.step, first_period=first_period), folder, "settle", vdd)
     if args.ref_stop:
-        return ref_loss_report(t, data, ref_edges, fb_edges, args, vdd, start)
+        return {"ref_loss": (t, data, ref_edges, fb_edges)}
     errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
     analog_locked, details = measure.lock_state(ref_edges, fb_edges, 1 / FREF)
     lock_cycles = logic_lock_cycles(t, data["v(lock)"], ref_edges, vdd / 2)
     rise = lock_rise(t, data["v(lock)"], vdd / 2)
-    locked = analog_locked and lock_cycles >= LOCK_CYCLES
 
     # Check the preset held (DR-7): pre low, band at its preset after the strap load
     after = t > ref_edges[0]
@@ -481,12 +489,132 @@ def main():
         for k, (edge, error, v) in enumerate(zip(ref_edges, errors, vctl_at)):
             writer.writerow([k, f"{edge * 1e9:.4f}", "" if math.isnan(error) else f"{error * 1e12:.2f}", f"{v:.5f}",
                              int(lock_at[k]), int(pherr_at[k] > vdd / 2)])
+    if not abs(errors[STEP_CYCLE] - errors[STEP_CYCLE - 1] - args.step) < 0.1e-9:
+        raise measure.MeasureError(f"the settling run's step cycle does not rise by the preset {args.step * 1e9:.2f} ns")
 
     # Compare with the loop model from the state at the step
     print("loop: loop model from the state at the step", flush=True)
     vc1_at = np.interp(ref_edges, t, data["v(xpll.xlpf.nz)"])
     step_pct, model_figures = model_comparison(folder, files, ring_scale, preset, straps, errors[STEP_CYCLE:],
                                                ref_edges[STEP_CYCLE:], vctl_at[STEP_CYCLE], vc1_at[STEP_CYCLE])
+    settled = settle_time(ref_edges, fb_edges)
+    return {"first_fb_period_ns": first_period * 1e9, "phase_error_start_ps": errors[0] * 1e12,
+            "phase_error_step_ps": errors[STEP_CYCLE] * 1e12, "vctl_step_v": vctl_at[STEP_CYCLE],
+            "vc1_step_v": vc1_at[STEP_CYCLE], "iu_start_v": iu_at[0], "iu_step_v": iu_at[STEP_CYCLE],
+            "iu_end_v": iu_at[-1], "phase_error_ps": details["final_s"] * 1e12,
+            "phase_drift_ps": details["drift_s"] * 1e12, "fb_count": details["fb_count"],
+            "ref_count": details["ref_count"], "settled_us": settled * 1e6, "pherr_last_cycle": pherr_last,
+            "pre_rose": int(pre_rose), "band_held": int(band_held), "logic_lock_cycles": lock_cycles,
+            "lock_rise_us": rise * 1e6 if math.isfinite(rise) else -1, "analog_locked": int(analog_locked),
+            "steps": steps, "power_mw": power * 1e3, "model_lock_us": model_figures["lock_us"],
+            "step_error_pct": step_pct, "run_s": t_run,
+            "locked": int(analog_locked and lock_cycles >= LOCK_CYCLES)}
+
+
+def transistor_cycles(env, folder, logic, straps, preset, step):
+    """Ten reference cycles on transistors alone, started in lock (codes, vctl and C1 at the
+    lock point, the reference's first edge on fb's), with a phase step at CYCLES_STEP: the count
+    over the ten cycles and the share of the step corrected by their end. Returns the figures."""
+    vdd = float(env["SIGNOFF_VDD"])
+    t_ref, first_period = start_runs(env, folder, set(), logic, straps, preset, "cycles")
+    tstop = t_ref + first_period + (CYCLES - 1) / FREF + 0.3 / FREF
+    print(f"loop: {CYCLES} reference cycles on transistors, {step * 1e9:.2f} ns step at cycle {CYCLES_STEP}", flush=True)
+    t, data, ref_edges, fb_edges, steps, t_run = run_loop(
+        loop_deck(env, set(), logic, straps, preset, t_ref, tstop, step=step, first_period=first_period,
+                  step_cycle=CYCLES_STEP, stop_on_lock=False), folder, "cycles", vdd)
+    figures = cycle_figures(ref_edges, fb_edges, step)
+
+    # Average the supply power over the ten cycles
+    window = (t >= ref_edges[0]) & (t <= ref_edges[CYCLES])
+    tw, iw = t[window], data["i(vsup)"][window]
+    figures["power_mw"] = -vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0]) * 1e3
+    vctl_at = np.interp(ref_edges[:CYCLES + 1], t, data["v(xpll.vctl)"])
+    vc1_at = np.interp(ref_edges[:CYCLES + 1], t, data["v(xpll.xlpf.nz)"])
+    figures.update({"vctl_start_v": vctl_at[0], "vctl_end_v": vctl_at[-1], "steps": steps, "run_s": t_run,
+                    "first_fb_period_ns": first_period * 1e9})
+    state = {"errors": figures["errors"][CYCLES_STEP:], "ref_edges": ref_edges[CYCLES_STEP:CYCLES + 1],
+             "vctl0": vctl_at[CYCLES_STEP], "vc1_0": vc1_at[CYCLES_STEP]}
+    with open(folder / "cycles.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "vctl_v"])
+        for k, (edge, error, v) in enumerate(zip(ref_edges, figures.pop("errors"), vctl_at)):
+            writer.writerow([k, f"{edge * 1e9:.4f}", "" if math.isnan(error) else f"{error * 1e12:.2f}", f"{v:.5f}"])
+    return figures, state
+
+
+def cycle_figures(ref_edges, fb_edges, step):
+    """The ten-cycle run's judgement: one fb edge for each of the CYCLES reference cycles from
+    the first reference edge, a phase error within 0.5 ns before the step, the step seen at
+    CYCLES_STEP, and the share of it corrected by the last cycle, positive when the loop moves
+    fb toward the reference."""
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if len(ref_edges) < CYCLES + 1:
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges in the ten-cycle run; {CYCLES + 1} needed")
+    if step == 0 or not math.isfinite(step):
+        raise measure.MeasureError("the phase step is zero or not finite")
+    edges = ref_edges[:CYCLES + 1]
+    half = 0.5 / FREF
+    ref_count = int(np.sum((ref_edges >= edges[0] - half) & (ref_edges < edges[-1] - half)))
+    fb_count = int(np.sum((fb_edges >= edges[0] - half) & (fb_edges < edges[-1] - half)))
+    errors = measure.phase_errors(edges, fb_edges, 1 / FREF)
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a reference edge without a feedback edge within half a period in the ten-cycle run")
+    rise = errors[CYCLES_STEP] - errors[CYCLES_STEP - 1]
+    if not abs(rise - step) < 0.1e-9:
+        raise measure.MeasureError(f"the ten-cycle run's step cycle rises by {rise * 1e9:.3f} ns, not the preset {step * 1e9:.2f} ns")
+    correction = 100 * (errors[CYCLES_STEP] - errors[CYCLES]) / step
+    in_lock = bool(np.all(np.abs(errors[:CYCLES_STEP]) < 0.5e-9))
+    return {"ref_count": ref_count, "fb_count": fb_count, "phase_error_start_ps": errors[0] * 1e12,
+            "phase_error_step_ps": errors[CYCLES_STEP] * 1e12, "phase_error_end_ps": errors[CYCLES] * 1e12,
+            "correction_pct": correction, "started_in_lock": int(in_lock),
+            "locked": int(ref_count == fb_count == CYCLES and in_lock and correction > 0), "errors": errors}
+
+
+# --- main
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop bench")
+    parser.add_argument("--whole", action="store_true",
+                        help="design only: one run of the whole transistor loop in place of the two-run form")
+    parser.add_argument("--behavioural", default="", help="design only, with --whole: cells to swap for behavioural stand-ins")
+    parser.add_argument("--n", type=int, default=13)
+    parser.add_argument("--tstop", type=float, default=1.8e-6)
+    parser.add_argument("--trim", type=int, default=16)
+    parser.add_argument("--step", type=float, default=PHASE_STEP, help="phase step of the reference, s")
+    parser.add_argument("--ref-stop", type=int, default=0,
+                        help="design only, with --whole: stop the reference after this many cycles (watchdog run)")
+    args = parser.parse_args()
+    behavioural = {name for name in args.behavioural.split(",") if name}
+    if behavioural - set(BLOCKS):
+        raise SystemExit(f"unknown cells: {behavioural - set(BLOCKS)}")
+    if (behavioural or args.ref_stop) and not args.whole:
+        raise SystemExit("--behavioural and --ref-stop go with --whole")
+    start = time.time()
+    env = ngrun.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+
+    # Measure every block at this corner, as the model bench does
+    print("loop: block measurements (model bench)", flush=True)
+    found = blocks.measure_blocks(env, folder, log=lambda text: print(text, flush=True))
+    found["corner"] = env["SIGNOFF_CORNER"]
+    files = model.write_model_files(found, folder)
+    point = found["points"][args.n]
+    t_blocks = time.time() - start
+
+    # Refine the lock point on transistors in the band that the search would choose
+    print(f"loop: lock point in band {point['band']} from {point['vctl']:.4f} V", flush=True)
+    preset = lock_point(env, folder, behavioural, args.n, point["band"], point["vctl"])
+    t_osc = time.time() - start - t_blocks
+
+    # Fit the model's ring to the held point: the ramp table is good to about 0.5 %, and an
+    # offset at the preset would act as a frequency step on top of the phase step.
+    ring_scale = preset["flock"] / blocks.table_frequency(found["grid"], found["table"][preset["band"]], preset["vlock"])
+
+    # Build the logic for co-simulation
+    so_path = cosim.build(folder)
+    straps = logic_straps(preset["band"], args.n, args.trim)
+    logic = cosim.lines(so_path, logic_nodes(), straps, vdd=float(env["SIGNOFF_VDD"]), netlist=env["SIGNOFF_NETLIST"],
+                        hold=preset_codes(preset["band"], straps), hold_until=T_RELEASE)
 
     print(f"band = {preset['band']}")
     print(f"vctl_table_v = {point['vctl']:.4f}")
@@ -494,53 +622,69 @@ def main():
     print(f"f_lock_mhz = {preset['flock'] / 1e6:.2f}")
     print(f"s_lock_per_v = {preset['s_lock']:.4f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.2f}")
-    print(f"first_fb_period_ns = {first_period * 1e9:.3f}")
-    print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
-    print(f"phase_error_step_ps = {errors[STEP_CYCLE] * 1e12:.1f}")
-    print(f"vctl_step_v = {vctl_at[STEP_CYCLE]:.5f}")
-    print(f"vc1_step_v = {vc1_at[STEP_CYCLE]:.5f}")
-    print(f"iu_start_v = {iu_at[0]:.4f}")
-    print(f"iu_step_v = {iu_at[STEP_CYCLE]:.4f}")
-    print(f"iu_end_v = {iu_at[-1]:.4f}")
-    print(f"phase_error_ps = {details['final_s'] * 1e12:.2f}")
-    print(f"phase_drift_ps = {details['drift_s'] * 1e12:.2f}")
-    print(f"fb_count = {details['fb_count']}")
-    print(f"ref_count = {details['ref_count']}")
-    settled = settle_time(ref_edges, fb_edges)
-    if math.isfinite(settled):
-        print(f"settled_us = {settled * 1e6:.3f}")
-    else:
-        print("the last 10 cycles fail the lock test: no settling time")
-    print(f"pherr_last_cycle = {pherr_last}")
-    print(f"pre_rose = {int(pre_rose)}")
-    print(f"band_held = {int(band_held)}")
-    print(f"logic_lock_cycles = {lock_cycles}")
-    print(f"lock_rise_us = {rise * 1e6:.3f}" if math.isfinite(rise) else "lock_rise_us = -1")
-    print(f"analog_locked = {int(analog_locked)}")
-    print(f"steps = {steps:.0f}")
-    print(f"power_mw = {power * 1e3:.3f}")
     print(f"model_ring_scale = {ring_scale:.5f}")
-    print(f"model_lock_us = {model_figures['lock_us']:.3f}")
-    print(f"step_error_pct = {step_pct:.2f}")
-    print(f"locked = {1 if locked else 0}")
+
+    if args.whole:
+        # Run the whole loop on transistors (or with the named stand-ins) in one run
+        settle = settling_run(env, folder, behavioural, logic, straps, preset, files, ring_scale, args)
+        if args.ref_stop:
+            return ref_loss_report(*settle["ref_loss"], args, float(env["SIGNOFF_VDD"]), start)
+        print("form = whole: one run of the loop on transistors")
+        print_figures("", settle)
+        print(f"runtime_s = {time.time() - start:.0f}")
+        return 0
+
+    # Settle on behavioural ring, buffers and divider fitted at this corner, with the logic
+    stand = stand_ins(found, preset, args.n)
+    print(f"stand_in_ring = {stand['ring']}")
+    settle = settling_run(env, folder, stand, logic, straps, preset, files, ring_scale, args)
+
+    # Run ten reference cycles on transistors alone, started in lock
+    cycles, state = transistor_cycles(env, folder, logic, straps, preset, args.step)
+
+    # Compare the loop model with the ten cycles from their state at the step
+    print("loop: loop model from the ten-cycle run's state at its step", flush=True)
+    cycles["step_error_pct"], _ = model_comparison(folder, files, ring_scale, preset, straps, tag="cycles", **state)
+
+    print("form = two runs: settling run (ring, buffers and divider behavioural, fitted at this corner) "
+          "and ten reference cycles on transistors alone")
+    # The settling run's supply power is not the IP's: its ring, buffers and divider are stand-ins
+    settle.pop("power_mw")
+    print_figures("settle_", settle)
+    print_figures("cycles_", cycles)
+    print(f"step_error_pct = {cycles['step_error_pct']:.2f}")
+    print(f"power_mw = {cycles['power_mw']:.3f}")
+    print(f"locked = {int(settle['locked'] and cycles['locked'])}")
     print(f"blocks_s = {t_blocks:.0f}")
     print(f"oscillator_s = {t_osc:.0f}")
-    print(f"loop_run_s = {t_loop:.0f}")
     print(f"runtime_s = {time.time() - start:.0f}")
-    if not abs(errors[STEP_CYCLE] - errors[STEP_CYCLE - 1] - args.step) < 0.1e-9:
-        print(f"the step cycle's phase error does not rise by the preset {args.step * 1e9:.2f} ns", file=sys.stderr)
-        return 1
     return 0
 
 
-def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edges, vctl0, vc1_0):
+def print_figures(prefix, figures):
+    """One line a figure, named with the run's prefix."""
+    for name, value in figures.items():
+        if not math.isfinite(float(value)):
+            print(f"{prefix}{name}: no value")
+        elif name in INTEGERS:
+            print(f"{prefix}{name} = {int(value)}")
+        else:
+            print(f"{prefix}{name} = {float(value):.6g}")
+
+
+# Figures printed as integers
+INTEGERS = {"fb_count", "ref_count", "pherr_last_cycle", "pre_rose", "band_held", "logic_lock_cycles",
+            "analog_locked", "steps", "locked", "started_in_lock"}
+
+
+def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edges, vctl0, vc1_0, tag="step"):
     """Run the loop model from the transistor loop's state at the phase step (errors and
     ref_edges from the step cycle on, vctl and C1's plate at the step); write both trajectories
     and return step_error_pct over the transistor run's cycles."""
     params, bands = files
     compiled = loop_model.compile(folder)
     tstop = MODEL_STEP_EDGE + (ref_edges[-1] - ref_edges[0]) + 3 / FREF
-    result = loop_model.run(compiled, folder, params, bands, name="model_step", n=straps["n"], cfg_mode=CFG_MODE,
+    result = loop_model.run(compiled, folder, params, bands, name=f"model_{tag}", n=straps["n"], cfg_mode=CFG_MODE,
                             cfg_band=preset["band"], cfg_trim=straps["trim"], vctl0=f"{vctl0:.6f}", vc1_0=f"{vc1_0:.6f}",
                             phase0=f"{errors[0]:.6e}", tstop=f"{tstop:.6e}", ring_scale=f"{ring_scale:.6f}")
     if result["failures"]:
@@ -550,7 +694,7 @@ def model_comparison(folder, files, ring_scale, preset, straps, errors, ref_edge
     # Compare every cycle but the last, whose fb edge may fall after the run's end
     transistor = errors[:-1]
     pct = step_error_pct(transistor, model, errors[0])
-    with open(folder / "step_response.csv", "w", newline="") as handle:
+    with open(folder / f"{tag}_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "t_ref_ns", "transistor_ps", "model_ps", "difference_ps"])
         for k, (edge, a, b) in enumerate(zip(ref_edges, transistor, model)):
@@ -600,6 +744,10 @@ PHASE_STEP = 0.5e-9
 # in the start's offset: the code pins dip for about 0.35 ns until the straps load, and the
 # pump's iu line then takes microseconds to recover.
 STEP_CYCLE = 25
+
+# The ten-cycle run on transistors: its length in reference cycles and its step cycle
+CYCLES = 10
+CYCLES_STEP = 2
 
 if __name__ == "__main__":
     try:

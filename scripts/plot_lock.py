@@ -38,10 +38,27 @@ def main(source, out, run):
 
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), sharex=True, dpi=90,
                                               gridspec_kw={"height_ratios": [3, 2, 1]})
-    top.plot(t, [e / 1e3 for e in loop["phase_error_ps"]], ".-", ms=2, lw=0.8, label="transistors (schematic)")
+    top.plot(t, [e / 1e3 for e in loop["phase_error_ps"]], ".-", ms=2, lw=0.8,
+             label="settling run (ring, buffers, divider behavioural)")
     if model:
         top.plot([x / 1e3 for x in model["t_ref_ns"]], [e / 1e3 for e in model["model_ps"]], "--", lw=0.9,
                  color="tab:green", label="loop model, from the state at the step")
+
+    # Overlay the ten transistor cycles, their step cycle on the settling run's
+    cycles_path = Path(source).with_name("cycles.csv")
+    if model and cycles_path.is_file():
+        cycles = read(cycles_path, ["t_ref_ns", "phase_error_ps"])
+        errors = cycles["phase_error_ps"]
+        jumps = [b - a for a, b in zip(errors[:-1], errors[1:])]
+        at = jumps.index(max(jumps)) + 1
+        shift = model["t_ref_ns"][0] - cycles["t_ref_ns"][at]
+        top.plot([(x + shift) / 1e3 for x in cycles["t_ref_ns"]], [e / 1e3 for e in errors], "s", ms=3,
+                 mfc="none", color="tab:red", label="ten cycles on transistors (ring extracted), step aligned")
+        response_path = Path(source).with_name("cycles_response.csv")
+        if response_path.is_file():
+            response = read(response_path, ["t_ref_ns", "model_ps"])
+            top.plot([(x + shift) / 1e3 for x in response["t_ref_ns"]], [e / 1e3 for e in response["model_ps"]], ":",
+                     lw=1.2, color="tab:red", label="loop model, from the ten cycles' state at their step")
     top.axhline(0, color="grey", lw=0.5)
     top.set_ylabel("fb - ref (ns)")
     top.legend(fontsize=7, loc="upper right")

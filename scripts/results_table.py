@@ -12,8 +12,12 @@ CONFIGS = ["pll", "ring"]
 
 # Benches whose figures come from the loop model and the budget
 MODEL_BENCHES = {"model"}
-SOURCES = {"loop.step_error_pct": "model against schematic", "logic.failures": "logic around the model",
-           "logic.unknown_outputs": "logic in Icarus"}
+# The loop bench's two-run form: the settling run has a behavioural ring, buffers and divider
+SOURCES = {"loop.step_error_pct": "model against the settling run (ring, buffers and divider behavioural)",
+           "loop.locked": "settling run and ten transistor cycles", "loop.power_mw": "ten transistor cycles",
+           "logic.failures": "logic around the model", "logic.unknown_outputs": "logic in Icarus"}
+# Figures that no drawn cell enters
+UNDRAWN = {"loop.step_error_pct", "logic.failures", "logic.unknown_outputs"}
 
 
 def pending_rows(path, config):
@@ -61,7 +65,7 @@ def source_of(spec, bench, netlist, drawn):
     bench whose other cells are schematics."""
     source = SOURCES.get(spec["figure"], "model" if bench in MODEL_BENCHES else netlist)
     cells = drawn.get(bench, [])
-    if cells and netlist == "schematic":
+    if cells and netlist == "schematic" and spec["figure"] not in UNDRAWN:
         source += f", {' and '.join(cells)} extracted"
     return source
 
@@ -110,10 +114,14 @@ def rows_of(config, run_root):
 # Loop bench figures for the README's corner table
 LOOP_CORNERS = [("tt", "tt, 1.8 V, 27 C"), ("ss", "ss, 1.71 V, 125 C"), ("ff", "ff, 1.89 V, -40 C")]
 LOOP_COLUMNS = [("band", "band", "{:.0f}"), ("vctl_lock_v", "vctl at lock (V)", "{:.3f}"),
-                ("kvco_mhz_per_v", "Kvco (MHz/V)", "{:.0f}"), ("phase_error_step_ps", "phase error after the step (ps)", "{:.0f}"),
-                ("phase_error_ps", "final phase error (ps)", "{:.1f}"), ("settled_us", "settled (us)", "{:.2f}"),
-                ("lock_rise_us", "logic lock rose (us)", "{:.2f}"), ("locked", "locked", "{:.0f}"),
-                ("power_mw", "power (mW)", "{:.2f}"), ("step_error_pct", "model against transistors (%)", "{:.1f}"),
+                ("kvco_mhz_per_v", "Kvco (MHz/V)", "{:.0f}"),
+                ("settle_phase_error_ps", "settling run: final phase error (ps)", "{:.1f}"),
+                ("settle_settled_us", "settling run: settled (us)", "{:.2f}"),
+                ("settle_lock_rise_us", "settling run: logic lock rose (us)", "{:.2f}"),
+                ("step_error_pct", "settling run: model against it (%)", "{:.1f}"),
+                ("cycles_fb_count", "ten cycles: fb count", "{:.0f}"),
+                ("cycles_correction_pct", "ten cycles: step corrected (%)", "{:.1f}"),
+                ("power_mw", "ten cycles: power (mW)", "{:.2f}"), ("locked", "locked", "{:.0f}"),
                 ("runtime_s", "bench time (s)", "{:.0f}")]
 
 

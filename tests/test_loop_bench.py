@@ -237,3 +237,96 @@ def test_loop_deck_carries_the_step_and_the_time_step():
     tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
     assert float(tran.split()[1]) == pytest.approx(1 / 650e6 / 50, rel=1e-3)
     assert "v(b0)=1.800" in deck and "v(b1)=0.000" in deck and "v(en)=1.800" in deck
+
+
+# ten-cycle run on transistors
+
+def ten_cycles(step, corrected, offset=5e-12, extra_fb=False, missing=None):
+    """Reference and fb edges of a ten-cycle run: fb on the reference (plus offset) before the
+    step at CYCLES_STEP, then the step's error shrinking linearly to (1 - corrected) of it."""
+    ref = 40e-9 + np.arange(loop.CYCLES + 1) * PERIOD
+    ref[loop.CYCLES_STEP:] -= step
+    error = np.full(len(ref), offset)
+    after = np.arange(len(ref)) - loop.CYCLES_STEP
+    span = loop.CYCLES - loop.CYCLES_STEP
+    error[loop.CYCLES_STEP:] += step * (1 - corrected * after[loop.CYCLES_STEP:] / span)
+    fb = ref + error
+    if extra_fb:
+        fb = np.sort(np.append(fb, ref[5] + 0.4 * PERIOD))
+    if missing is not None:
+        fb = np.delete(fb, missing)
+    return ref, fb
+
+
+def test_cycles_known_correction():
+    ref, fb = ten_cycles(0.5e-9, 0.4)
+    figures = loop.cycle_figures(ref, fb, 0.5e-9)
+    assert figures["correction_pct"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["phase_error_step_ps"] == pytest.approx(505.0, rel=1e-6)
+    assert figures["phase_error_end_ps"] == pytest.approx(305.0, rel=1e-6)
+    assert figures["ref_count"] == figures["fb_count"] == loop.CYCLES
+    assert figures["locked"] == 1
+
+
+def test_cycles_factor_of_two_and_wrong_sign():
+    ref, fb = ten_cycles(0.5e-9, 0.8)
+    assert loop.cycle_figures(ref, fb, 0.5e-9)["correction_pct"] == pytest.approx(80.0, rel=1e-6)
+    print("a loop that pushes fb away from the reference: negative correction, not locked")
+    ref, fb = ten_cycles(0.5e-9, -0.3)
+    figures = loop.cycle_figures(ref, fb, 0.5e-9)
+    assert figures["correction_pct"] == pytest.approx(-30.0, rel=1e-6)
+    assert figures["locked"] == 0
+
+
+def test_cycles_negative_step():
+    ref, fb = ten_cycles(-0.5e-9, 0.25)
+    figures = loop.cycle_figures(ref, fb, -0.5e-9)
+    assert figures["correction_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["locked"] == 1
+    print("the step's sign given the wrong way round is refused")
+    with pytest.raises(MeasureError):
+        loop.cycle_figures(ref, fb, 0.5e-9)
+
+
+def test_cycles_wrong_count_or_start_out_of_lock():
+    ref, fb = ten_cycles(0.5e-9, 0.4, extra_fb=True)
+    figures = loop.cycle_figures(ref, fb, 0.5e-9)
+    assert figures["fb_count"] == loop.CYCLES + 1 and figures["locked"] == 0
+    ref, fb = ten_cycles(0.5e-9, 0.4, offset=0.6e-9)
+    assert loop.cycle_figures(ref, fb, 0.5e-9)["locked"] == 0
+
+
+def test_cycles_refuses_bad_input():
+    ref, fb = ten_cycles(0.5e-9, 0.4, missing=6)
+    with pytest.raises(MeasureError):
+        loop.cycle_figures(ref, fb, 0.5e-9)
+    ref, fb = ten_cycles(0.5e-9, 0.4)
+    with pytest.raises(MeasureError):
+        loop.cycle_figures(ref[:loop.CYCLES], fb, 0.5e-9)
+    with pytest.raises(MeasureError):
+        loop.cycle_figures(ref, fb, 0.0)
+
+
+# stand-ins of the settling run
+
+def test_stand_ins_fit_the_lock_point():
+    grid = [0.2, 0.4, 0.6, 0.8]
+    table = {0: [1000e6, 900e6, 800e6, 700e6], 5: [800e6, 720e6, 640e6, 560e6]}
+    preset = {"band": 5, "vlock": 0.6, "flock": 650e6, "s_lock": -0.55}
+    stand = loop.stand_ins({"grid": grid, "table": table}, preset, 13)
+    params = dict(word.split("=") for word in stand["ring"].split())
+    kc = float(params["kc"])
+    assert kc == pytest.approx((800 / 640 - 1) / 5, rel=1e-4)
+    print("the stand-in's frequency at the held band and vlock is the lock point's")
+    f = float(params["f0"]) / (1 + kc * 5) * math.exp(float(params["s"]) * (0.6 - float(params["vm"])))
+    assert f == pytest.approx(650e6, rel=1e-5)
+    assert float(params["s"]) == pytest.approx(-0.55)
+    assert stand["div"] == "n=13"
+
+
+def test_swap_names_the_stand_in_with_its_parameters():
+    text = "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring\nxcp a b cp"
+    out = loop.swap(text, {"ring": "f0=1e9 s=-0.5"}).splitlines()
+    assert out[0].endswith("ring_beh f0=1e9 s=-0.5")
+    assert out[1] == "xcp a b cp"
+    assert loop.swap(text, {"ring"}).splitlines()[0].endswith(" ring_beh")

@@ -1,8 +1,12 @@
-* Behavioural stand-ins for the PLL's leaf cells, used only to close the loop
-* before the transistor cells existed and to swap them in one at a time
-* (benches/loop.py --behavioural). They hold ideal sources, XSPICE gates and
-* B-sources, and are never part of the IP's netlist. Each subcircuit has the
-* ports of the cell it stands for, in the same order; its name ends in _beh.
+* Behavioural stand-ins for the PLL's leaf cells
+
+* They hold ideal sources, XSPICE gates and B-sources, and are never part of the IP's
+* netlist. The loop bench's settling run uses the ring, buffer and divider stand-ins, fitted
+* at its corner; benches/loop.py --whole --behavioural swaps any of them in. Each subcircuit
+* has the ports of the cell it stands for, in the same order; its name ends in _beh.
+
+* The ring's phase, in ring cycles, for the divider stand-in
+.global beh_phase
 
 .model beh_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dac dac_bridge(out_low=0 out_high=1.8 t_rise=30e-12 t_fall=30e-12)
@@ -25,6 +29,11 @@ Cx x 0 1e-9
 Cy y 0 1e-9
 * a short kick starts it from the symmetric point
 Ikick 0 x pulse(0 1e-9 0 10p 10p 100p 1)
+* Integrate w/2pi into beh_phase (ring cycles) from t = 0
+* An XSPICE counter on the buffer's edges would put fb on the time step's grid (30 ps).
+Bphase 0 beh_phase I = 1e-9*u(time-1e-15)*v(w)/6.283185307
+Cphase beh_phase 0 1e-9
+Rphase beh_phase 0 1e15
 B1p o1p vss V = vcm + va*tanh(2*v(x))
 B1n o1n vss V = vcm - va*tanh(2*v(x))
 B2p o2p vss V = vcm + va*tanh(2*v(y))
@@ -40,12 +49,17 @@ Cl1 out vss 20f
 Cl2 outd vss 20f
 .ends
 
-* Divider: XSPICE divide by the parameter n (its code pins and reset are not read).
-.subckt div_beh clk n0 n1 n2 n3 n4 rstb out vdd vss n=13 high=6
-aclk [clk] [dclk] beh_adc
-adiv dclk dout beh_fdiv
-.model beh_fdiv d_fdiv(div_factor={n} high_cycles={high} i_count={high} rise_delay=1e-12 fall_delay=1e-12)
-aout [dout] [out] beh_dac
+* Divider: fb low while rstb is low; from rstb's rise, fb rises each n ring cycles of
+* beh_phase (the first after n/2), with 50 % duty and 60 ps edges (10 to 90 %). Its clk and
+* code pins are not read.
+.subckt div_beh clk n0 n1 n2 n3 n4 rstb out vdd vss n=13
+* Track beh_phase in ph0 while rstb is low (1 ns lag), and hold it from rstb's rise
+Btrack 0 ph0 I = (v(beh_phase)-v(ph0))*(1-u(v(rstb,vss)-0.9))
+Cph0 ph0 0 1e-9
+Rph0 ph0 0 1e15
+Bo o0 vss V = u(v(rstb,vss)-0.9)*v(vdd,vss)*0.5*(1-tanh(150*sin(6.283185307*(v(beh_phase)-v(ph0))/n)))
+Ro o0 out 200
+Co out vss 20f
 .ends
 
 * PFD: two resettable flops, reset by their AND after 200 ps.

@@ -1124,72 +1124,98 @@ Run: `signoff sim signoff/pll.toml model --corner tt --out build/modelbench/tt` 
 
 ### Loop bench (`benches/loop.py`, bench loop)
 
-The loop bench runs the whole PLL on transistors at one corner with the control logic in
-co-simulation, starting from preset codes with a phase step, and compares the result with the
-loop model started from the same preset. It first calls the model bench's block measurements
-and writes the model's files, so the model and the transistor loop see the same corner.
+The loop bench shows the PLL reaching and holding lock at one corner with the control logic in
+co-simulation, and compares the result with the loop model. It takes the specification's
+two-run form, because one run of the whole loop on transistors took 54 to 87 minutes a corner
+with the extracted ring core (failure note LB-13):
+
+- the **settling run**: the whole loop with the logic, its ring, buffers and divider replaced by
+  behavioural stand-ins fitted at the corner, and the PFD, pump, filter, bias and arbiter on
+  transistors;
+- the **ten-cycle run**: ten reference cycles with every block on transistors and the ring
+  core extracted, started in lock, with a phase step in its third cycle.
+
+Each figure names its run by its prefix: `settle_` or `cycles_`. The row figures `locked`,
+`power_mw` and `step_error_pct` are described below.
+
+The bench first calls the model bench's block measurements and writes the model's files, so
+the model and both runs see the same corner.
 
 1. The block measurements give the band for N = 13 and its lock point. The lock point is then
-   refined on held oscillator runs (a secant on ln f until f is within 0.1 % of 650 MHz), and
-   Kvco is taken from ±20 mV around it.
+   refined on held oscillator runs on transistors (a secant on ln f until f is within 0.1 % of
+   650 MHz, each frequency read over 8 periods after the ring's first 100 ns), and the gain
+   s = d ln f / d vctl is taken from ±20 mV around it.
 2. pll_ctrl is compiled for d_cosim with the straps cfg_mode = enable + start +
    start_in_acquire, the chosen band, trim 16 and N = 13. Every code reaches the IP through a
    dac_bridge and one kit buffer on the bench supply `vddb`, so the IP's supply current is its
    own power.
-3. A short pre-run finds fb's first rising edge with the reference held low, and a second, with
-   the reference on from that edge, the divider's first period.
-4. The whole loop runs until 13 reference cycles after the logic's lock rises (not before cycle
-   80, at most 1.8 us). The reference's first rising edge comes with fb's first edge, and its
-   first cycle is stretched to the divider's first period, which after the divider's reset may
-   hold N + 1 ring cycles. From reference cycle 25 on every reference edge comes 0.5 ns
-   earlier, a phase step with the reference ahead.
-5. The loop model runs from the transistor loop's state at the step (phase error, vctl and C1's
-   plate, each at its own value), with its ring scaled to the held oscillator run
-   (`ring_scale`), and its per-cycle phase error is compared with the transistors' from the step
-   on.
+3. Each run holds the logic in reset and the divider with it for its first 100 ns, while the
+   ring starts. For each run, a short pre-run finds fb's first rising edge with the reference held low, and
+   a second, with the reference on from that edge, finds the divider's first period and the
+   reference driver's delay. The reference's schedule then starts one driver delay before fb's
+   first edge, so that ref's first edge meets fb's, and its first cycle is stretched to the
+   divider's first period.
+4. The settling run goes on until 13 reference cycles after the logic's lock rises (not
+   before cycle 80, at most 1.8 us). From reference cycle 25 on every reference edge comes
+   0.5 ns earlier, a phase step with the reference ahead. The loop model then runs from the
+   settling run's state at the step (phase error, vctl and C1's plate, each at its own value),
+   with its ring scaled to the held oscillator run (`ring_scale`).
+5. The ten-cycle run steps the reference 0.5 ns earlier from its cycle 2 on. The loop model then
+   runs from this run's state at its step, as in 4.
+
+The stand-ins are in `model/spice/behavioural.spice`, never in the IP's netlist:
+
+| stand-in | form | fitted to |
+|---|---|---|
+| ring | f = f0 / (1 + kc·band) · exp(s·(vctl − vm)), a quadrature oscillator | the lock point measured on transistors at the corner (f = N·fref at vm = vlock, s there) and the band table's step from band 0 to the held band at vlock |
+| buffers | ideal comparators with 200 Ω, 20 fF outputs | — |
+| divider | fb low in reset; from the reset's release, a rising edge every N ring cycles of the ring's integrated phase, 60 ps edges | N |
 
 | item | preset | why |
 |---|---|---|
 | vctl and C1 | the refined lock point | the loop starts at its frequency |
 | ring | .ic kick on o1p/o1n | a symmetric two-stage ring may never start in a noiseless run |
 | PFD reset net | held low through the operating point | a flop that came out of the operating point set would pump until the other input's first edge |
-| code pins | .ic at the strap values, and held there by bench gates until 1 ns | d_cosim's outputs are unknown until the straps load; a dip of the N code would discharge the pump's sink gates, and the iu line would take microseconds to recover (failure note LB-7) |
+| code pins | .ic at the strap values, and held there by bench gates until 100 ns | d_cosim's outputs are unknown until the straps load; a dip of the N code would discharge the pump's sink gates, and the iu line would take microseconds to recover (failure note LB-7) |
 | reference | high at t = 0, falls at 0.1 ns | the logic loads its straps under reset on that falling edge, before any rising edge reaches the PFD |
-| rst_n | released at 1 ns | after the strap load |
-| divider reset | held until 1 ns | released with the code hold |
+| rst_n | released at 100 ns | after the strap load, once the ring's frequency has settled after its start (failure note LB-16) |
+| divider reset | held until 100 ns | released with the code hold |
 
 The step is 0.5 ns, below the phase flag's threshold at every corner (743 ps at ff), so the
-step fails no lock window. `locked` is 1 when the lock test passes over the last 10 reference cycles (equal counts,
-every abs(phase error) under 0.5 ns, under 20 ps of drift) and the logic's lock stayed high
-through them.
+step fails no lock window.
 
-| figure | meaning |
-|---|---|
-| band, vctl_lock_v, f_lock_mhz, kvco_mhz_per_v | band and refined lock point |
-| phase_error_start_ps, phase_error_step_ps | phase error of the first cycle and of the step cycle |
-| phase_error_ps, phase_drift_ps, settled_us | the lock test's figures |
-| pherr_last_cycle | last reference cycle with pherr high (-1: never) |
-| pre_rose, band_held | DR-7: pre never rises after the first reference edge, the band pins hold the preset |
-| lock_rise_us, logic_lock_cycles | when the logic's lock last rose; cycles held at the end |
-| locked | the row's figure |
-| power_mw | IP supply power over the last 10 reference cycles |
-| step_error_pct | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
+`locked` is 1 when both runs pass:
 
-| corner (schematic; step_error_pct compares the model with it) | band | vctl at lock | Kvco | phase error at the step, final | settled | logic's lock | power | step_error_pct | locked | bench time |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0.626 V | -389 MHz/V | 549 ps, -14.4 ps | 1.01 us | rose 1.057 us | 6.41 mW | 18.60 | 1 | 1282 s |
-| ss | 2 | 0.614 V | -386 MHz/V | 631 ps, -19.2 ps | 1.06 us | rose 1.055 us | 4.72 mW | 43.55 | 1 | 1108 s |
-| ff | 9 | 0.664 V | -374 MHz/V | 529 ps, -9.5 ps | 1.49 us | rose 1.064 us | 8.93 mW | 14.22 | 1 | 2000 s |
+- settling run: the lock test passes over its last 10 reference cycles (equal counts, every
+  abs(phase error) under 0.5 ns, under 20 ps of drift), and the logic's lock stayed high
+  through them;
+- ten-cycle run: one fb edge for each of the ten reference cycles, abs(phase error) under
+  0.5 ns before the step, and a correction of the right sign (the share of the step taken
+  back by cycle 10 is positive).
 
-The figures are those of the loop bench in `.ci/run` on a clean clone of commit fb663d8 (0.5 ns
-step at cycle 25, the run ended 13 cycles after the logic's lock and not before cycle 80). At
-every corner pre never rose, the band pins held their preset and pherr never rose. model_match
-is met at tt and ff and missed at ss (failure notes LB-4, LB-7 to LB-9).
+| figure | run | meaning |
+|---|---|---|
+| band, vctl_lock_v, f_lock_mhz, s_lock_per_v, kvco_mhz_per_v | held oscillator runs | band and refined lock point |
+| stand_in_ring | — | the ring stand-in's parameters |
+| settle_phase_error_ps, settle_phase_drift_ps, settle_settled_us | settling | the lock test's figures |
+| settle_pherr_last_cycle | settling | last reference cycle with pherr high (-1: never) |
+| settle_pre_rose, settle_band_held | settling | DR-7: pre never rises after the first reference edge, the band pins hold the preset |
+| settle_lock_rise_us, settle_logic_lock_cycles | settling | when the logic's lock last rose; cycles held at the end |
+| settle_step_error_pct | settling | largest model minus settling-run phase error from the step on, in % of the step cycle's error |
+| cycles_fb_count, cycles_ref_count | ten-cycle | fb and reference edges over the ten cycles |
+| cycles_correction_pct | ten-cycle | share of the step taken back between cycle 2 and cycle 10 |
+| cycles_started_in_lock | ten-cycle | abs(phase error) under 0.5 ns in cycles 0 and 1 |
+| locked | both | the figure of rows lock_tt and lock |
+| power_mw | ten-cycle | IP supply power over the ten cycles (row power) |
+| step_error_pct | ten-cycle | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
 
-`benches/loop.py --ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
-`--behavioural ring,div,...` swaps cells for the stand-ins of model/spice/behavioural.spice.
-`scripts/plot_lock.py` draws doc/img/lock_tt.png from a run's phase_error.csv and
-step_response.csv.
+LOOP_RESULTS
+
+`benches/loop.py --whole` runs the whole loop on transistors in one run, in place of the two
+runs; with it, `--ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
+`--behavioural ring,div,...` swaps cells for the stand-ins. `scripts/plot_lock.py` draws
+doc/img/lock_tt.png from a run's phase_error.csv, step_response.csv, cycles.csv and
+cycles_response.csv.
 
 ### Pump bench (`benches/pump.py`, bench pump)
 

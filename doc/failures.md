@@ -644,6 +644,67 @@ benches/ring_noise.py must name it, or the points run fails.
   osc, div and model are 40, 80 and 40 minutes; the run time itself is not mended (pending row
   ci-time). No clean-clone run with these limits has been made.
 
+- **LB-13** (mended by the two-run form) Symptom: with the extracted ring core the loop bench
+  took 3543 / 3232 / 5212 s at tt / ss / ff in the clean-clone `.ci/run` of commit 8800a8a,
+  most of it in the 1.6 to 1.8 us run of the whole loop on transistors. Cause: the extracted
+  core has many more nodes than the schematic with its wire estimates, and the run needs at
+  least 80 reference cycles at a time step of 1/50 of the ring's period. Fix: the
+  specification's two-run form, as a whole-loop run takes over 30 minutes a corner: a settling
+  run with the ring, buffers and divider behavioural and fitted at the corner, and ten
+  reference cycles on transistors alone, started in lock. Run: `signoff sim signoff/pll.toml
+  loop --corner tt` took 721 s in all (settling run 297 s, ten-cycle run 103 s, block
+  measurements 218 s).
+- **LB-14** Symptom: in the first settling run the phase error sat at 126.7 ps for ten cycles,
+  then jumped to 90.7 ps, and fb's period read exactly 20.000 ns for many cycles while the
+  stand-in ring's period moved. Cause: the divider stand-in was an XSPICE counter behind an
+  adc_bridge, which sees the clock's edge only at the next analog time point; the time steps
+  (30.8 ps) restart at each reference breakpoint, so fb's edges sat on a grid locked to the
+  reference. Fix: the divider stand-in takes its edges from the ring stand-in's integrated
+  phase (a global node `beh_phase`), with no digital event in the path; fb's period then
+  follows the ring to under 1 ps. Runs: the settling run's deck rerun with the ring's and
+  fb's nodes saved (scratch), then `signoff sim signoff/pll.toml loop --corner tt`.
+- **LB-15** Symptom: the ten-cycle run's phase error started at -117 ps (tt), though the
+  reference's schedule starts on fb's first edge. Cause: the schedule put the reference
+  source's edge on fb's edge, and the two kit inverters that drive ref delay it by 117 ps; the
+  whole-loop runs started with the same offset and were still pulling it in at the step (the
+  80 ps and slow drift of LB-11). Fix: the first-period run also reads ref's first edge, and
+  the schedule starts one driver delay earlier. The settling run then started at -1.1 ps and
+  the ten-cycle run at -3.9 ps. Run: `signoff sim signoff/pll.toml loop --corner tt`, before
+  and after.
+
+- **LB-16** Symptom: the ten-cycle run took back only 35 % of the 0.5 ns step at ss (64 % at
+  tt, 72 % at ff) where the settling run, with the same PFD, pump and filter, took back about
+  80 %; in the first cycle after the step the phase error at ss even grew by 5 ps, and before
+  the step fb drifted early by 4 to 8 ps a cycle. Cause: the extracted ring core's frequency
+  falls by 0.2 % over about 80 ns after its start (650.06 MHz at 10 ns, 648.73 MHz from 80 ns,
+  ss, 125 C), while the lock point was measured 10 to 30 ns after the start and the ten-cycle
+  run began 6 to 15 ns after it. A vctl step of -5 mV at 150 ns moved the frequency by the
+  static gain within 2 ns, so the ring's tuning has no lag: only its start is slow. Fix: the
+  loop bench measures lock points from 100 ns after the start, and each run holds the logic in
+  reset and the divider with it for 100 ns. Runs: a scratch oscillator deck of the extracted
+  core at ss with the vctl step, then `signoff sim signoff/pll.toml loop --corner tt` and ss.
+  The osc bench's staircase runs start the same way, so their levels within about 80 ns of
+  the start may read up to 0.2 % high; the osc bench is not changed yet (pending item
+  osc-ring-start).
+
+- **LB-17** Symptom: with the 100 ns start of LB-16 the settling run at ss never locked: the
+  divider's first period read 22.27 ns and the phase error at the step 1660 ps. Cause: the
+  divider stand-in read no reset, so fb ran from t = 0 while the reference was held low, and
+  the PFD's dn stayed high from fb's first edge to the reference's first edge, 80 ns later,
+  pulling vctl far from the lock point. Fix: the divider stand-in holds fb low while rstb is
+  low and counts from rstb's rise. Runs: `signoff sim signoff/pll.toml loop --corner ss`,
+  before and after; a scratch deck of the two stand-ins checked fb's first edge 9 ns after
+  the release and its periods to 0.01 ps.
+
+- **LB-18** Symptom: with the 100 ns start the ten-cycle run at tt failed: the phase error at
+  its step cycle rose by 1.16 ns, not 0.5 ns, and fb's periods read 21.15, 20.66, 20.32 ns
+  after the release. Cause: the transistor divider's output rises 0.95 ns after it leaves
+  reset, and the bench took the next fb edge as the reference's first, so the PFD's dn stayed
+  high from that early edge for a whole period and slowed the ring. At ss the early edge came
+  1.09 ns after the release and was taken, and the run was right. Fix: the reference's first
+  edge goes on fb's first edge after the release, however early. Run: `signoff sim
+  signoff/pll.toml loop --corner tt`, before and after.
+
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
 - **PB-1** Symptom: fb moved by up to 10 ps from cycle to cycle (standard deviation 3.8 ps at a
