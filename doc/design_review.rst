@@ -10,7 +10,7 @@ was reviewed the same way (R3-1 to R3-7). The plan was fixed after each round, a
 the specification was eased. Every finding has a test or run in the project, and its result
 names the run that made it. Figures come from the schematic (transistors with junction areas)
 unless they are marked model or extracted. Runs before the ring core was drawn carried 23 fF of
-estimated wire load on each ring output. Only the ring core is drawn, and since commit 858654b
+estimated wire load on each ring output. Only the ring core is drawn, and since commit 7870eb5
 every bench that uses the ring simulates its extracted core. A finding that is still open says
 so and names what it waits for. Severity is high where a binding row or lock would fail, medium where a row is at risk or a
 figure would be wrong, and minor otherwise.
@@ -133,15 +133,18 @@ figure would be wrong, and minor otherwise.
        trim from the presets, lock windows armed at once.
      - Loop bench with the logic in co-simulation. Logic bench acquire_n10_late,
        acquire_n16_early. Co-simulation tests.
-     - Loop bench (schematic, 0.5 ns step at cycle 25, ``.ci/run`` on a clean clone of commit
-       fb663d8): at tt, ss and ff pre never rose and the band pins held the preset. The logic's
-       lock rose at 1.057 / 1.055 / 1.064 us (tt / ss / ff) and held to the end, locked = 1 at
-       every corner, bench time 1282 / 1108 / 2000 s. The preset codes are held through the
-       co-simulation's start and the reference's first period matches the divider's (failure
-       notes LB-7, LB-8). Logic bench (model): lock at 2.13 and 1.81 us, pre never high, band
-       held. Co-simulation: 18 passed (``python3 -m pytest -q tests/test_cosim.py``). The model
-       starts from the transistor loop's state at the step, and model_match reads 18.60 % (tt),
-       43.55 % (ss) and 14.22 % (ff), missed at ss (failure note LB-4). **Open**: model_match at ss.
+     - Loop bench in the two-run form (``signoff sim signoff/pll.toml loop --corner tt``, ss and ff
+       on commit 8352936): in the settling run (PFD, pump, filter, bias and arbiter on
+       transistors; ring, buffers and divider stand-ins fitted at the corner) pre never rose and
+       the band pins held the preset at tt, ss and ff; the logic's lock rose at 1.159 us at every
+       corner and held to the end. The ten cycles on transistors alone (ring core extracted)
+       counted 10 fb edges and took back 69.6 / 63.8 / 72.6 % of the 0.5 ns step (tt / ss / ff);
+       locked = 1 at every corner, bench time 995 / 1011 / 1328 s. The preset codes are held
+       through the co-simulation's start and the reference's first period matches the divider's
+       (failure notes LB-7, LB-8, LB-15 to LB-18). Logic bench (model): lock at 2.13 and 1.81 us,
+       pre never high, band held. Co-simulation: 18 passed (``python3 -m pytest -q
+       tests/test_cosim.py``). The model, started from the ten cycles' state at their step,
+       gives model_match 17.5 % (tt), 17.2 % (ss) and 16.2 % (ff), met.
    * - DR-8
      - A count sampled half a period from fb edges passes any loop within 3.1 %, so lock and the
        trim can start on a slipping loop, and a loss checked during acquire can send the first
@@ -232,9 +235,9 @@ figure would be wrong, and minor otherwise.
      - The core is drawn (``layout/ring.py``). ``signoff run signoff/ring.toml`` gives zero DRC
        errors in both decks, an LVS match of 64 devices and 11 ports, and row core_range_high met
        on the extracted core at 821.8 MHz (ss, 125 C, extracted). The layout fault
-       ring_switch_drain is caught by lvs. **Open**: ``signoff/pll.toml`` still simulates the
-       ring's schematic, so the osc, model and loop benches do not yet run on the extracted core
-       (pending row layout-configuration).
+       ring_switch_drain is caught by lvs. ``signoff/pll.toml`` gives the ring its layout key, so
+       the osc, div, buffer, model and loop benches simulate the extracted core (the loop's
+       settling run uses a ring stand-in fitted to it); results in the README's table.
    * - R3-1
      - With Iu = 1.75 uA and s about -0.6 /V the bandwidth is 3.22 MHz at N = 16, tt (3.17 ff,
        3.00 ss).

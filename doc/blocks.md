@@ -1209,7 +1209,20 @@ step fails no lock window.
 | power_mw | ten-cycle | IP supply power over the ten cycles (row power) |
 | step_error_pct | ten-cycle | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
 
-LOOP_RESULTS
+| corner | band | vctl at lock | Kvco | settling run: final phase error, settled, logic's lock rose, model against it | ten cycles: fb count, step taken back, power | step_error_pct (ten cycles) | locked | bench time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.516 V | -385 MHz/V | -12.8 ps, 1.09 us, 1.159 us, 6.3 % | 10, 69.6 %, 6.46 mW | 17.5 % | 1 | 995 s |
+| ss | 1 | 0.509 V | -378 MHz/V | -20.8 ps, 1.11 us, 1.159 us, 5.1 % | 10, 63.8 %, 4.75 mW | 17.2 % | 1 | 1011 s |
+| ff | 8 | 0.556 V | -366 MHz/V | -5.5 ps, 1.53 us, 1.159 us, 7.0 % | 10, 72.6 %, 9.02 mW | 16.2 % | 1 | 1328 s |
+
+The figures are those of `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff) on
+commit 8352936 (ring core extracted in the ten-cycle run; ring, buffers and divider
+stand-ins in the settling run), run two at a time on 8 cores. At every corner pre never rose
+in the settling run, the band pins held their preset and pherr never rose. The settling run
+agrees with the model within 5 to 7 %; the ten-cycle run takes back less of the step than the
+model (81 to 89 ps less by the seventh cycle after the step), so its model comparison sits at
+16 to 18 % (row model_match, at most 20 %): the difference lies in the transistor ring,
+buffers or divider, which the stand-ins replace. The whole-loop runs of the earlier form are in failure notes LB-10 to LB-13.
 
 `benches/loop.py --whole` runs the whole loop on transistors in one run, in place of the two
 runs; with it, `--ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and

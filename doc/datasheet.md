@@ -101,7 +101,7 @@ Rows not yet met and parts not yet built stay in this list until they are done.
 
 ![Ring tuning curves, extracted core](img/tuning_tt.png)
 
-![Lock transient on transistors at tt](img/lock_tt.png)
+![Lock transient at tt: settling run, ten transistor cycles and the loop model](img/lock_tt.png)
 
 ![Phase noise by source at tt (model)](img/phase_noise_tt.png)
 

@@ -512,7 +512,7 @@ benches/ring_noise.py must name it, or the points run fails.
   Run: `signoff sim signoff/pll.toml model --corner tt` on a copy with
   tests/faults/lpf_resistor_length.patch applied (before and after), then `.ci/run` (faults
   3 of 3 caught).
-- **MB-9** (bench) Symptom: in the CI run of commit 6537daf the fault lpf_resistor_length was not
+- **MB-9** (bench) Symptom: in a CI run of 2026-12-22 (its commit is not in the history) the fault lpf_resistor_length was not
   caught: with the planted fault the model bench exited 1 at tt with "the logic locked in band 4,
   not one of [5]" at N = 15, so sign-off read phase_margin there as unmeasured. Cause: a lock in a
   band that the search mirror does not allow raised an error, where a loop that never locks
@@ -621,7 +621,7 @@ benches/ring_noise.py must name it, or the points run fails.
   commit fb663d8 with the ring's schematic. Fix: the bench's limit is 120 minutes. The run time
   itself is not mended (pending row ci-time). Run: `signoff sim signoff/pll.toml loop --corner
   ff`, with tt, ss and four other benches running beside it.
-- **LB-11** (partly mended) Symptom: row model_match missed by more with the extracted ring core,
+- **LB-11** (mended within the row) Symptom: row model_match missed by more with the extracted ring core,
   26.6 % at tt and 53.9 % at ss, and the transistor loop always corrected less of the step than
   the model. Cause: the loop was still settling at the step, with C1's plate 0.86 mV (tt) and
   2.46 mV (ss) above vctl, and the model was started with both plates at vctl. That charge pulls
@@ -630,11 +630,14 @@ benches/ring_noise.py must name it, or the points run fails.
   Runs: the model comparison of the tt and ss loop runs repeated from their saved waveforms with
   C1's plate estimated from vctl's slope between pulses (26.6 -> 8.8 % at tt, 53.9 -> 24.0 % at
   ss, an estimate that overstated the plate's offset), then the loop bench in `.ci/run` on a
-  clean clone of commit 8800a8a with the plate read from the run: 19.6 % at tt (met) and 33.7 %
-  at ss. What is left: before the step the transistor loop sits at a phase error of about 80 ps
-  at tt that falls by only 2 ps a cycle, as if a small steady current reached vctl, which the
-  model does not carry. The idle pump's current at the lock point is not yet measured.
-- **LB-12** (open, run time) Symptom: the clean-clone `.ci/run` of commit 8800a8a failed after
+  clean clone of 2026-12-22 with the plate read from the run (the extracted core's first run; its commit is not in the history, and its changes were committed again as 7870eb5 to e1e72fa): 19.6 % at tt (met) and 33.7 %
+  at ss. The 80 ps of phase error before the step, which fell by only 2 ps a cycle, was the
+  reference driver's delay and the ring's slow start (LB-15, LB-16), not a current into vctl.
+  With those mended, in the two-run form, the model agrees with the settling run within 5 to
+  7 % and with the ten transistor cycles within 16 to 18 % at tt, ss and ff (`signoff sim
+  signoff/pll.toml loop`, commit 8352936); the transistor ring, buffers and divider still take
+  back less of the step than the model, for a cause not yet found.
+- **LB-12** (open, run time) Symptom: the clean-clone `.ci/run` of 2026-12-22 on the extracted core (see LB-11) failed after
   9268 s (507 core-minutes): osc reached its 20-minute limit at 5 of its 6 points, div its
   40-minute limit at every corner and model its 20-minute limit at ff, so their rows had no
   value, and the fault lpf_resistor_length could catch nothing because phase_margin already had
@@ -645,7 +648,7 @@ benches/ring_noise.py must name it, or the points run fails.
   ci-time). No clean-clone run with these limits has been made.
 
 - **LB-13** (mended by the two-run form) Symptom: with the extracted ring core the loop bench
-  took 3543 / 3232 / 5212 s at tt / ss / ff in the clean-clone `.ci/run` of commit 8800a8a,
+  took 3543 / 3232 / 5212 s at tt / ss / ff in the clean-clone `.ci/run` of LB-12,
   most of it in the 1.6 to 1.8 us run of the whole loop on transistors. Cause: the extracted
   core has many more nodes than the schematic with its wire estimates, and the run needs at
   least 80 reference cycles at a time step of 1/50 of the ring's period. Fix: the
