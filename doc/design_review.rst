@@ -199,10 +199,16 @@ figure would be wrong, and minor otherwise.
        (failure note P-9), the loop run ended on lock and the shorter noise run: ``.ci/run`` on a
        clean clone of commit fb663d8, 3171 s on 8 cores and 186 core-minutes in all (user and
        system time of every process CI waited for, faults included); the loop bench took 1282 /
-       1108 / 2000 s at tt / ss / ff and the three faults 630 s after the rows. The pump bench
-       takes 9 to 19 minutes a sample, so its 30 samples run outside CI (sweeps/pll.toml). The
-       200 core-minutes are met; the 30-minute aim and the plan's 6 minutes a loop corner are
-       missed. **Open**: CI's wall time, the pump bench in CI, and the two-core timing.
+       1108 / 2000 s at tt / ss / ff and the three faults 630 s after the rows. With the extracted
+       ring core a whole-loop run took 54 to 87 minutes a corner (failure notes LB-12, LB-13), so
+       the loop bench took the specification's two-run form: ``.ci/run`` on a clean clone of
+       commit 8352936, 2902 s on 8 cores and 213 core-minutes in all, faults included; the loop
+       bench took 1000 / 966 / 1305 s at tt / ss / ff, the divider bench 843 / 799 / 930 s, and
+       the three faults 723 s after the rows; the run of commit 32ccc78 took 2965 s and 215
+       core-minutes. The pump bench takes 9 to 19 minutes a sample, so
+       its 30 samples run outside CI (sweeps/pll.toml). The 30-minute aim, the 200 core-minutes
+       and the plan's 6 minutes a loop corner are missed. **Open**: CI's wall time and core time,
+       the pump bench in CI, and the two-core timing.
    * - DR-12
      - Band, trim, N and pre change on the reference's rising edge, where the pump pulses and the
        arbiter samples.

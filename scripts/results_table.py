@@ -12,12 +12,17 @@ CONFIGS = ["pll", "ring"]
 
 # Benches whose figures come from the loop model and the budget
 MODEL_BENCHES = {"model"}
-# The loop bench's two-run form: the settling run has a behavioural ring, buffers and divider
-SOURCES = {"loop.step_error_pct": "model against the settling run (ring, buffers and divider behavioural)",
+# The loop bench's two-run form: the settling run has a behavioural ring, buffers and divider;
+# the ten-cycle run is every block on transistors
+SOURCES = {"loop.step_error_pct": "model against ten transistor cycles",
            "loop.locked": "settling run and ten transistor cycles", "loop.power_mw": "ten transistor cycles",
-           "logic.failures": "logic around the model", "logic.unknown_outputs": "logic in Icarus"}
+           "logic.failures": "logic around the model", "logic.unknown_outputs": "logic in Icarus",
+           "flow.violations": "logic through the stock OpenROAD flow", "flow.setup_slack_ns": "logic through the stock OpenROAD flow",
+           "flow.hold_slack_ns": "logic through the stock OpenROAD flow"}
 # Figures that no drawn cell enters
-UNDRAWN = {"loop.step_error_pct", "logic.failures", "logic.unknown_outputs"}
+UNDRAWN = {"logic.failures", "logic.unknown_outputs", "flow.violations", "flow.setup_slack_ns", "flow.hold_slack_ns"}
+# signoff's name for a drawn cell's own netlist
+NETLISTS = {"layout": "extracted"}
 
 
 def pending_rows(path, config):
@@ -63,7 +68,7 @@ def drawn_in(settings):
 def source_of(spec, bench, netlist, drawn):
     """What a figure was simulated on: model, schematic or extracted, naming a drawn cell in a
     bench whose other cells are schematics."""
-    source = SOURCES.get(spec["figure"], "model" if bench in MODEL_BENCHES else netlist)
+    source = SOURCES.get(spec["figure"], "model" if bench in MODEL_BENCHES else NETLISTS.get(netlist, netlist))
     cells = drawn.get(bench, [])
     if cells and netlist == "schematic" and spec["figure"] not in UNDRAWN:
         source += f", {' and '.join(cells)} extracted"
@@ -118,9 +123,10 @@ LOOP_COLUMNS = [("band", "band", "{:.0f}"), ("vctl_lock_v", "vctl at lock (V)", 
                 ("settle_phase_error_ps", "settling run: final phase error (ps)", "{:.1f}"),
                 ("settle_settled_us", "settling run: settled (us)", "{:.2f}"),
                 ("settle_lock_rise_us", "settling run: logic lock rose (us)", "{:.2f}"),
-                ("step_error_pct", "settling run: model against it (%)", "{:.1f}"),
+                ("settle_step_error_pct", "settling run: model against it (%)", "{:.1f}"),
                 ("cycles_fb_count", "ten cycles: fb count", "{:.0f}"),
                 ("cycles_correction_pct", "ten cycles: step corrected (%)", "{:.1f}"),
+                ("step_error_pct", "ten cycles: model against them (%)", "{:.1f}"),
                 ("power_mw", "ten cycles: power (mW)", "{:.2f}"), ("locked", "locked", "{:.0f}"),
                 ("runtime_s", "bench time (s)", "{:.0f}")]
 

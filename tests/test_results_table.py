@@ -24,3 +24,15 @@ def test_source_names_the_extracted_cell():
     assert results_table.source_of({"figure": "model.jitter_ps"}, "model", "schematic", drawn) == "model, ring extracted"
     assert results_table.source_of({"figure": "core.fmax_mhz"}, "core", "extracted", drawn) == "extracted"
     assert results_table.source_of({"figure": "logic.failures"}, "logic", "schematic", drawn) == "logic around the model"
+
+
+def test_source_of_the_loop_flow_and_a_drawn_cell():
+    drawn = results_table.drawn_in({"cell": SETTINGS["cell"], "bench": SETTINGS["bench"] + [
+        {"name": "loop", "cell": ["ring", "bias"]}, {"name": "flow"}]})
+    print("the loop's model comparison is against the ten transistor cycles, whose ring is extracted")
+    assert (results_table.source_of({"figure": "loop.step_error_pct"}, "loop", "schematic", drawn)
+            == "model against ten transistor cycles, ring extracted")
+    assert results_table.source_of({"figure": "flow.setup_slack_ns"}, "flow", "configured", drawn) == \
+        "logic through the stock OpenROAD flow"
+    print("signoff names a drawn cell's own netlist 'layout'; the table says extracted")
+    assert results_table.source_of({"figure": "core.fmax_mhz"}, "core", "layout", drawn) == "extracted"
