@@ -368,6 +368,15 @@ def settle_time(t, v, final, band, start):
     return float(t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]) - start)
 
 
+def step_mean(v):
+    """Mean of each pair of neighbouring samples. The trapezoidal rule can ring on a current into a
+    capacitive node, flipping sign every time step; the pair mean cancels that and keeps the rest."""
+    v = np.asarray(v, float)
+    if v.ndim != 1 or len(v) < 2:
+        raise MeasureError("fewer than two samples")
+    return 0.5 * (v[1:] + v[:-1])
+
+
 def results(log, names):
     """Values printed as 'RESULT name value' by a control section; a missing one raises."""
     found = dict(re.findall(r"(?m)^RESULT (\S+) (\S+)", log))
@@ -854,7 +863,8 @@ def measure_bias(env, folder):
     t, iu, vmid = data["time"], data["i(viu)"], data["v(vmid)"]
     if iu[-1] <= 0:
         raise MeasureError("Iu does not flow at the end of the start-up run")
-    t_iu = settle_time(t, iu, iu[-1], 0.1 * iu[-1], T_EN)
+    t_mid, iu_mid = step_mean(t), step_mean(iu)
+    t_iu = settle_time(t_mid, iu_mid, iu_mid[-1], 0.1 * iu_mid[-1], T_EN)
     t_vmid = settle_time(t, vmid, vmid[-1], VMID_SETTLE_V, T_EN)
     return {"t_bias": max(t_iu, t_vmid), "t_iu": t_iu, "t_vmid": t_vmid, "vmid_startup": float(vmid[-1])}
 

@@ -39,10 +39,30 @@ XMsen d enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMsi pg d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ injector: pulls pg down (M1 on) until bnd rises; L = 1 limits the kick
 
 * outputs
-XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu source 1.5 uA: one unit finger of M1 (1/3 Iref); L = 2; saturated up to iu ~1.3 V
+XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu constant part 1.5 uA: one unit finger of M1 (1/3 Iref); L = 2; its start-up kick charges the pump's iu line
+XMiuc iu bnd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=4.98 ps=4.98 nf=1 $ takes back 1.3 uA, a copy of Iref (0.3 of the bnd diode), so Iu is 70 % PTAT; L = 4 for output resistance
+XMiut iu pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ iu PTAT part 1.13 uA at 27 C, a copy of MQB; less XMiuc, Iu is 70 % PTAT; L = 4 for output resistance
 XMib ibuf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.33 l=2 ad=10.83 as=10.83 pd=75.24 ps=75.24 nf=13 $ ibuf 20 uA = 13.3 unit fingers of 1.5 uA
 XMibd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ ibuf diode, 20 uA at Vov ~0.1 V; buffer tails mirror it with nfet_01v8, L = 1 (k x 8 um -> k x 20 uA)
 XMibo ibuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: ibuf to vss
+
+* PTAT share of iu
+* Weak-inversion pair with a 1:8 ratio across Rp gives I = n VT ln8 / Rp, so Icp x R rises
+* with temperature against the ring's falling gain and still tracks the filter's res_high_po.
+XMQA na pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ mirror into the diode side; L = 4 keeps the 1:1 ratio over supply
+XMQB pgt pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ mirror diode, matched to MQA
+XMWA na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ weak inversion at 1 uA (10 squares); L = 2 against DIBL
+XMWB pgt na rs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 $ 8 x MWA: ln8 sets the PTAT voltage (about 75 mV at 27 C)
+XRp rs vss vss sky130_fd_pr__res_high_po_0p35 l=64 $ Rp = 64 kohm: 1.13 uA at 27 C; res_high_po to track the filter R
+XMst na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ start-up: about 0.1 uA from the constant reference keeps the loop off its zero-current state
+* Pull pgt down while na is low, because the small share from XMst alone takes microseconds to charge the pair's gates.
+XMsu3 su2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, two L = 10 in series (~0.4 uA), as XMsu1/XMsu2
+XMsu4 d2 enb su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second half of the weak pull-up
+XMsd2 d2 na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ detector, a copy of MWA: sinks the cell's ~1 uA once it runs, over twice the pull-up
+XMsen2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ en low: d2 held low, no injection
+XMsi2 pgt d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ injector: pulls pgt down until na rises
+XMofft pgt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: pgt to vdd, PTAT share off
+XMoffa na enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: na to vss
 
 * vmid divider
 XRm1 dtop vmr vss sky130_fd_pr__res_high_po_0p35 l=250 $ upper leg, 250 kohm (divider 5 uA)

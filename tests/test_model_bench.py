@@ -317,6 +317,34 @@ def test_settle_time_known_answer():
         blocks.settle_time(t, v, 2.0, 0.1, 1e-6)
 
 
+
+def test_step_mean_cancels_step_to_step_ringing():
+    # Ring +-11 % around 1.44 uA on every step, as the trapezoidal rule did on the iu ammeter
+    t = np.arange(0, 6e-6, 5e-9)
+    sign = np.where(np.arange(len(t)) % 2 == 0, 1.0, -1.0)
+    settled = np.where(t < 1e-6, 0.5e-6, 1.44e-6)
+    iu = settled * (1 + 0.11 * sign)
+    t_mid, iu_mid = blocks.step_mean(t), blocks.step_mean(iu)
+    assert iu_mid[-1] == pytest.approx(1.44e-6, rel=1e-9)
+    assert blocks.settle_time(t_mid, iu_mid, iu_mid[-1], 0.1 * iu_mid[-1], 0.2e-6) == pytest.approx(0.8e-6, abs=10e-9)
+    # Read raw, the same current seems to settle only at the end of the run
+    assert blocks.settle_time(t, iu, iu[-1], 0.1 * iu[-1], 0.2e-6) > 5.7e-6
+
+
+def test_step_mean_keeps_a_slow_settling():
+    t = np.arange(0, 5e-6, 1e-9)
+    tau = 0.2e-6
+    v = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
+    found = blocks.settle_time(blocks.step_mean(t), blocks.step_mean(v), 1.0, 0.1, 1e-6)
+    assert found == pytest.approx(tau * math.log(10), abs=2e-9)
+
+
+def test_step_mean_refuses_too_few_samples():
+    with pytest.raises(MeasureError):
+        blocks.step_mean([1.0])
+    with pytest.raises(MeasureError):
+        blocks.step_mean(np.zeros((2, 2)))
+
 # ---- control-section results
 
 def test_results_read_and_refuse():

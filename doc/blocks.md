@@ -146,13 +146,33 @@ out the via2 from each band switch's drain to its bottom plate. LVS catches it.
 ## Bias block (`bias`)
 
 An amplifier forces Vr = vdd/2, taken from two equal res_high_po resistors, across Rb
-(res_high_po, 200 kohm) through the reference PMOS M1. Iref = Vr/Rb = 4.5 uA at tt, and Iu is one
-of M1's three unit fingers, Iu = Iref/3 = 1.5 uA (R3-1). Iu moves with vdd and with the
-res_high_po sheet, so Iu·R of the filter depends on vdd and the mirror alone. The ibuf output
-is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
+(res_high_po, 200 kohm) through the reference PMOS M1, so Iref = Vr/Rb = 4.5 uA at tt. The ibuf
+output is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
 
-A start-up circuit (a weak pull-up, a detector on the NMOS bias line and an injector on pg)
-pulls the reference on. After start only its 0.4 uA pull-up flows.
+Iu is 70 % PTAT at 27 C. Three devices feed the iu line:
+
+| device | current at tt, 27 C | follows |
+|---|---|---|
+| XMiu, one unit finger of M1 | +1.5 uA | Iref |
+| XMiuc, an NMOS copy of Iref from the bnd line | -1.3 uA | Iref |
+| XMiut, a copy of the PTAT cell | +1.07 uA | absolute temperature |
+
+The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 67.5 kohm) under
+the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp. Every share is a
+voltage over res_high_po, so Iu·R of the filter does not move with the resistor's corner or its
+temperature coefficient. Iu·R rises 1.39 times from -40 to 125 C (tt), because the ring's gain
+abs(s) at its lock points falls with temperature and the loop's bandwidth goes with Icp·R·abs(s)
+(R3-2). The PTAT share was set from the model bench at both temperature ends of each corner. It
+does not hold the bandwidth at every crossing by itself (failure note BW-1).
+
+XMiu stays the full unit finger of M1, with the copy of Iref taken back by XMiuc, because its
+start-up kick (pg pulled down until the bnd line rises) charges the pump's iu line, which carries
+over 10 pF of mirror gates (failure note B-8).
+
+Two start-up circuits pull the references on. The first (a weak pull-up, a detector on the bnd
+line and an injector on pg) starts Iref. The second has the same form, with a copy of the PTAT
+pair's diode as its detector and its injector on pgt. After start only the two 0.4 uA pull-ups
+flow, and a 0.1 uA share of Iref (XMst) keeps the PTAT cell off its zero-current state.
 
 vmid is vdd·110/360 = 0.55 V from a res_high_po divider, buffered by a two-stage amplifier with a
 class-AB push-pull output. It sources and sinks 120 uA (Icp,max plus the filter's precharge
@@ -164,22 +184,23 @@ PMOS, so no current flows into a filter returned to vdd.
 | port | direction | function |
 |---|---|---|
 | en | in | high = on |
-| iu | out | Iu = 1.5 uA (tt), sourced into the pump's diode |
+| iu | out | Iu = 1.40 uA (tt, 27 C), sourced into the pump's diode; rises with temperature |
 | ibuf | out | gate voltage of the buffers' 20 uA reference diode |
 | vmid | out | buffered 0.55 V (at 1.8 V) for the pump's precharge |
 
 | figure (schematic) | value |
 |---|---|
-| iu_ua | 1.512 |
+| iu_ua | 1.395 (-40 C 1.255, 125 C 1.605) |
 | ibuf_ua | 20.11 |
 | vmid_v | 0.5524 |
 | vmid_drop_mv (±120 uA) | 3.17 |
-| iu_comp_pct (iu raised to 1.02 V) | -1.56 |
-| iu_rf_mv (Iu·R of res_high_po) | 20.41 (cold 20.42, hot 20.38) |
-| startup_us (10 us supply ramp) | 9.25 |
-| power_mw | 0.154 |
+| iu_comp_pct (iu raised to 1.02 V) | -3.06 |
+| iu_rf_mv (Iu·R of res_high_po) | 18.83 (-40 C 16.49, 125 C 22.93) |
+| startup_us (10 us supply ramp) | 7.16 |
+| startup_en_us (en step) | 0.36 |
+| power_mw | 0.161 |
 
-Run: `signoff sim signoff/pll.toml vmid --corner tt`, after the Iu change of R3-1.
+Run: `signoff sim signoff/pll.toml vmid --corner tt`, with the PTAT share.
 
 ## PFD (`pfd`)
 

@@ -5,8 +5,8 @@ nominal and programmable from 500 to 800 MHz in 50 MHz steps (N = 10 to 16). It 
 charge-pump loop around a two-stage differential ring with no tail source, tuned by the PMOS
 triode loads of its cells on the control voltage vctl and banded by 16 codes of switched MIM
 capacitors. Kvco is negative: a higher vctl slows the ring. The pump's current is N times a unit
-current Iu, so the loop bandwidth stays nearly constant over N, and its up (source) current
-carries a 5-bit trim that a bang-bang arbiter and the control logic set after lock. The control
+current Iu, 70 % of which is proportional to absolute temperature against the ring's falling
+gain, and its up (source) current carries a 5-bit trim that a bang-bang arbiter and the control logic set after lock. The control
 logic `pll_ctrl` runs at the reference. It starts the loop, searches the band by counting the
 divider's output, trims the pump, reports lock and its loss, and watches for a lost reference.
 
@@ -18,7 +18,7 @@ divider's output, trims the pump, reports lock and its loss, and watches for a l
               │                 │          clamps            b[3:0]   o2p/o2n──► BUF (dummy)
               │                fb ◄──────── DIV ÷N (TSPC) ◄───────────── outd ──┘
               └──► ARB (samples fb at ref) ── early
- BIAS: Iu (= Vr/Rb, res_high_po), ibuf, vmid (buffered)
+ BIAS: Iu (70 % PTAT, over res_high_po), ibuf, vmid (buffered)
  LOGIC pll_ctrl (clocked by ref; fb, pherr, early in): sequencer, band search, lock,
        trim, reference watchdog, registers ──► b[3:0], n[4:0], t[4:0], pre, en, rstb
        (through one kit buffer cell each)

@@ -63,6 +63,23 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
 - **B-6** (bench) Symptom: a false 0.05 us start-up time. Cause: the injector's kick crossed
   90 % first. Fix: the measure requires Iu to reach 90 % and stay within 10 %. Run:
   `signoff sim signoff/pll.toml vmid --corner tt`.
+- **B-7** Symptom: with the PTAT share added, the model bench's t_bias read 3.4 to 5.8 us at -40
+  and 27 C (0.3 to 0.85 us before). Cause, in part: the PTAT cell started only from XMst's 0.1 uA,
+  which charges the pair's 3.5 pF of gates in microseconds. Fix: a second start-up circuit (weak
+  pull-up, a copy of the pair's diode as detector, an injector on pgt). The rest of the reading
+  was MB-11. Run: `signoff sim -j 8 signoff/pll.toml model --corner tt,ss,ff --at
+  temp=-40,27,125`, and the bench's bias deck with the cell swapped, at six of those points.
+- **B-8** Symptom: with the constant share cut to a 0.45 uA finger of M1, the pump's iu line
+  stood at 0.648 V 1 us after en rose (tt, -40 C), against 0.728 V settled. Cause: the old
+  1.5 uA finger's start-up kick had charged the line's 10 pF or more of mirror gates, and the
+  smaller finger's kick did not. Fix: XMiu back to the full unit finger and the surplus copy of
+  Iref taken back by an NMOS from the bnd line (XMiuc). Run: the bench's bias deck at tt, -40 C,
+  with v(iu), pgt, na and the output devices' currents saved.
+- **B-9** (design) XMQA, XMQB, XMWA and XMWB were first named XMPA, XMPB, XMNA and XMNB, and
+  XMPB was already the bnd line's PMOS. ngspice accepted the two XMPB while their models differed
+  and stopped with "device already exists" once they did not. Fix: new names; a one-off awk listing
+  of the instance names in each subcircuit of cells/ found no other repeat. Run: the bench's bias
+  deck with a low-Vt variant.
 
 ## PFD and arbiter (schematic; `benches/pfd_arb.sp` and scratch sweeps at tt, ss, ff)
 
@@ -528,6 +545,14 @@ benches/ring_noise.py must name it, or the points run fails.
   sums id, gm and gds over the fingers and averages vth (ngspice reports a reversed device's id,
   gm and gds as of one in its own order, checked on a pair of nfets at tt). Run: `signoff sim
   signoff/pll.toml model --corner tt`, before and after.
+- **MB-11** (bench) Symptom: the bias start-up's t_iu read up to 5.8 us while v(iu), pgt, na
+  and the channel currents of the bias outputs and of the pump's iu diode were constant from 2 us
+  (tt, -40 C). Cause: the trapezoidal rule rang on the ammeter current into the iu line, flipping
+  by about ±5 % of Iu on every time step, and the run's last sample, taken as the final value,
+  was one side of that ringing. Fix: t_iu is read on the mean of each pair of neighbouring samples
+  (`step_mean`, with tests), which cancels a step-to-step flip and keeps a real settling. With
+  it the same runs read 0.27 to 0.52 us. Run: the bench's bias deck at tt, ss and ff, -40, 27 and
+  125 C.
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
