@@ -259,14 +259,16 @@ figure would be wrong, and minor otherwise.
      - s spreads from -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C), 3.7x with N against the 2.5x
        that 1.2 to 3 MHz allows: 0.81 MHz at ff, 125 C, N = 10.
      - high
-     - Icp must follow N/abs(s), through the reserved ICPSCALE register set from two counts of the
-       chosen band, or a flatter s in the ring. Not built: the register drives nothing yet.
-     - Model bench at the crossings ff, 125 C; tt, -40 C; ss, -40 C.
-     - ff, 125 C: bw_min 0.810 MHz (N = 11, band 8), missed; tt, -40 C: bw_max 3.039 MHz when
-       N = 16 ends on band 5, missed; ss, -40 C: 1.614 to 2.959 MHz, met. The crossings need about
-       1.8 times the built Icp hot and 0.9 times cold (model, ``signoff sim signoff/pll.toml model
-       --corner ff --at temp=125`` and ``--corner tt --at temp=-40``, ``--corner ss --at
-       temp=-40``). **Open**: listed miss until the current scale is built.
+     - Iu 70 % PTAT in the bias block, so Icp·R rises 1.40x from -40 to 125 C (vmid bench, tt) (attempt 1, failure
+       note BW-1). Not yet built: the process step through ICPSCALE, whose register drives
+       nothing yet.
+     - Model bench at both temperature ends of tt, ss and ff.
+     - Model on the extracted ring core, ``signoff sim signoff/pll.toml model --corner tt,ss,ff
+       --at temp=-40,125`` on commit 1241fee: tt -40 C 1.32 to 2.39 MHz, ss -40 C 1.33 to 2.31,
+       ss 125 C 1.83 to 2.86, ff -40 C 1.25 to 2.09, all met; tt 125 C 1.16 MHz and ff 125 C
+       0.94 MHz, missed (0.99 and 0.88 MHz before). The model bench voids its run at ss -40 C
+       and ff 125 C in its phase-noise part (MB-7), so the points are not rows yet. **Open**:
+       pending row bandwidth-over-temperature.
    * - R3-3
      - The top exports no PFD state. Sampling up and dn at ref's falling edge flags only errors over
        10 ns, so a ring 0.3 % slow on the clamp, slipping 60 ps a cycle, reads lock about a third of

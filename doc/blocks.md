@@ -155,12 +155,12 @@ Iu is 70 % PTAT at 27 C. Three devices feed the iu line:
 |---|---|---|
 | XMiu, one unit finger of M1 | +1.5 uA | Iref |
 | XMiuc, an NMOS copy of Iref from the bnd line | -1.3 uA | Iref |
-| XMiut, a copy of the PTAT cell | +1.07 uA | absolute temperature |
+| XMiut, a copy of the PTAT cell | +1.13 uA | absolute temperature |
 
 The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 67.5 kohm) under
-the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp. Every share is a
+the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp (Rp = 64 kohm). Every share is a
 voltage over res_high_po, so Iu·R of the filter does not move with the resistor's corner or its
-temperature coefficient. Iu·R rises 1.39 times from -40 to 125 C (tt), because the ring's gain
+temperature coefficient. Iu·R rises 1.40 times from -40 to 125 C (tt), because the ring's gain
 abs(s) at its lock points falls with temperature and the loop's bandwidth goes with Icp·R·abs(s)
 (R3-2). The PTAT share was set from the model bench at both temperature ends of each corner. It
 does not hold the bandwidth at every crossing by itself (failure note BW-1).
@@ -184,23 +184,23 @@ PMOS, so no current flows into a filter returned to vdd.
 | port | direction | function |
 |---|---|---|
 | en | in | high = on |
-| iu | out | Iu = 1.40 uA (tt, 27 C), sourced into the pump's diode; rises with temperature |
+| iu | out | Iu = 1.45 uA (tt, 27 C), sourced into the pump's diode; rises with temperature |
 | ibuf | out | gate voltage of the buffers' 20 uA reference diode |
 | vmid | out | buffered 0.55 V (at 1.8 V) for the pump's precharge |
 
 | figure (schematic) | value |
 |---|---|
-| iu_ua | 1.395 (-40 C 1.255, 125 C 1.605) |
+| iu_ua | 1.451 (-40 C 1.302, 125 C 1.675) |
 | ibuf_ua | 20.11 |
 | vmid_v | 0.5524 |
 | vmid_drop_mv (±120 uA) | 3.17 |
-| iu_comp_pct (iu raised to 1.02 V) | -3.06 |
-| iu_rf_mv (Iu·R of res_high_po) | 18.83 (-40 C 16.49, 125 C 22.93) |
-| startup_us (10 us supply ramp) | 7.16 |
+| iu_comp_pct (iu raised to 1.02 V) | -2.95 |
+| iu_rf_mv (Iu·R of res_high_po) | 19.59 (-40 C 17.10, 125 C 23.92) |
+| startup_us (10 us supply ramp) | 7.18 |
 | startup_en_us (en step) | 0.36 |
 | power_mw | 0.161 |
 
-Run: `signoff sim signoff/pll.toml vmid --corner tt`, with the PTAT share.
+Run: the vmid bench at tt in the clean-clone `.ci/run` of commit 1241fee.
 
 ## PFD (`pfd`)
 

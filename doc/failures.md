@@ -515,10 +515,15 @@ benches/ring_noise.py must name it, or the points run fails.
   exits 1. Run: `signoff sim signoff/pll.toml model --corner tt --out build/modelbench/tt` (exit
   1 before the fix, exit 0 after it; ss and ff exit 0 too, theta 1.777 / 1.785 / 1.604).
 - **MB-7** (open) Symptom: the phase-noise budget failed at two temperature crossings with its own errors:
-  "Vbk = 1.079 V is not inside the swing" at ff, 125 C and "pump16.txt: the devices' parts do
-  not add up to the total" at ss, -40 C. Cause: not found. Fix: none yet. Runs: `signoff sim
-  signoff/pll.toml model --corner ff --at temp=125 --out build/modelbench/ff_125` and `--corner
-  ss --at temp=-40 --out build/modelbench/ss_m40`.
+  "Vbk = 1.097 V is not inside the swing (0.988, -0.987 V)" at ff, 125 C and "the devices' parts
+  do not add up to the total" at ss, -40 C (pump10 or pump16; also at ss, 27 C), so the bench
+  exits 1 there and every figure of the run is void. Cause, as far as found: at ff, 125 C the
+  ring's swing at N = 13's lock point is smaller than 2·(vdd - |Vtp| - Vcm), so the cross pair
+  never turns on inside the swing and the correlation model has no regime; at ss, -40 C each
+  device's parts add up to its own total, but the device totals miss ngspice's total by 1.3 to
+  1.8 %, where the pump's static gate switches XMSP3 and XMSP4 give about 40 % of the noise.
+  Fix: none yet. Runs: `signoff sim signoff/pll.toml model --corner ff --at temp=125` and
+  `--corner ss --at temp=-40`, and the six-point runs of BW-1.
 
 - **MB-8** (bench) Symptom: with the planted filter fault (R a tenth of its value) the model
   bench printed bw_min 0.78 MHz and pm_min 12.8 deg and then exited 1, because the loop model
@@ -553,6 +558,27 @@ benches/ring_noise.py must name it, or the points run fails.
   (`step_mean`, with tests), which cancels a step-to-step flip and keeps a real settling. With
   it the same runs read 0.27 to 0.52 us. Run: the bench's bias deck at tt, ss and ff, -40, 27 and
   125 C.
+
+## Bandwidth over temperature (model bench at both temperature ends of each corner)
+
+- **BW-1** (open, attempt 1 of the row bandwidth-over-temperature) Symptom: with one Iu = Vr/Rb
+  the bandwidth fell to 0.99 MHz at tt, 125 C and 0.88 MHz at ff, 125 C (N = 10) and rose to
+  2.92 MHz at tt, -40 C (N = 16). Cause: the ring's abs(s) at the lock points falls about 2x from
+  -40 to 125 C at tt and ff (Kvco at N = 13: -410 to -265 MHz/V at tt, -364 to -208 at ff), but
+  only 10 % at ss (-411 to -374), while the bandwidth goes with Icp·R·abs(s). Scaling the
+  measured bandwidths at the six points with the pump current showed that no current of the form a·T + b·vdd, with or
+  without a vdd - |Vtp| term, holds them all with more than 0.5 % of margin: ss, 125 C needs the
+  current low and ff, 125 C needs it high. The temperature ratio that tt, ss and ff each allow
+  lies in 1.25 to 1.67, and ff then needs about 15 % more current than ss. Fix so far: Iu 70 %
+  PTAT (Iu·R 1.40x from -40 to 125 C at tt, vmid bench), which meets four of the six points: tt -40 C 1.32
+  to 2.39 MHz, ss -40 C 1.33 to 2.31, ss 125 C 1.83 to 2.86, ff -40 C 1.25 to 2.09; tt 125 C
+  (1.16 MHz) and ff 125 C (0.94 MHz) stay low. The signed-off corners keep less margin than
+  before (ff, -40 C from 1.56 to 1.25 MHz, ss, 125 C from 2.25 to 2.86 MHz). Next: a process step
+  through ICPSCALE, or the flatter s of the re-sized ring. Runs: `signoff sim signoff/pll.toml
+  model --corner tt,ss,ff --at temp=-40,125` on commit d10a6a5 (before) and 1241fee (after), and
+  three earlier sizings of the PTAT share with `--at temp=-40,27,125`. The first of them (Iu
+  1.46 uA at tt, 27 C, about the final value) read 3.00 MHz at ss, 27 C, which is no sign-off
+  point but limits any further rise of Iu; the final sizing was not run at 27 C.
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
