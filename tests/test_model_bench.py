@@ -317,7 +317,6 @@ def test_settle_time_known_answer():
         blocks.settle_time(t, v, 2.0, 0.1, 1e-6)
 
 
-
 def test_step_mean_cancels_step_to_step_ringing():
     # Ring +-11 % around 1.44 uA on every step, as the trapezoidal rule did on the iu ammeter
     t = np.arange(0, 6e-6, 5e-9)
@@ -344,6 +343,7 @@ def test_step_mean_refuses_too_few_samples():
         blocks.step_mean([1.0])
     with pytest.raises(MeasureError):
         blocks.step_mean(np.zeros((2, 2)))
+
 
 # ---- control-section results
 

@@ -149,16 +149,16 @@ An amplifier forces Vr = vdd/2, taken from two equal res_high_po resistors, acro
 (res_high_po, 200 kohm) through the reference PMOS M1, so Iref = Vr/Rb = 4.5 uA at tt. The ibuf
 output is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
 
-Iu is 70 % PTAT at 27 C. Three devices feed the iu line:
+Iu is about 70 % PTAT at 27 C (by design; the measured cold-to-hot ratio of 1.40 gives about 63 %). Three devices feed the iu line:
 
-| device | current at tt, 27 C | follows |
+| device | design current (tt, 27 C) | follows |
 |---|---|---|
 | XMiu, one unit finger of M1 | +1.5 uA | Iref |
 | XMiuc, an NMOS copy of Iref from the bnd line | -1.3 uA | Iref |
 | XMiut, a copy of the PTAT cell | +1.13 uA | absolute temperature |
 
-The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 67.5 kohm) under
-the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp (Rp = 64 kohm). Every share is a
+The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 64 kohm) under
+the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp. Every share is a
 voltage over res_high_po, so Iu·R of the filter does not move with the resistor's corner or its
 temperature coefficient. Iu·R rises 1.40 times from -40 to 125 C (tt), because the ring's gain
 abs(s) at its lock points falls with temperature and the loop's bandwidth goes with Icp·R·abs(s)
