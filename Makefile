@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_fbcount.sv rtl/pll_wat
              rtl/pll_regs.sv rtl/pll_trim.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 
 .PHONY: all test lint logic model lock osc pump noise plots signoff ci clean \
-        selfstart crossings layout bringup tables
+        selfstart crossings layout bringup tables icpscale
 
 all: test
 
@@ -67,6 +67,11 @@ crossings:
 	    signoff sim -j 1 crossings/pll.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner; \
 	  done; \
 	done
+
+# ICPSCALE table: the production test's band sums at every corner, written to benches/icpscale.txt
+icpscale:
+	signoff sim $(CONFIG) pstep --corner tt,ss,ff --out build/icpscale
+	$(PYTHON) scripts/icpscale_table.py build/icpscale
 
 # Ring core layout
 PYTHON_EXE ?= python3

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import icpscale
 import ngrun
 from measure import MeasureError
 
@@ -193,15 +194,22 @@ def band_search(f_vmid, n, window=WINDOW, fref=FREF):
     counted and the result kept when it is at least as near the window."""
     if len(f_vmid) != BANDS:
         raise MeasureError(f"{len(f_vmid)} band frequencies, not {BANDS}")
-    counts = [window_count(f, n, window, fref) for f in f_vmid]
+    # Count a band only when the search visits it, so that f_vmid may run each band's frequency on demand
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = window_count(f_vmid[band], n, window, fref)
+        return counts[band]
+
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if counts[trial] >= window:
+        if count(trial) >= window:
             code = trial
     if code == BANDS - 1:
         return code
-    return code if counts[code] + counts[code + 1] <= 2 * window else code + 1
+    return code if count(code) + count(code + 1) <= 2 * window else code + 1
 
 
 def count_options(f_ring, n, window=WINDOW, fref=FREF):
@@ -453,7 +461,7 @@ def ring_load(divider, band, n):
     clock-pin load), the converter's 200 fF."""
     lines = [
         tie("en", 1),
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         f"XMiu iu iu vss vss {NFET} w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pump's own iu diode (4 units)",
         "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
         "xbuf o1p o1n ibuf clk_out outd vdd vss buf",
@@ -512,9 +520,9 @@ wrdata ramp.txt v(clk_out) v(vctl) diff
 """
 
 
-def held_deck(env, band, n, vctl, step):
+def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = T_HELD_SETTLE + T_HELD_MEASURE
+    stop = T_HELD_SETTLE + measure_time
     lines = header(env, f"model bench: band {band} held at {vctl:.4f} V, real divider") + [
         f"Vsup vdd 0 {vdd}",
         f"Vctl vc 0 {vctl:.5f}",
@@ -586,7 +594,7 @@ def pump_deck(env, vlocks):
         steps += [f"dc Vctl {low * vdd:.4f} {high * vdd:.4f} {CLAMP_STEP}", f"wrdata clamp_{side}.txt i(vam)"]
     levels = code_levels(13, 16, pre=0, en=1, **idle)
     lines = header(env, "model bench: pump currents, clamps and vmid") + [f"Vdd vdd 0 {vdd}"] + code_sources(levels) + [
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd vss cp",
         "Vam vcp vx 0 $ ammeter: positive is current the pump drives into vctl",
         f"Vctl vx 0 {vlocks[13]:.5f}",
@@ -634,7 +642,7 @@ def pfd_deck(env, kit, vlock):
         f"xpfd {' '.join(nets[p.lower()] for p in pfd_ports)} pfd",
         "xarb ref fb early vdd vss arb",
         "xql early vss vss vdd vdd earlyq sky130_fd_sc_hd__buf_1 $ a logic input",
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "xcp dn dnb up upb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd vss cp $ the PFD's load, as in the loop",
         f"Vctl vcp 0 {vlock:.5f} $ vctl held at the lock point",
     ]
@@ -674,7 +682,7 @@ def bias_deck(env, tstop):
     lines = header(env, "model bench: bias start-up") + [f"Vdd vdd 0 {vdd}"] + code_sources(levels) + [
         f"Ven enx 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 1e-9:.4e} {vdd})",
         "Ren enx en 1k",
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "Viu iu iuc 0 $ ammeter",
         "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iuc vctl vdd vss cp",
         "xlpf vctl vdd vss lpf",
@@ -745,12 +753,12 @@ def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=2.3e9):
     return grid, table, lags
 
 
-def held_frequency(env, folder, band, n, vctl, f_expect):
+def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE):
     """The ring at one held vctl with the real divider on outd (checks the ramp and the
     divider's stand-in load)."""
     vdd = float(env["SIGNOFF_VDD"])
     step = 1 / (STEPS_PER_CYCLE * 1.3 * f_expect)
-    ngrun.run(held_deck(env, band, n, vctl, step), folder, f"held_n{n}")
+    ngrun.run(held_deck(env, band, n, vctl, step, measure_time), folder, f"held_n{n}")
     data = measure.read_wrdata(Path(folder) / "held.txt")
     f = measure.frequency(data["time"], data["v(clk_out)"], vdd / 2, start=T_HELD_SETTLE, least_periods=5)
     if f * 50 > 1 / step:

@@ -14,7 +14,8 @@ Cctl vctl vdd 1p
 * Keep the transistors in this order. A seed draws its mismatch in instance order, so a reordered
 * deck gives other samples than earlier runs of the same seed.
 Ren en vdd 1
-xbias en iu ibuf vmid vdd vss bias
+* Tie ICPSCALE to 0: the buffers do not use iu.
+xbias en vss vss vss vss iu ibuf vmid vdd vss bias
 XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the pump's diode that terminates iu
 xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring
 xbuf o1p o1n ibuf out outd vddb vss buf

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
@@ -139,7 +140,7 @@ def deck(env, drive, f_clk, step, t_end, loads, name, source=None, ic=""):
     ]
     if drive == "ring":
         lines += [
-            "xbias en iu ibuf vmid vdd vss bias",
+            *icpscale.bias(),
             "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
             "xbuf o1p o1n ibuf out outd vdd vss buf",
             "xbufq o2p o2n ibuf outq outdq vdd vss buf",
@@ -152,7 +153,7 @@ def deck(env, drive, f_clk, step, t_end, loads, name, source=None, ic=""):
     elif drive == "source":
         common, amplitude = source
         lines += [
-            "xbias en iu ibuf vmid vdd vss bias",
+            *icpscale.bias(),
             f"Vsp sp 0 sin({common:.4f} {amplitude:.4f} {f_clk:.6e} 0 0 0) $ bench element: the ring 10 % above its clamp speed",
             f"Vsn sn 0 sin({common:.4f} {amplitude:.4f} {f_clk:.6e} 0 0 180) $ bench element, opposite phase",
             f"Rsp sp o1p {SOURCE_OHM} $ source impedance",

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import cosim  # noqa: E402
+import icpscale  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -91,7 +92,7 @@ def header(env, behavioural, title="loop bench"):
 def osc_deck(env, behavioural, band, vctl, n, tstop, step):
     body = [f"Vsup vdd 0 {env['SIGNOFF_VDD']}", f"Vctl vc 0 {vctl:.6f}", "Rctl vc vctl 1k",
             "Cctl vctl vss 1p $ the filter's C2 side, so the 1 kohm source is no ideal node",
-            "xbias vdd iu ibuf vmid vdd vss bias",
+            *icpscale.bias(en="vdd", value=icpscale.code(env)),
             "XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 $ stands for the pump's diode that terminates iu",
             "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
             "xbuf o1p o1n ibuf clk_out outd vdd vss buf",
@@ -229,7 +230,8 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
             "xrefbuf refa ref vddb vss refdrv $ real edges, as from the converter's clock tree",
             "Cout clk_out vss 200f $ the converter's clock input",
             f"Vrstn rst_n 0 pwl(0 0 {T_RELEASE:.4g} 0 {T_RELEASE + T_EDGE:.4g} {vdd}) $ the logic's reset, released once the straps are loaded",
-            "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early pherr vdd vss pll"]
+            "xpll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 sc0 sc1 sc2 sc3 pre clk_out fb early pherr vdd vss pll"]
+    body += icpscale.ties(icpscale.code(env))
     body += logic
     vlock = preset["vlock"]
     nodes = logic_nodes()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench"""
+import argparse
 import math
 import re
 import sys
@@ -211,9 +212,9 @@ def measure_and_write(env, folder, log=print):
     return found, params, bands
 
 
-def model_figures(env, folder, found, params, bands, log=print):
-    """Budget, loop model and phase noise: (figures, failures). A part that fails leaves its
-    figures out and says why in failures."""
+def model_figures(env, folder, found, params, bands, log=print, budget_only=False):
+    """Budget, loop model and phase noise (the budget alone with budget_only): (figures,
+    failures). A part that fails leaves its figures out and says why in failures."""
     figures, failures = {}, []
     loops = loop_parameters(found)
 
@@ -232,6 +233,8 @@ def model_figures(env, folder, found, params, bands, log=print):
     except ModelError as error:
         failures.append(f"budget: {error}")
     figures["time_budget_s"] = time.time() - t0
+    if budget_only:
+        return figures, failures
 
     # loop model from power-up at every N
     t0 = time.time()
@@ -285,6 +288,10 @@ def model_figures(env, folder, found, params, bands, log=print):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Model bench")
+    parser.add_argument("--budget", action="store_true",
+                        help="the block measurements and the loop budget only, without the loop model and the noise")
+    args = parser.parse_args()
     start = time.time()
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
@@ -300,7 +307,8 @@ def main():
     print(f"model files written: {params.name}, {bands.name}", flush=True)
 
     # run the budget, the loop model and the phase noise
-    figures, failures = model_figures(env, folder, found, params, bands, log=lambda text: print(text, flush=True))
+    figures, failures = model_figures(env, folder, found, params, bands, log=lambda text: print(text, flush=True),
+                                      budget_only=args.budget)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     if "jitter_ps" in figures:

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
@@ -92,7 +93,7 @@ def deck(env, band, levels, seg, step, name, divider, ring_cell="ring", extra_in
         "Rctl vc vctl 1k $ control from a source through a resistor",
         "Cctl vctl vdd 0.2p $ the filter's shunt side (returned to vdd), small for a fast staircase",
         tie("en", 1),
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the pump's diode that terminates iu",
         f"xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vddr vss {ring_cell}",
         "xbuf o1p o1n ibuf out outd vdd vss buf",

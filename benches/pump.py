@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
 import loop  # noqa: E402
+import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
@@ -307,7 +308,7 @@ def loop_deck(env, fit, tstop, step, trim, planted, theta0, t_ref, with_pherr, c
 
     # analog blocks on transistors
     pfd_pins = "ref fb up upb dn dnb pherr vdd vss" if with_pherr else "ref fb up upb dn dnb vdd vss"
-    lines += ["xbias en iub ibuf vmid vdd vss bias",
+    lines += [*icpscale.bias(iu="iub"),
               "Viu iub iu 0 $ ammeter: Iu into the pump's diode",
               f"xpfd {pfd_pins} pfd",
               "xcp dn dnb up upb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vctl vdd vss cp",

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from budget import loop as budget_loop  # noqa: E402
@@ -42,7 +43,7 @@ def ring_circuit(env, band, vctl, n, c2, divider=True):
         "Rctl vc vctl 1k $ bench element: control from a source through a resistor",
         f"Cctl vctl vdd {c2:.4g} $ the filter's C2, returned to vdd",
         tie("en", 1),
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the pump's diode that terminates iu",
         "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
         "xbuf o1p o1n ibuf out outd vdd vss buf",
@@ -320,7 +321,7 @@ def pump_deck(env, vctl, ns):
         "vvss vss 0 0",
         f"Vsup vdd 0 {vdd}",
         tie("en", 1), tie("inc", 1), tie("incb", 0), tie("dec", 1), tie("decb", 0), tie("pre", 0),
-        "xbias en iu ibuf vmid vdd vss bias",
+        *icpscale.bias(),
         "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vctl vdd vss cp",
         f"Vhold vctl 0 dc {vctl:.6f} ac 1 $ bench element: holds vctl at the lock point",
         "Hsense sense 0 Vhold 1 $ bench element: the holding current as a voltage",

@@ -39,14 +39,15 @@ Vdec adec 0 0
 Rdec adec dec 1k
 Vdecb adecb 0 {vdd}
 Rdecb adecb decb 1k
-Xbiasdc en iudc ibufdc vmiddc vdd 0 bias
+* Tie ICPSCALE to 0: the trim direction does not rest on the process step.
+Xbiasdc en 0 0 0 0 iudc ibufdc vmiddc vdd 0 bias
 Xcpdc inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmiddc iudc vcpdc vdd 0 cp
 
 * ammeter: vctl held at vmid; i(vam) > 0 is current the pump drives into vctl
 Vam vcpdc vmiddc 0
 
 * PFD, pump, filter and arbiter
-Xbias en iu ibuf vmid vdd 0 bias
+Xbias en 0 0 0 0 iu ibuf vmid vdd 0 bias
 
 * reference and feedback clocks: ideal pulses through 1 kohm into kit clock buffers
 Vref aref 0 pulse(0 {vdd} 19.8n 100p 100p 9.9n 20n)

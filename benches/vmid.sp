@@ -6,7 +6,8 @@ Vdd vdd 0 {vdd}
 Vl vl 0 {vdd}
 Ven enx 0 {vdd}
 Ren enx en 1k
-X1 en iu ibuf vmid vdd 0 bias
+* Tie ICPSCALE to 0: vmid does not rest on the pump current.
+X1 en 0 0 0 0 iu ibuf vmid vdd 0 bias
 
 * pump-like termination of iu, with an ammeter and a 0.3 V compliance step
 Viu iu iud 0
@@ -35,14 +36,14 @@ XRf rf 0 0 sky130_fd_pr__res_high_po_0p35 l=12.6
 * start-up A: supply 0 -> vdd in 10 us, en tied high through 10 kohm
 Vda vda 0 pwl(0 0 10u {vdd})
 Rena vda ena 10k
-Xa ena iua ibufa vmida vda 0 bias
+Xa ena 0 0 0 0 iua ibufa vmida vda 0 bias
 Viua iua iuda 0
 XDa iuda iuda 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * start-up B: supply 0 -> vdd in 0.1 us
 Vdb vdb 0 pwl(0 0 0.1u {vdd})
 Renb vdb enb_ 10k
-Xb enb_ iub ibufb vmidb vdb 0 bias
+Xb enb_ 0 0 0 0 iub ibufb vmidb vdb 0 bias
 Viub iub iudb 0
 XDb iudb iudb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
@@ -50,14 +51,14 @@ XDb iudb iudb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 Vdc vdc 0 {vdd}
 Venc encx 0 pwl(0 0 2u 0 2.001u {vdd} 12u {vdd} 12.001u 0 14u 0 14.001u {vdd})
 Renc encx enc 1k
-Xc enc iuc ibufc vmidc vdc 0 bias
+Xc enc 0 0 0 0 iuc ibufc vmidc vdc 0 bias
 Viuc iuc iudc 0
 XDc iudc iudc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * filter precharge, on a supply of its own
 Vdp vdp 0 {vdd}
 Renp enp vdp 1k
-Xp enp iup ibufp vmidp vdp 0 bias
+Xp enp 0 0 0 0 iup ibufp vmidp vdp 0 bias
 XDp iup iup 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * pump's pre switch: transmission gate, about 300 ohm at vmid; gates through 1 kohm, 1 ns edges

@@ -1,5 +1,5 @@
 * Bias block
-.subckt bias en iu ibuf vmid vdd vss
+.subckt bias en sc0 sc1 sc2 sc3 iu ibuf vmid vdd vss
 
 * enable inverter
 XMen1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ min-length inverter, only drives switch gates
@@ -53,7 +53,18 @@ XMQA na pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XMQB pgt pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ mirror diode, matched to MQA
 XMWA na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ weak inversion at 1 uA (10 squares); L = 2 against DIBL
 XMWB pgt na rs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 $ 8 x MWA: ln8 sets the PTAT voltage (about 75 mV at 27 C)
-XRp rs vss vss sky130_fd_pr__res_high_po_0p35 l=64 $ Rp = 64 kohm: 1.13 uA at 27 C; res_high_po to track the filter R
+* Rp in segments, ICPSCALE
+* Short segments of Rp to raise the PTAT share of iu: the process step, set once at test.
+* Codes 2 and 6 take Rp to 55.5 and 42.7 kohm, which adds about 11 % and 35 % to Iu at 27 C.
+XRp rs rp3 vss sky130_fd_pr__res_high_po_0p35 l=12.8 $ Rp = 64 kohm at code 0: 1.13 uA at 27 C; res_high_po to track the filter R
+XRp3 rp3 rp2 vss sky130_fd_pr__res_high_po_0p35 l=25.6 $ sc3 segment, 25.6 kohm
+XRp2 rp2 rp1 vss sky130_fd_pr__res_high_po_0p35 l=12.8 $ sc2 segment, 12.8 kohm
+XRp1 rp1 rp0 vss sky130_fd_pr__res_high_po_0p35 l=8.5 $ sc1 segment, 8.5 kohm
+XRp0 rp0 vss vss sky130_fd_pr__res_high_po_0p35 l=4.3 $ sc0 segment, 4.3 kohm
+XMsc3 rp3 sc3 rp2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ shorts its segment at sc3 = 1; ~0.2 kohm at Vgs 1.7 V
+XMsc2 rp2 sc2 rp1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ shorts its segment at sc2 = 1
+XMsc1 rp1 sc1 rp0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ shorts its segment at sc1 = 1
+XMsc0 rp0 sc0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ shorts its segment at sc0 = 1
 XMst na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ start-up: about 0.1 uA from the constant reference keeps the loop off its zero-current state
 * Pull pgt down while na is low, because the small share from XMst alone takes microseconds to charge the pair's gates.
 XMsu3 su2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, two L = 10 in series (~0.4 uA), as XMsu1/XMsu2

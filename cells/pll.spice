@@ -1,6 +1,6 @@
 * PLL top
-.subckt pll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre clk_out fb early pherr vdd vss
-xbias en iu ibuf vmid vdd vss bias
+.subckt pll ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 sc0 sc1 sc2 sc3 pre clk_out fb early pherr vdd vss
+xbias en sc0 sc1 sc2 sc3 iu ibuf vmid vdd vss bias
 xpfd ref fb up upb dn dnb pherr vdd vss pfd
 
 * pump, inc from dn and dec from up

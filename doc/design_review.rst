@@ -259,16 +259,17 @@ figure would be wrong, and minor otherwise.
      - s spreads from -0.28 /V (ff, 125 C) to -0.66 /V (tt, -40 C), 3.7x with N against the 2.5x
        that 1.2 to 3 MHz allows: 0.81 MHz at ff, 125 C, N = 10.
      - high
-     - Iu 70 % PTAT in the bias block, so Icp·R rises 1.40x from -40 to 125 C (vmid bench, tt) (attempt 1, failure
-       note BW-1). Not yet built: the process step through ICPSCALE, whose register drives
-       nothing yet.
-     - Model bench at both temperature ends of tt, ss and ff.
-     - Model on the extracted ring core, ``signoff sim signoff/pll.toml model --corner tt,ss,ff
-       --at temp=-40,125`` on commit 1241fee: tt -40 C 1.32 to 2.39 MHz, ss -40 C 1.33 to 2.31,
-       ss 125 C 1.83 to 2.86, ff -40 C 1.25 to 2.09, all met; tt 125 C 1.16 MHz and ff 125 C
-       0.94 MHz, missed (0.99 and 0.88 MHz before). The model bench voids its run at ss -40 C
-       and ff 125 C in its phase-noise part (MB-7), so the points are not rows yet. **Open**:
-       pending row bandwidth-over-temperature.
+     - Iu 70 % PTAT in the bias block, so Icp·R rises 1.40x from -40 to 125 C (vmid bench, tt)
+       (attempt 1, failure note BW-1), and a process step: ICPSCALE shorts segments of the PTAT
+       cell's Rp, set once at the production test from the band sum of N = 10 to 16 (ss code 0,
+       tt 2, ff 6; attempt 2, BW-2).
+     - Rows bandwidth_min_temp, bandwidth_max_temp and phase_margin_temp of the bench model_temp
+       (the model bench's block measurements and budget) at -40 and 125 C of tt, ss and ff, in
+       every sign-off run; row icpscale_table (pstep bench) checks each process's code.
+     - Model on the extracted ring core, ``signoff sim signoff/pll.toml model_temp --corner
+       tt,ss,ff --at temp=-40,125`` with the committed codes: tt -40 C 1.41 to 2.56 MHz, tt 125 C
+       1.24 to 2.46, ss -40 C 1.27 to 2.20, ss 125 C 1.74 to 2.73, ff -40 C 1.57 to 2.78, ff 125 C
+       1.23 to 2.15; PM ≥ 59.2 deg. All met; ff, 125 C keeps 2 % of margin and tt, 125 C 3 %. The clean-clone CI run's figures are in the README.
    * - R3-3
      - The top exports no PFD state. Sampling up and dn at ref's falling edge flags only errors over
        10 ns, so a ring 0.3 % slow on the clamp, slipping 60 ps a cycle, reads lock about a third of

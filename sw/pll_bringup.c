@@ -90,6 +90,14 @@ int pll_bringup(struct pll *pll, const struct pll_bringup_settings *settings, st
     if (result != PLL_OK)
         return stop_at(report, "trim preset", result);
 
+    /* Load the stored process step */
+    if (settings->set_icpscale) {
+        result = pll_set_icpscale(pll, settings->icpscale);
+        if (result != PLL_OK)
+            return stop_at(report, "process step", result);
+        note(settings, "ICPSCALE = %u set", settings->icpscale);
+    }
+
     /* Start */
     result = pll_start(pll, settings->calibrate ? PLL_CTRL_TRIM_EN : 0);
     if (result != PLL_OK)
@@ -126,6 +134,42 @@ int pll_bringup(struct pll *pll, const struct pll_bringup_settings *settings, st
     note(settings, "band %u, trim %u, count %u, status 0x%02x", report->band, report->trim, report->count,
          report->status);
     return stop_at(report, "done", PLL_OK);
+}
+
+/* Production test at 27 C and 1.8 V: lock at every N without the trim, add up the bands that
+   the search picked, and write the code for the sum. The caller stores the code and loads it
+   through settings->icpscale at every later bring-up. */
+int pll_process_step(struct pll *pll, const struct pll_bringup_settings *settings, struct pll_process_report *report)
+{
+    struct pll_bringup_settings each = *settings;
+    struct pll_bringup_report locked;
+    int result;
+
+    memset(report, 0, sizeof *report);
+    each.calibrate = 0;
+    each.set_icpscale = 0;
+    for (report->n = PLL_N_MIN; report->n <= PLL_N_MAX; report->n++) {
+        /* Lock at this N and read its band */
+        each.n = report->n;
+        result = pll_bringup(pll, &each, &locked);
+        if (result != PLL_OK) {
+            report->result = result;
+            return result;
+        }
+        report->bands[report->n - PLL_N_MIN] = locked.band;
+        report->sum += locked.band;
+    }
+
+    /* Write the code for the sum */
+    report->code = pll_icpscale_for_band_sum(report->sum);
+    if (report->code == PLL_ICPSCALE_ERROR) {
+        report->result = PLL_ERROR_RANGE;
+        return report->result;
+    }
+    result = pll_set_icpscale(pll, report->code);
+    note(settings, "band sum %u over N = %u to %u: ICPSCALE %u", report->sum, PLL_N_MIN, PLL_N_MAX, report->code);
+    report->result = result;
+    return result;
 }
 
 int pll_supervise(struct pll *pll, const struct pll_bringup_settings *settings, unsigned limit,

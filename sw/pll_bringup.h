@@ -14,6 +14,8 @@ struct pll_bringup_settings {
     unsigned n;
     int calibrate;
     uint8_t trim_preset;
+    int set_icpscale;
+    uint8_t icpscale;
     unsigned lock_limit;
     unsigned calibration_limit;
     pll_note_function note;
@@ -36,8 +38,17 @@ struct pll_bringup_report {
     unsigned recovery_polls;
 };
 
+struct pll_process_report {
+    int result;
+    unsigned n;
+    uint8_t bands[PLL_N_MAX - PLL_N_MIN + 1u];
+    unsigned sum;
+    uint8_t code;
+};
+
 void pll_bringup_defaults(struct pll_bringup_settings *settings);
 int pll_bringup(struct pll *pll, const struct pll_bringup_settings *settings, struct pll_bringup_report *report);
+int pll_process_step(struct pll *pll, const struct pll_bringup_settings *settings, struct pll_process_report *report);
 int pll_supervise(struct pll *pll, const struct pll_bringup_settings *settings, unsigned limit,
                   struct pll_bringup_report *report);
 

@@ -110,6 +110,48 @@ int pll_set_trim_preset(struct pll *pll, uint8_t trim)
     return pll_write(pll, PLL_TRIM, trim);
 }
 
+int pll_set_icpscale(struct pll *pll, uint8_t code)
+{
+    uint8_t readback;
+    int result;
+
+    if (code > PLL_ICPSCALE_MAX)
+        return PLL_ERROR_RANGE;
+    result = pll_write(pll, PLL_ICPSCALE, code);
+    if (result != PLL_OK)
+        return result;
+    result = pll_read_icpscale(pll, &readback);
+    if (result != PLL_OK)
+        return result;
+    return readback == code ? PLL_OK : PLL_ERROR_DEVICE;
+}
+
+int pll_read_icpscale(struct pll *pll, uint8_t *code)
+{
+    return read_field(pll, PLL_ICPSCALE, 0x0Fu, code);
+}
+
+/* Least band sum of each code, largest first. The search's floor counts give sums of 18, 28
+   and 38 at the ss, tt and ff processes at the production test, and a window's phase can add
+   one band at each N (7 in all), so each step lies above the sum below it plus 7. A faster
+   process picks slower bands and needs more pump current. */
+static const struct {
+    unsigned least;
+    uint8_t code;
+} icpscale_steps[] = {{36u, 6u}, {26u, 2u}, {0u, 0u}};
+
+uint8_t pll_icpscale_for_band_sum(unsigned sum)
+{
+    unsigned k;
+
+    if (sum > 15u * (PLL_N_MAX - PLL_N_MIN + 1u))
+        return PLL_ICPSCALE_ERROR;
+    for (k = 0; k < sizeof icpscale_steps / sizeof icpscale_steps[0]; k++)
+        if (sum >= icpscale_steps[k].least)
+            return icpscale_steps[k].code;
+    return PLL_ICPSCALE_ERROR;
+}
+
 static int write_ctrl(struct pll *pll, uint8_t ctrl)
 {
     uint8_t readback;

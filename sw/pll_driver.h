@@ -42,6 +42,10 @@ enum pll_register {
 #define PLL_N_MIN 10u
 #define PLL_N_MAX 16u
 
+/* Pump-current scale, the process step */
+#define PLL_ICPSCALE_MAX   15u
+#define PLL_ICPSCALE_ERROR 0xFFu
+
 enum pll_result {
     PLL_OK = 0,
     PLL_ERROR_RANGE,
@@ -80,6 +84,9 @@ int pll_write(struct pll *pll, enum pll_register address, uint8_t value);
 int pll_set_n(struct pll *pll, unsigned n);
 int pll_read_n(struct pll *pll, uint8_t *n);
 int pll_set_trim_preset(struct pll *pll, uint8_t trim);
+int pll_set_icpscale(struct pll *pll, uint8_t code);
+int pll_read_icpscale(struct pll *pll, uint8_t *code);
+uint8_t pll_icpscale_for_band_sum(unsigned sum);
 int pll_start(struct pll *pll, uint8_t options);
 int pll_stop(struct pll *pll);
 

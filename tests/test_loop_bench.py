@@ -225,8 +225,8 @@ def test_reference_first_period_stretches_only_the_first_cycle():
 
 
 def test_loop_deck_carries_the_step_and_the_time_step():
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
-           "SIGNOFF_VDD": "1.8"}
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
     preset = {"band": 5, "vlock": 0.626, "flock": 650e6}
     deck = loop.loop_deck(env, set(), [], loop.logic_straps(5, 13, 16), preset, 40e-9, 1.5e-6, step=0.8e-9)
     line = next(line for line in deck.splitlines() if line.startswith("Vref "))
@@ -237,6 +237,9 @@ def test_loop_deck_carries_the_step_and_the_time_step():
     tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
     assert float(tran.split()[1]) == pytest.approx(1 / 650e6 / 50, rel=1e-3)
     assert "v(b0)=1.800" in deck and "v(b1)=0.000" in deck and "v(en)=1.800" in deck
+    # The bias block's scale pins carry tt's process step, code 2
+    ties = [line.split()[2] for line in deck.splitlines() if line.startswith("Rsc")]
+    assert ties == ["vss", "vdd", "vss", "vss"]
 
 
 # ten-cycle run on transistors

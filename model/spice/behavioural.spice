@@ -92,8 +92,8 @@ C1 nz vdd 47p
 C2 vctl vdd 1.9p
 .ends
 
-* Bias: ideal sources.
-.subckt bias_beh en iu ibuf vmid vdd vss
+* Bias: ideal sources; the scale pins are not read.
+.subckt bias_beh en sc0 sc1 sc2 sc3 iu ibuf vmid vdd vss
 Iiu vdd iu 1.75u
 Vbuf ibuf vss 0.6
 Vmid vmid vss 0.55

@@ -25,7 +25,7 @@ namespace {
 constexpr double BUS_WAIT_PERIODS = 4.0;
 
 // No case runs past this model time
-constexpr double CASE_END_S = 80e-6;
+constexpr double CASE_END_S = 200e-6;   // eight locks of the process step
 
 // A case's process exits with this code after it printed FAIL; any other non-zero code is a crash
 constexpr int CASE_FAILED = 10;
@@ -333,6 +333,40 @@ int ref_loss(Simulation &sim, struct pll &pll)
     return checks.failed;
 }
 
+// Production test on the model: the band sum of N = 10 to 16 and its code, which a later
+// bring-up loads and keeps (tests/test_bringup.py checks the sum against the search's mirror)
+
+int process_step(Simulation &sim, struct pll &pll)
+{
+    Checks checks(sim);
+    struct pll_bringup_settings settings;
+    struct pll_process_report step;
+    struct pll_bringup_report report;
+    uint8_t code = 0xFF;
+
+    defaults(settings, sim, 13);
+    int result = pll_process_step(&pll, &settings, &step);
+    checks.check("process step", result == PLL_OK, format("%s at N = %u", pll_result_name(result), step.n));
+    unsigned total = 0;
+    for (uint8_t band : step.bands) total += band;
+    checks.check("code of the band sum", step.sum == total && step.code == pll_icpscale_for_band_sum(total),
+                 format("sum %u of bands %u, code %u", step.sum, total, step.code));
+    pll_read_icpscale(&pll, &code);
+    checks.check("ICPSCALE reads the code", code == step.code, format("ICPSCALE %u", code));
+
+    settings.set_icpscale = 1;
+    settings.icpscale = step.code;
+    result = pll_bringup(&pll, &settings, &report);
+    pll_read_icpscale(&pll, &code);
+    checks.check("bring-up with the stored code", result == PLL_OK && code == step.code,
+                 format("%s at step %s, ICPSCALE %u", pll_result_name(result), report.step, code));
+    checks.check("codes out of range refused",
+                 pll_set_icpscale(&pll, 16) == PLL_ERROR_RANGE && pll_icpscale_for_band_sum(106) == PLL_ICPSCALE_ERROR,
+                 "ICPSCALE 16, band sum 106");
+    checks.check_loop(13);
+    return checks.failed;
+}
+
 // Source 40 % weak with the trim preset at its top code, so the trim can only ask for more
 int calibration_fail(Simulation &sim, struct pll &pll)
 {
@@ -367,6 +401,7 @@ const std::vector<Case> CASES = {
     {"n_out_of_range", 0.0, {}, n_out_of_range},
     {"ref_loss", 0.0, {format("+ref_stop_at=%g", REF_STOP_S), format("+ref_back_at=%g", REF_BACK_S)}, ref_loss},
     {"calibration_fail", -0.40, {}, calibration_fail},
+    {"process_step", 0.0, {}, process_step},
 };
 
 // Copy the parameter file with the case's pump mismatch

@@ -137,6 +137,7 @@ One bench at the typical corner while you work:
 | `make pump` | the pump bench, 10 mismatch samples at one corner (`CORNER=tt`), outside CI |
 | `make selfstart` | the divider from forced bad states, at tt |
 | `make crossings` | the short benches at the crossings of the operating ranges |
+| `make icpscale` | the production test's band sums at tt, ss and ff (pstep bench), written to `benches/icpscale.txt` |
 | `make layout` | the ring core's GDS (`build/gds/ring.gds`) from `layout/ring.py` |
 | `make bringup` | the C bring-up code (`sw/`) on the loop model in Verilator |
 | `make tables` | the README's results tables and the datasheet's tables from the last `make signoff` (`RUN="..."` names that run) |

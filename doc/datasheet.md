@@ -67,7 +67,7 @@ the arbiter's decision early.
 | 3 | TRIM | [4:0] | write preset, read code | every start begins the trim at the preset; with trim_ovr the trim follows the preset |
 | 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear |
 | 5 | COUNT | [7:0] | read | divider count of the last search or lock window |
-| 6 | ICPSCALE | [3:0] | read/write | reserved pump-current scale, reset 0, no effect yet |
+| 6 | ICPSCALE | [3:0] | read/write | pump-current scale, the process step: shorts segments of the bias block's Rp; reset 0; load it from the production test before start |
 | 7 to 15 | reserved | | | a write sets the error bit and changes nothing |
 
 You bring the PLL up by writing N to NDIV, setting enable and start in CTRL, and polling STATUS

@@ -561,7 +561,7 @@ benches/ring_noise.py must name it, or the points run fails.
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
-- **BW-1** (open, attempt 1 of the row bandwidth-over-temperature) Symptom: with one Iu = Vr/Rb
+- **BW-1** (attempt 1 of the row bandwidth-over-temperature; see BW-2) Symptom: with one Iu = Vr/Rb
   the bandwidth fell to 0.99 MHz at tt, 125 C and 0.88 MHz at ff, 125 C (N = 10) and rose to
   2.92 MHz at tt, -40 C (N = 16). Cause: the ring's abs(s) at the lock points falls about 2x from
   -40 to 125 C at tt and ff (Kvco at N = 13: -410 to -265 MHz/V at tt, -364 to -208 at ff), but
@@ -579,6 +579,26 @@ benches/ring_noise.py must name it, or the points run fails.
   three earlier sizings of the PTAT share with `--at temp=-40,27,125`. The first of them (Iu
   1.46 uA at tt, 27 C, about the final value) read 3.00 MHz at ss, 27 C, which is no sign-off
   point but limits any further rise of Iu; the final sizing was not run at 27 C.
+
+- **BW-2** (attempt 2 of bandwidth-over-temperature) Symptom, first sizing: four switched PMOS
+  fingers (w = 0.5, l = 6, 1/12 of the PTAT mirror's 4/4 device by W/L) added 0.225 uA each
+  instead of 0.094 uA, and the same 0.225 uA at -40, 27 and 125 C, so code 3 at tt raised the
+  bandwidth 1.56x at -40 C (3.82 MHz, N = 16) where 1.17x was meant. Cause: the narrow device's
+  threshold differs from the 4 um wide mirror's, so the copy is neither 1/12 nor PTAT; a mirror
+  copy holds its ratio only between devices of one width and length. Fix: Rp in five
+  res_high_po segments, four of them shorted by NMOS switches (sc3..sc0), so the code scales the
+  PTAT cell's own current (Iu at tt, 27 C: +18 % at code 3, +35 % at code 6). The code comes from
+  the band sum of N = 10 to 16 at the production test (27 C, 1.8 V; ss 18, tt 28, ff 38 on the
+  pstep bench), because the band at one N moves in 6 % steps and sorted tt and ff only one band
+  apart (4 and 5). The segments' end resistances took about 4 % off the code-0 bandwidth (ss,
+  -40 C from 1.33 to 1.27 MHz). tt at code 3 met both temperature ends with 8 % of margin or more
+  but read 2.988 MHz at 27 C (N = 16 or a band the search can also end on), so tt keeps code 2:
+  1.238 MHz at 125 C (3 % of margin) and 2.767 MHz at 27 C. ff, 125 C keeps 2 % (1.228 MHz); the
+  next code step of about 6 % would take ff, -40 C to about 2.93 MHz. Runs: `signoff sim signoff/pll.toml model --corner tt,ss,ff --at
+  temp=-40,125` with the fingers (this session, not committed); `signoff sim signoff/pll.toml
+  pstep --corner tt,ss,ff`; `signoff sim signoff/pll.toml model_temp --corner tt,ss,ff --at
+  temp=-40,125` and `model --corner tt,ss,ff` with the segments (tt at code 2), and tt again at
+  code 3 (`model_temp --corner tt --at temp=-40,125`, `model --corner tt`).
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
