@@ -36,3 +36,13 @@ def test_source_of_the_loop_flow_and_a_drawn_cell():
         "logic through the stock OpenROAD flow"
     print("signoff names a drawn cell's own netlist 'layout'; the table says extracted")
     assert results_table.source_of({"figure": "core.fmax_mhz"}, "core", "layout", drawn) == "extracted"
+
+
+def test_source_of_the_model_at_both_temperature_ends():
+    drawn = results_table.drawn_in({"cell": SETTINGS["cell"], "bench": SETTINGS["bench"] + [
+        {"name": "model_temp", "cell": ["ring", "bias"]}, {"name": "pstep", "cell": ["ring", "bias"]}]})
+    print("the budget-only model bench is the model; the process-step bench is transistors")
+    assert (results_table.source_of({"figure": "model_temp.bw_min_mhz"}, "model_temp", "schematic", drawn)
+            == "model, ring extracted")
+    assert (results_table.source_of({"figure": "pstep.icpscale_table_ok"}, "pstep", "schematic", drawn)
+            == "schematic, ring extracted")

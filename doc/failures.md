@@ -598,7 +598,13 @@ benches/ring_noise.py must name it, or the points run fails.
   temp=-40,125` with the fingers (this session, not committed); `signoff sim signoff/pll.toml
   pstep --corner tt,ss,ff`; `signoff sim signoff/pll.toml model_temp --corner tt,ss,ff --at
   temp=-40,125` and `model --corner tt,ss,ff` with the segments (tt at code 2), and tt again at
-  code 3 (`model_temp --corner tt --at temp=-40,125`, `model --corner tt`).
+  code 3 (`model_temp --corner tt --at temp=-40,125`, `model --corner tt`). In the clean-clone CI
+  run of commit 4a3ed84 the model rows moved with the codes (bandwidth_min 1.245 to 1.571 MHz at
+  ff, bandwidth_max 2.857 MHz at ss to 2.779 MHz at ff, phase_margin 58.53 to 59.19 deg, jitter
+  4.408 to 4.477 ps at ss, model_match 18.5 to 18.17 % at tt). duty_cycle moved from 48.55 % (ss
+  sample 1) to 49.11 % (ff sample 9) with code 0 in the buffer deck: the new bias devices come
+  before others in the netlist and so shift the mismatch draws of the samples (an inference, not
+  checked device by device).
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
