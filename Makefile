@@ -68,10 +68,12 @@ crossings:
 	  done; \
 	done
 
-# ICPSCALE table: the production test's band sums at every corner, written to benches/icpscale.txt
+# ICPSCALE table: the production test's band sums at every corner and at the crossings that mix
+# device and passive corners, written to benches/icpscale.txt
 icpscale:
 	signoff sim $(CONFIG) pstep --corner tt,ss,ff --out build/icpscale
-	$(PYTHON) scripts/icpscale_table.py build/icpscale
+	signoff sim crossings/pll.toml pstep --corner ss_rc_low,ff_rc_high,ss_cold --out build/icpscale_crossings
+	$(PYTHON) scripts/icpscale_table.py $(CONFIG) build/icpscale crossings/pll.toml build/icpscale_crossings
 
 # Ring core layout
 PYTHON_EXE ?= python3

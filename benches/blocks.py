@@ -456,12 +456,12 @@ def kit_cells(env, folder):
     return path
 
 
-def ring_load(divider, band, n):
+def ring_load(divider, band, n, scale=None):
     """The ring with its loads as in the loop: bias, both buffers, the divider (or its
     clock-pin load), the converter's 200 fF."""
     lines = [
         tie("en", 1),
-        *icpscale.bias(),
+        *icpscale.bias(value=scale),
         f"XMiu iu iu vss vss {NFET} w=1 l=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pump's own iu diode (4 units)",
         "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
         "xbuf o1p o1n ibuf clk_out outd vdd vss buf",
@@ -520,7 +520,7 @@ wrdata ramp.txt v(clk_out) v(vctl) diff
 """
 
 
-def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE):
+def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE, scale=None):
     vdd = float(env["SIGNOFF_VDD"])
     stop = T_HELD_SETTLE + measure_time
     lines = header(env, f"model bench: band {band} held at {vctl:.4f} V, real divider") + [
@@ -528,7 +528,7 @@ def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE):
         f"Vctl vc 0 {vctl:.5f}",
         "Rctl vc vctl 1k $ control from a source through a resistor",
         "Cctl vctl vdd 0.2p $ the filter's shunt side",
-    ] + ring_load(True, band, n)
+    ] + ring_load(True, band, n, scale)
     return "\n".join(lines) + f"""
 .ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}
 * the .ic starts the ring: a symmetric two-stage ring may never start in a noiseless run
@@ -676,13 +676,13 @@ def filter_deck(env, vmid):
     return "\n".join(lines) + "\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n"
 
 
-def bias_deck(env, tstop):
+def bias_deck(env, tstop, scale=None):
     vdd = float(env["SIGNOFF_VDD"])
     levels = code_levels(13, 16, pre=0, inc=0, incb=1, dec=0, decb=1)
     lines = header(env, "model bench: bias start-up") + [f"Vdd vdd 0 {vdd}"] + code_sources(levels) + [
         f"Ven enx 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 1e-9:.4e} {vdd})",
         "Ren enx en 1k",
-        *icpscale.bias(),
+        *icpscale.bias(value=scale),
         "Viu iu iuc 0 $ ammeter",
         "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iuc vctl vdd vss cp",
         "xlpf vctl vdd vss lpf",
@@ -753,12 +753,12 @@ def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=2.3e9):
     return grid, table, lags
 
 
-def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE):
+def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE, scale=None):
     """The ring at one held vctl with the real divider on outd (checks the ramp and the
     divider's stand-in load)."""
     vdd = float(env["SIGNOFF_VDD"])
     step = 1 / (STEPS_PER_CYCLE * 1.3 * f_expect)
-    ngrun.run(held_deck(env, band, n, vctl, step, measure_time), folder, f"held_n{n}")
+    ngrun.run(held_deck(env, band, n, vctl, step, measure_time, scale), folder, f"held_n{n}")
     data = measure.read_wrdata(Path(folder) / "held.txt")
     f = measure.frequency(data["time"], data["v(clk_out)"], vdd / 2, start=T_HELD_SETTLE, least_periods=5)
     if f * 50 > 1 / step:
@@ -864,9 +864,9 @@ def measure_filter(env, folder, vmid):
     return {"r_lpf": res, "c1": c1, "c2": c2, "filter_residual_pct": residual}
 
 
-def measure_bias(env, folder):
+def measure_bias(env, folder, scale=None):
     """Bias start-up: en rises at a steady supply; Iu within 10 % and vmid within 20 mV."""
-    ngrun.run(bias_deck(env, T_BIAS_STOP), folder, "bias")
+    ngrun.run(bias_deck(env, T_BIAS_STOP, scale), folder, "bias")
     data = measure.read_wrdata(Path(folder) / "bias.txt")
     t, iu, vmid = data["time"], data["i(viu)"], data["v(vmid)"]
     if iu[-1] <= 0:

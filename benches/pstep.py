@@ -16,6 +16,7 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 
 F_PLAN = 1.2e9      # step plan of every held run: above band 0 at vmid at every process
+SCALE = 0           # ICPSCALE of the test's own runs: the code is not known yet, and the ring does not use Iu
 T_MEASURE = 30e-9   # six periods of the slowest band at ss
 
 
@@ -40,7 +41,7 @@ class HeldBands:
     def __getitem__(self, band):
         if band not in self.f:
             self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, F_PLAN,
-                                                 T_MEASURE)
+                                                 T_MEASURE, SCALE)
         return self.f[band]
 
 
@@ -55,15 +56,13 @@ def main():
     test = dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_VDD=f"{icpscale.TEST_VDD}", SIGNOFF_TEMP=f"{icpscale.TEST_TEMP}")
 
     # Start the bias for vmid, then run the search
-    vmid = blocks.measure_bias(test, folder)["vmid_startup"]
+    vmid = blocks.measure_bias(test, folder, SCALE)["vmid_startup"]
     bands = HeldBands(test, folder, vmid)
     chosen = {n: blocks.band_search(bands, n) for n in icpscale.TEST_NS}
     total = sum(chosen.values())
     code = icpscale.for_band_sum(total)
     key = icpscale.process_key(env)
     table = icpscale.read_table()
-    if key not in table:
-        raise icpscale.ScaleError(f"process {key} is not in {icpscale.TABLE}")
 
     print(f"test_vmid_v = {vmid:.4f}")
     for b in sorted(bands.f):
@@ -72,9 +71,13 @@ def main():
         print(f"test_band_n{n} = {band}")
     print(f"test_band_sum = {total}")
     print(f"icpscale_code = {code}")
-    print(f"table_band_sum = {table[key][0]}")
-    print(f"table_code = {table[key][1]}")
-    print(f"icpscale_table_ok = {int(table[key] == (total, code))}")
+    # A process that the table does not list fails the row, with its sum printed for the table
+    if key in table:
+        print(f"table_band_sum = {table[key][0]}")
+        print(f"table_code = {table[key][1]}")
+    else:
+        print(f"process {key} is not in {icpscale.TABLE.name}: run make icpscale")
+    print(f"icpscale_table_ok = {int(table.get(key) == (total, code))}")
     print(f"runtime_s = {time.time() - start:.1f}")
     return 0
 

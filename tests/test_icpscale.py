@@ -41,7 +41,8 @@ def test_sum_out_of_range_fails():
 
 def test_committed_table_reads():
     table = icpscale.read_table()
-    assert set(table) == {("tt", "typ", "typ"), ("ss", "high", "high"), ("ff", "low", "low")}
+    assert {("tt", "typ", "typ"), ("ss", "high", "high"), ("ff", "low", "low")} <= set(table)
+    assert {("ss", "low", "low"), ("ff", "high", "high")} <= set(table)
 
 
 def test_code_by_process_in_both_orders():
@@ -135,3 +136,30 @@ def test_generator_refuses_two_sums_of_one_process():
     keys = {"a": ("tt", "typ", "typ"), "b": ("tt", "typ", "typ")}
     with pytest.raises(icpscale_table.TableError):
         icpscale_table.table_text({"a": 28, "b": 30}, keys)
+
+
+def test_generator_reads_corners_through_includes():
+    found = icpscale_table.corners(ROOT / "crossings" / "pll.toml")
+    assert found["tt"] == ("tt", "typ", "typ") and found["ss"] == ("ss", "high", "high")
+    assert found["ss_rc_low"] == ("ss", "low", "low") and found["ff_rc_high"] == ("ff", "high", "high")
+
+
+def make_run(folder, corners):
+    for name in corners:
+        (folder / "spec" / "pstep" / name).mkdir(parents=True)
+        (folder / "spec" / "pstep" / name / "command.log").write_text((CASES / "pstep_log_ok.txt").read_text())
+
+
+def test_generator_takes_the_corners_that_ran(tmp_path):
+    make_run(tmp_path, ["tt", "ss_rc_low"])
+    sums, keys = icpscale_table.run_sums(ROOT / "crossings" / "pll.toml", tmp_path)
+    assert sums == {"ss_rc_low": 28, "tt": 28}
+    assert keys["ss_rc_low"] == ("ss", "low", "low")
+
+
+def test_generator_refuses_an_unknown_or_empty_run(tmp_path):
+    make_run(tmp_path / "a", ["nokit_corner"])
+    with pytest.raises(icpscale_table.TableError, match="defines no corner"):
+        icpscale_table.run_sums(ROOT / "signoff" / "pll.toml", tmp_path / "a")
+    with pytest.raises(icpscale_table.TableError, match="holds no corner"):
+        icpscale_table.run_sums(ROOT / "signoff" / "pll.toml", tmp_path / "b")

@@ -1227,16 +1227,24 @@ The production test on transistors: the corner's process, resistor and capacitor
 vmid, then runs the mirror of the logic's band search at every N from 10 to 16, holding each band
 that the search visits at vmid with the ring, its loads and the real divider (30 ns a band). It
 prints the bands, their sum, the code for the sum and the committed table's entry, and
-icpscale_table_ok = 1 when they agree (row icpscale_table). `make icpscale` runs it at tt, ss and
-ff and writes benches/icpscale.txt with scripts/icpscale_table.py. About 2 to 3 minutes a corner.
+icpscale_table_ok = 1 when they agree (row icpscale_table); a process that the table does not
+list prints 0. The test's own runs tie the scale pins to 0, because the code is not known yet and
+the ring does not use Iu. `make icpscale` runs it at tt, ss and ff and at the crossings that mix a
+device corner with the other passive corner (ss_rc_low, ff_rc_high, and ss_cold as a repeat of
+ss), and writes benches/icpscale.txt with scripts/icpscale_table.py, which refuses two sums of one
+process that disagree. About 2 to 3 minutes a corner.
 
 | corner | bands at N = 10 .. 16 | sum | code |
 |---|---|---|---|
 | tt | 7 6 4 4 3 2 2 | 28 | 2 |
 | ss (res, cap high) | 5 4 3 2 2 1 1 | 18 | 0 |
 | ff (res, cap low) | 9 8 6 5 4 3 3 | 38 | 6 |
+| ss devices, res and cap low (crossing ss_rc_low) | 6 5 4 3 2 2 1 | 23 | 0 |
+| ff devices, res and cap high (crossing ff_rc_high) | 7 6 5 4 3 3 2 | 30 | 2 |
 
-Run: `signoff sim signoff/pll.toml pstep --corner tt,ss,ff` (schematic, ring extracted).
+Runs: `signoff sim signoff/pll.toml pstep --corner tt,ss,ff` and `signoff sim crossings/pll.toml
+pstep --corner ss_rc_low,ff_rc_high` (schematic, ring extracted); ss_cold repeated ss's 18. The
+crossing ss_rc_low lies 3 below the step to code 2, so a part there may read either code.
 
 ### Loop bench (`benches/loop.py`, bench loop)
 

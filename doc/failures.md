@@ -606,6 +606,13 @@ benches/ring_noise.py must name it, or the points run fails.
   before others in the netlist and so shift the mismatch draws of the samples (an inference, not
   checked device by device).
 
+- **BW-3** Symptom: the pstep bench at the crossings ss_rc_low and ff_rc_high stopped with
+  "process not in the table" before it printed a sum, so the table could not be made for them.
+  Cause: the test's own bias and held runs tied the scale pins to the process's code from the
+  table it was to fill. Fix: those runs tie the code to 0 (the ring does not use Iu), and a process
+  missing from the table prints its sum and icpscale_table_ok = 0. Run: `signoff sim
+  crossings/pll.toml pstep --corner ss_rc_low,ff_rc_high` (sums 23 and 30).
+
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
 - **LB-1** Symptom: the pre-run found no fb edge in 45 ns. vmid sat at 1.8 V and outd stayed low.
