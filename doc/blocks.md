@@ -182,7 +182,7 @@ load it at every start before you start the loop. The code does not move while t
 | 15 | 12.8 kohm | 5.259 uA | 4.570 uA | 6.196 uA |
 
 Iu was read from the bias block alone into the pump's 4-unit iu diode, 1.8 V, tt devices and
-resistors, schematic, 6 us transient (a scratch deck of this session, not a bench). Codes above 6
+resistors, schematic, 6 us transient (a scratch deck of this session, not committed and not a bench; the model benches print iu_ua at the code they use). Codes above 6
 take the PTAT pair out of weak inversion and are not used.
 
 At the production test (27 C, 1.8 V) the driver locks the loop at every N from 10 to 16 without the
