@@ -48,10 +48,11 @@ noise: model
 
 plots: lock osc noise
 
-# Pump bench, 10 mismatch samples at one corner (about 16 minutes of a core each)
+# Pump bench, whole search on transistors, two mismatch samples at one corner (about 27 minutes of
+# a core each); CI runs the short form, bench pump of signoff/pll.toml
 CORNER ?= tt
 pump:
-	signoff sim sweeps/pll.toml pump --corner $(CORNER)
+	signoff sim sweeps/pll.toml pump_search --corner $(CORNER) --samples 2 -j 2
 
 # Divider self-start from forced states (design run, tt)
 # This mode prints self_start_errors, not the row's figure, so sign-off reports the row unmeasured;

@@ -22,10 +22,12 @@ SLOPE_DELTA = 0.05          # half-width of the local slope, V
 # Ramp of the band table
 T_WAKE = 2e-9               # the ring's start from its .ic, left out
 HOLD_PERIODS = 4            # holds at vdd, 0 and vdd again, in periods at the top frequency
-RAMP_PERIODS = 48           # ramp length in periods at the band's planned top frequency
+RAMP_PERIODS = 36           # ramp length in periods at the band's planned top frequency
 KICK_PERIODS = 16           # kick spacing on the way up, same periods
 PLAN_SLACK = 1.4            # a band's top above 1/1.4 of its plan, or it is run again
 REACH = 0.06                # a sweep's end point stands for the grid points this near, V
+F_GUESS = 2.3e9             # plan of the first band's probe, above band 0's top at every corner
+T_PROBE = 6e-9              # the probe's run after the ring's start
 STEPS_PER_CYCLE = 52
 FULL_SWING_V = 0.8          # differential p-p of o1p - o1n, as the oscillator bench
 RAIL_SHARE = 0.15           # clk_out must reach within this share of each rail
@@ -39,7 +41,7 @@ T_HELD_MEASURE = 12e-9
 # PFD transient
 PFD_SKEWS_PS = (-200, -100, -40, -30, -20, -10, 0, 10, 20, 30, 40, 100, 200)
 PFD_T0 = 5e-9
-PFD_PERIOD = 10e-9          # one skew a cycle; the edges' response does not depend on the period
+PFD_PERIOD = 5e-9           # one skew a cycle; the edges' response does not depend on the period
 PFD_STEP = 25e-12
 
 # Pump and bias
@@ -47,6 +49,8 @@ PUMP_NS = (10, 13, 16)
 LOAD_UA = 40.0
 CLAMP_STEP = 0.005
 CLAMP_WINDOWS = ((0.10, 0.25), (0.62, 0.78))   # the clamp sweeps, shares of vdd
+ONSET_A = 1e-6              # a clamp's onset: where it passes 1 uA
+CLAMP_LEVELS = (0.1e-6, ONSET_A, 0.5, 1.0)     # curve points for the model: amperes, then shares of Icp at N = 16
 T_EN = 0.2e-6
 T_BIAS_STOP = 6e-6
 VMID_SETTLE_V = 0.02
@@ -359,6 +363,60 @@ def clamp_level(v, i, current):
     return float(v[k] + (current - i[k]) * (v[k + 1] - v[k]) / (i[k + 1] - i[k]))
 
 
+def read_clamp_sweep(path):
+    """vctl and the idle pump's current into vctl (i(vam)) of one clamp sweep file."""
+    sweep = measure.read_wrdata(path)
+    axis = [name for name in sweep if name != "i(vam)"]
+    if "i(vam)" not in sweep or len(axis) != 1:
+        raise MeasureError(f"{path}: not a sweep axis and i(vam)")
+    return sweep[axis[0]], sweep["i(vam)"]
+
+
+def clamp_curve(v, i, i_max, sign):
+    """A few points (vctl, current into vctl) of a clamp's measured curve for the loop model, vctl
+    rising: the currents of CLAMP_LEVELS (sign 1: the low clamp, which sources; -1: the high clamp,
+    which sinks), the point where the line through the two smallest reaches zero, so that the
+    curve joins the window without a step, and the sweep's far end, where the clamp saturates."""
+    if sign not in (1, -1) or not i_max > 0:
+        raise MeasureError("a clamp curve needs the clamp's side and a positive Icp")
+    levels = [level if level < 1e-3 else level * i_max for level in CLAMP_LEVELS]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise MeasureError(f"the curve's currents {levels} do not rise")
+    found = [(clamp_level(v, i, sign * level), sign * level) for level in levels]
+    (v1, i1), (v2, i2) = found[0], found[1]
+    if v1 == v2:
+        raise MeasureError("the clamp's two smallest currents lie at one vctl")
+    found.insert(0, (v1 - i1 * (v2 - v1) / (i2 - i1), 0.0))
+    far = 0 if sign > 0 else -1
+    if sign * i[far] > levels[-1]:
+        found.append((float(v[far]), float(i[far])))
+    points = sorted(found)
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise MeasureError("the clamp curve's points do not rise in vctl")
+    return points
+
+
+def clamp_margins(points, vlo_onset, vhi_onset):
+    """Margin (V) of each lock point's vctl to the low clamp's onset below it and the high clamp's
+    above it, keyed by (N, band, side); every band that the search can end on counts. Returns the
+    margins and the smallest as (key, margin)."""
+    if not (math.isfinite(vlo_onset) and math.isfinite(vhi_onset)) or vhi_onset <= vlo_onset:
+        raise MeasureError(f"clamp onsets {vlo_onset!r} and {vhi_onset!r} do not bound a window")
+    margins = {}
+    for n, point in points.items():
+        chosen = [point] + [other for other in point.get("others", {}).values() if other is not None]
+        for each in chosen:
+            vctl = each["vctl"]
+            if not math.isfinite(vctl):
+                raise MeasureError(f"N = {n}: the lock point is not a number")
+            margins[(n, each["band"], "lo")] = vctl - vlo_onset
+            margins[(n, each["band"], "hi")] = vhi_onset - vctl
+    if not margins:
+        raise MeasureError("no lock points to take a clamp margin from")
+    key = min(margins, key=lambda k: margins[k])
+    return margins, (key, margins[key])
+
+
 def settle_time(t, v, final, band, start):
     """Time from start after which |v - final| stays within band (raises if it never does)."""
     t, v = measure._check(t, v)
@@ -520,15 +578,16 @@ wrdata ramp.txt v(clk_out) v(vctl) diff
 """
 
 
-def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE, scale=None):
+def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE, scale=None, divider=True, settle=T_HELD_SETTLE):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = T_HELD_SETTLE + measure_time
-    lines = header(env, f"model bench: band {band} held at {vctl:.4f} V, real divider") + [
+    stop = settle + measure_time
+    load = "real divider" if divider else "the divider's clock-pin load"
+    lines = header(env, f"model bench: band {band} held at {vctl:.4f} V, {load}") + [
         f"Vsup vdd 0 {vdd}",
         f"Vctl vc 0 {vctl:.5f}",
         "Rctl vc vctl 1k $ control from a source through a resistor",
         "Cctl vctl vdd 0.2p $ the filter's shunt side",
-    ] + ring_load(True, band, n, scale)
+    ] + ring_load(divider, band, n, scale)
     return "\n".join(lines) + f"""
 .ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}
 * the .ic starts the ring: a symmetric two-stage ring may never start in a noiseless run
@@ -702,20 +761,44 @@ wrdata bias.txt i(viu) v(vmid)
 
 # ---- runs
 
+def child_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Timer:
     def __init__(self, log):
-        self.log, self.parts, self.start = log, {}, time.time()
+        self.log, self.parts, self.start, self.cpu = log, {}, time.time(), child_cpu()
 
     def done(self, name):
-        now = time.time()
+        now, cpu = time.time(), child_cpu()
         self.parts[name] = now - self.start
-        self.log(f"{name}: {self.parts[name]:.1f} s")
-        self.start = now
+        self.log(f"{name}: {self.parts[name]:.1f} s, {cpu - self.cpu:.1f} s of simulator CPU")
+        self.start, self.cpu = now, cpu
 
 
-def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=2.3e9):
-    """The band table on the grid and the ramp's lag, one ramp run a band, fastest first."""
+def probe_top(env, folder, band, f_guess=F_GUESS):
+    """The band's top frequency (vctl = 0) from a short run planned for f_guess, for the plan of its
+    ramp; None where the ring does not run there."""
     vdd = float(env["SIGNOFF_VDD"])
+    step = 1 / (STEPS_PER_CYCLE * f_guess)
+    ngrun.run(held_deck(env, band, 13, 0.0, step, T_PROBE, divider=False, settle=T_WAKE), folder, f"probe{band:02d}")
+    data = measure.read_wrdata(Path(folder) / "held.txt")
+    try:
+        return measure.frequency(data["time"], data["v(clk_out)"], vdd / 2, start=T_WAKE, least_periods=3)
+    except MeasureError:
+        return None
+
+
+def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=None):
+    """The band table on the grid and the ramp's lag, one ramp run a band, fastest first. Without
+    f_top, the first band's plan comes from a probe at its top."""
+    vdd = float(env["SIGNOFF_VDD"])
+    if f_top is None:
+        top = probe_top(env, folder, bands[0])
+        f_top = 1.05 * top if top else F_GUESS
+        log(f"band {bands[0]}: planned for {f_top / 1e6:.0f} MHz from a probe at vctl = 0")
     grid = np.round(np.arange(0.0, vdd + 1e-9, GRID_STEP), 6)
     if grid[-1] < vdd - 1e-9:
         grid = np.append(grid, vdd)
@@ -737,11 +820,13 @@ def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=2.3e9):
             # replan a run whose ring ran over 50 steps a cycle or far under its plan
             if len(f) and (f.max() * 50 > 1 / plan["step"] or f.max() * PLAN_SLACK < f_top):
                 f_top = 1.1 * f.max()
+                log(f"band {band}: run again, planned for {f_top / 1e6:.0f} MHz")
                 continue
 
             # kick the ring on the way up where it stopped on the way down
             if not kicks and (not np.any(down) or v[down].min() > REACH):
                 kicks = True
+                log(f"band {band}: run again with kicks on the way up")
                 continue
             break
         else:
@@ -753,6 +838,10 @@ def measure_bands(env, folder, log=print, bands=range(BANDS), f_top=2.3e9):
     return grid, table, lags
 
 
+class PlanError(MeasureError):
+    """A held run whose ring ran faster than its step plan allows."""
+
+
 def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE, scale=None):
     """The ring at one held vctl with the real divider on outd (checks the ramp and the
     divider's stand-in load)."""
@@ -762,7 +851,7 @@ def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEA
     data = measure.read_wrdata(Path(folder) / "held.txt")
     f = measure.frequency(data["time"], data["v(clk_out)"], vdd / 2, start=T_HELD_SETTLE, least_periods=5)
     if f * 50 > 1 / step:
-        raise MeasureError(f"held point N = {n}: {f / 1e6:.1f} MHz is under 50 steps a cycle")
+        raise PlanError(f"held point N = {n}: {f / 1e6:.1f} MHz is under 50 steps a cycle")
     return f
 
 
@@ -821,10 +910,10 @@ def measure_pump(env, folder, vlocks):
         raise MeasureError(f"vmid's output resistance {pump['r_vmid']:.3g} ohm is not positive")
     i_max = max(pump["snk_n16"], pump["src_n16"])
     for side, sign in (("lo", 1), ("hi", -1)):
-        sweep = measure.read_wrdata(Path(folder) / f"clamp_{side}.txt")
-        v = sweep[[k for k in sweep if k != "i(vam)"][0]]
-        pump[f"v{side}"] = clamp_level(v, sweep["i(vam)"], sign * i_max)
-        pump[f"v{side}_onset"] = clamp_level(v, sweep["i(vam)"], sign * 1e-6)
+        v, i = read_clamp_sweep(Path(folder) / f"clamp_{side}.txt")
+        pump[f"v{side}"] = clamp_level(v, i, sign * i_max)
+        pump[f"v{side}_onset"] = clamp_level(v, i, sign * ONSET_A)
+        pump[f"clamp_{side}"] = clamp_curve(v, i, i_max, sign)
     return pump
 
 

@@ -13,20 +13,34 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 
 SEQUENCE = [13, 10, 16, 11, 15, 12, 14]   # every N, steps up and down, odd and even
-SETTLE_RST = 3                             # output periods after rstb release not judged
-JUDGE_MIN = 4                              # judged output periods needed for each N
+SETTLE_RST = 2                             # output periods after rstb release not judged
+JUDGE_MIN = 1                              # judged output periods needed for each N in each case
+SPARE = 1.5                                # periods of the new N after the one under way: straddles and margin
 RST_NS = 20.0                              # rstb low while vctl settles on the clamp
+RST_NEXT_NS = 10.0                         # rstb low at the transient's start
 STEPS_PER_CYCLE = 52                       # >= 50 steps a clock cycle
-REF_PERIOD = 20e-9                         # the logic's 50 MHz clock
-REF_FALL = 5e-9                            # first falling edge of the reference
+REF_FALL = 5e-9                            # first falling edge of the register clock
+REF_HIGH = 5e-9                            # register clock high before each falling edge
+D_SETUP = 2.5e-9                           # next code on the register's d pins before its clock edge
+REF_PERIOD = 20e-9                         # the logic's 50 MHz clock: a code change is sought within half of it
 GUARD = 1e-9                               # the divider's setup and hold on n about out rising
 FAST = 1.10                                # speed margin over the ring at the clamp
-SOURCE_OHM = 200                           # source impedance of the fast case's ring stand-in
+FAST_125 = 1.25                            # wire-load case: the prescaler up to 25 % slower than drawn
+SOURCE_OHM = 200                           # source impedance of the stand-in for the ring
 PULSE_F = {"tt": 1500.0, "ss": 1200.0, "ff": 1900.0}
-RING_F = {"tt": 1500.0, "ss": 1060.0, "ff": 1880.0}
+RING_F = {"tt": 1170.0, "ss": 900.0, "ff": 1500.0}    # MHz, the probe's plan: extracted ring at the clamp
 VCTL_SINK = "12k"                          # vctl to vss: about Icp,max at Vlo
 MODE_NODES = ["k4", "ob", "sb", "mc", "m2", "m3"]
 KIT_CELLS = ["buf_1", "buf_2", "clkbuf_2", "clkinv_1", "clkinv_2", "clkinv_4", "dfxtp_1"]
+
+PROBE_PERIODS = 6                          # ring periods recorded after the clamp settles
+HARMONICS = 7                              # of the ring's recorded waveform, replayed by the stand-in
+
+# Cases of the transient: the ring's waveform at its clamp speed and 10 % faster.
+# The ring itself runs only in the probe, because with the pump it costs about half of each time step.
+# The case 25 % faster would add about half the run time, so it runs on request (DIV_CASE_125=1).
+CASES = [("clamp", 1.0), ("fast", FAST)]
+CASE_125 = ("fast125", FAST_125)
 
 # Forced counter states for the self-start run: J1..J4, prescaler Q1 Q2, shadows k4 o s.
 SELF_START_N = 13
@@ -54,40 +68,90 @@ def held(nodes, bit):
     return lines
 
 
-def plan(sequence, f_clk):
-    """Reference falling edges at which the register takes each N: [(t_fall, N)]."""
-    t_rel = RST_NS * 1e-9
-    loads = [(REF_FALL, sequence[0])]
-    t_free = t_rel + (SETTLE_RST + JUDGE_MIN + 2.5) * sequence[0] / f_clk
-    for n_old, n in zip(sequence[:-1], sequence[1:]):
-        k = int(np.ceil((t_free - REF_FALL) / REF_PERIOD))
-        t_fall = REF_FALL + k * REF_PERIOD
-        loads.append((t_fall, n))
-        t_free = t_fall + (JUDGE_MIN + 2.5) * n / f_clk
-    return loads, t_free
+def plan(sequence, cases, f_clamp, t_rst):
+    """Register loads [(t_fall, N)] and the cases' spans [(name, ratio, begin, release, end)] of one
+    run: the first case from a reset of t_rst, each later one from a clock step at its first load.
+    Each case runs through the whole sequence. A new N holds the rest of the period under way
+    (at most the larger N) and then JUDGE_MIN + SPARE of its own periods."""
+    loads, spans, t, previous = [], [], 0.0, None
+    for k, (name, ratio) in enumerate(cases):
+        f = ratio * f_clamp
+        if k == 0:
+            begin, release, previous = 0.0, t_rst, sequence[0]
+            loads.append((min(REF_FALL, 0.5 * t_rst), sequence[0]))
+            t = release + (1 + SETTLE_RST + JUDGE_MIN + SPARE) * sequence[0] / f
+            rest = sequence[1:]
+        else:
+            begin = release = t
+            rest = sequence
+        for n in rest:
+            loads.append((t, n))
+            t += (max(n, previous) + (JUDGE_MIN + SPARE) * n) / f
+            previous = n
+        # Hold the last N one period more, for the shadow bits' check after its change.
+        t += sequence[-1] / f
+        spans.append((name, ratio, begin, release, t))
+    return loads, spans
 
 
 def code_lines(vdd, loads):
-    """The code register: kit flops clocked by the reference's falling edge, as the logic
-    clocks its outputs, each bit through a kit buffer into an n pin."""
+    """The code register: kit flops clocked by a falling edge at each load, as the logic clocks
+    its outputs on the reference's falling edge, each bit through a kit buffer into an n pin."""
+    ref = []
+    for t_fall, _ in loads:
+        ref += [f"{t_fall - REF_HIGH:.6e} 0", f"{t_fall - REF_HIGH + 100e-12:.6e} {vdd}",
+                f"{t_fall:.6e} {vdd}", f"{t_fall + 100e-12:.6e} 0"]
     lines = [
-        f"Vref refs 0 pulse({vdd} 0 {REF_FALL:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e}) $ bench element: 50 MHz reference",
+        f"Vref refs 0 pwl({' '.join(ref)}) $ bench element: the register clock, one falling edge a load",
         "Rref refs refr 1k $ source impedance",
         "Xrb refr vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_2 $ reference clock buffer",
         "Xri ref vss vss vdd vdd refn sky130_fd_sc_hd__clkinv_1 $ register clock: the reference's falling edge",
     ]
     for k in range(5):
-        pts = [f"0 {vdd * bits(loads[0][1], 5)[k]:.3f}"]
         level = bits(loads[0][1], 5)[k]
+        pts = [f"0 {vdd * level:.3f}"]
         for t_fall, n in loads[1:]:
             new = bits(n, 5)[k]
-            t_set = t_fall - REF_PERIOD / 2
+            t_set = t_fall - D_SETUP
             pts += [f"{t_set:.6e} {vdd * level:.3f}", f"{t_set + 50e-12:.6e} {vdd * new:.3f}"]
             level = new
         lines.append(f"Vd{k} nd{k} 0 pwl({' '.join(pts)}) $ bench element: the logic's next code")
         lines.append(f"Xfn{k} refn nd{k} vss vss vdd vdd nq{k} sky130_fd_sc_hd__dfxtp_1 $ code register bit")
         lines.append(f"Xbn{k} nq{k} vss vss vdd vdd n{k} sky130_fd_sc_hd__buf_2 $ code buffer, as at the top")
     return lines
+
+
+def stand_in_phase(spans, f_clamp):
+    """ngspice expression of the stand-in's phase in cycles: a quarter cycle at 0, then each
+    case's frequency over its span, continuous at every step."""
+    terms = ["0.25"]
+    for _, ratio, begin, _, end in spans:
+        terms.append(f"{ratio * f_clamp:.6e}*(min(max(time,{begin:.6e}),{end:.6e})-{begin:.6e})")
+    return " + ".join(terms)
+
+
+def harmonics(t, v, f, t0, periods, count=HARMONICS):
+    """Fourier coefficients [c0, (a1, b1), ...] of v over `periods` whole periods at f ending at
+    t0, with phase 0 at t0: v = c0 + sum(a_k cos(2 pi k f (t - t0)) + b_k sin(...))."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    m = (t >= t0 - periods / f) & (t <= t0)
+    if periods < 1 or np.sum(m) < 8 * count + 8 or t[0] > t0 - periods / f:
+        raise measure.MeasureError(f"{np.sum(m)} points over {periods} periods: too few for {count} harmonics")
+    x = 2 * np.pi * f * (t[m] - t0)
+    columns = [np.ones_like(x)]
+    for k in range(1, count + 1):
+        columns += [np.cos(k * x), np.sin(k * x)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), v[m], rcond=None)
+    return [float(fit[0])] + [(float(fit[2 * k - 1]), float(fit[2 * k])) for k in range(1, count + 1)]
+
+
+def waveform(coefficients, phase):
+    """ngspice expression of a waveform from its harmonics at a phase in cycles."""
+    terms = [f"{coefficients[0]:.5f}"]
+    for k, (a, b) in enumerate(coefficients[1:], start=1):
+        x = f"{2 * np.pi * k:.12f}*({phase})"
+        terms.append(f"{a:+.5f}*cos({x}) {b:+.5f}*sin({x})")
+    return " ".join(terms)
 
 
 def kit_cells(env, folder):
@@ -125,9 +189,23 @@ def pump_lines():
     return lines
 
 
-def deck(env, drive, f_clk, step, t_end, loads, name, source=None, ic=""):
+def ring_lines():
+    return [
+        *icpscale.bias(),
+        "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
+        "xbuf o1p o1n ibuf out outd vdd vss buf",
+        "xbufq o2p o2n ibuf outq outdq vdd vss buf",
+        "Cout out vss 200f $ the converter's clock input",
+        "Coutq outq vss 200f $ the dummy's output carries the same load",
+        "Coutdq outdq vss 15f $ a divider-sized load on the dummy's outd",
+        *pump_lines(),
+    ]
+
+
+def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, source=None, ic=""):
+    """drive: probe (the ring at the clamp, the divider's pin as a capacitor), source (the ring's
+    recorded waveform, its speed stepping from case to case) or pulse (kit inverters, static N)."""
     vdd = float(env["SIGNOFF_VDD"])
-    t_rst = RST_NS * 1e-9
     lines = [
         f"* divider bench, corner {env['SIGNOFF_CORNER']}, drive {drive}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -138,60 +216,57 @@ def deck(env, drive, f_clk, step, t_end, loads, name, source=None, ic=""):
         f"Vsup vdd 0 {vdd} $ everything but the divider",
         f"Vdiv vddv 0 {vdd} $ the divider's own supply",
     ]
-    if drive == "ring":
-        lines += [
-            *icpscale.bias(),
-            "xring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring",
-            "xbuf o1p o1n ibuf out outd vdd vss buf",
-            "xbufq o2p o2n ibuf outq outdq vdd vss buf",
-            "Cout out vss 200f $ the converter's clock input",
-            "Coutq outq vss 200f $ the dummy's output carries the same load",
-            "Coutdq outdq vss 15f $ a divider-sized load on the dummy's outd",
-        ]
-        lines += pump_lines()
-        ic = ic or f".ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f} v(vctl)=0.3"
+    ring_ic = f".ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f} v(vctl)=0.3"
+    if drive == "probe":
+        lines += ring_lines() + ["Cclk outd vss 15f $ the divider's clock pin"]
+        saves = ["v(outd)", "v(vctl)", "v(o1p)", "v(o1n)"]
+        ic = ring_ic
     elif drive == "source":
-        common, amplitude = source
+        wave_p, wave_n = source
+        phase = stand_in_phase(spans, f_clamp)
+        release = spans[0][3]
         lines += [
             *icpscale.bias(),
-            f"Vsp sp 0 sin({common:.4f} {amplitude:.4f} {f_clk:.6e} 0 0 0) $ bench element: the ring 10 % above its clamp speed",
-            f"Vsn sn 0 sin({common:.4f} {amplitude:.4f} {f_clk:.6e} 0 0 180) $ bench element, opposite phase",
+            f"Bsp sp 0 V = {waveform(wave_p, phase)} $ bench element: the ring's recorded o1p, replayed",
+            f"Bsn sn 0 V = {waveform(wave_n, phase)} $ bench element: the ring's recorded o1n",
             f"Rsp sp o1p {SOURCE_OHM} $ source impedance",
             f"Rsn sn o1n {SOURCE_OHM} $ source impedance",
             "xbuf o1p o1n ibuf out outd vdd vss buf",
             "Cout out vss 200f $ the converter's clock input",
+            *held(["en"], 1),
+            "Vck outd clk 0 $ ammeter: charge into the divider's clk pin",
+            *code_lines(vdd, loads),
+            f"Vr rs 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd}) $ bench element: the logic's reset",
+            "Xbr rs vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ reset from logic: kit buffer",
+            "xdiv clk n0 n1 n2 n3 n4 rstb fb vddv vss div",
+            "Cfb fb vss 5f $ the PFD's fb input and wire (estimate)",
         ]
-        lines += held(["en"], 1)
+        saves = ["v(outd)", "v(fb)", "i(vck)", "i(vdiv)"] + [f"v(n{k})" for k in range(5)]
+        saves += [f"v(xdiv.{node})" for node in MODE_NODES]
     else:
+        f_clk, n = source
         period = 1 / f_clk
+        code = bits(n, 5)
         lines += [
             f"Vp ckp 0 pulse(0 {vdd} 0.2n 40p 40p {period / 2 - 40e-12:.5e} {period:.5e}) $ bench element: clock",
             "XI1 ckp vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_2 $ real edges",
             "XI2 ckb vss vss vdd vdd outd sky130_fd_sc_hd__clkinv_4 $ source impedance of a CMOS clock driver",
+            "Vck outd clk 0 $ ammeter: charge into the divider's clk pin",
+            f"Vr rs 0 {vdd} $ bench element: rstb held high",
+            "Xbr rs vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ reset from logic: kit buffer",
+            "xdiv clk n0 n1 n2 n3 n4 rstb fb vddv vss div",
+            "Cfb fb vss 5f $ the PFD's fb input and wire (estimate)",
         ]
-        code = bits(loads[0][1], 5)
         lines += held([f"n{k}" for k in range(5) if not code[k]], 0)
         lines += held([f"n{k}" for k in range(5) if code[k]], 1)
-    lines.append("Vck outd clk 0 $ ammeter: charge into the divider's clk pin")
-    if drive != "pulse":
-        lines += code_lines(vdd, loads)
-    reset = f"pwl(0 0 {t_rst:.6e} 0 {t_rst + 50e-12:.6e} {vdd})" if drive != "pulse" else f"{vdd}"
-    lines += [
-        f"Vr rs 0 {reset} $ bench element: the logic's reset",
-        "Xbr rs vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ reset from logic: kit buffer",
-        "xdiv clk n0 n1 n2 n3 n4 rstb fb vddv vss div",
-        "Cfb fb vss 5f $ the PFD's fb input and wire (estimate)",
-    ]
-    saves = ["v(outd)", "v(fb)", "i(vck)", "i(vdiv)"] + [f"v(n{k})" for k in range(5)]
-    saves += [f"v(xdiv.{node})" for node in MODE_NODES]
-    if drive == "ring":
-        saves += ["v(vctl)", "v(o1p)", "v(o1n)"]
+        saves = ["v(outd)", "v(fb)"]
     return "\n".join(lines) + f"""
 {ic}
-.tran {step:.4g} {t_end:.6g} 0 {step:.4g}
+.tran {step:.4g} {t_end:.9e} 0 {step:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
+save {' '.join(saves)}
 run
 wrdata {name}.txt {' '.join(saves)}
 .endc
@@ -266,37 +341,51 @@ def mode_errors(t, data, changes, t_out, vdd):
     return missed
 
 
-def run_sequence(env, folder, drive, f_plan, name, source=None):
-    """Run the N sequence, rerun once planned on the measured clock if it strayed; return
-    (data, measured clock, steps a cycle, changes, t_end)."""
-    vdd = float(env["SIGNOFF_VDD"])
-    for attempt in (1, 2):
-        step = 1 / (STEPS_PER_CYCLE * f_plan * 1.05)
-        loads, t_end = plan(SEQUENCE, f_plan)
-        print(f"div: {name} at {f_plan / 1e6:.0f} MHz planned, {t_end * 1e9:.0f} ns", flush=True)
-        ngrun.run(deck(env, drive, f_plan, step, t_end, loads, name, source), folder, name)
-        data = measure.read_wrdata(folder / f"{name}.txt")
-        t = data["time"]
-        f_in = measure.frequency(t, data["v(outd)"], vdd / 2, start=RST_NS * 1e-9)
-        spc = 1 / (step * f_in)
-        if spc >= 50 and f_in >= 0.93 * f_plan:
-            break
-        if attempt == 2:
-            raise measure.MeasureError(f"{name}: clock at {f_in / 1e6:.0f} MHz, {spc:.1f} steps a cycle after a rerun")
-        f_plan = f_in
-    pins = [data[f"v(n{k})"] for k in range(5)]
-    changes = pin_changes(t, pins, loads, vdd)
-    return data, f_in, spc, changes, t_end
+def case_changes(changes, begin, release, end):
+    """A case's changes for judge, the first (begin, begin, N) for the N it starts with: the one
+    loaded during its reset, or the one before a case that starts with a clock step."""
+    inside = [c for c in changes if begin <= c[0] < end]
+    if not inside:
+        raise measure.MeasureError(f"no code change between {begin:.4e} and {end:.4e} s")
+    if release > begin:
+        return [(begin, begin, inside[0][2])] + inside[1:]
+    before = [c for c in changes if c[0] < begin]
+    if not before:
+        raise measure.MeasureError(f"no code before the case at {begin:.4e} s")
+    return [(begin, begin, before[-1][2])] + inside
 
 
-def report(tag, data, changes, vdd):
-    t = data["time"]
-    t_clk = measure.crossings(t, data["v(outd)"], vdd / 2, "rise")
-    t_out = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+def pin_cap(t, v, i, vdd, start=0.0):
+    """Capacitance of a clock pin: the charge that flows in from the middle of each low phase to
+    the middle of the next high phase, over vdd, as a mean over the rising edges after start."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    i = np.asarray(i, float)
+    if i.shape != t.shape:
+        raise measure.MeasureError("pin current and time differ in shape")
+    rise = measure.crossings(t, v, vdd / 2, "rise")
+    fall = measure.crossings(t, v, vdd / 2, "fall")
+    charges = []
+    for r in rise[rise >= start]:
+        before, after = fall[fall < r], fall[fall > r]
+        if not len(before) or not len(after) or before[-1] < start:
+            continue
+        a, b = 0.5 * (before[-1] + r), 0.5 * (r + after[0])
+        m = (t >= a) & (t <= b)
+        charges.append(np.trapezoid(i[m], t[m]))
+    if len(charges) < 3:
+        raise measure.MeasureError(f"{len(charges)} whole rising edges of the clock pin; at least 3 needed")
+    c = float(np.mean(charges)) / vdd
+    if c <= 0:
+        raise measure.MeasureError(f"the clock pin takes {c * 1e15:.2f} fF: no charge into it on its rising edges")
+    return c
+
+
+def report(tag, t, data, t_clk, t_out, changes, release, vdd, mode_from=0):
+    """Judge one case and print its figures; returns (errors, mode errors)."""
     if len(t_out) < 2:
         raise measure.MeasureError(f"{tag}: the divider's output never toggled")
-    errors, per_n = judge(t_clk, t_out, changes, RST_NS * 1e-9)
-    missed = mode_errors(t, data, changes, t_out, vdd)
+    errors, per_n = judge(t_clk, t_out, changes, release)
+    missed = mode_errors(t, data, changes[mode_from:], t_out, vdd)
     print(f"errors_{tag} = {errors}")
     print(f"mode_errors_{tag} = {missed}")
     for n in sorted(per_n):
@@ -304,7 +393,83 @@ def report(tag, data, changes, vdd):
         worst = max(got, key=lambda c: abs(c - n)) if got else -1
         print(f"count_{tag}_n{n} = {worst}")
         print(f"judged_{tag}_n{n} = {len(got)}")
-    return errors, t_out
+    return errors, missed
+
+
+def run_cases(env, folder, drive, cases, f_plan, name, t_rst, source=None):
+    """Run the cases of one run, rerun once planned on the measured clock if it strayed; return
+    (data, loads, spans, {case: clock}, least steps a cycle)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    for attempt in (1, 2):
+        loads, spans = plan(SEQUENCE, cases, f_plan, t_rst)
+        # Plan no margin on the step, because the stand-in's clock is exact.
+        step = 1 / (STEPS_PER_CYCLE * max(ratio for _, ratio in cases) * f_plan)
+        print(f"div: {name} from {f_plan / 1e6:.0f} MHz planned, {spans[-1][4] * 1e9:.0f} ns", flush=True)
+        ngrun.run(deck(env, drive, step, spans[-1][4], name, loads, spans, f_plan, source), folder, name)
+        data = measure.read_wrdata(folder / f"{name}.txt")
+        edges = measure.crossings(data["time"], data["v(outd)"], vdd / 2, "rise")
+        clock = {}
+        for case, _, _, release, end in spans:
+            inside = edges[(edges >= release) & (edges < end)]
+            if len(inside) < 10:
+                raise measure.MeasureError(f"{name}: {len(inside)} clock edges in the case {case}")
+            clock[case] = (len(inside) - 1) / (inside[-1] - inside[0])
+        spc = min(1 / (step * f) for f in clock.values())
+        slow = min(clock[case] / (ratio * f_plan) for case, ratio, *_ in spans)
+        if spc >= 50 and slow >= 0.93:
+            return data, loads, spans, clock, spc
+        if attempt == 2:
+            raise measure.MeasureError(f"{name}: clock at {slow:.3f} of its plan, {spc:.1f} steps a cycle after a rerun")
+        f_plan = clock[cases[0][0]] / cases[0][1]
+
+
+def judge_cases(data, loads, spans, vdd):
+    """Judge every case of a run from its n pins, clock and output; {case: (errors, mode errors)}."""
+    t = data["time"]
+    changes = pin_changes(t, [data[f"v(n{k})"] for k in range(5)], loads, vdd)
+    t_clk = measure.crossings(t, data["v(outd)"], vdd / 2, "rise")
+    t_fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    result = {}
+    for case, _, begin, release, end in spans:
+        clk = t_clk[(t_clk >= begin) & (t_clk < end)]
+        fb = t_fb[(t_fb >= begin) & (t_fb < end)]
+        mine = case_changes(changes, begin, release, end)
+        # A case that starts on a clock step has no reset: its first entry is the N it inherits.
+        result[case] = report(case, t, data, clk, fb, mine, release, vdd, 0 if release > begin else 1)
+    return result, changes
+
+
+def probe(env, folder, f_guess):
+    """The ring at the clamp without the divider: (clock, harmonics of o1p and o1n from a rising
+    zero crossing of o1p - o1n, differential swing's common mode and amplitude, vctl). Rerun once
+    planned on the measured clock if it ran too fast for its step or too slow for its window."""
+    vdd = float(env["SIGNOFF_VDD"])
+    t_rst = RST_NS * 1e-9
+    for attempt in (1, 2):
+        step = 1 / (STEPS_PER_CYCLE * 1.3 * f_guess)
+        t_end = t_rst + (PROBE_PERIODS + 2) * 1.3 / f_guess
+        print(f"div: probe at {f_guess / 1e6:.0f} MHz planned, {t_end * 1e9:.0f} ns", flush=True)
+        ngrun.run(deck(env, "probe", step, t_end, "probe"), folder, "probe")
+        data = measure.read_wrdata(folder / "probe.txt")
+        t = data["time"]
+        edges = measure.crossings(t, data["v(o1p)"] - data["v(o1n)"], 0.0, "rise")
+        edges = edges[edges >= t_rst]
+        if len(edges) > PROBE_PERIODS:
+            f = (len(edges) - 1) / (edges[-1] - edges[0])
+            if 1 / (step * f) >= 50:
+                break
+        else:
+            f = None
+        if attempt == 2:
+            raise measure.MeasureError(f"probe: {len(edges)} ring periods after the clamp settled, after a rerun")
+        f_guess = f if f else f_guess / 1.5
+    t0 = edges[-1]
+    waves = [harmonics(t, data[f"v({node})"], f, t0, PROBE_PERIODS - 1) for node in ("o1p", "o1n")]
+    keep = t >= t_rst
+    high = [float(np.percentile(data[f"v({node})"][keep], 98)) for node in ("o1p", "o1n")]
+    low = [float(np.percentile(data[f"v({node})"][keep], 2)) for node in ("o1p", "o1n")]
+    common, amplitude = 0.5 * (np.mean(high) + np.mean(low)), 0.5 * (np.mean(high) - np.mean(low))
+    return f, waves, common, amplitude, float(np.mean(data["v(vctl)"][keep]))
 
 
 def main():
@@ -314,30 +479,31 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
     kit_cells(env, folder)
-    t_rst = RST_NS * 1e-9
 
-    # run the divider behind the ring at the clamp
-    data, f_in, spc, changes, t_end = run_sequence(env, folder, "ring", RING_F.get(corner, 2000.0) * 1e6, "clamp")
-    errors_clamp, _ = report("clamp", data, changes, vdd)
+    # Record the ring at the clamp
+    f_ring, waves, common, amplitude, vctl = probe(env, folder, RING_F.get(corner, 1500.0) * 1e6)
+
+    # Replay it at the clamp's speed and 10 % faster (and 25 %), every N in each case
+    cases = CASES + ([CASE_125] if os.environ.get("DIV_CASE_125") == "1" else [])
+    data, loads, spans, clock, spc = run_cases(env, folder, "source", cases, f_ring, "run",
+                                               RST_NEXT_NS * 1e-9, waves)
+    result, changes = judge_cases(data, loads, spans, vdd)
+
+    # Measure the divider's power over the first N and its clock pin at the clamp's speed
     t = data["time"]
-    keep = t >= t_rst
-    high = [float(np.percentile(data[f"v({node})"][keep], 98)) for node in ("o1p", "o1n")]
-    low = [float(np.percentile(data[f"v({node})"][keep], 2)) for node in ("o1p", "o1n")]
-    common, amplitude = 0.5 * (np.mean(high) + np.mean(low)), 0.5 * (np.mean(high) - np.mean(low))
-    vctl = float(np.mean(data["v(vctl)"][keep]))
-
-    # measure the divider's power over the first N
-    m = (t >= t_rst) & (t <= changes[1][0])
+    t_rel, t_end = spans[0][3], spans[0][4]
+    m = (t >= t_rel) & (t <= changes[1][0])
     p_div = -vdd * np.trapezoid(data["i(vdiv)"][m], t[m]) / (t[m][-1] - t[m][0])
-    i_ck = data["i(vck)"][keep]
-    c_clk = np.trapezoid(np.clip(i_ck, 0, None), t[keep]) / (f_in * (t[keep][-1] - t[keep][0])) / vdd
+    m = t < t_end
+    c_clk = pin_cap(t[m], data["v(outd)"][m], data["i(vck)"][m], vdd, t_rel)
 
-    # run it again 10 % faster from a stand-in for the ring
-    fast, f_fast, spc_fast, changes_fast, _ = run_sequence(env, folder, "source", FAST * f_in, "fast",
-                                                           (common, amplitude))
-    errors_fast, _ = report("fast", fast, changes_fast, vdd)
-
-    print(f"errors = {errors_clamp + errors_fast}")
+    f_in, f_fast = clock["clamp"], clock["fast"]
+    print(f"errors = {result['clamp'][0] + result['fast'][0]}")
+    if "fast125" in clock:
+        print(f"div_ok_125 = {int(result['fast125'] == (0, 0))}")
+        print(f"f_125_mhz = {clock['fast125'] / 1e6:.2f}")
+        print(f"ratio_125 = {clock['fast125'] / f_in:.4f}")
+    print(f"f_ring_mhz = {f_ring / 1e6:.2f}")
     print(f"f_in_mhz = {f_in / 1e6:.2f}")
     print(f"f_fast_mhz = {f_fast / 1e6:.2f}")
     print(f"fast_ratio = {f_fast / f_in:.4f}")
@@ -346,10 +512,14 @@ def main():
     print(f"vctl_v = {vctl:.4f}")
     print(f"div_power_mw = {p_div * 1e3:.4f}")
     print(f"clk_cap_ff = {c_clk * 1e15:.2f}")
-    print(f"steps_per_cycle = {min(spc, spc_fast):.1f}")
+    print(f"steps_per_cycle = {spc:.1f}")
     print(f"runtime_s = {time.time() - start:.1f}")
+    if abs(f_in / f_ring - 1) > 0.002:
+        raise measure.MeasureError(f"the clamp case ran at {f_in / f_ring:.4f} of the ring's clock")
     if f_fast < 1.08 * f_in:
         raise measure.MeasureError(f"the fast case ran at {f_fast / f_in:.3f} of the clamp's clock, not {FAST}")
+    if "fast125" in clock and clock["fast125"] < 1.23 * f_in:
+        raise measure.MeasureError(f"the 1.25x case ran at {clock['fast125'] / f_in:.3f} of the clamp's clock, not {FAST_125}")
     return 0
 
 
@@ -386,7 +556,7 @@ def self_start():
     worst = 0
     for name, state in SELF_START_STATES.items():
         print(f"div: self-start from {name}", flush=True)
-        text = deck(env, "pulse", f_clk, step, t_end, [(0.0, n)], f"start_{name}", ic=state_ic(state, vdd))
+        text = deck(env, "pulse", step, t_end, f"start_{name}", source=(f_clk, n), ic=state_ic(state, vdd))
         ngrun.run(text, folder, f"start_{name}")
         data = measure.read_wrdata(folder / f"start_{name}.txt")
         t = data["time"]

@@ -7,8 +7,9 @@ figures for tests, not measurements), so that each case puts its target where th
 Run by sign-off in $SIGNOFF_DIR, or alone: python3 benches/logic.py [FOLDER] [CASE ...]
     python3 benches/logic.py --write-cases    rewrites tests/cases/model_tt.bands
 
-Prints one line a case, then failures (cases failed) and unknown_outputs (the reset test of
-benches/logic_reset.py). Exits non-zero when something cannot run: a missing tool, a compile
+Prints one line a case, the trim's cycle count of each trim case (trim_cycles_CASE, from the
+trim state to cal done or trim fail, -1 if it never ended), then failures (cases failed) and
+unknown_outputs (the reset test of benches/logic_reset.py). Exits non-zero when something cannot run: a missing tool, a compile
 error, a case that crashes or prints no verdict.
 """
 import math
@@ -105,6 +106,38 @@ def params(src_mismatch=0.0):
 COLD = 3            # cfg_mode: enable, start
 ACQUIRE = 7         # enable, start, start_in_acquire
 TRIM = 11           # enable, start, trim_en
+TRIM_ACQUIRE = 15   # enable, start, start_in_acquire, trim_en
+
+# Trim timing in reference cycles (rtl/pll_pkg.sv): the wait after an acquisition (none after a
+# start in acquire), then each vote's settling, 16 plus 8 for each doubling of the step into it,
+# and its 16 samples
+TRIM_TAIL = 80
+TRIM_SETTLE = 16
+TRIM_SETTLE_STEP = 8
+TRIM_SAMPLES = 16
+
+
+def trim_settle(step):
+    """Settling before a vote whose trial lies `step` codes from the code before it."""
+    return TRIM_SETTLE + TRIM_SETTLE_STEP * (min(int(math.log2(step)), 4) if step >= 2 else 0)
+
+
+def trim_plan(votes, tail=TRIM_TAIL, preset=16):
+    """Cycles from the trim state to the result after `votes` votes (a sixth is the vote at code 0),
+    with one cycle to load code 16."""
+    steps = [abs(preset - 16), 8, 4, 2, 1, 1][:votes]
+    return tail + 1 + sum(trim_settle(step) + TRIM_SAMPLES for step in steps)
+
+
+def trim_case(name, mismatch=None, codes=None, votes=5, check="trim", mode=TRIM, tail=TRIM_TAIL, stop=None, **plus):
+    """A trim case on the tt table at N = 13, judged against the model's null and the plan. The
+    source mismatch is given as a fraction, or in trim codes (codes = 5.5: the null at 10.5)."""
+    bench = dict(cycles_max=trim_plan(votes, tail, plus.get("cfg_trim", 16)))
+    if stop is not None:
+        bench["stop_code"] = stop
+    return dict(name=name, check=check, table="tt", mismatch=mismatch, mismatch_codes=codes, trim=True,
+                plus=dict(dict(n=13, cfg_mode=mode, tstop=22e-6), **plus), bench=bench)
+
 
 CASES = [
     dict(name="cold_n10", check="cold", table="tt", plus=dict(n=10, cfg_mode=COLD, tstop=22e-6), bench=dict(expect_n=10)),
@@ -126,12 +159,15 @@ CASES = [
     dict(name="slow_on_clamp", check="slow_clamp", table="slow",
          plus=dict(n=13, cfg_mode=COLD, ring_scale=0.997, tstop=25e-6), bench=dict(slow_band=6)),
     dict(name="band_fail", check="band_fail", table="low", plus=dict(n=16, cfg_mode=COLD, tstop=30e-6), bench={}),
-    dict(name="trim_fail", check="trim_fail", table="tt", mismatch=-0.40,
-         plus=dict(n=13, cfg_mode=TRIM, cfg_trim=31, tstop=22e-6), bench={}),
-    dict(name="trim_plus10", check="trim", table="tt", mismatch=0.10,
-         plus=dict(n=13, cfg_mode=TRIM, tstop=25e-6), bench=dict(mismatch_sign=1)),
-    dict(name="trim_minus10", check="trim", table="tt", mismatch=-0.10,
-         plus=dict(n=13, cfg_mode=TRIM, tstop=25e-6), bench=dict(mismatch_sign=-1)),
+    trim_case("trim_fail", -0.40, check="trim_fail", stop=31, cfg_trim=31),
+    trim_case("trim_fail_low", 0.40, votes=6, check="trim_fail", stop=0),
+    trim_case("trim_plus10", 0.10),
+    trim_case("trim_minus10", -0.10),
+    trim_case("trim_plus20", 0.20),
+    trim_case("trim_minus20", -0.20),
+    trim_case("trim_half", codes=5.5),
+    trim_case("trim_acquire_minus20", -0.20, mode=TRIM_ACQUIRE, tail=0, cfg_band=5, vctl0=0.626, phase0=0.0,
+              tstop=8e-6),
 ]
 
 
@@ -158,9 +194,23 @@ def verdict(text):
     return found[0] == "pass"
 
 
-def run_case(compiled, folder, case, tables):
-    params_file = loop_model.write_params(Path(folder) / f"{case['name']}.params", params(case.get("mismatch", 0.0)))
+def case_params(case):
+    """The case's parameters, and for a trim case the code at which the model's source equals its
+    sink (16 - mismatch / trim_step) for the testbench."""
+    values = params()
     bench = dict(case["bench"], case=case["check"])
+    mismatch = case.get("mismatch") or 0.0
+    if case.get("mismatch_codes") is not None:
+        mismatch = case["mismatch_codes"] * values["trim_step"]
+    values["src_mismatch"] = mismatch
+    if case.get("trim"):
+        bench["null_code"] = f"{16.0 - mismatch / values['trim_step']:.6f}"
+    return values, bench
+
+
+def run_case(compiled, folder, case, tables):
+    values, bench = case_params(case)
+    params_file = loop_model.write_params(Path(folder) / f"{case['name']}.params", values)
     try:
         figures = loop_model.run(compiled, folder, params_file, tables[case["table"]], name=case["name"],
                                  bench_args=bench, **case["plus"])
@@ -169,6 +219,15 @@ def run_case(compiled, folder, case, tables):
     passed = verdict(figures["log"])
     failed = [line for line in figures["log"].splitlines() if line.startswith("check ") and "FAIL" in line]
     return passed, figures, failed
+
+
+def trim_cycles(figures, name):
+    """The trim's cycle count of a case (-1: it never ended, which the case's checks fail); a missing
+    or garbled figure is a BenchError."""
+    value = figures.get("trim_cycles")
+    if value is None or value != int(value) or value < -1:
+        raise BenchError(f"case {name}: trim_cycles {value}: the model did not time the trim")
+    return int(value)
 
 
 def main(argv):
@@ -191,15 +250,20 @@ def main(argv):
         if not cases:
             raise BenchError("no case chosen")
         failures = 0
+        cycles = {}
         for case in cases:
             began = time.time()
             passed, figures, failed = run_case(compiled, folder, case, tables)
             failures += 0 if passed else 1
-            print(f"logic: case {case['name']:16s} {'pass' if passed else 'FAIL'}  lock_us {figures['lock_us']:.2f}, "
+            print(f"logic: case {case['name']:20s} {'pass' if passed else 'FAIL'}  lock_us {figures['lock_us']:.2f}, "
                   f"band {figures['band']:.0f}, trim {figures['trim']:.0f}, model assertions {figures['failures']:.0f}, "
                   f"{time.time() - began:.1f} s", flush=True)
             for line in failed:
                 print(f"logic:     {line}", flush=True)
+            if case.get("trim"):
+                cycles[case["name"]] = trim_cycles(figures, case["name"])
+        for name, value in cycles.items():
+            print(f"trim_cycles_{name} = {value}", flush=True)
         print(f"failures = {failures}", flush=True)
         import logic_reset
         try:

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import resource
 import sys
 import time
 from pathlib import Path
@@ -26,15 +27,35 @@ BLOCKS = ["ring", "bias", "pfd", "cp", "lpf", "div", "buf", "arb"]
 CFG_MODE = 0b0111
 
 # The ring's start: its frequency falls by 0.2 % over about 80 ns after the kick (ss,
-# extracted core), so lock points are measured after RING_START and each run holds the
-# divider in reset until then (failure note LB-16).
+# extracted core), so a run from the kick is read after RING_START (failure note LB-16).
+# Later runs start the ring and buffers from their state saved at the lock point, and read
+# their first level after SNAPSHOT_START (failure note LB-19).
 RING_START = 100e-9
+SNAPSHOT_START = 5e-9
+
+# Held levels of one oscillator run
+# Each level is read over LEVEL_PERIODS periods of the target, LEVEL_SETTLE after vctl steps to
+# it: the 1 kohm source settles within 8 time constants, and the ring's tuning has no lag.
+LEVEL_PERIODS = 12
+LEVEL_SETTLE = 8e-9
+GAIN_SPAN = 0.02
+LOCK_TOLERANCE = 2e-4
+LOCK_RUNS = 4
+
+# The saved state: outputs and internal nodes of the ring and both buffers, named as in the
+# oscillator deck (instance, cell, and the nets on its output ports). The loop deck has them
+# inside the pll instance, but for clk_out, a port of the top.
+STATE_CELLS = (("xring", "ring", {"o1p": "o1p", "o1n": "o1n", "o2p": "o2p", "o2n": "o2n"}),
+               ("xbuf", "buf", {"out": "clk_out", "outd": "outd"}),
+               ("xbufq", "buf", {"out": "clk_q", "outd": "outdq"}))
+TOP_NETS = ("clk_out",)
 
 # reference schedule
 # The reference starts high and falls at T_LOAD, so the logic loads its straps under reset
-# before any rising edge reaches the PFD. rst_n rises at T_RELEASE, once the ring has started.
+# before any rising edge reaches the PFD. rst_n rises at T_RELEASE, after the strap load; the
+# ring and buffers run steadily from their saved state.
 T_LOAD = 0.1e-9
-T_RELEASE = RING_START
+T_RELEASE = 5e-9
 T_EDGE = 100e-12
 
 # logic lock held through the last reference cycles
@@ -42,8 +63,8 @@ LOCK_CYCLES = 10
 
 # reference cycles before the run may end on the logic's lock
 # The logic's lock rises near cycle 53, but at ff the lock test's drift (under 20 ps over 10
-# cycles) needs about 80 cycles after the step at cycle 25.
-STOP_FLOOR = 80
+# cycles) needs 55 cycles after the step (failure note LB-9).
+STOP_FLOOR = 65
 
 
 def swap(text, behavioural):
@@ -89,8 +110,9 @@ def header(env, behavioural, title="loop bench"):
 
 # --- oscillator at this corner
 
-def osc_deck(env, behavioural, band, vctl, n, tstop, step):
-    body = [f"Vsup vdd 0 {env['SIGNOFF_VDD']}", f"Vctl vc 0 {vctl:.6f}", "Rctl vc vctl 1k",
+def osc_body(env, vctl_source, band, n):
+    """The ring, buffers and divider with the converter's load, vctl from a 1 kohm source."""
+    body = [f"Vsup vdd 0 {env['SIGNOFF_VDD']}", f"Vctl vc 0 {vctl_source}", "Rctl vc vctl 1k",
             "Cctl vctl vss 1p $ the filter's C2 side, so the 1 kohm source is no ideal node",
             *icpscale.bias(en="vdd", value=icpscale.code(env)),
             "XMiu iu iu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 $ stands for the pump's diode that terminates iu",
@@ -102,6 +124,11 @@ def osc_deck(env, behavioural, band, vctl, n, tstop, step):
             "Vrst rs 0 pwl(0 0 2n 0 2.05n {vdd})", "Rrst rs rstb 1k"]
     body += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
     body += [tie(f"n{k}", v) for k, v in enumerate(bits(n, 5))]
+    return body
+
+
+def osc_deck(env, behavioural, band, vctl, n, tstop, step):
+    body = osc_body(env, f"{vctl:.6f}", band, n)
     text = "\n".join(header(env, behavioural, "loop bench oscillator") + [swap("\n".join(body), behavioural)])
     vdd = float(env["SIGNOFF_VDD"])
     # Start the divider's flops in a set state: at some mismatch samples neither gmin nor source
@@ -142,34 +169,166 @@ def osc_frequency(env, folder, behavioural, band, vctl, n, f_top, f_low, name):
     raise measure.MeasureError(f"band {band} at vctl = {vctl:.3f} V: no frequency within the widened plan")
 
 
+def cell_nodes(netlist, cell, outputs):
+    """The internal nodes of a cell's subcircuit in a netlist's text; the cell must have the
+    output ports named."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, ports = True, {word.lower() for word in words[2:]}
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += [words[0][1:]] + words[1:]
+        elif inside:
+            lines.append(words)
+    if not inside or not lines:
+        raise measure.MeasureError(f"the netlist has no {cell} subcircuit with devices")
+    missing = [name for name in outputs if name not in ports]
+    if missing:
+        raise measure.MeasureError(f"the {cell} subcircuit lacks the ports " + ", ".join(missing))
+    nodes = set()
+    for words in lines:
+        kind = words[0][0].lower()
+        if kind == "x":
+            values = [k for k, word in enumerate(words) if "=" in word]
+            nodes.update(words[1:(values[0] if values else len(words)) - 1])
+        elif kind == "m":
+            nodes.update(words[1:5])
+        elif kind in "rcld":
+            nodes.update(words[1:3])
+        elif kind != ".":
+            raise measure.MeasureError(f"the {cell} subcircuit holds an element of unknown kind: {words[0]}")
+    return sorted({node.lower() for node in nodes} - ports - {"0", "gnd"})
+
+
+def state_nodes(netlist, behavioural):
+    """The nodes of the saved state, as named in the oscillator deck: each cell of STATE_CELLS
+    on transistors, none with the ring behavioural."""
+    if "ring" in behavioural:
+        return []
+    nodes = []
+    for instance, cell, outputs in STATE_CELLS:
+        if cell not in behavioural:
+            nodes += list(outputs.values()) + [f"{instance}.{node}" for node in cell_nodes(netlist, cell, outputs)]
+    return nodes
+
+
+def level_windows(start, count, length):
+    """The held levels' schedule: for each level the time vctl steps to it (None for the first),
+    and the window [t_from, t_to] it is read over."""
+    windows, t_to = [], start
+    for k in range(count):
+        t_step = None if k == 0 else t_to
+        t_from = start if k == 0 else t_to + LEVEL_SETTLE
+        t_to = t_from + length
+        windows.append((t_step, t_from, t_to))
+    return windows
+
+
+def state_ic(state, prefix):
+    """.ic lines that start the cells from a saved state, each node under prefix but for the
+    top's own nets."""
+    items = [f"v({node if node in TOP_NETS else prefix + node})={value:.6f}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+
+def level_deck(env, behavioural, band, levels, n, start, length, step, state, nodes):
+    """The ring, buffers and divider with vctl held at each of levels in turn; the ring from the
+    kick, or from a saved state."""
+    vdd = float(env["SIGNOFF_VDD"])
+    windows = level_windows(start, len(levels), length)
+    points = [(0.0, levels[0])]
+    for (t_step, _, _), level in zip(windows[1:], levels[1:]):
+        points += [(t_step, points[-1][1]), (t_step + T_EDGE, level)]
+    pwl = " ".join(f"{t:.6g} {v:.6f}" for t, v in points)
+    body = osc_body(env, f"pwl({pwl})", band, n)
+    text = "\n".join(header(env, behavioural, "loop bench oscillator levels") + [swap("\n".join(body), behavioural)])
+    start_lines = state_ic(state, "") if state else [
+        "* Kick the ring with an .ic: a symmetric two-stage ring may never start in a noiseless run.",
+        f".ic v(o1p)={vdd * 0.9:.3f} v(o1n)={vdd * 0.4:.3f}"]
+    # Start the divider's flops in a set state, as in osc_deck
+    if "div" not in behavioural:
+        start_lines.append(ngrun.divider_start(vdd, "xdiv"))
+    save_state = f"wrdata ring_state.txt {' '.join(f'v({node})' for node in nodes)}" if nodes else ""
+    return text + "\n" + "\n".join(start_lines) + f"""
+.tran {step:.4g} {windows[-1][2] + 0.2e-9:.6g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata osc.txt v(clk_out)
+{save_state}
+.endc
+.end
+"""
+
+
+def level_frequencies(env, folder, behavioural, band, levels, n, target, state, name):
+    """The ring's frequency at each of levels in one run, and its state at the run's end (the
+    last level), or None with the ring behavioural. The time step is the loop runs' own, 1/50 of
+    the target's period, so that a level at the target carries their trapezoidal frequency error
+    (failure note LB-19); a level more than 5 % above the plan, or one with too few edges, has
+    the run repeated with a finer step or longer levels, at most twice."""
+    vdd = float(env["SIGNOFF_VDD"])
+    nodes = state_nodes(Path(env["SIGNOFF_NETLIST"]).read_text(), behavioural)
+    start = SNAPSHOT_START if state else RING_START
+    f_plan, length = target, LEVEL_PERIODS / target
+    for attempt in range(3):
+        step = 1 / (50 * f_plan)
+        ngrun.run(level_deck(env, behavioural, band, levels, n, start, length, step, state, nodes), folder, name)
+        data = measure.read_wrdata(folder / "osc.txt")
+        edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rise")
+        found = []
+        for _, t_from, t_to in level_windows(start, len(levels), length):
+            inside = edges[(edges >= t_from) & (edges <= t_to)]
+            found.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 6 else math.nan)
+        if any(math.isnan(f) for f in found):
+            length *= 3
+            continue
+        if max(found) > 1.05 * f_plan:
+            f_plan = max(found)
+            continue
+        if not nodes:
+            return found, None
+        saved = measure.read_wrdata(folder / "ring_state.txt")
+        return found, {node: float(saved[f"v({node})"][-1]) for node in nodes}
+    raise measure.MeasureError(f"band {band}: no frequency at every level of {', '.join(f'{v:.3f}' for v in levels)} V "
+                               "within the widened plan")
+
+
 def lock_point(env, folder, behavioural, n, band, v_start):
-    """The vctl that gives N*fref in the band, by secant on ln f from v_start, and the gain there."""
+    """The vctl that gives N*fref in the band, its gain and the ring's state there. Each run holds
+    vctl at a centre and 20 mV either side of it (the centre last); the next centre comes from
+    the gain between the sides, until the centre is within LOCK_TOLERANCE of the target. The
+    first run starts from the kick, later ones from the state that the run before saved."""
     vdd = float(env["SIGNOFF_VDD"])
     target = n * FREF
-
-    def frequency(v, name):
-        return osc_frequency(env, folder, behavioural, band, v, n, 1.4 * target, target / 1.4, name)
-
-    # Find the lock point by secant on ln f
-    points = [(v_start, frequency(v_start, "osc_s0")), (v_start + 0.03, frequency(v_start + 0.03, "osc_s1"))]
-    for k in range(6):
-        (va, fa), (vb, fb_) = points[-2], points[-1]
-        if abs(fb_ / target - 1) < 2e-4:
+    runs, state, v = [], None, v_start
+    for k in range(LOCK_RUNS):
+        levels = [v - GAIN_SPAN, v + GAIN_SPAN, v]
+        (f_lo, f_hi, f_centre), state = level_frequencies(env, folder, behavioural, band, levels, n, target, state,
+                                                          f"osc_l{k}")
+        s = measure.ln_slope(f_lo, v - GAIN_SPAN, f_hi, v + GAIN_SPAN)
+        runs.append({"band": band, "vlock": v, "flock": f_centre, "s_lock": s, "kvco": (f_hi - f_lo) / (2 * GAIN_SPAN),
+                     "state": state, "runs": k + 1})
+        print(f"loop: band {band} at {v:.4f} V: {f_centre / 1e6:.3f} MHz, s = {s:.4f} /V", flush=True)
+        if abs(f_centre / target - 1) < LOCK_TOLERANCE:
             break
-        slope = (math.log(fb_) - math.log(fa)) / (vb - va)
-        if slope == 0:
+        if s == 0:
             raise measure.MeasureError("the oscillator does not tune: d ln f / dvctl = 0")
-        vn = min(max(vb + math.log(target / fb_) / slope, 0.0), vdd)
-        points.append((vn, frequency(vn, f"osc_s{k + 2}")))
-    vlock, flock = min(points, key=lambda point: abs(point[1] / target - 1))
-    if abs(flock / target - 1) > 2e-3:
+        v = min(max(v + math.log(target / f_centre) / s, GAIN_SPAN), vdd - GAIN_SPAN)
+    best = min(runs, key=lambda run: abs(run["flock"] / target - 1))
+    if abs(best["flock"] / target - 1) > 2e-3:
         raise measure.MeasureError(f"no control voltage in band {band} gives {target / 1e6:.0f} MHz "
-                                   f"(best {flock / 1e6:.1f} MHz at {vlock:.3f} V)")
-
-    # Measure the local gain
-    f_lo, f_hi = frequency(vlock - 0.02, "osc_g0"), frequency(vlock + 0.02, "osc_g1")
-    return {"band": band, "vlock": vlock, "flock": flock,
-            "s_lock": measure.ln_slope(f_lo, vlock - 0.02, f_hi, vlock + 0.02), "kvco": (f_hi - f_lo) / 0.04}
+                                   f"(best {best['flock'] / 1e6:.1f} MHz at {best['vlock']:.3f} V)")
+    best["runs"] = len(runs)
+    return best
 
 
 # --- the loop deck
@@ -238,12 +397,17 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
     levels = {nodes[name]: v for name, v in preset_codes(preset["band"], straps).items()}
     codes = " ".join(f"v({node})={vdd * level:.3f}" for node, level in levels.items())
     probes = "v(ref) v(fb) v(xpll.vctl) v(xpll.xlpf.nz) v(xpll.iu) i(vsup) v(lock) v(pherr) v(pre) v(rstb) v(b0) v(b1) v(b2) v(b3) v(ref_lost)"
+    # Start a transistor ring and its buffers from their state at the lock point, a stand-in from its kick
+    state = preset.get("state") if "ring" not in behavioural else None
+    ring_start = "\n".join(state_ic(state, "xpll.")) if state else \
+        f".ic v(xpll.o1p)={vdd * 0.9:.3f} v(xpll.o1n)={vdd * 0.4:.3f}"
     return "\n".join(header(env, behavioural) + body) + f"""
 * Restore trtol to its default: ngspice lowers it to 1 when XSPICE devices are present, which doubles the steps.
 .option xtrtol=7
-* Preset vctl and C1 at the lock point and kick the ring (a symmetric ring may never start in a noiseless run).
+* Preset vctl and C1 at the lock point and start the ring, from its saved state or with a kick (a symmetric ring may never start in a noiseless run).
 * Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the first edge of the other input.
-.ic v(xpll.vctl)={vlock:.5f} v(xpll.xlpf.nz)={vlock:.5f} v(xpll.o1p)={vdd * 0.9:.3f} v(xpll.o1n)={vdd * 0.4:.3f}
+.ic v(xpll.vctl)={vlock:.5f} v(xpll.xlpf.nz)={vlock:.5f}
+{ring_start}
 .ic v(xpll.xpfd.rn)=0
 * Start the code pins at their strap values: d_cosim's outputs are 0 until the straps load at T_LOAD, and the bias would not start in time from en = 0.
 .ic {codes}
@@ -262,23 +426,24 @@ wrdata loop.txt {probes}
 
 def stop_script(t_ref, tstop, vdd):
     """Control lines that end the run LOCK_CYCLES + 3 reference cycles after the logic's lock
-    rises, and not before STOP_FLOOR cycles; without a lock the run goes on to tstop."""
+    first rises, and not before STOP_FLOOR cycles; without a lock the run goes on to tstop.
+    The lock is watched from the reference's first edge, when the logic's outputs are known."""
     floor = t_ref + STOP_FLOOR / FREF
     after = (LOCK_CYCLES + 3) / FREF
-    return f"""stop when time > {floor:.6g}
+    return f"""stop when time > {t_ref:.6g}
 run
+delete all
+stop when v(lock) > {vdd / 2:.3f}
+resume
 let tl = time[length(time) - 1]
 if tl lt {0.999 * tstop:.6g}
   delete all
-  stop when v(lock) > {vdd / 2:.3f}
-  resume
-  let tl = time[length(time) - 1]
-  if tl lt {0.999 * tstop:.6g}
-    delete all
-    let tnext = tl + {after:.6g}
-    stop when time > $&tnext
-    resume
+  let tnext = tl + {after:.6g}
+  if tnext lt {floor:.6g}
+    let tnext = {floor:.6g}
   end
+  stop when time > $&tnext
+  resume
 end"""
 
 
@@ -385,14 +550,20 @@ def code_value(data, prefix, width, at, vdd):
 def stand_ins(found, preset, n):
     """Behavioural ring, buffers and divider fitted at this corner: the ring to the lock point
     measured on transistors (f = N * fref at vlock, its gain s there) and to the band table's
-    step between its fastest band and the held one at vlock; the divider to N."""
+    step between its fastest band and the held one at vlock (band 1 where band 0 is held); the
+    divider to N. A dead table point beside vlock in either band, or a band 0 no faster than
+    the other, raises."""
     band, vlock = preset["band"], preset["vlock"]
-    kc = 0.1
-    if band > 0:
-        f_fast = blocks.table_frequency(found["grid"], found["table"][0], vlock)
-        f_band = blocks.table_frequency(found["grid"], found["table"][band], vlock)
-        if f_fast > 0 and f_band > 0:
-            kc = (f_fast / f_band - 1) / band
+    other = band if band > 0 else 1
+    f_fast = blocks.table_frequency(found["grid"], found["table"][0], vlock)
+    f_other = blocks.table_frequency(found["grid"], found["table"][other], vlock)
+    if f_fast <= 0 or f_other <= 0:
+        raise measure.MeasureError(f"the band table has a dead point beside vctl = {vlock:.4f} V in band "
+                                   f"{0 if f_fast <= 0 else other}: no band step for the ring stand-in")
+    if f_fast <= f_other:
+        raise measure.MeasureError(f"band 0 ({f_fast / 1e6:.1f} MHz) is no faster than band {other} "
+                                   f"({f_other / 1e6:.1f} MHz) at vctl = {vlock:.4f} V")
+    kc = (f_fast / f_other - 1) / other
     f0 = preset["flock"] * (1 + kc * band)
     ring = f"f0={f0:.6g} kc={kc:.6g} s={preset['s_lock']:.6g} vm={vlock:.6g}"
     return {"ring": ring, "buf": "", "div": f"n={n}"}
@@ -405,7 +576,7 @@ def start_runs(env, folder, behavioural, logic, straps, preset, tag):
 
     # Find the first feedback edge with no rising reference edge
     print(f"loop: first feedback edge ({tag})", flush=True)
-    pre_stop = T_RELEASE + 40e-9
+    pre_stop = T_RELEASE + 0.75 / FREF
     ngrun.run(loop_deck(env, behavioural, logic, straps, preset, 0, pre_stop, ref_on=False), folder, f"{tag}_pre")
     pre = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(pre["time"], pre["v(fb)"], vdd / 2, "rise")
@@ -421,12 +592,12 @@ def start_runs(env, folder, behavioural, logic, straps, preset, tag):
     # first cycle is stretched to it: otherwise the loop would start a ring period out of phase.
     # Without the reference the PFD's dn would stay high after fb's first edge and move vctl.
     print(f"loop: first feedback period ({tag})", flush=True)
-    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, t_ref + 1.3 / FREF), folder, f"{tag}_first")
+    ngrun.run(loop_deck(env, behavioural, logic, straps, preset, t_ref, t_ref + 1.2 / FREF), folder, f"{tag}_first")
     first = measure.read_wrdata(folder / "loop.txt")
     fb_edges = measure.crossings(first["time"], first["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > t_ref + 0.5 / FREF]
     if len(fb_edges) == 0:
-        raise measure.MeasureError("no second feedback edge within 1.3 reference periods of the first")
+        raise measure.MeasureError("no second feedback edge within 1.2 reference periods of the first")
     first_period = fb_edges[0] - t_ref
     if abs(first_period * FREF - 1) > 0.15:
         raise measure.MeasureError(f"the divider's first period is {first_period * 1e9:.2f} ns, not within 15 % of the reference's")
@@ -574,6 +745,31 @@ def cycle_figures(ref_edges, fb_edges, step):
 
 # --- main
 
+class Stages:
+    """Wall and simulator CPU seconds of each stage since the one before; the CPU time is that of
+    the finished child processes (ngspice, vvp, iverilog)."""
+
+    def __init__(self):
+        self.wall, self.cpu, self.parts = time.time(), self._cpu(), []
+
+    @staticmethod
+    def _cpu():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def done(self, name):
+        wall, cpu = time.time(), self._cpu()
+        self.parts.append((name, wall - self.wall, cpu - self.cpu))
+        print(f"loop: {name}: {wall - self.wall:.0f} s, {cpu - self.cpu:.0f} s of simulator CPU", flush=True)
+        self.wall, self.cpu = wall, cpu
+
+    def report(self):
+        for name, wall, cpu in self.parts:
+            key = name.replace(" stage", "").replace(" ", "_")
+            print(f"{key}_s = {wall:.0f}")
+            print(f"{key}_cpu_s = {cpu:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Loop bench")
     parser.add_argument("--whole", action="store_true",
@@ -592,6 +788,7 @@ def main():
     if (behavioural or args.ref_stop) and not args.whole:
         raise SystemExit("--behavioural and --ref-stop go with --whole")
     start = time.time()
+    stages = Stages()
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
 
@@ -601,12 +798,12 @@ def main():
     found["corner"] = env["SIGNOFF_CORNER"]
     files = model.write_model_files(found, folder)
     point = found["points"][args.n]
-    t_blocks = time.time() - start
+    stages.done("blocks")
 
     # Refine the lock point on transistors in the band that the search would choose
     print(f"loop: lock point in band {point['band']} from {point['vctl']:.4f} V", flush=True)
     preset = lock_point(env, folder, behavioural, args.n, point["band"], point["vctl"])
-    t_osc = time.time() - start - t_blocks
+    stages.done("oscillator")
 
     # Fit the model's ring to the held point: the ramp table is good to about 0.5 %, and an
     # offset at the preset would act as a frequency step on top of the phase step.
@@ -624,6 +821,7 @@ def main():
     print(f"f_lock_mhz = {preset['flock'] / 1e6:.2f}")
     print(f"s_lock_per_v = {preset['s_lock']:.4f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.2f}")
+    print(f"loop: lock point in {preset['runs']} oscillator runs", flush=True)
     print(f"model_ring_scale = {ring_scale:.5f}")
 
     if args.whole:
@@ -639,7 +837,9 @@ def main():
     # Settle on behavioural ring, buffers and divider fitted at this corner, with the logic
     stand = stand_ins(found, preset, args.n)
     print(f"stand_in_ring = {stand['ring']}")
+    stages.done("logic build")
     settle = settling_run(env, folder, stand, logic, straps, preset, files, ring_scale, args)
+    stages.done("settle stage")
 
     # Run ten reference cycles on transistors alone, started in lock
     cycles, state = transistor_cycles(env, folder, logic, straps, preset, args.step)
@@ -647,6 +847,7 @@ def main():
     # Compare the loop model with the ten cycles from their state at the step
     print("loop: loop model from the ten-cycle run's state at its step", flush=True)
     cycles["step_error_pct"], _ = model_comparison(folder, files, ring_scale, preset, straps, tag="cycles", **state)
+    stages.done("cycles stage")
 
     print("form = two runs: settling run (ring, buffers and divider behavioural, fitted at this corner) "
           "and ten reference cycles on transistors alone")
@@ -657,8 +858,8 @@ def main():
     print(f"step_error_pct = {cycles['step_error_pct']:.2f}")
     print(f"power_mw = {cycles['power_mw']:.3f}")
     print(f"locked = {int(settle['locked'] and cycles['locked'])}")
-    print(f"blocks_s = {t_blocks:.0f}")
-    print(f"oscillator_s = {t_osc:.0f}")
+    print(f"oscillator_runs = {preset['runs']}")
+    stages.report()
     print(f"runtime_s = {time.time() - start:.0f}")
     return 0
 
@@ -742,10 +943,10 @@ MODEL_STEP_EDGE = 5e-9 + 9 / FREF
 # and the lock windows must count through the step.
 PHASE_STEP = 0.5e-9
 
-# Apply the step at this reference cycle, 0.5 us after the start, once the loop has pulled
-# in the start's offset: the code pins dip for about 0.35 ns until the straps load, and the
-# pump's iu line then takes microseconds to recover.
-STEP_CYCLE = 25
+# Apply the step at this reference cycle of the settling run. The loop starts in phase at its
+# lock point (failure notes LB-7, LB-8 and LB-15), so the step needs no lead-in, and its tail
+# ends before the logic's lock has held.
+STEP_CYCLE = 10
 
 # The ten-cycle run on transistors: its length in reference cycles and its step cycle
 CYCLES = 10

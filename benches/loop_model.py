@@ -20,9 +20,12 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ["pll_model_pkg.sv", "pll_reference.sv", "pll_bias.sv", "pll_vmid.sv", "pll_pump.sv",
          "pll_pfd.sv", "pll_arbiter.sv", "pll_divider.sv", "pll_filter.sv", "pll_vco.sv", "pll_model.sv"]
 
-# Keys that the parameter file must hold (SI units).
+# Keys that the parameter file must hold (SI units). Each clamp's curve is given by points K = 0 .. 7
+# (clamp_lo_vK, clamp_lo_iK and clamp_hi_vK, clamp_hi_iK), vctl rising, current into vctl; at least
+# the first two points of each clamp are required.
+CLAMP_KEYS = [f"clamp_{side}_{kind}{k}" for side in ("lo", "hi") for k in (0, 1) for kind in "vi"]
 PARAMS = ["fref", "kpd", "t_rst", "iu", "trim_step", "src_mismatch", "r_lpf", "c1", "c2", "vmid",
-          "r_vmid", "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd"]
+          "r_vmid", "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd"] + CLAMP_KEYS
 
 # Plusargs that the model reads.
 PLUSARGS = ["n", "cfg_mode", "cfg_band", "cfg_trim", "vctl0", "vc1_0", "phase0", "tstop", "ref_stop_at",

@@ -44,6 +44,7 @@ def write_model_files(found, folder):
         if not math.isfinite(value):
             raise ModelError(f"parameter {key} is not finite")
         values[key] = value
+    values.update(clamp_parameters(found))
     grid, table = found["grid"], found["table"]
     for band in range(blocks.BANDS):
         if band not in table or len(table[band]) != len(grid):
@@ -56,6 +57,43 @@ def write_model_files(found, folder):
     except loop_model.ModelError as error:
         raise ModelError(str(error)) from None
     return params, bands
+
+
+def clamp_parameters(found):
+    """The clamps' measured curves as the loop model's keys clamp_lo_vK, clamp_lo_iK, clamp_hi_vK and
+    clamp_hi_iK: 2 to 8 points a clamp, vctl rising, the low clamp sourcing and the high one sinking."""
+    values = {}
+    for side, sign in (("lo", 1), ("hi", -1)):
+        points = found.get(f"clamp_{side}")
+        if not isinstance(points, (list, tuple)) or not 2 <= len(points) <= 8:
+            raise ModelError(f"the {side} clamp's curve is missing or has not 2 to 8 points")
+        for k, point in enumerate(points):
+            try:
+                v, i = (float(x) for x in point)
+            except (TypeError, ValueError):
+                raise ModelError(f"the {side} clamp's point {k} is not a (vctl, current) pair") from None
+            if not (math.isfinite(v) and math.isfinite(i)) or sign * i < 0:
+                raise ModelError(f"the {side} clamp's point {k} ({v!r} V, {i!r} A) is not finite or flows the wrong way")
+            if k and v <= values[f"clamp_{side}_v{k - 1}"]:
+                raise ModelError(f"the {side} clamp's points do not rise in vctl")
+            values[f"clamp_{side}_v{k}"], values[f"clamp_{side}_i{k}"] = v, i
+    return values
+
+
+def clamp_figures(found):
+    """Margin of each N's lock point to the low clamp's onset below and the high clamp's above, in mV,
+    at its band and at every other band the search can end on, and the smallest of them."""
+    try:
+        margins, ((n, band, _), smallest) = blocks.clamp_margins(found["points"], found["vlo_onset"],
+                                                                      found["vhi_onset"])
+    except MeasureError as error:
+        raise ModelError(f"clamp margin: {error}") from None
+    figures = {}
+    for (m, each, where), margin in sorted(margins.items()):
+        tag = f"n{m}" if each == found["points"][m]["band"] else f"n{m}_b{each}"
+        figures[f"clamp_margin_{where}_{tag}_mv"] = margin * 1e3
+    figures.update(clamp_margin_mv=smallest * 1e3, clamp_margin_n=n, clamp_margin_band=band)
+    return figures
 
 
 def pump_current(found, n):
@@ -199,6 +237,7 @@ def block_figures(found):
             figures[f"vctl_n{n}_b{band}_v"] = other["vctl"]
             figures[f"kvco_n{n}_b{band}_mhz_per_v"] = other["kvco"] / 1e6
             figures[f"lock_in_window_n{n}_b{band}"] = int(found["vlo"] <= other["vctl"] <= found["vhi"])
+    figures.update(clamp_figures(found))
     for part, seconds in found["times"].items():
         figures[f"time_{part.replace(' ', '_')}_s"] = seconds
     return figures

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
@@ -15,16 +16,29 @@ import ngrun  # noqa: E402
 VLO, VMID, VHI = 0.30, 0.55, 0.90   # control window and lock centre, from this bench's runs
 DELTA = 0.05                        # +- step for s = d ln f / d vctl
 SWEEP_STEP = 0.1                    # vctl step of the 0 .. vdd sweeps
+PERIODS = 3                         # whole ring periods read at each level
 N_DIV = 10                          # divider ratio in run 3 (n = 01010), the bottom of the range: shortest check
-DIV_PERIODS = 3 * N_DIV + 4         # ring periods a step of run 3: the divider's first output edge comes about
-                                    # N_DIV + 2 clocks after its reset, then two whole output periods
+DIV_PERIODS = 3 * N_DIV + 4         # ring periods of run 3's first step: the divider's first output edge comes
+                                    # about N_DIV + 2 clocks after its reset, then two whole output periods
+DIV_PERIODS_LATER = 2 * N_DIV       # ring periods of each later step, the divider already counting: one whole output period
+HOLD_V = 0.040                      # range_high is read this far above the pump's low-clamp onset
+ONSET_A = 1e-6                      # the clamp's onset: the idle pump sources this into vctl
+CLAMP_SWEEP = (0.05, 0.30, 0.005)   # low-clamp sweep: from, to (shares of vdd), step (V)
+START = 40e-9                       # ring start before the first level read, see below
 C_DIV_CLK = "15f"                   # the divider's clock-pin load in runs 1 and 2 (estimate)
 DIV_LOAD_TOL = 1.0                  # % : runs 1 and 3 must agree within this at Vlo and Vhi
 FULL_SWING_V = 0.8                  # differential p-p of o1p - o1n: the buffer pair switches fully
 SETTLE = 1.5e-9                     # after each vctl step: 7 x (1 kohm x 0.2 pF), and the ring's amplitude
+READ_SETTLE = 4e-9                  # before a level whose frequency is read: its last 1e-4 (and a band bit's)
 STEPS_PER_CYCLE = 52                # >= 50 steps a ring cycle at the band's top frequency
 KICK = "30u"
 
+# Ring start
+# After its start from the .ic the extracted core runs up to 0.05 % fast, and the ring's schematic up
+# to 0.13 %, settling over about 100 ns as the plates of the switched-off band capacitors follow the
+# outputs through their keepers (0.01 % left at 40 ns, ss, 125 C). Each run therefore holds its first
+# read level for START. A band bit switched off would start that settling again (0.75 %), so a run
+# only switches band bits on. A vctl step or a bit switched on settles to 1e-4 within READ_SETTLE.
 
 # Nominal tuning at tt, 27 C
 # A probe run scales it to the corner, and every run checks its own plan afterwards.
@@ -37,19 +51,46 @@ def f_nominal(band, vctl):
     return float(np.interp(vctl, xs, ys)) / (1 + BAND_STEP * band)
 
 
+def per_level(band, levels):
+    """One band a level, from one band or a list."""
+    bands = list(band) if isinstance(band, (list, tuple)) else [band] * len(levels)
+    if len(bands) != len(levels):
+        raise measure.MeasureError("one band a level is needed")
+    for a, b in zip(bands[:-1], bands[1:]):
+        if a & ~b:
+            raise measure.MeasureError(f"band {a} -> {b} switches a band bit off within a run")
+    return bands
+
+
 class Plan:
-    """Max step and step length of a run from the expected frequencies, with margins."""
+    """Max step and level lengths of a run from the expected frequencies, with margins."""
 
     def __init__(self, scale):
         self.scale = scale
 
     def step(self, band, levels, margin=1.2):
-        top = margin * self.scale * max(f_nominal(band, v) for v in levels)
+        top = margin * self.scale * max(f_nominal(b, v) for b, v in zip(per_level(band, levels), levels))
         return 1 / (STEPS_PER_CYCLE * top), top
 
-    def seg(self, band, levels, periods, margin=1.3):
-        bottom = self.scale * min(f_nominal(band, v) for v in levels) / margin
-        return SETTLE + periods / bottom
+    def spans(self, band, levels, periods, margin=1.3, start=0.0, first_read=0, settle=SETTLE):
+        """(begin, end) of each level and (from, to) of its window: settle (one number, or one a
+        level), then `periods` + 1 (likewise) at the level's expected frequency over margin, so that
+        the window holds `periods` whole periods at any phase. The level first_read is stretched at
+        its front so that its window opens no earlier than start."""
+        if isinstance(periods, (int, float)):
+            periods = [periods] * len(levels)
+        if isinstance(settle, (int, float)):
+            settle = [settle] * len(levels)
+        if len(periods) != len(levels) or len(settle) != len(levels):
+            raise measure.MeasureError("one period count and one settling time a level are needed")
+        spans, windows, t = [], [], 0.0
+        for k, (b, v, count, wait) in enumerate(zip(per_level(band, levels), levels, periods, settle)):
+            read = (count + 1) * margin / (self.scale * f_nominal(b, v))
+            pad = max(0.0, start - t - wait) if k == first_read else 0.0
+            spans.append((t, t + pad + wait + read))
+            windows.append((t + pad + wait, t + pad + wait + read))
+            t = spans[-1][1]
+        return spans, windows
 
 
 def bits(value, width):
@@ -73,12 +114,11 @@ def schematic_ring(folder, source=None):
     return path
 
 
-def deck(env, band, levels, seg, step, name, divider, ring_cell="ring", extra_include=None):
+def deck(env, band, levels, spans, step, name, divider, ring_cell="ring", extra_include=None):
     vdd = float(env["SIGNOFF_VDD"])
     pwl, kick = [], []
-    for k, v in enumerate(levels):
-        t0 = k * seg
-        pwl += [f"{t0 + (20e-12 if k else 0):.6e} {v:.4f}", f"{t0 + seg:.6e} {v:.4f}"]
+    for k, (v, (t0, t1)) in enumerate(zip(levels, spans)):
+        pwl += [f"{t0 + (20e-12 if k else 0):.6e} {v:.4f}", f"{t1:.6e} {v:.4f}"]
         kick += [f"{t0 + 0.1e-9:.6e} 0", f"{t0 + 0.15e-9:.6e} {KICK}", f"{t0 + 0.25e-9:.6e} 0"]
     lines = [
         f"* oscillator bench, corner {env['SIGNOFF_CORNER']}, band {band}",
@@ -108,16 +148,29 @@ def deck(env, band, levels, seg, step, name, divider, ring_cell="ring", extra_in
         "Rrst rs rstb 1k",
         f"Ikick vss o1p pwl({' '.join(kick)}) $ small charge kick at each vctl step, as a real ring starts from its noise",
     ]
-    lines += [tie(f"b{k}", v) for k, v in enumerate(bits(band, 4))]
+    bands = per_level(band, levels)
+    for k in range(4):
+        level = [bits(b, 4)[k] for b in bands]
+        if len(set(level)) == 1:
+            lines.append(tie(f"b{k}", level[0]))
+            continue
+        pwl = [f"0 {vdd * level[0]:.3f}"]
+        for j in range(1, len(bands)):
+            if level[j] != level[j - 1]:
+                t0 = spans[j][0]
+                pwl += [f"{t0:.6e} {vdd * level[j - 1]:.3f}", f"{t0 + 50e-12:.6e} {vdd * level[j]:.3f}"]
+        lines += [f"Vb{k} vb{k} 0 pwl({' '.join(pwl)}) $ band bit switched on within the run",
+                  f"Rb{k} vb{k} b{k} 1k $ code bit from a source through a resistor"]
     lines += [tie(f"n{k}", v) for k, v in enumerate(bits(N_DIV, 5))]
     return "\n".join(lines) + f"""
 {ngrun.divider_start(vdd) if divider else "* (no divider: no flops to start)"}
 .ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}
 * the .ic above kicks the ring: a symmetric two-stage ring may never start in a noiseless run
-.tran {step:.4g} {seg * len(levels):.6g} 0 {step:.4g}
+.tran {step:.4g} {spans[-1][1]:.9e} 0 {step:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
 run
 wrdata {name}.txt v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
 .endc
@@ -126,15 +179,18 @@ wrdata {name}.txt v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
 
 
 class Segments:
-    """One run's waveforms, cut into its vctl steps."""
+    """One run's waveforms, cut into the windows of its vctl steps."""
 
-    def __init__(self, path, levels, seg, vdd):
+    def __init__(self, path, windows, vdd):
         self.d = measure.read_wrdata(path)
         self.t = self.d["time"]
-        self.levels, self.seg, self.vdd = levels, seg, vdd
+        self.windows, self.vdd = list(windows), vdd
+        for a, b in self.windows:
+            if not 0 <= a < b <= self.t[-1] * (1 + 1e-6):
+                raise measure.MeasureError(f"window {a:.4e} .. {b:.4e} s is outside the run (0 .. {self.t[-1]:.4e} s)")
 
     def window(self, k):
-        return k * self.seg + SETTLE, (k + 1) * self.seg
+        return self.windows[k]
 
     def ring(self, k):
         """(frequency or None, differential p-p swing, rising zero crossings) of o1p - o1n in step k."""
@@ -144,7 +200,7 @@ class Segments:
         edges = measure.crossings(t, x, 0.0, "rise")
         half = (t >= (a + b) / 2)
         swing = float(x[half].max() - x[half].min()) if np.any(half) else 0.0
-        f = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 5 else None
+        f = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > PERIODS else None
         return f, swing, edges
 
     def divider_counts(self, k):
@@ -159,24 +215,28 @@ class Segments:
     def power(self, k):
         """Mean ring supply power over the whole periods of step k."""
         _, _, edges = self.ring(k)
-        if len(edges) < 5:
+        if len(edges) <= PERIODS:
             raise measure.MeasureError("too few periods for the ring's power")
         m = (self.t >= edges[0]) & (self.t <= edges[-1])
         return -self.vdd * np.trapezoid(self.d["i(vring)"][m], self.t[m]) / (edges[-1] - edges[0])
 
 
-def checked_run(env, folder, plan, band, levels, periods, name, divider, need_all=True, **ring):
+def checked_run(env, folder, plan, band, levels, periods, name, divider, need=True, start=0.0, first_read=0, **ring):
     """Run a staircase; rerun once with wider margins if a step held too few periods or the
-    ring ran over its planned top frequency (under 50 steps a cycle)."""
+    ring ran over its planned top frequency (under 50 steps a cycle). need: True, False, or
+    one flag a level, for the levels that must hold periods enough to measure; these levels are
+    read after READ_SETTLE, the others after SETTLE."""
     vdd = float(env["SIGNOFF_VDD"])
+    need = [need] * len(levels) if isinstance(need, bool) else list(need)
     for margin in (1.0, 1.5):
         step, top = plan.step(band, levels, 1.1 * margin)
-        seg = plan.seg(band, levels, periods, 1.15 * margin)
-        ngrun.run(deck(env, band, levels, seg, step, name, divider, **ring), folder, name)
-        seen = Segments(folder / f"{name}.txt", levels, seg, vdd)
+        settle = [READ_SETTLE if must else SETTLE for must in need]
+        spans, windows = plan.spans(band, levels, periods, 1.15 * margin, start, first_read, settle)
+        ngrun.run(deck(env, band, levels, spans, step, name, divider, **ring), folder, name)
+        seen = Segments(folder / f"{name}.txt", windows, vdd)
         rings = [seen.ring(k) for k in range(len(levels))]
         fast = any(r[0] is not None and r[0] > top * STEPS_PER_CYCLE / 50 for r in rings)
-        short = any(r[0] is None and (need_all or r[1] >= FULL_SWING_V) for r in rings)
+        short = any(r[0] is None and (must or r[1] >= FULL_SWING_V) for r, must in zip(rings, need))
         if not fast and not short:
             return seen, rings
     if fast:
@@ -184,6 +244,47 @@ def checked_run(env, folder, plan, band, levels, periods, name, divider, need_al
     if any(r[0] is None and r[1] >= FULL_SWING_V for r in rings):
         raise measure.MeasureError(f"{name}: a step swings fully but holds too few periods to measure")
     return seen, rings
+
+
+def clamp_deck(env):
+    """DC sweep of the idle pump's output over its low clamp (pre = 0, N = 16, trim 16)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high, step = CLAMP_SWEEP
+    levels = {"en": 1, "inc": 0, "incb": 1, "dec": 0, "decb": 1, "pre": 0}
+    levels.update({f"n{k}": b for k, b in enumerate(bits(16, 5))})
+    levels.update({f"t{k}": b for k, b in enumerate(bits(16, 5))})
+    lines = [
+        f"* oscillator bench: the pump's low clamp, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "vvss vss 0 0",
+        f"Vsup vdd 0 {vdd}",
+        *icpscale.bias(),
+        "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd vss cp",
+        "Vam vcp vx 0 $ ammeter: positive is current the pump drives into vctl",
+        f"Vctl vx 0 {low * vdd:.4f}",
+    ]
+    lines += [tie(pin, level) for pin, level in levels.items()]
+    return "\n".join(lines) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vctl {low * vdd:.4f} {high * vdd:.4f} {step}
+wrdata clamp_lo.txt i(vam)
+.endc
+.end
+"""
+
+
+def clamp_onset(path, current=ONSET_A):
+    """vctl where the idle pump's low clamp sources `current` into vctl, from a rising DC sweep."""
+    sweep = measure.read_wrdata(path)
+    if "i(vam)" not in sweep:
+        raise measure.MeasureError(f"{path}: no pump current i(vam)")
+    axis = [name for name in sweep if name != "i(vam)"]
+    if len(axis) != 1:
+        raise measure.MeasureError(f"{path}: no single sweep axis beside i(vam)")
+    return blocks.clamp_level(sweep[axis[0]], sweep["i(vam)"], current)
 
 
 def main():
@@ -197,60 +298,80 @@ def main():
     points = [v + d for v in centres for d in (-DELTA, DELTA)]
     table, swing_min, power_at = {}, math.inf, {}
 
+    # Find the pump's low-clamp onset, and range_high's level above it
+    ngrun.run(clamp_deck(env), folder, "clamp_lo")
+    runs += 1
+    onset = clamp_onset(folder / "clamp_lo.txt")
+    v_range = round(onset + HOLD_V, 4)
+
     # Probe band 0 at Vlo within 0.4x .. 2x nominal
     wide = Plan(1.0)
     step, _ = wide.step(0, [VLO], 2.0)
-    seg = wide.seg(0, [VLO], 6, 2.5)
-    ngrun.run(deck(env, 0, [VLO], seg, step, "probe", False), folder, "probe")
+    spans, windows = wide.spans(0, [VLO], 6, 2.5)
+    ngrun.run(deck(env, 0, [VLO], spans, step, "probe", False), folder, "probe")
     runs += 1
-    f_probe = Segments(folder / "probe.txt", [VLO], seg, vdd).ring(0)[0]
+    f_probe = Segments(folder / "probe.txt", windows, vdd).ring(0)[0]
     if f_probe is None:
         raise measure.MeasureError("probe: the ring does not oscillate in band 0 at Vlo")
     plan = Plan(f_probe / f_nominal(0, VLO))
 
-    # Measure the band table
-    for band in range(16):
-        name = f"band{band:02d}"
-        s, rings = checked_run(env, folder, plan, band, points, 4, name, False)
+    # Measure the band table, two bands a run
+    # Band 0's sweep leads its run as the ring's start; band 15's closes the last run.
+    levels = [round(k * SWEEP_STEP, 4) for k in range(int(round(vdd / SWEEP_STEP)) + 1)]
+    if levels[-1] < vdd - 1e-6:
+        levels.append(vdd)
+    sweep, f_range = {}, None
+    for low in range(0, 16, 2):
+        name = f"band{low:02d}"
+        plan_levels, plan_bands, kinds = [], [], []
+        for band in (low, low + 1):
+            parts = [("table", points)]
+            if band == 0:
+                parts = [("sweep", levels), ("table", points), ("range", [v_range])]
+            elif band == 15:
+                parts = [("table", points), ("sweep", levels)]
+            for kind, values in parts:
+                plan_levels += values
+                plan_bands += [band] * len(values)
+                kinds += [kind] * len(values)
+        first_read = kinds.index("table")
+        need = [kind != "sweep" for kind in kinds]
+        s, rings = checked_run(env, folder, plan, plan_bands, plan_levels, PERIODS, name, False, need, START, first_read)
         runs += 1
-        f = []
-        for k, v in enumerate(points):
+        f = {band: [] for band in (low, low + 1)}
+        for k, (band, v, kind) in enumerate(zip(plan_bands, plan_levels, kinds)):
             fk, swing, _ = rings[k]
+            if kind == "sweep":
+                sweep.setdefault(band, []).append(fk is not None and swing >= FULL_SWING_V)
+                csv.append(f"{band},{v:.4f},{fk / 1e6 if fk else 0:.3f},{swing:.3f}")
+                continue
             if fk is None:
                 raise measure.MeasureError(f"band {band}: the ring does not oscillate at vctl = {v:.3f} V")
             if swing < FULL_SWING_V:
                 raise measure.MeasureError(f"band {band}: swing {swing:.2f} V p-p at vctl = {v:.3f} V, under {FULL_SWING_V} V")
             swing_min = min(swing_min, swing)
-            f.append(fk)
             csv.append(f"{band},{v:.4f},{fk / 1e6:.3f},{swing:.3f}")
-        row = {}
-        for j, tag in enumerate(("lo", "mid", "hi")):
-            row[f"f_{tag}"] = math.sqrt(f[2 * j] * f[2 * j + 1])
-            row[f"s_{tag}"] = measure.ln_slope(f[2 * j], points[2 * j], f[2 * j + 1], points[2 * j + 1])
-        table[band] = row
-        power_at[band] = 0.5 * (s.power(2) + s.power(3))
-
-    # Sweep bands 0 and 15 over 0 .. vdd
-    sweep = {}
-    levels = [round(k * SWEEP_STEP, 4) for k in range(int(round(vdd / SWEEP_STEP)) + 1)]
-    if levels[-1] < vdd - 1e-6:
-        levels.append(vdd)
-    for band in (0, 15):
-        name = f"sweep{band:02d}"
-        s, rings = checked_run(env, folder, plan, band, levels, 4, name, False, need_all=False)
-        runs += 1
-        osc = []
-        for k, v in enumerate(levels):
-            fk, swing, _ = rings[k]
-            osc.append(fk is not None and swing >= FULL_SWING_V)
-            csv.append(f"{band},{v:.4f},{fk / 1e6 if fk else 0:.3f},{swing:.3f}")
-        sweep[band] = osc
+            if kind == "range":
+                f_range = fk
+            else:
+                f[band].append((k, fk))
+        for band in (low, low + 1):
+            fs = [fk for _, fk in f[band]]
+            row = {}
+            for j, tag in enumerate(("lo", "mid", "hi")):
+                row[f"f_{tag}"] = math.sqrt(fs[2 * j] * fs[2 * j + 1])
+                row[f"s_{tag}"] = measure.ln_slope(fs[2 * j], points[2 * j], fs[2 * j + 1], points[2 * j + 1])
+            table[band] = row
+            mid = [k for k, _ in f[band]][2:4]
+            power_at[band] = 0.5 * (s.power(mid[0]) + s.power(mid[1]))
 
     # Check the real divider's counts and its load on the ring
+    # These runs have no start: their frequencies only bound the divider's load (1 %).
     div_ok, df_worst = {}, 0.0
     for band, div_levels in ((0, [0.0, VLO, VHI]), (15, [VHI])):
         name = f"div{band:02d}"
-        s, rings = checked_run(env, folder, plan, band, div_levels, DIV_PERIODS, name, True, need_all=False)
+        periods = [DIV_PERIODS] + [DIV_PERIODS_LATER] * (len(div_levels) - 1)
+        s, rings = checked_run(env, folder, plan, band, div_levels, periods, name, True, False)
         runs += 1
         for k, v in enumerate(div_levels):
             fk, swing, _ = rings[k]
@@ -275,27 +396,31 @@ def main():
     # the extraction's slow-down; with the schematic in both runs it is 1.
     schematic = schematic_ring(folder)
     ratio = {}
-    for band in range(16):
-        name = f"schematic{band:02d}"
-        _, rings = checked_run(env, folder, plan, band, points[2:4], 4, name, False,
+    for low in range(0, 16, 2):
+        name = f"schematic{low:02d}"
+        pair = [low] * 2 + [low + 1] * 2
+        _, rings = checked_run(env, folder, plan, pair, points[2:4] * 2, PERIODS, name, False, True, START,
                                ring_cell="ring_schematic", extra_include=schematic)
         runs += 1
-        if rings[0][0] is None or rings[1][0] is None:
-            raise measure.MeasureError(f"band {band}: the schematic ring does not oscillate near vctl = {VMID:.2f} V")
-        ratio[band] = table[band]["f_mid"] / math.sqrt(rings[0][0] * rings[1][0])
+        for j, band in enumerate((low, low + 1)):
+            if rings[2 * j][0] is None or rings[2 * j + 1][0] is None:
+                raise measure.MeasureError(f"band {band}: the schematic ring does not oscillate near vctl = {VMID:.2f} V")
+            ratio[band] = table[band]["f_mid"] / math.sqrt(rings[2 * j][0] * rings[2 * j + 1][0])
 
     # Write the tuning table
     (folder / "tuning.csv").write_text("\n".join(csv) + "\n")
 
     # Print the figures
     fmin = table[15]["f_hi"]
-    fmax = table[0]["f_lo"]
+    fmax = f_range
     overlap = measure.overlap_pct([(table[b]["f_hi"], table[b]["f_lo"]) for b in range(16)])
     lock = [table[b]["s_mid"] for b in range(16) if 500e6 <= table[b]["f_mid"] <= 800e6]
     band650 = min(range(16), key=lambda b: abs(math.log(table[b]["f_mid"] / 650e6)))
 
     print(f"fmin_mhz = {fmin / 1e6:.2f}")
     print(f"fmax_mhz = {fmax / 1e6:.2f}")
+    print(f"vlo_onset_v = {onset:.4f}")
+    print(f"vctl_range_high_v = {v_range:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     for b in range(16):
         r = table[b]

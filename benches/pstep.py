@@ -15,7 +15,8 @@ import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
-F_PLAN = 1.2e9      # step plan of every held run: above band 0 at vmid at every process
+F_PLAN = 1.2e9      # step plan of a held run with no band measured near it: above band 0 at vmid at every process
+BAND_RATIO = 1.15   # plan over a slower band's frequency for each band between: above the bands' steps
 SCALE = 0           # ICPSCALE of the test's own runs: the code is not known yet, and the ring does not use Iu
 T_MEASURE = 30e-9   # six periods of the slowest band at ss
 
@@ -38,10 +39,30 @@ class HeldBands:
     def __len__(self):
         return blocks.BANDS
 
+    def plan(self, band):
+        """The step plan of a band: just above the nearest faster band measured, else a step of
+        BAND_RATIO a band over the nearest slower one, never above F_PLAN."""
+        faster = [b for b in self.f if b < band]
+        if faster:
+            return min(1.05 * self.f[max(faster)], F_PLAN)
+        slower = [b for b in self.f if b > band]
+        if slower:
+            return min(self.f[min(slower)] * BAND_RATIO ** (min(slower) - band), F_PLAN)
+        return F_PLAN
+
     def __getitem__(self, band):
         if band not in self.f:
-            self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, F_PLAN,
-                                                 T_MEASURE, SCALE)
+            plan = self.plan(band)
+            try:
+                self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, plan,
+                                                     T_MEASURE, SCALE)
+            except blocks.PlanError:
+                # Run again at the plan for every band when the ring outran its own plan
+                if plan >= F_PLAN:
+                    raise
+                print(f"band {band}: faster than its plan of {plan / 1e6:.0f} MHz, run again", flush=True)
+                self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, F_PLAN,
+                                                     T_MEASURE, SCALE)
         return self.f[band]
 
 

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import sys
 import time
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import cosim  # noqa: E402
 import loop  # noqa: E402
 import icpscale  # noqa: E402
@@ -24,18 +26,19 @@ N_DIV = 13
 TRIM_START = 16
 WINDOW = 16
 
-# Band and first guess of the lock point at each corner, from the loop bench's design runs.
-# The bench measures the ring itself around the guess and fails if the lock point lies far off.
-BAND = {"tt": 5, "ss": 2, "ff": 10}
-VCTL_GUESS = {"tt": 0.626, "ss": 0.614, "ff": 0.548}
+# Band and first guess of the lock point at each corner of the whole search (pump_search), the
+# loop bench's lock points as the CI form takes them. The bench measures the ring itself around
+# the guess and fails if the lock point lies far off.
+BAND = {"tt": 4, "ss": 1, "ff": 8}
+VCTL_GUESS = {"tt": 0.516, "ss": 0.509, "ff": 0.556}
 VCTL_SPAN = 0.02
 VCTL_WINDOW = (0.40, 0.85)
 
 # Output stage of the divider, taken device by device from the div cell of the netlist.
 FB_STAGE = ("XPS2", "XNS2", "XPO1", "XNO1", "XPO2", "XNO2")
 
-# Run plan in reference cycles: the logic's lock (about 55 cycles), its wait of 64 cycles and
-# first 16 samples, then one decision every 16 cycles of settling and 16 samples, then
+# Run plan of the whole search in reference cycles, a bound: the logic's lock, then 16 spans of
+# 33 cycles, against the 289 cycles the trim takes from lock in the logic bench. The run ends AFTER_CYCLES after cal done or trim fail, with
 # settling and the window at the final code.
 DECISIONS = 16
 LOCK_CYCLES = 136
@@ -74,34 +77,6 @@ def codes_at(t, bits, edges, level):
     for weight, wave in enumerate(bits):
         codes += (np.interp(edges, t, wave) > level).astype(int) << weight
     return codes
-
-
-def judge_trim(codes, reversals_needed=2):
-    """Steps of the trim code and the cycle where it has reversed direction twice.
-
-    Returns a dict: start, steps (count up to convergence), converged_cycle (index into
-    codes, or None), directions (+1/-1 a step). A jump of more than one code raises.
-    """
-    codes = np.asarray(codes, dtype=int)
-    if len(codes) < 2:
-        raise measure.MeasureError("fewer than two code samples")
-    change = np.nonzero(np.diff(codes))[0] + 1
-    directions = []
-    reversals = 0
-    converged = None
-    for k, cycle in enumerate(change):
-        delta = int(codes[cycle] - codes[cycle - 1])
-        if abs(delta) != 1:
-            raise measure.MeasureError(f"trim code jumped by {delta} at cycle {cycle}")
-        if directions and delta != directions[-1]:
-            reversals += 1
-        directions.append(delta)
-        if reversals >= reversals_needed and converged is None:
-            converged = int(cycle)
-            steps = k + 1
-    if converged is None:
-        steps = len(directions)
-    return {"start": int(codes[0]), "steps": steps, "converged_cycle": converged, "directions": directions}
 
 
 def first_high(t, wave, edges, level):
@@ -243,15 +218,20 @@ def pin_count(netlist, name):
 
 
 def ring_load(netlist):
-    """The ring's triode loads, copied from the ring cell with their drains on a bench source:
-    the gate load that the ring puts on vctl."""
-    loads = [line.split("$")[0].split() for line in subckt_lines(netlist, "ring")
-             if len(line.split()) > 2 and line.split()[2] == "vctl"]
-    if not loads:
-        raise BenchError("ring cell: no device gated by vctl")
+    """The ring's triode loads, copied from the ring cell with their drains on a bench source, and
+    the extracted core's wire capacitance on vctl to ground: the load that the ring puts on vctl."""
     out = []
-    for words in loads:
-        out.append(" ".join([words[0] + "_load", "vring", "vctl", "vdd", "vdd"] + words[5:]))
+    for line in subckt_lines(netlist, "ring"):
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0][0] in "xX" and words[2].lower() == "vctl" and "fet" in words[5].lower():
+            out.append(" ".join([words[0] + "_load", "vring", "vctl", "vdd", "vdd"] + words[5:]))
+
+        # Take a capacitor on vctl to ground: a 'C' line is not a device and would read its
+        # value as a model name.
+        elif len(words) > 3 and words[0][0] in "cC" and "vctl" in (words[1].lower(), words[2].lower()):
+            out.append(f"{words[0]}_load vctl vss {words[3]}")
+    if not any(line[0] in "xX" for line in out):
+        raise BenchError("ring cell: no device gated by vctl")
     return out
 
 
@@ -367,46 +347,23 @@ VECTORS = ("v(ref) v(fb) v(vctl) v(early) v(t0) v(t1) v(t2) v(t3) v(t4) v(pherr)
 
 def stop_script(first, spacing, checks, after, level):
     """Control lines that run the transient in stretches of `spacing` seconds from `first`,
-    read the trim code at each stop, and end the run `after` stops past the code's second
-    reversal (or at the last of `checks` stops)."""
+    read the trim code at each stop, and end the run `after` stops past the logic's cal done or
+    trim fail (or at the last of `checks` stops)."""
     code = " + ".join(f"{1 << k}*(v(t{k})[n] gt {level:.3f})" for k in range(5))
     return f"""let tnext = {first:.6g}
 let k = 0
-let last = -1
-let dir = 0
-let rev = 0
 let kstop = {checks}
 stop when time > $&tnext
 run
+option reltol=1e-4
 while k lt {checks}
   let n = length(time) - 1
   let code = {code}
-  echo trim check $&k code $&code reversals $&rev
-  if last ge 0
-    if code ne last
-      let d = code - last
-      if dir ne 0
-        if d ne dir
-          let rev = rev + 1
-        end
-      end
-      let dir = d
-      if rev ge 2
-        if kstop eq {checks}
-          let kstop = k + {after}
-        end
-      end
-    end
-  end
-  let last = code
-  if v(cal_done)[n] gt {level:.3f}
+  echo trim check $&k code $&code
+  if v(cal_done)[n] gt {level:.3f} or v(trim_fail)[n] gt {level:.3f}
     if kstop eq {checks}
       let kstop = k + {after}
     end
-  end
-  if v(trim_fail)[n] gt {level:.3f}
-    echo trim fail
-    break
   end
   let k = k + 1
   if k ge kstop
@@ -435,15 +392,632 @@ def align_feedback(env, fit, folder, trim, planted, t_ref, with_pherr, logic):
     return theta0 + (fb[0] - ref[0]) * FREF
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+# ---- CI form: short transistor runs at tied codes, the logic's search on the loop model
+
+# Lock point at N = 13 of each corner (band, vctl, Kvco): the loop bench's held oscillator runs on
+# the extracted ring core in the .ci/run on a clean clone of commit 4a3ed84. The bench oscillator
+# is fitted to them and every run starts at this vctl.
+LOCK = {"tt": (4, 0.516, -385e6), "ss": (1, 0.509, -378e6), "ff": (8, 0.556, -366e6)}
+
+# Final phase error of the loop bench's settling run (its last cycle, trim 16, no mismatch), same CI run
+LOOP_PHASE = {"tt": -12.6e-12, "ss": -17.4e-12, "ff": -5.4e-12}
+
+# Zero-charge phase at codes 8 and 24 from the trim bench at each corner: the design step that
+# plans the start phases of the first two runs
+TRIM_PRIOR = {"tt": (-55.8e-12, 63.7e-12), "ss": (-82.9e-12, 86.7e-12), "ff": (-35.0e-12, 50.3e-12)}
+CODES = (8, 24)
+
+# fb path less ref path at the PFD: a first guess, which the first run measures
+PATH_GUESS = {"tt": 110e-12, "ss": 138e-12, "ff": 87e-12}
+
+# The arbiter's flip point (fb less ref at the PFD where its decision changes) of each corner,
+# to 3 ps, from the arbiter run without mismatch (PUMP_ARBITER=1 signoff sim signoff/pll.toml
+# pump --corner X --samples 0). A sample's own flip is not measured.
+FLIP = {"tt": 3.49e-12, "ss": 6.47e-12, "ff": 3.74e-12}
+
+# Arbiter run: the reference delayed a cycle at a time in 3 ps steps around the expected flip
+FLIP_GUESS = 7e-12
+ARB_SKEWS = tuple(k * 3e-12 for k in range(-7, 9))
+
+# PFD gain and reset pulse that plan the second run's start, before the runs give their own
+PFD_GUESS = (250e-12, 1.1)
+
+# Run lengths in reference cycles; the settled window is each run's last cycles.
+CYCLES = {"low": 16, "high": 14, "chosen": 12}
+SETTLED = 8
+CI_STEP = 200e-12
+
+# Largest charge residual of a run's window, as phase: a run above it has not settled. The
+# residual's gain, -N·Iu a second of phase, is good to about 30 %, and so is the zero-charge phase's
+# correction at the two codes.
+RESIDUAL_FIT = 15e-12
+RESIDUAL_CHOSEN = 5e-12
+
+# Search run on the loop model: straps enable, start, start_in_acquire and trim_en, from trim 16
+SEARCH_MODE = 0b1111
+SEARCH_TSTOP = 10e-6
+TRIM_CODES = 32
+CI_VECTORS = "v(ref) v(fb) v(vctl) v(up) v(dn) v(early) i(vam) i(viu)"
+
+
+def ci_reference(t_first, cycles, vdd, skews=()):
+    """PWL of the reference for the CI runs: low from t = 0, then 50 MHz from t_first; cycle k
+    comes skews[k] late (an arbiter run's sweep)."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        edge = t_first + k * PERIOD + (skews[k] if k < len(skews) else 0.0)
+        points += [(edge, 0.0), (edge + T_EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + T_EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def breakpoints(t_first, cycles):
+    """PWL whose corners put a time point 0.25 ns before each reference edge and 0.5 ns after it.
+    Without them the step control strode over the PFD's reset and left the dn flop set."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        edge = t_first + k * PERIOD
+        points += [(edge - 0.3e-9, 0.0), (edge - 0.25e-9, 1.0), (edge + 0.5e-9, 1.0), (edge + 0.55e-9, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
+def tied_deck(env, lock, trim, phase0, cycles, skews=(), open_loop=False, nodeset=""):
+    """PFD, pump, filter, bias and arbiter on transistors around the bench oscillator, the trim
+    code tied. The first fb edge is placed phase0 after the first ref edge at the bench's sources
+    (less the path difference that the arbiter run measures), vctl and C1 start at the lock point.
+    Every run of a sample uses this deck with other values only, so each sees the same mismatch."""
+    vdd = float(env["SIGNOFF_VDD"])
+    netlist = env["SIGNOFF_NETLIST"]
+    # Start the reference low and its first edge a quarter period after t = 0, so that the operating
+    # point finds ref and fb low, the PFD idle and the bench oscillator between its edges. With ref
+    # and fb high, or the oscillator on an edge, the operating point failed at some samples.
+    t_ref = 5e-9
+    tstop = t_ref + cycles * PERIOD
+    theta0 = -(t_ref + phase0) * FREF
+    kvco = 0.0 if open_loop else lock["kvco"]
+    lines = [f"* pump bench {env['SIGNOFF_CORNER']} seed {env.get('SIGNOFF_SEED', '')}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {netlist}",
+             f".include {ROOT / 'model/spice/pump_bench_vco.spice'}",
+             ".option method=trap", "vvss vss 0 0", loop.DRIVER, fb_stage(netlist),
+             f"Vsup vdd 0 {vdd}", f"Vbench vddb 0 {vdd} $ the bench's drivers",
+             f"Vref refs 0 {ci_reference(t_ref, cycles, vdd, skews)}",
+             "Rref refs refa 50 $ source impedance", "xrefbuf refa ref vddb vss refdrv",
+             f"Vbrk brk 0 {breakpoints(t_ref, cycles)}", "Rbrk brk 0 1k $ time points at the edges",
+             *icpscale.bias(iu="iub"),
+             "Viu iub iu 0 $ ammeter: Iu into the pump's diode",
+             "xpfd ref fb up upb dn dnb pherr vdd vss pfd",
+             "xcp dn dnb up upb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd vss cp",
+             "Vam vcp vctl 0 $ ammeter: the pump's charge into vctl",
+             "xlpf vctl vdd vss lpf",
+             "xarb ref fb early vdd vss arb",
+             "Cpherr pherr vss 2f $ a logic input", "Cearly early vss 2f $ a logic input"]
+    lines += ring_load(netlist)
+    lines += [f"Vring vring 0 {vdd - 0.6:.3f} $ the ring's output level under its loads",
+              f"xvco vctl s vdd vss pump_bench_vco f0={N_DIV * FREF:.6g} kvco={kvco:.6g} v0={lock['vlock']:.6f} "
+              f"n={N_DIV} fref={FREF:.6g} $ bench element",
+              "xfbout s fb vdd vss div_output"]
+    codes = {"en": 1, "pre": 0}
+    codes.update({f"n{k}": b for k, b in enumerate(bits(N_DIV, 5))})
+    codes.update({f"t{k}": b for k, b in enumerate(bits(trim, 5))})
+    lines += [tie(node, bit) for node, bit in codes.items()]
+    preset = " ".join(f"v({node})={vdd * bit:.3f}" for node, bit in codes.items())
+    return "\n".join(lines) + f"""
+* Preset vctl and C1 at the lock point and the bench oscillator's phase on the reference.
+* Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the other input's first edge.
+.ic v(vctl)={lock['vlock']:.5f} v(xlpf.nz)={lock['vlock']:.5f} v(xvco.th)={theta0:.6f} v(xpfd.rn)=0
+.ic {preset}
+{nodeset}
+.save {CI_VECTORS}
+.tran {STEP:.4g} {tstop:.6g} 0 {CI_STEP:.4g}
+* Tighten reltol after the operating point: at the default 1e-3 the settled phase moved by up to
+* 10 ps with the largest time step, and at 1e-4 the operating point failed at some samples
+* (failure note PB-12).
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > 1n
+run
+delete all
+option reltol=1e-4
+resume
+let steps = length(time)
+print steps
+wrdata pump.txt {CI_VECTORS}
+.endc
+.end
+"""
+
+
+def op_nodeset(text, prefix="xbias."):
+    """A .nodeset line of the nodes under prefix from ngspice's 'print all' of an operating point."""
+    values = {}
+    for line in text.splitlines():
+        found = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if found and found.group(1).lower().startswith(prefix) and "#" not in found.group(1):
+            try:
+                values[found.group(1).lower()] = float(found.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"operating point: {found.group(1)} = {found.group(2)} is not a number") from None
+    if not values:
+        raise measure.MeasureError(f"the operating point holds no node under {prefix}")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items()))
+
+
+def bias_nodeset(env, lock, folder):
+    """The bias block's node voltages from an operating point of the bench's own deck, as a
+    .nodeset for its runs. At ff and -40 C neither gmin nor source stepping found the bias's
+    operating point, and ngspice's transient fallback then dropped every .ic (failure note PB-13)."""
+    # Shunt every node: the bench oscillator's phase integrator has no DC path.
+    deck = tied_deck(env, lock, CODES[0], 0.0, 2, open_loop=True)
+    deck = deck.replace(".option method=trap", ".option method=trap rshunt=1e12")
+    deck = re.sub(r"(?m)^\.(save|tran) .*\n", "", deck)
+    deck = re.sub(r"(?s)\.control.*\.endc", ".control\nop\nprint all > pump_op.txt\n.endc", deck)
+    deck = re.sub(r"(?m)^\* Tighten reltol.*\n(\*.*\n)*", "", deck)
+    ngrun.run(deck, folder, "pump_op")
+    path = Path(folder) / "pump_op.txt"
+    if not path.is_file():
+        raise ngrun.SimulationError("the operating point run wrote no pump_op.txt")
+    return op_nodeset(path.read_text())
+
+
+def cycle_charges(t, current, ref_edges, before=5e-9):
+    """Charge of current over each reference cycle, from `before` ahead of one edge to as far
+    ahead of the next (the pump is idle there); one value fewer than edges."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    ref_edges = np.asarray(ref_edges, float)
+    if len(ref_edges) < 2:
+        raise measure.MeasureError("fewer than two reference edges to take cycle charges between")
+    if ref_edges[0] - before < t[0] or ref_edges[-1] - before > t[-1]:
+        raise measure.MeasureError("a cycle's charge reaches outside the waveform")
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(t) * 0.5 * (current[1:] + current[:-1]))])
+    return np.diff(np.interp(ref_edges - before, t, cumulative))
+
+
+def settled_phase(errors, charges, gain, window=SETTLED):
+    """Phase over a run's last `window` cycles: mean phase error, the charge residual expressed as
+    phase (mean charge / gain, gain in C/s of phase, negative: a lagging fb sinks), and the
+    zero-charge phase (mean phase less the residual)."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if len(errors) < window or len(charges) < window:
+        raise measure.MeasureError(f"{min(len(errors), len(charges))} cycles, a window of {window} needed")
+    if not gain < 0:
+        raise measure.MeasureError(f"charge gain {gain!r} is not negative")
+    tail, charge = errors[-window:], charges[-window:]
+    if not (np.all(np.isfinite(tail)) and np.all(np.isfinite(charge))):
+        raise measure.MeasureError("a cycle of the window has no phase error or charge")
+    mean = float(np.mean(tail))
+    residual = float(np.mean(charge)) / gain
+    return {"mean": mean, "residual": residual, "zero_charge": mean - residual,
+            "spread": float(np.max(tail) - np.min(tail))}
+
+
+def two_point_fit(code_a, phase_a, code_b, phase_b, flip):
+    """Line through the static phase errors at two codes: slope a code, the phase at any code, and
+    the null (the code where the phase meets the arbiter's flip point)."""
+    if code_a == code_b:
+        raise measure.MeasureError("the two points lie at one code")
+    for value in (phase_a, phase_b, flip):
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"a point of the fit is {value!r}")
+    slope = (phase_b - phase_a) / (code_b - code_a)
+    if not slope > 0:
+        raise measure.MeasureError(f"the phase does not rise with the code ({slope * 1e12:.2f} ps a code): "
+                                   "the trim acts the wrong way")
+
+    def phase(code):
+        return phase_a + slope * (code - code_a)
+
+    return {"slope": slope, "phase": phase, "null": code_a + (flip - phase_a) / slope}
+
+
+def model_ratio(phase, t_rst, kpd):
+    """Source over sink that balances the loop model's PFD at a static phase error: a lagging fb
+    (phase > 0) widens up by kpd times the phase, a leading one widens dn."""
+    if not (t_rst > 0 and kpd > 0):
+        raise measure.MeasureError("t_rst and kpd must be positive")
+    x = phase * kpd / t_rst
+    if x <= -1:
+        raise measure.MeasureError(f"a phase of {phase * 1e12:.1f} ps has no balance in the model's PFD")
+    return 1 + x if phase >= 0 else 1 / (1 - x)
+
+
+def fit_model_pump(code_a, phase_a, code_b, phase_b, t_rst, kpd):
+    """The model pump's trim step and mismatch that give its static phase error at both codes."""
+    ratio_a, ratio_b = model_ratio(phase_a, t_rst, kpd), model_ratio(phase_b, t_rst, kpd)
+    step = (ratio_b - ratio_a) / (code_b - code_a)
+    if not step > 0:
+        raise measure.MeasureError("the fitted trim step is not positive")
+    return {"trim_step": step, "src_mismatch": ratio_a - 1 - step * (code_a - 16)}
+
+
+def pfd_gain(phases, up, dn):
+    """The PFD's gain (slope of up width less dn width against the phase error) and its reset
+    pulse (the mean width of the lagging side), as the loop model's PFD takes them."""
+    phases, up, dn = (np.asarray(x, float) for x in (phases, up, dn))
+    if not (phases.shape == up.shape == dn.shape) or len(phases) < 3:
+        raise measure.MeasureError("the PFD's gain needs at least three cycles of phase, up and dn")
+    if np.ptp(phases) < 10e-12:
+        raise measure.MeasureError("the phases span less than 10 ps: no gain can be read")
+    gain = float(np.polyfit(phases, up - dn, 1)[0])
+    if not gain > 0:
+        raise measure.MeasureError(f"PFD gain {gain:.3g}: up less dn does not grow as fb lags")
+    return gain, float(np.mean(np.minimum(up, dn)))
+
+
+def model_phase(ratio, t_rst, kpd):
+    """Static phase error of the loop model's PFD at a source-over-sink ratio (model_ratio's inverse)."""
+    if not (ratio > 0 and t_rst > 0 and kpd > 0):
+        raise measure.MeasureError("ratio, t_rst and kpd must be positive")
+    return t_rst / kpd * (ratio - 1 if ratio >= 1 else 1 - 1 / ratio)
+
+
+def predict_high(phase_low, prior_low, prior_high, t_rst, kpd, codes=CODES):
+    """Start phase of the run at the high code: the trim bench's curve through its two codes,
+    moved to pass through this sample's phase at the low code."""
+    low, high = codes
+    prior = fit_model_pump(low, prior_low, high, prior_high, t_rst, kpd)
+    mismatch = model_ratio(phase_low, t_rst, kpd) - 1 - prior["trim_step"] * (low - 16)
+    phase_at, _ = model_curve({"trim_step": prior["trim_step"], "src_mismatch": mismatch}, t_rst, kpd)
+    return phase_at(high)
+
+
+def model_curve(fit, t_rst, kpd):
+    """The fitted model's static phase error at a code, and its null (the code where the phase
+    meets the arbiter's flip point) for a flip point."""
+    def phase(code):
+        return model_phase(1 + fit["trim_step"] * (code - 16) + fit["src_mismatch"], t_rst, kpd)
+
+    def null(flip):
+        return 16 + (model_ratio(flip, t_rst, kpd) - 1 - fit["src_mismatch"]) / fit["trim_step"]
+
+    return phase, null
+
+
+def arbiter_flip(phases, early):
+    """The arbiter's flip point from cycles at several phase errors (early = 1 below it): the
+    mid-point between the highest early phase and the lowest late one, and their gap."""
+    phases, early = np.asarray(phases, float), np.asarray(early, int)
+    if phases.shape != early.shape or len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise measure.MeasureError("arbiter decisions and phases differ in length or hold a gap")
+    if not (np.any(early == 1) and np.any(early == 0)):
+        raise measure.MeasureError("the arbiter did not change its decision over the sweep")
+    highest, lowest = float(np.max(phases[early == 1])), float(np.min(phases[early == 0]))
+    if highest >= lowest:
+        raise measure.MeasureError(f"the arbiter's decisions overlap: early at {highest * 1e12:.1f} ps, "
+                                   f"late at {lowest * 1e12:.1f} ps")
+    return 0.5 * (highest + lowest), lowest - highest
+
+
+def search_result(figures, out=None):
+    """Code and decision of the logic's search in a loop model run: the printed trim_code,
+    trim_done, trim_fail and trim_cycles, or, from a model that does not print them, the trim
+    column of its per-cycle file with no decision (done and fail None)."""
+    names = ("trim_code", "trim_done", "trim_fail", "trim_cycles")
+    if all(name in figures for name in names):
+        code, done, fail = (figures[name] for name in names[:3])
+        if code != int(code) or not 0 <= code < TRIM_CODES or done not in (0, 1) or fail not in (0, 1):
+            raise measure.MeasureError(f"the model's search result is garbled: code {code}, done {done}, fail {fail}")
+        if done and fail:
+            raise measure.MeasureError("the model reports trim done and trim fail at once")
+        return {"code": int(code), "done": int(done), "fail": int(fail), "cycles": int(figures["trim_cycles"]),
+                "from": "printed"}
+    if any(name in figures for name in names):
+        raise measure.MeasureError("the model printed only some of " + ", ".join(names))
+    if out is None:
+        raise measure.MeasureError("the model printed no search result and wrote no per-cycle file")
+    import loop_model
+    try:
+        rows = loop_model.read_cycles(out)
+    except (loop_model.ModelError, OSError) as error:
+        raise measure.MeasureError(f"the model's per-cycle file: {error}") from None
+    return {"code": rows[-1]["trim"], "done": None, "fail": None, "cycles": None, "from": "per-cycle file"}
+
+
+def worst_phase(*phases):
+    """The largest magnitude among estimates of one static phase error."""
+    if not phases or not all(math.isfinite(value) for value in phases):
+        raise measure.MeasureError(f"phase estimates {phases!r} are missing or not finite")
+    return max(abs(value) for value in phases)
+
+
+def stop_margin(code, codes=TRIM_CODES):
+    """Codes from a trim code to the nearer end stop."""
+    if not 0 <= code < codes:
+        raise measure.MeasureError(f"trim code {code} lies outside 0 to {codes - 1}")
+    return min(code, codes - 1 - code)
+
+
+def search_verdict(found):
+    """(failure, note) of a search result: a search without a decision fails the sample, a trim
+    fail is reported with its figures at the stop code."""
+    code = found["code"]
+    if found["done"] is None or found["fail"] is None:
+        return "the loop model printed no trim_done or trim_fail, so the search has no decision", None
+    if not (found["done"] or found["fail"]):
+        return f"the search ended without a decision (no trim_done, no trim_fail) at code {code}", None
+    if found["fail"]:
+        return None, f"trim fail: the search stopped at code {code}; the figures of run pump_chosen are at that code"
+    return None, None
+
+
+def read_tied(folder, vdd):
+    """Edges, phase errors, cycle charges and arbiter decisions of a tied run."""
+    data = read_run(Path(folder) / "pump.txt", ["time"] + CI_VECTORS.split())
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges < t[-1] - PERIOD / 2]
+    if len(ref_edges) < 3:
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges in the run")
+    errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a reference edge without a feedback edge within half a period")
+    charges = cycle_charges(t, data["i(vam)"], ref_edges)
+    early = (np.interp(ref_edges + PERIOD / 2 - 1e-9, t, data["v(early)"]) > vdd / 2).astype(int)
+    return {"data": data, "ref": ref_edges, "fb": fb_edges, "errors": errors, "charges": charges, "early": early,
+            "iu": float(np.mean(data["i(viu)"]))}
+
+
+def arbiter_run(env, lock, folder, corner, nodeset):
+    """Open loop (the bench oscillator's gain at 0, so fb keeps its phase): the first cycle gives
+    fb's path less ref's at the PFD, then each cycle's reference comes later by one skew of a
+    sweep around the arbiter's expected flip. Returns the path, the flip, kpd and t_rst."""
+    vdd = float(env["SIGNOFF_VDD"])
+    centre = PATH_GUESS[corner] - FLIP_GUESS
+    skews = (0.0, 0.0) + tuple(centre + s for s in ARB_SKEWS)
+    deck = tied_deck(env, lock, CODES[0], 0.0, len(skews), skews, open_loop=True, nodeset=nodeset)
+    check_op(ngrun.run(deck, folder, "pump_arbiter"), "pump_arbiter")
+    run = read_tied(folder, vdd)
+    count = len(skews)
+    if len(run["errors"]) < count:
+        raise measure.MeasureError(f"arbiter run: {len(run['errors'])} cycles of {count}")
+    errors, early = run["errors"][:count], run["early"][:count]
+    path = float(np.mean(errors[:2]))
+    flip, gap = arbiter_flip(errors[2:], early[2:])
+    data = run["data"]
+    starts = run["ref"][:count] + np.minimum(errors, 0.0) - 0.5e-9
+    up = blocks.pulse_widths(data["time"], data["v(up)"], vdd / 2, starts, 1.5e-9)
+    dn = blocks.pulse_widths(data["time"], data["v(dn)"], vdd / 2, starts, 1.5e-9)
+    kpd, reset = pfd_gain(errors, up, dn)
+    return {"path": path, "flip": flip, "gap": gap, "kpd": kpd, "t_rst": reset, "phases": errors, "early": early}
+
+
+def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, kpd=1.0):
+    """One closed-loop run at a tied code, aimed to start phase0 off at the PFD with `path` as the
+    fb path less the ref path: its settled window, the path that its first cycle shows, and the
+    PFD's pulses over the window."""
+    vdd = float(env["SIGNOFF_VDD"])
+    start = time.time()
+    deck = tied_deck(env, lock, trim, phase0 - path, cycles, nodeset=nodeset)
+    log = ngrun.run(deck, folder, name)
+    check_op(log, name)
+    steps = ngrun.measures(log, ["steps"])["steps"]
+    run = read_tied(folder, vdd)
+    gain = -N_DIV * run["iu"] * kpd
+    window = settled_phase(run["errors"][:-1], run["charges"], gain)
+    edges = run["ref"][-SETTLED - 1:-1]
+    ripple = fundamental_peak(run["data"]["time"], run["data"]["v(vctl)"], edges[0] - PERIOD / 2, PERIOD, SETTLED)
+    early = run["early"][-SETTLED - 1:-1]
+    starts = edges + np.minimum(run["errors"][-SETTLED - 1:-1], 0.0) - 0.5e-9
+    up = blocks.pulse_widths(run["data"]["time"], run["data"]["v(up)"], vdd / 2, starts, 1.5e-9)
+    dn = blocks.pulse_widths(run["data"]["time"], run["data"]["v(dn)"], vdd / 2, starts, 1.5e-9)
+    with open(Path(folder) / f"{name}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "charge_fc", "early"])
+        for k, (edge, error, charge, vote) in enumerate(zip(run["ref"], run["errors"], run["charges"], run["early"])):
+            writer.writerow([k, f"{edge * 1e9:.3f}", f"{error * 1e12:.2f}", f"{charge * 1e15:.4f}", int(vote)])
+    print(f"run {name}: trim {trim}, aimed at {phase0 * 1e12:+.1f} ps, first cycle {run['errors'][0] * 1e12:+.1f} ps, "
+          f"{len(run['errors'])} cycles, {steps:.0f} time points, {time.time() - start:.0f} s; last {SETTLED} cycles: "
+          f"mean {window['mean'] * 1e12:+.2f} ps, charge residual {window['residual'] * 1e12:+.2f} ps, zero-charge "
+          f"phase {window['zero_charge'] * 1e12:+.2f} ps, early in {int(np.sum(early))} of {SETTLED}", flush=True)
+    window.update(ripple=ripple, early=int(np.sum(early)), iu=run["iu"],
+                  path=float(run["errors"][0]) - phase0 + path,
+                  up_less_dn=float(np.mean(up - dn)), lagging=float(np.mean(np.minimum(up, dn))))
+    return window
+
+
+def check_op(log, name):
+    """Refuse a run whose operating point came from ngspice's transient fallback, which drops the .ic."""
+    if re.search(r"source stepping failed", log):
+        raise ngrun.SimulationError(f"run {name}: no operating point (gmin and source stepping failed), so its "
+                                    ".ic were dropped")
+
+
+def pfd_from_runs(first, second):
+    """The PFD's gain and reset pulse from the windows of two runs at different phases."""
+    if abs(second["mean"] - first["mean"]) < 10e-12:
+        raise measure.MeasureError("the two runs' phases lie within 10 ps: no PFD gain can be read")
+    kpd = (second["up_less_dn"] - first["up_less_dn"]) / (second["mean"] - first["mean"])
+    if not kpd > 0:
+        raise measure.MeasureError(f"PFD gain {kpd:.3g}: up less dn does not grow as fb lags")
+    return kpd, 0.5 * (first["lagging"] + second["lagging"])
+
+
+def model_parameters(env, folder, lock, arbiter, fit):
+    """The loop model's parameter and band files through the model bench's generator: pump and
+    filter measured by the model bench's own decks at this corner without mismatch, the PFD's kpd
+    and reset from the two tied runs, the corner's arbiter flip, the pump's trim step and
+    mismatch fitted to the two tied runs, and the bench oscillator's line as every band."""
+    import model
+    vdd = float(env["SIGNOFF_VDD"])
+    sub = Path(folder) / "blocks"
+    sub.mkdir(exist_ok=True)
+
+    # Measure the blocks without mismatch: their decks hold other instances than the runs', so
+    # a sample's draw there would be another pump, and the runs' own pump enters through the fit.
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    if not re.search(r"(?m)^\.param MC_MM_SWITCH=[01]\s*$", header):
+        raise BenchError("the sign-off header sets no MC_MM_SWITCH to turn off for the block measurements")
+    nominal = sub / "header_nominal.spice"
+    nominal.write_text(re.sub(r"(?m)^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", header))
+    env = dict(env, SIGNOFF_HEADER=str(nominal))
+    found = {"vdd": vdd, "fref": FREF, "corner": env["SIGNOFF_CORNER"]}
+    found.update(blocks.measure_pump(env, sub, {n: lock["vlock"] for n in blocks.PUMP_NS}))
+    found.update(blocks.measure_filter(env, sub, found["vmid"]))
+    found.update(kpd=arbiter["kpd"], t_rst=arbiter["t_rst"], arb_offset=-arbiter["flip"])
+    found.update(fit)
+    grid = [round(k * blocks.GRID_STEP, 6) for k in range(int(round(vdd / blocks.GRID_STEP)) + 1)]
+    line = [max(N_DIV * FREF + lock["kvco"] * (v - lock["vlock"]), 0.0) for v in grid]
+    found.update(grid=grid, table={band: line for band in range(blocks.BANDS)})
+    found["div_fmax"] = 1.1 * blocks.table_frequency(grid, line, found["vlo"])
+
+    # The search starts in lock (phase0), where the model takes the bias as settled.
+    found["t_bias"] = 0.0
+    try:
+        return model.write_model_files(found, sub)
+    except model.ModelError as error:
+        raise BenchError(f"model files: {error}") from None
+
+
+def model_search(folder, params, bands, lock, phase16):
+    """The logic's search on the loop model from a start in lock at trim 16."""
+    import loop_model
+    try:
+        compiled = loop_model.compile(Path(folder) / "model")
+        figures = loop_model.run(compiled, Path(folder) / "model", params, bands, name="search", n=N_DIV,
+                                 cfg_mode=SEARCH_MODE, cfg_band=lock["band"], cfg_trim=16, vctl0=lock["vlock"],
+                                 phase0=phase16, tstop=SEARCH_TSTOP)
+    except loop_model.ModelError as error:
+        raise BenchError(f"search on the loop model: {error}") from None
+    if figures["failures"]:
+        raise BenchError(f"search on the loop model: {figures['failures']:.0f} model assertions failed")
+    return search_result(figures, figures.get("out"))
+
+
+def ci_main(argv=None):
+    parser = argparse.ArgumentParser(description="Pump bench, CI form")
+    parser.parse_args(argv)
+    start = time.time()
+    env = ngrun.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    corner = env["SIGNOFF_CORNER"].split("_")[0]
+    if corner not in LOCK:
+        raise BenchError(f"no lock point for corner {env['SIGNOFF_CORNER']}")
+    band, vlock, kvco = LOCK[corner]
+    lock = {"band": band, "vlock": vlock, "kvco": kvco}
+    print(f"bench oscillator: {N_DIV * FREF / 1e6:.0f} MHz at {vlock:.3f} V, {kvco / 1e6:.0f} MHz/V "
+          f"(the loop bench's lock point at {corner})")
+    print(f"vctl_lock_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}", flush=True)
+
+    # operating point of the bias block
+    t0 = time.time()
+    nodeset = bias_nodeset(env, lock, folder)
+    print(f"run pump_op: the bias block's operating point for the runs' .nodeset, {time.time() - t0:.0f} s", flush=True)
+
+    # arbiter run alone: the corner's flip point (PUMP_ARBITER=1, a design run)
+    if os.environ.get("PUMP_ARBITER") == "1":
+        arbiter = arbiter_run(env, lock, folder, corner, nodeset)
+        print("-- run pump_arbiter (open loop)")
+        for name, value in (("fb_path_ps", arbiter["path"] * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12),
+                            ("arb_gap_ps", arbiter["gap"] * 1e12), ("pfd_kpd", arbiter["kpd"]),
+                            ("pfd_reset_ps", arbiter["t_rst"] * 1e12)):
+            print(f"{name} = {value:.5g}")
+        print(f"runtime_s = {time.time() - start:.0f}")
+        return 0
+
+    # static phase error at the two codes
+    low, high = CODES
+    prior_low, prior_high = TRIM_PRIOR[corner]
+    first = tied_run(env, lock, folder, "pump_low", low, prior_low, CYCLES["low"], PATH_GUESS[corner], nodeset)
+    path = first["path"]
+    guess = predict_high(first["zero_charge"], prior_low, prior_high, *PFD_GUESS)
+    second = tied_run(env, lock, folder, "pump_high", high, guess, CYCLES["high"], path, nodeset)
+    kpd, reset = pfd_from_runs(first, second)
+    arbiter = {"path": path, "flip": FLIP[corner], "kpd": kpd, "t_rst": reset}
+    for name, run in (("pump_low", first), ("pump_high", second)):
+        if abs(run["residual"]) > RESIDUAL_FIT:
+            raise BenchError(f"run {name} has not settled: charge residual {run['residual'] * 1e12:+.1f} ps, "
+                             f"bound {RESIDUAL_FIT * 1e12:.0f} ps")
+    line = two_point_fit(low, first["zero_charge"], high, second["zero_charge"], arbiter["flip"])
+
+    # search on the loop model fitted to the two points
+    fit = fit_model_pump(low, first["zero_charge"], high, second["zero_charge"], arbiter["t_rst"], arbiter["kpd"])
+    phase_at, null_of = model_curve(fit, arbiter["t_rst"], arbiter["kpd"])
+    null = null_of(arbiter["flip"])
+    print(f"two-point fit (runs pump_low, pump_high): {line['slope'] * 1e12:.2f} ps a code on average; loop model "
+          f"src_mismatch {fit['src_mismatch'] * 100:+.2f} %, trim_step {fit['trim_step'] * 100:.3f} %, "
+          f"arb_offset {-arbiter['flip'] * 1e12:+.1f} ps; estimated null at code {null:.2f}", flush=True)
+    t0 = time.time()
+    params, bands = model_parameters(env, folder, lock, arbiter, fit)
+    print(f"model files written through the model bench's generator, {time.time() - t0:.0f} s", flush=True)
+    t0 = time.time()
+    found = model_search(folder, params, bands, lock, phase_at(16))
+    decided = "done" if found["done"] else "fail" if found["fail"] else "no decision"
+    print(f"run search (loop model, result {found['from']}): trim 16 -> {found['code']}, {decided}"
+          + (f", {found['cycles']} cycles" if found["cycles"] is not None else "") + f", {time.time() - t0:.0f} s",
+          flush=True)
+
+    # spur and static phase error at the chosen code
+    code = found["code"]
+    chosen = tied_run(env, lock, folder, "pump_chosen", code, phase_at(code), CYCLES["chosen"], path, nodeset)
+    settled = abs(chosen["residual"]) <= RESIDUAL_CHOSEN
+    spur = spur_dbc(kvco, chosen["ripple"], FREF)
+
+    # figures, each with its run
+    loop_phase = LOOP_PHASE[corner]
+    groups = [
+        (f"run pump_low (trim {low})", [(f"phase_t{low:02d}_ps", first["zero_charge"] * 1e12),
+                                        (f"residual_t{low:02d}_ps", first["residual"] * 1e12),
+                                        ("fb_path_ps", path * 1e12)]),
+        (f"run pump_high (trim {high})", [(f"phase_t{high:02d}_ps", second["zero_charge"] * 1e12),
+                                          (f"residual_t{high:02d}_ps", second["residual"] * 1e12)]),
+        ("runs pump_low and pump_high (two-point fit), the arbiter's flip of the corner's run pump_arbiter",
+         [("pfd_kpd", kpd), ("pfd_reset_ps", reset * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12),
+          ("phase_step_ps", line["slope"] * 1e12), ("null_code_est", null),
+          ("phase_t16_ps", phase_at(16) * 1e12), ("model_src_mismatch_pct", fit["src_mismatch"] * 100),
+          ("model_trim_step_pct", fit["trim_step"] * 100)]),
+        ("loop bench, settling run at trim 16 (.ci/run of commit 4a3ed84)", [("loop_phase_t16_ps", loop_phase * 1e12)]),
+        ("this bench's settled phase at trim 16 against the loop bench's",
+         [("phase_t16_vs_loop_ps", (phase_at(16) - loop_phase) * 1e12)]),
+        ("run search (loop model)", [("trim_code_start", 16), ("trim_code", code),
+                                     ("trim_done", -1 if found["done"] is None else found["done"]),
+                                     ("trim_fail", -1 if found["fail"] is None else found["fail"]),
+                                     ("trim_cycles", -1 if found["cycles"] is None else found["cycles"]),
+                                     ("trim_stop_margin", stop_margin(code))]),
+        (f"run pump_chosen (trim {code})", [("phase_error_signed_ps", chosen["mean"] * 1e12),
+                                           ("phase_zero_charge_ps", chosen["zero_charge"] * 1e12),
+                                           ("phase_error_ps",
+                                            worst_phase(chosen["mean"], chosen["zero_charge"]) * 1e12),
+                                           ("phase_residual_ps", chosen["residual"] * 1e12),
+                                           ("phase_settled", int(settled)), ("arb_early_votes", chosen["early"]),
+                                           ("ripple_uv", chosen["ripple"] * 1e6), ("spur_dbc", spur)])]
+    for title, figures in groups:
+        print(f"-- {title}")
+        for name, value in figures:
+            print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"runtime_s = {time.time() - start:.0f}")
+
+    # judge the sample
+    failures = []
+    failure, note = search_verdict(found)
+    if failure:
+        failures.append(failure)
+    if note:
+        print(note)
+    if not settled:
+        failures.append(f"run pump_chosen has not settled: charge residual {chosen['residual'] * 1e12:+.2f} ps, "
+                        f"bound {RESIDUAL_CHOSEN * 1e12:.0f} ps")
+    for failure in failures:
+        print(f"pump bench: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return search_main(argv) if "--search" in argv else ci_main(argv)
+
+
+def search_main(argv=None):
+    """The whole search on transistors: the logic trims the pump through d_cosim (bench pump_search)."""
+    parser = argparse.ArgumentParser(description="Pump bench, whole search on transistors")
+    parser.add_argument("--search", action="store_true", help="the whole search (this form)")
     parser.add_argument("--planted-mismatch", type=float, default=0.0,
                         help="design run: extra source current, as a share of the source (0.1, -0.1)")
     parser.add_argument("--trim-tied", type=int, default=None,
                         help="design run: trim code tied, no logic (runs --cycles reference cycles)")
     parser.add_argument("--decisions", type=int, default=DECISIONS, help="trim decisions allowed")
     parser.add_argument("--cycles", type=int, default=80, help="length of a --trim-tied run")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     start = time.time()
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
@@ -505,24 +1079,22 @@ def main():
         for k, (edge, code, error) in enumerate(zip(ref_edges, codes, errors)):
             writer.writerow([k, f"{edge * 1e9:.3f}", code, f"{error * 1e12:.2f}"])
 
-    # judge the trim: two reversals, or the logic's own end on a tied vote
-    judged = judge_trim(codes)
+    # judge the search: the logic's cal done or trim fail ends it
     done_cycle = first_high(t, data["v(cal_done)"], ref_edges, vdd / 2)
-    by = "reversals"
-    if judged["converged_cycle"] is None and done_cycle is not None and data["v(trim_fail)"][-1] < vdd / 2:
-        judged["converged_cycle"] = done_cycle
-        by = "vote"
+    failed = bool(data["v(trim_fail)"][-1] > vdd / 2)
     walk = step_errors(codes, errors)
     for code, error, count in walk:
         print(f"trim {code:2d}: mean phase error {error * 1e12:8.2f} ps over the last {count} cycles at it")
     if args.trim_tied is not None:
         first = len(codes) - WINDOW
-    elif judged["converged_cycle"] is None:
-        fail = " (the logic set trim fail)" if data["v(trim_fail)"][-1] > vdd / 2 else ""
-        raise BenchError(f"trim not converged within {args.decisions} decisions{fail}: "
-                         f"{judged['steps']} steps, codes {codes[0]} -> {codes[-1]}")
+    elif done_cycle is None and not failed:
+        raise BenchError(f"the search ended without a decision (no cal done, no trim fail) within "
+                         f"{args.decisions} decisions' cycles: codes {codes[0]} -> {codes[-1]}")
+    elif done_cycle is None:
+        first = len(codes) - WINDOW
     else:
-        first = judged["converged_cycle"] + SETTLE_CYCLES
+        first = done_cycle + SETTLE_CYCLES
+    judged = {"start": int(codes[0]), "steps": int(np.count_nonzero(np.diff(codes)))}
 
     # measure at the trimmed code
     begin = quiet_window(codes, first)
@@ -534,7 +1106,6 @@ def main():
     print(f"trim_code_start = {judged['start']}")
     print(f"trim_code_final = {codes[begin]}")
     print(f"trim_steps = {judged['steps']}")
-    print(f"trim_converged_by_vote = {int(by == 'vote')}")
     print(f"planted_mismatch_pct = {100 * args.planted_mismatch:.1f}")
     print(f"phase_error_signed_ps = {error * 1e12:.2f}")
     print(f"phase_error_ps = {abs(error) * 1e12:.2f}")

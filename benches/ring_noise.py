@@ -17,7 +17,8 @@ from budget import phase_noise  # noqa: E402
 from budget.loop import BudgetError  # noqa: E402
 
 STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 16                  # amplitude and period settle within 2 cycles
+SETTLE_CYCLES = 8                   # amplitude and period settle within START_CYCLES; cycle() checks the last 8
+START_CYCLES = 2
 NODES = ("o1p", "o1n", "o2p", "o2n")
 
 
@@ -85,7 +86,7 @@ def cycle(path, vdd):
     t = data["time"]
     vo = data["v(o1p)"] - data["v(o1n)"]
     edges = measure.crossings(t, vo, 0.0, "rise")
-    if len(edges) < SETTLE_CYCLES // 2:
+    if len(edges) < 8:
         raise measure.MeasureError(f"{path}: {len(edges)} rising crossings of o1p - o1n, the ring does not run")
     tail = np.diff(edges[-8:])
     period = float(np.mean(tail))
@@ -415,7 +416,7 @@ def ring_measurements(env, folder, band, vctl, n, c2, say):
     ngrun.run(transient_deck(env, light, 1 / period, cycles, "kicks", line), folder, "kicks")
     kicked = measure.read_wrdata(Path(folder) / "kicks.txt")
     edges = measure.crossings(kicked["time"], kicked["v(o1p)"] - kicked["v(o1n)"], 0.0, "rise")
-    before = edges[(edges > (SETTLE_CYCLES - 8) * period) & (edges < times[0])]
+    before = edges[(edges > START_CYCLES * period) & (edges < times[0])]
     period_light = float(np.mean(np.diff(before)))
     if abs(period_light / period - 1) > 2e-3:
         raise measure.MeasureError(f"the ring runs {1e-6 / period_light:.2f} MHz without the divider against "

@@ -111,4 +111,16 @@ XMpk1 p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMpk2 n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: n to vss, MN off
 XMpk3 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: vbn to vss
 XMpk4 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: vbp to vdd
+
+* estimated wire loads
+* Each is an estimated route length at 0.17 fF/um for met1 and 0.136 fF/um for met2, the OpenROAD
+* flow's sky130hd figures with neighbours. The iu line's route to the pump is on the pump's side.
+Cwpg pg vss 10f $ PMOS bias line to M1, MPB, Miu, Mib, MTT, MSP, MBNS and Mst, 60 um met1
+Cwbnd bnd vss 7f $ NMOS bias line to MND, MT, Miuc, MSN, MBPS and Msd, 40 um met1
+Cwpgt pgt vss 2.6f $ PTAT mirror line to MQA, MQB and Miut, 15 um met1
+Cwvbn vbn vss 1.7f $ class-AB bias to MFN, 10 um met1
+Cwvbp vbp vss 1.7f $ class-AB bias to MFP, 10 um met1
+Cwiu iu vss 1.7f $ iu inside the block, 10 um met1
+Cwibuf ibuf vss 27f $ ibuf line to both buffers' tails, 200 um met2
+Cwvmid vmid vss 20f $ vmid line to the pump, 150 um met2
 .ends bias

@@ -120,18 +120,24 @@ XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: a 1 ns, 24 uA pulse m
 
 * clamp references
 XRT vdd vhiref vss sky130_fd_pr__res_high_po_0p35 l=114 $ RT: sets Vhi, about -3.4 mV a um; 5.3 uA string, 0.35 um wide: least area
-XRM vhiref vloref vss sky130_fd_pr__res_high_po_0p35 l=170 $ RM: between the two levels
-XRB vloref vss vss sky130_fd_pr__res_high_po_0p35 l=71 $ RB: sets Vlo = 0.362 V at 1.8 V, about +4 mV a um
+XRM vhiref vloref vss sky130_fd_pr__res_high_po_0p35 l=180 $ RM: between the two levels; RM + RB kept at 241 um, so Vhi stays
+XRB vloref vss vss sky130_fd_pr__res_high_po_0p35 l=61 $ RB: sets Vlo = 0.312 V at 1.8 V, about +4 mV a um; 61 um keeps every lock point 40 mV and more above the onset
 
 * low clamp, sources below vloref
-XMLT lt vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 m=2 $ tail 2 Iu
-XMLA la vctl lt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vctl side; lvt: input range at 0.3 V
-XMLB vss vloref lt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference side
-XMLN1 la la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vctl-side current
-XMLN2 ld la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies it into ld
-XMLTH ld vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 $ threshold Iu = half the tail: no output until vctl < vloref
+* Draw each matched group common-centroid (tail with threshold, XMLA with XMLB, the three
+* NMOS), because the onset must stay 40 mV under the lock points and the old small devices
+* scattered it by 7 to 14 mV (1 sigma).
+XMLS vbl vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Iu into XMLR, a copy of XMNB
+XMLR vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the clamp's own diode; L = 4 runs tail and threshold in strong inversion, where Vt mismatch moves their currents least
+XMLT lt vbl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ tail 4 Iu, four units of XMLR; with XMLTH 1.8 mV of onset scatter
+XMLA la vctl lt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ vctl side; lvt: input range at 0.25 V; 64 um2 a side (lvt PMOS mismatch is the kit's largest): 1.3 mV
+XMLB lb vloref lt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ reference side, interleaved with XMLA
+XMLN3 lb lb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ dummy load: holds XMLB's drain at XMLA's, so the pair sees no Vds offset
+XMLN1 la la vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ vctl-side current; standard Vt (lvt scatters 1.6x more), 32 um2: 2.2 mV; L = 2 keeps the la pole fast enough that the clamp settles without ringing
+XMLN2 ld la vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ copies it into ld
+XMLTH ld vbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ threshold 2 Iu = half the tail: no output until vctl < vloref
 XMLD ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries the excess over the threshold
-XMLC vctl ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=36 $ x36 into vctl: up to ~56 uA; gate at vdd inside the window
+XMLC vctl ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=18 $ x18 into vctl: with the pair at 2 Iu a side, about 0.35 uA a mV as before and up to ~40 uA; gate at vdd inside the window
 
 * high clamp, sinks above vhiref
 XMHT ht vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ tail 2 Iu
@@ -142,4 +148,13 @@ XMHP2 hd ha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XMHTH hd vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold Iu = half the tail
 XMHD hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries the excess over the threshold
 XMHC vctl hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=36 $ x36 out of vctl: up to ~64 uA; gate at vss inside the window
+
+* estimated wire loads
+* Each is an estimated route length at 0.17 fF/um for met1 and 0.136 fF/um for met2, the OpenROAD
+* flow's sky130hd figures with neighbours. Replace them with extracted values once the pump is drawn.
+Cwps ps vss 10f $ source array drains (31 P of 4/4 um) to both steering gates, 60 um met1
+Cwns ns vss 14f $ sink array drains (124 E of 1/8 um) to both steering gates, 80 um met1
+Cwdmp dmp vss 7f $ dump buffer output, XCD and the dummies, 40 um met1
+Cwiu iu vss 30f $ iu line from the bias block (150 um met2) and along the DAC and sink gate switches (60 um met1)
+Cwvbp vbp vss 8.5f $ XMPD, the DAC's steering and the source gate switches, 50 um met1
 .ends

@@ -253,4 +253,30 @@ XPO1 outb j1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XNO1 outb j1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ half the PMOS width: equal edges
 XPO2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives the PFD's fb input and wire (about 10 fF) with sharp edges
 XNO2 out outb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half the PMOS width: equal edges
+
+* estimated wire loads
+* Each is an estimated route length at 0.17 fF/um, the OpenROAD flow's sky130hd met1 figure with
+* neighbours (li1 0.15 fF/um). Replace them with extracted values once the divider is drawn.
+Cwx1 x1 vss 1.5f $ F1 stage-1 output to XN13 and the clock PMOS, 9 um met1
+Cwa1 a1 vss 0.3f $ series node in shared diffusion, 2 um li1 strap to XP13
+Cwb1 b1 vss 0.3f $ series node in shared diffusion, 2 um li1
+Cwy1 y1 vss 1.5f $ F1 stage-2 output to XP15 and XN16, 9 um met1
+Cwc1 c1 vss 0.3f $ series node in shared diffusion, 2 um li1
+Cwd1 d1 vss 0.3f $ series node in shared diffusion, 2 um li1
+Cwq1b q1b vss 2.0f $ F1 output to its NAND, the Q1 inverter and the counter clock inverter, 12 um met1
+Cwq1 q1 vss 1.7f $ Q1 to F2's stage 1, 10 um met1
+Cwx2 x2 vss 1.5f $ as x1, 9 um met1
+Cwa2 a2 vss 0.3f $ as a1, 2 um li1
+Cwb2 b2 vss 0.3f $ as b1, 2 um li1
+Cwy2 y2 vss 1.5f $ as y1, 9 um met1
+Cwc2 c2 vss 0.3f $ as c1, 2 um li1
+Cwd2 d2 vss 0.3f $ as d1, 2 um li1
+Cwq2b q2b vss 1.7f $ F2 output back to F1's stage 1, 10 um met1
+Cwmc mc vss 3.4f $ mode line from the counter's NOR to F2, 20 um met1
+Cwclk clk vss 3.4f $ clock pin to the eight clock gates of F1 and F2, 20 um met1
+Cwcclkb cclkb vss 1.7f $ counter clock inverter to its driver and J1, 10 um met1
+Cwcclk cclk vss 5.1f $ counter clock along J1 to J4 and the cclkb2 inverter, 30 um met1
+Cwcclkb2 cclkb2 vss 4.3f $ complementary counter clock along J2 to J4, 25 um met1
+Cwj1 j1 vss 5.1f $ j1 along the four shadow flops, J2, the mode gate and the output inverter, 30 um met1
+Cwoutb outb vss 4.3f $ shadow flops' complementary clock and the output inverter, 25 um met1
 .ends

@@ -48,8 +48,13 @@ figure would be wrong, and minor otherwise.
        falling from -51.3 ps to +1.35 ps at code 24, and the run fails at its bound of 12
        decisions before the second reversal (``--planted-mismatch -0.1``, failure note PB-8). So
        the null moves from 23 to 20 (+10 %) and to 26 or 27 (-10 %), the way the polarity table
-       says. **Open**: the -10 % case converging within the bench's bound, and the pump bench at
-       ss and ff.
+       says. These runs used the trim that walked one code a decision. With the
+       successive-approximation trim (R4-1) the logic bench's trim cases end at the code below
+       each null, +20 % at 3 and -20 % at 28, and the end stops set trim fail (``signoff sim
+       signoff/pll.toml logic``, failures = 0); the pump bench's CI form at tt chose codes 10 to
+       18 for ten samples with their nulls at 10.5 to 18.5 (``signoff sim signoff/pll.toml pump
+       --corner tt``), and the fault logic_trim_direction is caught, failures = 8. The planted
+       source errors of the pump bench were not run again with the new trim.
    * - DR-2
      - The plan sized crossover, but the row holds the closed-loop -3 dB bandwidth: 2.22, 2.97
        and 3.80 MHz at N = 10, 13, 16 (tt, sampling delay included), so bandwidth_max fails at
@@ -339,3 +344,118 @@ figure would be wrong, and minor otherwise.
      - 0 errors at 1620.9 / 1174.0 / 2096.4 MHz (tt / ss / ff), every N counted right (``signoff
        sim signoff/pll.toml div --corner tt`` and ss, ff). **Open**: the crossing ss_rc_low (see
        R3-4).
+   * - R4-1
+     - The trim walks one code every 33 cycles after a 64-cycle wait until the direction has
+       reversed twice, so a pump-bench sample takes 9 to 19 minutes. In the logic bench the
+       +10 % case took 336 cycles from lock (model, ``python3 benches/logic.py`` before the
+       change).
+     - high
+     - The logic's part: a successive-approximation trim, five bits from the most significant,
+       each by the arbiter's majority over 16 samples. The settling before a vote grows with the
+       step into the trial (16 to 48 cycles, failure note L-6), and the wait after lock is 80
+       cycles after an acquisition and none after a start in acquire.
+     - Logic bench (model) cases trim_plus20, trim_minus20, trim_plus10, trim_minus10,
+       trim_half, trim_acquire_minus20, trim_fail and trim_fail_low, each printing its
+       trim_cycles. Fault logic_trim_direction on a patched copy.
+     - Every case passes, failures = 0: +20 % ends at 3 (null 3.10), -20 % at 28 (null 28.90),
+       in 289 cycles from lock and 209 after a start in acquire; the end stops fail at 31 and 0
+       in 313 and 321 cycles (``signoff sim signoff/pll.toml logic``). The fault is caught,
+       failures = 8. **Open**: the 180 cycles aimed at are not reached (L-6); the pump bench
+       with the new trim is not run.
+   * - R4-8
+     - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
+       ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on
+       transistors, so it ran outside CI and the rows stayed pending.
+     - high
+     - A CI form of the pump bench: transistor runs at trim codes 8 and 24, the logic's search
+       on the loop model fitted to those two points, then spur and static phase error on
+       transistors at the code the search chose. The whole search on transistors stays in
+       sweeps/pll.toml as pump_search (``make pump``).
+     - Bench pump, ``signoff sim signoff/pll.toml pump --corner tt -j 2`` (ten samples) and
+       ``--corner ss,ff --samples 2 -j 2``.
+     - Schematic, bench oscillator, model search: every search ended with trim done at the code
+       below its null (codes 10 to 18, nulls 10.5 to 18.5); static phase error at most 14.4 ps
+       and spur at most -88.1 dBc (rows: 100 ps, -35 dBc), both rows met over the ten tt
+       samples. 96 to 150 s a sample with six to eight runs on the machine. The whole search on
+       transistors took 1591 s at tt sample 1 of its own draw (16 -> 15, +5.1 ps, -91.0 dBc,
+       ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``). **Open**: 90 s a
+       sample is not reached; samples 3 to 10 at ss and ff are not run.
+   * - R4-9
+     - A short form that drives the PFD and the arbiter from ideal edges would read the static
+       phase error and the arbiter's null off by the skew of the real drivers, since fb's path
+       through the divider's output stage lags ref's through the reference driver by about
+       100 ps.
+     - medium
+     - Every transistor run of the CI form takes ref through the loop's reference driver and fb
+       through the divider's output stage copied from the div cell; the phase error, the
+       arbiter's flip point and the PFD's pulses are read at the PFD's pins.
+     - Bench pump as R4-8; the arbiter runs ``PUMP_ARBITER=1 signoff sim signoff/pll.toml pump
+       --corner tt --samples 0`` (and ss, ff).
+     - fb path less ref path 110 / 138 / 87 ps (tt / ss / ff, arbiter runs without mismatch),
+       and 106 to 119 / 132 to 138 / 84 to 87 ps in the first cycles of the samples' pump_low
+       runs; the arbiter flips at +6.6 / +6.8 / +5.6 ps of phase error, and the model's search
+       takes that flip as its arbiter's offset.
+   * - R4-10
+     - A noiseless search ends at the lower of the two codes between which the votes change
+       sign, up to one code (about 6 ps at ss) from the null, and no final vote compares the two.
+     - minor
+     - Kept: the result is the code at the last sign change, and a tied vote ends the search
+       at the tied code with cal done.
+     - Logic bench (model) case trim_half, the null exactly between codes 10 and 11, and the
+       cases at ±10 % and ±20 %.
+     - trim_half ends at 10 and every trim case within one code of its null (``signoff sim
+       signoff/pll.toml logic``). A sweep of the mismatch from -22.4 % to +22.4 % left 2 of 29
+       nulls 1.26 and 1.39 codes off, each just above a trial reached by a large step up
+       (scratch copies, failure note L-6).
+   * - R4-11
+     - At ss, N = 16 locks at vctl 0.350 V with the low clamp's onset at 0.348 V. Below its onset
+       the clamp gives about 0.5 uA a mV, and 75 nA at N = 10 is already 100 ps of static phase
+       error.
+     - high
+     - The model's part: the loop model takes each clamp's measured curve (five points of its DC
+       sweep) in place of a hard clamp level, and the model bench prints each lock point's
+       distance to both onsets, with the row clamp_margin (40 mV at least, every band the search
+       can end on). The cell's part: RB shortened from 71 to 61 um and RM lengthened as much, so
+       vloref falls 50 mV and vhiref stays. The low clamp's tail and threshold run from a long
+       diode of their own, the pair is 64 um² a side and the mirror standard-Vt with a dummy, each
+       group common-centroid (Blocks, ports and polarity, section Charge pump).
+     - Model bench row clamp_margin at tt, ss and ff. Loop model known answers (a clamp leak of
+       148.8 nA gives 138.7 ps of static phase error, both clamps). The cell's part: model bench
+       at ss and model_temp at both temperature ends of each corner (vlo_onset_v and every lock
+       point), scratch DC sweeps with mismatch for the scatter, trim and vmid benches.
+     - The model's part: 152.8 / 49.0 / 205.2 mV at tt / ss / ff, the smallest at N = 16, band 0,
+       ss (model, ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and ss, ff, with the
+       lowered clamp in the working tree).
+       The cell's part (schematic): onset 0.301 V and margin 48.8 mV at ss, 125 C (``signoff sim
+       signoff/pll.toml model --corner ss``). At the temperature ends (``signoff sim
+       signoff/pll.toml model_temp --corner tt --at temp=-40`` and the others) the margins are
+       159.2 / 143.3 mV (tt, -40 / 125 C), 128.9 mV (ss, -40 C) and 205.2 / 44.5 mV (ff, -40 /
+       125 C), and 152.8 mV at tt, 27 C (``signoff sim signoff/pll.toml model --corner tt``). The
+       smallest is 44.5 mV at ff, 125 C, for N = 13 in band 4, one of the bands the search can
+       end on. The ss, -40 C run used the committed benches, because the working tree's band
+       ramp left a hole there. The onset's scatter fell from 13 to 14 mV to 2.6 to 2.8 mV (1 sigma, 20
+       mismatch samples at tt and at ss, 125 C, scratch DC sweeps of the bias and pump cells).
+       The high clamp is unchanged: vhi_v 1.201 to 1.316 V over these runs.
+   * - R4-12
+     - The divider, pump and bias cells carried no wire capacitance. 1.5 to 2 fF a node on the
+       prescaler's 5 to 8 fF nodes would slow it 15 to 25 %, more than the 10 % margin shown.
+     - medium
+     - The cell's part: estimated wire loads to vss on every internal node of the prescaler
+       flops, on mc and on the clock nets clk, cclkb, cclk, cclkb2, j1 and outb (0.3 to 5.1 fF),
+       on the pump's ps, ns, dmp, iu and vbp (7 to 30 fF) and on the bias lines (1.7 to 27 fF),
+       each a route length at the sky130hd met1 or met2 figure with neighbours (0.17 and
+       0.136 fF/um) of the OpenROAD flow. Blocks, ports and polarity lists them (sections
+       Divider, Charge pump, Bias block). The divider part: the divider bench's transient runs a
+       case at 1.25 times the ring's clock at the clamp after its other two, on request
+       (DIV_CASE_125=1), because it adds about half the bench's time; row divider_speed_125.
+     - Divider bench at tt, ss and ff (row divider_speed), pstep bench at tt (row
+       icpscale_table), model, trim and vmid benches. The divider part: divider bench with
+       DIV_CASE_125=1 at tt, ss and ff (row divider_speed_125, pending while CI does not run it).
+     - The cell's part (schematic, with the lowered clamp of R4-11): divider bench at ff, 0
+       errors at the clamp (1517.4 MHz, vctl 0.290 V), 10 % above it (1669.1 MHz) and 25 % above
+       it (1896.8 MHz) (``signoff sim signoff/pll.toml div --corner ff``). pstep at tt: band sum
+       28, code 2, as the table (icpscale_table_ok = 1). vmid_drop_mv 3.17 at tt, trim_direction_ok
+       = 1 at tt. The divider part (schematic, the extracted ring core's waveform recorded at the
+       clamp): div_ok_125 = 1 at 1457.38 / 1061.60 / 1894.69 MHz (tt / ss / ff), every N counted
+       right, and 0 errors at the clamp and 10 % above it (``DIV_CASE_125=1 signoff sim -j 1
+       signoff/pll.toml div --corner tt`` and ss, ff).

@@ -5,6 +5,8 @@ module pll_model;
   // Parameters from +params
   real fref, kpd, t_rst, pherr_threshold, iu, trim_step, src_mismatch, r_lpf, c1, c2;
   real vmid, r_vmid, vlo, vhi, arb_offset, div_fmax, t_bias, vdd;
+  pll_model_pkg::curve_t clamp_curve = '0;
+  int  clamp_points = 0;
 
   // Run settings from plusargs
   integer n_set, cfg_mode_set, cfg_band_set, cfg_trim_set, seed, write_addr_set, write_data_set;
@@ -52,9 +54,9 @@ module pll_model;
   pll_pump pump (.up(up), .dn(dn), .ndiv(ndiv), .trim(trim), .pre(pre), .ready(ready), .iu(iu),
                  .trim_step(trim_step), .src_mismatch(src_mismatch), .i_pump(i_pump), .i_sink(i_sink),
                  .i_source(i_source));
-  pll_filter filter (.r_lpf(r_lpf), .c1(c1), .c2(c2), .vlo(vlo), .vhi(vhi), .i_pump(i_pump), .g_pre(g_pre),
-                     .v_pre(v_pre), .preset(preset), .v_preset(vctl0), .v1_preset(vc1_0),
-                     .segment(segment));
+  pll_filter filter (.r_lpf(r_lpf), .c1(c1), .c2(c2), .clamp_curve(clamp_curve), .clamp_points(clamp_points),
+                     .clamp_on(ready), .i_pump(i_pump), .g_pre(g_pre), .v_pre(v_pre), .preset(preset), .v_preset(vctl0),
+                     .v1_preset(vc1_0), .segment(segment));
   pll_vco vco (.band(band), .ring_scale(ring_scale), .segment(segment), .preset(ring_preset),
                .preset_phase(ring_phase_bits), .ring(ring), .f_now(f_now_bits), .kvco_now(kvco_bits),
                .table_error(table_error));
@@ -82,10 +84,66 @@ module pll_model;
     param_error = 1;
   endtask
 
+  // Clamp curve points: clamp_lo_vK, clamp_lo_iK, clamp_hi_vK, clamp_hi_iK (K = 0 .. 7), current into vctl
+  real        clamp_lo_v [0:7], clamp_lo_i [0:7], clamp_hi_v [0:7], clamp_hi_i [0:7];
+  logic [7:0] clamp_lo_v_set, clamp_lo_i_set, clamp_hi_v_set, clamp_hi_i_set;
+
+  task automatic clamp_key(input string key, input real value, output logic known);
+    known = 1'b0;
+    for (int k = 0; k < 8; k++) begin
+      if (key == $sformatf("clamp_lo_v%0d", k)) begin clamp_lo_v[k] = value; clamp_lo_v_set[k] = 1'b1; known = 1'b1; end
+      if (key == $sformatf("clamp_lo_i%0d", k)) begin clamp_lo_i[k] = value; clamp_lo_i_set[k] = 1'b1; known = 1'b1; end
+      if (key == $sformatf("clamp_hi_v%0d", k)) begin clamp_hi_v[k] = value; clamp_hi_v_set[k] = 1'b1; known = 1'b1; end
+      if (key == $sformatf("clamp_hi_i%0d", k)) begin clamp_hi_i[k] = value; clamp_hi_i_set[k] = 1'b1; known = 1'b1; end
+    end
+  endtask
+
+  // Join both clamps into one curve: vctl rising, current never rising, low clamp sourcing, high sinking
+  task automatic clamp_join();
+    integer count_lo, count_hi, k;
+    real v_last, i_last;
+    logic bad;
+    pll_model_pkg::curve_t curve;
+    count_lo = 0;
+    while (count_lo < 8 && clamp_lo_v_set[count_lo] && clamp_lo_i_set[count_lo]) count_lo = count_lo + 1;
+    count_hi = 0;
+    while (count_hi < 8 && clamp_hi_v_set[count_hi] && clamp_hi_i_set[count_hi]) count_hi = count_hi + 1;
+    if (count_lo < 2 || count_hi < 2 || clamp_lo_v_set != clamp_lo_i_set || clamp_hi_v_set != clamp_hi_i_set
+        || clamp_lo_v_set != (8'd1 << count_lo) - 8'd1 || clamp_hi_v_set != (8'd1 << count_hi) - 8'd1) begin
+      $display("error: the clamp curve needs at least two points a clamp, each with v and i, numbered from 0");
+      param_error = 1;
+      return;
+    end
+    // Build the curve aside: the filter runs without clamps until it is whole and checked
+    curve = '0;
+    bad = 1'b0;
+    for (k = 0; k < count_lo; k = k + 1) begin
+      if (!(clamp_lo_i[k] >= 0.0 && clamp_lo_v[k] == clamp_lo_v[k])) bad = 1'b1;
+      curve = pll_model_pkg::curve_put(curve, k, clamp_lo_v[k], clamp_lo_i[k]);
+    end
+    for (k = 0; k < count_hi; k = k + 1) begin
+      if (!(clamp_hi_i[k] <= 0.0 && clamp_hi_v[k] == clamp_hi_v[k])) bad = 1'b1;
+      curve = pll_model_pkg::curve_put(curve, count_lo + k, clamp_hi_v[k], clamp_hi_i[k]);
+    end
+    for (k = 1; k < count_lo + count_hi; k = k + 1) begin
+      v_last = pll_model_pkg::curve_v(curve, k - 1);
+      i_last = pll_model_pkg::curve_i(curve, k - 1);
+      if (!(pll_model_pkg::curve_v(curve, k) > v_last && pll_model_pkg::curve_i(curve, k) <= i_last)) bad = 1'b1;
+    end
+    if (bad) begin
+      $display("error: the clamp curve is not rising in vctl with a current that never rises");
+      param_error = 1;
+    end else begin
+      clamp_curve = curve;
+      clamp_points = count_lo + count_hi;
+    end
+  endtask
+
   task automatic read_params();
     string  path, line, key;
     integer fd, items;
     real    value;
+    logic   known;
     if (!$value$plusargs("params=%s", path)) begin
       $display("error: no +params= file");
       param_error = 1;
@@ -115,6 +173,10 @@ module pll_model;
     div_fmax = UNSET;
     t_bias = UNSET;
     vdd = UNSET;
+    clamp_lo_v_set = '0;
+    clamp_lo_i_set = '0;
+    clamp_hi_v_set = '0;
+    clamp_hi_i_set = '0;
     while (!$feof(fd)) begin
       line = "";
       items = $fgets(line, fd);
@@ -144,8 +206,11 @@ module pll_model;
           else if (key == "t_bias") t_bias = value;
           else if (key == "vdd") vdd = value;
           else begin
-            $display("error: %s: unknown key %s", path, key);
-            param_error = 1;
+            clamp_key(key, value, known);
+            if (!known) begin
+              $display("error: %s: unknown key %s", path, key);
+              param_error = 1;
+            end
           end
         end
       end
@@ -168,6 +233,7 @@ module pll_model;
     if (div_fmax == UNSET) missing("div_fmax");
     if (t_bias == UNSET) missing("t_bias");
     if (vdd == UNSET) missing("vdd");
+    clamp_join();
   endtask
 
   task automatic read_plusargs();
@@ -364,6 +430,24 @@ module pll_model;
     fail($sformatf("code change %0.3f ns before a reference rising edge",
                    ($realtime / 1.0e9 - t_code_change) * 1.0e9));
 
+  // Time the last trim from STATUS: lock and busy mark the trim state, done or fail its result
+  integer trim_count = 0;
+  integer trim_cycles = -1;
+  logic   trim_seen = 1'b0;
+  always @(negedge ref_clk) if (rst_n === 1'b1) begin
+    if (trim_seen) trim_count = trim_count + 1;
+    if (status[0] === 1'b1 && status[6] === 1'b1 && !trim_seen) begin
+      trim_seen = 1'b1;
+      trim_count = 0;
+      trim_cycles = -1;
+    end
+    if (trim_seen && (status[3] === 1'b1 || status[5] === 1'b1)) begin
+      trim_seen = 1'b0;
+      trim_cycles = trim_count;
+    end
+    if (status[0] !== 1'b1) trim_seen = 1'b0;
+  end
+
   // Report at tstop; a testbench around the model gives its verdict on done
   logic done = 1'b0;
 
@@ -379,6 +463,10 @@ module pll_model;
     $display("trim = %0d", trim);
     $display("ndiv = %0d", ndiv);
     $display("cycles = %0d", cycle);
+    $display("trim_code = %0d", trim);
+    $display("trim_done = %0d", status[3] === 1'b1);
+    $display("trim_fail = %0d", status[5] === 1'b1);
+    $display("trim_cycles = %0d", trim_cycles);
     $display("failures = %0d", failures);
     done = 1'b1;
     #0.001 $finish;

@@ -25,6 +25,24 @@ package pll_model_pkg;
                          $bitstoreal(s[63:0]), t);
   endfunction
 
+  // Clamp curve as one vector: up to CLAMP_POINTS points (vctl, current into vctl), vctl rising
+  localparam int CLAMP_POINTS = 16;
+  typedef logic [128*CLAMP_POINTS-1:0] curve_t;
+
+  function automatic curve_t curve_put(input curve_t curve, input int k, input real v, input real i);
+    curve[128*k +: 64] = $realtobits(v);
+    curve[128*k + 64 +: 64] = $realtobits(i);
+    return curve;
+  endfunction
+
+  function automatic real curve_v(input curve_t curve, input int k);
+    return $bitstoreal(curve[128*k +: 64]);
+  endfunction
+
+  function automatic real curve_i(input curve_t curve, input int k);
+    return $bitstoreal(curve[128*k + 64 +: 64]);
+  endfunction
+
   // Return the delay in ns from now_ns to an absolute time in seconds, never negative
   function automatic real delay_to(input real t_at, input real now_ns);
     real delay;

@@ -12,11 +12,12 @@ package pll_pkg;
   localparam int BAND_STEPS       = 2;
   localparam int PRE_PULSE_CYCLES = 4;
 
-  // Trim
+  // Trim. After an acquisition the search waits TRIM_TAIL cycles more for the loop's settling
+  // tail; a start in acquire begins settled and skips it.
   localparam int TRIM_SAMPLES     = 16;
   localparam int TRIM_SETTLE      = 16;
-  localparam int TRIM_START       = 64;
-  localparam int TRIM_REVERSALS   = 2;
+  localparam int TRIM_SETTLE_STEP = 8;
+  localparam int TRIM_TAIL        = 80;
 
   // Watchdog, in feedback edges
   localparam int WATCHDOG_EDGES   = 10;

@@ -71,6 +71,8 @@ module pll_seq
   logic [2:0]  last_count;
   logic        quiet;
   logic [2:0]  pre_pulse;
+  logic [6:0]  trim_wait;
+  logic        preset_lock;
 
   logic        running;
   logic        in_loop;
@@ -270,6 +272,22 @@ module pll_seq
       end
     end
 
+  // Trim start: wait out the settling tail of an acquisition, but not of a start in acquire
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      trim_wait   <= 7'd0;
+      preset_lock <= 1'b0;
+    end else begin
+      if (state == IDLE)
+        preset_lock <= start_in_acquire;
+      else if (!in_loop)
+        preset_lock <= 1'b0;
+      if (state != TRIM)
+        trim_wait <= 7'd0;
+      else if (trim_wait != 7'(TRIM_TAIL))
+        trim_wait <= trim_wait + 7'd1;
+    end
+
   // Outputs
   assign band       = (state == IDLE || band_ovr) ? band_preset : (state == SEARCH ? band_trial : band_q);
   assign pre        = state == IDLE ? !start_in_acquire
@@ -280,7 +298,7 @@ module pll_seq
   assign band_fail  = state == FAIL;
   assign lock_lost  = loss;
   assign count      = count_q;
-  assign trim_run   = state == TRIM;
+  assign trim_run   = state == TRIM && (preset_lock || trim_wait == 7'(TRIM_TAIL));
   assign trim_clear = !locked;
   assign idle       = state == IDLE;
 

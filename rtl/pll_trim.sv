@@ -15,70 +15,91 @@ module pll_trim
   output logic       fail
 );
 
+  localparam int SETTLE_MAX  = TRIM_SETTLE + 4 * TRIM_SETTLE_STEP;
+  localparam int SETTLE_BITS = $clog2(SETTLE_MAX + 1);
+
   logic [4:0] code;
-  logic [7:0] settle;
+  logic [4:0] probe;
+  logic [4:0] kept;
+  logic       started;
+  logic [SETTLE_BITS-1:0] settle;
   logic [3:0] samples;
   logic [4:0] ones;
   logic [4:0] total;
-  logic       last_up;
-  logic       stepped;
-  logic [1:0] reversals;
   logic       up;
   logic       down;
   logic       decide;
-  logic       reversal;
+  logic [4:0] jump;
 
-  assign trim     = hold ? preset : code;
-  assign total    = ones + {4'd0, early};
-  assign decide   = run && !done && !fail && settle == 8'd0 && samples == 4'(TRIM_SAMPLES - 1);
-  assign up       = total > 5'(TRIM_SAMPLES / 2);
-  assign down     = total < 5'(TRIM_SAMPLES / 2);
-  assign reversal = stepped && up != last_up;
+  assign trim   = hold ? preset : code;
+  assign total  = ones + {4'd0, early};
+  assign decide = run && started && !done && !fail && settle == '0 && samples == 4'(TRIM_SAMPLES - 1);
+  assign up     = total > 5'(TRIM_SAMPLES / 2);
+  assign down   = total < 5'(TRIM_SAMPLES / 2);
+  assign kept   = up ? code : code & ~probe;
+  assign jump   = code[4] ? code - 5'd16 : 5'd16 - code;
 
-  // Take the majority of the arbiter over each block of samples, the first after the loop settles
+  // Settle longer after a larger step, because the phase error overshoots by a share of the step
+  // and decays over tens of cycles: TRIM_SETTLE_STEP more for each doubling of the step. The
+  // step into a trial is its probe bit, or the distance from the code in use to 16 for the first.
+  function automatic logic [SETTLE_BITS-1:0] settle_for(input logic [4:0] step);
+    if (step >= 5'd16)     return SETTLE_BITS'(TRIM_SETTLE + 4 * TRIM_SETTLE_STEP);
+    else if (step >= 5'd8) return SETTLE_BITS'(TRIM_SETTLE + 3 * TRIM_SETTLE_STEP);
+    else if (step >= 5'd4) return SETTLE_BITS'(TRIM_SETTLE + 2 * TRIM_SETTLE_STEP);
+    else if (step >= 5'd2) return SETTLE_BITS'(TRIM_SETTLE + TRIM_SETTLE_STEP);
+    else                   return SETTLE_BITS'(TRIM_SETTLE);
+  endfunction
+
+  // Settle after every code change, then count the arbiter's ones over a block of samples
   always_ff @(posedge clk)
-    if (!rst_n || !run || done || fail) begin
-      settle  <= 8'(TRIM_START);
+    if (!rst_n || !run || !started || done || fail) begin
+      settle  <= settle_for(jump);
       samples <= 4'd0;
       ones    <= 5'd0;
-    end else if (settle != 8'd0) begin
-      settle <= settle - 8'd1;
+    end else if (settle != '0) begin
+      settle <= settle - 1'b1;
     end else if (decide) begin
       samples <= 4'd0;
       ones    <= 5'd0;
-      settle  <= (up || down) ? 8'(TRIM_SETTLE) : 8'd0;
+      settle  <= settle_for(probe >> 1);
     end else begin
       samples <= samples + 4'd1;
       ones    <= total;
     end
 
-  // Step one code a decision: fb leading asks for more source current
+  // Decide one bit a vote, most significant first: fb leading keeps the bit (more source current).
+  // probe = 0 marks the extra vote at code 0, because the search never tries that code itself.
   always_ff @(posedge clk)
     if (!rst_n || hold) begin
-      code      <= preset;
-      done      <= 1'b0;
-      fail      <= 1'b0;
-      last_up   <= 1'b0;
-      stepped   <= 1'b0;
-      reversals <= 2'd0;
+      code    <= preset;
+      probe   <= 5'b10000;
+      started <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
     end else if (clear) begin
-      done      <= 1'b0;
-      fail      <= 1'b0;
-      stepped   <= 1'b0;
-      reversals <= 2'd0;
+      probe   <= 5'b10000;
+      started <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
+    end else if (run && !started) begin
+      code    <= 5'b10000;
+      started <= 1'b1;
     end else if (decide) begin
       if (!up && !down)
         done <= 1'b1;
-      else if ((up && code == 5'd31) || (down && code == 5'd0))
-        fail <= 1'b1;
-      else begin
-        code    <= up ? code + 5'd1 : code - 5'd1;
-        last_up <= up;
-        stepped <= 1'b1;
-        if (reversal) begin
-          reversals <= reversals + 2'd1;
-          if (reversals == 2'(TRIM_REVERSALS - 1)) done <= 1'b1;
-        end
+      else if (probe == 5'd0) begin
+        done <= up;
+        fail <= down;
+      end else if (probe == 5'b00001) begin
+        code  <= kept;
+        probe <= 5'd0;
+        if (up && code == 5'd31)
+          fail <= 1'b1;
+        else if (kept != 5'd0)
+          done <= 1'b1;
+      end else begin
+        code  <= kept | (probe >> 1);
+        probe <= probe >> 1;
       end
     end
 

@@ -25,16 +25,16 @@ static int stop_at(struct pll_bringup_report *report, const char *step, int resu
     return result;
 }
 
-/* At one STATUS read a reference cycle, the bounds cover the sequencer's slowest path to
-   band fail (about 1300 cycles) and a trim walk over all 32 codes (about 1100). A faster
-   bus needs larger bounds. */
+/* At one STATUS read a reference cycle, the lock bound covers the sequencer's slowest path to
+   band fail (about 1300 cycles), and the calibration bound the trim's slowest search (six votes,
+   about 350 cycles) nearly three times. A faster bus needs larger bounds. */
 void pll_bringup_defaults(struct pll_bringup_settings *settings)
 {
     memset(settings, 0, sizeof *settings);
     settings->n = 13;
     settings->trim_preset = 16;
     settings->lock_limit = 2000;
-    settings->calibration_limit = 2000;
+    settings->calibration_limit = 1000;
 }
 
 static int read_codes(struct pll *pll, struct pll_bringup_report *report)

@@ -9,7 +9,8 @@ module logic_tb;
 
   // Case settings from plusargs
   real    write_at, ref_stop_at, ref_back_at;
-  integer slow_band, expect_n, expect_band, mismatch_sign;
+  integer slow_band, expect_n, expect_band, stop_code, cycles_max;
+  real    null_code;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) name = "";
@@ -19,7 +20,9 @@ module logic_tb;
     if (!$value$plusargs("slow_band=%d", slow_band)) slow_band = -1;
     if (!$value$plusargs("expect_n=%d", expect_n)) expect_n = -1;
     if (!$value$plusargs("expect_band=%d", expect_band)) expect_band = -1;
-    if (!$value$plusargs("mismatch_sign=%d", mismatch_sign)) mismatch_sign = 0;
+    if (!$value$plusargs("null_code=%g", null_code)) null_code = -100.0;
+    if (!$value$plusargs("stop_code=%d", stop_code)) stop_code = -1;
+    if (!$value$plusargs("cycles_max=%d", cycles_max)) cycles_max = -1;
   end
 
   function automatic real now();
@@ -95,10 +98,10 @@ module logic_tb;
     end
   end
 
-  // Trim steps: the mean phase error over the 8 cycles before each step
+  // Trim votes: the mean phase error over the 8 cycles before each step, from code 16 on
   real    recent [0:7];
-  integer trim_steps = 0, wrong_steps = 0, growing_steps = 0, step_sign = 0, run_ended = 0;
-  real    error_before = 0.0;
+  integer trim_steps = 0, wrong_steps = 0, first_step = 0;
+  logic   searching = 1'b0;
   logic [4:0] trim_last;
   always @(model.cycle) recent[model.cycle % 8] = model.phase_error;
   always @(model.trim) if (model.rst_n === 1'b1 && model.lock === 1'b1) begin
@@ -109,20 +112,30 @@ module logic_tb;
     direction = (model.trim > trim_last) ? 1 : -1;
     $display("trim step %0d -> %0d at %0.3f us, phase error before it %0.2f ps", trim_last, model.trim,
              now() * 1.0e6, mean * 1.0e12);
-    if (trim_steps == 0) step_sign = direction;
-    if (!run_ended && direction != step_sign) run_ended = 1;
-    if (!run_ended) begin
+    if (searching) begin
+      if (trim_steps == 0) first_step = direction;
       // Phase error positive (fb lags, ref leads): the source is strong and the trim must fall
       if ((mean > 0.0 && direction > 0) || (mean < 0.0 && direction < 0)) wrong_steps = wrong_steps + 1;
-      if (trim_steps > 0 && (mean < 0.0 ? -mean : mean) >= (error_before < 0.0 ? -error_before : error_before))
-        growing_steps = growing_steps + 1;
+      trim_steps = trim_steps + 1;
     end
-    error_before = mean;
-    trim_steps = trim_steps + 1;
+    if (model.trim == 5'd16) searching = 1'b1;
     trim_last = model.trim;
   end
   always @(negedge model.rst_n or posedge model.rst_n) trim_last = model.cfg_trim;
-  initial #3 trim_last = model.cfg_trim;
+  initial begin
+    #3;
+    trim_last = model.cfg_trim;
+    searching = model.cfg_trim == 5'd16;
+  end
+
+  // Check a search's path and time, for the trim and trim_fail cases
+  task automatic check_search(input integer toward);
+    check("first vote toward the null", trim_steps > 0 && first_step == toward,
+          $sformatf("null at %0.2f, first step %0d of %0d steps", null_code, first_step, trim_steps));
+    check("every step follows the phase error", wrong_steps == 0, $sformatf("%0d steps against it", wrong_steps));
+    check("trim within its cycles", model.trim_cycles > 0 && model.trim_cycles <= cycles_max,
+          $sformatf("%0d cycles, at most %0d", model.trim_cycles, cycles_max));
+  endtask
 
   // Verdict
   always @(posedge model.done) begin
@@ -181,16 +194,18 @@ module logic_tb;
       check("never locked", lock_rises == 0, $sformatf("%0d lock rises", lock_rises));
     end
     else if (name == "trim_fail") begin
-      check("trim fail set", model.status[5] === 1'b1, $sformatf("status %b", model.status));
-      check("trim at its end stop", model.trim == 5'd31, $sformatf("trim %0d", model.trim));
+      check("trim fail set, no cal done", model.status[5] === 1'b1 && model.status[3] === 1'b0,
+            $sformatf("status %b", model.status));
+      check("trim at its end stop", model.trim == stop_code, $sformatf("trim %0d, stop %0d", model.trim, stop_code));
+      check("lock held", model.lock === 1'b1, $sformatf("lock %b", model.lock));
+      check_search(stop_code == 0 ? -1 : 1);
     end
     else if (name == "trim") begin
-      check("trim stepped", trim_steps > 0, $sformatf("%0d steps", trim_steps));
-      check("first steps toward the null", step_sign == -mismatch_sign && wrong_steps == 0,
-            $sformatf("direction %0d, %0d steps against the phase error", step_sign, wrong_steps));
-      check("phase error falls each step", growing_steps == 0, $sformatf("%0d steps without a fall", growing_steps));
-      check("no trim fail, locked", model.status[5] === 1'b0 && model.lock === 1'b1,
-            $sformatf("status %b, final trim %0d", model.status, model.trim));
+      check("cal done, no trim fail, locked", model.status[3] === 1'b1 && model.status[5] === 1'b0
+            && model.lock === 1'b1, $sformatf("status %b", model.status));
+      check("within one code of the null", model.trim >= null_code - 1.0 && model.trim <= null_code + 1.0,
+            $sformatf("trim %0d, null at %0.2f", model.trim, null_code));
+      check_search(null_code < 16.0 ? -1 : 1);
     end
     else check("known case", 1'b0, name);
     $display("verdict = %s", checks_failed == 0 ? "pass" : "fail");

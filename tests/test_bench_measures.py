@@ -37,9 +37,13 @@ def osc_file(tmp_path, f0, f1, vdd=1.8, ring_ma=2.0, fb_every=10):
                                                "v(outd)": clk, "v(fb)": fb, "i(vring)": np.full_like(t, -ring_ma * 1e-3)}), seg
 
 
+def windows(seg, count=2):
+    return [(k * seg + osc.SETTLE, (k + 1) * seg - 5e-12) for k in range(count)]
+
+
 def test_osc_step_frequency_swing_and_power(tmp_path):
     path, seg = osc_file(tmp_path, 700e6, 350e6)
-    steps = osc.Segments(path, [0.3, 0.9], seg, 1.8)
+    steps = osc.Segments(path, windows(seg), 1.8)
     f0, swing0, _ = steps.ring(0)
     f1, _, _ = steps.ring(1)
     assert f0 == pytest.approx(700e6, rel=5e-3)
@@ -50,9 +54,10 @@ def test_osc_step_frequency_swing_and_power(tmp_path):
 
 def test_osc_divider_counts(tmp_path):
     path, seg = osc_file(tmp_path, 700e6, 700e6, fb_every=10)
-    assert set(osc.Segments(path, [0.3, 0.9], seg, 1.8).divider_counts(0)) == {10}
+    whole = [(osc.SETTLE, 2 * seg - 5e-12)]
+    assert set(osc.Segments(path, whole, 1.8).divider_counts(0)) == {10}
     path, seg = osc_file(tmp_path, 700e6, 700e6, fb_every=5)
-    assert set(osc.Segments(path, [0.3, 0.9], seg, 1.8).divider_counts(0)) == {5}
+    assert set(osc.Segments(path, whole, 1.8).divider_counts(0)) == {5}
 
 
 def test_osc_dead_step_and_garbled_file(tmp_path):
@@ -61,13 +66,15 @@ def test_osc_dead_step_and_garbled_file(tmp_path):
     data[:, 1] = data[:, 2] = 1.2                   # no oscillation at all
     names = path.read_text().split("\n")[0].split()
     write_wrdata(path, {name: data[:, k] for k, name in enumerate(names)})
-    f, swing, _ = osc.Segments(path, [0.3, 0.9], seg, 1.8).ring(0)
+    f, swing, _ = osc.Segments(path, windows(seg), 1.8).ring(0)
     assert f is None and swing == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(MeasureError):
-        osc.Segments(path, [0.3, 0.9], seg, 1.8).power(0)
+        osc.Segments(path, windows(seg), 1.8).power(0)
+    with pytest.raises(MeasureError):
+        osc.Segments(path, windows(seg, 3), 1.8)          # a window past the run's end
     path.write_text("time v(o1p)\n0 1\n1e-12 x\n")
     with pytest.raises(MeasureError):
-        osc.Segments(path, [0.3], seg, 1.8)
+        osc.Segments(path, windows(seg, 1), 1.8)
 
 
 # --- div: miscounted output periods, code changes on the n pins
@@ -114,7 +121,7 @@ def test_div_judge_straddling_period():
     clk, out = div_edges([(12, 10), (13, 8)])
     change = out[10] + 5e-9                                        # inside the first period of 13
     errors, got = div.judge(clk, out, [(0.0, 0.0, 12), (change, change + 50e-12, 13)], 0.0)
-    assert errors == 0 and got[12] == [12] * 7 and got[13] == [13] * 7
+    assert errors == 0 and got[12] == [12] * (10 - div.SETTLE_RST) and got[13] == [13] * 7
     clk, out = div_edges([(12, 10), (14, 1), (13, 8)])             # neither old nor new
     errors, _ = div.judge(clk, out, [(0.0, 12), (out[10] + 5e-9, 13)], 0.0)
     assert errors == 1
@@ -133,8 +140,8 @@ def test_div_judge_swapped_order_and_too_few_periods():
     assert div.judge(clk, out, [(0.0, 12), (out[10] + 5e-9, 13)], 0.0)[0] >= 14
     clk, out = div_edges([(12, 10), (13, 8)])
     assert div.judge(clk, out, [(0.0, 13), (out[10] + 5e-9, 12)], 0.0)[0] >= 14
-    clk, out = div_edges([(12, 4)])
-    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] == div.JUDGE_MIN - 1
+    clk, out = div_edges([(12, div.SETTLE_RST + div.JUDGE_MIN - 1)])
+    assert div.judge(clk, out, [(0.0, 12)], 0.0)[0] == 1
 
 
 def code_pins(t, timeline, vdd=1.8, skew=0.0):

@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ["cold_n10", "cold_n13", "cold_n16", "n_out_of_range", "ref_loss", "calibration_fail", "process_step"]
+CASES = ["cold_n10", "cold_n13", "cold_n16", "n_out_of_range", "ref_loss", "calibration", "calibration_fail",
+         "process_step"]
 
 
 def test_every_bringup_case_passes():

@@ -113,6 +113,41 @@ def test_lazy_search_visits_few_bands_and_agrees():
     assert blocks.band_search([x * 0.85 for x in f], 13) < blocks.band_search(f, 13)
 
 
+
+def test_held_band_plans_from_the_nearest_measured_bands():
+    # Plans: just above the nearest faster band, else 1.15 a band over the nearest slower one, at most F_PLAN
+    held = pstep.HeldBands({}, Path("."), 0.55)
+    assert held.plan(8) == pstep.F_PLAN
+    held.f = {8: 500e6}
+    assert held.plan(12) == pytest.approx(525e6)
+    assert held.plan(6) == pytest.approx(500e6 * 1.15 ** 2)
+    assert held.plan(0) == pstep.F_PLAN
+    held.f = {8: 500e6, 4: 800e6}
+    assert held.plan(6) == pytest.approx(840e6)
+    assert held.plan(9) == pytest.approx(525e6)
+
+
+def test_held_band_runs_again_when_it_outruns_its_plan(monkeypatch):
+    plans = []
+
+    def held(env, folder, band, n, vmid, plan, measure_time, scale):
+        plans.append(plan)
+        if plan < pstep.F_PLAN:
+            raise blocks.PlanError("under 50 steps a cycle")
+        return 700e6
+
+    monkeypatch.setattr(blocks, "held_frequency", held)
+    bands = pstep.HeldBands({}, Path("."), 0.55)
+    bands.f = {8: 500e6}
+    assert bands[7] == 700e6
+    assert plans == [pytest.approx(575e6), pstep.F_PLAN]
+    bands.f = {}
+    plans.clear()
+    monkeypatch.setattr(blocks, "held_frequency", lambda *args: (_ for _ in ()).throw(blocks.PlanError("fast")))
+    with pytest.raises(MeasureError):
+        bands[3]
+
+
 # ---- table generator
 
 def test_generator_reads_the_sum():

@@ -165,3 +165,39 @@ def test_slow_table_reaches_the_target_at_the_clamp():
 def test_dead_and_low_tables():
     assert frequency(logic.dead_table(), 5, 0.40) == 0.0 and frequency(logic.dead_table(), 5, 0.44) > 0.0
     assert max(f for points in logic.low_table().values() for _, f in points if _ >= 0.3) < 800e6
+
+
+# --- trim plan, null and cycle count
+
+def test_trim_plan_known_answers():
+    assert [logic.trim_settle(step) for step in (0, 1, 2, 3, 4, 8, 15, 16)] == [16, 16, 24, 24, 32, 40, 40, 48]
+    assert logic.trim_plan(5) == 80 + 1 + (16 + 40 + 32 + 24 + 16) + 5 * 16 == 289
+    assert logic.trim_plan(5, tail=0) == 209                    # start in acquire
+    assert logic.trim_plan(6) == 321                            # sixth vote at code 0
+    assert logic.trim_plan(5, preset=31) == 313                 # first trial 15 codes from the preset
+
+
+def test_case_params_place_the_null(monkeypatch):
+    monkeypatch.setattr(logic, "params", lambda mismatch=0.0: {"trim_step": 0.0155})
+    strong = dict(name="s", check="trim", mismatch=0.20, trim=True, bench={})
+    values, bench = logic.case_params(strong)
+    assert values["src_mismatch"] == 0.20
+    assert float(bench["null_code"]) == pytest.approx(16 - 0.20 / 0.0155)   # a strong source needs a lower code
+    weak = dict(strong, mismatch=-0.20)
+    assert float(logic.case_params(weak)[1]["null_code"]) == pytest.approx(16 + 0.20 / 0.0155)
+    half = dict(name="h", check="trim", mismatch_codes=5.5, trim=True, bench={})
+    values, bench = logic.case_params(half)
+    assert values["src_mismatch"] == pytest.approx(5.5 * 0.0155) and float(bench["null_code"]) == pytest.approx(10.5)
+    plain = dict(name="c", check="cold", bench={})
+    assert "null_code" not in logic.case_params(plain)[1]
+
+
+def test_trim_cycles_read():
+    assert logic.trim_cycles({"trim_cycles": 289.0}, "c") == 289
+    assert logic.trim_cycles({"trim_cycles": -1.0}, "c") == -1      # never ended: the case's checks fail it
+
+
+@pytest.mark.parametrize("figures", [{}, {"trim_cycles": 12.5}, {"trim_cycles": -7.0}])
+def test_trim_cycles_missing_or_garbled_fails(figures):
+    with pytest.raises(logic.BenchError):
+        logic.trim_cycles(figures, "c")

@@ -1,5 +1,7 @@
 """Loop bench judgements"""
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -333,3 +335,131 @@ def test_swap_names_the_stand_in_with_its_parameters():
     assert out[0].endswith("ring_beh f0=1e9 s=-0.5")
     assert out[1] == "xcp a b cp"
     assert loop.swap(text, {"ring"}).splitlines()[0].endswith(" ring_beh")
+
+
+def test_stand_ins_refuse_a_dead_point_beside_the_lock_point():
+    grid = [0.2, 0.4, 0.6, 0.8]
+    preset = {"band": 5, "vlock": 0.5, "flock": 650e6, "s_lock": -0.55}
+    print("band 5 dead at 0.4 V, beside vlock = 0.5 V")
+    table = {0: [1000e6, 900e6, 800e6, 700e6], 5: [800e6, 0.0, 640e6, 560e6]}
+    with pytest.raises(MeasureError, match="dead point"):
+        loop.stand_ins({"grid": grid, "table": table}, preset, 13)
+    print("band 0 dead at 0.6 V")
+    table = {0: [1000e6, 900e6, 0.0, 700e6], 5: [800e6, 720e6, 640e6, 560e6]}
+    with pytest.raises(MeasureError, match="dead point"):
+        loop.stand_ins({"grid": grid, "table": table}, preset, 13)
+    print("a dead point away from vlock is no matter")
+    table = {0: [1000e6, 900e6, 800e6, 0.0], 5: [0.0, 720e6, 640e6, 560e6]}
+    kc = float(dict(word.split("=") for word in loop.stand_ins({"grid": grid, "table": table}, preset, 13)["ring"].split())["kc"])
+    assert kc == pytest.approx((850 / 680 - 1) / 5, rel=1e-4)
+
+
+def test_stand_ins_in_band_0_fit_the_step_to_band_1():
+    grid = [0.2, 0.4, 0.6, 0.8]
+    table = {0: [1000e6, 900e6, 800e6, 700e6], 1: [900e6, 810e6, 720e6, 630e6]}
+    preset = {"band": 0, "vlock": 0.6, "flock": 650e6, "s_lock": -0.55}
+    params = dict(word.split("=") for word in loop.stand_ins({"grid": grid, "table": table}, preset, 13)["ring"].split())
+    assert float(params["kc"]) == pytest.approx(800 / 720 - 1, rel=1e-4)
+    assert float(params["f0"]) == pytest.approx(650e6, rel=1e-5)
+    print("band 1 dead beside vlock, or band 0 slower than band 1: refused")
+    with pytest.raises(MeasureError):
+        loop.stand_ins({"grid": grid, "table": {0: table[0], 1: [900e6, 810e6, 0.0, 630e6]}}, preset, 13)
+    with pytest.raises(MeasureError, match="no faster"):
+        loop.stand_ins({"grid": grid, "table": {0: table[1], 1: table[0]}}, preset, 13)
+
+
+# the saved state of the ring and buffers
+
+RING_PORTS = loop.STATE_CELLS[0][2]
+
+
+def test_cell_nodes_of_an_extracted_ring():
+    nodes = loop.cell_nodes((CASES / "loop_ring_extracted.spice").read_text(), "ring", RING_PORTS)
+    print("internal nodes of devices, MIM caps, a continued line and wire parasitics; no ports, no other cell")
+    assert nodes == ["o1p_3", "o2n_1", "o2p_w", "tail"]
+    assert loop.cell_nodes((CASES / "loop_ring_extracted.spice").read_text(), "buf", {"out": "clk_out"}) == []
+
+
+def test_cell_nodes_refuse_a_missing_cell_or_output():
+    with pytest.raises(MeasureError, match="no ring"):
+        loop.cell_nodes(".subckt buf ip in out vdd vss\nX0 out ip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+                        "ring", RING_PORTS)
+    with pytest.raises(MeasureError, match="o2p, o2n"):
+        loop.cell_nodes((CASES / "loop_ring_no_outputs.spice").read_text(), "ring", RING_PORTS)
+    with pytest.raises(MeasureError, match="unknown kind"):
+        loop.cell_nodes(".subckt ring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss\nQ1 a b c npn\n.ends\n", "ring", RING_PORTS)
+
+
+def test_state_nodes_name_both_buffers_and_follow_the_stand_ins():
+    netlist = (CASES / "loop_ring_extracted.spice").read_text().replace(
+        ".subckt buf ip in ibuf out outd vdd vss\nX0 out ip", ".subckt buf ip in ibuf out outd vdd vss\nX0 out bp")
+    nodes = loop.state_nodes(netlist, set())
+    assert nodes[:4] == ["o1p", "o1n", "o2p", "o2n"] and "xring.o1p_3" in nodes
+    assert {"clk_out", "outd", "clk_q", "outdq", "xbuf.bp", "xbufq.bp"} <= set(nodes)
+    print("a behavioural ring has no saved state; behavioural buffers leave the ring's")
+    assert loop.state_nodes(netlist, {"ring", "buf"}) == []
+    assert "xbuf.bp" not in loop.state_nodes(netlist, {"buf"}) and "xring.tail" in loop.state_nodes(netlist, {"buf"})
+
+
+def test_state_ic_names_nodes_inside_the_pll_but_the_top_port():
+    state = {"o1p": 1.2, "xring.o1p_3": 0.05, "clk_out": 1.8, "outd": 0.0, "xbuf.bp": 0.91}
+    text = " ".join(loop.state_ic(state, "xpll."))
+    assert "v(xpll.o1p)=1.200000" in text and "v(xpll.xring.o1p_3)=0.050000" in text
+    assert "v(clk_out)=1.800000" in text and "v(xpll.outd)=0.000000" in text and "v(xpll.xbuf.bp)=0.910000" in text
+    assert "v(xring.o1p_3)=0.050000" in loop.state_ic(state, "")[0]
+    many = {f"n{k}": 0.1 * k for k in range(13)}
+    assert [line.count("v(") for line in loop.state_ic(many, "")] == [6, 6, 1]
+
+
+def test_level_windows():
+    windows = loop.level_windows(100e-9, 3, 18e-9)
+    print("the first level from the start, each later one LEVEL_SETTLE after its step")
+    assert windows[0] == (None, 100e-9, pytest.approx(118e-9))
+    assert windows[1][0] == pytest.approx(118e-9)
+    assert windows[1][1] == pytest.approx(118e-9 + loop.LEVEL_SETTLE)
+    assert windows[2][0] == pytest.approx(windows[1][2])
+    assert windows[2][2] - windows[2][1] == pytest.approx(18e-9)
+
+
+def test_level_deck_steps_vctl_and_saves_the_state():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+    deck = loop.level_deck(env, set(), 4, [0.50, 0.54, 0.52], 13, 100e-9, 18e-9, 30e-12, None, ["o1p", "xring.tail"])
+    line = next(line for line in deck.splitlines() if line.startswith("Vctl "))
+    values = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    windows = loop.level_windows(100e-9, 3, 18e-9)
+    for (_, t_from, t_to), level in zip(windows, [0.50, 0.54, 0.52]):
+        assert np.interp([t_from, t_to], t, v) == pytest.approx([level, level])
+    assert "wrdata ring_state.txt v(o1p) v(xring.tail)" in deck and "v(o1p)=1.620" in deck
+    print("from a saved state: no kick")
+    deck = loop.level_deck(env, set(), 4, [0.52], 13, 5e-9, 18e-9, 30e-12, {"o1p": 1.1, "xring.tail": 0.3}, ["xring.tail"])
+    assert "v(xring.tail)=0.300000" in deck and "v(o1p)=1.100000" in deck and "v(o1p)=1.620" not in deck
+
+
+def test_loop_deck_starts_a_transistor_ring_from_its_saved_state():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+    preset = {"band": 5, "vlock": 0.626, "flock": 650e6, "state": {"o1p": 1.1, "o1n": 0.6, "xring.o1p_3": 0.2}}
+    straps = loop.logic_straps(5, 13, 16)
+    deck = loop.loop_deck(env, set(), [], straps, preset, 40e-9, 300e-9)
+    assert "v(xpll.o1p)=1.100000" in deck and "v(xpll.xring.o1p_3)=0.200000" in deck
+    assert "v(xpll.o1p)=1.620" not in deck
+    print("the ring stand-in ignores the saved state and starts from its kick")
+    deck = loop.loop_deck(env, {"ring": "f0=1e9", "buf": "", "div": "n=13"}, [], straps, preset, 40e-9, 300e-9)
+    assert "v(xpll.o1p)=1.620" in deck and "xring." not in deck.split(".tran")[0].split(".ic", 1)[1]
+    assert f"pwl(0 0 {loop.T_RELEASE:.4g} 0" in deck
+
+
+@pytest.mark.parametrize("rise, end", [(200e-9, 20e-9 + loop.STOP_FLOOR * PERIOD),
+                                       (1.2e-6, 1.2e-6 + (loop.LOCK_CYCLES + 3) * PERIOD), (None, 3e-6)])
+def test_stop_script_ends_after_the_lock_and_the_floor(tmp_path, rise, end):
+    print("an early lock ends on the floor, a late one 13 cycles after it rises, none at tstop")
+    pwl = f"pwl(0 0 {rise:.6g} 0 {rise + 0.1e-9:.6g} 1.8)" if rise else "0"
+    deck = f"* stop script\nVlock lock 0 {pwl}\nR1 lock 0 1k\n.tran 1n 3u\n.control\n" \
+           f"{loop.stop_script(20e-9, 3e-6, 1.8)}\nlet tl = time[length(time) - 1]\nprint tl\n.endc\n.end\n"
+    (tmp_path / "stop.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^tl = (\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    assert float(found[-1]) == pytest.approx(end, abs=2e-9)

@@ -79,13 +79,20 @@ def test_garbled_band_table_fails(compiled, tmp_path, bands):
         loop_model.run(image, folder, CASES / "model_tt.params", path, name="bad_bands", **PRESET)
 
 
-def test_missing_parameter_fails(compiled, tmp_path):
-    folder, image = compiled
-    path = tmp_path / "bad.params"
+def without(tmp_path, prefix):
+    """The typical parameter file less the lines that start with prefix."""
+    path = tmp_path / f"no_{prefix}.params"
     path.write_text("\n".join(line for line in (CASES / "model_tt.params").read_text().splitlines()
-                              if not line.startswith("kpd")) + "\n")
+                              if not line.startswith(prefix)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("prefix", ["kpd", "clamp_hi_i1"])
+def test_missing_parameter_fails(compiled, tmp_path, prefix):
+    folder, image = compiled
     with pytest.raises(loop_model.ModelError):
-        loop_model.run(image, folder, path, CASES / "model_tt.bands", name="bad_params", **PRESET)
+        loop_model.run(image, folder, without(tmp_path, prefix), CASES / "model_tt.bands",
+                       name=f"no_{prefix}", **PRESET)
 
 
 def test_verilator_run_matches_icarus(compiled, tmp_path):
@@ -96,3 +103,50 @@ def test_verilator_run_matches_icarus(compiled, tmp_path):
     verilator = loop_model.run(binary, tmp_path, CASES / "model_tt.params", CASES / "model_tt.bands", name="cold_verilator", **plus)
     assert verilator["lock_us"] == icarus["lock_us"] > 0
     assert verilator["out"].read_text() == icarus["out"].read_text()
+
+
+# ---- clamp curve
+
+LEAK = {"lo": dict(clamp_lo_v0=0.25, clamp_lo_i0=1e-3, clamp_lo_v1=0.50, clamp_lo_i1=300e-9, clamp_lo_v2=0.75,
+                   clamp_lo_i2=0.0),
+        "hi": dict(clamp_hi_v0=0.55, clamp_hi_i0=0.0, clamp_hi_v1=0.56, clamp_hi_i1=-150e-9, clamp_hi_v2=1.20,
+                   clamp_hi_i2=-150e-9, clamp_hi_v3=1.27, clamp_hi_i3=-1e-3)}
+
+
+@pytest.mark.parametrize("side", ["lo", "hi"])
+def test_static_phase_error_of_a_clamp_leak(compiled, side):
+    print(f"the {side} clamp's curve leaks into vctl at the lock point; the pump cancels it with a phase error")
+    params = dict(LEAK[side])
+    if side == "lo":
+        # 300 nA at 0.50 V falling to 0 at 0.75 V: 148.8 nA at 0.626 V
+        params.update(clamp_hi_v0=1.26, clamp_hi_i0=0.0, clamp_hi_v1=1.27, clamp_hi_i1=-1e-3)
+        leak = 300e-9 * (0.75 - 0.626) / 0.25
+    else:
+        params.update(clamp_lo_v0=0.29, clamp_lo_i0=1e-3, clamp_lo_v1=0.30, clamp_lo_i1=0.0)
+        leak = -150e-9
+    figures, rows = run(compiled, f"leak_{side}", params=params, phase0=0.0)
+
+    # Cancel the leak: I kpd e = I_leak Tref, fb lagging when the leak raises vctl
+    expected = leak * 20e-9 / (13 * 1.5e-6 * 1.10)
+    assert rows[-1]["phase_error_s"] == pytest.approx(expected, rel=0.03)
+    assert figures["failures"] == 0
+
+
+def test_clamp_holds_against_vmid_once_the_bias_is_ready(compiled):
+    print("enable alone: pre pulls vctl towards vmid = 0.20 V through 400 ohm, the low clamp (0.1 S) holds it")
+    figures, rows = run(compiled, "clamp_hold", params=dict(vmid=0.20), cfg_mode=1, vctl0=0.25, tstop=4e-6)
+    assert rows[0]["vctl"] == pytest.approx(0.25, abs=1e-6)          # clamps off until the bias is ready
+
+    # Balance (vmid - v) / r_vmid + 0.1 S (0.30 - v) = 0 on the clamp's piece from 0.29 to 0.30 V
+    expected = (0.20 / 400 + 0.1 * 0.30) / (1 / 400 + 0.1)
+    assert figures["vctl_v"] == pytest.approx(expected, abs=2e-4)
+    assert figures["failures"] == 0
+
+
+@pytest.mark.parametrize("change", [dict(clamp_lo_v1=0.28), dict(clamp_lo_i1=2e-3), dict(clamp_hi_i1=1e-6),
+                                    dict(clamp_hi_v3=1.30), dict(clamp_lo_i0=float("nan"))])
+def test_garbled_clamp_curve_fails(compiled, change):
+    with pytest.raises(loop_model.ModelError):
+        run(compiled, "bad_clamp", params=change, tstop=1e-6)
+
+

@@ -308,6 +308,78 @@ def test_clamp_level_refuses_a_sweep_that_misses_the_current():
         blocks.clamp_level(v[::-1], clamp_current(v), 1e-6)
 
 
+def test_clamp_sweep_reads_a_line():
+    v, i = blocks.read_clamp_sweep(CASES / "clamp_lo_line.txt")
+    assert v[0] == pytest.approx(0.18) and v[-1] == pytest.approx(0.45)
+    assert i[0] == pytest.approx(0.5e-3 * 0.18 + 3e-11)
+
+
+@pytest.mark.parametrize("name", ["clamp_garbled.txt", "clamp_two_vectors.txt", "no_such_clamp.txt"])
+def test_clamp_sweep_refuses_garbled_input(name):
+    with pytest.raises(MeasureError):
+        blocks.read_clamp_sweep(CASES / name)
+
+
+def test_clamp_curve_known_answer_low():
+    # 0.5 uA/mV below 0.36 V: 0.1 uA at 0.3598 V, 1 uA at 0.358 V, Icp/2 and Icp (24 uA) lower down, 90 uA at 0.18 V
+    v, i = blocks.read_clamp_sweep(CASES / "clamp_lo_line.txt")
+    points = blocks.clamp_curve(v, i, 24e-6, 1)
+    expected = [(0.18, 90.00003e-6), (0.312, 24e-6), (0.336, 12e-6), (0.358, 1e-6), (0.3598, 0.1e-6), (0.36, 0.0)]
+    assert len(points) == len(expected)
+    for (pv, pi), (ev, ei) in zip(points, expected):
+        assert pv == pytest.approx(ev, abs=1e-6)
+        assert pi == pytest.approx(ei, abs=1e-12)
+
+
+def test_clamp_curve_known_answer_high():
+    v = np.round(np.arange(1.12, 1.40, 0.005), 6)
+    i = np.where(v > 1.22, -0.5e-3 * (v - 1.22), 0.0)
+    points = blocks.clamp_curve(v, i, 24e-6, -1)
+    expected = [(1.22, 0.0), (1.2202, -0.1e-6), (1.222, -1e-6), (1.244, -12e-6), (1.268, -24e-6), (1.395, -87.5e-6)]
+    assert len(points) == len(expected)
+    for (pv, pi), (ev, ei) in zip(points, expected):
+        assert pv == pytest.approx(ev, abs=1e-6)
+        assert pi == pytest.approx(ei, abs=1e-12)
+
+
+def test_clamp_curve_refuses_a_wrong_side_or_short_sweep():
+    v, i = blocks.read_clamp_sweep(CASES / "clamp_lo_line.txt")
+    with pytest.raises(MeasureError):
+        blocks.clamp_curve(v, i, 24e-6, -1)
+    with pytest.raises(MeasureError):
+        blocks.clamp_curve(v, i, 200e-6, 1)
+    with pytest.raises(MeasureError):
+        blocks.clamp_curve(v, i, 0.0, 1)
+
+
+def lock_at(vctl, others=None):
+    return {"band": 4, "vctl": vctl, "others": others or {}}
+
+
+def test_clamp_margins_known_answer_both_orders():
+    points = {10: lock_at(0.56), 16: lock_at(0.40, {5: {"band": 5, "vctl": 1.10}, 3: None})}
+    margins, ((n, band, side), smallest) = blocks.clamp_margins(points, 0.35, 1.22)
+    assert margins[(10, 4, "lo")] == pytest.approx(0.21)
+    assert margins[(16, 5, "hi")] == pytest.approx(0.12)
+    assert (n, band, side) == (16, 4, "lo") and smallest == pytest.approx(0.05)
+    reverse = {16: points[16], 10: points[10]}
+    assert blocks.clamp_margins(reverse, 0.35, 1.22)[1][0] == (16, 4, "lo")
+    # The high side nearest: the other band at 1.20 V, 20 mV under the onset
+    points[16]["others"][5]["vctl"] = 1.20
+    assert blocks.clamp_margins(points, 0.35, 1.22)[1] == ((16, 5, "hi"), pytest.approx(0.02))
+
+
+def test_clamp_margins_is_negative_past_the_onset():
+    assert blocks.clamp_margins({13: lock_at(0.34)}, 0.35, 1.22)[1][1] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("points, low, high", [({}, 0.35, 1.22), ({13: lock_at(float("nan"))}, 0.35, 1.22),
+                                               ({13: lock_at(0.5)}, float("nan"), 1.22), ({13: lock_at(0.5)}, 1.22, 0.35)])
+def test_clamp_margins_refuse_garbled_input(points, low, high):
+    with pytest.raises(MeasureError):
+        blocks.clamp_margins(points, low, high)
+
+
 def test_settle_time_known_answer():
     t = np.arange(0, 5e-6, 1e-9)
     tau = 0.2e-6
@@ -388,7 +460,8 @@ def test_pump_current_known_answer():
 
 def full_found():
     found = {key: 1.0 for key in model.PARAM_KEYS}
-    found.update(pump_found(), kpd=1.1, r_lpf=13.5e3, c1=47e-12, c2=1.9e-12, fref=50e6, corner="tt")
+    found.update(pump_found(), kpd=1.1, r_lpf=13.5e3, c1=47e-12, c2=1.9e-12, fref=50e6, corner="tt",
+                 vlo_onset=0.35, vhi_onset=1.22, clamp_lo=[(0.30, 24e-6), (0.35, 0.0)], clamp_hi=[(1.22, 0.0), (1.27, -24e-6)])
     found["grid"] = GRID
     found["table"] = {band: (1.6e9 / (1 + 0.18 * band)) * (1 - 0.3 * GRID) for band in range(16)}
     found["points"] = {n: {"band": 5, "vctl": 0.6, "kvco": -389e6, "others": {}} for n in blocks.N_RANGE}
@@ -424,6 +497,35 @@ def test_write_model_files_refuses_missing_values(tmp_path):
     del found["table"][7]
     with pytest.raises(model.ModelError):
         model.write_model_files(found, tmp_path)
+
+
+def test_clamp_parameters_known_answer():
+    values = model.clamp_parameters(full_found())
+    assert values["clamp_lo_v0"] == pytest.approx(0.30) and values["clamp_lo_i0"] == pytest.approx(24e-6)
+    assert values["clamp_hi_v1"] == pytest.approx(1.27) and values["clamp_hi_i1"] == pytest.approx(-24e-6)
+    assert len(values) == 8
+
+
+@pytest.mark.parametrize("side, points", [("lo", [(0.30, 24e-6)]), ("lo", [(0.36, 0.0), (0.30, 24e-6)]),
+                                           ("hi", [(1.22, 0.0), (1.27, 24e-6)]), ("lo", [(0.30, math.nan), (0.36, 0.0)]),
+                                           ("hi", None), ("lo", [(0.30,), (0.36, 0.0)])])
+def test_clamp_parameters_refuse_garbled_curves(side, points):
+    found = full_found()
+    found[f"clamp_{side}"] = points
+    with pytest.raises(model.ModelError):
+        model.clamp_parameters(found)
+
+
+def test_clamp_figures_name_each_lock_point():
+    found = full_found()
+    figures = model.clamp_figures(found)
+    assert figures["clamp_margin_lo_n10_mv"] == pytest.approx(250.0)
+    assert figures["clamp_margin_hi_n11_b6_mv"] == pytest.approx(770.0)
+    assert figures["clamp_margin_mv"] == pytest.approx(100.0)
+    assert (figures["clamp_margin_n"], figures["clamp_margin_band"]) == (11, 6)
+    found["vlo_onset"] = math.nan
+    with pytest.raises(model.ModelError):
+        model.clamp_figures(found)
 
 
 # ---- phase-noise refusal

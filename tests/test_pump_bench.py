@@ -59,34 +59,6 @@ def test_phase_error_with_a_missing_fb_edge_fails():
         pump.mean_phase_error(ref, np.delete(ref, 5) + 30e-12, PERIOD)
 
 
-def test_trim_walking_up_converges_at_the_second_reversal():
-    codes = [16] * 5 + [17] * 5 + [18] * 5 + [17] * 5 + [18] * 7
-    judged = pump.judge_trim(codes)
-    assert judged["start"] == 16
-    assert judged["converged_cycle"] == 20
-    assert judged["steps"] == 4
-    assert judged["directions"] == [1, 1, -1, 1]
-
-
-def test_trim_walking_down_converges_at_the_second_reversal():
-    codes = [16] * 3 + [15] * 3 + [16] * 3 + [15] * 4
-    judged = pump.judge_trim(codes)
-    assert judged["converged_cycle"] == 9
-    assert judged["steps"] == 3
-    assert judged["directions"] == [-1, 1, -1]
-
-
-def test_trim_without_two_reversals_has_not_converged():
-    assert pump.judge_trim([16, 17, 18, 19, 19])["converged_cycle"] is None
-    assert pump.judge_trim([16, 15, 16, 16])["converged_cycle"] is None
-    assert pump.judge_trim([16, 16, 16])["converged_cycle"] is None
-
-
-def test_trim_jump_fails():
-    with pytest.raises(MeasureError):
-        pump.judge_trim([16, 16, 18, 17])
-
-
 def test_calibration_done_is_found_at_its_first_high_edge():
     t = np.linspace(0, 100e-9, 1001)
     done = np.where(t > 47e-9, 1.8, 0.0)
@@ -97,10 +69,11 @@ def test_calibration_done_is_found_at_its_first_high_edge():
         pump.first_high(t, done, np.array([]), 0.9)
 
 
-def test_stop_script_also_ends_on_calibration_done():
+def test_stop_script_ends_on_calibration_done_or_trim_fail():
     script = pump.stop_script(1e-9, 80e-9, 10, 3, 0.9)
-    assert "v(cal_done)[n] gt 0.900" in script
-    assert script.count("let kstop = k + 3") == 2
+    assert "v(cal_done)[n] gt 0.900 or v(trim_fail)[n] gt 0.900" in script
+    assert script.count("let kstop = k + 3") == 1
+    assert "rev" not in script
 
 
 def test_quiet_window_is_the_last_stretch_at_one_code():
@@ -146,3 +119,257 @@ def test_step_errors_average_the_tail_of_each_code():
     assert walk[0][2] == 16
     assert walk[1][1] == pytest.approx(5e-12)
     assert walk[1][2] == 10
+
+
+# ---- CI form
+
+def load_log(name):
+    import loop_model
+    return loop_model.parse((CASES / name).read_text())
+
+
+def test_extracted_ring_load_takes_the_gated_devices_and_grounds_the_wire_capacitance():
+    lines = pump.ring_load(CASES / "pump_ring_extracted.spice")
+    devices = [line for line in lines if line[0] in "xX"]
+    caps = [line for line in lines if line[0] in "cC"]
+    assert [line.split()[:5] for line in devices] == [["X12_load", "vring", "vctl", "vdd", "vdd"],
+                                                     ["X39_load", "vring", "vctl", "vdd", "vdd"]]
+    assert caps == ["Cw15_load vctl vss 7.42e-17", "Cw16_load vctl vss 1.5e-16"]
+
+
+def test_cycle_charges_of_known_pulses():
+    # a 20 uA pulse of 100 ps each cycle, a 10 uA one of 300 ps in the third
+    t = np.linspace(0, 4 * PERIOD, 400001)
+    current = np.zeros_like(t)
+    for k in range(4):
+        on = (t >= k * PERIOD + 1e-9) & (t < k * PERIOD + 1.1e-9)
+        current[on] = 20e-6
+    third = (t >= 2 * PERIOD + 3e-9) & (t < 2 * PERIOD + 3.3e-9)
+    current[third] = -10e-6
+    edges = 5e-9 + PERIOD * np.arange(4)
+    charges = pump.cycle_charges(t, current, edges, before=1e-9)
+    assert charges == pytest.approx([2e-15, -1e-15, 2e-15], abs=5e-18)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(t, current, edges, before=6e-9)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(t, current, edges[:1])
+
+
+def test_settled_phase_of_a_known_window():
+    errors = [50e-12] * 4 + [10e-12, 12e-12, 8e-12, 10e-12]
+    charges = [-1e-15] * 4 + [-20e-18] * 4
+    window = pump.settled_phase(errors, charges, gain=-20e-6, window=4)
+    assert window["mean"] == pytest.approx(10e-12)
+    assert window["residual"] == pytest.approx(1e-12)
+    assert window["zero_charge"] == pytest.approx(9e-12)
+    assert window["spread"] == pytest.approx(4e-12)
+    # a source-heavy window (charge into vctl) lies below its zero-charge phase
+    assert pump.settled_phase(errors, [20e-18] * 8, -20e-6, 4)["zero_charge"] == pytest.approx(11e-12)
+
+
+def test_settled_phase_refuses_a_short_or_garbled_window():
+    with pytest.raises(MeasureError):
+        pump.settled_phase([1e-12] * 3, [0.0] * 3, -20e-6, window=4)
+    with pytest.raises(MeasureError):
+        pump.settled_phase([1e-12, math.nan, 1e-12, 1e-12], [0.0] * 4, -20e-6, window=4)
+    with pytest.raises(MeasureError):
+        pump.settled_phase([1e-12] * 4, [0.0] * 4, 20e-6, window=4)
+
+
+def test_two_point_fit_in_both_orders():
+    line = pump.two_point_fit(8, -60e-12, 24, 68e-12, 4e-12)
+    assert line["slope"] == pytest.approx(8e-12)
+    assert line["phase"](16) == pytest.approx(4e-12)
+    assert line["null"] == pytest.approx(16.0)
+    swapped = pump.two_point_fit(24, 68e-12, 8, -60e-12, 4e-12)
+    assert swapped["slope"] == pytest.approx(line["slope"])
+    assert swapped["null"] == pytest.approx(line["null"])
+
+
+def test_two_point_fit_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        pump.two_point_fit(8, -60e-12, 8, 68e-12, 0.0)
+    with pytest.raises(MeasureError):
+        pump.two_point_fit(8, 60e-12, 24, -68e-12, 0.0)
+    with pytest.raises(MeasureError):
+        pump.two_point_fit(8, math.nan, 24, 68e-12, 0.0)
+
+
+def test_model_ratio_and_phase_are_inverse_on_both_sides():
+    # t_rst 250 ps, kpd 1.25: a 10 % strong source balances at +20 ps, a 10 % weak one near -22 ps
+    assert pump.model_phase(1.1, 250e-12, 1.25) == pytest.approx(20e-12)
+    assert pump.model_phase(1 / 1.1, 250e-12, 1.25) == pytest.approx(-20e-12)
+    for phase in (-40e-12, -3e-12, 0.0, 5e-12, 70e-12):
+        assert pump.model_phase(pump.model_ratio(phase, 250e-12, 1.25), 250e-12, 1.25) == pytest.approx(phase)
+    with pytest.raises(MeasureError):
+        pump.model_ratio(-300e-12, 250e-12, 1.25)
+
+
+def test_model_fit_passes_through_both_points():
+    fit = pump.fit_model_pump(8, -70e-12, 24, 85e-12, 250e-12, 1.2)
+    phase_at, null_of = pump.model_curve(fit, 250e-12, 1.2)
+    assert phase_at(8) == pytest.approx(-70e-12)
+    assert phase_at(24) == pytest.approx(85e-12)
+    assert phase_at(8) < phase_at(16) < phase_at(24)
+    assert phase_at(null_of(6e-12)) == pytest.approx(6e-12)
+    swapped = pump.fit_model_pump(24, 85e-12, 8, -70e-12, 250e-12, 1.2)
+    assert swapped == pytest.approx(fit)
+    with pytest.raises(MeasureError):
+        pump.fit_model_pump(8, 85e-12, 24, -70e-12, 250e-12, 1.2)
+
+
+def test_model_fit_of_a_known_pump():
+    # trim step 4 %, source 5 % strong at 16: ratio 0.73 at code 8 and 1.37 at 24
+    t_rst, kpd = 250e-12, 1.0
+    low = pump.model_phase(1 + 0.04 * (8 - 16) + 0.05, t_rst, kpd)
+    high = pump.model_phase(1 + 0.04 * (24 - 16) + 0.05, t_rst, kpd)
+    assert pump.fit_model_pump(8, low, 24, high, t_rst, kpd) == pytest.approx({"trim_step": 0.04, "src_mismatch": 0.05})
+
+
+def test_high_start_follows_the_prior_through_the_low_point():
+    assert pump.predict_high(-55.8e-12, -55.8e-12, 63.7e-12, 250e-12, 1.1) == pytest.approx(63.7e-12)
+    assert pump.predict_high(-70e-12, -55.8e-12, 63.7e-12, 250e-12, 1.1) < 63.7e-12
+
+
+def test_arbiter_flip_in_any_order():
+    phases = np.array([-20, -13, -6, 1, 8, 15, 22]) * 1e-12
+    early = np.array([1, 1, 1, 1, 0, 0, 0])
+    flip, gap = pump.arbiter_flip(phases, early)
+    assert flip == pytest.approx(4.5e-12)
+    assert gap == pytest.approx(7e-12)
+    order = np.array([3, 6, 0, 5, 1, 4, 2])
+    assert pump.arbiter_flip(phases[order], early[order]) == pytest.approx((flip, gap))
+
+
+def test_arbiter_flip_refuses_one_sided_overlapping_or_garbled_decisions():
+    phases = np.array([-20, -13, -6, 1]) * 1e-12
+    with pytest.raises(MeasureError):
+        pump.arbiter_flip(phases, [1, 1, 1, 1])
+    with pytest.raises(MeasureError):
+        pump.arbiter_flip(phases, [1, 0, 1, 0])
+    with pytest.raises(MeasureError):
+        pump.arbiter_flip(phases, [1, 0, 0])
+    with pytest.raises(MeasureError):
+        pump.arbiter_flip([-20e-12, math.nan, 5e-12], [1, 0, 0])
+
+
+def test_pfd_gain_of_a_known_transfer():
+    phases = np.array([-30, -10, 10, 30]) * 1e-12
+    up = 250e-12 + 1.2 * np.maximum(phases, 0)
+    dn = 250e-12 + 1.2 * np.maximum(-phases, 0)
+    kpd, reset = pump.pfd_gain(phases, up, dn)
+    assert kpd == pytest.approx(1.2)
+    assert reset == pytest.approx(250e-12)
+    with pytest.raises(MeasureError):
+        pump.pfd_gain(phases[:2], up[:2], dn[:2])
+    with pytest.raises(MeasureError):
+        pump.pfd_gain(np.array([1, 2, 3]) * 1e-12, up[:3], dn[:3])
+    with pytest.raises(MeasureError):
+        pump.pfd_gain(phases, dn, up)
+
+
+def test_pfd_from_two_runs_in_both_orders():
+    first = {"mean": -70e-12, "up_less_dn": -1.2 * 70e-12, "lagging": 240e-12}
+    second = {"mean": 80e-12, "up_less_dn": 1.2 * 80e-12, "lagging": 260e-12}
+    assert pump.pfd_from_runs(first, second) == pytest.approx((1.2, 250e-12))
+    assert pump.pfd_from_runs(second, first) == pytest.approx((1.2, 250e-12))
+    with pytest.raises(MeasureError):
+        pump.pfd_from_runs(first, dict(first, lagging=250e-12))
+    with pytest.raises(MeasureError):
+        pump.pfd_from_runs(first, dict(second, up_less_dn=-1e-10))
+
+
+def test_search_result_from_the_printed_names():
+    found = pump.search_result(load_log("pump_search.log"))
+    assert found == {"code": 14, "done": 1, "fail": 0, "cycles": 209, "from": "printed"}
+    assert pump.search_verdict(found) == (None, None)
+    failed = pump.search_result(load_log("pump_search_fail.log"))
+    assert (failed["code"], failed["done"], failed["fail"]) == (31, 0, 1)
+    failure, note = pump.search_verdict(failed)
+    assert failure is None and "trim fail" in note and "31" in note
+
+
+def test_search_without_a_decision_fails_the_sample():
+    found = pump.search_result(load_log("pump_search_undecided.log"))
+    failure, _ = pump.search_verdict(found)
+    assert failure and "without a decision" in failure
+
+
+def test_search_result_falls_back_to_the_trim_column():
+    found = pump.search_result(load_log("pump_search_unprinted.log"), CASES / "pump_search.cycles.txt")
+    assert found["code"] == 18
+    assert found["done"] is None and found["from"] == "per-cycle file"
+    failure, _ = pump.search_verdict(found)
+    assert failure and "no decision" in failure
+
+
+def test_search_result_refuses_garbled_partial_or_missing_input():
+    with pytest.raises(MeasureError):
+        pump.search_result(load_log("pump_search_garbled.log"))
+    with pytest.raises(MeasureError):
+        pump.search_result(load_log("pump_search_partial.log"))
+    with pytest.raises(MeasureError):
+        pump.search_result(load_log("pump_search_unprinted.log"))
+    with pytest.raises(MeasureError):
+        pump.search_result(load_log("pump_search_unprinted.log"), CASES / "pump_search_short_row.cycles.txt")
+    with pytest.raises(MeasureError):
+        pump.search_result(load_log("pump_search_unprinted.log"), CASES / "no_such_file.txt")
+    figures = load_log("pump_search.log")
+    figures["trim_done"] = figures["trim_fail"] = 1
+    with pytest.raises(MeasureError):
+        pump.search_result(figures)
+
+
+def test_reference_skews_move_single_edges():
+    vdd = 1.8
+    t0 = 15e-9
+    text = pump.ci_reference(t0, 3, vdd, skews=(0.0, 5e-12))
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    t = np.array(times)
+    v = np.array(levels)
+    edges = measure_crossings(t, v, vdd / 2)
+    assert edges[1] - edges[0] == pytest.approx(PERIOD + 5e-12, abs=1e-15)
+    assert edges[2] - edges[1] == pytest.approx(PERIOD - 5e-12, abs=1e-15)
+
+
+def measure_crossings(t, v, level):
+    import measure
+    return measure.crossings(t, v, level, "rise")
+
+
+def test_worst_phase_takes_the_larger_magnitude_in_either_order():
+    assert pump.worst_phase(-2.5e-12, -5.4e-12) == pytest.approx(5.4e-12)
+    assert pump.worst_phase(-5.4e-12, -2.5e-12) == pytest.approx(5.4e-12)
+    assert pump.worst_phase(4.6e-12, -1e-12) == pytest.approx(4.6e-12)
+    with pytest.raises(MeasureError):
+        pump.worst_phase(1e-12, math.nan)
+    with pytest.raises(MeasureError):
+        pump.worst_phase()
+
+
+def test_stop_margin_counts_to_the_nearer_stop():
+    assert pump.stop_margin(14) == 14
+    assert pump.stop_margin(30) == 1
+    assert pump.stop_margin(0) == 0
+    with pytest.raises(MeasureError):
+        pump.stop_margin(32)
+
+
+def test_bias_nodeset_from_an_operating_point():
+    line = pump.op_nodeset((CASES / "pump_op_ok.txt").read_text())
+    assert line == ".nodeset v(xbias.pg)=1.15047 v(xbias.vr)=0.897001 v(xbias.xrb.x0.rb)=0.89492"
+    with pytest.raises(MeasureError):
+        pump.op_nodeset((CASES / "pump_op_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        pump.op_nodeset((CASES / "pump_op_no_bias.txt").read_text())
+
+
+def test_tied_run_files_missing_a_vector_or_garbled_fail(tmp_path):
+    import shutil
+    for case in ("pump_no_vctl.txt", "pump_garbled.txt"):
+        shutil.copy(CASES / case, tmp_path / "pump.txt")
+        with pytest.raises(MeasureError):
+            pump.read_tied(tmp_path, 1.8)
+    with pytest.raises(MeasureError):
+        pump.read_tied(tmp_path / "none", 1.8)

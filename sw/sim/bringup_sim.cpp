@@ -31,6 +31,11 @@ constexpr double CASE_END_S = 200e-6;   // eight locks of the process step
 constexpr int CASE_FAILED = 10;
 
 constexpr unsigned HOLD_POLLS = 100;
+
+// Source mismatch of the calibration case, and the model's source step a trim code (read from
+// the parameter file)
+constexpr double CALIBRATION_MISMATCH = 0.20;
+double trim_step = 0.0;
 constexpr unsigned WATCH_POLLS = 1000;
 
 std::string format(const char *text, ...)
@@ -367,18 +372,51 @@ int process_step(Simulation &sim, struct pll &pll)
     return checks.failed;
 }
 
-// Source 40 % weak with the trim preset at its top code, so the trim can only ask for more
-int calibration_fail(Simulation &sim, struct pll &pll)
+// Bring the loop up at N = 13 with the trim from a preset code
+int calibrate(Simulation &sim, struct pll &pll, uint8_t trim_preset, struct pll_bringup_report &report)
 {
-    Checks checks(sim);
     struct pll_bringup_settings settings;
-    struct pll_bringup_report report;
-    struct pll_wait wait;
 
     defaults(settings, sim, 13);
     settings.calibrate = 1;
-    settings.trim_preset = 31;
-    int result = pll_bringup(&pll, &settings, &report);
+    settings.trim_preset = trim_preset;
+    return pll_bringup(&pll, &settings, &report);
+}
+
+// Source 20 % strong: the trim searches down to its null near code 3 and reports cal done
+int calibration(Simulation &sim, struct pll &pll)
+{
+    Checks checks(sim);
+    struct pll_bringup_report report;
+    struct pll_wait wait;
+
+    int result = calibrate(sim, pll, 16, report);
+    checks.check("bring-up with the trim", result == PLL_OK,
+                 format("%s at step %s after %u calibration polls", pll_result_name(result), report.step,
+                        report.calibration_polls));
+    checks.check("STATUS lock and cal done, no trim fail",
+                 (report.status & (PLL_STATUS_LOCK | PLL_STATUS_TRIM_FAIL | PLL_STATUS_CAL_DONE))
+                     == (PLL_STATUS_LOCK | PLL_STATUS_CAL_DONE),
+                 format("status 0x%02x", report.status));
+    const double null_code = 16.0 - CALIBRATION_MISMATCH / trim_step;
+    checks.check("TRIM within one code of the null", std::fabs(report.trim - null_code) <= 1.0
+                     && sim.pins().trim == report.trim,
+                 format("TRIM %u, trim pins %u, null at %.2f", report.trim, sim.pins().trim, null_code));
+
+    result = pll_watch(&pll, HOLD_POLLS, &wait);
+    checks.check("lock held", result == PLL_OK, format("%s over %u polls", pll_result_name(result), wait.polls));
+    checks.check_loop(13);
+    return checks.failed;
+}
+
+// Source 40 % weak with the trim preset at its top code: the null lies beyond code 31
+int calibration_fail(Simulation &sim, struct pll &pll)
+{
+    Checks checks(sim);
+    struct pll_bringup_report report;
+    struct pll_wait wait;
+
+    int result = calibrate(sim, pll, 31, report);
     checks.check("trim fail reported", result == PLL_ERROR_TRIM && std::strcmp(report.step, "calibration") == 0,
                  format("%s at step %s", pll_result_name(result), report.step));
     checks.check("STATUS lock and trim fail, no cal done",
@@ -400,6 +438,7 @@ const std::vector<Case> CASES = {
     {"cold_n16", 0.0, {}, cold_n16},
     {"n_out_of_range", 0.0, {}, n_out_of_range},
     {"ref_loss", 0.0, {format("+ref_stop_at=%g", REF_STOP_S), format("+ref_back_at=%g", REF_BACK_S)}, ref_loss},
+    {"calibration", CALIBRATION_MISMATCH, {}, calibration},
     {"calibration_fail", -0.40, {}, calibration_fail},
     {"process_step", 0.0, {}, process_step},
 };
@@ -423,11 +462,13 @@ bool write_params(const std::string &from, const std::string &to, double src_mis
             out << "src_mismatch " << src_mismatch << "\n";
             found = true;
         } else {
+            if (key == "trim_step") words >> trim_step;
             out << line << "\n";
         }
     }
     if (!found) std::printf("bringup: no src_mismatch in %s\n", from.c_str());
-    return found && out.good();
+    if (!(trim_step > 0.0)) std::printf("bringup: no trim_step in %s\n", from.c_str());
+    return found && trim_step > 0.0 && out.good();
 }
 
 // Straps: everything off, so nothing runs until the driver starts the loop

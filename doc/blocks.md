@@ -166,6 +166,12 @@ abs(s) at its lock points falls with temperature and the loop's bandwidth goes w
 does not hold the bandwidth at every crossing by itself (failure note BW-1): ss needs less pump
 current than tt, and tt less than ff.
 
+Until the block is drawn, its bias lines carry estimated wire loads to vss (R4-12), each an
+estimated route length at 0.17 fF/um (met1) or 0.136 fF/um (met2), the OpenROAD flow's sky130hd
+figures with neighbours: pg 10 fF, bnd 7 fF, pgt 2.6 fF, vbn and vbp 1.7 fF each, iu 1.7 fF
+inside the block, ibuf 27 fF (200 um of met2 to both buffers) and vmid 20 fF (150 um of met2 to
+the pump). The iu line's route to the pump is on the pump's side. The loads change no DC level.
+
 ### Process step (ICPSCALE)
 
 Rp is a fixed 12.8 kohm and four segments (25.6, 12.8, 8.5 and 4.3 kohm), each shorted by an NMOS
@@ -301,10 +307,63 @@ is the same transmission gate.
 pre opens the pump's two paths into vctl and closes the transmission gate from vctl to vmid.
 
 The clamps are current-threshold comparators feeding a mirror. The low clamp sources into vctl
-below vloref = 0.362 V (at 1.8 V), and the high clamp sinks above vhiref = 1.222 V. Both come
+below vloref = 0.312 V (at 1.8 V), and the high clamp sinks above vhiref = 1.222 V. Both come
 from one 5.3 uA res_high_po string and track vdd. To move Vlo you change RB alone (about +4 mV
 a um), to move Vhi RT alone (about -3.4 mV a um). The filter's C2 is the dominant pole, so the
 clamps need no compensation.
+
+Below its onset the low clamp adds about 0.35 uA a mV to vctl, and 75 nA at N = 10 is already
+100 ps of static phase error. Every lock point must therefore lie at least 40 mV above the
+onset (1 uA) at every corner and temperature end (row clamp_margin, R4-11). The slowest lock
+point is N = 16 in band 0 at ss, 125 C (0.350 V), so RB was shortened from 71 to 61 um and RM
+lengthened by as much, which lowers vloref by 50 mV and leaves vhiref where it was. The low
+clamp has its own bias: a long diode (XMLR, 4/4 um at Iu) runs the tail (4 Iu) and the
+threshold source (2 Iu) in strong inversion, so their Vt mismatch moves the threshold little.
+The input pair is 64 um² a side, the NMOS mirror is standard-Vt, and a dummy diode on the
+reference side holds both pair drains alike. Each matched group is drawn common-centroid.
+
+| device | size | reason |
+|---|---|---|
+| XMLR (diode), XMLS | pfet 4/4 um; nfet 2/1 um from vbna | Iu into the clamp's own diode; strong inversion for low gm/Id |
+| XMLT, XMLTH | pfet 16/4 (4 fingers), 8/4 (2 fingers) | tail 4 Iu, threshold exactly half of it |
+| XMLA, XMLB | pfet_lvt 32/2 (4 fingers) each | input range down to 0.25 V; lvt PMOS has the kit's largest Vt mismatch |
+| XMLN1, XMLN2, XMLN3 | nfet 16/2 (4 fingers) each | mirror and dummy; standard Vt scatters less than lvt; L = 2 keeps the la pole fast |
+| XMLC | pfet 0.5/0.5, m = 18 | with the pair at 2 Iu a side, the old gain and up to about 40 uA |
+
+| figure (schematic) | before | after | run |
+|---|---|---|---|
+| vlo_onset_v at ss, 125 C | 0.348 | 0.301 | model bench at ss |
+| smallest lock point at ss, 125 C (N = 16, band 0) | 0.350 | 0.350 | model bench at ss |
+| onset scatter, 1 sigma, tt 27 C / ss 125 C | 14.2 / 13.2 mV | 2.8 / 2.6 mV | scratch DC sweeps, 20 mismatch samples (seeds 1 to 20) |
+| vctl held against 24 uA, ss 125 C | 0.284 V | 0.233 V | scratch DC sweep |
+
+The lock points and onsets over the corners and temperature ends are these (schematic, the
+ring extracted; margin = lowest lock point of any band the search can end on, less the onset):
+
+| corner, temperature | vlo_onset_v | lowest lock point (N, band) | margin | vlo_v (Icp,max) | run |
+|---|---|---|---|---|---|
+| tt, -40 C | 0.3130 | 0.4723 (14, 5) | 159.2 mV | 0.2628 | model_temp --corner tt --at temp=-40 |
+| tt, 27 C | 0.3155 | 0.4683 (15, 3) | 152.8 mV | 0.2570 | model --corner tt |
+| tt, 125 C | 0.3190 | 0.4622 (11, 4) | 143.3 mV | 0.2513 | model_temp --corner tt --at temp=125 |
+| ss, -40 C | 0.2949 | 0.4238 (10, 6) | 128.9 mV | 0.2441 | model_temp --corner ss --at temp=-40, committed benches |
+| ss, 125 C | 0.3013 | 0.3500 (16, 0) | 48.8 mV | 0.2359 | model --corner ss |
+| ff, -40 C | 0.3311 | 0.5363 (10, 13) | 205.2 mV | 0.2788 | model_temp --corner ff --at temp=-40 |
+| ff, 125 C | 0.3370 | 0.3815 (13, 4) | 44.5 mV | 0.2629 | model_temp --corner ff --at temp=125 |
+
+In every one of these runs each band runs at full swing from vctl = 0.075 V up, well under
+vlo_v (the band tables of the same runs).
+
+The scatter comes from a scratch deck (not committed) of the bias and pump cells with the
+kit's mismatch switched on, 20 seeds at each point. The deck's own group runs give the new
+threshold's parts as 1.3 mV (pair), 2.2 mV (mirror), 1.8 mV (tail and threshold) and 1.6 mV
+(string), 8 seeds each at tt. A 24 uA sink switched on at vctl = 0.45 V undershoots the
+clamp's DC level by 14 to 51 mV (51 to 74 mV before) and settles within about 100 ns after one
+overshoot (scratch transient with the filter at tt, ss at both ends, ff at 125 C).
+
+Until the pump is drawn, it carries estimated wire loads to vss (R4-12), priced as in the bias
+block: ps 10 fF (60 um of met1 from the source array to both steering gates), ns 14 fF (80 um),
+dmp 7 fF (40 um), vbp 8.5 fF (50 um) and iu 30 fF (150 um of met2 from the bias block and 60 um
+of met1 along the DAC and the sink gate switches).
 
 | port | direction | function |
 |---|---|---|
@@ -318,13 +377,14 @@ clamps need no compensation.
 
 | figure (schematic, tt) | value |
 |---|---|
-| isnk_ua (N = 13) | 19.536 (Icp = N·1.503 uA: 15.0 at N = 10, 24.0 at N = 16) |
-| isrc_t16_ua | 19.575 (+0.20 %) |
+| isnk_ua (N = 13) | 17.975 (Icp = N·1.383 uA) |
+| isrc_t16_ua | 18.017 (+0.23 %) |
 | trim_step_pct, range | 1.555 %, -24.9 / +23.3 % |
-| spe_t08 / t16 / t24 (zero-charge phase) | -55.4 / +6.9 / +63.4 ps |
+| spe_t08 / t16 / t24 (zero-charge phase) | -65.4 / +6.1 / +64.4 ps |
 | trim_direction_ok | 1 |
 
-Run: `signoff sim signoff/pll.toml trim --corner tt`, after the Iu change of R3-1.
+Run: `signoff sim signoff/pll.toml trim --corner tt`, with the lowered low clamp and the
+estimated wire loads of R4-11 and R4-12.
 
 ## Loop filter (`lpf`)
 
@@ -358,7 +418,21 @@ Two hazards shaped the flops, both at slow, hot clocks of 150 to 330 MHz. In the
 stage the clock PMOS sits next to the output node, because with the data PMOS there, charge
 sharing made F1 toggle twice a period. The counter and shadow flops are static, because a
 dynamic node leaked over the long cclk and j1 high phases. All devices are minimum length, and
-the clk pin is 12 um of gate, about 14 fF.
+the clk pin is 12 um of gate, about 14 fF, plus its wire.
+
+Until the divider is drawn, it carries estimated wire loads to vss (R4-12). Each is an estimated
+route length at 0.17 fF/um, the met1 figure with neighbours of the OpenROAD flow's sky130hd
+platform (li1 0.15 fF/um).
+
+| nets | load | route |
+|---|---|---|
+| x1, y1, x2, y2 | 1.5 fF | 9 um met1 |
+| q1b | 2.0 fF | 12 um met1 |
+| q1, q2b, cclkb | 1.7 fF | 10 um met1 |
+| a1, b1, c1, d1, a2, b2, c2, d2 (series nodes) | 0.3 fF | shared diffusion and 2 um li1 |
+| mc, clk | 3.4 fF | 20 um met1 |
+| cclkb2, outb | 4.3 fF | 25 um met1 |
+| cclk, j1 | 5.1 fF | 30 um met1 |
 
 | port | direction | function |
 |---|---|---|
@@ -464,8 +538,8 @@ the error bit. pre = the pre register OR ref_lost, and lock = the lock register 
 | 0 | CTRL | [0] enable [1] start [2] start_in_acquire [3] trim_en [4] band_ovr [5] trim_ovr | read/write | reset value cfg_mode, overrides 0 |
 | 1 | NDIV | [4:0] N | read/write | 10 to 16; another value sets the error bit and changes nothing; a new N restarts at band search |
 | 2 | BAND | [3:0] | write preset, read code | band_ovr: the band follows the preset, no search and no band steps |
-| 3 | TRIM | [4:0] | write preset, read code | every start begins the trim at the preset; trim_ovr: the trim follows the preset and is not trimmed |
-| 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear |
+| 3 | TRIM | [4:0] | write preset, read code | the code until the trim starts; the search starts at 16; trim_ovr: the trim follows the preset and is not trimmed |
+| 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear; cal done and trim fail clear when lock falls |
 | 5 | COUNT | [7:0] | read | fb count of the last search or lock window |
 | 6 | ICPSCALE | [3:0] | read/write | pump-current scale, the process step: shorts segments of the bias block's Rp; reset 0; load it from the production test before start |
 | 7 to 15 | reserved | | | a write sets the error bit and changes nothing |
@@ -502,10 +576,10 @@ runs, so the first lock window counts in full.
 | band step | at most 2, then band fail | toward the side that more windows counted, the arbiter on a tie |
 | dead ring | 2 cycles with no fb edge in ACQUIRE | pre pulses for 4 cycles; the first 8 cycles of ACQUIRE are exempt while the divider starts |
 | watchdog | 10 fb edges with no ref edge | ref_lost forces pre and clears lock; sticky loss of lock and reference lost set when ref returns |
-| trim start | 64 after lock | the first decision waits for the loop's settling tail |
-| trim decision | 16 samples of early | more than 8 ones: trim + 1; fewer: trim - 1; exactly 8: cal done |
-| trim settle | 16 after each step | |
-| trim end | 2 reversals: cal done; an end stop still one-sided: trim fail | the trim then holds (TRACK) |
+| trim wait | 80 after lock; none after a start in acquire | the loop's settling tail after an acquisition |
+| trim vote | 16 samples of early | more than 8 ones: the bit under trial stays set; fewer: it is cleared; exactly 8: cal done at that code |
+| trim settle | 16 plus 8 for each doubling of the step into the trial | 40, 32, 24 and 16 after steps of 8, 4, 2 and 1 codes; the first trial by its distance from the code in use |
+| trim end | after the fifth vote: cal done; code 31 still voting up, or code 0 still voting down: trim fail | the trim then holds (TRACK) |
 
 With a start in acquire, fb in phase with ref and pherr low, lock rises 53 reference cycles
 after rst_n rises (tests/test_cosim.py).
@@ -514,6 +588,42 @@ The fb counter is an 8-bit Gray counter clocked by fb, sampled on ref's falling 
 through two flops on ref's rising edge, so a count is never read mid-change. The watchdog counts
 ref edges in a 3-bit Gray code and compares it in the fb domain, so it sees every reference edge
 as long as fb is faster than one eighth of the reference.
+
+### Trim
+
+The trim is a successive approximation of the pump's source trim, most significant bit first.
+When it starts, the code goes to 16 (10000), the trial for bit 4. Each vote takes the
+majority of 16 samples of early after the loop has settled at the trial code. fb leading (more
+than 8 ones) asks for more source current, so the bit stays set; fb lagging clears it. The next
+bit is then set for the next trial, so the code steps by 8, 4, 2 and 1. After the vote on bit 0
+the code is the result, the lower of the two codes between which the votes change sign. No
+final vote compares the two (design review R4-10), so a noiseless loop can leave the result up
+to one code below the null. A vote of exactly 8 against 8 lies at the null and ends the
+trim at once with that code and cal done.
+
+The search never tries code 0 itself. When every vote clears its bit, a sixth vote is taken at
+code 0, and trim fail is set if fb still lags there. At the top, trim fail is set when the vote
+at code 31 still asks for more. The code then stays at its end stop, and lock is kept.
+
+In the loop model the phase error overshoots a trim step by about a seventh of the step and
+decays over some 30 cycles, about the filter's R·C1, so the settling before a vote grows with
+the step into the trial (failure note L-6). After an acquisition the trim waits 80 cycles
+before it starts, for the loop's own tail. After a start in acquire the loop is preset in lock,
+and the trim starts at once. The TRIM register sets the code during acquisition and with
+trim_ovr, and a new lock restarts the search at 16. The logic bench gave these results and
+counts from the trim state to cal done or trim fail (model at tt, `signoff sim signoff/pll.toml
+logic`):
+
+| case | source mismatch | null | result | reference cycles |
+|---|---|---|---|---|
+| trim_plus20 | +20 % | 3.10 | 3 | 289 |
+| trim_plus10 | +10 % | 9.55 | 9 | 289 |
+| trim_half | +8.5 % (5.5 codes) | 10.50 | 10 | 289 |
+| trim_minus10 | -10 % | 22.45 | 22 | 289 |
+| trim_minus20 | -20 % | 28.90 | 28 | 289 |
+| trim_acquire_minus20 (start in acquire) | -20 % | 28.90 | 28 | 209 |
+| trim_fail (preset 31) | -40 % | 41.81 | 31, trim fail | 313 |
+| trim_fail_low | +40 % | -9.81 | 0, trim fail | 321 |
 
 ### Co-simulation
 
@@ -547,11 +657,12 @@ so a bench must put an .ic on each code pin at its strap value.
 | check | result | command |
 |---|---|---|
 | lint | clean | `verilator --lint-only -Wall rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_fbcount.sv rtl/pll_watchdog.sv rtl/pll_regs.sv rtl/pll_trim.sv rtl/pll_seq.sv rtl/pll_ctrl.sv --top-module pll_ctrl` |
-| synthesis | 1010 generic cells; 1005 kit cells (sky130_fd_sc_hd, tt), 9146 um², half of it in 207 flops | `yosys -p "read_slang <rtl files> --top pll_ctrl; synth -top pll_ctrl"`, then dfflibmap and abc on the tt liberty |
+| synthesis | 1058 generic cells; 1075 kit cells (sky130_fd_sc_hd, tt), 9659 um², half of it in 215 flops | `yosys -p "read_slang <rtl files> --top pll_ctrl; synth -top pll_ctrl"`, then dfflibmap and abc on the tt liberty |
 | reset test | unknown_outputs = 0 | `python3 benches/logic_reset.py <folder>` (Icarus, tb/reset_tb.sv) |
 | co-simulation | 16 tests pass | `python3 -m pytest -q tests/test_cosim.py` (ngspice with Icarus, kit buffers at tt) |
 
-The logic is about 1000 kit cells, over the few hundred aimed at. Flow below gives the routed
+The logic is about 1100 kit cells, over the few hundred aimed at (1005 before the
+successive-approximation trim and its sequence of R4-1). Flow below gives the routed
 figures.
 
 ### Flow (`flow/`, `benches/flow.py`, bench flow)
@@ -642,7 +753,7 @@ every simulator updates them at once.
 | pll_vmid | vmid buffer | with pre = 1 and ready: vmid behind r_vmid onto vctl |
 | pll_pfd | PFD | up on ref, dn on fb; the lagging side resets t_rst after its edge, the leading side (kpd - 1)·Δ later, so the width difference is kpd·Δ; pherr = up sampled t_rst + kpd·pherr_threshold after ref, OR dn sampled as long after fb |
 | pll_pump | pump | I_sink = N·iu on up; I_source = I_sink·(1 + trim_step·(trim - 16) + src_mismatch) on dn; off while pre = 1 |
-| pll_filter | filter, clamps | C2·dv/dt = i + g·(vmid - v) - (v - v1)/R, C1·dv1/dt = (v - v1)/R (both to vdd), solved exactly between events; vctl held at vlo or vhi when driven past it, released when the net current turns back |
+| pll_filter | filter, clamps | C2·dv/dt = i + g·(vmid - v) + ic(v) - (v - v1)/R, C1·dv1/dt = (v - v1)/R (both to vdd), solved exactly between events; ic(v) is the clamps' measured curve, linear between its points (a new segment starts where vctl crosses a point), its end pieces extended |
 | pll_vco | ring | f = ring_scale·f(band, vctl), linear between table points, 0 where either neighbouring point is 0; a stopped ring is re-checked every 1 ns |
 | pll_divider | TSPC ÷N | fb rises every N counted edges, N loaded at the end of a cycle; an edge closer than 1/div_fmax to the previous one is lost |
 | pll_arbiter | arbiter | early = 1 when the last fb edge led ref by more than arb_offset (and by less than half a period) |
@@ -653,7 +764,9 @@ Signs follow the polarity table.
 ### Parameters
 
 The parameter file (`+params=`) holds lines `name value` in SI units, with `#` comments. Every
-key but the last is required. tests/cases/model_tt.params and model_tt.bands hold typed-in tt
+key but the last is required, and each clamp needs at least two points, numbered from 0. Taken
+together, the points of both clamps must rise in vctl with a current that never rises, so the
+model refuses a curve that would pull vctl away from the window. tests/cases/model_tt.params and model_tt.bands hold typed-in tt
 values for tests, not measurements. The model bench writes measured files at each corner.
 
 | key | meaning | tt test value |
@@ -666,7 +779,9 @@ values for tests, not measurements. The model bench writes measured files at eac
 | src_mismatch | source error at trim 16 | 0 |
 | r_lpf, c1, c2 | filter | 13.5e3, 47e-12, 1.9e-12 |
 | vmid, r_vmid | pre source and its resistance | 0.55, 400 |
-| vlo, vhi | clamps | 0.30, 1.26 |
+| vlo, vhi | window of the lock assertion (the clamps at Icp of N = 16) | 0.30, 1.26 |
+| clamp_lo_vK, clamp_lo_iK | low clamp's curve, K = 0 .. 7 from the lowest vctl: vctl and current into vctl (≥ 0, falling to 0) | 0.29, 1e-3; 0.30, 0 |
+| clamp_hi_vK, clamp_hi_iK | high clamp's curve, as the low one, current ≤ 0 | 1.26, 0; 1.27, -1e-3 |
 | arb_offset | arbiter time offset | 0 |
 | div_fmax | divider's top input frequency | 2.2e9 |
 | t_bias | bias start-up | 0.5e-6 |
@@ -841,7 +956,7 @@ step in the report.
 4. Write the trim preset (16 unless you give another).
 5. Start, with trim_en when `calibrate` is set.
 6. Wait for lock, at most `lock_limit` reads (2000 by default).
-7. With `calibrate` set, wait for cal done or trim fail, at most `calibration_limit` reads (2000).
+7. With `calibrate` set, wait for cal done or trim fail, at most `calibration_limit` reads (1000).
 8. Read STATUS, NDIV, BAND, TRIM and COUNT into the report.
 
 With `set_icpscale`, step 4 also writes the stored ICPSCALE code (`icpscale`) and reads it back.
@@ -851,9 +966,9 @@ up at every N from 10 to 16 without the trim, adds up the bands in `report->band
 code that `pll_icpscale_for_band_sum` gives for the sum and returns it in `report->code`. Store
 the code in your non-volatile memory and pass it in `settings.icpscale` at every later start.
 
-At one read a reference cycle, the default bounds cover the sequencer's slowest path to band
-fail (about 1300 cycles) and a trim walk over all 32 codes (about 1100 cycles). A faster bus
-needs larger bounds. `pll_supervise(pll, settings, limit, report)` then watches the loop for up
+At one read a reference cycle, the default lock bound covers the sequencer's slowest path to
+band fail (about 1300 cycles), and the calibration bound the trim's slowest search (six votes,
+about 350 cycles) nearly three times. A faster bus needs larger bounds. `pll_supervise(pll, settings, limit, report)` then watches the loop for up
 to limit reads and, on a loss, recovers it. Both take an optional note function that receives
 one line a step.
 
@@ -878,7 +993,7 @@ loop), the typed-in tt tables of tests/cases and at most 200 us of model time. B
 driver's results, each case checks the pins (lock, ndiv), the ring at N·fref within 0.5 % and
 the model's own assertions. A case that crashes or prints no verdict fails, and the program
 exits non-zero on any failure. tests/test_bringup.py runs `make bringup` in `make test` and
-checks that all seven cases ran and passed. A second test runs process_step alone and checks its
+checks that all eight cases ran and passed. A second test runs process_step alone and checks its
 band sum against the Python mirror of the search on the same table (within the bands that each
 window's phase allows), and a third compiles the driver's table and compares it with the benches'
 for every sum.
@@ -890,13 +1005,15 @@ for every sum.
 | cold_n16 | bring-up at N = 16 | pass: lock seen after 600 reads (12.44 us), band 3, 800.00 MHz |
 | n_out_of_range | locked at 13, then sets N = 9 and N = 17 | pass: both refused with STATUS 0x81, NDIV and the ndiv pins stayed 13, lock, CTRL, band and trim unchanged, error bit cleared. N = 300 refused without an access |
 | ref_loss | locked at 13, watches, the reference stops from 16 to 18 us | pass: no bus answer at 16.08 us, lock pin high again at 26.38 us, loss of lock and reference lost both found and cleared (0x06) with lock confirmed at 26.44 us, 443 reads (24 without answer) |
-| calibration_fail | source 40 % weak, trim preset 31, trim on | pass: trim fail at the first decision, 80 reads after lock, TRIM 31, lock held |
+| calibration | source 20 % strong, trim on | pass: cal done 289 reads after lock, TRIM 3 (null at 3.10), lock held |
+| calibration_fail | source 40 % weak, trim preset 31, trim on | pass: trim fail at code 31 after five votes, 313 reads after lock, lock held |
 | process_step | the production test: locks at N = 10 to 16, adds up the bands, writes ICPSCALE, then a bring-up at 13 with the stored code | pass: band sum 40 (bands 9 7 6 6 5 4 3), ICPSCALE 6 read back and kept through the bring-up, 16 and a sum of 106 refused; 100.5 us of model time |
 
 The typed-in tt table is faster than the extracted ring, so its band sum (40) stands in the ff
 step; the model does not scale its pump with ICPSCALE, whose effect the transistor benches carry.
 
-Run: `make bringup` on the working tree (cases = 7, failures = 0). The driver starts the loop at
+Run: `make bringup` on the working tree (cases = 8, failures = 0; the calibration rows after the
+successive-approximation trim). The driver starts the loop at
 0.435 us of model time, and the times above count from the model's start. From a clean build/sw
 the test took 17.5 s of wall time and 33 s of core time on two cores, almost all of it the
 Verilator build. The six cases themselves run in 0.25 s.
@@ -910,7 +1027,17 @@ tied high, iu terminated by a diode), the main buffer on o1p/o1n (out with 200 f
 the divider), the dummy buffer on o2p/o2n (out with 200 fF, outd with 20 fF) and the divider.
 vctl comes from a source through 1 kohm with 0.2 pF to vdd, so a staircase settles in about
 1.5 ns. The ring is started by an .ic and by a small charge kick (30 uA for 0.1 ns into o1p) at
-the start of each vctl step.
+the start of each vctl step. A level whose frequency is read first settles for 4 ns (a sweep
+level for 1.5 ns) and then lasts four periods of its expected frequency with 15 % of margin, and
+its frequency is read over three whole periods.
+
+After its start the extracted core runs up to 0.05 % fast and the ring's schematic up to 0.13 %,
+for about 100 ns, while the plates of the switched-off band capacitors follow the outputs
+through their keepers. Each run therefore holds its first read level for 40 ns, which leaves
+about 0.01 %. A band bit switched off within a run starts that settling again (0.75 % at
+first), so a run holds two bands, an even one and the next, and only switches bit 0 on. After
+a vctl step of 0.1 V the ring's second period is still 5e-4 off, and after bit 0 switches on
+1.4e-3, while from 4 ns on both are within 1e-4.
 
 Runs 1 and 2 put the divider's clock-pin capacitance (15 fF) on outd in its place, because the
 divider's standard cells cost about four times the rest a time step. Run 3 has the real divider
@@ -919,19 +1046,23 @@ with at least 50 steps a ring cycle.
 
 | run | what it does |
 |---|---|
-| 0, probe | band 0 at Vlo with wide bounds; scales the nominal tuning to the corner |
-| 1, band table | one run a band; vctl steps over Vlo, vmid and Vhi, each 0.05 V below and above |
-| 2, sweeps | bands 0 and 15, vctl from 0 to vdd in 0.1 V steps; a step oscillates when o1p - o1n swings at least 0.8 V peak-to-peak with at least 4 periods |
-| 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted |
-| 4, schematic | one run a band with the ring's own schematic (cells/ring.spice, renamed ring_schematic) in place of the signed-off ring, vctl 0.05 V below and above vmid |
+| clamp_lo | the pump alone, idle (pre = 0, N = 16, trim 16), vctl swept from 0.05 to 0.30 times vdd in 5 mV steps; vlo_onset_v is where the low clamp sources 1 uA |
+| probe | band 0 at Vlo with wide bounds; scales the nominal tuning to the corner |
+| 1, band table | two bands a run; vctl steps over Vlo, vmid and Vhi, each 0.05 V below and above; band 0 also at vlo_onset_v + 40 mV |
+| 2, sweeps | bands 0 and 15, vctl from 0 to vdd in 0.1 V steps, inside run 1 (band 0's sweep leads its run as the ring's start); a step oscillates when o1p - o1n swings at least 0.8 V peak-to-peak over three whole periods |
+| 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted; no start, so these frequencies read up to 0.05 % high |
+| 4, schematic | two bands a run with the ring's own schematic (cells/ring.spice, renamed ring_schematic) in place of the signed-off ring, vctl 0.05 V below and above vmid |
 
-Adjacent bands A (slower) and B (faster) overlap by 100·(f_A(Vlo)/f_B(Vhi) - 1) %, and the figure
-is the least over the pairs that reach into 500 to 800 MHz.
+range_high is read at a control voltage that the pump can hold: 40 mV above the onset of its
+low clamp, measured at the same corner and temperature (R4-11). Adjacent bands A (slower) and B
+(faster) overlap by 100·(f_A(Vlo)/f_B(Vhi) - 1) %, and the figure is the least over the pairs
+that reach into 500 to 800 MHz.
 
 | figure | meaning |
 |---|---|
 | fmin_mhz | band 15 at Vhi (row range_low) |
-| fmax_mhz | band 0 at Vlo (row range_high) |
+| fmax_mhz | band 0 at vctl_range_high_v (row range_high) |
+| vlo_onset_v, vctl_range_high_v | the low clamp's onset at 1 uA, and the onset plus 40 mV |
 | overlap_pct | least band overlap (row band_overlap) |
 | f_bNN_{lo,mid,hi}_mhz, s_bNN_{lo,mid,hi}_per_v | frequency and s of each band at Vlo, vmid and Vhi |
 | s_lock_min_per_v, s_lock_max_per_v | s at vmid over the bands whose vmid frequency is in 500 to 800 MHz |
@@ -941,6 +1072,7 @@ is the least over the pairs that reach into 500 to 800 MHz.
 | div_load_df_pct | frequency change from the stand-in load to the real divider |
 | power_mw | ring alone, band nearest 650 MHz at vmid |
 | f_ratio_bNN, f_ratio_min, f_ratio_max | band NN's frequency at vmid in run 1 over run 4's: the extracted core's slow-down where the ring is drawn, 1 while both runs use the schematic |
+| runs, runtime_s | simulator runs (a run repeated with wider margins counts once) and the bench's wall time |
 
 The bench also writes tuning.csv (band, vctl_v, f_mhz, swing_v) into its run folder.
 
@@ -948,19 +1080,7 @@ With the ring's layout key in `signoff/pll.toml`, run 1 simulates the extracted 
 the bare schematic, so f_ratio is the drawn core's slow-down in each band. It is least in band 0,
 where the wiring is the largest share of the node, and most in band 15.
 
-| corner (extracted ring core, other blocks schematic) | fmin (range_low) | fmax (range_high) | overlap | f_ratio band 0 | band 15 | ring power | bench time |
-|---|---|---|---|---|---|---|---|
-| tt, -40 C | 290.5 MHz | 1353.3 MHz | 27.70 % | 0.659 | 0.888 | 4.67 mW | 789 s |
-| tt, 125 C | 234.6 MHz | 887.9 MHz | 13.18 % | 0.698 | 0.891 | 4.06 mW | 969 s |
-| ss, -40 C | 218.4 MHz | 1120.4 MHz | 20.69 % | 0.642 | 0.895 | 3.34 mW | 836 s |
-| ss, 125 C | 178.0 MHz | 820.6 MHz | 19.81 % | 0.679 | 0.896 | 2.89 mW | 692 s |
-| ff, -40 C | 377.1 MHz | 1511.4 MHz | 25.36 % | 0.676 | 0.880 | 6.41 mW | 1138 s |
-| ff, 125 C | 302.0 MHz | 960.0 MHz | 7.64 % | 0.712 | 0.884 | 5.60 mW | 1068 s |
-
-Runs: `signoff sim signoff/pll.toml osc --corner tt` (and ss, ff) on the working tree that became
-the commit "Extracted ring core in the loop's benches", three corners at once on the 8 cores, so
-the bench times are under load. Every row of the bench is met at every corner; range_high has
-2.6 % of margin at ss, 125 C.
+OSC_RESULTS
 
 ### Ring core bench (`benches/core.py`, bench core, `signoff/ring.toml`)
 
@@ -986,31 +1106,45 @@ schematic.
 
 ### Divider bench (`benches/div.py`, bench div)
 
-The bench runs the divider twice at each corner.
+The bench first records the ring at the clamp in a short probe: band 0 with vctl on the pump's
+low clamp, the main buffer (out loaded with 200 fF) driving 15 fF in place of the divider's
+clock pin. The pump runs with pre = 0, no pulses and a static N of 16, so its low clamp holds
+vctl, and a 12 kohm resistor to vss sinks about Icp,max. After 20 ns, while vctl settles, the
+probe reads the ring's clock and fits seven harmonics to o1p and o1n over its last five
+periods.
 
-- Clamp case: the ring in band 0 with vctl on the pump's low clamp, through the main buffer (out
-  loaded with 200 fF) into the divider. The pump runs with pre = 0, no pulses and a static N of
-  16, so its low clamp holds vctl, and a 12 kohm resistor to vss sinks about Icp,max.
-- Fast case, 10 % above the clamp: a bench element (a differential sine at 1.10 times the clamp
-  case's clock, with the ring's measured swing and common mode) drives the same buffer through
-  200 ohm. It tests the divider's margin, not the ring.
+One transient then replays that waveform through 200 ohm into the same buffer and on into the
+divider, first at the ring's clock (the clamp case) and then, from a step in phase with no jump,
+1.10 times faster (the fast case). The ring and the pump stay out of the transient, because
+they cost about half of each time step. The run starts with rstb low for 10 ns. With
+`DIV_CASE_125=1` a third case 1.25 times faster follows (R4-12: wire loads of 1.5 to 2 fF a node
+may slow the prescaler by 15 to 25 %), which adds about half the run time, so CI does not run
+it.
 
-In both, N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five kit
-dfxtp_1 flops clocked by the falling edge of a 50 MHz reference, each bit through a kit buf_2,
-as the logic drives the top. The reference is not locked to the ring, so the n pins change at
-any phase. An output period that overlaps a change, widened by 1 ns on each side, may count the
-old or the new N, and every other period must count exactly its N, with at least 4 such periods
-an N. The run also writes the divider's mode nodes and checks the shadow bits two periods after
-each change.
+In each case N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five
+kit dfxtp_1 flops, each bit through a kit buf_2, as the logic drives the top. The register's
+clock falls once for each new N, as the reference does in the loop, at times planned from the
+recorded clock and not locked to fb, so the n pins change at any phase of the output. A new N
+holds for the rest of the output period under way and then 2.5 of its own periods. An output
+period that overlaps a change, widened by 1 ns on each side, may count the old or the new N,
+and every other period must count exactly its N, with at least one such period for each N in
+each case. The first two periods after the reset are not judged. The run also writes the
+divider's mode nodes and checks the shadow bits in the second and third periods after each
+change.
 
-| corner (schematic) | vctl at the clamp | clamp clock | fast clock | errors (clamp, fast) | run time |
-|---|---|---|---|---|---|
-| tt | 0.3039 V | 1473.6 MHz | 1620.9 MHz | 0, 0 | 652 s |
-| ss | 0.2752 V | 1067.3 MHz | 1174.0 MHz | 0, 0 | 568 s |
-| ff | 0.3351 V | 1905.8 MHz | 2096.4 MHz | 0, 0 | 573 s |
+| figure | meaning |
+|---|---|
+| errors | miscounted periods of the clamp and fast cases (row divider_speed) |
+| errors_CASE, mode_errors_CASE | miscounted periods and wrong shadow bits of one case (clamp, fast, fast125) |
+| count_CASE_nN, judged_CASE_nN | the count furthest from N, and the number of judged periods |
+| div_ok_125 | 1 when the case 1.25 times faster has no error (`DIV_CASE_125=1` only) |
+| f_ring_mhz, vctl_v, ring_swing_v, ring_common_v | the probe: ring clock, vctl, differential swing and common mode |
+| f_in_mhz, f_fast_mhz, f_125_mhz | each case's clock at the divider |
+| div_power_mw | divider supply power over the first N of the clamp case |
+| clk_cap_ff | charge into the clk pin from the middle of each low phase to the middle of the next high phase, over vdd |
+| steps_per_cycle, runtime_s | least time steps a clock cycle, and the bench's wall time |
 
-Run: `signoff sim signoff/pll.toml div --corner tt` (and ss, ff). Every N = 10 to 16 counted
-exactly in every judged period, with 5 or more judged periods each.
+DIV_RESULTS
 
 ### Buffer bench (`benches/buffer.sp`, bench buffer)
 
@@ -1159,22 +1293,28 @@ prints an `Error:` line, which voids the run.
 The model bench measures every block on transistors at one corner, writes the loop model's
 parameter and band files from those measurements, and then runs the loop budget, the loop model
 and the phase-noise budget. No result of another bench is read. You run it with `signoff sim
-signoff/pll.toml model --corner tt`, and it takes about 6 minutes of one core.
+signoff/pll.toml model --corner tt`, and it takes about 7 minutes of one core on a loaded machine.
 
 | block | figure | how it is measured |
 |---|---|---|
-| ring | band table f(band, vctl), 16 bands, 25 mV grid | one transient a band, the ring with its loop loads, vctl ramped from vdd to 0 and back over 48 periods of the band's top each way; the down and up sweeps are averaged; a point where either sweep does not run is 0 |
+| ring | band table f(band, vctl), 16 bands, 25 mV grid | one transient a band, the ring with its loop loads, vctl ramped from vdd to 0 and back over 36 periods of the band's planned top each way (the first band planned from a 6 ns run at vctl = 0, each next one from the band before); the down and up sweeps are averaged; a point where either sweep does not run is 0 |
 | ring (check) | ramp_check_pct | the ring held at the lock points of N = 10, 13 and 16 with the real divider must agree with the table within 0.5 % |
 | band choice | band_nN, vctl_nN_v, kvco_nN_mhz_per_v | a mirror in Python of the logic's band search on the table at vmid; Kvco is the table's slope over ±50 mV at the lock point |
 | band choice (others) | vctl_nN_bB_v, kvco_nN_bB_mhz_per_v | every band the search can end on under either count of a window, each with its own lock point |
 | pump | isrc_nN_ua, isnk_nN_ua, iu_ua, trim_step_pct, src_mismatch_pct | DC operating points of bias and pump with vctl held at each lock point |
-| clamps | vlo_v, vhi_v | DC sweeps of vctl over the two clamp windows with the pump idle |
+| clamps | vlo_v, vhi_v (at Icp of N = 16), vlo_onset_v, vhi_onset_v (at 1 uA), the model's clamp curve | DC sweeps of vctl over the two clamp windows in 5 mV steps with the pump idle |
 | vmid | vmid_v, r_vmid_ohm | unloaded, and sourcing and sinking 40 uA |
-| PFD | kpd, t_rst_ps, pfd_balance_ps | one transient, 13 skews from -200 to +200 ps, the PFD loaded by the pump |
+| PFD | kpd, t_rst_ps, pfd_balance_ps | one transient, 13 skews from -200 to +200 ps, 5 ns a skew, the PFD loaded by the pump |
 | arbiter | arb_offset_ps | the skew where q changes, less the PFD's balance point (±5 ps) |
 | filter | r_lpf_kohm, c1_pf, c2_pf | AC admittance of the lpf cell at 8 frequencies, R, C1 and C2 fitted |
 | bias | t_bias_us | en rising with the pump and filter attached |
 | divider | div_fmax_mhz | the fastest band at vlo plus 10 %, the margin the divider bench proves |
+
+The model's parameter file carries each clamp's measured curve as five points: the currents
+0.1 uA, 1 uA, Icp/2 and Icp of N = 16, and the point where the line through the two smallest
+reaches zero, so the curve joins the window without a step. Below its onset a clamp adds about
+0.5 uA a mV to vctl, and the loop cancels that current with a static phase error (75 nA at
+N = 10 is already 100 ps), so the row clamp_margin keeps every lock point 40 mV from both onsets.
 
 The loop model then runs a cold start from power-up at every N (straps enable and start, trim
 16, 26 us: the lock_time row's 20 us and 6 us of lock held) and must lock with no failed
@@ -1186,25 +1326,30 @@ assertion, in a band that the mirror allows.
 | pm_min_deg | least phase margin over the same loops | phase_margin |
 | lock_us, lock_nN_us, model_band_nN | loop model: power-up to lock, worst N; each N and its band | lock_time |
 | jitter_ps, pn_isf_dbc_1mhz, pn_vco_dbc_1mhz, pn_check_db | phase-noise budget at N = 13's lock point (an estimate) | jitter, jitter_stretch, pn_crosscheck |
+| clamp_margin_lo_nN_mv, clamp_margin_hi_nN_mv (and _bB for the other bands) | lock point's vctl above vlo_onset_v, below vhi_onset_v | |
+| clamp_margin_mv, clamp_margin_n, clamp_margin_band | the smallest of them, its N and band | clamp_margin |
 
 Where the correlation model refuses the lock point, the bench prints every other figure and the
 line "pn_check_db not reported: correlation model refused, theta = X at the lock point", and
 exits 0 in that case alone, so the row pn_crosscheck fails as missing.
 
-| corner (model fed by schematic measurements) | Iu | bw_min | bw_max | pm_min | lock_us | jitter (estimate) | run time |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.507 uA | 1.513 MHz (N = 10, band 9) | 2.724 MHz (N = 16) | 61.1 deg | 12.54 | 3.44 ps | 374 s |
-| ss, 1.71 V, 125 C | 1.210 uA | 1.263 MHz (N = 10, band 5) | 2.588 MHz (N = 16) | 59.9 deg | 13.18 | 4.94 ps | 331 s |
-| ff, 1.89 V, -40 C | 1.866 uA | 1.531 MHz (N = 10) | 2.693 MHz (N = 16) | 61.3 deg | 12.22 | 2.74 ps | 405 s (447 s in a later run) |
+| corner (model fed by schematic measurements, ring core extracted) | Iu | bw_min | bw_max | pm_min | lock_us | jitter (estimate) | clamp_margin | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.539 uA | 1.582 MHz (N = 10) | 2.761 MHz (N = 16) | 61.0 deg | 12.22 | 3.36 ps | 152.8 mV (N = 15, band 3, low) | 427 s |
+| ss, 1.71 V, 125 C | 1.434 uA | 1.740 MHz (N = 10) | 2.717 MHz (N = 15) | 59.2 deg | 13.18 | 4.52 ps | 49.0 mV (N = 16, band 0, low) | 402 s |
+| ff, 1.89 V, -40 C | 1.889 uA | 1.576 MHz (N = 10) | 2.767 MHz (N = 16) | 61.4 deg | 11.90 | 2.67 ps | 205.2 mV (N = 10, band 13, low) | 563 s |
 
-Run: `signoff sim signoff/pll.toml model --corner tt --out build/modelbench/tt` (and ss, ff).
+Runs: `signoff sim -j 1 signoff/pll.toml model --corner tt` (and ss, ff) on the working tree of
+this change, with the pump's lowered low clamp (onset 0.316 / 0.301 / 0.331 V), each on a machine
+loaded to 6 to 8 of its 8 cores, so the run times are not those of the bench alone (failure note
+MB-12).
 
 ### Model bench at both temperature ends (`benches/model.py --budget`, bench model_temp)
 
 The same block measurements and loop budget at -40 and 125 C of every corner, without the loop
 model and the phase-noise budget, for the rows bandwidth_min_temp, bandwidth_max_temp and
-phase_margin_temp (R3-2). Each point takes about 4.5 minutes of one core. The bias block's scale
-pins carry the process's ICPSCALE code, as in every bench that runs the pump.
+phase_margin_temp (R3-2). Each point takes about 4 minutes of one core on a loaded machine. The
+bias block's scale pins carry the process's ICPSCALE code, as in every bench that runs the pump.
 
 | point | Iu | bw_min | bw_max | pm_min |
 |---|---|---|---|---|
@@ -1218,21 +1363,27 @@ pins carry the process's ICPSCALE code, as in every bench that runs the pump.
 Model on the extracted ring core. Run: `signoff sim signoff/pll.toml model_temp --corner
 tt,ss,ff --at temp=-40,125` with the committed codes; the clean-clone CI run's figures are in the
 README. tt at code 3 read 1.50 to 2.75 MHz at -40 C and 1.33 to 2.66 MHz at 125 C, but 2.988 MHz
-at 27 C on the model bench, so tt keeps code 2 (failure note BW-2).
+at 27 C on the model bench, so tt keeps code 2 (failure note BW-2). After failure note MB-12 and
+with the pump's lowered low clamp, ff at 125 C read 1.215 to 2.138 MHz and 60.4 deg (248 s), and
+tt at -40 C 1.405 to 2.551 MHz and 61.7 deg (239 s), both with `signoff sim -j 1
+signoff/pll.toml model_temp` on a machine loaded to 6 to 8 of its 8 cores.
 
 ### Process step bench (`benches/pstep.py`, bench pstep)
 
 The production test on transistors: the corner's process, resistor and capacitor models, at
 27 C and 1.8 V whatever the corner's own temperature and supply. The bench starts the bias for
 vmid, then runs the mirror of the logic's band search at every N from 10 to 16, holding each band
-that the search visits at vmid with the ring, its loads and the real divider (30 ns a band). It
-prints the bands, their sum, the code for the sum and the committed table's entry, and
+that the search visits at vmid with the ring, its loads and the real divider (30 ns a band). Each
+held run's time step is planned just above the nearest faster band already measured, or 1.15 a
+band above the nearest slower one (1.2 GHz for the first band), and a band that outruns its plan
+is run again at 1.2 GHz. It prints the bands, their sum, the code for the sum and the committed table's entry, and
 icpscale_table_ok = 1 when they agree (row icpscale_table); a process that the table does not
 list prints 0. The test's own runs tie the scale pins to 0, because the code is not known yet and
 the ring does not use Iu. `make icpscale` runs it at tt, ss and ff and at the crossings that mix a
 device corner with the other passive corner (ss_rc_low, ff_rc_high, and ss_cold as a repeat of
 ss), and writes benches/icpscale.txt with scripts/icpscale_table.py, which refuses two sums of one
-process that disagree. About 2 to 3 minutes a corner.
+process that disagree. At tt it took 148 s and at ss 185 s on the shared machine (215 s at tt with every band
+planned for 1.2 GHz, failure note MB-12), with the same sums and codes.
 
 | corner | bands at N = 10 .. 16 | sum | code |
 |---|---|---|---|
@@ -1266,21 +1417,29 @@ The bench first calls the model bench's block measurements and writes the model'
 the model and both runs see the same corner.
 
 1. The block measurements give the band for N = 13 and its lock point. The lock point is then
-   refined on held oscillator runs on transistors (a secant on ln f until f is within 0.1 % of
-   650 MHz, each frequency read over 8 periods after the ring's first 100 ns), and the gain
-   s = d ln f / d vctl is taken from ±20 mV around it.
+   refined on held oscillator runs on transistors. Each run holds vctl at a centre and 20 mV
+   either side of it, the centre last, and reads each level over 12 periods of 650 MHz, 8 ns
+   after vctl steps to it. The gain s = d ln f / d vctl comes from the two sides, and the next
+   centre from the gain, until the centre is within 0.02 % of 650 MHz (at most four runs). The
+   runs take the loop runs' time step, 1/50 of the lock period, so the lock point carries the
+   same trapezoidal frequency error as the runs that start from it. The first run starts the
+   ring with a kick and reads its first level after 100 ns, once the ring's frequency has
+   settled (failure note LB-16). Every run saves the voltage of each node of the ring and both
+   buffers at its end. The next run, and later the transistor runs of the loop, start the ring
+   and buffers from the state saved at the lock point (failure note LB-19).
 2. pll_ctrl is compiled for d_cosim with the straps cfg_mode = enable + start +
    start_in_acquire, the chosen band, trim 16 and N = 13. Every code reaches the IP through a
    dac_bridge and one kit buffer on the bench supply `vddb`, so the IP's supply current is its
    own power.
-3. Each run holds the logic in reset and the divider with it for its first 100 ns, while the
-   ring starts. For each run, a short pre-run finds fb's first rising edge with the reference held low, and
+3. Each run holds the logic in reset and the divider with it for its first 5 ns, while the
+   straps load. A transistor ring and its buffers start from their saved state, the ring
+   stand-in from its kick. For each run, a short pre-run finds fb's first rising edge with the reference held low, and
    a second, with the reference on from that edge, finds the divider's first period and the
    reference driver's delay. The reference's schedule then starts one driver delay before fb's
    first edge, so that ref's first edge meets fb's, and its first cycle is stretched to the
    divider's first period.
 4. The settling run goes on until 13 reference cycles after the logic's lock rises (not
-   before cycle 80, at most 1.8 us). From reference cycle 25 on every reference edge comes
+   before cycle 65, at most 1.8 us). From reference cycle 10 on every reference edge comes
    0.5 ns earlier, a phase step with the reference ahead. The loop model then runs from the
    settling run's state at the step (phase error, vctl and C1's plate, each at its own value),
    with its ring scaled to the held oscillator run (`ring_scale`).
@@ -1291,19 +1450,20 @@ The stand-ins are in `model/spice/behavioural.spice`, never in the IP's netlist:
 
 | stand-in | form | fitted to |
 |---|---|---|
-| ring | f = f0 / (1 + kc·band) · exp(s·(vctl − vm)), a quadrature oscillator | the lock point measured on transistors at the corner (f = N·fref at vm = vlock, s there) and the band table's step from band 0 to the held band at vlock |
+| ring | f = f0 / (1 + kc·band) · exp(s·(vctl − vm)), a quadrature oscillator | the lock point measured on transistors at the corner (f = N·fref at vm = vlock, s there) and the band table's step from band 0 to the held band at vlock (to band 1 when band 0 is held); a dead table point beside vlock in either band stops the bench |
 | buffers | ideal comparators with 200 Ω, 20 fF outputs | — |
 | divider | fb low in reset; from the reset's release, a rising edge every N ring cycles of the ring's integrated phase, 60 ps edges | N |
 
 | item | preset | why |
 |---|---|---|
 | vctl and C1 | the refined lock point | the loop starts at its frequency |
-| ring | .ic kick on o1p/o1n | a symmetric two-stage ring may never start in a noiseless run |
+| ring (held oscillator's first run, ring stand-in) | .ic kick on o1p/o1n | a symmetric two-stage ring may never start in a noiseless run |
 | PFD reset net | held low through the operating point | a flop that came out of the operating point set would pump until the other input's first edge |
-| code pins | .ic at the strap values, and held there by bench gates until 100 ns | d_cosim's outputs are unknown until the straps load; a dip of the N code would discharge the pump's sink gates, and the iu line would take microseconds to recover (failure note LB-7) |
+| code pins | .ic at the strap values, and held there by bench gates until 5 ns | d_cosim's outputs are unknown until the straps load; a dip of the N code would discharge the pump's sink gates, and the iu line would take microseconds to recover (failure note LB-7) |
 | reference | high at t = 0, falls at 0.1 ns | the logic loads its straps under reset on that falling edge, before any rising edge reaches the PFD |
-| rst_n | released at 100 ns | after the strap load, once the ring's frequency has settled after its start (failure note LB-16) |
-| divider reset | held until 100 ns | released with the code hold |
+| ring and buffers (ten-cycle run) | .ic on every node, the state saved at the lock point | the ring runs at its lock frequency from the start, without the 80 ns drift after a kick, and the buffers' self-bias needs no settling (failure notes LB-16, LB-19) |
+| rst_n | released at 5 ns | after the strap load |
+| divider reset | held until 5 ns | released with the code hold |
 
 The step is 0.5 ns, below the phase flag's threshold at every corner (743 ps at ff), so the
 step fails no lock window.
@@ -1332,21 +1492,33 @@ step fails no lock window.
 | locked | both | the figure of rows lock_tt and lock |
 | power_mw | ten-cycle | IP supply power over the ten cycles (row power) |
 | step_error_pct | ten-cycle | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
+| oscillator_runs | held oscillator runs | runs the lock point took |
+| blocks_s, oscillator_s, logic_build_s, settle_s, cycles_s | — | wall time of each stage, with its simulator CPU time as `*_cpu_s` |
 
 | corner | band | vctl at lock | Kvco | settling run: final phase error, settled, logic's lock rose, model against it | ten cycles: fb count, step taken back, power | step_error_pct (ten cycles) | locked | bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.516 V | -385 MHz/V | -12.8 ps, 1.09 us, 1.159 us, 6.3 % | 10, 69.6 %, 6.46 mW | 17.5 % | 1 | 995 s |
-| ss | 1 | 0.509 V | -378 MHz/V | -20.8 ps, 1.11 us, 1.159 us, 5.1 % | 10, 63.8 %, 4.75 mW | 17.2 % | 1 | 1011 s |
-| ff | 8 | 0.556 V | -366 MHz/V | -5.5 ps, 1.53 us, 1.159 us, 7.0 % | 10, 72.6 %, 9.02 mW | 16.2 % | 1 | 1328 s |
+| tt | 4 | 0.515 V | -384 MHz/V | -16.6 ps, 0.69 us, 1.064 us, 5.9 % | 10, 82.8 %, 6.52 mW | 6.5 % | 1 | 1231 s |
+| ss | 1 | 0.508 V | -377 MHz/V | -22.2 ps, 0.81 us, 1.064 us, 6.2 % | 10, 85.8 %, 4.82 mW | 6.7 % | 1 | 988 s |
+| ff | 8 | 0.555 V | -364 MHz/V | -11.3 ps, 1.15 us, 1.064 us, 7.4 % | 10, 82.9 %, 9.08 mW | 8.4 % | 1 | 1483 s |
 
-The figures are those of `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff) on
-commit 8352936 (ring core extracted in the ten-cycle run; ring, buffers and divider
-stand-ins in the settling run), run two at a time on 8 cores. At every corner pre never rose
-in the settling run, the band pins held their preset and pherr never rose. The settling run
-agrees with the model within 5 to 7 %; the ten-cycle run takes back less of the step than the
-model (81 to 89 ps less by the seventh cycle after the step), so its model comparison sits at
-16 to 18 % (row model_match, at most 20 %): the difference lies in the transistor ring,
-buffers or divider, which the stand-ins replace. The whole-loop runs of the earlier form are in failure notes LB-10 to LB-13.
+The figures are those of `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff), run one
+corner at a time on the working tree after commit a0bc841, with the cell edits of that day not
+yet committed (ring core extracted in the ten-cycle run; ring, buffers and divider stand-ins in
+the settling run), beside five other helpers' runs on the 8 cores; the ff row is from a run of
+2026-12-24 on that working tree a few edits later, beside seven other runs. A tt run beside it
+gave the same lock point and 7.27 % in 1003 s. At every corner pre never
+rose in the settling run, the band pins held their preset and pherr never rose. The model
+agrees with the settling run within 6 to 7 % and with the ten transistor cycles within 6.5 to
+8.4 % (row model_match, at most 20 %). Before the saved ring state and the lock point at the
+loop runs' time step (failure note LB-19), the ten cycles took back 64 to 73 % of the step and
+the model comparison sat at 16 to 18 %. The whole-loop runs of the earlier form are in failure
+notes LB-10 to LB-13.
+
+The bench's time is printed by stage (`blocks_s` and the rest). At tt the block measurements
+took 273 s, the lock point 95 s, the settling stage 479 s and the ten-cycle stage 385 s, so the
+bench misses the 10-minute aim at every corner on a shared machine (failure note LB-20). The
+settling run holds 49335 time steps (1.33 us at 1/50 of the lock period); it must run until the
+logic's lock has held for 10 cycles, which the logic raises after three 16-cycle windows.
 
 `benches/loop.py --whole` runs the whole loop on transistors in one run, in place of the two
 runs; with it, `--ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and
@@ -1356,60 +1528,138 @@ cycles_response.csv.
 
 ### Pump bench (`benches/pump.py`, bench pump)
 
-The pump bench closes the loop on the transistor PFD, pump, filter, bias and arbiter around a
-behavioural oscillator and divider counter, and lets the logic trim the pump as it does in the
-chip. It signs off the rows ref_spur and static_phase_error, ten mismatch samples at each of tt,
-ss and ff.
+The pump bench signs off the rows ref_spur and static_phase_error, ten mismatch samples at each
+of tt, ss and ff, inside CI. The PFD, pump, filter, bias and arbiter are transistors with the
+sample's mismatch. ref comes through the loop's reference driver and fb through the divider's
+transistor output stage, so the phase error is read where the PFD and the arbiter see it. The
+ring and the divider's counter are one bench element, fitted to the loop bench's lock point at
+the corner. A search by the logic on transistors takes about 27 minutes a sample, so the bench
+runs the logic's search on the loop model fitted to the sample, and measures on transistors
+before and after it.
 
-1. The ring is measured at this corner and sample with its buffers and divider, at two control
-   voltages 40 mV apart, which give the lock point (650 MHz, N = 13) and Kvco. A lock point
-   outside 0.40 to 0.85 V fails the run.
-2. The logic is compiled and strapped for a start in acquire with trim enabled.
-3. A half-cycle run measures the delay of the divider's output stage against the reference
-   driver, and the bench oscillator's start phase is set so that the first fb edge meets the
-   first ref edge at the PFD.
-4. The loop runs in stretches of 4 reference cycles, and at each stop the trim code is read from
-   the pump's t pins. The run ends 28 cycles after the code has reversed twice, on trim fail, or
-   at the bound of 16 decisions.
-5. The code may move only one step at a time and must reverse twice. The window is the last 16
-   cycles at one code, at least 8 cycles after the second reversal. The static phase error is
-   the mean of t(fb) - t(ref) over the window. The spur comes from the vctl ripple at 50 MHz over
-   the same cycles (cosine and sine fitted with an offset and a slope), by narrow-band FM,
-   spur = 20·log10(abs(Kvco)·Vp/(2·fref)).
+Each sample makes these runs, all from one deck that differs only in values, so every run sees
+the same mismatch:
 
-| part | in the bench |
-|---|---|
-| PFD (with pherr), pump, filter, bias, arbiter | the cells, with mismatch at the sample's seed |
-| logic | pll_ctrl in Icarus through d_cosim; trim and N through kit buffers |
-| reference | the loop's driver (two transistor inverters) fed through 50 ohm with 100 ps edges |
-| ring | bench element `pump_bench_vco`: a phase integrator, f = f0 + Kvco·(vctl - v0), fitted in step 1 |
-| ring's load on vctl | the ring's four triode loads, drains on a bench source |
-| divider counter | part of the bench element, driving the slave node of the divider's J1 flop |
-| divider output | J1's slave inverter and the two output inverters, copied from the div cell |
+| run | what it does | reference cycles |
+|---|---|---|
+| pump_op | operating point of the deck, whose bias-block voltages seed each run's `.nodeset` | — |
+| pump_low | trim tied at 8, started at the trim bench's zero-charge phase of code 8 | 16 |
+| pump_high | trim tied at 24, started where the trim bench's curve through pump_low's phase puts code 24 | 14 |
+| search | the loop model with the logic (rtl/) in Icarus: straps enable, start, start_in_acquire and trim_en, trim 16, vctl at the lock point and the fitted model's phase at code 16, 10 us | — |
+| pump_chosen | trim tied at the search's code, started at the fitted model's phase there | 12 |
 
-Runs: `signoff sim sweeps/pll.toml pump --corner tt --samples 0` (no mismatch) and `signoff sim
--j 2 sweeps/pll.toml pump --corner tt --samples 2` (and ss, ff), schematic with the bench
-oscillator, after the phase flag's one-shot (failure note P-10) and the co-simulation's preset
-hold (LB-7):
+Every transistor run starts with vctl and C1 at the lock point and the bench oscillator's phase
+set so that the first fb edge lands at the planned phase. pump_low's first cycle gives the fb path
+less the ref path (about 110 ps at tt), which places the later runs. The search's parameter file
+is written by the model bench's generator (`model.write_model_files`), from the pump and filter
+measured by the model bench's own decks at this corner without mismatch (failure note PB-17),
+the PFD's gain and reset pulse
+from the up and dn widths of pump_low and pump_high, the arbiter's flip point of the corner, and
+the bench oscillator's line as every band. The model's trim step and source mismatch are then
+fitted so that its static phase error at codes 8 and 24 equals the transistor runs'. The fitted
+step is about 3.5 % a code where the pump's current step is 1.56 %, because the pump's charge a
+pulse exceeds its current times the pulse width (failure note PB-7).
 
-| run | trim code | trim steps | phase_error_signed_ps | spur_dbc | runtime_s |
-|---|---|---|---|---|---|
-| tt, no mismatch | 16 -> 18 | 6 | +6.32 | -94.69 | 552 |
-| tt, sample 1 | 16 -> 27 | 13 | +11.07 | -102.27 | 986 |
-| tt, sample 2 | 16 -> 12 | 6 | +4.21 | -89.66 | 586 |
-| ss, sample 1 | 16 -> 30 | 16 | +13.92 | -99.28 | 1122 |
-| ss, sample 2 | 16 -> 11 | 9 | +10.65 | -91.21 | 745 |
-| ff, sample 1 | 16 -> 22, then the logic ended its trim on a tied vote; the bench waits for two reversals, so the run failed at its 16 decisions (+5.37 ps over the last 16 cycles at 22) | 6 | — | — | — |
-| ff, sample 2 | 16 -> 13 | 5 | +3.76 | -91.94 | 627 |
+#### Measurements
 
-Every run but ff sample 1 settled with the logic's lock high through the window. An earlier run
-of ff sample 1, with a bound of 12 decisions and so a shorter plan, walked 16 -> 23 -> 21 and
-ended at 22 (+6.44 ps, -95.20 dBc): near the null the arbiter's votes are marginal, and the
-runs' different time steps tipped them (failure note PB-11). The static phase error after
-trim is at most 13.9 ps and the spur at most -89.7 dBc, far inside the rows' 100 ps and -35 dBc.
-The nulls spread from code 11 to 30, so ss sample 1 ended one code from the top stop (pending
-pump-trim-range). Samples 3 to 10 were not run. A sample takes 9 to 19 minutes, so the bench runs
-from sweeps/pll.toml (`make pump CORNER=tt`) and not in CI, and its rows stay on the pending list. `--planted-mismatch 0.1` adds a bench current
+| figure | run | meaning |
+|---|---|---|
+| phase error of a cycle | every run | t(fb) - t(ref) at the PFD's pins, positive when fb lags |
+| charge of a cycle | every run | the pump's charge into vctl (ammeter Vam) from 5 ns before one reference edge to 5 ns before the next |
+| mean, charge residual | every run | mean phase error over the last 8 cycles; mean charge over them divided by -N·Iu, as phase |
+| zero-charge phase | every run | mean less the charge residual: the phase at which the pump's charge would balance |
+| phase_t08_ps, phase_t24_ps, residual_t08_ps, residual_t24_ps | pump_low, pump_high | zero-charge phases and residuals at the two codes |
+| fb_path_ps | pump_low | fb path less ref path, from the first cycle |
+| pfd_kpd, pfd_reset_ps | pump_low, pump_high | slope of up less dn width against phase, and the lagging side's width |
+| arb_flip_ps | the corner's arbiter run | phase at which the arbiter's decision changes (early below it) |
+| phase_step_ps | pump_low, pump_high | mean phase change a code between 8 and 24 |
+| null_code_est | fit | code at which the fitted model's static phase meets arb_flip_ps |
+| phase_t16_ps, phase_t16_vs_loop_ps | fit | the fitted model's static phase at code 16, and that less the loop bench's settled phase |
+| model_src_mismatch_pct, model_trim_step_pct | fit | the loop model's fitted pump |
+| trim_code, trim_done, trim_fail, trim_cycles, trim_stop_margin | search | the logic's result as the model prints it, and the codes to the nearer end stop |
+| phase_error_signed_ps, phase_zero_charge_ps, phase_residual_ps, phase_settled | pump_chosen | mean phase, zero-charge phase, residual, and 1 when the residual is within 5 ps |
+| phase_error_ps | pump_chosen | the larger magnitude of mean and zero-charge phase (row static_phase_error) |
+| arb_early_votes | pump_chosen | arbiter decisions "fb early" over the 8 cycles |
+| ripple_uv, spur_dbc | pump_chosen | vctl's component at 50 MHz over the 8 cycles, and the spur 20·log10(abs(Kvco)·Vp/(2·fref)) (row ref_spur) |
+
+The bench prints each group of figures under the name of the run that made it. A sample fails
+(non-zero exit) when a run's operating point needs ngspice's transient fallback (which drops the
+`.ic`), when pump_low or pump_high ends with a residual above 15 ps, when pump_chosen's residual
+is above 5 ps, or when the search ends with neither trim_done nor trim_fail. A search that ends in
+trim fail is reported as such, and its figures at the stop code are still printed and judged. A
+model that does not print trim_code, trim_done, trim_fail and trim_cycles is read from the trim
+column of its per-cycle file, and the sample then fails for want of a decision.
+
+The decks tighten reltol to 1e-4 once the operating point is found: at 1e-3 the settled phase
+moved by up to 10 ps with the largest time step (failure note PB-12). Breakpoints 0.25 ns before
+and 0.5 ns after every reference edge keep the step control from striding over the PFD's reset.
+
+| bench element or constant | value | source |
+|---|---|---|
+| ring and divider counter (`pump_bench_vco`) | 650 MHz at 0.516 / 0.509 / 0.556 V, Kvco -385 / -378 / -366 MHz/V (tt / ss / ff) | the loop bench's held oscillator runs on the extracted ring core, .ci/run on a clean clone of commit 4a3ed84 |
+| ring's load on vctl | the ring core's vctl-gated devices, drains on a bench source, and its wire capacitance on vctl to ground | the extracted ring core |
+| start phases of pump_low and pump_high | -55.8 and +63.7 ps (tt), -82.9 and +86.7 (ss), -35.0 and +50.3 (ff) | the trim bench's zero-charge phases at codes 8 and 24 |
+| arbiter flip point | +3.49 / +6.47 / +3.74 ps (tt / ss / ff), 3 ps resolution | the arbiter run without mismatch, `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` (and ss, ff) |
+| loop bench's settled phase at trim 16 | -12.6 / -17.4 / -5.4 ps | settling run of the loop bench, .ci/run on a clean clone of commit 4a3ed84 |
+
+The arbiter run (`PUMP_ARBITER=1`) holds the bench oscillator's gain at 0 and delays the
+reference of sixteen cycles in 3 ps steps around the expected flip point. Each sample takes its
+corner's flip point, and its own arbiter's offset is not measured; the arbiter's votes in
+pump_chosen show how far that holds. An earlier set of arbiter runs with 7 ps steps gave +6.59 /
++6.75 / +5.62 ps.
+
+#### Results
+
+Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (ten samples, run tt10b) and `signoff
+sim signoff/pll.toml pump --corner ss,ff --samples 2 -j 2` (run ssffb), schematic with the bench
+oscillator and the model's search, with the arbiter flip points of 3 ps resolution and six to
+eight runs sharing the machine. phase_error_ps is the row's figure, and "early" counts the
+transistor arbiter's "fb early" votes over pump_chosen's 8 cycles:
+
+| corner, sample | phase at 8, 24 (ps) | null est. | code 16 -> | mean phase (ps) | zero-charge (ps) | phase_error_ps | spur_dbc | early | runtime_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | -66.4, +90.3 | 14.16 | 13, done | -11.73 | -14.43 | 14.43 | -88.72 | 8 | 96 |
+| tt, 2 | -59.2, +67.4 | 14.97 | 14, done | -4.09 | -3.96 | 4.09 | -93.03 | 8 | 105 |
+| tt, 3 | -93.9, +41.6 | 18.30 | 18, done | -4.85 | -8.03 | 8.03 | -90.01 | 8 | 110 |
+| tt, 4 | -90.5, +47.9 | 17.59 | 17, done | -5.64 | -7.83 | 7.83 | -93.81 | 8 | 115 |
+| tt, 5 | -51.8, +93.0 | 13.39 | 13, done | -0.81 | -0.69 | 0.81 | -91.21 | 8 | 112 |
+| tt, 6 | -87.7, +51.4 | 17.23 | 17, done | -1.98 | -4.70 | 4.70 | -89.48 | 8 | 101 |
+| tt, 7 | -71.0, +58.1 | 16.13 | 16, done | -1.66 | -2.26 | 2.26 | -88.14 | 6 | 141 |
+| tt, 8 | -108.1, +43.7 | 18.53 | 18, done | -3.14 | -4.59 | 4.59 | -91.97 | 8 | 137 |
+| tt, 9 | -17.7, +108.2 | 10.54 | 10, done | -3.60 | -3.30 | 3.60 | -89.80 | 8 | 106 |
+| tt, 10 | -90.6, +51.0 | 17.37 | 17, done | -4.71 | -6.45 | 6.45 | -92.99 | 8 | 105 |
+| ss, 1 | -68.3, +124.2 | 13.55 | 13, done | -7.22 | -8.47 | 8.47 | -88.84 | 8 | 130 |
+| ss, 2 | -64.8, +96.8 | 14.37 | 14, done | -0.62 | -2.11 | 2.11 | -93.34 | 8 | 115 |
+| ff, 1 | -48.8, +65.8 | 14.36 | 14, done | -2.98 | -4.09 | 4.09 | -91.41 | 8 | 150 |
+| ff, 2 | -42.5, +47.9 | 15.27 | 15, done | +3.06 | +3.37 | 3.37 | -94.94 | 8 | 150 |
+
+Every search ended with trim done in 209 cycles, at the lower of the two codes around its null
+(design review R4-10). The static phase error after trim is at most 14.4 ps and the spur at most
+-88.1 dBc, far inside the rows' 100 ps and -35 dBc; sign-off judged both rows met over the ten tt
+samples. The nulls lie between codes 10.5 and 18.5, so every sample's code is at least 10 codes
+from either end stop. At tt sample 7 the arbiter voted 6 of 8, so its own flip point lies near
+its settled phase of about -2 ps and not at the corner's +3.5 ps. Samples 3 to 10 at ss and ff were not run. A sample took
+96 to 150 s, over the 90 s aimed at; the three transistor runs take about 90 s of it, the model
+bench's block measurements 12 to 21 s and the search 3 to 5 s.
+
+Without mismatch (`signoff sim signoff/pll.toml pump --corner tt --samples 0`, run tt0, with the
+earlier flip point of +6.59 ps) the search kept code 16, and pump_chosen settled there at
++2.13 ps (zero-charge +0.90 ps), -91.71 dBc, in 107 s. The loop bench's settling run ended at
+-12.6 ps at trim 16 (.ci/run on a clean clone of commit 4a3ed84), 14.7 ps below. That figure is
+the phase error of the loop's last cycle, about 45 cycles after its 0.5 ns step and at reltol
+1e-3 (failure note PB-12), not a settled static phase, so the two are not expected to agree
+closely; every sample prints its fitted phase at code 16 (phase_t16_ps) beside the loop's
+(loop_phase_t16_ps) and their difference.
+
+The whole search on transistors stays as bench pump_search in sweeps/pll.toml (`make pump
+CORNER=tt`, two samples), with the loop bench's lock points as its oscillator's first guesses,
+the logic's cal done or trim fail as the end of its search, and reltol 1e-4 from its first stop.
+Its decks hold other instances (the logic's kit buffers), so its sample k draws another mismatch
+than this bench's sample k, and the two forms can be compared only by the spread of their codes.
+At tt sample 1 of its draw the logic tried 16, 8, 12, 14 and 15 and ended at 15 with cal done,
++5.13 ps and -91.03 dBc, in 1591 s (`signoff sim sweeps/pll.toml pump_search --corner tt
+--samples 2`); its phase errors at the tried codes (+17.3, -76.1, -20.3, -2.1 and +5.1 ps) place
+its null near 14.7, inside the CI form's spread of 10.5 to 18.5. With `--search`, `--planted-mismatch 0.1` adds a bench current
 source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.
 
 ### Logic bench (`benches/logic.py`, bench logic)

@@ -67,8 +67,8 @@ the arbiter's decision early.
 | 0 | CTRL | [0] enable [1] start [2] start_in_acquire [3] trim_en [4] band_ovr [5] trim_ovr | read/write | reset value cfg_mode, overrides 0 |
 | 1 | NDIV | [4:0] N | read/write | 10 to 16; another value sets the error bit and changes nothing; a new N restarts at band search |
 | 2 | BAND | [3:0] | write preset, read code | with band_ovr the band follows the preset, with no search |
-| 3 | TRIM | [4:0] | write preset, read code | every start begins the trim at the preset; with trim_ovr the trim follows the preset |
-| 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear |
+| 3 | TRIM | [4:0] | write preset, read code | the code until the trim starts, and always with trim_ovr; the search itself starts at 16 |
+| 4 | STATUS | [0] lock [1] loss of lock [2] reference lost [3] cal done [4] band fail [5] trim fail [6] busy [7] register error | read, write 1 to clear [1] [2] [7] | an event in the same cycle wins over the clear; cal done and trim fail clear when lock falls |
 | 5 | COUNT | [7:0] | read | divider count of the last search or lock window |
 | 6 | ICPSCALE | [3:0] | read/write | pump-current scale, the process step: shorts segments of the bias block's Rp; reset 0; load it from the production test before start |
 | 7 to 15 | reserved | | | a write sets the error bit and changes nothing |
@@ -78,6 +78,16 @@ start in CTRL, and polling STATUS until lock is set. At the production test (27 
 the code once: lock at every N from 10 to 16 without the trim, add up the seven BAND readings, and
 write 0 for a sum of 0 to 25, 2 for 26 to 35 and 6 for 36 to 105 (`pll_process_step` in `sw/`). The logic then searches the band, locks, and trims the pump. The C driver in
 `sw/` does this against the loop model (see "C bring-up" in the block guide).
+
+With trim_en set, the trim starts once lock is set and finds the pump's source trim by
+successive approximation, one bit a vote from the most significant. Each vote is the
+arbiter's majority over 16 reference cycles, after the loop has settled for 16 to 48 cycles
+at the trial code. The search ends after five votes with cal done and the code up to about
+one below the null, or earlier with cal done on a tied vote, which lies at the null. trim fail
+is set when the null lies beyond an end stop, and the code then stays at 0 or 31. In the loop
+model the trim takes 289 reference cycles from lock (5.8 us) and 209 after a start in acquire,
+and up to 321 when it fails at code 0 (logic bench, `signoff sim signoff/pll.toml logic`). Poll
+STATUS until cal done or trim fail is set. Lock stays set throughout.
 
 ## Characteristics
 

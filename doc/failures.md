@@ -166,6 +166,23 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   longer OTA devices and a 10 % wider input (+2.7 ps at trim 16). Run: `trim` at tt.
 - **C-6** (bench) Symptom: 4.5 min a transient at a 5 ps step. Fix: 50 ps maximum step with
   reltol 1e-4, five cycles, vctl started at vmid. Run: `trim` at tt (104 s).
+- **C-7** Symptom: at ss, 125 C, N = 16 locked at vctl 0.350 V with the low clamp's onset at
+  0.348 V, and the onset scattered 13 to 14 mV (1 sigma) over 20 mismatch samples. Cause:
+  vloref sat only 6 mV under the slowest lock point, and the clamp's tail and threshold sources
+  ran in weak inversion from the shared aux diode beside a small lvt pair and mirror. Fix: RB
+  71 -> 61 um and RM 170 -> 180 um (vloref 50 mV lower, vhiref unchanged), an own long diode
+  for tail and threshold, a 64 um² pair, a standard-Vt mirror with a dummy on the reference
+  side, each group common-centroid (2.6 to 2.8 mV). Run: `signoff sim signoff/pll.toml model
+  --corner ss` (onset 0.301 V, clamp_margin_mv 48.8), scratch DC sweeps with mismatch.
+- **C-8** Symptom: the first larger clamps rang after a 24 uA sink switched on (vctl swinging
+  0.18 to 0.42 V over 150 ns at tt). Cause: 4 um long mirror gates (about 0.5 pF on la) put
+  that node's pole under the clamp loop's crossover, and a doubled output mirror raised the
+  crossover. Fix: the mirror at L = 2, and the output mirror x18 with the pair at twice the
+  current, so the gain stays as before. Run: scratch transient of the bias, pump and filter.
+- **C-9** (kit) Symptom: "Fatal: Vsat at current temperature ... is not positive" for fingered
+  devices of 1 and 2 um fingers at L = 4 (nfet_01v8_lvt w=4 nf=2, pfet_01v8 w=4 nf=4 and
+  w=4 nf=2), at 27 and 125 C. Cause: those finger sizes fall outside the bins the kit picks for
+  them. Fix: 4 um PMOS fingers at L = 4 and 4 um NMOS fingers at L = 2. Run: scratch DC sweeps.
 
 ## Output buffer (schematic; scratch runs and `signoff sim signoff/pll.toml buffer --corner tt|ss|ff`)
 
@@ -313,6 +330,51 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   decks then converged by gmin stepping. Run: `.ci/run` on a clean clone (bench buffer, ff
   samples 2, 8, 9), then the three samples rerun outside sign-off (the bench script with those samples' header and netlist) with the fix.
 
+## Oscillator and divider benches in CI time (R4-2, R4-11, R4-12)
+
+- **O-6** Symptom: the oscillator bench's staircases read their first levels inside the ring's
+  start. Band 0 held at 0.30 V (ss, 125 C) ran 5e-4 fast 5 ns after the start, 1e-4 at 45 ns and
+  2e-5 at 100 ns; band 1 at -40 C 1.7e-4 at 15 ns and 1e-4 at 40 ns; the ring's schematic 1.3e-3
+  at the start. LB-16's 0.2 % came from the loop bench and did not show here. Switching band 5 to
+  band 0 within a run made the ring 0.75 % fast at first, still 0.27 % after 60 ns. Steps of
+  vctl settle faster but not within the bench's 1.5 ns: in the period after it a 0.1 V step read
+  5e-4 off and bit 0 switched on 1.4e-3, and from 4 ns on both were within 1e-4. Cause: the
+  plates of the switched-off band capacitors follow the outputs' DC level through their
+  keepers, which takes tens of ns, and a plate switched off starts from vss. Fix: each run
+  holds its first read level 40 ns, two bands a run with only bit 0 switched on, band 0's sweep
+  leading its run as the start, and a read level settles 4 ns before its window. At ss, 125 C
+  the figures moved by more than their last digit: f_b00_lo_mhz 820.56 -> 819.79, overlap_pct
+  19.81 -> 19.72, s_lock_max_per_v -0.5722 -> -0.5711, the s_bNN figures by up to 1.9 %
+  (s_b09_lo_per_v -0.3685 -> -0.3755), f_ratio_min 0.6792 -> 0.6795, and div_load_df_pct 0.092
+  -> 0.123, because the divider's own runs have no start and read up to 0.05 % high against a
+  table that now reads settled. Runs: scratch copies
+  of the bench's band deck at ss, 125 C and -40 C (500 ns in band 0, a band switch 0 -> 5 -> 0,
+  vctl steps), then `signoff sim -j 1 signoff/pll.toml osc --corner ss --at temp=125` before
+  (441 s, 37 runs) and after (297 s, 20 runs), on a machine loaded to 6 to 8 of its 8 cores.
+- **O-7** Symptom: range_high read 40 mV above the low clamp's onset (R4-11) gave 783.93 MHz at
+  ss, 125 C with the clamp as it stood (onset 0.3479 V, read at 0.3879 V), a miss. After the
+  clamp's reference moved (onset 0.3014 V, failure note C-7) it gave 803.72 MHz at 0.3414 V.
+  Cause: the old credit point, vctl = 0.30 V, lay inside the clamp, where the pump cannot hold
+  the loop. Fix: none in the bench; the credit point stays at the onset plus 40 mV. Runs:
+  `signoff sim -j 1 signoff/pll.toml osc --corner ss --at temp=125` on the clamp before and
+  after C-7.
+- **D-10** Symptom: the divider bench took 870 to 967 s a corner in the clean-clone CI of commit
+  4a3ed84, and the reworked bench's ring-driven clamp case alone took over 6 minutes at tt (23.7
+  thousand time points) and then ran again, because the ring at the clamp ran at 1168 MHz
+  against the 1500 MHz its plan assumed. Cause: the ring, its buffers and the pump cost about
+  half of each time step (11.8 ms against 6.1 ms a point with the divider counting, 40 ns slices
+  of the bench's deck at ss on the loaded machine), and each case gave every N 6.5 periods and a
+  wait of up to 20 ns for the reference. Fix: a 29 ns probe records the ring at the clamp, and
+  one transient replays its waveform (seven harmonics of o1p and o1n) at 1.00 and 1.10 times its
+  clock; the register's clock falls at planned times, and each N holds the period under way and
+  2.5 of its own. Runs: scratch slices, `signoff sim -j 1 signoff/pll.toml div --corner tt`
+  (ring-driven, stopped) and then with `DIV_CASE_125=1` (577 s with all three cases, 0 errors).
+- **D-11** (bench) Symptom: clk_cap_ff summed only the positive current into the clk pin over
+  the whole run and read high at slow clocks (pending item div-clk-cap-figure). Fix: the charge
+  that flows in from the middle of each low phase to the middle of the next high phase, over
+  vdd, averaged over the rising edges; 16.40 fF at tt with the divider's estimated wire loads.
+  Run: `DIV_CASE_125=1 signoff sim -j 1 signoff/pll.toml div --corner tt`.
+
 ## Logic (RTL; Icarus 13, Verilator 5.046 lint, and the logic bench on the model)
 
 - **L-1** Symptom: in the logic bench case trim_minus10 (source -10 %, null at code 22.5) the
@@ -327,6 +389,7 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   before the first decision, or 48, trim_minus10 failed again (one step without a fall), and
   64 with 16 passed every case (`python3 benches/logic.py` on scratch copies with those
   values), then in `.ci/run` (failures = 0).
+  The successive-approximation trim keeps this wait as TRIM_TAIL, now 80 cycles (L-6).
 - **L-2** Symptom: the co-simulation deck stopped at parse time with "Undefined parameter
   [tmp]" and "Cannot compute substitute". Cause: ngspice parses an `=` inside a quoted sim_args
   string of a .model line as an expression, and the plusarg `+writes=PATH` carried one. Fix:
@@ -347,6 +410,23 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   start_in_acquire strapped, div_rstb = 1 from the strap load under reset. Run: found by
   reading rtl/pll_ctrl.sv; the loop bench at tt with a copy of rtl/ so changed then found fb's
   first edge at 11.7 ns.
+- **L-6** Symptom: with the successive-approximation trim at 16 cycles of settling before every
+  vote, the logic bench case trim_minus20 (null at 28.90) ended at 27, 1.9 codes off, and so
+  did trim_acquire_minus20. A sweep of the source mismatch from -22.4 % to +22.4 % left 6 of 29
+  nulls more than one code off (worst 25.29 -> 23). Cause: the phase error overshoots each trim
+  step by about a seventh of the step and decays over some 30 cycles (the filter's R·C1), so a
+  vote after a large step up reads the overshoot and clears a bit whose null lies within about
+  two codes above the trial (+0.43 ps read at code 24 where about -5 ps is static). The first
+  vote, 65 cycles after lock, read the acquisition's tail as well (17.03 -> 15). Uniform settling
+  of 48 cycles left one null more than a code off, at 369 cycles a trim. Fix: the settling grows
+  by 8 cycles for each doubling of the step into the trial (40, 32, 24, 16 after steps of 8, 4,
+  2, 1), and the trim waits 80 cycles after an acquisition (none after a start in acquire).
+  The sweep then left 2 of 29 nulls more than one code off, each just above a trial reached by a
+  large step up (24.26 -> 23 and 28.39 -> 27), and every case of the logic bench passed at 289
+  cycles from lock and 209 after a start in acquire, against the 180 aimed at. 12 cycles a
+  doubling still left 24.26 -> 23. Runs: `python3 benches/logic.py` with the trim cases, and
+  the mismatch sweep on scratch copies with each settling; then `signoff sim signoff/pll.toml
+  logic` (failures = 0).
 
 ## Logic flow (`flow/`, `benches/flow.py`)
 
@@ -558,6 +638,55 @@ benches/ring_noise.py must name it, or the points run fails.
   (`step_mean`, with tests), which cancels a step-to-step flip and keeps a real settling. With
   it the same runs read 0.27 to 0.52 us. Run: the bench's bias deck at tt, ss and ff, -40, 27 and
   125 C.
+- **MB-12** (bench time, open) Symptom: in the clean-clone CI run of commit 4a3ed84 the model bench
+  took 369 to 441 s a corner, model_temp 254 to 307 s a point and pstep 120 to 159 s a corner,
+  over the shares that the 30-minute, 200-core-minute CI allows. Cause: at tt the bench spent
+  273 s on the band table (16 ramps of 48 periods each way, and band 0 run at least twice because
+  its first plan of 2.3 GHz lay 1.8x above its top), 140 s on the ring noise (kicks 79 s,
+  waveform 43 s, pump noise 12 s, operating points 6 s), 56 s on the loop model, 37 s on the PFD transient
+  (14 cycles of 10 ns at a 25 ps step), 28 s on the held points and 17 s on the pump, 553 s in
+  all on the loaded machine (commit a0bc841, every stage timed by the bench). pstep planned every
+  held band for 1.2 GHz. Fix: the ramp runs 36 periods each way, and the first band is planned
+  from a 6 ns run at vctl = 0; the PFD takes 5 ns a skew (kpd, t_rst, balance and arbiter offset
+  within 0.03 ps and 0.001 of the 10 ns run); the ring noise starts its kicks and its waveform's
+  settled cycles after 8 cycles instead of 16 (the check that the last 8 periods agree within
+  0.1 % and the check of the light ring's period against the loaded one still stand); pstep plans
+  each held band just above the nearest faster band measured, or 1.15 a band above the nearest
+  slower one, and runs a band again at 1.2 GHz if it outruns that plan. Figures that moved: the
+  shorter ramp moves Kvco at the lock points by up to 0.6 % (N = 10: -293.2 to -291.4 MHz/V),
+  about the 0.5 % that the ramp's plan alone gives at 48 periods, and the lock points by up to
+  1 mV, so bw_min moves from 1.592 to 1.582 MHz at tt. At ff, 125 C the row bandwidth_min_temp
+  read 1.2152 MHz with 36 periods and 1.1986 MHz (a miss) with 48, both on the same working tree;
+  the ring held with the real divider at N = 10's lock point and 50 mV either side gave Kvco
+  -147.7 MHz/V, against -147.4 from the 36-period table and -145.2 from the 48-period one, so the
+  shorter ramp is the nearer there, and that row's margin (1.3 %) is of the size of the table's
+  own error; the ring noise reads the ring 8 cycles earlier in its start, so jitter_ps moves
+  from 3.361 to 3.364 ps (the worst kick-fit residual from 10 to 30 fs; a scratch run at the
+  same lock point gave 3.366 ps); pstep's held frequencies move by up to 0.03 % with their
+  step, its sum and code do not. The simulated work fell by 22 % a band ramp, 40 % in the PFD,
+  32 % in the noise waveform and 5 % in the kicks (Newton iterations of both versions' decks).
+  After the fix the model bench took 427 / 402 / 563 s (tt / ss / ff; 553 s at tt before),
+  model_temp 248 s (ff, 125 C) and 239 s (tt, -40 C), and pstep 148 s at tt (215 s before) and 185 s at ss, all
+  on the loaded machine, so the targets of 300 s, 150 s and 90 s for a bench alone are not
+  shown, and model_temp, whose 16 band ramps took 162 to 182 s of those runs, likely misses its
+  own.
+  A split of the clamp sweep into a 20 mV sweep and a 5 mV one over the span found gave the same
+  figures but no fewer Newton iterations (23121 against 23254), so it was not kept. Runs:
+  `signoff sim signoff/pll.toml model --corner tt` and `pstep --corner tt` on a copy of commit
+  a0bc841 (before) and on the working tree (after), and the bench's decks run back to back;
+  `signoff sim -j 1 signoff/pll.toml model_temp --corner ff --at temp=125` with 36 and with 48
+  periods, and three scratch held runs of band 7 at 0.578, 0.628 and 0.678 V there. Every run
+  was on a machine loaded to 6 to 8 of its 8 cores.
+- **MB-13** (model) Symptom: at ss, N = 16 locked at vctl 0.350 V with the low clamp's onset at
+  0.348 V (review R4-11), yet the loop model saw no clamp current there. Cause: the model held
+  vctl at a hard level vlo (the clamp at Icp of N = 16) and took no current above it, while the
+  clamp's measured curve gives about 0.5 uA a mV below its onset and some 0.1 uA a few mV above
+  it, and 75 nA at N = 10 is already 100 ps of static phase error. Fix: the model bench passes
+  each clamp's curve (five points from its DC sweep) in the parameter file, the filter adds that
+  current, linear between the points, to its exact segments, and the bench prints each lock
+  point's distance to both onsets, with the row clamp_margin at 40 mV. Run: `signoff sim
+  signoff/pll.toml model --corner tt` (and ss, ff); the model's known answers are in
+  tests/test_loop_model.py (a clamp leak of 148.8 nA gives 138.7 ps of static phase error).
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
@@ -719,8 +848,8 @@ benches/ring_noise.py must name it, or the points run fails.
   reference driver's delay and the ring's slow start (LB-15, LB-16), not a current into vctl.
   With those mended, in the two-run form, the model agrees with the settling run within 5 to
   7 % and with the ten transistor cycles within 16 to 18 % at tt, ss and ff (`signoff sim
-  signoff/pll.toml loop`, commit 8352936); the transistor ring, buffers and divider still take
-  back less of the step than the model, for a cause not yet found.
+  signoff/pll.toml loop`, commit 8352936); the transistor ring, buffers and divider still took
+  back less of the step than the model, in part because the ring ran off its lock point (LB-19).
 - **LB-12** (open, run time) Symptom: the clean-clone `.ci/run` of 2026-12-22 on the extracted core (see LB-11) failed after
   9268 s (507 core-minutes): osc reached its 20-minute limit at 5 of its 6 points, div its
   40-minute limit at every corner and model its 20-minute limit at ff, so their rows had no
@@ -748,8 +877,13 @@ benches/ring_noise.py must name it, or the points run fails.
   (30.8 ps) restart at each reference breakpoint, so fb's edges sat on a grid locked to the
   reference. Fix: the divider stand-in takes its edges from the ring stand-in's integrated
   phase (a global node `beh_phase`), with no digital event in the path; fb's period then
-  follows the ring to under 1 ps. Runs: the settling run's deck rerun with the ring's and
-  fb's nodes saved (scratch), then `signoff sim signoff/pll.toml loop --corner tt`.
+  follows the ring to under 1 ps. Runs: the first settling run was a design run of the loop
+  bench at tt in the two-run form, made during the work on commit 8352936 with the XSPICE
+  counter as the divider stand-in. Neither its run folder
+  nor the scratch rerun of its settling deck with the ring's and fb's nodes saved was kept, and
+  no committed bench run shows the symptom, because the counter stand-in was never committed.
+  The committed bench run that shows the fix is the same bench at tt on commit 8352936 (the
+  figures in the loop bench section of Blocks, ports and polarity).
 - **LB-15** Symptom: the ten-cycle run's phase error started at -117 ps (tt), though the
   reference's schedule starts on fb's first edge. Cause: the schedule put the reference
   source's edge on fb's edge, and the two kit inverters that drive ref delay it by 117 ps; the
@@ -768,7 +902,8 @@ benches/ring_noise.py must name it, or the points run fails.
   run began 6 to 15 ns after it. A vctl step of -5 mV at 150 ns moved the frequency by the
   static gain within 2 ns, so the ring's tuning has no lag: only its start is slow. Fix: the
   loop bench measures lock points from 100 ns after the start, and each run holds the logic in
-  reset and the divider with it for 100 ns. Runs: a scratch oscillator deck of the extracted
+  reset and the divider with it for 100 ns (since LB-19, only the first held run starts from a
+  kick, and the later runs start from its saved state). Runs: a scratch oscillator deck of the extracted
   core at ss with the vctl step, then `signoff sim signoff/pll.toml loop --corner tt` and ss.
   The osc bench's staircase runs start the same way, so their levels within about 80 ns of
   the start may read up to 0.2 % high; the osc bench is not changed yet (pending item
@@ -791,6 +926,69 @@ benches/ring_noise.py must name it, or the points run fails.
   1.09 ns after the release and was taken, and the run was right. Fix: the reference's first
   edge goes on fb's first edge after the release, however early. Run: `signoff sim
   signoff/pll.toml loop --corner tt`, before and after.
+
+- **LB-19** Symptom: the ten-cycle run took back less of the step than the model (LB-11, LB-16),
+  and fb drifted by a few ps a cycle before the step, though the run started at the lock point.
+  Cause: the ring in the loop runs did not run at the lock point's frequency. Trapezoidal
+  integration reads a ring the slower, the fewer steps it takes a cycle. The lock point was read
+  at 73 steps a cycle and the loop runs take 50: the same held level read 650.274 MHz at 73 steps
+  and 649.811 MHz at 50 (-0.071 %, about 14 ps a reference cycle). The kicked start of each run,
+  whose drift LB-16 found, may have added to it; its share was not separated. Fix: the lock point
+  is read at the loop runs' own time step, at a centre and 20 mV either side within one run, and
+  each run saves the voltage of every node of the ring and both buffers at its end. The
+  ten-cycle run and its pre-runs start the ring and buffers from the state saved at the lock
+  point, so the logic's reset is released at 5 ns in place of 100 ns. With the saved state and
+  the lock point read at 55 steps a cycle, step_error_pct was 10.70 % at tt; at 50 steps it was
+  6.47 %. The figures that moved are in LB-20's second table. Runs: the lock point's second held
+  run at tt, rerun at 50 and 73 steps a cycle (scratch, the levels read from its own output);
+  `signoff sim signoff/pll.toml loop --corner tt` before (the form of commit 8352936), with the
+  lock point at 55 steps, and after; the same at ss and ff after.
+
+- **LB-20** (run time, R4-2; open) Symptom: the loop bench took 1084 / 1132 / 1556 s at ss / tt /
+  ff in the clean-clone CI of commit 4a3ed84, against an aim of 10 minutes a corner. Cause:
+  (1) the settling run always ran to its 1.8 us end. Its stop script began to watch the logic's
+  lock only at cycle 80, stopped at once because the lock was already high, and then asked for
+  13 more cycles, past the end. (2) Each run on transistors spent 100 ns on the ring's start,
+  in the five held oscillator runs and in the three runs of the ten-cycle stage. (3) Each secant
+  point of the lock point, and each side of its gain, was a run of its own. (4) The step at
+  cycle 25 needed the floor at cycle 80 for ff's drift tail (LB-9). Fix: the stop script watches
+  the lock from the reference's first edge and ends 13 cycles after it rises, not before the
+  floor. The step comes at cycle 10 and the floor at cycle 65, the same 55 cycles after the step
+  as before. The lock point takes one run of three levels for each centre, and the transistor
+  runs start from the saved state of LB-19. The pre-runs stop 15 ns after the release and 1.2
+  reference periods after fb's first edge. No check or row was dropped, and the settling run
+  keeps its time step of 1/50 of the lock period: with 60 ps steps its runs took a third less
+  time, but its phase errors moved by up to 3 ps (400 ns of its deck at tt, at 30.8 and 60 ps,
+  scratch). The bench still misses the aim (table below), and the loop bench stays in row
+  ci-time. The settling run must go on until the logic's lock has held for 10 cycles, and the
+  logic raises it after three 16-cycle windows, so that run holds about 49000 time steps at
+  every corner. Note that wall times on the shared machine move by up to 2.5 times for the same
+  deck (60 ns of the ten-cycle deck took 25 s and 62 s, minutes apart), so the steps are the
+  better measure of the work. Runs: `signoff sim signoff/pll.toml loop --corner tt` in the form
+  before (its model run stalled on a model then being edited and was stopped, so its ten-cycle
+  stage was rerun alone with that run's lock point), then `--corner tt`, `--corner ss` and
+  `--corner ff` after, one at a time, beside five other helpers' runs.
+
+| stage at tt | before (form of commit 8352936) | after |
+|---|---|---|
+| block measurements | 365 s | 273 s |
+| lock point | 201 s, five runs, about 28800 steps | 95 s, two runs, about 8300 steps |
+| settling stage | 602 s and a stalled model run, 76474 steps | 479 s, 51354 steps |
+| ten-cycle stage | 365 s, 20321 steps | 385 s, 9343 steps |
+
+| corner | bench time | step_error_pct | cycles_correction_pct | power_mw | settling run's final phase error |
+|---|---|---|---|---|---|
+| tt | 995 s -> 1231 s | 17.5 -> 6.47 % | 69.6 -> 82.8 % | 6.46 -> 6.52 | -12.8 -> -16.6 ps |
+| ss | 1011 s -> 988 s | 17.2 -> 6.65 % | 63.8 -> 85.8 % | 4.75 -> 4.82 | -20.8 -> -22.2 ps |
+| ff | 1328 s -> 1483 s | 16.2 -> 8.44 % | 72.6 -> 82.9 % | 9.02 -> 9.08 | -5.5 -> -11.3 ps |
+
+  The "before" figures are those of commit 8352936 (Loop bench in Blocks, ports and polarity),
+  run two at a time. step_error_pct and cycles_correction_pct moved with LB-19. The settling
+  run's final phase error moved because the run now ends 55 cycles after the step, still in the
+  step's tail (drift 13.1 ps at tt, 6.1 ps at ss, 10.4 ps at ff, limit 20 ps); its settled
+  time and the logic's lock rise moved earlier with the step at cycle 10 and the release at 5 ns.
+  The power moved by under 2 %; the cell edits of that day (wire loads, the pump's clamp) came
+  in beside this change, and no run separates the two.
 
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
@@ -816,7 +1014,7 @@ benches/ring_noise.py must name it, or the points run fails.
   `signoff sim sweeps/pll.toml pump --corner tt --samples 0` (run pump_tt0).
 - **PB-5** Symptom: a 360-cycle run held 1.5 GB and ran over 20 minutes. Cause: every node was
   saved. Fix: `.save` of the bench's vectors only. Run: a scratch run at tt.
-- **PB-6** (open, DR-11) Symptom: one mismatch sample takes about 16 minutes at tt (run t2, 417
+- **PB-6** (DR-11; R4-8) Symptom: one mismatch sample takes about 16 minutes at tt (run t2, 417
   cycles, 956 s, 107828 time points), against the plan's 90 s a run, so the 30 samples of rows
   ref_spur and static_phase_error would take 5 to 8 core-hours. Cause: the deck holds 2449
   equations (the phase flag's kit cells and the logic's kit buffers add about 900) and takes
@@ -828,7 +1026,10 @@ benches/ring_noise.py must name it, or the points run fails.
   190 cycles (7 minutes). Two minutes a sample is out of reach with the logic trimming on
   transistors. Run: t2, `python3 benches/pump.py` with the sign-off environment of tt sample 1.
   The lighter phase flag (P-9, P-10) brought a sample to 9 to 19 minutes with six to eight runs
-  sharing the machine; the samples whose nulls lie far from 16 take the longest.
+  sharing the machine; the samples whose nulls lie far from 16 take the longest. Fix (R4-8): CI runs the
+  short form, three transistor runs at tied codes and the logic's search on the loop model, about
+  96 to 150 s a sample with six to eight runs sharing the machine; the whole search stays outside
+  CI as pump_search. Run: `signoff sim signoff/pll.toml pump --corner tt -j 2` (run tt10b).
 - **PB-7** (bench limitation) Symptom: the planted +10 % source moved the balance by 16 ps and
   the trim's null by 3 codes, not the 35 ps and 6.4 codes that 10 % of the source's charge would
   give. Cause: the plant is a current gated by dn, while the pump's own charge a pulse is larger
@@ -860,7 +1061,7 @@ benches/ring_noise.py must name it, or the points run fails.
   sweeps/pll.toml pump --corner ff --samples 2` (run pumps_ff) (time-out); the same deck
   with the start state ended in seconds.
 
-- **PB-11** (open, bench) Symptom: ff sample 1 failed with "trim not converged within 16
+- **PB-11** (bench) Symptom: ff sample 1 failed with "trim not converged within 16
   decisions: 6 steps, codes 16 -> 22", although the phase error at 22 was +5.37 ps and the
   logic's calibration had ended. Cause: a vote of 8 against 8 ends the logic's trim (a tie lies
   at the null), but the bench takes only two reversals as convergence. The same sample had
@@ -868,7 +1069,67 @@ benches/ring_noise.py must name it, or the points run fails.
   the null the arbiter's votes are marginal, and the runs' different time steps tipped them.
   Fix: none yet; the bench should also take the logic's calibration done as convergence. Runs:
   `signoff sim -j 2 sweeps/pll.toml pump --corner ff --samples 2` (run pumps2_ff), and the
-  earlier the same (run pumps_ff).
+  earlier the same (run pumps_ff). With the successive-approximation trim (L-6) a tied vote
+  still ends the search at once, with cal done and the tied code as the result, and there are
+  no reversals to count: the trim's end is cal done or trim fail (STATUS bits 3 and 5). Fix: the
+  whole search (pump_search) now ends on the logic's cal done or trim fail, and the reversal
+  rule is gone. Run: `signoff sim sweeps/pll.toml pump_search
+  --corner tt --samples 2` (sample 1: 16 -> 15, cal done).
+
+- **PB-12** Symptom: in the CI form's run at the chosen code (tt sample 1), the mean phase over
+  the last 8 cycles read -9.4 ps with a 50 ps largest time step, +1.0 ps with 100 ps and +3.4 ps
+  with 200 ps, and the first cycle moved by 3.6 ps. Cause: reltol 1e-3 lets the fb edge and the
+  pump's charge a cycle drift by several ps. Fix: reltol 1e-4 after the operating point (a
+  control-section `option` at 1 ns), with which 25, 50, 100 and 200 ps agree within 1.3 ps; the
+  CI form runs at 200 ps. The whole search (pump_search) takes the same option from its first
+  stop. Runs: the deck pump_chosen of `signoff sim signoff/pll.toml pump --corner tt --samples 2`
+  (run tt1) rerun by hand with each step and tolerance.
+- **PB-13** Symptom: at ff the arbiter run's fb came 5.1 ns after ref, and at tt two runs of the
+  CI form lost their fb edges. Cause: neither gmin nor source stepping found the operating point
+  (the bias block at ff and -40 C, and at reltol 1e-4 other samples), and ngspice's transient
+  fallback then dropped every `.ic`, the bench oscillator's phase among them. Fix: the operating
+  point at reltol 1e-3, a `.nodeset` of the bias block's nodes from an operating point of the same
+  deck (run pump_op), and a run whose log shows "source stepping failed" now fails. Runs:
+  `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner ff --samples 0` (runs arb_ff) and
+  `signoff sim signoff/pll.toml pump --corner tt --samples 2` (runs tt3, then tt4 with the fix).
+- **PB-14** Symptom: with the trim tied and no logic, vctl stayed at its `.ic` value to nine
+  digits while the PFD pulsed. Cause: the ring's load on vctl was copied from every ring line
+  whose third word is vctl, and the extracted ring core's wire capacitors (Cw15 b0 vctl ...)
+  became capacitors from vctl to a bench source with the value "vdd", which ngspice read as a
+  model it could not find. Fix: vctl-gated devices are copied as before, and the core's
+  capacitors on vctl go to ground with their own values (test in tests/test_pump_bench.py). The
+  whole search had carried the same load since the ring core was extracted. Run: scratch tied
+  runs at tt, seed 1.
+- **PB-15** Symptom: with the trim tied and no logic the loop ran away from its first cycle, the
+  dn flop set through every later cycle. Cause: a 200 ps largest step strode over the PFD's reset
+  after the first edges (with the logic, d_cosim's events had placed the time points). Fix:
+  breakpoints 0.25 ns before and 0.5 ns after every reference edge. Runs: scratch tied runs at tt,
+  seed 1, with 50, 100 and 200 ps steps, with and without the breakpoints.
+- **PB-16** Symptom: run pump_high's start missed its settled phase by 25 to 33 ps at some
+  samples (tt sample 1: aimed at +57.1 ps, settled at +90.3 ps), and pump_chosen's start by up to
+  8 ps. Cause: the phase against the code is steeper at those samples than the trim bench's
+  curve, and the fitted model's curve bends less than the transistors'. Fix: none; the runs'
+  charge residuals stayed within their bounds (-6.4 ps of 15, +2.9 ps of 5). Run: `signoff sim
+  signoff/pll.toml pump --corner tt --samples 2` (run tt4).
+
+- **PB-17** Symptom: tt sample 6 of the CI form failed with "the high clamp never sinks 26.64 uA
+  in the sweep" while writing the loop model's files. Cause: the model bench's pump measurement
+  ran under the sample's mismatch, whose draw in that deck is another pump than the runs' (its
+  instances differ), and that pump's high clamp did not reach the curve's top current within the
+  sweep. Fix: the bench measures the blocks for the model's files without mismatch; the runs'
+  own pump enters through the fit. The model bench's clamp sweep is not changed. Runs: `signoff
+  sim signoff/pll.toml pump --corner tt -j 2` (run tt10), and sample 6 rerun with its sign-off
+  environment (run s6: code 17, 4.7 ps, -89.5 dBc).
+
+- **PB-18** Symptom: at tt sample 10 the search chose code 18, where pump_chosen settled at
+  +4.5 ps (zero-charge +2.1 ps) and the transistor arbiter voted "fb late" in all 8 cycles,
+  although the corner's flip point of +6.59 ps put the null above 18; sample 7 voted 6 of 8 at
+  -1.7 ps. Cause: the arbiter run stepped the reference by 7 ps, so its flip point was good to
+  only ±3.6 ps, and the model's null to about half a code. Fix: 3 ps steps; the flip points are
+  now +3.49 / +6.47 / +3.74 ps (tt / ss / ff). A sample's own arbiter offset is still not
+  measured. Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (run tt10), then
+  `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` and ss, ff (runs
+  arb3_tt, arb3_ss, arb3_ff).
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
