@@ -26,6 +26,7 @@ RAMP_PERIODS = 36           # ramp length in periods at the band's planned top f
 KICK_PERIODS = 16           # kick spacing on the way up, same periods
 PLAN_SLACK = 1.4            # a band's top above 1/1.4 of its plan, or it is run again
 REACH = 0.06                # a sweep's end point stands for the grid points this near, V
+END_POINTS = 2              # running grid points at an end of the grid, cut off by a hole, are taken as dead
 F_GUESS = 2.3e9             # plan of the first band's probe, above band 0's top at every corner
 T_PROBE = 6e-9              # the probe's run after the ring's start
 STEPS_PER_CYCLE = 52
@@ -133,6 +134,14 @@ def band_row(down, up, grid):
     both = np.isfinite(fd) & np.isfinite(fu)
     if not np.any(both):
         raise MeasureError("the two sweeps share no running point")
+    # Drop a stray end point
+    # A slow band can die away while vctl is held at 0 (ss, -40 C): the way down still runs
+    # there, the way up restarts only above 0.1 V, and the grid point at 0 stands alone.
+    running = np.nonzero(both)[0]
+    for part in np.split(running, np.nonzero(np.diff(running) > 1)[0] + 1):
+        at_end = part[0] == 0 or part[-1] == len(grid) - 1
+        if len(part) <= END_POINTS and at_end and len(part) < len(running):
+            both[part] = False
     row = np.where(both, 0.5 * (np.nan_to_num(fd) + np.nan_to_num(fu)), 0.0)
     running = np.nonzero(both)[0]
     if running[-1] - running[0] + 1 != len(running):

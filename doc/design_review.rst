@@ -378,8 +378,12 @@ figure would be wrong, and minor otherwise.
        and spur at most -88.1 dBc (rows: 100 ps, -35 dBc), both rows met over the ten tt
        samples. 96 to 150 s a sample with six to eight runs on the machine. The whole search on
        transistors took 1591 s at tt sample 1 of its own draw (16 -> 15, +5.1 ps, -91.0 dBc,
-       ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``). **Open**: 90 s a
-       sample is not reached; samples 3 to 10 at ss and ff are not run.
+       ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``), and at ss and ff
+       two samples each ended at 14 and 16 (ss) and 15 and 16 (ff), at most 19.3 ps and
+       -89.6 dBc, in 1235 to 1354 s (``--corner ss,ff --samples 2 -j 4``). There the sample's
+       own arbiter, with its mismatch, flipped 15 to 23 ps above the corner's flip point in ss
+       sample 2, and the CI form takes that flip point without mismatch (Blocks, ports and polarity, section Pump bench).
+       **Open**: 90 s a sample is not reached; samples 3 to 10 at ss and ff are not run.
    * - R4-9
      - A short form that drives the PFD and the arbiter from ideal edges would read the static
        phase error and the arbiter's null off by the skew of the real drivers, since fb's path

@@ -19,11 +19,15 @@ STAND_INS = "ring, buffers and divider fitted stand-ins"
 LOOP_SOURCES = {"loop.step_error_pct": "model against ten transistor cycles{cycles}",
                 "loop.locked": f"settling run ({STAND_INS}) and ten transistor cycles{{cycles}}",
                 "loop.power_mw": "ten transistor cycles{cycles}"}
+# The pump bench: its ring and divider are a bench element fitted to the loop bench's lock point
+PUMP = "schematic of PFD, pump, filter, bias and arbiter, bench oscillator, trim code from the model's search"
 SOURCES = {"logic.failures": "logic around the model", "logic.unknown_outputs": "logic in Icarus",
+           "pump.spur_dbc": PUMP, "pump.phase_error_ps": PUMP,
            "flow.violations": "logic through the stock OpenROAD flow", "flow.setup_slack_ns": "logic through the stock OpenROAD flow",
            "flow.hold_slack_ns": "logic through the stock OpenROAD flow"}
 # Figures that no drawn cell enters
-UNDRAWN = {"logic.failures", "logic.unknown_outputs", "flow.violations", "flow.setup_slack_ns", "flow.hold_slack_ns"}
+UNDRAWN = {"logic.failures", "logic.unknown_outputs", "flow.violations", "flow.setup_slack_ns", "flow.hold_slack_ns",
+           "pump.spur_dbc", "pump.phase_error_ps"}
 # signoff's name for a drawn cell's own netlist
 NETLISTS = {"layout": "extracted"}
 

@@ -96,6 +96,26 @@ def test_band_row_refuses_a_hole():
         blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
 
 
+def test_band_row_drops_a_stray_point_at_either_end():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    true, down, up = sweeps(0.0)
+    for stray in (up[0] < 0.01, up[0] > VDD - 0.01):
+        keep = stray | ((up[0] > 0.2) & (up[0] < VDD - 0.2))
+        row, _ = blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
+        assert row[0] == 0 and row[-1] == 0
+        middle = (grid > 0.26) & (grid < VDD - 0.26)
+        assert np.allclose(row[middle], true(grid[middle]), rtol=1e-9)
+
+
+def test_band_row_refuses_a_hole_three_points_from_an_end():
+    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
+    true, down, up = sweeps(0.0)
+    # up runs at 0 .. 0.08 V (grid points 0, 0.025, 0.05, 0.075), then from 0.28 V
+    keep = (up[0] < 0.09) | (up[0] > 0.27)
+    with pytest.raises(MeasureError):
+        blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
+
+
 def test_band_row_refuses_sweeps_that_share_nothing():
     grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
     with pytest.raises(MeasureError):

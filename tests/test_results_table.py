@@ -26,6 +26,8 @@ def test_source_names_the_extracted_cell():
     assert results_table.source_of({"figure": "model.jitter_ps"}, "model", "schematic", drawn) == "model, ring extracted"
     assert results_table.source_of({"figure": "core.fmax_mhz"}, "core", "extracted", drawn) == "extracted"
     assert results_table.source_of({"figure": "logic.failures"}, "logic", "schematic", drawn) == "logic around the model"
+    pump = results_table.source_of({"figure": "pump.spur_dbc"}, "pump", "schematic", drawn)
+    assert "bench oscillator" in pump and "extracted" not in pump
 
 
 def test_source_of_the_loop_flow_and_a_drawn_cell():

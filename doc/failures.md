@@ -687,6 +687,20 @@ benches/ring_noise.py must name it, or the points run fails.
   point's distance to both onsets, with the row clamp_margin at 40 mV. Run: `signoff sim
   signoff/pll.toml model --corner tt` (and ss, ff); the model's known answers are in
   tests/test_loop_model.py (a clamp leak of 148.8 nA gives 138.7 ps of static phase error).
+- **MB-14** (bench) Symptom: in the clean-clone CI run of commit 36b44ea the model_temp bench at
+  ss, -40 C failed in band 14 with "the sweeps leave a hole between running points", so the
+  rows bandwidth_min_temp, bandwidth_max_temp and phase_margin_temp had no value there. Cause:
+  at ss, -40 C the slow bands die away while vctl is held at 0: in band 14 the ring's swing fell
+  from 1.51 to 0.58 V over the four periods of the hold, the way up ran at full swing again only
+  from 0.15 V, and the grid point at 0 V stood alone, held by the sweeps' last points there. The
+  36-period ramp of MB-12 spaced the way up's points 0.09 V apart in that band, so the next one
+  lay 0.151 V above 0, just over the 0.15 V that a gap may span; the 48-period ramp had hidden
+  it. Fix: up to two running grid points at an end of the grid, cut off by a hole, are taken as
+  dead (END_POINTS in benches/blocks.py, with tests); a hole anywhere else still fails. The
+  low clamp holds vctl above about 0.24 V at ss, so no lock point or clamp level lies there.
+  Runs: `.ci/run` on a clean clone of commit 36b44ea (SIGNOFF FAIL on this alone), then
+  `signoff sim signoff/pll.toml model_temp --corner ss --at temp=-40` (bandwidth 1.2509 to
+  2.21 MHz, phase margin 62.0 deg).
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
@@ -1130,6 +1144,14 @@ benches/ring_noise.py must name it, or the points run fails.
   measured. Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (run tt10), then
   `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` and ss, ff (runs
   arb3_tt, arb3_ss, arb3_ff).
+- **PB-19** (open, bench) Symptom: the whole search on transistors ended at code 16 in ss sample 2
+  and ff sample 2, with fb lagging by 19.3 and 7.6 ps there, where the CI form's samples end
+  within 14.4 ps of zero. The arbiter voted "fb early" at code 16 (+21.6 and +8.7 ps) and "fb
+  late" at 17 (+29.0 and +13.1 ps). Cause: each sample's arbiter has its own offset under
+  mismatch, 15 to 23 ps above the corner's flip point in ss sample 2; the search nulls against
+  that arbiter as designed, and the CI form's model search takes the corner's flip point without
+  mismatch, so it does not see this offset. Fix: none yet; both figures lie far inside the
+  row's 100 ps. Run: `signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`.
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
