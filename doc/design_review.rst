@@ -362,6 +362,26 @@ figure would be wrong, and minor otherwise.
        in 313 and 321 cycles (``signoff sim signoff/pll.toml logic``). The fault is caught,
        failures = 8. **Open**: the 180 cycles aimed at are not reached (L-6); the pump bench
        with the new trim is not run.
+   * - R4-2
+     - CI took 3364 s and 272 core-minutes on 8 cores (clean clone of commit 4a3ed84) against 30
+       minutes and 200 core-minutes: the divider bench 870 to 967 s a corner, the oscillator 331
+       to 616 s a point, the loop 1084 to 1556 s a corner, the faults 862 s after the rows.
+     - medium
+     - Shorter runs with the same checks and rows: the divider replays the ring's recorded
+       waveform through every N in one transient (failure note D-10); the oscillator reads two
+       bands a run after one start (O-6); the model bench ramps 36 periods and runs the PFD 5 ns a
+       skew (MB-12); the loop bench stops 13 cycles after the logic's lock, reads its lock point
+       in one run and starts its transistor runs from a saved state (LB-19, LB-20); ``make
+       test`` and both configurations run side by side in ``.ci/run``. The model-row fault stays
+       on the model bench, whose row phase_margin it moves.
+     - ``.ci/run`` prints every bench's time (scripts/bench_times.py), each configuration's time,
+       and the wall and core totals.
+     - Clean clone of commit 718f31d, the pump bench's 30 samples now included: 2708 s and 255
+       core-minutes, SIGNOFF OPEN (pll) and PASS (ring); rows 1959 s, then the faults 745 s. The
+       divider met its 240 s (200 to 223 s a corner); the loop took 748 / 757 / 1051 s (tt / ss
+       / ff), the oscillator 294 to 621 s a point, the model 296 to 371 s, model_temp 204 to 256 s
+       a point, pstep 97 to 120 s and the pump 80 to 121 s a sample. **Open**: both totals are
+       missed (pending ci-time, loop-bench-time, model-bench-time).
    * - R4-8
      - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
        ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on
@@ -371,19 +391,21 @@ figure would be wrong, and minor otherwise.
        on the loop model fitted to those two points, then spur and static phase error on
        transistors at the code the search chose. The whole search on transistors stays in
        sweeps/pll.toml as pump_search (``make pump``).
-     - Bench pump, ``signoff sim signoff/pll.toml pump --corner tt -j 2`` (ten samples) and
-       ``--corner ss,ff --samples 2 -j 2``.
-     - Schematic, bench oscillator, model search: every search ended with trim done at the code
-       below its null (codes 10 to 18, nulls 10.5 to 18.5); static phase error at most 14.4 ps
-       and spur at most -88.1 dBc (rows: 100 ps, -35 dBc), both rows met over the ten tt
-       samples. 96 to 150 s a sample with six to eight runs on the machine. The whole search on
+     - Bench pump in CI, ten samples at each of tt, ss and ff (``.ci/run`` on a clean clone of
+       commit 718f31d); the whole search on transistors, ``make pump``, two samples a corner.
+     - Schematic, bench oscillator, model search, in that CI run: all 30 searches ended with
+       trim done at the code below their null (codes 10 to 20, nulls 10.3 to 20.0, at least 10
+       codes from either end stop); static phase error at most 14.4 ps (tt sample 1) and spur at
+       most -86.3 dBc (ss sample 7) against the rows' 100 ps and -35 dBc, both rows met at every
+       corner. 80 to 121 s a sample beside the other benches. The whole search on
        transistors took 1591 s at tt sample 1 of its own draw (16 -> 15, +5.1 ps, -91.0 dBc,
        ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``), and at ss and ff
        two samples each ended at 14 and 16 (ss) and 15 and 16 (ff), at most 19.3 ps and
        -89.6 dBc, in 1235 to 1354 s (``--corner ss,ff --samples 2 -j 4``). There the sample's
        own arbiter, with its mismatch, flipped 15 to 23 ps above the corner's flip point in ss
-       sample 2, and the CI form takes that flip point without mismatch (Blocks, ports and polarity, section Pump bench).
-       **Open**: 90 s a sample is not reached; samples 3 to 10 at ss and ff are not run.
+       sample 2, and the CI form takes that flip point without mismatch (Blocks, ports and
+       polarity, section Pump bench; pending pump-arbiter-offset). **Open**: the 90 s a sample
+       aimed at is met at tt alone (80 to 98 s; ss 90 to 110 s, ff 108 to 121 s).
    * - R4-9
      - A short form that drives the PFD and the arbiter from ideal edges would read the static
        phase error and the arbiter's null off by the skew of the real drivers, since fb's path
@@ -436,8 +458,9 @@ figure would be wrong, and minor otherwise.
        159.2 / 143.3 mV (tt, -40 / 125 C), 128.9 mV (ss, -40 C) and 205.2 / 44.5 mV (ff, -40 /
        125 C), and 152.8 mV at tt, 27 C (``signoff sim signoff/pll.toml model --corner tt``). The
        smallest is 44.5 mV at ff, 125 C, for N = 13 in band 4, one of the bands the search can
-       end on. The ss, -40 C run used the committed benches, because the working tree's band
-       ramp left a hole there. The onset's scatter fell from 13 to 14 mV to 2.6 to 2.8 mV (1 sigma, 20
+       end on. The ss, -40 C figure was first read with the committed benches, because the
+       working tree's band ramp left a hole there (failure note MB-14); after that fix the same
+       run gave the same 128.9 mV. The onset's scatter fell from 13 to 14 mV to 2.6 to 2.8 mV (1 sigma, 20
        mismatch samples at tt and at ss, 125 C, scratch DC sweeps of the bias and pump cells).
        The high clamp is unchanged: vhi_v 1.201 to 1.316 V over these runs.
    * - R4-12

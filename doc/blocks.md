@@ -345,7 +345,7 @@ ring extracted; margin = lowest lock point of any band the search can end on, le
 | tt, -40 C | 0.3130 | 0.4723 (14, 5) | 159.2 mV | 0.2628 | model_temp --corner tt --at temp=-40 |
 | tt, 27 C | 0.3155 | 0.4683 (15, 3) | 152.8 mV | 0.2570 | model --corner tt |
 | tt, 125 C | 0.3190 | 0.4622 (11, 4) | 143.3 mV | 0.2513 | model_temp --corner tt --at temp=125 |
-| ss, -40 C | 0.2949 | 0.4238 (10, 6) | 128.9 mV | 0.2441 | model_temp --corner ss --at temp=-40, committed benches |
+| ss, -40 C | 0.2949 | 0.4238 (10, 6) | 128.9 mV | 0.2441 | model_temp --corner ss --at temp=-40, after failure note MB-14 |
 | ss, 125 C | 0.3013 | 0.3500 (16, 0) | 48.8 mV | 0.2359 | model --corner ss |
 | ff, -40 C | 0.3311 | 0.5363 (10, 13) | 205.2 mV | 0.2788 | model_temp --corner ff --at temp=-40 |
 | ff, 125 C | 0.3370 | 0.3815 (13, 4) | 44.5 mV | 0.2629 | model_temp --corner ff --at temp=125 |
@@ -1080,7 +1080,21 @@ With the ring's layout key in `signoff/pll.toml`, run 1 simulates the extracted 
 the bare schematic, so f_ratio is the drawn core's slow-down in each band. It is least in band 0,
 where the wiring is the largest share of the node, and most in band 15.
 
-OSC_RESULTS
+| corner (extracted ring core, other blocks schematic) | fmin (range_low) | fmax (range_high) at vctl | low clamp's onset | overlap | f_ratio band 0 | band 15 | ring power | bench time |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 290.5 MHz | 1308.4 MHz at 0.353 V | 0.3130 V | 27.61 % | 0.658 | 0.888 | 4.66 mW | 363 s |
+| tt, 125 C | 234.6 MHz | 870.1 MHz at 0.359 V | 0.3190 V | 13.16 % | 0.699 | 0.891 | 4.06 mW | 494 s |
+| ss, -40 C | 218.4 MHz | 1094.9 MHz at 0.335 V | 0.2949 V | 20.59 % | 0.642 | 0.894 | 3.33 mW | 317 s |
+| ss, 125 C | 177.9 MHz | 803.7 MHz at 0.341 V | 0.3014 V | 19.72 % | 0.679 | 0.896 | 2.89 mW | 294 s |
+| ff, -40 C | 377.0 MHz | 1458.8 MHz at 0.371 V | 0.3311 V | 25.34 % | 0.675 | 0.880 | 6.41 mW | 621 s |
+| ff, 125 C | 302.0 MHz | 940.0 MHz at 0.377 V | 0.3371 V | 7.67 % | 0.713 | 0.884 | 5.59 mW | 552 s |
+
+Runs: the osc bench in `.ci/run` on a clean clone of commit 718f31d, all six points beside the
+other benches on the 8 cores, so the bench times are under load (aim: 240 s a point, R4-2).
+Every row of the bench is met at every point; range_high, read 40 mV above the low clamp's
+onset, has 0.5 % of margin at ss, 125 C (803.7 MHz). Against the form of the commit
+"Extracted ring core in the loop's benches" the figures moved by the ring's start (failure note
+O-6) and by the credit point of range_high (O-7).
 
 ### Ring core bench (`benches/core.py`, bench core, `signoff/ring.toml`)
 
@@ -1144,7 +1158,16 @@ change.
 | clk_cap_ff | charge into the clk pin from the middle of each low phase to the middle of the next high phase, over vdd |
 | steps_per_cycle, runtime_s | least time steps a clock cycle, and the bench's wall time |
 
-DIV_RESULTS
+| corner (schematic) | vctl at the clamp | clamp clock | fast clock | errors (clamp, fast) | clk_cap_ff | run time |
+|---|---|---|---|---|---|---|
+| tt | 0.2690 V | 1165.9 MHz | 1282.5 MHz | 0, 0 | 16.41 | 223 s |
+| ss | 0.2264 V | 849.4 MHz | 934.3 MHz | 0, 0 | 16.43 | 216 s |
+| ff | 0.2940 V | 1515.8 MHz | 1667.3 MHz | 0, 0 | 16.53 | 200 s |
+
+Run: the div bench in `.ci/run` on a clean clone of commit 718f31d (aim: 240 s a corner, R4-2).
+Every N = 10 to 16 counted exactly in every judged period of both cases. The clamp clock is the
+extracted ring core's in band 0 at the lowered clamp of R4-11 (failure note D-10). The case 1.25
+times faster runs only with `DIV_CASE_125=1` (R4-12, design review).
 
 ### Buffer bench (`benches/buffer.sp`, bench buffer)
 
@@ -1516,7 +1539,9 @@ notes LB-10 to LB-13.
 
 The bench's time is printed by stage (`blocks_s` and the rest). At tt the block measurements
 took 273 s, the lock point 95 s, the settling stage 479 s and the ten-cycle stage 385 s, so the
-bench misses the 10-minute aim at every corner on a shared machine (failure note LB-20). The
+bench misses the 10-minute aim at every corner on a shared machine (failure note LB-20). In the
+clean-clone `.ci/run` of commit 718f31d it took 748 / 757 / 1051 s at tt / ss / ff, with the
+same lock points and step_error_pct of 7.3 / 6.7 / 8.4 % (the README's loop table). The
 settling run holds 49335 time steps (1.33 us at 1/50 of the lock period); it must run until the
 logic's lock has held for 10 cycles, which the logic raises after three 16-cycle windows.
 
@@ -1609,6 +1634,21 @@ pump_chosen show how far that holds. An earlier set of arbiter runs with 7 ps st
 +6.75 / +5.62 ps.
 
 #### Results
+
+In the clean-clone `.ci/run` of commit 718f31d the bench ran ten samples at each of tt, ss and
+ff beside the other benches (schematic, bench oscillator, the model's search):
+
+| corner | null estimates | codes chosen | nearest end stop | phase_error_ps, largest | spur_dbc, largest | time a sample |
+|---|---|---|---|---|---|---|
+| tt | 10.54 to 18.53 | 10 to 18 | 10 codes | 14.43 (sample 1) | -88.14 (sample 7) | 80 to 98 s |
+| ss | 10.88 to 20.03 | 10 to 20 | 10 codes | 11.89 (sample 5) | -86.29 (sample 7) | 90 to 110 s |
+| ff | 10.25 to 19.10 | 10 to 18 | 10 codes | 4.88 (sample 8) | -89.84 (sample 7) | 108 to 121 s |
+
+Every search ended with trim done in 209 cycles at the code below its null, so no sample came
+within one code of an end stop and the trim's range and step stand as they are. The fitted
+phase at code 16 lay -11.2 to +72.0 ps from the loop bench's settled phase (phase_t16_vs_loop_ps;
+the loop bench's figure is that of the run of commit 4a3ed84). The tt samples' figures equal
+those of the design runs below to their last digit.
 
 Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (ten samples, run tt10b) and `signoff
 sim signoff/pll.toml pump --corner ss,ff --samples 2 -j 2` (run ssffb), schematic with the bench
