@@ -399,9 +399,10 @@ figure would be wrong, and minor otherwise.
        most -86.3 dBc (ss sample 7) against the rows' 100 ps and -35 dBc, both rows met at every
        corner. 80 to 121 s a sample beside the other benches. The whole search on
        transistors took 1591 s at tt sample 1 of its own draw (16 -> 15, +5.1 ps, -91.0 dBc,
-       ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``), and at ss and ff
-       two samples each ended at 14 and 16 (ss) and 15 and 16 (ff), at most 19.3 ps and
-       -89.6 dBc, in 1235 to 1354 s (``--corner ss,ff --samples 2 -j 4``). There the sample's
+       ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``, and again in 1212 s
+       to the same figures), tt sample 2 ended at 16 (+10.1 ps), and at ss and ff two samples
+       each ended at 14 and 16 (ss) and 15 and 16 (ff), at most 19.3 ps and -89.6 dBc, in 1143
+       to 1354 s (``--corner ss,ff --samples 2 -j 4``, ``--corner tt --samples 2 -j 2``). There the sample's
        own arbiter, with its mismatch, flipped 15 to 23 ps above the corner's flip point in ss
        sample 2, and the CI form takes that flip point without mismatch (Blocks, ports and
        polarity, section Pump bench; pending pump-arbiter-offset). **Open**: the 90 s a sample

@@ -1701,20 +1701,24 @@ At tt sample 1 of its draw the logic tried 16, 8, 12, 14 and 15 and ended at 15 
 --samples 2`); its phase errors at the tried codes (+17.3, -76.1, -20.3, -2.1 and +5.1 ps) place
 its null near 14.7, inside the CI form's spread of 10.5 to 18.5. At ss and ff, two samples each
 (`signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`, 1235 to 1354 s a
-sample with eight runs on the machine), every search ended with cal done:
+sample with eight runs on the machine), and again at tt (`make pump`, `--corner tt --samples 2
+-j 2`, 1143 and 1212 s with three runs on the machine), every search ended with cal done:
 
 | corner, sample | codes tried, with the mean phase error at each (ps) | final code | phase_error_ps | spur_dbc |
 |---|---|---|---|---|
+| tt, 1 | 16 +17.3, 8 -76.1, 12 -20.3, 14 -2.1, 15 +5.1 | 15 | 5.13 | -91.03 |
+| tt, 2 | 16 +11.7, 24 +76.4, 20 +40.6, 18 +25.1, 17 +17.7 | 16 | 10.05 | -92.02 |
 | ss, 1 | 16 +32.5, 8 -77.6, 12 -15.1, 14 +8.2, 15 +18.8 | 14 | 5.67 | -89.64 |
 | ss, 2 | 16 +21.6, 24 +101.5, 20 +58.4, 18 +38.4, 17 +29.0 | 16 | 19.30 | -91.86 |
 | ff, 1 | 16 +13.5, 8 -53.0, 12 -13.8, 14 -1.1, 15 +4.0 | 15 | 3.98 | -93.28 |
 | ff, 2 | 16 +8.7, 24 +53.4, 20 +29.1, 18 +18.4, 17 +13.1 | 16 | 7.63 | -93.40 |
 
-In ss sample 2 and ff sample 2 the arbiter voted "fb early" at code 16 with fb lagging by 21.6
-and 8.7 ps, above the corner's flip point (+6.5 and +3.7 ps without mismatch), and "fb late" at
-17. So each sample's own arbiter, with its mismatch, flips between those two phases, and the
+In tt sample 2, ss sample 2 and ff sample 2 the arbiter voted "fb early" at code 16 with fb
+lagging by 11.7, 21.6 and 8.7 ps, above the corner's flip point (+3.5, +6.5 and +3.7 ps without
+mismatch), and "fb late" at 17. So each sample's own arbiter, with its mismatch, flips between those two phases, and the
 search ended at the code below that flip as R4-10 says; the static phase error after trim is
-then that arbiter's offset, 19.3 ps at most here. The CI form takes the corner's flip point
+then that arbiter's offset, 19.3 ps at most here. Sample 1 at tt repeated the run above to its
+last digit. The CI form takes the corner's flip point
 without mismatch and does not see this offset. The codes of the CI form's samples 1 and 2 of
 its own draw were 13 and 14 (ss) and 14 and 15 (ff), in the same span. With `--search`, `--planted-mismatch 0.1` adds a bench current
 source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.

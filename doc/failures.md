@@ -1144,14 +1144,15 @@ benches/ring_noise.py must name it, or the points run fails.
   measured. Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (run tt10), then
   `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` and ss, ff (runs
   arb3_tt, arb3_ss, arb3_ff).
-- **PB-19** (open, bench) Symptom: the whole search on transistors ended at code 16 in ss sample 2
-  and ff sample 2, with fb lagging by 19.3 and 7.6 ps there, where the CI form's samples end
-  within 14.4 ps of zero. The arbiter voted "fb early" at code 16 (+21.6 and +8.7 ps) and "fb
-  late" at 17 (+29.0 and +13.1 ps). Cause: each sample's arbiter has its own offset under
+- **PB-19** (open, bench) Symptom: the whole search on transistors ended at code 16 in tt, ss and
+  ff sample 2, with fb lagging by 10.1, 19.3 and 7.6 ps there, where the CI form's samples end
+  within 14.4 ps of zero. The arbiter voted "fb early" at code 16 (+11.7, +21.6 and +8.7 ps) and
+  "fb late" at 17 (+17.7, +29.0 and +13.1 ps). Cause: each sample's arbiter has its own offset under
   mismatch, 15 to 23 ps above the corner's flip point in ss sample 2; the search nulls against
   that arbiter as designed, and the CI form's model search takes the corner's flip point without
   mismatch, so it does not see this offset. Fix: none yet; both figures lie far inside the
-  row's 100 ps. Run: `signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`.
+  row's 100 ps. Runs: `signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`,
+  then `--corner tt --samples 2 -j 2`.
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
