@@ -30,7 +30,7 @@ WINDOW = 16
 # loop bench's lock points as the CI form takes them. The bench measures the ring itself around
 # the guess and fails if the lock point lies far off.
 BAND = {"tt": 4, "ss": 1, "ff": 8}
-VCTL_GUESS = {"tt": 0.516, "ss": 0.509, "ff": 0.556}
+VCTL_GUESS = {"tt": 0.5151, "ss": 0.5079, "ff": 0.5551}
 VCTL_SPAN = 0.02
 VCTL_WINDOW = (0.40, 0.85)
 
@@ -395,12 +395,12 @@ def align_feedback(env, fit, folder, trim, planted, t_ref, with_pherr, logic):
 # ---- CI form: short transistor runs at tied codes, the logic's search on the loop model
 
 # Lock point at N = 13 of each corner (band, vctl, Kvco): the loop bench's held oscillator runs on
-# the extracted ring core in the .ci/run on a clean clone of commit 4a3ed84. The bench oscillator
+# the extracted ring core in the .ci/run on a clean clone of commit 718f31d. The bench oscillator
 # is fitted to them and every run starts at this vctl.
-LOCK = {"tt": (4, 0.516, -385e6), "ss": (1, 0.509, -378e6), "ff": (8, 0.556, -366e6)}
+LOCK = {"tt": (4, 0.5151, -383.62e6), "ss": (1, 0.5079, -377.26e6), "ff": (8, 0.5551, -363.63e6)}
 
 # Final phase error of the loop bench's settling run (its last cycle, trim 16, no mismatch), same CI run
-LOOP_PHASE = {"tt": -12.6e-12, "ss": -17.4e-12, "ff": -5.4e-12}
+LOOP_PHASE = {"tt": -16.48e-12, "ss": -22.19e-12, "ff": -11.35e-12}
 
 # Zero-charge phase at codes 8 and 24 from the trim bench at each corner: the design step that
 # plans the start phases of the first two runs
@@ -966,7 +966,7 @@ def ci_main(argv=None):
           ("phase_step_ps", line["slope"] * 1e12), ("null_code_est", null),
           ("phase_t16_ps", phase_at(16) * 1e12), ("model_src_mismatch_pct", fit["src_mismatch"] * 100),
           ("model_trim_step_pct", fit["trim_step"] * 100)]),
-        ("loop bench, settling run at trim 16 (.ci/run of commit 4a3ed84)", [("loop_phase_t16_ps", loop_phase * 1e12)]),
+        ("loop bench, settling run at trim 16 (.ci/run of commit 718f31d)", [("loop_phase_t16_ps", loop_phase * 1e12)]),
         ("this bench's settled phase at trim 16 against the loop bench's",
          [("phase_t16_vs_loop_ps", (phase_at(16) - loop_phase) * 1e12)]),
         ("run search (loop model)", [("trim_code_start", 16), ("trim_code", code),

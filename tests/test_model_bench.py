@@ -88,10 +88,12 @@ def test_band_row_is_zero_where_a_sweep_stops():
     assert np.all(row[grid > 0.55] > 0)
 
 
-def test_band_row_refuses_a_hole():
+# A hole in the middle, and one that leaves four grid points (0 .. 0.075 V) at the end
+@pytest.mark.parametrize("gap", [(0.8, 1.2), (0.09, 0.27)])
+def test_band_row_refuses_a_hole(gap):
     grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
     true, down, up = sweeps(0.0)
-    keep = (up[0] < 0.8) | (up[0] > 1.2)
+    keep = (up[0] < gap[0]) | (up[0] > gap[1])
     with pytest.raises(MeasureError):
         blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
 
@@ -106,14 +108,6 @@ def test_band_row_drops_a_stray_point_at_either_end():
         middle = (grid > 0.26) & (grid < VDD - 0.26)
         assert np.allclose(row[middle], true(grid[middle]), rtol=1e-9)
 
-
-def test_band_row_refuses_a_hole_three_points_from_an_end():
-    grid = np.round(np.arange(0, VDD + 1e-9, 0.025), 6)
-    true, down, up = sweeps(0.0)
-    # up runs at 0 .. 0.08 V (grid points 0, 0.025, 0.05, 0.075), then from 0.28 V
-    keep = (up[0] < 0.09) | (up[0] > 0.27)
-    with pytest.raises(MeasureError):
-        blocks.band_row(down, (up[0][keep], up[1][keep]), grid)
 
 
 def test_band_row_refuses_sweeps_that_share_nothing():

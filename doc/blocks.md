@@ -312,7 +312,7 @@ from one 5.3 uA res_high_po string and track vdd. To move Vlo you change RB alon
 a um), to move Vhi RT alone (about -3.4 mV a um). The filter's C2 is the dominant pole, so the
 clamps need no compensation.
 
-Below its onset the low clamp adds about 0.35 uA a mV to vctl, and 75 nA at N = 10 is already
+Below its onset the low clamp adds about 0.35 to 0.5 uA a mV to vctl, and 75 nA at N = 10 is already
 100 ps of static phase error. Every lock point must therefore lie at least 40 mV above the
 onset (1 uA) at every corner and temperature end (row clamp_margin, R4-11). The slowest lock
 point is N = 16 in band 0 at ss, 125 C (0.350 V), so RB was shortened from 71 to 61 um and RM
@@ -1336,7 +1336,7 @@ signoff/pll.toml model --corner tt`, and it takes about 7 minutes of one core on
 The model's parameter file carries each clamp's measured curve as five points: the currents
 0.1 uA, 1 uA, Icp/2 and Icp of N = 16, and the point where the line through the two smallest
 reaches zero, so the curve joins the window without a step. Below its onset a clamp adds about
-0.5 uA a mV to vctl, and the loop cancels that current with a static phase error (75 nA at
+0.35 to 0.5 uA a mV to vctl, and the loop cancels that current with a static phase error (75 nA at
 N = 10 is already 100 ps), so the row clamp_margin keeps every lock point 40 mV from both onsets.
 
 The loop model then runs a cold start from power-up at every N (straps enable and start, trim
@@ -1621,11 +1621,11 @@ and 0.5 ns after every reference edge keep the step control from striding over t
 
 | bench element or constant | value | source |
 |---|---|---|
-| ring and divider counter (`pump_bench_vco`) | 650 MHz at 0.516 / 0.509 / 0.556 V, Kvco -385 / -378 / -366 MHz/V (tt / ss / ff) | the loop bench's held oscillator runs on the extracted ring core, .ci/run on a clean clone of commit 4a3ed84 |
+| ring and divider counter (`pump_bench_vco`) | 650 MHz at 0.5151 / 0.5079 / 0.5551 V, Kvco -383.6 / -377.3 / -363.6 MHz/V (tt / ss / ff) | the loop bench's held oscillator runs on the extracted ring core, .ci/run on a clean clone of commit 718f31d (the runs before it took those of commit 4a3ed84: 0.516 / 0.509 / 0.556 V, -385 / -378 / -366 MHz/V) |
 | ring's load on vctl | the ring core's vctl-gated devices, drains on a bench source, and its wire capacitance on vctl to ground | the extracted ring core |
 | start phases of pump_low and pump_high | -55.8 and +63.7 ps (tt), -82.9 and +86.7 (ss), -35.0 and +50.3 (ff) | the trim bench's zero-charge phases at codes 8 and 24 |
 | arbiter flip point | +3.49 / +6.47 / +3.74 ps (tt / ss / ff), 3 ps resolution | the arbiter run without mismatch, `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` (and ss, ff) |
-| loop bench's settled phase at trim 16 | -12.6 / -17.4 / -5.4 ps | settling run of the loop bench, .ci/run on a clean clone of commit 4a3ed84 |
+| loop bench's settled phase at trim 16 | -16.48 / -22.19 / -11.35 ps | settling run of the loop bench, .ci/run on a clean clone of commit 718f31d (before: -12.6 / -17.4 / -5.4 ps, commit 4a3ed84) |
 
 The arbiter run (`PUMP_ARBITER=1`) holds the bench oscillator's gain at 0 and delays the
 reference of sixteen cycles in 3 ps steps around the expected flip point. Each sample takes its
