@@ -380,8 +380,10 @@ figure would be wrong, and minor otherwise.
        core-minutes, SIGNOFF OPEN (pll) and PASS (ring); rows 1959 s, then the faults 745 s. The
        divider met its 240 s (200 to 223 s a corner); the loop took 748 / 757 / 1051 s (tt / ss
        / ff), the oscillator 294 to 621 s a point, the model 296 to 371 s, model_temp 204 to 256 s
-       a point, pstep 97 to 120 s and the pump 80 to 121 s a sample. **Open**: both totals are
-       missed (pending ci-time, loop-bench-time, model-bench-time).
+       a point, pstep 97 to 120 s and the pump 80 to 121 s a sample. The same benches on commit
+       8586957 took 3170 s and 304 core-minutes (rows 2320 s, faults 848 s; the divider 258 to
+       294 s), so the machine's own speed moves the totals by about a fifth. **Open**: both totals
+       are missed (pending ci-time, loop-bench-time, model-bench-time).
    * - R4-8
      - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
        ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on
@@ -392,12 +394,13 @@ figure would be wrong, and minor otherwise.
        transistors at the code the search chose. The whole search on transistors stays in
        sweeps/pll.toml as pump_search (``make pump``).
      - Bench pump in CI, ten samples at each of tt, ss and ff (``.ci/run`` on a clean clone of
-       commit 718f31d); the whole search on transistors, ``make pump``, two samples a corner.
+       commit 8586957); the whole search on transistors, ``make pump``, two samples a corner.
      - Schematic, bench oscillator, model search, in that CI run: all 30 searches ended with
-       trim done at the code below their null (codes 10 to 20, nulls 10.3 to 20.0, at least 10
-       codes from either end stop); static phase error at most 14.4 ps (tt sample 1) and spur at
-       most -86.3 dBc (ss sample 7) against the rows' 100 ps and -35 dBc, both rows met at every
-       corner. 80 to 121 s a sample beside the other benches. The whole search on
+       trim done at the code below their null (codes 10 to 20, nulls 10.2 to 20.0, at least 10
+       codes from either end stop); static phase error at most 14.9 ps (tt sample 1) and spur at
+       most -86.1 dBc (ss sample 7) against the rows' 100 ps and -35 dBc, both rows met at every
+       corner. 91 to 145 s a sample beside the other benches (80 to 121 s in the run of commit
+       718f31d, with the same codes). The whole search on
        transistors took 1591 s at tt sample 1 of its own draw (16 -> 15, +5.1 ps, -91.0 dBc,
        ``signoff sim sweeps/pll.toml pump_search --corner tt --samples 2``, and again in 1212 s
        to the same figures), tt sample 2 ended at 16 (+10.1 ps), and at ss and ff two samples
@@ -406,7 +409,7 @@ figure would be wrong, and minor otherwise.
        own arbiter, with its mismatch, flipped 15 to 23 ps above the corner's flip point in ss
        sample 2, and the CI form takes that flip point without mismatch (Blocks, ports and
        polarity, section Pump bench; pending pump-arbiter-offset). **Open**: the 90 s a sample
-       aimed at is met at tt alone (80 to 98 s; ss 90 to 110 s, ff 108 to 121 s).
+       aimed at is missed (run of commit 8586957; in that of 718f31d tt alone met it at 80 to 98 s).
    * - R4-9
      - A short form that drives the PFD and the arbiter from ideal edges would read the static
        phase error and the arbiter's null off by the skew of the real drivers, since fb's path

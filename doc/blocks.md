@@ -1012,8 +1012,8 @@ for every sum.
 The typed-in tt table is faster than the extracted ring, so its band sum (40) stands in the ff
 step; the model does not scale its pump with ICPSCALE, whose effect the transistor benches carry.
 
-Run: `make bringup` on the working tree (cases = 8, failures = 0; the calibration rows after the
-successive-approximation trim). The driver starts the loop at
+Run: `make test` in the clean-clone `.ci/run` of commit 8586957 (tests/test_bringup.py runs every
+case: cases = 8, failures = 0, the calibration rows after the successive-approximation trim). The driver starts the loop at
 0.435 us of model time, and the times above count from the model's start. From a clean build/sw
 the test took 17.5 s of wall time and 33 s of core time on two cores, almost all of it the
 Verilator build. The six cases themselves run in 0.25 s.
@@ -1082,15 +1082,16 @@ where the wiring is the largest share of the node, and most in band 15.
 
 | corner (extracted ring core, other blocks schematic) | fmin (range_low) | fmax (range_high) at vctl | low clamp's onset | overlap | f_ratio band 0 | band 15 | ring power | bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 290.5 MHz | 1308.4 MHz at 0.353 V | 0.3130 V | 27.61 % | 0.658 | 0.888 | 4.66 mW | 363 s |
-| tt, 125 C | 234.6 MHz | 870.1 MHz at 0.359 V | 0.3190 V | 13.16 % | 0.699 | 0.891 | 4.06 mW | 494 s |
-| ss, -40 C | 218.4 MHz | 1094.9 MHz at 0.335 V | 0.2949 V | 20.59 % | 0.642 | 0.894 | 3.33 mW | 317 s |
-| ss, 125 C | 177.9 MHz | 803.7 MHz at 0.341 V | 0.3014 V | 19.72 % | 0.679 | 0.896 | 2.89 mW | 294 s |
-| ff, -40 C | 377.0 MHz | 1458.8 MHz at 0.371 V | 0.3311 V | 25.34 % | 0.675 | 0.880 | 6.41 mW | 621 s |
-| ff, 125 C | 302.0 MHz | 940.0 MHz at 0.377 V | 0.3371 V | 7.67 % | 0.713 | 0.884 | 5.59 mW | 552 s |
+| tt, -40 C | 290.5 MHz | 1308.4 MHz at 0.353 V | 0.3130 V | 27.61 % | 0.658 | 0.888 | 4.66 mW | 477 s |
+| tt, 125 C | 234.6 MHz | 870.1 MHz at 0.359 V | 0.3190 V | 13.16 % | 0.699 | 0.891 | 4.06 mW | 624 s |
+| ss, -40 C | 218.4 MHz | 1094.9 MHz at 0.335 V | 0.2949 V | 20.59 % | 0.642 | 0.894 | 3.33 mW | 422 s |
+| ss, 125 C | 177.9 MHz | 803.7 MHz at 0.341 V | 0.3014 V | 19.72 % | 0.679 | 0.896 | 2.89 mW | 410 s |
+| ff, -40 C | 377.0 MHz | 1458.8 MHz at 0.371 V | 0.3311 V | 25.34 % | 0.675 | 0.880 | 6.41 mW | 744 s |
+| ff, 125 C | 302.0 MHz | 940.0 MHz at 0.377 V | 0.3371 V | 7.67 % | 0.713 | 0.884 | 5.59 mW | 692 s |
 
-Runs: the osc bench in `.ci/run` on a clean clone of commit 718f31d, all six points beside the
-other benches on the 8 cores, so the bench times are under load (aim: 240 s a point, R4-2).
+Runs: the osc bench in `.ci/run` on a clean clone of commit 8586957, all six points beside the
+other benches on the 8 cores, so the bench times are under load (aim: 240 s a point, R4-2; 294
+to 621 s in the run of commit 718f31d, with the same figures).
 Every row of the bench is met at every point; range_high, read 40 mV above the low clamp's
 onset, has 0.5 % of margin at ss, 125 C (803.7 MHz). Against the form of the commit
 "Extracted ring core in the loop's benches" the figures moved by the ring's start (failure note
@@ -1160,11 +1161,12 @@ change.
 
 | corner (schematic) | vctl at the clamp | clamp clock | fast clock | errors (clamp, fast) | clk_cap_ff | run time |
 |---|---|---|---|---|---|---|
-| tt | 0.2690 V | 1165.9 MHz | 1282.5 MHz | 0, 0 | 16.41 | 223 s |
-| ss | 0.2264 V | 849.4 MHz | 934.3 MHz | 0, 0 | 16.43 | 216 s |
-| ff | 0.2940 V | 1515.8 MHz | 1667.3 MHz | 0, 0 | 16.53 | 200 s |
+| tt | 0.2690 V | 1165.9 MHz | 1282.5 MHz | 0, 0 | 16.41 | 294 s |
+| ss | 0.2264 V | 849.4 MHz | 934.3 MHz | 0, 0 | 16.43 | 290 s |
+| ff | 0.2940 V | 1515.8 MHz | 1667.3 MHz | 0, 0 | 16.53 | 258 s |
 
-Run: the div bench in `.ci/run` on a clean clone of commit 718f31d (aim: 240 s a corner, R4-2).
+Run: the div bench in `.ci/run` on a clean clone of commit 8586957 (aim: 240 s a corner, R4-2;
+200 to 223 s in the run of commit 718f31d, with the same figures).
 Every N = 10 to 16 counted exactly in every judged period of both cases. The clamp clock is the
 extracted ring core's in band 0 at the lowered clamp of R4-11 (failure note D-10). The case 1.25
 times faster runs only with `DIV_CASE_125=1` (R4-12, design review).
@@ -1358,14 +1360,13 @@ exits 0 in that case alone, so the row pn_crosscheck fails as missing.
 
 | corner (model fed by schematic measurements, ring core extracted) | Iu | bw_min | bw_max | pm_min | lock_us | jitter (estimate) | clamp_margin | run time |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.539 uA | 1.582 MHz (N = 10) | 2.761 MHz (N = 16) | 61.0 deg | 12.22 | 3.36 ps | 152.8 mV (N = 15, band 3, low) | 427 s |
-| ss, 1.71 V, 125 C | 1.434 uA | 1.740 MHz (N = 10) | 2.717 MHz (N = 15) | 59.2 deg | 13.18 | 4.52 ps | 49.0 mV (N = 16, band 0, low) | 402 s |
-| ff, 1.89 V, -40 C | 1.889 uA | 1.576 MHz (N = 10) | 2.767 MHz (N = 16) | 61.4 deg | 11.90 | 2.67 ps | 205.2 mV (N = 10, band 13, low) | 563 s |
+| tt, 1.8 V, 27 C | 1.539 uA | 1.582 MHz (N = 10) | 2.761 MHz (N = 16) | 61.0 deg | 12.54 | 3.36 ps | 152.8 mV (N = 15, band 3, low) | 375 s |
+| ss, 1.71 V, 125 C | 1.434 uA | 1.740 MHz (N = 10) | 2.717 MHz (N = 15) | 59.2 deg | 12.86 | 4.52 ps | 49.0 mV (N = 16, band 0, low) | 363 s |
+| ff, 1.89 V, -40 C | 1.889 uA | 1.576 MHz (N = 10) | 2.767 MHz (N = 16) | 61.4 deg | 11.89 | 2.67 ps | 205.2 mV (N = 10, band 13, low) | 440 s |
 
-Runs: `signoff sim -j 1 signoff/pll.toml model --corner tt` (and ss, ff) on the working tree of
-this change, with the pump's lowered low clamp (onset 0.316 / 0.301 / 0.331 V), each on a machine
-loaded to 6 to 8 of its 8 cores, so the run times are not those of the bench alone (failure note
-MB-12).
+Runs: the model bench in `.ci/run` on a clean clone of commit 8586957, with the pump's lowered
+low clamp (onset 0.316 / 0.301 / 0.331 V), beside the other benches on the 8 cores, so the run
+times are not those of the bench alone (failure note MB-12).
 
 ### Model bench at both temperature ends (`benches/model.py --budget`, bench model_temp)
 
@@ -1540,8 +1541,9 @@ notes LB-10 to LB-13.
 The bench's time is printed by stage (`blocks_s` and the rest). At tt the block measurements
 took 273 s, the lock point 95 s, the settling stage 479 s and the ten-cycle stage 385 s, so the
 bench misses the 10-minute aim at every corner on a shared machine (failure note LB-20). In the
-clean-clone `.ci/run` of commit 718f31d it took 748 / 757 / 1051 s at tt / ss / ff, with the
-same lock points and step_error_pct of 7.3 / 6.7 / 8.4 % (the README's loop table). The
+clean-clone `.ci/run` of commit 718f31d it took 748 / 757 / 1051 s at tt / ss / ff, and in that
+of commit 8586957 895 / 902 / 1211 s, with the same lock points and step_error_pct of 7.3 / 6.7 /
+8.4 % (the README's loop table). The
 settling run holds 49335 time steps (1.33 us at 1/50 of the lock period); it must run until the
 logic's lock has held for 10 cycles, which the logic raises after three 16-cycle windows.
 
@@ -1635,20 +1637,23 @@ pump_chosen show how far that holds. An earlier set of arbiter runs with 7 ps st
 
 #### Results
 
-In the clean-clone `.ci/run` of commit 718f31d the bench ran ten samples at each of tt, ss and
-ff beside the other benches (schematic, bench oscillator, the model's search):
+In the clean-clone `.ci/run` of commit 8586957 the bench ran ten samples at each of tt, ss and
+ff beside the other benches (schematic, bench oscillator fitted to the loop bench's lock points
+of the run of commit 718f31d, the model's search):
 
 | corner | null estimates | codes chosen | nearest end stop | phase_error_ps, largest | spur_dbc, largest | time a sample |
 |---|---|---|---|---|---|---|
-| tt | 10.54 to 18.53 | 10 to 18 | 10 codes | 14.43 (sample 1) | -88.14 (sample 7) | 80 to 98 s |
-| ss | 10.88 to 20.03 | 10 to 20 | 10 codes | 11.89 (sample 5) | -86.29 (sample 7) | 90 to 110 s |
-| ff | 10.25 to 19.10 | 10 to 18 | 10 codes | 4.88 (sample 8) | -89.84 (sample 7) | 108 to 121 s |
+| tt | 10.64 to 18.51 | 10 to 18 | 10 codes | 14.86 (sample 1) | -88.10 (sample 7) | 94 to 122 s |
+| ss | 10.87 to 20.01 | 10 to 20 | 10 codes | 11.75 (sample 5) | -86.07 (sample 7) | 91 to 135 s |
+| ff | 10.19 to 19.07 | 10 to 18 | 10 codes | 4.85 (sample 8) | -90.14 (sample 7) | 126 to 145 s |
 
 Every search ended with trim done in 209 cycles at the code below its null, so no sample came
 within one code of an end stop and the trim's range and step stand as they are. The fitted
-phase at code 16 lay -11.2 to +72.0 ps from the loop bench's settled phase (phase_t16_vs_loop_ps;
-the loop bench's figure is that of the run of commit 4a3ed84). The tt samples' figures equal
-those of the design runs below to their last digit.
+phase at code 16 lay -6.2 to +76.6 ps from the loop bench's settled phase (phase_t16_vs_loop_ps,
+against the settling run of commit 718f31d). In the run of commit 718f31d, with the bench
+oscillator at the lock points of commit 4a3ed84 (up to 2 mV and 0.7 % of Kvco apart), the
+largest figures were 14.43 ps and -86.29 dBc, the codes the same, and 80 to 121 s a sample; its
+tt samples equal the design runs below to their last digit.
 
 Runs: `signoff sim signoff/pll.toml pump --corner tt -j 2` (ten samples, run tt10b) and `signoff
 sim signoff/pll.toml pump --corner ss,ff --samples 2 -j 2` (run ssffb), schematic with the bench
