@@ -60,6 +60,14 @@ VMID_SETTLE_V = 0.02
 FILTER_FREQS = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7)
 FILTER_RESIDUAL_PCT = 1.0
 
+# Load on vctl
+# Read the pump and the ring over the loop's band (crossovers 0.8 to 1.7 MHz, bandwidths up to
+# 2.8 MHz) and take their capacitance at its top. The dump buffer stops following vctl above a
+# few MHz, so its input pairs' capacitance rises with frequency.
+LOAD_FREQS = (1e6, 2e6, 3e6)   # one linear AC sweep, so evenly spaced
+LOAD_N = 13                 # the loop bench's N: its point's C2 goes into the model's files
+VCTL_RESIDUAL_PCT = 2.0     # the load's conductance and rise over the band: 0.4 to 0.9 % at the corners
+
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__buf_1")
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -349,6 +357,40 @@ def filter_values(freqs, admittance):
 def filter_admittance(f, r, c1, c2):
     s = 2j * np.pi * np.asarray(f, float)
     return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def load_capacitance(freqs, y):
+    """Capacitance of a load on vctl from its admittance over the loop's band: Im(y)/w at the
+    band's top frequency."""
+    freqs = np.asarray(freqs, float)
+    y = np.asarray(y, complex)
+    if freqs.ndim != 1 or freqs.shape != y.shape or len(freqs) < 2:
+        raise MeasureError("a load's capacitance takes at least two frequencies with one admittance each")
+    if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
+        raise MeasureError("the load's frequencies must be positive and rising")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the load's admittance is not finite")
+    c = float(y[-1].imag / (2 * np.pi * freqs[-1]))
+    if not c > 0:
+        raise MeasureError(f"the load's admittance at {freqs[-1] / 1e6:.3g} MHz is not capacitive")
+    return c
+
+
+def node_residual(freqs, r, c1, c2, loads):
+    """Largest miss, in %, of R + C1 || C2 with each load's capacitance added to C2, against the
+    filter's R + C1 || C2 with each load's own admittance added. loads: (capacitance,
+    admittance at freqs) pairs."""
+    freqs = np.asarray(freqs, float)
+    measured = filter_admittance(freqs, r, c1, c2)
+    total = c2
+    for c, y in loads:
+        y = np.asarray(y, complex)
+        if y.shape != freqs.shape or not np.all(np.isfinite(y)):
+            raise MeasureError("a load's admittance does not match the frequencies")
+        measured = measured + y
+        total += c
+    model = filter_admittance(freqs, r, c1, total)
+    return float(np.max(np.abs(model / measured - 1))) * 100
 
 
 def clamp_level(v, i, current):
@@ -744,6 +786,41 @@ def filter_deck(env, vmid):
     return "\n".join(lines) + "\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n"
 
 
+def load_levels(n, band):
+    """Codes of the pump idle and enabled, trim 16, and of the ring's band."""
+    return code_levels(n, 16, pre=0, en=1, inc=0, incb=1, dec=0, decb=1,
+                       **{f"b{k}": v for k, v in enumerate(bits(band, 4))})
+
+
+def vctl_load_deck(env, points):
+    """The pump and the ring on vctl, each through an ammeter, at each of points (N, band, vctl)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    count, low, high = len(LOAD_FREQS), LOAD_FREQS[0], LOAD_FREQS[-1]
+    steps = []
+    for k, (n, band, vctl) in enumerate(points):
+        steps += alter_codes(load_levels(n, band), vdd) + [
+            f"alter Vt dc={vctl:.5f}", f"ac lin {count} {low:.6g} {high:.6g}", "let yp = i(vam)", "let yr = i(var)"]
+        for j in range(count):
+            steps += [f"let f = real(frequency[{j}])", f"echo RESULT f{k}_{j} $&f"]
+            for part in "pr":
+                steps += [f"let g = real(y{part}[{j}])", f"let b = imag(y{part}[{j}])",
+                          f"echo RESULT {part}g{k}_{j} $&g", f"echo RESULT {part}b{k}_{j} $&b"]
+    n, band, vctl = points[0]
+    lines = header(env, "model bench: load on vctl") + [f"Vdd vdd 0 {vdd}"] + code_sources(load_levels(n, band)) + [
+        *icpscale.bias(),
+        f"Vt vctl 0 dc {vctl:.5f} ac 1 $ vctl held at a lock point",
+        "Vam vctl vcp 0 $ ammeter: into the pump",
+        "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vcp vdd vss cp $ idle, as between the loop's pulses",
+        "Var vctl vrg 0 $ ammeter: into the ring",
+        "xring vrg b0 b1 b2 b3 o1p o1n o2p o2n vdd vss ring $ at its operating point, not running",
+        "xbuf o1p o1n ibuf clk_out outd vdd vss buf",
+        "xbufq o2p o2n ibuf clk_q outdq vdd vss buf",
+        "Cout clk_out vss 200f $ the converter's clock input",
+        f"Cdiv outd vss {C_DIV_CLK} $ the divider's clock-pin load",
+    ]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n"
+
+
 def bias_deck(env, tstop, scale=None):
     vdd = float(env["SIGNOFF_VDD"])
     levels = code_levels(13, 16, pre=0, inc=0, incb=1, dec=0, decb=1)
@@ -962,6 +1039,39 @@ def measure_filter(env, folder, vmid):
     return {"r_lpf": res, "c1": c1, "c2": c2, "filter_residual_pct": residual}
 
 
+def measure_vctl_load(env, folder, points, filt):
+    """The pump's and the ring's capacitance on vctl at every lock point, each point's C2 (the
+    filter's with both added) and the node's fit over the loop's band. The model's C2 is that
+    of N = LOAD_N's point."""
+    if LOAD_N not in points:
+        raise MeasureError(f"no lock point of N = {LOAD_N} for the model's C2")
+    where = [(n, point) for n, chosen in sorted(points.items())
+             for point in [chosen] + [other for other in chosen["others"].values() if other is not None]]
+    log = ngrun.run(vctl_load_deck(env, [(n, p["band"], p["vctl"]) for n, p in where]), folder, "vctl_load")
+    count = len(LOAD_FREQS)
+    names = [f"{kind}{k}_{j}" for k in range(len(where)) for j in range(count) for kind in ("f", "pg", "pb", "rg", "rb")]
+    r = results(log, names)
+    worst = 0.0
+    for k, (n, point) in enumerate(where):
+        # Check the sweep's frequencies, because ngspice's linear AC sweep of two points runs one
+        ran = [r[f"f{k}_{j}"] for j in range(count)]
+        if not np.allclose(ran, LOAD_FREQS, rtol=1e-6):
+            raise MeasureError(f"the load's AC sweep ran at {ran} Hz, not at {list(LOAD_FREQS)}")
+        y = {part: np.array([r[f"{part}g{k}_{j}"] + 1j * r[f"{part}b{k}_{j}"] for j in range(count)]) for part in "pr"}
+        point["pump_vctl"] = load_capacitance(LOAD_FREQS, y["p"])
+        point["ring_vctl"] = load_capacitance(LOAD_FREQS, y["r"])
+        point["c2"] = filt["c2"] + point["pump_vctl"] + point["ring_vctl"]
+        residual = node_residual(LOAD_FREQS, filt["r_lpf"], filt["c1"], filt["c2"],
+                                 [(point["pump_vctl"], y["p"]), (point["ring_vctl"], y["r"])])
+        if residual > VCTL_RESIDUAL_PCT:
+            raise MeasureError(f"N = {n}, band {point['band']}: R + C1 || C2 misses vctl's admittance by "
+                               f"{residual:.2f} % with the pump and the ring on it")
+        worst = max(worst, residual)
+    chosen = points[LOAD_N]
+    return {"c2_filter": filt["c2"], "c2": chosen["c2"], "pump_vctl": chosen["pump_vctl"],
+            "ring_vctl": chosen["ring_vctl"], "vctl_residual_pct": worst}
+
+
 def measure_bias(env, folder, scale=None):
     """Bias start-up: en rises at a steady supply; Iu within 10 % and vmid within 20 mV."""
     ngrun.run(bias_deck(env, T_BIAS_STOP, scale), folder, "bias")
@@ -975,8 +1085,9 @@ def measure_bias(env, folder, scale=None):
     return {"t_bias": max(t_iu, t_vmid), "t_iu": t_iu, "t_vmid": t_vmid, "vmid_startup": float(vmid[-1])}
 
 
-def measure_blocks(env, folder, log=print):
-    """Every block at the corner: a dict of the model's parameters and tables."""
+def measure_blocks(env, folder, log=print, vctl_load=False):
+    """Every block at the corner: a dict of the model's parameters and tables. With vctl_load,
+    each lock point's C2 and the model's carry the pump's and the ring's load on vctl."""
     timer = Timer(log)
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
@@ -1015,6 +1126,12 @@ def measure_blocks(env, folder, log=print):
     timer.done("pfd")
     out.update(measure_filter(env, folder, out["vmid"]))
     timer.done("filter")
+
+    # Load C2 with the pump and the ring at every lock point
+    # The pump's idle input adds about a third to the filter's C2 (failure note LB-21).
+    if vctl_load:
+        out.update(measure_vctl_load(env, folder, points, out))
+        timer.done("vctl load")
 
     # divider top: the fastest band at the low clamp plus 10 %
     out["div_fmax"] = 1.1 * table_frequency(grid, table[0], out["vlo"])

@@ -262,7 +262,7 @@ def level_deck(env, behavioural, band, levels, n, start, length, step, state, no
 set wr_singlescale
 set wr_vecnames
 run
-wrdata osc.txt v(clk_out)
+wrdata osc.txt v(clk_out) v(o1p) v(o1n) v(outd) v(fb) v(vctl)
 {save_state}
 .endc
 .end
@@ -270,11 +270,12 @@ wrdata osc.txt v(clk_out)
 
 
 def level_frequencies(env, folder, behavioural, band, levels, n, target, state, name):
-    """The ring's frequency at each of levels in one run, and its state at the run's end (the
-    last level), or None with the ring behavioural. The time step is the loop runs' own, 1/50 of
-    the target's period, so that a level at the target carries their trapezoidal frequency error
-    (failure note LB-19); a level more than 5 % above the plan, or one with too few edges, has
-    the run repeated with a finer step or longer levels, at most twice."""
+    """The ring's frequency at each of levels in one run, its state at the run's end (the last
+    level), or None with the ring behavioural, and its delay and lag figures (ring_figures). The
+    time step is the loop runs' own, 1/50 of the target's period, so that a level at the target
+    carries their trapezoidal frequency error (failure note LB-19); a level more than 5 % above
+    the plan, or one with too few edges, has the run repeated with a finer step or longer levels,
+    at most twice."""
     vdd = float(env["SIGNOFF_VDD"])
     nodes = state_nodes(Path(env["SIGNOFF_NETLIST"]).read_text(), behavioural)
     start = SNAPSHOT_START if state else RING_START
@@ -294,12 +295,102 @@ def level_frequencies(env, folder, behavioural, band, levels, n, target, state, 
         if max(found) > 1.05 * f_plan:
             f_plan = max(found)
             continue
+        ring = ring_figures(data, levels, level_windows(start, len(levels), length), vdd)
         if not nodes:
-            return found, None
+            return found, None, ring
         saved = measure.read_wrdata(folder / "ring_state.txt")
-        return found, {node: float(saved[f"v({node})"][-1]) for node in nodes}
+        return found, {node: float(saved[f"v({node})"][-1]) for node in nodes}, ring
     raise measure.MeasureError(f"band {band}: no frequency at every level of {', '.join(f'{v:.3f}' for v in levels)} V "
                                "within the widened plan")
+
+
+def ring_fb_delays(t, ring, outd, fb, vdd):
+    """The delay from the ring's output to fb, split at the main buffer's output outd: for each
+    outd rise, the time since the ring's last crossing (o1p - o1n through zero, either way), and
+    for each fb rise, the time since outd's last rise. Returns (outd times, ring-to-outd delays,
+    mean outd-to-fb delay)."""
+    t, ring = measure._check(t, ring)
+    crossings = measure.crossings(t, ring, 0.0, "both")
+    rises = measure.crossings(t, outd, vdd / 2, "rise")
+    fb_rises = measure.crossings(t, fb, vdd / 2, "rise")
+    rises = rises[rises > crossings[0]] if len(crossings) else rises[:0]
+    fb_rises = fb_rises[fb_rises > rises[0]] if len(rises) else fb_rises[:0]
+    if len(rises) < 2 or len(fb_rises) < 1:
+        raise measure.MeasureError(f"{len(rises)} outd rises and {len(fb_rises)} fb rises after the ring's first crossing")
+    buffer = rises - crossings[np.searchsorted(crossings, rises) - 1]
+    divider = fb_rises - rises[np.searchsorted(rises, fb_rises) - 1]
+    return rises, buffer, float(np.mean(divider))
+
+
+def ring_lag(t, ring, vctl, t_step, v_low, f_low, v_high, f_high, t_from, t_to):
+    """The lag of the ring's frequency behind a vctl step at t_step: the phase that the ring (o1p -
+    o1n crossings, half a cycle apart) lost between t_from and t_to against a ring that follows
+    its held frequencies f = f_low exp(s (vctl - v_low)) at once, divided by the frequency
+    change. Returns the lag in seconds and the periods after the step, measured and as the
+    instant ring would give them."""
+    t, ring = measure._check(t, ring)
+    if not (t_step < t_from < t_to) or f_low <= 0 or f_high <= 0 or v_high == v_low or f_high == f_low:
+        raise measure.MeasureError("the step's levels or windows cannot give a lag")
+    crossings = measure.crossings(t, ring, 0.0, "both")
+    before = crossings[crossings < t_step]
+    inside = crossings[(crossings >= t_from) & (crossings <= t_to)]
+    if len(before) < 1 or len(inside) < 4:
+        raise measure.MeasureError(f"{len(inside)} ring crossings in the window after the step; at least 4 needed")
+    slope = math.log(f_high / f_low) / (v_high - v_low)
+    f_instant = f_low * np.exp(slope * (np.asarray(vctl, float) - v_low))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f_instant[1:] + f_instant[:-1]) * np.diff(t))])
+    t_anchor = before[-1]
+    index = np.searchsorted(crossings, inside)
+    counted = (index - np.searchsorted(crossings, t_anchor)) / 2
+    instant = np.interp(inside, t, phase) - np.interp(t_anchor, t, phase)
+    lag = float(np.mean(instant - counted) / (f_high - f_low))
+    rises = crossings[crossings >= t_anchor][::2]
+    rises = rises[rises <= t_to]
+    periods = np.diff(rises)
+    instant_periods = np.array([1 / np.mean(f_instant[(t >= a) & (t <= b)]) for a, b in zip(rises[:-1], rises[1:])])
+    return lag, periods, instant_periods
+
+
+def settle_cycles(periods, instant_periods, change, share=0.05):
+    """Ring cycles after the step until every later period is within share of the period change
+    of the instant ring's."""
+    periods, instant_periods = np.asarray(periods, float), np.asarray(instant_periods, float)
+    if len(periods) != len(instant_periods) or len(periods) < 2 or change == 0:
+        raise measure.MeasureError("periods and instant periods differ in length, or there is no change")
+    outside = np.nonzero(np.abs(periods - instant_periods) > share * abs(change))[0]
+    if len(outside) and outside[-1] == len(periods) - 1:
+        raise measure.MeasureError("the ring's period has not settled by the end of the window")
+    return int(outside[-1] + 1) if len(outside) else 0
+
+
+def ring_figures(data, levels, windows, vdd):
+    """The ring's figures from one run of held levels (levels low, high, centre): its delay to fb
+    at each level and their slope, and the lag of its frequency behind the step from the low
+    level to the high one."""
+    missing = [name for name in ("time", "v(o1p)", "v(o1n)", "v(outd)", "v(fb)", "v(vctl)") if name not in data]
+    if missing:
+        raise measure.MeasureError("the held run's output lacks " + ", ".join(missing))
+    if len(levels) != 3 or len(windows) != 3:
+        raise measure.MeasureError(f"{len(levels)} levels and {len(windows)} windows; the held run has 3")
+    t, ring, vctl = data["time"], data["v(o1p)"] - data["v(o1n)"], data["v(vctl)"]
+    rises, buffer, divider = ring_fb_delays(t, ring, data["v(outd)"], data["v(fb)"], vdd)
+    delays, frequencies = [], []
+    for _, t_from, t_to in windows:
+        inside = (rises >= t_from) & (rises <= t_to)
+        if np.sum(inside) < 4:
+            raise measure.MeasureError(f"{int(np.sum(inside))} outd rises in a held level; at least 4 needed")
+        delays.append(float(np.mean(buffer[inside])) + divider)
+        crossings = measure.crossings(t, ring, 0.0, "rise")
+        crossings = crossings[(crossings >= t_from) & (crossings <= t_to)]
+        frequencies.append((len(crossings) - 1) / (crossings[-1] - crossings[0]))
+    (v_low, v_high), (d_low, d_high) = levels[:2], delays[:2]
+    t_step, t_from, t_to = windows[1]
+    lag, periods, instant_periods = ring_lag(t, ring, vctl, t_step, v_low, frequencies[0], v_high, frequencies[1],
+                                             t_from, t_to)
+    change = 1 / frequencies[1] - 1 / frequencies[0]
+    return {"delay_ps": delays[2] * 1e12, "delay_ps_per_v": (d_high - d_low) / (v_high - v_low) * 1e12,
+            "lag_ps": lag * 1e12, "settle_cycles": settle_cycles(periods, instant_periods, change),
+            "periods_ps": periods * 1e12, "instant_periods_ps": instant_periods * 1e12}
 
 
 def lock_point(env, folder, behavioural, n, band, v_start):
@@ -312,11 +403,11 @@ def lock_point(env, folder, behavioural, n, band, v_start):
     runs, state, v = [], None, v_start
     for k in range(LOCK_RUNS):
         levels = [v - GAIN_SPAN, v + GAIN_SPAN, v]
-        (f_lo, f_hi, f_centre), state = level_frequencies(env, folder, behavioural, band, levels, n, target, state,
-                                                          f"osc_l{k}")
+        (f_lo, f_hi, f_centre), state, ring = level_frequencies(env, folder, behavioural, band, levels, n, target,
+                                                                state, f"osc_l{k}")
         s = measure.ln_slope(f_lo, v - GAIN_SPAN, f_hi, v + GAIN_SPAN)
         runs.append({"band": band, "vlock": v, "flock": f_centre, "s_lock": s, "kvco": (f_hi - f_lo) / (2 * GAIN_SPAN),
-                     "state": state, "runs": k + 1})
+                     "state": state, "ring": ring, "runs": k + 1})
         print(f"loop: band {band} at {v:.4f} V: {f_centre / 1e6:.3f} MHz, s = {s:.4f} /V", flush=True)
         if abs(f_centre / target - 1) < LOCK_TOLERANCE:
             break
@@ -329,6 +420,85 @@ def lock_point(env, folder, behavioural, n, band, v_start):
                                    f"(best {best['flock'] / 1e6:.1f} MHz at {best['vlock']:.3f} V)")
     best["runs"] = len(runs)
     return best
+
+
+# --- the vctl node
+
+# A charge of the step cycle's size goes into vctl at T_CHARGE: N·Iu for the phase step's width,
+# as the PFD's up pulse sinks it. The response is fitted over VCTL_FIT_PERIODS reference periods.
+T_CHARGE = 2e-9
+VCTL_FIT_PERIODS = 3
+VCTL_HOLD = "10meg"
+VCTL_FIT_RESIDUAL_PCT = 10.0
+
+
+def vctl_deck(env, vlock, n, trim, current, width):
+    """The filter on vctl with the pump idle at the loop's codes, vctl held at vlock through
+    VCTL_HOLD, and current sunk from vctl for width."""
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = blocks.code_levels(n, trim, pre=0, en=1, inc=0, incb=1, dec=0, decb=1)
+    lines = blocks.header(env, "loop bench vctl node") + [f"Vdd vdd 0 {vdd}"] + blocks.code_sources(levels) + [
+        *icpscale.bias(value=icpscale.code(env)),
+        "xcp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vctl vdd vss cp",
+        "xlpf vctl vdd vss lpf",
+        f"Vhold vhold 0 {vlock:.5f}", f"Rhold vhold vctl {VCTL_HOLD} $ sets the operating point, far slower than the filter",
+        f"Iq vctl 0 pulse(0 {current:.6g} {T_CHARGE:.4g} 10p 10p {width - 10e-12:.4g} 1) $ the step cycle's up pulse"]
+    tstop = T_CHARGE + VCTL_FIT_PERIODS / FREF
+    return "\n".join(lines) + f"""
+.ic v(vctl)={vlock:.5f} v(xlpf.nz)={vlock:.5f}
+.tran 20p {tstop:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata vctl_node.txt v(vctl)
+.endc
+.end
+"""
+
+
+def vctl_response(t, t_from, charge, r, c1, c2):
+    """The filter's response to a charge put on vctl at t_from, as the loop model solves it: a jump
+    of charge / c2 that decays with R (C1 in series with C2) to charge / (c1 + c2)."""
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    return charge / total + charge * (1 / c2 - 1 / total) * np.exp(-(np.asarray(t, float) - t_from) / tau)
+
+
+def fit_c2(t, v, t_from, charge, r, c1, c2_filter):
+    """The capacitance on vctl that fits its response v (from its level before the charge) to a
+    charge put on it at t_from, with the filter's R and C1. Returns it and the fit's largest
+    residual in % of the first sample."""
+    t, v = measure._check(t, v)
+    if charge == 0 or not all(x > 0 for x in (r, c1, c2_filter)):
+        raise measure.MeasureError("the charge is zero or a filter value is not positive")
+    if v[0] == 0 or np.sign(v[0]) != np.sign(charge):
+        raise measure.MeasureError("vctl does not move with the charge")
+    trials = c2_filter * np.linspace(0.5, 6.0, 1101)
+    misses = [np.sqrt(np.mean((vctl_response(t, t_from, charge, r, c1, c) - v) ** 2)) for c in trials]
+    best = int(np.argmin(misses))
+    if best in (0, len(trials) - 1):
+        raise measure.MeasureError(f"no capacitance from {trials[0] * 1e12:.2f} to {trials[-1] * 1e12:.2f} pF "
+                                   "fits vctl's response")
+    c2 = float(trials[best])
+    residual = float(np.max(np.abs(vctl_response(t, t_from, charge, r, c1, c2) - v)) / abs(v[0]) * 100)
+    return c2, residual
+
+
+def vctl_node(env, folder, found, vlock, n, trim, width):
+    """The capacitance that vctl carries in the loop, filter and pump together, from vctl's
+    response to the step cycle's charge (N·Iu for width) with the pump idle at the loop's codes."""
+    current = n * found["iu"]
+    ngrun.run(vctl_deck(env, vlock, n, trim, current, width), folder, "vctl_node")
+    data = measure.read_wrdata(Path(folder) / "vctl_node.txt")
+    t, v = data["time"], data["v(vctl)"]
+    v0 = float(np.interp(T_CHARGE, t, v))
+    after = t >= T_CHARGE + width + 0.5e-9
+    c2, residual = fit_c2(t[after], v[after] - v0, T_CHARGE + width / 2, -current * width,
+                          found["r_lpf"], found["c1"], found["c2"])
+    if residual > VCTL_FIT_RESIDUAL_PCT:
+        raise measure.MeasureError(f"vctl's response misses R + C1 || C2 by {residual:.1f} %")
+    return {"c2": c2, "load": c2 - found["c2"], "residual_pct": residual, "jump_mv": float(v[after][0] - v0) * 1e3}
 
 
 # --- the loop deck
@@ -803,7 +973,15 @@ def main():
     # Refine the lock point on transistors in the band that the search would choose
     print(f"loop: lock point in band {point['band']} from {point['vctl']:.4f} V", flush=True)
     preset = lock_point(env, folder, behavioural, args.n, point["band"], point["vctl"])
+    write_ring_step(folder / "ring_step.csv", preset["ring"])
     stages.done("oscillator")
+
+    # Measure the capacitance on vctl with the pump on it, for the model's C2
+    # The pump's idle input adds about a third to the filter's C2, so the model without it
+    # takes back the step cycle's charge faster than the loop (failure note LB-21).
+    node = vctl_node(env, folder, found, preset["vlock"], args.n, args.trim, args.step)
+    files = model.write_model_files({**found, "c2": node["c2"]}, ensure(folder / "vctl_loaded"))
+    stages.done("vctl")
 
     # Fit the model's ring to the held point: the ramp table is good to about 0.5 %, and an
     # offset at the preset would act as a frequency step on top of the phase step.
@@ -823,6 +1001,14 @@ def main():
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.2f}")
     print(f"loop: lock point in {preset['runs']} oscillator runs", flush=True)
     print(f"model_ring_scale = {ring_scale:.5f}")
+    print(f"ring_fb_delay_ps = {preset['ring']['delay_ps']:.2f}")
+    print(f"ring_fb_delay_ps_per_v = {preset['ring']['delay_ps_per_v']:.1f}")
+    print(f"ring_freq_lag_ps = {preset['ring']['lag_ps']:.1f}")
+    print(f"ring_settle_cycles = {preset['ring']['settle_cycles']}")
+    print(f"vctl_c2_pf = {node['c2'] * 1e12:.4f}")
+    print(f"vctl_load_pf = {node['load'] * 1e12:.4f}")
+    print(f"vctl_fit_residual_pct = {node['residual_pct']:.2f}")
+    print(f"vctl_jump_mv = {node['jump_mv']:.3f}")
 
     if args.whole:
         # Run the whole loop on transistors (or with the named stand-ins) in one run
@@ -862,6 +1048,20 @@ def main():
     stages.report()
     print(f"runtime_s = {time.time() - start:.0f}")
     return 0
+
+
+def ensure(folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return Path(folder)
+
+
+def write_ring_step(path, ring):
+    """The ring's periods after the held runs' step from the low level to the high one."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "period_ps", "instant_period_ps"])
+        for k, (period, instant) in enumerate(zip(ring["periods_ps"], ring["instant_periods_ps"])):
+            writer.writerow([k, f"{period:.2f}", f"{instant:.2f}"])
 
 
 def print_figures(prefix, figures):

@@ -6,7 +6,8 @@ Icarus (or Verilator) and runs it with a parameter file, a band table and plusar
 
 run() returns the figures that the model prints ("name = number") and, under "out", the path
 of its per-cycle file (t_ref_s phase_error_s vctl band trim lock pre). Any failure to compile,
-run or report raises ModelError; nothing is read as a pass by default.
+run or report raises ModelError; nothing is read as a pass by default. A failed assertion is no
+such failure: the run goes on, prints its $error and counts it in the figure failures.
 """
 import math
 import re
@@ -27,11 +28,18 @@ CLAMP_KEYS = [f"clamp_{side}_{kind}{k}" for side in ("lo", "hi") for k in (0, 1)
 PARAMS = ["fref", "kpd", "t_rst", "iu", "trim_step", "src_mismatch", "r_lpf", "c1", "c2", "vmid",
           "r_vmid", "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd"] + CLAMP_KEYS
 
-# Plusargs that the model reads.
+# Plusargs that the model reads; the last four warm the blocks while the loop runs.
 PLUSARGS = ["n", "cfg_mode", "cfg_band", "cfg_trim", "vctl0", "vc1_0", "phase0", "tstop", "ref_stop_at",
-            "ref_back_at", "ring_scale", "seed", "write_at", "write_addr", "write_data"]
+            "ref_back_at", "ring_scale", "seed", "write_at", "write_addr", "write_data",
+            "params_warm", "bands_warm", "warm_at", "warm_time"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# A failed immediate assertion's $error, as Icarus and Verilator print it
+ASSERTION = re.compile(r"^(ERROR: \S+\.sv:\d+: |\[\d+\] %Error: \S+:\d+: Assertion failed in )", re.M)
+
+# Verilator stops at the first $error unless its limit is raised; the model counts them itself
+VERILATOR_ERROR_LIMIT = "+verilator+error+limit+1000000000"
 
 
 class ModelError(Exception):
@@ -59,7 +67,8 @@ def compile(folder, top="pll_model", extra=(), root=ROOT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(path) for path in sources(root, extra)]
+    command = ["iverilog", "-g2012", "-gassertions", "-s", top, "-o", str(output)]
+    command += [str(path) for path in sources(root, extra)]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0 or not output.is_file():
@@ -134,7 +143,8 @@ def run(compiled, folder, params_file, bands_file, name="model", bench_args=None
     folder = Path(folder)
     out = folder / f"{name}.cycles.txt"
     compiled = Path(compiled)
-    simulator = ["vvp", "-n", str(compiled)] if compiled.suffix == ".vvp" else [str(compiled.resolve())]
+    simulator = ["vvp", "-n", str(compiled)] if compiled.suffix == ".vvp" else [str(compiled.resolve()),
+                                                                               VERILATOR_ERROR_LIMIT]
     command = simulator + [f"+params={Path(params_file).resolve()}",
                f"+bands={Path(bands_file).resolve()}", f"+out={out.resolve()}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
@@ -142,9 +152,13 @@ def run(compiled, folder, params_file, bands_file, name="model", bench_args=None
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(" ".join(command) + "\n" + log)
-    if done.returncode != 0 or re.search(r"(?m)^(error|ERROR|VVP ERROR|FATAL|%Error)", log):
+    reports = len(ASSERTION.findall(log))
+    if done.returncode != 0 or re.search(r"(?m)^(error|ERROR|VVP ERROR|FATAL|%Error)", ASSERTION.sub("", log)):
         raise ModelError(f"model run {name} failed ({done.returncode}); see {folder / (name + '.log')}")
     figures = parse(log)
+    if reports > figures["failures"]:
+        raise ModelError(f"model run {name}: {reports} failed assertions reported, failures = "
+                         f"{figures['failures']:.0f}; see {folder / (name + '.log')}")
     if not out.is_file():
         raise ModelError(f"model run {name} wrote no {out.name}")
     figures["out"] = out

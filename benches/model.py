@@ -107,15 +107,18 @@ def pump_current(found, n):
 
 
 def loop_parameters(found, others=False):
-    """The loop of every N at its band and lock point, as the budget and the noise take it;
-    with others, the loops at the other bands the search can end on instead."""
+    """The loop of every N at its band and lock point, as the budget and the noise take it, with
+    the C2 of that lock point (filter, pump and ring); with others, the loops at the other bands
+    the search can end on instead."""
     loops = []
     for n in blocks.N_RANGE:
         chosen = found["points"][n]
         points = [p for p in chosen["others"].values() if p is not None] if others else [chosen]
         for point in points:
+            if "c2" not in point:
+                raise ModelError(f"N = {n}, band {point['band']}: the lock point has no C2 with the load on vctl")
             loops.append({"n": n, "kpd": found["kpd"], "icp": pump_current(found, n), "r": found["r_lpf"],
-                          "c1": found["c1"], "c2": found["c2"], "kvco": point["kvco"], "fref": found["fref"],
+                          "c1": found["c1"], "c2": point["c2"], "kvco": point["kvco"], "fref": found["fref"],
                           "band": point["band"], "vctl": point["vctl"]})
     return loops
 
@@ -217,6 +220,8 @@ def block_figures(found):
         "t_rst_ps": found["t_rst"] * 1e12, "pfd_balance_ps": found["pfd_balance"] * 1e12,
         "arb_offset_ps": found["arb_offset"] * 1e12, "arb_resolution_ps": found["arb_resolution"] * 1e12,
         "r_lpf_kohm": found["r_lpf"] / 1e3, "c1_pf": found["c1"] * 1e12, "c2_pf": found["c2"] * 1e12,
+        "c2_filter_pf": found["c2_filter"] * 1e12, "pump_vctl_pf": found["pump_vctl"] * 1e12,
+        "ring_vctl_pf": found["ring_vctl"] * 1e12, "vctl_residual_pct": found["vctl_residual_pct"],
         "vmid_v": found["vmid"], "r_vmid_ohm": found["r_vmid"], "vlo_v": found["vlo"], "vhi_v": found["vhi"],
         "vlo_onset_v": found["vlo_onset"], "vhi_onset_v": found["vhi_onset"],
         "div_fmax_mhz": found["div_fmax"] / 1e6, "t_bias_us": found["t_bias"] * 1e6,
@@ -230,12 +235,14 @@ def block_figures(found):
         figures[f"vctl_n{n}_v"] = point["vctl"]
         figures[f"kvco_n{n}_mhz_per_v"] = point["kvco"] / 1e6
         figures[f"icp_n{n}_ua"] = pump_current(found, n) * 1e6
+        figures[f"c2_n{n}_pf"] = point["c2"] * 1e12
         figures[f"lock_in_window_n{n}"] = int(found["vlo"] <= point["vctl"] <= found["vhi"])
         for band, other in point["others"].items():
             if other is None:
                 continue
             figures[f"vctl_n{n}_b{band}_v"] = other["vctl"]
             figures[f"kvco_n{n}_b{band}_mhz_per_v"] = other["kvco"] / 1e6
+            figures[f"c2_n{n}_b{band}_pf"] = other["c2"] * 1e12
             figures[f"lock_in_window_n{n}_b{band}"] = int(found["vlo"] <= other["vctl"] <= found["vhi"])
     figures.update(clamp_figures(found))
     for part, seconds in found["times"].items():
@@ -245,7 +252,7 @@ def block_figures(found):
 
 def measure_and_write(env, folder, log=print):
     """Every block measured at the corner and the model's files written: (found, params, bands)."""
-    found = blocks.measure_blocks(env, folder, log=log)
+    found = blocks.measure_blocks(env, folder, log=log, vctl_load=True)
     found["corner"] = env["SIGNOFF_CORNER"]
     params, bands = write_model_files(found, folder)
     return found, params, bands

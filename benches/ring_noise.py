@@ -509,9 +509,9 @@ def figures(env, folder, band, vctl, loops, say=print):
     if not loops:
         raise BudgetError("no loops")
     here = [lp for lp in loops if lp.get("band") == band and abs(lp.get("vctl", -1) - vctl) < 1e-6]
-    n_ring = (here or loops)[0]["n"]
+    n_ring, c2_ring = (here or loops)[0]["n"], (here or loops)[0]["c2"]
 
-    ring = ring_measurements(env, folder, band, vctl, n_ring, loops[0]["c2"], say)
+    ring = ring_measurements(env, folder, band, vctl, n_ring, c2_ring, say)
     f0 = 1 / ring["period"]
     model = correlation_model(ring, vdd, say)
     pn_isf, g_rms, g_dc = isf_estimate(ring, say)

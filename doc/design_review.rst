@@ -384,6 +384,54 @@ figure would be wrong, and minor otherwise.
        8586957 took 3170 s and 304 core-minutes (rows 2320 s, faults 848 s; the divider 258 to
        294 s), so the machine's own speed moves the totals by about a fifth. **Open**: both totals
        are missed (pending ci-time, loop-bench-time, model-bench-time).
+   * - R4-4
+     - The model matched the transistors with 12 % margin and an unknown cause: the ten
+       transistor cycles took back less of the phase step than the loop model, most of it in the
+       first cycle after the step (model_match 7.3 / 6.7 / 8.4 % after failure note LB-19).
+     - medium
+     - The ring's delay to fb against vctl and its frequency lag after a vctl step are measured
+       and printed; both are too small to explain the gap. The pump's idle input adds about
+       0.7 pF to vctl, which the model's C2 lacked, so the loop bench fits the capacitance on
+       vctl with the pump attached and both model comparisons take it (failure note LB-21).
+     - Loop bench at tt before and after, ss and ff after (``signoff sim signoff/pll.toml loop
+       --corner tt -j 1``, ring extracted); tests/test_loop_ring_vctl.py.
+     - step_error_pct 7.27 to 2.84 % (tt), 6.65 to 2.36 % (ss), 8.44 to 4.41 % (ff);
+       ring_freq_lag_ps 285 / 283 / 260, ring_fb_delay_ps_per_v -56 / -36 / -34, vctl_load_pf
+       0.70 / 0.70 / 0.67 (schematic, ring extracted). The model bench now adds the pump's and
+       the ring's load on vctl to each loop's C2 (failure note MB-15): the phase margin fell to
+       57.0 / 54.8 / 58.2 deg and bw_max at ff rose to 2.810 MHz, inside their limits (model,
+       ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and ss, ff).
+   * - R4-5
+     - The model reports failures from an if-and-display task, not SystemVerilog assertions, so no
+       tool sees them as assertions.
+     - low
+     - Every check of the loop model is an immediate assertion (``assert ... else $error``) that
+       Icarus and Verilator report with its file and line. The model still counts each failure in
+       failures, so every bench and test that reads the count fails as before.
+     - tests/test_model_assertions.py: three deliberate test bugs applied to copies (codes on the
+       rising edge, an unreset lock flop, lock after one window) in Icarus, through the logic
+       bench and in Verilator, and the 20-message limit; ``make test``; ``signoff sim
+       signoff/pll.toml logic``.
+     - Each planted bug fails its run: logic bench failures = 1 on the patched copy, C bring-up
+       failures = 8. The clean logic bench has failures = 0 and unknown_outputs = 0, every case
+       with no model assertion (model).
+   * - R4-6
+     - A count of fb at two control voltages cannot set the bandwidth, and a part calibrated
+       cold keeps its setting as it warms.
+     - high
+     - Iu is about 70 % PTAT, with ICPSCALE for the process step (Blocks, ports and polarity,
+       sections Bias block and Process step), so no count sets the pump current. A loop-model
+       case locks with the -40 C block figures and moves them to the 125 C figures over 50 us
+       while locked.
+     - Model bench at the temperature ends (rows bandwidth_min_temp, bandwidth_max_temp,
+       phase_margin_temp); tests/test_warm_up.py with the model_temp figures of tt, ss and ff at
+       -40 and 125 C (``signoff sim signoff/pll.toml model_temp --corner tt,ss,ff --at
+       temp=-40,125 -j 1`` on commit 9516552).
+     - The temperature rows are met (README). The warm-up case misses at every corner and N
+       (model, ring extracted): at -40 C the bandwidth is 1.252 to 2.769 MHz with at least
+       61.5 deg, but the ring slows 20 to 28 % at a fixed band as it warms, vctl reaches the low
+       clamp and lock is lost between about 17 and 97 C, so the band chosen cold has no lock
+       point at 125 C and the logic searches again. **Open** (pending warm-up-band).
    * - R4-8
      - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
        ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on

@@ -31,13 +31,13 @@ module pll_model;
   int   ring_edges;
   real  i_pump, i_sink, i_source, g_pre, v_pre;
   logic [63:0] ring_phase_bits, f_now_bits, kvco_bits;
+  logic [63:0] warm_bits = 64'd0;
   pll_model_pkg::segment_t segment;
   int   table_error;
 
   always @* f_now = $bitstoreal(f_now_bits);
 
   integer failures = 0;
-  integer messages = 0;
   integer param_error = 0;
 
   pll_reference reference (.fref(fref), .t_first(5.0e-9), .stop_at(ref_stop_at), .back_at(ref_back_at),
@@ -57,7 +57,7 @@ module pll_model;
   pll_filter filter (.r_lpf(r_lpf), .c1(c1), .c2(c2), .clamp_curve(clamp_curve), .clamp_points(clamp_points),
                      .clamp_on(ready), .i_pump(i_pump), .g_pre(g_pre), .v_pre(v_pre), .preset(preset), .v_preset(vctl0),
                      .v1_preset(vc1_0), .segment(segment));
-  pll_vco vco (.band(band), .ring_scale(ring_scale), .segment(segment), .preset(ring_preset),
+  pll_vco vco (.band(band), .ring_scale(ring_scale), .warm(warm_bits), .segment(segment), .preset(ring_preset),
                .preset_phase(ring_phase_bits), .ring(ring), .f_now(f_now_bits), .kvco_now(kvco_bits),
                .table_error(table_error));
   pll_divider divider (.ring(ring), .ndiv(ndiv), .rstb(div_rstb), .preset(ring_preset),
@@ -68,12 +68,12 @@ module pll_model;
     return pll_model_pkg::segment_at(segment, t);
   endfunction
 
-  task automatic fail(input string text);
+  // Count a failed assertion; its $error is given for the first 20 only
+  function automatic logic counted();
     failures = failures + 1;
-    messages = messages + 1;
-    if (messages <= 20) $display("assertion failed at %0.3f us: %s", $realtime / 1.0e3, text);
-    if (messages == 21) $display("further assertion messages suppressed");
-  endtask
+    if (failures == 21) $display("further assertion messages suppressed");
+    return failures <= 20;
+  endfunction
 
   // Read the parameter file
   localparam real UNSET = -1.0e300;
@@ -139,13 +139,13 @@ module pll_model;
     end
   endtask
 
-  task automatic read_params();
+  task automatic read_params(input string plusarg);
     string  path, line, key;
     integer fd, items;
     real    value;
     logic   known;
-    if (!$value$plusargs("params=%s", path)) begin
-      $display("error: no +params= file");
+    if (!$value$plusargs({plusarg, "=%s"}, path)) begin
+      $display("error: no +%s= file", plusarg);
       param_error = 1;
       return;
     end
@@ -266,7 +266,7 @@ module pll_model;
     reg_we = 1'b0;
     reg_addr = 4'd4;
     reg_wdata = 8'd0;
-    read_params();
+    read_ends();
     read_plusargs();
 
     // Wait for the VCO to read its table
@@ -307,7 +307,8 @@ module pll_model;
       t_target = 5.0e-9 + 9.0 / fref + phase0;
       t_preset = ((phase0 > 0.0) ? t_target - phase0 : t_target) - 2.0e-9;
       #(pll_model_pkg::delay_to(t_preset - 1.0e-12, $realtime));
-      if (div_rstb !== 1'b1) fail("phase preset: the divider is still in reset");
+      assert (div_rstb === 1'b1)
+      else if (counted()) $error("%0.3f us: phase preset: the divider is still in reset", $realtime / 1.0e3);
       preset = 1'b1;
       #0.0005 preset = 1'b0;
       #(pll_model_pkg::delay_to(t_preset, $realtime));
@@ -402,33 +403,38 @@ module pll_model;
       if (window_edges[index] != 1 || window_error[index] > LOCK_MARGIN * pherr_threshold
           || window_error[index] < -LOCK_MARGIN * pherr_threshold) bad = bad + 1;
     end
-    if (bad) fail($sformatf("lock rose with %0d of the 40 cycles before it off count or phase", bad));
+    assert (bad == 0)
+    else if (counted()) $error("%0.3f us: lock rose with %0d of the 40 cycles before it off count or phase",
+                               $realtime / 1.0e3, bad);
   end
 
   // Check vctl inside the window while locked
   always @(posedge ref_clk) if (lock === 1'b1) begin
-    if (record_vctl < vlo - 1.0e-3 || record_vctl > vhi + 1.0e-3)
-      fail($sformatf("vctl %0.3f V outside [%0.2f, %0.2f] while locked", record_vctl, vlo, vhi));
+    assert (record_vctl >= vlo - 1.0e-3 && record_vctl <= vhi + 1.0e-3)
+    else if (counted()) $error("%0.3f us: vctl %0.3f V outside [%0.2f, %0.2f] while locked", $realtime / 1.0e3,
+                               record_vctl, vlo, vhi);
   end
 
   // Check for unknown logic outputs once reset is released
   always @(negedge ref_clk) if (rst_n === 1'b1) begin
-    if ($isunknown(band) || $isunknown(trim) || $isunknown(ndiv) || $isunknown(pre) || $isunknown(en)
-        || $isunknown(div_rstb) || $isunknown(lock) || $isunknown(ref_lost) || $isunknown(reg_rdata))
-      fail($sformatf("unknown logic output after reset: band %b trim %b ndiv %b pre %b en %b div_rstb %b lock %b ref_lost %b status %b",
-                     band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata));
+    assert (!$isunknown({band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata}))
+    else if (counted())
+      $error("%0.3f us: unknown logic output after reset: band %b trim %b ndiv %b pre %b en %b div_rstb %b lock %b ref_lost %b status %b",
+             $realtime / 1.0e3, band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata);
   end
 
   // Check that no code changes within 2 ns of a reference rising edge
   real t_code_change = -1.0;
   always @(band or trim or ndiv or pre) if (rst_n === 1'b1) begin
     t_code_change = $realtime / 1.0e9;
-    if (t_ref_rise >= 0.0 && t_code_change - t_ref_rise < 2.0e-9)
-      fail($sformatf("code change %0.3f ns after a reference rising edge", (t_code_change - t_ref_rise) * 1.0e9));
+    assert (!(t_ref_rise >= 0.0 && t_code_change - t_ref_rise < 2.0e-9))
+    else if (counted()) $error("%0.3f us: code change %0.3f ns after a reference rising edge", $realtime / 1.0e3,
+                               (t_code_change - t_ref_rise) * 1.0e9);
   end
-  always @(posedge ref_clk) if (t_code_change >= 0.0 && $realtime / 1.0e9 - t_code_change < 2.0e-9)
-    fail($sformatf("code change %0.3f ns before a reference rising edge",
-                   ($realtime / 1.0e9 - t_code_change) * 1.0e9));
+  always @(posedge ref_clk)
+    assert (!(t_code_change >= 0.0 && $realtime / 1.0e9 - t_code_change < 2.0e-9))
+    else if (counted()) $error("%0.3f us: code change %0.3f ns before a reference rising edge", $realtime / 1.0e3,
+                               ($realtime / 1.0e9 - t_code_change) * 1.0e9);
 
   // Time the last trim from STATUS: lock and busy mark the trim state, done or fail its result
   integer trim_count = 0;
@@ -446,6 +452,119 @@ module pll_model;
       trim_cycles = trim_count;
     end
     if (status[0] !== 1'b1) trim_seen = 1'b0;
+  end
+
+  // Warm-up while locked: from warm_at, the block figures, the clamp curve and the ring's table move
+  // from the +params end to the +params_warm end on a straight line, in WARM_STEPS equal steps over
+  // warm_time. fref, vdd, t_bias and pherr_threshold stay at their +params values.
+  localparam int MOVING = 14;
+  localparam int WARM_STEPS = 100;
+  logic   has_warm = 1'b0;
+  real    warm_at = -1.0, warm_time = 5.0e-6, warm_weight = 0.0;
+  real    cold_figure [0:MOVING-1], warm_figure [0:MOVING-1];
+  pll_model_pkg::curve_t cold_curve, warm_curve;
+  int     warm_points = 0;
+
+  // Moving figures by index
+  function automatic real figure(input int k);
+    case (k)
+      0: return kpd;
+      1: return t_rst;
+      2: return iu;
+      3: return trim_step;
+      4: return src_mismatch;
+      5: return r_lpf;
+      6: return c1;
+      7: return c2;
+      8: return vmid;
+      9: return r_vmid;
+      10: return vlo;
+      11: return vhi;
+      12: return arb_offset;
+      default: return div_fmax;
+    endcase
+  endfunction
+
+  task automatic set_figure(input int k, input real value);
+    case (k)
+      0: kpd = value;
+      1: t_rst = value;
+      2: iu = value;
+      3: trim_step = value;
+      4: src_mismatch = value;
+      5: r_lpf = value;
+      6: c1 = value;
+      7: c2 = value;
+      8: vmid = value;
+      9: r_vmid = value;
+      10: vlo = value;
+      11: vhi = value;
+      12: arb_offset = value;
+      default: div_fmax = value;
+    endcase
+  endtask
+
+  // Read the warm end first, when there is one, so that the run starts from +params
+  task automatic read_ends();
+    has_warm = $test$plusargs("params_warm=");
+    if (has_warm) begin
+      read_params("params_warm");
+      for (int k = 0; k < MOVING; k++) warm_figure[k] = figure(k);
+      warm_curve = clamp_curve;
+      warm_points = clamp_points;
+    end
+    read_params("params");
+    for (int k = 0; k < MOVING; k++) cold_figure[k] = figure(k);
+    cold_curve = clamp_curve;
+    if (!$value$plusargs("warm_at=%g", warm_at)) warm_at = -1.0;
+    if (!$value$plusargs("warm_time=%g", warm_time)) warm_time = 5.0e-6;
+    if (warm_at >= 0.0 && !(has_warm && $test$plusargs("bands_warm=") && warm_time > 0.0)) begin
+      $display("error: +warm_at= needs +params_warm=, +bands_warm= and a positive +warm_time=");
+      param_error = 1;
+    end
+    if (has_warm && !same_shape()) begin
+      $display("error: the clamp curves of +params and +params_warm differ in their points' count or signs");
+      param_error = 1;
+    end
+  endtask
+
+  // Check that the two ends' curves pair point for point: same count, each current of the same sign
+  function automatic logic same_shape();
+    real i_cold, i_warm;
+    if (warm_points != clamp_points) return 1'b0;
+    for (int k = 0; k < clamp_points; k++) begin
+      i_cold = pll_model_pkg::curve_i(cold_curve, k);
+      i_warm = pll_model_pkg::curve_i(warm_curve, k);
+      if ((i_cold > 0.0) != (i_warm > 0.0) || (i_cold < 0.0) != (i_warm < 0.0)) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // Mix the two ends' clamp curves point by point
+  function automatic pll_model_pkg::curve_t curve_mix(input real w);
+    pll_model_pkg::curve_t curve;
+    curve = '0;
+    for (int k = 0; k < clamp_points; k++)
+      curve = pll_model_pkg::curve_put(curve, k,
+                (1.0 - w) * pll_model_pkg::curve_v(cold_curve, k) + w * pll_model_pkg::curve_v(warm_curve, k),
+                (1.0 - w) * pll_model_pkg::curve_i(cold_curve, k) + w * pll_model_pkg::curve_i(warm_curve, k));
+    return curve;
+  endfunction
+
+  // Step every moving figure toward the warm end
+  initial begin
+    #3;
+    if (warm_at >= 0.0) begin
+      #(pll_model_pkg::delay_to(warm_at, $realtime));
+      for (int step = 1; step <= WARM_STEPS; step++) begin
+        #(warm_time / WARM_STEPS * 1.0e9);
+        warm_weight = step / real'(WARM_STEPS);
+        for (int k = 0; k < MOVING; k++)
+          set_figure(k, cold_figure[k] + warm_weight * (warm_figure[k] - cold_figure[k]));
+        clamp_curve = curve_mix(warm_weight);
+        warm_bits = $realtobits(warm_weight);
+      end
+    end
   end
 
   // Report at tstop; a testbench around the model gives its verdict on done

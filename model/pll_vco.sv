@@ -5,6 +5,7 @@ module pll_vco #(
 ) (
   input  logic [3:0] band,
   input  real        ring_scale,
+  input  logic [63:0] warm,
   input  pll_model_pkg::segment_t segment,
   input  logic       preset,
   input  logic [63:0] preset_phase,
@@ -14,16 +15,17 @@ module pll_vco #(
   output int         table_error
 );
 
-  // f(band, vctl) from the table, linear between grid points, zero where the ring stops
-  real    grid_v [0:16*POINTS-1];
-  real    grid_f [0:16*POINTS-1];
-  integer count [0:15];
+  // f(band, vctl) from the table, linear between grid points, zero where the ring stops. Rows
+  // 16 to 31 hold the warm end's table, which warm (0 to 1) mixes in.
+  real    grid_v [0:32*POINTS-1];
+  real    grid_f [0:32*POINTS-1];
+  integer count [0:31];
 
   // Phase state: ph cycles since the last rising edge, at time t_ph, on the adopted segment.
   // Reals that change during the run cross ports as bit vectors, which every simulator updates at once.
   real    ph, t_ph;
   pll_model_pkg::segment_t s_segment;
-  real    s_scale;
+  real    s_scale, s_warm;
   integer s_band;
   integer generation = 0;
   integer edges = 0;
@@ -37,18 +39,20 @@ module pll_vco #(
     t_ph = 0.0;
     s_band = 0;
     s_scale = 1.0;
+    s_warm = 0.0;
     s_segment = pll_model_pkg::segment_pack(0.0, 0.0, 0.0, 0.0, 0.0, -1.0, 0.0);
-    load_table();
+    table_error = 0;
+    load_table("bands", 0);
+    if ($test$plusargs("bands_warm=")) load_table("bands_warm", 16);
   end
 
-  task automatic load_table();
+  task automatic load_table(input string plusarg, input integer first);
     string  path, line, text;
     integer fd, k, items, index;
     real    band_value, v, f;
-    table_error = 0;
-    for (k = 0; k < 16; k = k + 1) count[k] = 0;
-    if (!$value$plusargs("bands=%s", path)) begin
-      $display("error: pll_vco: no +bands= file");
+    for (k = 0; k < 16; k = k + 1) count[first + k] = 0;
+    if (!$value$plusargs({plusarg, "=%s"}, path)) begin
+      $display("error: pll_vco: no +%s= file", plusarg);
       table_error = 1;
       return;
     end
@@ -66,12 +70,13 @@ module pll_vco #(
       if (items == 1 && text.substr(0, 0) != "#") begin
         items = $sscanf(line, "%g %g %g", band_value, v, f);
         index = $rtoi(band_value);
-        if (items != 3 || index < 0 || index > 15 || count[index] >= POINTS || f < 0.0) begin
+        if (items != 3 || index < 0 || index > 15 || count[first + index] >= POINTS || f < 0.0) begin
           $display("error: pll_vco: bad line in %s: %s", path, line);
           table_error = 1;
         end else begin
+          index = first + index;
           if (count[index] > 0 && v <= grid_v[index * POINTS + count[index] - 1]) begin
-            $display("error: pll_vco: vctl not rising in band %0d of %s", index, path);
+            $display("error: pll_vco: vctl not rising in band %0d of %s", index - first, path);
             table_error = 1;
           end
           grid_v[index * POINTS + count[index]] = v;
@@ -81,7 +86,7 @@ module pll_vco #(
       end
     end
     $fclose(fd);
-    for (k = 0; k < 16; k = k + 1) if (count[k] < 2) begin
+    for (k = 0; k < 16; k = k + 1) if (count[first + k] < 2) begin
       $display("error: pll_vco: band %0d has fewer than two points in %s", k, path);
       table_error = 1;
     end
@@ -106,15 +111,21 @@ module pll_vco #(
     return f_low + (f_high - f_low) * (v - grid_v[base + low]) / (grid_v[base + high] - grid_v[base + low]);
   endfunction
 
+  // Mix the two ends' tables while the blocks warm
+  function automatic real mixed(input integer which, input real v);
+    if (s_warm == 0.0) return frequency(which, v);
+    return (1.0 - s_warm) * frequency(which, v) + s_warm * frequency(16 + which, v);
+  endfunction
+
   function automatic real f_at(input real t);
-    return s_scale * frequency(s_band, pll_model_pkg::segment_at(s_segment, t));
+    return s_scale * mixed(s_band, pll_model_pkg::segment_at(s_segment, t));
   endfunction
 
   // Take the local gain df/dvctl over +-5 mV at time t
   function automatic real gain(input real t);
     real v;
     v = pll_model_pkg::segment_at(s_segment, t);
-    return s_scale * (frequency(s_band, v + 0.005) - frequency(s_band, v - 0.005)) / 0.01;
+    return s_scale * (mixed(s_band, v + 0.005) - mixed(s_band, v - 0.005)) / 0.01;
   endfunction
 
   // Integrate phase = integral of f dt by Simpson's rule
@@ -135,6 +146,7 @@ module pll_vco #(
     s_segment = segment;
     s_band = $isunknown(band) ? 0 : band;
     s_scale = ring_scale;
+    s_warm = $bitstoreal(warm);
   endtask
 
   // Solve phase(t_ph, t_ph + dt) = 1 - ph by Newton steps, or poll while the ring is stopped
@@ -209,7 +221,7 @@ module pll_vco #(
     end
   endtask
 
-  always @(segment or band or ring_scale) begin
+  always @(segment or band or ring_scale or warm) begin
     adopt($realtime / 1.0e9);
     schedule();
   end

@@ -297,6 +297,139 @@ def test_filter_values_refuse_garbled_admittance():
         blocks.filter_values(FREQS[::-1], y)
 
 
+# ---- load on vctl
+
+LOAD = np.array(blocks.LOAD_FREQS)
+R, C1, C2 = 13.5e3, 47e-12, 1.94e-12
+
+
+def pump_admittance(c_top, rise=0.02, g=-0.6e-6):
+    """A pump's input: a capacitance that rises by `rise` over the band to c_top at its top, and a
+    small negative conductance growing with the square of frequency, as the dump buffer gives."""
+    c = c_top * (1 - rise * (LOAD[-1] - LOAD) / (LOAD[-1] - LOAD[0]))
+    return g * (LOAD / LOAD[-1]) ** 2 + 2j * np.pi * LOAD * c
+
+
+@pytest.mark.parametrize("c_top", [0.64e-12, 1.28e-12])
+def test_load_capacitance_known_answer(c_top):
+    found = blocks.load_capacitance(LOAD, pump_admittance(c_top))
+    print(f"{c_top * 1e12:.2f} pF at {LOAD[-1] / 1e6:.0f} MHz read as {found * 1e12:.4f} pF")
+    assert found == pytest.approx(c_top, rel=1e-9)
+
+
+def test_load_capacitance_refuses_garbled_input():
+    y = pump_admittance(0.64e-12)
+    print("wrong length, falling frequencies, nan, an inductive load, a resistor")
+    for freqs, admittance in ((LOAD[:1], y[:1]), (LOAD, y[:2]), (LOAD[::-1], y), (LOAD, np.where(LOAD > 2e6, np.nan, y)),
+                              (LOAD, np.conj(y)), (LOAD, np.full(len(LOAD), 1e-5 + 0j))):
+        with pytest.raises(MeasureError):
+            blocks.load_capacitance(freqs, admittance)
+
+
+def test_node_residual_of_a_pure_capacitor_is_nil_and_of_a_conductance_is_its_share():
+    c = 0.64e-12
+    pure = 2j * np.pi * LOAD * c
+    assert blocks.node_residual(LOAD, R, C1, C2, [(c, pure), (0.04e-12, 2j * np.pi * LOAD * 0.04e-12)]) < 1e-9
+    leaky = pure - 1e-6
+    node = blocks.filter_admittance(LOAD, R, C1, C2) + leaky
+    expected = float(np.max(np.abs(1e-6 / node))) * 100
+    residual = blocks.node_residual(LOAD, R, C1, C2, [(c, leaky)])
+    print(f"1 uS of conductance on vctl: {residual:.3f} % of the node's admittance")
+    assert residual == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(MeasureError):
+        blocks.node_residual(LOAD, R, C1, C2, [(c, pure[:2])])
+
+
+STUB_CELLS = """* stand-ins for the cells on vctl
+.subckt bias en sc0 sc1 sc2 sc3 iu ibuf vmid vdd vss
+Riu iu vss 1meg
+Ribuf ibuf vss 1meg
+Rvmid vmid vss 1meg
+.ends
+.subckt cp inc incb dec decb n0 n1 n2 n3 n4 t0 t1 t2 t3 t4 pre vmid iu vctl vdd vss
+{pump}
+.ends
+.subckt ring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss
+Cin vctl vss 43f
+.ends
+.subckt buf ip in ibuf out outd vdd vss
+Rout out vss 1meg
+Routd outd vss 1meg
+.ends
+"""
+
+
+def stub_env(folder, pump):
+    """A netlist whose pump and ring are known elements, and a header with the supply only."""
+    folder = Path(folder)
+    (folder / "header.spice").write_text("* stub header\n.param vdd=1.8\n")
+    (folder / "cells.spice").write_text(STUB_CELLS.format(pump=pump))
+    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
+def stub_points():
+    points = {n: {"band": 4, "vctl": 0.40 + 0.02 * (n - 10), "kvco": -380e6, "others": {}} for n in blocks.N_RANGE}
+    points[11]["others"] = {5: {"band": 5, "vctl": 0.62, "kvco": -350e6}, 3: None}
+    return points
+
+
+@pytest.mark.parametrize("pump_pf", [0.65, 1.3])
+def test_vctl_load_finds_known_capacitors_in_ngspice(tmp_path, monkeypatch, pump_pf):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    env = stub_env(tmp_path, f"Cin vctl vdd {pump_pf}p")
+    points = stub_points()
+    filt = {"r_lpf": R, "c1": C1, "c2": C2}
+    print(f"pump {pump_pf} pF and ring 0.043 pF on vctl, 8 lock points")
+    found = blocks.measure_vctl_load(env, tmp_path, points, filt)
+    assert found["pump_vctl"] == pytest.approx(pump_pf * 1e-12, rel=1e-4)
+    assert found["ring_vctl"] == pytest.approx(43e-15, rel=1e-3)
+    assert found["c2"] == pytest.approx(C2 + pump_pf * 1e-12 + 43e-15, rel=1e-4)
+    assert found["c2_filter"] == C2
+    assert found["vctl_residual_pct"] < 0.01
+    assert points[11]["others"][5]["c2"] == pytest.approx(found["c2"], rel=1e-4)
+    assert points[11]["others"][3] is None
+
+
+def test_vctl_load_refuses_a_conducting_pump_and_a_missing_result(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    filt = {"r_lpf": R, "c1": C1, "c2": C2}
+    print("a pump whose input conducts 5 uS beside its 0.65 pF")
+    env = stub_env(tmp_path, "Cin vctl vdd 0.65p\nRin vctl vss 200k")
+    with pytest.raises(MeasureError, match="misses vctl's admittance"):
+        blocks.measure_vctl_load(env, tmp_path, stub_points(), filt)
+
+    print("no lock point of N = 13")
+    points = stub_points()
+    del points[13]
+    with pytest.raises(MeasureError, match="N = 13"):
+        blocks.measure_vctl_load(env, tmp_path, points, filt)
+
+    print("a run whose log lacks a result")
+    env = stub_env(tmp_path, "Cin vctl vdd 0.65p")
+    real_run = blocks.ngrun.run
+
+    def short_run(deck, folder, name):
+        return "\n".join(line for line in real_run(deck, folder, name).splitlines() if "RESULT pb3_2" not in line)
+
+    monkeypatch.setattr(blocks.ngrun, "run", short_run)
+    with pytest.raises(SimulationError, match="pb3_2"):
+        blocks.measure_vctl_load(env, tmp_path, stub_points(), filt)
+
+
+def test_vctl_load_deck_sets_each_point_and_reads_its_frequencies(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    deck = blocks.vctl_load_deck(env, [(13, 4, 0.5151), (16, 0, 0.3503)])
+    assert deck.count("ac lin 3 1e+06 3e+06") == 2
+    assert "alter Vt dc=0.51510" in deck and "alter Vt dc=0.35030" in deck
+    assert "Vam vctl vcp 0" in deck and "Var vctl vrg 0" in deck
+    assert "echo RESULT f1_2 $&f" in deck
+    # N = 16 and band 0 after N = 13 and band 4: n4 rises, n0, n2, n3 and b2 fall
+    second = deck.split("alter Vt dc=0.51510")[1]
+    assert "alter Vn4 dc=1.8" in second and "alter Vn0 dc=0" in second and "alter Vb2 dc=0" in second
+
+
 # ---- clamps and settling
 
 def clamp_current(v):
@@ -478,8 +611,9 @@ def full_found():
                  vlo_onset=0.35, vhi_onset=1.22, clamp_lo=[(0.30, 24e-6), (0.35, 0.0)], clamp_hi=[(1.22, 0.0), (1.27, -24e-6)])
     found["grid"] = GRID
     found["table"] = {band: (1.6e9 / (1 + 0.18 * band)) * (1 - 0.3 * GRID) for band in range(16)}
-    found["points"] = {n: {"band": 5, "vctl": 0.6, "kvco": -389e6, "others": {}} for n in blocks.N_RANGE}
-    found["points"][11]["others"] = {6: {"band": 6, "vctl": 0.45, "kvco": -350e6}, 4: None}
+    found["points"] = {n: {"band": 5, "vctl": 0.6, "kvco": -389e6, "c2": 2.5e-12 + 0.01e-12 * n, "others": {}}
+                       for n in blocks.N_RANGE}
+    found["points"][11]["others"] = {6: {"band": 6, "vctl": 0.45, "kvco": -350e6, "c2": 2.7e-12}, 4: None}
     return found
 
 
@@ -490,6 +624,17 @@ def test_loop_parameters_keep_the_sign_of_kvco():
     assert loops[0]["icp"] == pytest.approx(10 * 1.5e-6)
     others = model.loop_parameters(full_found(), others=True)
     assert [(loop["n"], loop["band"], loop["kvco"]) for loop in others] == [(11, 6, -350e6)]
+
+
+def test_loop_parameters_take_the_c2_of_each_lock_point():
+    loops = model.loop_parameters(full_found())
+    assert [loop["c2"] for loop in loops] == pytest.approx([2.5e-12 + 0.01e-12 * n for n in blocks.N_RANGE])
+    assert model.loop_parameters(full_found(), others=True)[0]["c2"] == 2.7e-12
+    found = full_found()
+    del found["points"][15]["c2"]
+    print("a lock point without its C2")
+    with pytest.raises(model.ModelError, match="N = 15"):
+        model.loop_parameters(found)
 
 
 def test_write_model_files(tmp_path):

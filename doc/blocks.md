@@ -804,6 +804,8 @@ with f = 0 where the ring stops.
 | +seed= | ring's initial phase | 1 |
 | +write_at=, +write_addr=, +write_data= | one register write on a reference falling edge | none |
 | +out= | per-cycle file: t_ref_s phase_error_s vctl band trim lock pre (nan: no fb edge within half a period) | none |
+| +params_warm=, +bands_warm= | the warm end's parameter file and band table; both clamp curves must have the same points and signs | none |
+| +warm_at=, +warm_time= | from warm_at, every block figure, the clamp curve (point by point) and the ring's table move to the warm end in 100 equal steps over warm_time; fref, vdd, t_bias and pherr_threshold stay | none, 5e-6 |
 
 The model prints lock_us (the last rise of lock if lock is high at tstop, else -1), vctl_v,
 f_mhz, kvco_mhz_per_v (the table's local slope at the final vctl, over ±5 mV), band, trim, ndiv,
@@ -815,6 +817,16 @@ cycles and failures, the count of failed assertions.
 | unknown outputs | no X or Z on band, trim, ndiv, pre, en, div_rstb, lock, ref_lost, reg_rdata at any reference falling edge after reset |
 | lock | when lock rises, each of the 40 cycles before it (the last two left out for the logic's samplers) had one fb edge and abs(phase error) ≤ 1.1·pherr_threshold |
 | DR-12 | no change of band, trim, ndiv or pre within 2 ns of a reference rising edge |
+
+Every check is an immediate assertion (`assert (...) else $error(...)`), so Icarus and Verilator
+report each failure with its file and line. A failed assertion does not stop the run. The model
+counts it in failures and prints the first 20 messages, then one line saying that further
+messages are suppressed. `loop_model.run` raises Verilator's error limit, because Verilator
+otherwise stops at the first $error, and raises ModelError when the log holds more assertion
+messages than the count. The C bring-up keeps Verilator's limit of one, so a failed assertion
+ends its case as FAIL. tests/test_model_assertions.py applies three deliberate test bugs to
+copies of the model and logic (codes on the rising edge, an unreset lock flop, lock after one
+window) and shows each one failing its run in Icarus, through the logic bench and in Verilator.
 
 From Python, `benches/loop_model.py` gives `compile(folder)`, `compile_verilator(folder)` and
 `run(compiled, folder, params_file, bands_file, name=..., **plusargs)`, which returns the printed
@@ -1331,9 +1343,20 @@ signoff/pll.toml model --corner tt`, and it takes about 7 minutes of one core on
 | vmid | vmid_v, r_vmid_ohm | unloaded, and sourcing and sinking 40 uA |
 | PFD | kpd, t_rst_ps, pfd_balance_ps | one transient, 13 skews from -200 to +200 ps, 5 ns a skew, the PFD loaded by the pump |
 | arbiter | arb_offset_ps | the skew where q changes, less the PFD's balance point (±5 ps) |
-| filter | r_lpf_kohm, c1_pf, c2_pf | AC admittance of the lpf cell at 8 frequencies, R, C1 and C2 fitted |
+| filter | r_lpf_kohm, c1_pf, c2_filter_pf | AC admittance of the lpf cell alone at 8 frequencies from 1 kHz to 30 MHz, R, C1 and C2 fitted within 1 % |
+| load on vctl | pump_vctl_pf, ring_vctl_pf, c2_nN_pf, c2_nN_bB_pf, c2_pf, vctl_residual_pct | AC admittance of the idle pump (with the bias, at N's codes, trim 16) and of the ring (band B, at its operating point) on vctl at every lock point, at 1, 2 and 3 MHz; their capacitance at 3 MHz is added to the filter's C2 for that lock point's loop |
 | bias | t_bias_us | en rising with the pump and filter attached |
 | divider | div_fmax_mhz | the fastest band at vlo plus 10 %, the margin the divider bench proves |
+
+Each loop in the budget takes the C2 of its own lock point: the filter's C2 with the idle pump
+and the ring's vctl input added. The pump adds 0.5 to 0.76 pF, mostly through the dump buffer's
+input pairs, and less at a higher vctl. The ring adds about 0.04 pF. The loop model's files take
+the C2 of N = 13 (c2_pf). The pump's capacitance rises with frequency, because the dump buffer
+stops following vctl above a few MHz, so the bench reads it at 3 MHz, the top of the loop's band.
+R + C1 || C2 must then match the whole node over 1 to 3 MHz within 2 % (vctl_residual_pct). The
+rest of the difference is the pump's small negative conductance, which the model leaves out. The
+loop bench's vctl_c2_pf is fitted to vctl's response to a 0.5 ns charge, so it also sees the
+pump's faster part and reads about 1 % above c2_pf (failure notes LB-21, MB-15).
 
 The model's parameter file carries each clamp's measured curve as five points: the currents
 0.1 uA, 1 uA, Icp/2 and Icp of N = 16, and the point where the line through the two smallest
@@ -1368,6 +1391,18 @@ Runs: the model bench in `.ci/run` on a clean clone of commit 8586957, with the 
 low clamp (onset 0.316 / 0.301 / 0.331 V), beside the other benches on the 8 cores, so the run
 times are not those of the bench alone (failure note MB-12).
 
+With the load on vctl added to C2 (failure note MB-15), the same bench gave:
+
+| corner (model, ring core extracted) | C2 at N = 13: filter + pump + ring | bw_min | bw_max | pm_min | lock_us | jitter (estimate) | run time |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.942 + 0.631 + 0.043 pF | 1.617 MHz | 2.758 MHz | 57.0 deg (N = 16) | 12.54 | 3.43 ps | 449 s |
+| ss, 1.71 V, 125 C | 2.178 + 0.620 + 0.043 pF | 1.766 MHz | 2.651 MHz | 54.8 deg (N = 16) | 12.86 | 4.63 ps | 415 s |
+| ff, 1.89 V, -40 C | 1.718 + 0.606 + 0.043 pF | 1.610 MHz | 2.810 MHz | 58.2 deg (N = 16) | 11.90 | 2.72 ps | 506 s |
+
+Runs: `signoff sim -j 1 signoff/pll.toml model --corner tt` (and ss, ff) on the working tree
+after commit 9516552, two at a time on a machine loaded to 5 to 7 of its 8 cores. The load on
+vctl took 3.2 to 6.5 s of each run. The clean-clone CI run's figures are in the README.
+
 ### Model bench at both temperature ends (`benches/model.py --budget`, bench model_temp)
 
 The same block measurements and loop budget at -40 and 125 C of every corner, without the loop
@@ -1391,6 +1426,39 @@ at 27 C on the model bench, so tt keeps code 2 (failure note BW-2). After failur
 with the pump's lowered low clamp, ff at 125 C read 1.215 to 2.138 MHz and 60.4 deg (248 s), and
 tt at -40 C 1.405 to 2.551 MHz and 61.7 deg (239 s), both with `signoff sim -j 1
 signoff/pll.toml model_temp` on a machine loaded to 6 to 8 of its 8 cores.
+
+With the load on vctl added to C2 (failure note MB-15), four points were run again (model, ring
+extracted, `signoff sim -j 1 signoff/pll.toml model_temp --corner ss --at temp=125` and the
+others, on the working tree after commit 9516552): ss, 125 C 1.766 to 2.651 MHz and 54.8 deg; ff,
+-40 C 1.610 to 2.810 MHz and 58.2 deg; ff, 125 C 1.233 to 2.184 MHz and 58.2 deg; ss, -40 C 1.279
+to 2.217 MHz and 57.8 deg. The tt points were not run again.
+
+### Warm-up while locked (`tests/test_warm_up.py`)
+
+This case locks the loop model with the block figures that the bench model_temp measured at
+-40 C, then moves them to their 125 C figures over 50 us while the loop runs. The inputs are in
+tests/cases/warm_* (copied by tests/warm_cases.py from `signoff sim signoff/pll.toml model_temp
+--corner tt,ss,ff --at temp=-40,125 -j 1` on commit 9516552; schematic blocks, extracted ring
+core). Each N from 10 to 16 starts as the model bench does (enable and start, trim 16). The ramp
+is slow because a 5 us ramp leaves the loop a tracking error near the phase flag's 0.95 ns. The
+case must keep lock, band and trim, keep vctl 40 mV from both clamps' onsets, and meet the
+bandwidth and phase-margin limits at both ends in the band chosen cold. You run it with
+`python3 -m pytest -s tests/test_warm_up.py` (about 45 s, most of it the Verilator build).
+
+Every corner and N misses (model, pending warm-up-band). At a fixed band and vctl the ring runs
+24 to 27 % slower at 125 C than at -40 C at tt, 20 to 24 % at ss and 26 to 28 % at ff, which is
+more than one band's tuning range. vctl walks down onto the low clamp and lock is lost, after
+which the logic searches again and locks in a faster band. No band chosen cold has a lock point
+at 125 C. The 21 cases are marked as expected failures of this one kind, so a crash still fails
+the test and a case that starts passing fails as an unexpected pass.
+
+| corner | bandwidth at -40 C, N = 10 to 16 | phase margin at -40 C | lock lost between | vctl when lost | least clamp margin while locked |
+|---|---|---|---|---|---|
+| tt | 1.463 to 2.552 MHz | 61.7 to 63.3 deg | 20 and 51 C | 0.321 to 0.324 V | 5.6 to 7.2 mV |
+| ss | 1.252 to 2.093 MHz | 62.0 to 64.1 deg | 36 and 97 C | 0.303 to 0.307 V | 5.1 to 7.1 mV |
+| ff | 1.610 to 2.769 MHz | 61.5 to 62.2 deg | 17 and 33 C | 0.338 to 0.340 V | 4.6 to 6.5 mV |
+
+The temperature at which lock is lost is read on the straight line between the two ends.
 
 ### Process step bench (`benches/pstep.py`, bench pstep)
 
@@ -1451,6 +1519,21 @@ the model and both runs see the same corner.
    settled (failure note LB-16). Every run saves the voltage of each node of the ring and both
    buffers at its end. The next run, and later the transistor runs of the loop, start the ring
    and buffers from the state saved at the lock point (failure note LB-19).
+
+   The lock point's held runs also give the ring's own figures. The ring-to-fb delay is the
+   time from the ring's output crossing (o1p - o1n through zero) to outd's rise, read at each
+   held level, plus the divider's delay from outd to fb, and its slope against vctl comes from
+   the two sides. The ring's frequency lag is read on the 40 mV step from the low side to the
+   high one. It is the phase that the ring loses against a ring that would follow vctl at its
+   held frequencies at once, divided by the frequency change. The periods after that step are
+   written to ring_step.csv.
+
+   Next, the filter with the pump idle at the loop's codes gets the step cycle's charge (N·Iu
+   for 0.5 ns), with vctl held at the lock point through 10 MΩ. The capacitance that fits
+   vctl's response over three reference periods, with the filter's R and C1, is the model's
+   C2 in both comparisons. The pump's idle input adds about 0.7 pF to the filter's 1.7 to
+   2.2 pF. Without it the model took back the step cycle's charge about a third faster than
+   the loop (failure note LB-21).
 2. pll_ctrl is compiled for d_cosim with the straps cfg_mode = enable + start +
    start_in_acquire, the chosen band, trim 16 and N = 13. Every code reaches the IP through a
    dac_bridge and one kit buffer on the bench supply `vddb`, so the IP's supply current is its
@@ -1517,6 +1600,9 @@ step fails no lock window.
 | power_mw | ten-cycle | IP supply power over the ten cycles (row power) |
 | step_error_pct | ten-cycle | largest model minus transistor phase error from the step on, in % of the step cycle's error (row model_match) |
 | oscillator_runs | held oscillator runs | runs the lock point took |
+| ring_fb_delay_ps, ring_fb_delay_ps_per_v | held oscillator runs | delay from the ring's output crossing to fb at the lock point, and its slope against vctl |
+| ring_freq_lag_ps, ring_settle_cycles | held oscillator runs | frequency lag behind the 40 mV step, and ring cycles until every period is within 5 % of the change |
+| vctl_c2_pf, vctl_load_pf, vctl_fit_residual_pct, vctl_jump_mv | vctl node run | the model's C2, its part beyond the filter's, the fit's largest miss, and vctl's jump |
 | blocks_s, oscillator_s, logic_build_s, settle_s, cycles_s | — | wall time of each stage, with its simulator CPU time as `*_cpu_s` |
 
 | corner | band | vctl at lock | Kvco | settling run: final phase error, settled, logic's lock rose, model against it | ten cycles: fb count, step taken back, power | step_error_pct (ten cycles) | locked | bench time |
@@ -1546,6 +1632,21 @@ of commit 8586957 895 / 902 / 1211 s, with the same lock points and step_error_p
 8.4 % (the README's loop table). The
 settling run holds 49335 time steps (1.33 us at 1/50 of the lock period); it must run until the
 logic's lock has held for 10 cycles, which the logic raises after three 16-cycle windows.
+
+With the capacitance on vctl fitted (failure note LB-21), the same bench gave:
+
+| corner | ring_fb_delay_ps | ring_fb_delay_ps_per_v | ring_freq_lag_ps | ring_settle_cycles | vctl_c2_pf (filter alone) | vctl_load_pf | fit residual | step_error_pct, before and after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 701.5 | -56.2 | 285.3 | 2 | 2.641 (1.942) | 0.699 | 3.79 % | 7.27 %, 2.84 % |
+| ss | 912.4 | -35.8 | 282.6 | 2 | 2.875 (2.178) | 0.697 | 4.13 % | 6.65 %, 2.36 % |
+| ff | 544.2 | -33.9 | 259.9 | 2 | 2.387 (1.718) | 0.670 | 4.91 % | 8.44 %, 4.41 % |
+
+Runs: `signoff sim signoff/pll.toml loop --corner tt -j 1` (and ss, ff) on the working tree
+after commit 9516552 (ring core extracted, the other blocks schematic); tt before the change
+and twice after it (the last in 933 s), ss and ff once after it, where the model with the
+filter's C2 alone gave the "before" figure from the same run. The vctl stage adds 3 to 6 s a
+corner. The ring's figures are too small to explain the gap: vctl moves 3 to 5 mV after the
+step, which moves the delay to fb by under 0.2 ps and the lag by about 0.6 ps.
 
 `benches/loop.py --whole` runs the whole loop on transistors in one run, in place of the two
 runs; with it, `--ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9), and

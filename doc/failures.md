@@ -702,6 +702,24 @@ benches/ring_noise.py must name it, or the points run fails.
   `signoff sim signoff/pll.toml model_temp --corner ss --at temp=-40` (bandwidth 1.2509 to
   2.21 MHz, phase margin 62.0 deg).
 
+- **MB-15** Symptom: the loop bench found that the pump's idle input adds 0.67 to 0.70 pF to the
+  filter's C2 (LB-21), yet the model bench took C2 from the lpf cell alone, so the rows
+  bandwidth_min, bandwidth_max, phase_margin and their temperature rows left that load out.
+  Cause: the filter fit drove the filter cell alone. In AC the idle pump gives 0.63 pF up to
+  3 MHz at tt, N = 13, rising to 0.82 pF above 40 MHz with a small negative conductance,
+  because the dump buffer stops following vctl there. It also falls from 0.74 pF at 0.35 V to
+  0.52 pF at 0.7 V as the buffer's input pairs hand over. The ring's vctl input adds 0.043 pF.
+  Fix: the model bench runs the bias, the idle pump and the ring on vctl, each through its own
+  ammeter, at every lock point at that N's codes and band, at 1, 2 and 3 MHz. It adds their
+  capacitance at 3 MHz to the filter's C2 of that lock point's loop and checks R + C1 || C2
+  against the node over that band within 2 % (0.43 to 0.93 % seen). The loop model's files
+  take N = 13's C2, which is 0.8 to 1.2 % below the loop bench's vctl_c2_pf. The phase margin
+  fell to 57.0 / 54.8 / 58.2 deg (tt / ss / ff, from 61.0 / 59.2 / 61.4), and bw_max at ff,
+  -40 C rose from 2.767 to 2.810 MHz. The pump bench's model search and the warm-up case's
+  inputs (tests/cases/warm_*) still take the filter's C2 alone, and no run compares them with
+  the loaded C2. Run: `signoff sim signoff/pll.toml model --corner tt` (and ss, ff), and
+  `model_temp` at ss 125 C, ff -40 C, ff 125 C and ss -40 C, before and after.
+
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
 - **BW-1** (attempt 1 of the row bandwidth-over-temperature; see BW-2) Symptom: with one Iu = Vr/Rb
@@ -1003,6 +1021,23 @@ benches/ring_noise.py must name it, or the points run fails.
   time and the logic's lock rise moved earlier with the step at cycle 10 and the release at 5 ns.
   The power moved by under 2 %; the cell edits of that day (wire loads, the pump's clamp) came
   in beside this change, and no run separates the two.
+
+- **LB-21** Symptom: the ten-cycle run took back less of the 0.5 ns step than the loop model,
+  most of it in the first cycle (34.1 against 46.2 ps at tt), and the settling run, whose ring,
+  buffers and divider are stand-ins, showed the same (31.9 against 46.5 ps); step_error_pct was
+  7.27 / 6.65 / 8.44 % (tt / ss / ff). Cause: the pump's idle input on vctl, most likely the
+  dump buffer's input pairs MBP1 and MBN1, adds 0.67 to 0.70 pF to the filter's C2, and the
+  model's C2 came from the filter cell alone. The step cycle's charge then moved vctl by 3.6 mV
+  instead of 5.3 mV at tt and decayed more slowly, so the first cycle's frequency change was
+  about two thirds of the model's. The kick on vctl is Q/C2, not Icp·R, because R·C2 is about 50
+  times the pulse. The ring is not the cause (R4-4): its frequency lags vctl by 260 to 285 ps
+  and its delay to fb moves by -34 to -56 ps/V, together under 1 ps for the 3 to 5 mV that vctl
+  moves. Fix: the loop bench fits the capacitance on vctl from vctl's response to the step
+  cycle's charge with the pump idle at the loop's codes (vctl_c2_pf), and both model
+  comparisons take it as C2. Runs: scratch charge-packet and pump-pulse decks and an AC sweep
+  of the pump at tt; `signoff sim signoff/pll.toml loop --corner tt` before (7.27 %) and after
+  (2.84 %); `--corner ss` (2.36 %) and `--corner ff` (4.41 %) after, with the filter-only model
+  of the same runs at 6.65 and 8.44 %.
 
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
