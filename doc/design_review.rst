@@ -384,6 +384,24 @@ figure would be wrong, and minor otherwise.
        8586957 took 3170 s and 304 core-minutes (rows 2320 s, faults 848 s; the divider 258 to
        294 s), so the machine's own speed moves the totals by about a fifth. **Open**: both totals
        are missed (pending ci-time, loop-bench-time, model-bench-time).
+   * - R4-3
+     - The ring lies outside the correlation model's regime: theta = 1.66 / 1.69 / 1.53 at tt /
+       ss / ff, because the low-Vt cross pair turns on at Vbk = 0.67 V against a swing of
+       1.10 V, so no cross-check can be formed and the jitter rests on the impulse-sensitivity
+       estimate alone.
+     - high
+     - A cross pair of standard Vt with a diode load of its own Vt and length, which holds the
+       pair's overdrive, and a weaker diode that gives back swing (variant v25); re-centre the
+       bands, redraw and re-extract. Not landed, see the result.
+     - Row pn_crosscheck, attempt 2 (failure notes): the ring noise bench's figures at 64 points
+       at the lock points of tt, ss and ff and at -40 and 125 C of each, the osc and model benches
+       on the schematic variant (scratch copy, ``signoff sim signoff/pll.toml model --corner
+       tt,ss,ff --schematic``).
+     - v25 gives theta 0.72 to 0.88 with Sc > 0 at all seven points and pn_check_db 0.98 / 4.25 /
+       0.97 dB at tt / ss / ff (8.5 dB at ff, 125 C), starts at vctl = 0 and meets range and
+       overlap (schematic, with a wiring stand-in). Its Kvco rises 1.2x from -40 to 125 C where
+       the present ring's falls, so the PTAT pump puts bandwidth_max at 3.10 MHz at ss.
+       **Open** (pending pn_crosscheck): the product ring is unchanged.
    * - R4-4
      - The model matched the transistors with 12 % margin and an unknown cause: the ten
        transistor cycles took back less of the phase step than the loop model, most of it in the
@@ -426,12 +444,25 @@ figure would be wrong, and minor otherwise.
      - Model bench at the temperature ends (rows bandwidth_min_temp, bandwidth_max_temp,
        phase_margin_temp); tests/test_warm_up.py with the model_temp figures of tt, ss and ff at
        -40 and 125 C (``signoff sim signoff/pll.toml model_temp --corner tt,ss,ff --at
-       temp=-40,125 -j 1`` on commit 9516552).
+       temp=-40,125 -j 1`` on commit 8a949a5).
      - The temperature rows are met (README). The warm-up case misses at every corner and N
-       (model, ring extracted): at -40 C the bandwidth is 1.252 to 2.769 MHz with at least
-       61.5 deg, but the ring slows 20 to 28 % at a fixed band as it warms, vctl reaches the low
+       (model, ring extracted): at -40 C the bandwidth is 1.283 to 2.814 MHz with at least
+       57.9 deg, but the ring slows 20 to 28 % at a fixed band as it warms, vctl reaches the low
        clamp and lock is lost between about 17 and 97 C, so the band chosen cold has no lock
        point at 125 C and the logic searches again. **Open** (pending warm-up-band).
+   * - R4-7
+     - A standard-Vt cross pair cannot hold theta in 0.5 to 0.9 over temperature, and the cold
+       end can lose start-up.
+     - high
+     - The pair's overdrive is held by a diode load of the same Vt and length, and the cold start
+       is checked at ss, -40 C, 1.71 V and ff, 125 C with vctl = 0.
+     - Scratch start-up and range runs on the variants of attempt 2 (failure notes, row
+       pn_crosscheck).
+     - v25 keeps theta within 0.72 to 0.88 from -40 to 125 C at every corner and starts at
+       vctl = 0 at ss, -40 C, 1.71 V (1779 / 351 MHz in bands 0 / 15) and at ff, 125 C (1754 /
+       491 MHz), from the bench's kick (schematic). A start from the DC point without a kick was
+       not run. **Open**: the variant has not landed (R4-3), and the osc bench has no cold
+       start-up case yet.
    * - R4-8
      - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
        ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on

@@ -1427,19 +1427,26 @@ with the pump's lowered low clamp, ff at 125 C read 1.215 to 2.138 MHz and 60.4 
 tt at -40 C 1.405 to 2.551 MHz and 61.7 deg (239 s), both with `signoff sim -j 1
 signoff/pll.toml model_temp` on a machine loaded to 6 to 8 of its 8 cores.
 
-With the load on vctl added to C2 (failure note MB-15), four points were run again (model, ring
-extracted, `signoff sim -j 1 signoff/pll.toml model_temp --corner ss --at temp=125` and the
-others, on the working tree after commit 9516552): ss, 125 C 1.766 to 2.651 MHz and 54.8 deg; ff,
--40 C 1.610 to 2.810 MHz and 58.2 deg; ff, 125 C 1.233 to 2.184 MHz and 58.2 deg; ss, -40 C 1.279
-to 2.217 MHz and 57.8 deg. The tt points were not run again.
+With the load on vctl added to C2 (failure note MB-15) the six points read (model, ring
+extracted, `signoff sim -j 1 signoff/pll.toml model_temp --corner tt --at temp=-40` and the
+others, on commit 8a949a5, three at a time):
+
+| point | Iu | bw_min | bw_max | pm_min |
+|---|---|---|---|---|
+| tt, -40 C | 1.375 uA | 1.434 MHz | 2.571 MHz | 58.1 deg |
+| tt, 125 C | 1.784 uA | 1.263 MHz | 2.458 MHz | 58.3 deg |
+| ss, -40 C | 1.122 uA | 1.279 MHz | 2.217 MHz | 57.8 deg |
+| ss, 125 C | 1.434 uA | 1.766 MHz | 2.651 MHz | 54.8 deg |
+| ff, -40 C | 1.889 uA | 1.610 MHz | 2.810 MHz | 58.2 deg |
+| ff, 125 C | 2.483 uA | 1.233 MHz | 2.184 MHz | 58.2 deg |
 
 ### Warm-up while locked (`tests/test_warm_up.py`)
 
 This case locks the loop model with the block figures that the bench model_temp measured at
 -40 C, then moves them to their 125 C figures over 50 us while the loop runs. The inputs are in
 tests/cases/warm_* (copied by tests/warm_cases.py from `signoff sim signoff/pll.toml model_temp
---corner tt,ss,ff --at temp=-40,125 -j 1` on commit 9516552; schematic blocks, extracted ring
-core). Each N from 10 to 16 starts as the model bench does (enable and start, trim 16). The ramp
+--corner tt,ss,ff --at temp=-40,125 -j 1` on commit 8a949a5, with the load on vctl in C2;
+schematic blocks, extracted ring core). Each N from 10 to 16 starts as the model bench does (enable and start, trim 16). The ramp
 is slow because a 5 us ramp leaves the loop a tracking error near the phase flag's 0.95 ns. The
 case must keep lock, band and trim, keep vctl 40 mV from both clamps' onsets, and meet the
 bandwidth and phase-margin limits at both ends in the band chosen cold. You run it with
@@ -1454,11 +1461,12 @@ the test and a case that starts passing fails as an unexpected pass.
 
 | corner | bandwidth at -40 C, N = 10 to 16 | phase margin at -40 C | lock lost between | vctl when lost | least clamp margin while locked |
 |---|---|---|---|---|---|
-| tt | 1.463 to 2.552 MHz | 61.7 to 63.3 deg | 20 and 51 C | 0.321 to 0.324 V | 5.6 to 7.2 mV |
-| ss | 1.252 to 2.093 MHz | 62.0 to 64.1 deg | 36 and 97 C | 0.303 to 0.307 V | 5.1 to 7.1 mV |
-| ff | 1.610 to 2.769 MHz | 61.5 to 62.2 deg | 17 and 33 C | 0.338 to 0.340 V | 4.6 to 6.5 mV |
+| tt | 1.495 to 2.573 MHz | 58.2 to 60.7 deg | 20 and 51 C | 0.320 to 0.323 V | 5.0 to 6.6 mV |
+| ss | 1.283 to 2.221 MHz | 58.0 to 61.2 deg | 36 and 97 C | 0.303 to 0.306 V | 4.7 to 6.4 mV |
+| ff | 1.644 to 2.814 MHz | 57.9 to 59.2 deg | 17 and 33 C | 0.337 to 0.339 V | 3.9 to 5.4 mV |
 
-The temperature at which lock is lost is read on the straight line between the two ends.
+The temperature at which lock is lost is read on the straight line between the two ends. Run:
+`python3 -m pytest -s tests/test_warm_up.py` on those inputs (model).
 
 ### Process step bench (`benches/pstep.py`, bench pstep)
 

@@ -561,6 +561,127 @@ small only two points fall inside it, so theta moves from 0.872 to 0.729 (A1, tt
 the figure is trusted. If the cross pair's model changes, the DEVICES table of
 benches/ring_noise.py must name it, or the points run fails.
 
+### Row pn_crosscheck, attempt 2: a standard-Vt cross pair whose diode load holds its overdrive
+
+The second attempt at the row. Scratch runs outside the project (a copy of the repository and a
+harness around benches/ring_noise.py, neither part of the project), on the kit's models, schematic ring with its loop
+loads (bias, both buffers, the divider or its 15 fF stand-in). Every variant was evaluated with
+`ring_noise.figures()` or its waveform and held-point parts unchanged, at 64 points of the cycle,
+at the lock point that `model.py` would choose: the band by the search mirror (`blocks.band_search`)
+on f(vmid) with vmid = vdd·110/360, the lock vctl by `blocks.lock_point` on a 50 mV table of that
+band, Kvco by `blocks.local_slope` (±50 mV). The lock point and theta were taken at tt, ss and ff at
+their own supply and at -40 C and 125 C of each (seven points). The harness with the present cell
+gives theta 1.62 / 1.80 / 1.48 at tt / ss / ff on the schematic (the budget's 1.66 / 1.69 / 1.53
+are on the extracted core), so it reads the model as the bench does.
+
+What was tried and why it failed or passed:
+
+- The lever is Vbk = 2·(vdd - |Vtp| - Vcm) = 2·Vov of the cross pair at the crossing. With a
+  standard-Vt pair and a low-Vt diode (attempt 1's A5) the pair's overdrive is set by devices of
+  another Vt, and it moves with temperature: A5 gives theta 0.84 / 0.62 at tt 27 C / ss -40 C but
+  1.12 (refused) at ff, 125 C, where |Vtp| of the 0.15 um pair falls to about 0.38 V.
+- A diode load of the pair's own Vt and L holds the overdrive: the crossing's Vsg is |Vtp| plus an
+  overdrive set by current density, at every corner and temperature. At L = 0.2 um |Vtp| is 0.65 V
+  at ff, 125 C and 1.03 V at ss, -40 C (the ring's points), against 0.38 V and about 0.9 V at
+  0.15 um; L = 0.3 um (|Vtp| 0.93 V at tt) does not start below vctl = 0.7 V at tt with a low-Vt
+  triode load (v1). A weak diode gives back swing (A 1.37 to 1.68 V against 0.94 to 1.25 V now).
+- A standard-Vt triode load (v8, v13, v14) or a low-Vt diode (v11, v12, v15, v16) leaves theta
+  refused at -40 C or Kvco far off. A stronger low-Vt diode with the present inputs (v17) does not
+  run at vmid.
+- The variant v6 (inputs 7.2/0.5, pair 32/0.2, triode 3/0.35 LVT, diode 2/0.2 SVT) meets theta
+  0.68 to 0.80 at all seven points, but its Kvco is -430 to -643 MHz/V and rises with temperature.
+  Narrower inputs and a stronger diode (v19, v21 to v23) bring theta down to 0.22 to 0.41 and Kvco
+  to -280 to -470 MHz/V, but the ring then reaches only 660 MHz in band 0 at ss, 125 C with the
+  wiring's load (v24).
+- v25 (below) has theta 0.72 to 0.88 with Sc > 0 at all seven points, pn_check_db 0.9 to 5.1 dB at
+  six of them and 8.5 dB at ff, 125 C. It starts at vctl = 0 at ss, -40 C and ff, 125 C, and runs at
+  vctl = vdd in bands 0 and 15. It reaches 819 MHz in band 0 at ss, 125 C, 0.34 V with 67 fF a node
+  standing in for the drawn wiring; the same stand-in on the present cell gives 820 MHz against the
+  extracted core's 803.7 MHz. Its ring power is 3.2 to 6.3 mW.
+
+v25: inputs nfet 7.2/0.3 nf=2, cross pair pfet_01v8 (standard Vt) 48/0.2 nf=6, triode loads
+pfet_01v8_lvt 3/0.35 nf=2, diode loads pfet_01v8 5/0.2 nf=2, band bank unchanged.
+
+| point (v25, schematic) | band, vctl | Kvco, s | Vcm, Vbk, A | Sc, Ss | theta | L(1 MHz) model / ISF | pn_check_db |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6, 0.582 V | -329 MHz/V, -0.506 /V | 0.733, 0.395, 1.539 V | 1.147, -1.031 /V | 0.735 | -106.3 / -107.4 dBc/Hz | 1.09 dB |
+| ss, 1.71 V, 125 C | 3, 0.544 V | -398 MHz/V, -0.612 /V | 0.788, 0.393, 1.370 V | 1.245, -1.172 /V | 0.832 | -98.9 / -103.1 dBc/Hz | 4.16 dB |
+| ff, 1.89 V, -40 C | 10, 0.647 V | -301 MHz/V, -0.464 /V | 0.734, 0.414, 1.675 V | 1.081, -0.934 /V | 0.719 | -109.2 / -110.2 dBc/Hz | 0.92 dB |
+| tt, -40 C | 7, 0.619 V | -303 MHz/V, -0.466 /V | 0.621, 0.375, 1.610 V | 1.210, -0.777 /V | 0.840 | -103.5 / -108.6 dBc/Hz | 5.05 dB |
+| tt, 125 C | 5, 0.497 V | -366 MHz/V, -0.563 /V | 0.904, 0.410, 1.398 V | 1.094, -1.146 /V | 0.804 | -101.4 / -104.6 dBc/Hz | 3.26 dB |
+| ss, -40 C | 5, 0.479 V | -299 MHz/V, -0.460 /V | 0.537, 0.291, 1.525 V | 1.115, -0.636 /V | 0.764 | -106.5 / -108.0 dBc/Hz | 1.5 dB |
+| ff, 125 C | 6, 0.684 V | -348 MHz/V, -0.535 /V | 0.984, 0.510, 1.491 V | 1.101, -1.387 /V | 0.883 | -96.6 / -105.1 dBc/Hz | 8.51 dB |
+
+Why the ring was not changed in this round: Kvco changes with temperature the other way from the
+present ring's. The present cell's Kvco on the same harness is -407 / -393 / -279 MHz/V at tt
+-40 / 27 / 125 C and -375 / -197 MHz/V at ff -40 / 125 C: it falls by 1.46x to 1.9x as the part
+warms, and Iu's PTAT share (1.40x from -40 to 125 C, R3-2) is set against that fall. v25's Kvco
+rises 1.21x from -40 to 125 C at tt (-303 to -366 MHz/V) and 1.16x at ff. Every variant with a
+standard-Vt pair rose with temperature (1.04x to 2.0x; v6 1.40x, v21 1.15x, v22 1.13x), because
+the low level sits near vss when cold (0.13 to 0.19 V) and 0.31 to 0.38 V up when hot, so the
+triode load controls the swing more when hot. The present ring's fall comes from its low-Vt pair,
+which conducts at the low level when hot (lo 0.71 to 0.85 V, Sc -0.17 at tt, 125 C).
+The model bench on the schematic with v25 (scratch copy, real pump, 64 points) confirms the corners:
+pn_check_db 0.98 / 4.25 / 0.97 dB and theta 0.737 / 0.834 / 0.720 at tt / ss / ff, row
+pn_crosscheck met. Lock is 12.2 to 12.9 us and clamp_margin 117 mV. But bandwidth_max misses at ss:
+3.10 MHz at N = 16, band 2, Kvco -482 MHz/V. Against that, Kvco at N = 13 is -328 / -396 / -300
+MHz/V, where the present ring has -364 to -384 extracted. The bandwidth spans 1.32..2.33 MHz at
+tt and 1.30..2.23 MHz at ff.
+budget.loop with the plan's loop values and the measured Iu at each point, scaled to the model
+benches' bandwidths of the present ring, puts v25 at 1.31..2.25 MHz (tt 27 C), 1.79..2.80 MHz
+(ss 125 C) and 1.24..2.16 MHz (ff -40 C). At the temperature ends it gives 1.05..1.83 MHz
+(tt -40 C), 0.92..1.52 MHz (ss -40 C), 1.65..3.36 MHz (tt 125 C) and 2.29..4.07 MHz (ff 125 C),
+outside 1.2 to 3 MHz. Holding it would need Iu to fall about 1.2x from -40 to 125 C, where today
+it rises 1.40x. That is a bias-block change, not the ring's. Also open:
+
+- pn_check_db is 8.5 dB at ff, 125 C. The row is judged at the corners' own temperatures, where
+  v25 has 1.1 / 4.2 / 0.9 dB.
+- The mean common mode falls from 1.10 to 1.31 V to 0.83 to 1.11 V. The buffer's duty-cycle row
+  must be rerun.
+- The band search picks band 6 at tt (5 today), so the production test's band sums and the
+  ICPSCALE table (`make icpscale`, pstep bench) must be rerun.
+- The cross pair's mismatch was not simulated.
+- The correlation model now applies, so the jitter budget takes it as the larger estimate. Jitter
+  (worst N, plan loops) comes to 3.2 / 6.1 / 2.6 ps at tt / ss / ff and 7.6 ps at ff, 125 C,
+  against 12 ps (row jitter) and 10 ps (stretch).
+- No buffer, divider, loop, pump or layout was run or drawn on v25.
+
+Runs (scratch, schematic): `python3 lock.py r11.json v25` (lock points, Kvco, s, theta at 64
+points), `python3 full.py v25_lock.json ring_v25.spice v25f`
+(`ring_noise.figures()` at those points, POINTS=64), `python3 range.py r11.json v25` (band 0 at
+ss, 125 C with and without 67 fF a node, start, runs at vdd, the low clamp at ff, 125 C, 1.71 V),
+`signoff sim signoff/pll.toml osc --corner tt,ss,ff --schematic -j 3`, and `signoff sim
+signoff/pll.toml model --corner tt,ss,ff --schematic -j 3`, both in the scratch copy with v25 in cells/ring.spice and the
+DEVICES table naming pfet_01v8 for the cross pair and the diode. The osc bench meets range_low
+(435.8 MHz at ff, -40 C, bare schematic), range_high (1183.9 MHz at ss, 125 C, bare schematic;
+819 MHz with the 67 fF stand-in), band_overlap (14.0 % least) and both ring_runs_at_vdd rows at all
+six points, with full swing from vctl = 0 in bands 0 and 15. The pump deck of
+`figures()` failed at ss, -40 C ("the devices' parts do not add up to the total", a pump noise
+run), after the ring's figures.
+
+Variants (inputs / cross pair / triode load / diode load, W/L in um; theta at the lock points):
+
+| variant | sizes | result |
+|---|---|---|
+| present | n 5.4/0.3, LVT 32/0.35, LVT 4/0.35, LVT 5.4/0.35 | theta 1.26 to 1.80 refused at six points (0.93 at ss -40 C), Kvco -197 to -421 MHz/V |
+| v1 | n 5.4/0.3, SVT 32/0.3, LVT 4/0.35, SVT 3/0.3 | theta 0.51 to 0.67 at vmid, no start below vctl 0.7 V (tt), 0.9 V (ff -40 C) |
+| v2, v3 | triode LVT 1.5/0.35, LVT 2/0.7 on v1 | v2 starts everywhere, theta 1.41 to 1.78 (rail-to-rail swing, crossing at 0.58 V); v3 does not start at ss -40 C |
+| v4 | inputs nfet_01v8_lvt on v1 | bistable, no start below 0.7 V at tt |
+| A5 (attempt 1) | n 7.2/0.5, SVT 32/0.15, LVT 3/0.35, LVT 2.7/0.35 | theta 0.84 (tt), 0.62 (ss -40 C), 1.12 refused (ff 125 C) at vmid, band 5 |
+| v5 | A5 with diode SVT 2/0.15 | theta 0.99 (tt), 0.97 (ss -40 C), 1.09 (ff 125 C) |
+| v6 | n 7.2/0.5, SVT 32/0.2, LVT 3/0.35, SVT 2/0.2 | theta 0.68 to 0.80 all seven points; Kvco -430 to -643, rising with T |
+| v7 | n 5.4/0.3, LVT 48/0.35, LVT 4/0.35, LVT 2/0.35 | theta 0.81 / 0.68 / 1.13 (tt, ss -40, ff 125), Sc -0.29 at ff 125 C |
+| v8, v13, v14 | SVT triode 3/0.2, 3/0.15, 4/0.2 on v6 | theta refused at tt or ss -40 C; Kvco -302 to -883 |
+| v9 | v6 with triode LVT 2/0.35 nf=1, diode SVT 3/0.2 | theta 0.92 to 0.98; Kvco -290 / -369 / -353 (tt -40, tt 125, ff 125) |
+| v11, v12, v15, v16 | low-Vt diodes 2/0.35, 2/0.7, 4/0.35, 3/0.35 | Kvco rising 1.6x to 1.8x with T, or no run at -40 C (v15) |
+| v17 | present cell with an SVT 32/0.2 pair only | does not run at vmid |
+| v18 to v20 | inputs 4.8/0.5, 3.6/0.5 | theta 0.23 to 0.43; Kvco -365 to -685; v20 Vbk < 0 at tt -40 C |
+| v21 to v23 | n 5.4/0.5, SVT 48/0.2, LVT 3 or 2.4/0.35, SVT 4.5 or 6/0.2 | theta 0.22 to 0.41; Kvco -282 to -470 |
+| v24 | n 7.2/0.5, SVT 64/0.2, LVT 4/0.35, SVT 6.6/0.2 | band 0, ss 125 C, 0.34 V: 900 MHz bare, 660 MHz with 67 fF a node |
+| v26 to v28 | v24 family with inputs 7.2/0.3, 9.6/0.4, 10.8/0.5 | 820 / 796 / 831 MHz there with 67 fF; v28 7.8 mW at ff -40 C |
+| v25 | n 7.2/0.3, SVT 48/0.2, LVT 3/0.35, SVT 5/0.2 | the table above; 819 MHz with 67 fF |
+| v29 | v25 with diode 6/0.2 | 855 MHz with 67 fF; theta 0.63 to 0.91; Kvco -253 to -326, rising with T |
+
 ## Model bench (`benches/model.py`, `benches/blocks.py`)
 
 - **MB-1** Symptom: at ss, "the ring does not run at the start point 0.525 V" after the band
@@ -715,9 +836,9 @@ benches/ring_noise.py must name it, or the points run fails.
   against the node over that band within 2 % (0.43 to 0.93 % seen). The loop model's files
   take N = 13's C2, which is 0.8 to 1.2 % below the loop bench's vctl_c2_pf. The phase margin
   fell to 57.0 / 54.8 / 58.2 deg (tt / ss / ff, from 61.0 / 59.2 / 61.4), and bw_max at ff,
-  -40 C rose from 2.767 to 2.810 MHz. The pump bench's model search and the warm-up case's
-  inputs (tests/cases/warm_*) still take the filter's C2 alone, and no run compares them with
-  the loaded C2. Run: `signoff sim signoff/pll.toml model --corner tt` (and ss, ff), and
+  -40 C rose from 2.767 to 2.810 MHz. The warm-up case's inputs (tests/cases/warm_*) were copied
+  again from model_temp runs with the loaded C2. The pump bench's model search still takes the
+  filter's C2 alone, and no run compares it with the loaded C2. Run: `signoff sim signoff/pll.toml model --corner tt` (and ss, ff), and
   `model_temp` at ss 125 C, ff -40 C, ff 125 C and ss -40 C, before and after.
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
