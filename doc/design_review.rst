@@ -400,8 +400,12 @@ figure would be wrong, and minor otherwise.
      - v25 gives theta 0.72 to 0.88 with Sc > 0 at all seven points and pn_check_db 0.98 / 4.25 /
        0.97 dB at tt / ss / ff (8.5 dB at ff, 125 C), starts at vctl = 0 and meets range and
        overlap (schematic, with a wiring stand-in). Its Kvco rises 1.2x from -40 to 125 C where
-       the present ring's falls, so the PTAT pump puts bandwidth_max at 3.10 MHz at ss.
-       **Open** (pending pn_crosscheck): the product ring is unchanged.
+       the present ring's falls, so the PTAT pump puts bandwidth_max at 3.10 MHz at ss. Attempt
+       3 makes Iu a constant share less a PTAT share, with ICPSCALE codes 2 / 3 / 6 at ss / tt /
+       ff: the bandwidth then holds 1.270 to 2.770 MHz with at least 55.4 deg at all nine corner
+       and temperature points and pn_check_db stays 0.98 / 4.25 / 1.02 dB (schematic ring,
+       scratch copy). **Open** (pending pn_crosscheck): the product ring and bias are unchanged,
+       because the redrawn layout and the benches that follow it are not done.
    * - R4-4
      - The model matched the transistors with 12 % margin and an unknown cause: the ten
        transistor cycles took back less of the phase step than the loop model, most of it in the

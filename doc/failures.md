@@ -682,6 +682,94 @@ Variants (inputs / cross pair / triode load / diode load, W/L in um; theta at th
 | v25 | n 7.2/0.3, SVT 48/0.2, LVT 3/0.35, SVT 5/0.2 | the table above; 819 MHz with 67 fF |
 | v29 | v25 with diode 6/0.2 | 855 MHz with 67 fF; theta 0.63 to 0.91; Kvco -253 to -326, rising with T |
 
+### Row pn_crosscheck, attempt 3: a pump current that falls with temperature for the v25 ring
+
+The third attempt at the row, by way of the bias block. The ring is v25 of attempt 2 (inputs
+7.2/0.3, standard-Vt cross pair 48/0.2, low-Vt triode loads 3/0.35, standard-Vt diode loads
+5/0.2), whose Kvco rises with temperature. Scratch runs outside the project, in a copy of the
+repository (v25 in the ring cell, the benches of commit 8a949a5 with the DEVICES change of
+attempt 2, the new bias cell and ICPSCALE table) and a harness of bias-only decks, neither part
+of the project.
+Every figure below is from the schematic ring.
+
+- Symptom: with the present bias (Iu·R rising 1.40x from -40 to 125 C at tt) the v25
+  loop read bandwidth_max 3.10 MHz at ss (N = 16, band 2, Kvco -482 MHz/V), and scaling put tt,
+  -40 C at 1.05 to 1.83 MHz, ss, -40 C at 0.92 to 1.52 MHz and ff, 125 C at 2.29 to 4.07 MHz.
+- Cause: the loop's bandwidth goes with Iu·R·abs(Kvco), because Icp = N·Iu. v25's Kvco at
+  N = 13 rises from -302 to -362 MHz/V at tt and from -294 to -396 MHz/V at ss between -40 and
+  125 C, and Iu·R rose with it. Scaling each point's bandwidth to the middle of 1.2 to 3 MHz
+  asked for Iu·R to fall 1.21x (tt), 1.33x (ss) and 1.16x (ff) from -40 to 125 C, at about the
+  same level at -40 C in every process.
+- Fix: Iu is a constant share less a PTAT share. Two PMOS copies of M1 on pg (one unit finger,
+  and a stack of two 2-finger devices worth 0.85 finger) source about 2.9 uA at tt, 27 C, and
+  XMiuc, three of MWA's 5/2 unit devices on na, takes back 3/4 of the PTAT cell (1.1 uA at code 3).
+  XMiut and the bnd copy are gone. Both shares are a voltage over res_high_po, so Iu·R still
+  tracks the filter. Iu·R falls 1.35x from -40 to 125 C at tt. The ICPSCALE step now sets how
+  much PTAT current is taken out: codes 2, 3 and 6 take about 6 %, 10 % and 20 % off Iu at tt,
+  27 C. ss takes code 2, tt code 3 and ff code 6. v25 moves the band sums at the production
+  test to 32 (ss), 44 (tt) and 58 (ff), so the design table's steps move to 42 and 55: a band sum
+  of 0 to 41 gives code 2, 42 to 54 code 3 and 55 and up code 6.
+- What did not work on the way:
+  - A constant share of 1.1 to 1.8 fingers drawn as one device of another width (w = 3.1, 5)
+    copied pg with a ratio that moved with temperature (0.12 to 0.56 uA a micron where 0.49 was
+    meant). The kit bins pfet_01v8_lvt at L = 2 um by width at 1, 3, 5 and 7 um, so M1's 2.8 um
+    fingers and a 3.1 or 6 um device use different model parameters. Only whole 2.8/2 fingers,
+    or stacks of them, hold the ratio (as BW-2 found for the PTAT copy).
+  - The first sizing came from decks run without the kit's `ngbehavior=hsa`, which read Iu 26 %
+    high against the model bench (1.74 against 1.38 uA at tt for one cell). The harness now uses
+    the start-up file that sign-off writes and matches the bench's Iu within 0.6 %.
+  - Keeping the present codes (ss 0, tt 2, ff 6) with this cell left about 7 % of margin at the
+    worst point on the scaling, against 12 % with ss 2, tt 3, ff 6.
+- Result (scratch, schematic ring v25, all rows met):
+
+| corner, temperature | Iu | Kvco, N = 13 | bw_min | bw_max | pm_min | run |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V (code 3) | 1.730 uA | -327.8 MHz/V | 1.513 MHz | 2.665 MHz | 57.9 deg | `model --corner tt` |
+| tt, -40 C | 1.972 uA | -301.8 MHz/V | 1.514 MHz | 2.741 MHz | 57.5 deg | `model_temp --corner tt --at temp=-40` |
+| tt, 125 C | 1.345 uA | -362.5 MHz/V | 1.351 MHz | 2.473 MHz | 58.3 deg | `model_temp --corner tt --at temp=125` |
+| ss, 125 C, 1.71 V (code 2) | 1.193 uA | -395.9 MHz/V | 1.476 MHz | 2.503 MHz | 55.9 deg | `model --corner ss`, `model_temp --corner ss --at temp=125` |
+| ss, -40 C | 1.720 uA | -293.7 MHz/V | 1.552 MHz | 2.770 MHz | 55.4 deg | `model_temp --corner ss --at temp=-40` |
+| ff, -40 C, 1.89 V (code 6) | 2.222 uA | -300.2 MHz/V | 1.549 MHz | 2.714 MHz | 58.2 deg | `model --corner ff`, `model_temp --corner ff --at temp=-40` |
+| ff, 125 C | 1.440 uA | -345.4 MHz/V | 1.270 MHz | 2.108 MHz | 58.8 deg | `model_temp --corner ff --at temp=125` |
+
+  Iu is the model bench's iu_ua (the pump's sink current over N). The least margin is ff,
+  125 C (1.270 MHz, 6 %) and ss, -40 C (2.770 MHz, 8 %). One code step at ff trades them (code 5
+  would give about 1.40 MHz at ff, 125 C and 2.86 MHz at ff, -40 C). At the corners the model
+  bench also gives pn_check_db 0.98 / 4.25 / 1.02 dB (row pn_crosscheck met), jitter 3.17 /
+  6.70 / 2.33 ps, lock 12.5 / 12.9 / 12.2 us and clamp_margin 117 mV or more at tt / ss / ff.
+  Jitter at ss rose from 6.09 ps (present bias) with the larger pump noise of the new Iu.
+- Power: the bias block draws 90.3 uA at tt, 27 C (0.163 mW, 0.162 mW before) and at most
+  115.9 uA at ff, 125 C, 1.89 V (0.219 mW), against the architecture's 0.6 mW for bias. Iu's own
+  branch (constant share from vdd) draws about 2.9 uA (5.2 uW) at tt, 27 C. From the scratch deck
+  (bias block alone into the pump's iu diode, hsa, 8 us).
+- Start-up: Iu settles within 10 % 0.37 us after en at tt, 27 C and 0.89 us at ss, -40 C
+  (0.34 and 0.73 us before), because the PTAT share now subtracts and settles last.
+- Runs: `signoff sim signoff/pll.toml model --corner tt` (and ss, ff) `--schematic -j 1`;
+  `signoff sim signoff/pll.toml model_temp --corner tt --at temp=-40 --schematic -j 1` and the
+  other five points; the first sizing (w = 3.1 and 4.1, codes tt 2, ss 6, ff 0) read
+  bandwidth_min 1.179 MHz at ss, missed. Iu, power and start-up from the bias-only harness.
+  `signoff sim signoff/pll.toml pstep --corner tt` (and ss, ff) `--schematic -j 1`: sums 44 / 32
+  / 58 against the present table (g1_pstep, icpscale_table missed), then met at all three with
+  the new steps and table (g2_pstep).
+- Open: the crossings ss_rc_low and ff_rc_high have no band sum with v25, so their rows were
+  left out of the scratch table. The mismatch samples of the pump and buffer benches, the loop
+  bench and the warm-up cases were not run with this bias.
+
+The bias cell's Iu devices of this attempt (XMiut and the copy of Iref on bnd removed; the
+ICPSCALE design table's steps at band sums 42 and 55, codes 2, 3 and 6):
+
+    XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 nf=1
+    XMih1 iu pg ih vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=2 nf=2
+    XMih2 ih pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=2 nf=2
+    XMiuc iu na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=3
+
+Why it has not landed in this round: the ring's layout must be redrawn and extracted (the 67 fF
+a node is a stand-in, and range_high keeps only about 0.5 % of margin at ss, 125 C with it), the
+C driver's and the tests' ICPSCALE steps, the crossings' band sums, the buffer's duty cycle, the
+loop bench's lock points that the pump bench starts from, and the warm-up case's inputs must all
+follow, and the cross pair's mismatch is still unsimulated. That is more than one sitting with
+its clean-clone CI run.
+
 ## Model bench (`benches/model.py`, `benches/blocks.py`)
 
 - **MB-1** Symptom: at ss, "the ring does not run at the start point 0.525 V" after the band
