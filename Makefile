@@ -95,3 +95,9 @@ tables:
 
 clean:
 	rm -rf build
+
+# Power-up with a 10 us supply ramp to the first count of the band search (DR-10), transistors
+# with the logic in co-simulation, at ss (125 C, 1.71 V) and ff (-40 C, 1.89 V) on a core each
+.PHONY: powerup
+powerup:
+	signoff sim sweeps/pll.toml powerup --corner ss,ff -j 2 --out build/powerup

@@ -145,6 +145,7 @@ One bench at the typical corner while you work:
 | `make lint` | Verilator lint and a Yosys synthesis of `pll_ctrl` |
 | `make pump` | the pump bench's whole search on transistors with the logic, two mismatch samples at one corner (`CORNER=tt`), outside CI; CI runs the bench's short form (bench pump) |
 | `make selfstart` | the divider from forced bad states, at tt |
+| `make powerup` | the transistor power-up with a 10 us supply ramp to the first count of the band search, at ss (125 C) and ff (-40 C), outside CI (hours of a core a corner) |
 | `make crossings` | the short benches at the crossings of the operating ranges |
 | `make icpscale` | the production test's band sums at tt, ss and ff (pstep bench), written to `benches/icpscale.txt` |
 | `make layout` | the ring core's GDS (`build/gds/ring.gds`) from `layout/ring.py` |
