@@ -190,8 +190,12 @@ figure would be wrong, and minor otherwise.
      - vmid moves 3.17 mV against ±120 uA at tt (``signoff sim signoff/pll.toml vmid --corner
        tt``, after R3-1), worst 4.22 mV at ss (``.ci/run``). C1 reaches vmid within 20 mV in
        2.72 / 3.54 / 2.08 us (tt / ss / ff), so the plan's 128 cycles were too short and the logic
-       waits 200 cycles (4 us). **Open**: the power-up run with a 10 us ramp (a make target with
-       the logic), not built.
+       waits 200 cycles (4 us). Power-up with a 10 us ramp (``make powerup``, ss 125 C and ff
+       -40 C, ring extracted): with rst_n released at the ramp's start the first count ends 5 us
+       in, at 0.855 / 0.945 V, vctl 375 / 414 mV above vmid and a count of 0, because the bias
+       wait counts from rst_n (failure note PU-1); with rst_n held until the ramp ends vctl is
+       within 0.5 mV of vmid and the count 16 / 32 against 15.83 / 31.53 from the ring.
+       **Open**: no power-on reset; the datasheet asks that rst_n stays low until vdd is in range.
    * - DR-11
      - 30 minutes on 8 cores is 240 core-minutes, 120 on 2, before the faults rerun their rows and
        the loop repeats the block measurements.

@@ -1662,6 +1662,56 @@ runs; with it, `--ref-stop 5` stops the reference after 5 cycles (watchdog, DR-9
 doc/img/lock_tt.png from a run's phase_error.csv, step_response.csv, cycles.csv and
 cycles_response.csv.
 
+### Power-up bench (`benches/powerup.py`, bench powerup of `sweeps/pll.toml`)
+
+The power-up bench shows what the filter holds when the band search takes its first count after
+a supply ramp (DR-10). The supply of the pll top ramps from 0 to vdd in 10 us while the reference
+runs from the start. Every block is on transistors with the ring core extracted, and pll_ctrl
+runs in co-simulation, strapped to enable and start with N = 13, band 4 and trim 16. The logic
+therefore runs its 200-cycle bias wait with pre = 1 and then the search. The run stops one
+reference period after COUNT is read in the second trial.
+
+You run it with `make powerup`, at ss (125 C, 1.71 V) and ff (-40 C, 1.89 V) on one core each,
+outside CI. By default rst_n is released 5 ns into the ramp, the worst case for the precharge
+(about 140000 steps of at most 40 ps). With `POWERUP_RELEASE_US=10` the reset is held until the
+ramp ends (about 15.4 us, 400000 steps or more).
+
+| item | how | why |
+|---|---|---|
+| reference | the loop bench's two-inverter driver on a steady bench supply | the converter's clock runs before the PLL's supply is up |
+| code outputs | kit buffers on the ramping supply | the logic shares the IP's rail |
+| fb, pherr, early | scaled by vdd/v(vdd) before the bridges | the bridges switch at a fixed vdd/2 |
+| ring | 50 uA for 1 ns into o1p every 0.25 us until 8 periods before the count window | a symmetric ring may never start in a noiseless run |
+| COUNT | a write to address 5 in cycle 270, read on st0..st7 | the wrapper shows STATUS otherwise; the write changes nothing |
+
+The first count is found from the band pins, which hold band 8 for exactly the first trial. The
+count covers the 32 reference periods ending three falling edges before the pins change, because
+fb's count is sampled on ref's falling edge and passes two flops. The ring's frequency comes from
+the zero crossings of o1p - o1n in that window, and the count it gives is f_ring·T/N.
+
+| figure | meaning |
+|---|---|
+| vdd_at_count_v, t_first_count_us | supply and time at the end of the first count window |
+| vctl_minus_vmid_mv | vctl - vmid there (`vctl_ok = 1` within 20 mV) |
+| c1_minus_vmid_mv, iu_v | C1's plate - vmid, and the iu line, at the same time |
+| first_count, fb_window_count | the logic's COUNT, and fb edges in the window |
+| ring_mhz, count_ring, count_error | ring frequency in the window, the count it gives, first_count minus it (`count_ok = 1` within 1) |
+| steps, build_s, run_s, measure_s | time steps and wall time of each stage |
+
+| corner | rst_n released | vdd at count | vctl - vmid | C1 - vmid | ring | first_count | count_ring | run time |
+|---|---|---|---|---|---|---|---|---|
+| ss | 5 ns | 0.855 V | +375.0 mV | +471.1 mV | 40.1 MHz | 0 | 1.97 | 2000 s |
+| ff | 5 ns | 0.945 V | +413.5 mV | +501.7 mV | 88.3 MHz | 0 | 4.34 | 2105 s |
+| ss | 10 us | 1.71 V | -0.47 mV | +4.09 mV | 321.6 MHz | 16 | 15.83 | 4945 s |
+| ff | 10 us | 1.89 V | -0.02 mV | +0.17 mV | 640.5 MHz | 32 | 31.53 | 9471 s |
+
+Runs: `signoff sim sweeps/pll.toml powerup --corner ss,ff -j 2` (the rows at 5 ns), and the same
+with `POWERUP_RELEASE_US=10` (the rows at 10 us), schematic with the ring core extracted, on the
+working tree of commit 883b376. The ff row at 5 ns was measured from its run's waveforms with
+`benches/powerup.py --measure` after failure note PU-2. With the release at the ramp's start both
+checks fail, because the bias wait counts from rst_n and ends 5 us into the ramp (failure note
+PU-1). You must hold rst_n low until vdd is within its operating range.
+
 ### Pump bench (`benches/pump.py`, bench pump)
 
 The pump bench signs off the rows ref_spur and static_phase_error, ten mismatch samples at each

@@ -1515,3 +1515,26 @@ and each was run against the command bench at the same corner before its entry c
   `signoff sim signoff/pll.toml trim --corner ff` before and after the fix (9.62 ps after), and
   the command bench's nine transients at each corner evaluated with the new rule (9.65 ps at
   ff; every balance point within 4 ps of the deck's).
+
+## Power-up (`benches/powerup.py`, logic in co-simulation; schematic, ring core extracted)
+
+- **PU-1** (open) Symptom: with a 10 us supply ramp and rst_n released at its start, the band
+  search's first count read 0 at ss and ff. At that count vctl stood 375 mV (ss, 125 C) and
+  414 mV (ff, -40 C) above vmid, against 20 mV, and C1's plate 471 and 502 mV. The ring ran at 40
+  and 88 MHz in the count window (counts of 1.97 and 4.34 at N = 13), but the buffer did not clock
+  the divider, so no fb edge reached the logic. Cause: the 200-cycle bias wait counts from the
+  release of rst_n, not from the supply, so the first count ends 5.0 us into the ramp, at 0.855 V
+  (ss) and 0.945 V (ff). There the bias block has not started (iu 0.133 and 0.085 V against about
+  0.7 V running), the pre gate does not hold vctl, and the filter's return to vdd carries vctl up
+  with the supply. Trials 2 to 4 end at 6.0, 7.0 and 7.9 us, still inside the ramp. With rst_n held
+  until the ramp ends, vctl was within 0.5 mV of vmid at the first count and the count matched
+  the ring's frequency within 0.5 at both corners. Fix: none in the design yet. The datasheet asks
+  that rst_n stays low until vdd is in range; a power-on reset, or a bias wait that starts from a
+  sign that the bias block runs, would remove the condition. Runs: `signoff sim sweeps/pll.toml
+  powerup --corner ss,ff -j 2`, and the same with `POWERUP_RELEASE_US=10`.
+- **PU-2** (bench) Symptom: at ff the bench stopped with "the COUNT read at 5.3850 us is not in the
+  second trial (first count at 4.2646 us)". Cause: on the ramping supply the band pins' kit buffers
+  switch slowly (bit 3 took 133 ns at 0.8 V, -40 C). The code passed 4 -> 0 -> 8, and bit 3 crossed
+  its threshold twice within 1 ns, which the bench took as the end of the first trial. Fix: a band
+  code counts only when it holds for half a reference period. Run: the same, then
+  `benches/powerup.py --measure` on that run's waveforms.
