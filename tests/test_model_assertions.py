@@ -113,7 +113,7 @@ def fake_simulator(monkeypatch, stdout):
     monkeypatch.setattr(loop_model.subprocess, "run", run)
 
 
-ICARUS_REPORT = "ERROR: /x/model/pll_model.sv:412: 3.100 us: vctl 1.300 V outside [0.30, 1.26] while locked\n" \
+ICARUS_REPORT = "ERROR: model/pll_model.sv:412: 3.100 us: vctl 1.300 V outside [0.30, 1.26] while locked\n" \
                 "       Time: 3100000000  Scope: pll_model\n"
 VERILATOR_REPORT = "[3100000000] %Error: pll_model.sv:412: Assertion failed in pll_model: 3.100 us: vctl 1.300 V\n"
 

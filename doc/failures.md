@@ -983,6 +983,15 @@ its clean-clone CI run.
   missing from the table prints its sum and icpscale_table_ok = 0. Run: `signoff sim
   crossings/pll.toml pstep --corner ss_rc_low,ff_rc_high` (sums 23 and 30).
 
+- **BW-W1** (open) Symptom: in the loop model's warm-up case (tests/test_warm_up.py) the loop
+  locked with the -40 C block figures lost lock while they moved to the 125 C figures, at every
+  corner and every N from 10 to 16, between about 17 and 97 C, with vctl on the low clamp (3.9 to
+  6.6 mV from its onset). Cause: at a fixed band and vctl the ring runs 20 to 28 % slower at 125 C
+  than at -40 C, more than one band tunes, so no band chosen cold has a lock point hot. Fix: none
+  yet (pending warm-up-band); a band re-search while locked, or a ring with a smaller
+  temperature coefficient a band, would be needed. Run: `python3 -m pytest -s
+  tests/test_warm_up.py` on the model_temp figures of commit 8a949a5 (model, ring extracted).
+
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
 - **LB-1** Symptom: the pre-run found no fb edge in 45 ns. vmid sat at 1.8 V and outd stayed low.
