@@ -14,11 +14,11 @@ TEST_TEMP = 27
 TEST_VDD = 1.8
 
 # Design table: the least band sum of each code, largest first (as sw/pll_driver.c,
-# pll_icpscale_for_band_sum). A faster process picks slower bands and needs more pump current
-# (failure note BW-2). The search's floor counts give sums of 18, 28 and 38 at ss, tt and ff, and
-# a window's phase can add one band at each N (7 in all), so each step lies above the sum below
-# it plus 7.
-SUM_CODES = ((36, 6), (26, 2), (0, 0))
+# pll_icpscale_for_band_sum). A faster process picks slower bands and needs a larger PTAT
+# share taken out of the pump current. The search's floor counts give sums of 19, 30 and 43 at
+# ss, tt and ff, and a window's phase can add one band at each N (7 in all), so each step lies
+# above the sum below it plus 7.
+SUM_CODES = ((38, 2), (0, 0))
 
 
 class ScaleError(Exception):

@@ -30,7 +30,7 @@ WINDOW = 16
 # loop bench's lock points as the CI form takes them. The bench measures the ring itself around
 # the guess and fails if the lock point lies far off.
 BAND = {"tt": 4, "ss": 1, "ff": 8}
-VCTL_GUESS = {"tt": 0.5151, "ss": 0.5079, "ff": 0.5551}
+VCTL_GUESS = {"tt": 0.5798, "ss": 0.5922, "ff": 0.6174}
 VCTL_SPAN = 0.02
 VCTL_WINDOW = (0.40, 0.85)
 
@@ -395,12 +395,13 @@ def align_feedback(env, fit, folder, trim, planted, t_ref, with_pherr, logic):
 # ---- CI form: short transistor runs at tied codes, the logic's search on the loop model
 
 # Lock point at N = 13 of each corner (band, vctl, Kvco): the loop bench's held oscillator runs on
-# the extracted ring core in the .ci/run on a clean clone of commit 718f31d. The bench oscillator
+# the extracted ring core (signoff sim signoff/pll.toml loop --corner tt,ss,ff with the ring of
+# the failure notes' row pn_crosscheck, attempt 4, before its commit). The bench oscillator
 # is fitted to them and every run starts at this vctl.
-LOCK = {"tt": (4, 0.5151, -383.62e6), "ss": (1, 0.5079, -377.26e6), "ff": (8, 0.5551, -363.63e6)}
+LOCK = {"tt": (4, 0.5798, -276.07e6), "ss": (1, 0.5922, -310.02e6), "ff": (8, 0.6174, -260.48e6)}
 
-# Final phase error of the loop bench's settling run (its last cycle, trim 16, no mismatch), same CI run
-LOOP_PHASE = {"tt": -16.48e-12, "ss": -22.19e-12, "ff": -11.35e-12}
+# Final phase error of the loop bench's settling run (its last cycle, trim 16, no mismatch), same run
+LOOP_PHASE = {"tt": -27.90e-12, "ss": -44.05e-12, "ff": -15.10e-12}
 
 # Zero-charge phase at codes 8 and 24 from the trim bench at each corner: the design step that
 # plans the start phases of the first two runs

@@ -95,18 +95,25 @@ def cycle(path, vdd):
     return period, float(edges[-2]), data
 
 
-# Stage 1's devices by model, drain, gate and source, so that the schematic and the extracted
-# core (fingers apart, drain and source in either order) are read alike.
+# Stage 1's devices by pins, drain, gate and source, so that the schematic and the extracted
+# core (fingers apart, drain and source in either order) are read alike. The pins alone tell the
+# cross pair, the triode load and the diode load apart, so each takes any of the kit's models.
+NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
+PFETS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 DEVICES = {
-    "driver_p": ("sky130_fd_pr__nfet_01v8", "o1p", "o2p", "vss"),
-    "cross_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "o1n", "vdd"),
-    "cross_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "o1p", "vdd"),
-    "load_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "vctl", "vdd"),
-    "load_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "vctl", "vdd"),
-    "diode_p": ("sky130_fd_pr__pfet_01v8_lvt", "o1p", "o1p", "vdd"),
-    "diode_n": ("sky130_fd_pr__pfet_01v8_lvt", "o1n", "o1n", "vdd"),
+    "driver_p": (NFETS, "o1p", "o2p", "vss"),
+    "cross_p": (PFETS, "o1p", "o1n", "vdd"),
+    "cross_n": (PFETS, "o1n", "o1p", "vdd"),
+    "load_p": (PFETS, "o1p", "vctl", "vdd"),
+    "load_n": (PFETS, "o1n", "vctl", "vdd"),
+    "diode_p": (PFETS, "o1p", "o1p", "vdd"),
+    "diode_n": (PFETS, "o1n", "o1n", "vdd"),
 }
 PARAMS = ("id", "gm", "gds", "vth")
+
+# Held points of one cycle. The swing stays inside abs(vo) < Vbk for a small part of the cycle,
+# and 16 points put only three or four there: theta read 1.23 against 0.91 with 64 points (tt).
+POINTS = 64
 
 
 def ring_devices(text, instance="xring"):
@@ -138,7 +145,7 @@ def ring_devices(text, instance="xring"):
             continue
         drain, gate, source, model = words[1], words[2], words[3], words[5]
         for tag, (kind, d, g, s) in DEVICES.items():
-            if model == kind and gate == g and {drain, source} == {d, s}:
+            if model in kind and gate == g and {drain, source} == {d, s}:
                 found[tag].append(f"m.{instance}.{words[0]}.m{model}")
     missing = [tag for tag, devices in found.items() if not devices]
     if missing:
@@ -394,8 +401,8 @@ def ring_measurements(env, folder, band, vctl, n, c2, say):
     period, t0, data = cycle(Path(folder) / "wave.txt", vdd)
     say(f"waveform: {SETTLE_CYCLES + 10} cycles at {STEPS_PER_CYCLE} steps a cycle, ring at {1e-6 / period:.2f} MHz")
 
-    # Take sixteen points of the last cycle and hold the ring there
-    count = 16
+    # Take POINTS points of the last cycle and hold the ring there
+    count = POINTS
     phases = 2 * math.pi * np.arange(count) / count
     voltages = [{node: float(np.interp(t0 + x / (2 * math.pi) * period, data["time"], data[f"v({node})"]))
                  for node in NODES} for x in phases]

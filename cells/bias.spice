@@ -39,23 +39,27 @@ XMsen d enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMsi pg d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ injector: pulls pg down (M1 on) until bnd rises; L = 1 limits the kick
 
 * outputs
-XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu constant part 1.5 uA: one unit finger of M1 (1/3 Iref); L = 2; its start-up kick charges the pump's iu line
-XMiuc iu bnd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=4.98 ps=4.98 nf=1 $ takes back 1.3 uA, a copy of Iref (0.3 of the bnd diode), so Iu is 70 % PTAT; L = 4 for output resistance
-XMiut iu pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ iu PTAT part 1.13 uA at 27 C, a copy of MQB; less XMiuc, Iu is 70 % PTAT; L = 4 for output resistance
+XMiu iu pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ iu constant share, one unit finger of M1 (1.5 uA); L = 2; its start-up kick charges the pump's iu line
+* Stack two 2-finger copies of M1 for a 0.85-finger share, because a mirror holds its ratio only between fingers of one size.
+XMih1 iu pg ih vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=2 ad=1.624 as=1.624 pd=11.78 ps=11.78 nf=2 $ constant share, upper half of the stack: with XMih2, 1.3 uA at tt
+XMih2 ih pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=2 ad=1.624 as=1.624 pd=11.78 ps=11.78 nf=2 $ constant share, lower half of the stack, matched to XMih1
+XMiuc iu na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=3 $ takes back 3/4 of the PTAT cell (MWA's unit device): Iu falls from 2.14 to 1.59 uA from -40 to 125 C (tt, code 0) against the ring's rising gain
 XMib ibuf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.33 l=2 ad=10.83 as=10.83 pd=75.24 ps=75.24 nf=13 $ ibuf 20 uA = 13.3 unit fingers of 1.5 uA
 XMibd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ ibuf diode, 20 uA at Vov ~0.1 V; buffer tails mirror it with nfet_01v8, L = 1 (k x 8 um -> k x 20 uA)
 XMibo ibuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ en low: ibuf to vss
 
 * PTAT share of iu
-* Weak-inversion pair with a 1:8 ratio across Rp gives I = n VT ln8 / Rp, so Icp x R rises
-* with temperature against the ring's falling gain and still tracks the filter's res_high_po.
+* Weak-inversion pair with a 1:8 ratio across Rp gives I = n VT ln8 / Rp. XMiuc takes a copy of
+* it out of iu, so Icp x R falls with temperature against the ring's rising gain and still tracks
+* the filter's res_high_po.
 XMQA na pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ mirror into the diode side; L = 4 keeps the 1:1 ratio over supply
 XMQB pgt pgt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ mirror diode, matched to MQA
 XMWA na na vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ weak inversion at 1 uA (10 squares); L = 2 against DIBL
 XMWB pgt na rs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=32 $ 8 x MWA: ln8 sets the PTAT voltage (about 75 mV at 27 C)
 * Rp in segments, ICPSCALE
-* Short segments of Rp to raise the PTAT share of iu: the process step, set once at test.
-* Codes 2 and 6 take Rp to 55.5 and 42.7 kohm, which adds about 11 % and 35 % to Iu at 27 C.
+* Short segments of Rp to raise the PTAT current taken out of iu: the process step, set once at
+* test. Codes 2, 3 and 6 take Rp to 55.5, 51.2 and 42.7 kohm, which take about 6 %, 10 % and 20 %
+* off Iu at tt, 27 C. The design table uses codes 0 and 2.
 XRp rs rp3 vss sky130_fd_pr__res_high_po_0p35 l=12.8 $ Rp = 64 kohm at code 0: 1.13 uA at 27 C; res_high_po to track the filter R
 XRp3 rp3 rp2 vss sky130_fd_pr__res_high_po_0p35 l=25.6 $ sc3 segment, 25.6 kohm
 XRp2 rp2 rp1 vss sky130_fd_pr__res_high_po_0p35 l=12.8 $ sc2 segment, 12.8 kohm
@@ -115,9 +119,9 @@ XMpk4 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * estimated wire loads
 * Each is an estimated route length at 0.17 fF/um for met1 and 0.136 fF/um for met2, the OpenROAD
 * flow's sky130hd figures with neighbours. The iu line's route to the pump is on the pump's side.
-Cwpg pg vss 10f $ PMOS bias line to M1, MPB, Miu, Mib, MTT, MSP, MBNS and Mst, 60 um met1
-Cwbnd bnd vss 7f $ NMOS bias line to MND, MT, Miuc, MSN, MBPS and Msd, 40 um met1
-Cwpgt pgt vss 2.6f $ PTAT mirror line to MQA, MQB and Miut, 15 um met1
+Cwpg pg vss 10f $ PMOS bias line to M1, MPB, Miu, Mih1, Mih2, Mib, MTT, MSP, MBNS and Mst, 60 um met1
+Cwbnd bnd vss 7f $ NMOS bias line to MND, MT, MSN, MBPS and Msd, 40 um met1
+Cwpgt pgt vss 2.6f $ PTAT mirror line to MQA and MQB, 15 um met1
 Cwvbn vbn vss 1.7f $ class-AB bias to MFN, 10 um met1
 Cwvbp vbp vss 1.7f $ class-AB bias to MFP, 10 um met1
 Cwiu iu vss 1.7f $ iu inside the block, 10 um met1

@@ -2,24 +2,24 @@
 .subckt ring vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss
 * stage 1, inputs from stage 2 crossed
 * The delay cell follows "Phase noise of two-stage cross-coupled pair unsaturated ring oscillators, and their use in a second-order sigma-delta time-to-digital converter", section 2.4.
-XMN1A o1n o2n vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input: gm sets f (about gm/2piC); L 2x min for flicker; W small enough that the common mode stays stable
-XMN1B o1p o2p vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input, matched to MN1A
-XMX1A o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair: near-threshold at the high common mode, so wide; gm must beat load+diode at vctl=0 (start) and be >~gm_n/2 (common mode); LVT minimum L
-XMX1B o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair, matched to MX1A
-XML1A o1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load on vctl: sets s = dlnf/dvctl (-0.28 .. -0.66 /V at vmid over corners and temperatures); small enough that the ring starts at vctl = 0 (ff, 125 C)
-XML1B o1n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load, matched to ML1A
-XMD1A o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load: keeps the ring running with vctl at vdd (no latch), clamps the low level, steadies the common mode; linearises s
-XMD1B o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load, matched to MD1A
+XMN1A o1n o2n vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ input: gm sets f (about gm/2piC); L 2x min for flicker; 7.2 um for 800 MHz in band 0 at ss, 125 C with the wiring's load
+XMN1B o1p o2p vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ input, matched to MN1A
+XMX1A o1p o1n vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ cross pair, standard Vt: a larger |Vtp| lowers Vbk, so the swing reaches 2.3 Vbk (theta < 0.95); L 0.2, because at 0.15 |Vtp| falls to 0.38 V at ff, 125 C; wide so it starts at vctl = 0
+XMX1B o1n o1p vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ cross pair, matched to MX1A
+XML1A o1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ triode load on vctl: sets s = dlnf/dvctl (-0.40 .. -0.48 /V at the lock points of N = 13); small so the ring starts at vctl = 0
+XML1B o1n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ triode load, matched to ML1A
+XMD1A o1p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ diode load of the pair's Vt and L: holds the pair's overdrive over process and temperature; weak, for swing; runs the ring with vctl at vdd
+XMD1B o1n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ diode load, matched to MD1A
 
 * stage 2, inputs from stage 1
-XMN2A o2n o1p vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input: gm sets f (about gm/2piC); L 2x min for flicker; W small enough that the common mode stays stable
-XMN2B o2p o1n vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ input, matched to MN2A
-XMX2A o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair: near-threshold at the high common mode, so wide; gm must beat load+diode at vctl=0 (start) and be >~gm_n/2 (common mode); LVT minimum L
-XMX2B o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross pair, matched to MX2A
-XML2A o2p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load on vctl: sets s = dlnf/dvctl (-0.28 .. -0.66 /V at vmid over corners and temperatures); small enough that the ring starts at vctl = 0 (ff, 125 C)
-XML2B o2n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ triode load, matched to ML2A
-XMD2A o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load: keeps the ring running with vctl at vdd (no latch), clamps the low level, steadies the common mode; linearises s
-XMD2B o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ fixed diode load, matched to MD2A
+XMN2A o2n o1p vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ input: gm sets f (about gm/2piC); L 2x min for flicker; 7.2 um for 800 MHz in band 0 at ss, 125 C with the wiring's load
+XMN2B o2p o1n vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ input, matched to MN2A
+XMX2A o2p o2n vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ cross pair, standard Vt: a larger |Vtp| lowers Vbk, so the swing reaches 2.3 Vbk (theta < 0.95); L 0.2, because at 0.15 |Vtp| falls to 0.38 V at ff, 125 C; wide so it starts at vctl = 0
+XMX2B o2n o2p vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ cross pair, matched to MX2A
+XML2A o2p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ triode load on vctl: sets s = dlnf/dvctl (-0.40 .. -0.48 /V at the lock points of N = 13); small so the ring starts at vctl = 0
+XML2B o2n vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ triode load, matched to ML2A
+XMD2A o2p o2p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ diode load of the pair's Vt and L: holds the pair's overdrive over process and temperature; weak, for swing; runs the ring with vctl at vdd
+XMD2B o2n o2n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ diode load, matched to MD2A
 
 * band bank on o1p
 * These lines were first written by a short design script and are edited by hand since.

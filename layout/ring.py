@@ -211,42 +211,41 @@ def draw_stage(cell):
 
     # draw the input pair, ABBA on one diffusion
     y0 = 1.51
-    wf = 2.7
-    tracks = [("on", y0 + 0.85), ("vss", y0 + 1.35), ("op", y0 + 1.85)]
+    wf = 3.6
+    tracks = [("on", y0 + 1.3), ("vss", y0 + 1.8), ("op", y0 + 2.3)]
     x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.30, ["b", "t", "t", "b"],
                                      ["on", "vss", "op", "vss", "on"], tracks, "n", "vss")
     exits += [(y, net, x1) for net, y in tracks]
     exits += [(buses["b"][1], "gA", buses["b"][0]), (buses["t"][1], "gB", buses["t"][0])]
     well_y1 = outer[3] + 0.78
 
-    # draw the cross pair, ABBAABBA
+    # draw the cross pair, ABBA three times, standard Vt
     pmos = []
     y0 = well_y1 + 0.2 + TAP_WIDTH + RING_Y
     wf = 8.0
     tracks = [("op", y0 + 2.0), ("vdd", y0 + 4.0), ("on", y0 + 6.0)]
-    x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.35, ["b", "t", "t", "b", "b", "t", "t", "b"],
-                                     ["op", "vdd", "on", "vdd", "op", "vdd", "on", "vdd", "op"],
-                                     tracks, "plvt", "vdd")
+    x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.20, ["b", "t", "t", "b"] * 3,
+                                     ["op"] + ["vdd", "on", "vdd", "op"] * 3, tracks, "p", "vdd")
     pmos.append(outer)
     exits += [(y, net, x1) for net, y in tracks]
     exits += [(buses["b"][1], "on", buses["b"][0]), (buses["t"][1], "op", buses["t"][0])]
 
     # draw the triode loads on vctl
     y0 = outer[3] + RING_GAP + TAP_WIDTH + RING_Y
-    wf = 2.0
-    tracks = [("op", y0 + 0.5), ("vdd", y0 + 1.0), ("on", y0 + 1.5)]
+    wf = 1.5
+    tracks = [("op", y0 + 0.25), ("vdd", y0 + 0.75), ("on", y0 + 1.25)]
     x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.35, ["b", "b", "b", "b"],
                                      ["op", "vdd", "on", "vdd", "op"], tracks, "plvt", "vdd")
     pmos.append(outer)
     exits += [(y, net, x1) for net, y in tracks]
     exits += [(buses["b"][1], "vctl", buses["b"][0])]
 
-    # draw the diode loads
+    # draw the diode loads, standard Vt
     y0 = outer[3] + RING_GAP + TAP_WIDTH + RING_Y
-    wf = 2.7
-    tracks = [("op", y0 + 0.85), ("vdd", y0 + 1.35), ("on", y0 + 1.85)]
-    x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.35, ["b", "t", "t", "b"],
-                                     ["op", "vdd", "on", "vdd", "op"], tracks, "plvt", "vdd")
+    wf = 3.0
+    tracks = [("op", y0 + 1.0), ("vdd", y0 + 1.5), ("on", y0 + 2.0)]
+    x1, _, buses, outer = ringed_row(cell, x0, y0, wf, 0.20, ["b", "t", "t", "b"],
+                                     ["op", "vdd", "on", "vdd", "op"], tracks, "p", "vdd")
     pmos.append(outer)
     exits += [(y, net, x1) for net, y in tracks]
     exits += [(buses["b"][1], "op", buses["b"][0]), (buses["t"][1], "on", buses["t"][0])]
@@ -350,7 +349,7 @@ STAGE_X = 6.6
 JOG_X = {"gA": 5.4, "gB": 6.1}
 CROSS_Y = {(2, "gA"): -1.0, (1, "gA"): -1.7, (2, "gB"): -2.4, (1, "gB"): -3.1}
 BANK_X = 5.6
-BANK_YTOP = 30.5
+BANK_YTOP = 31.1
 BANK_YBOT = -4.5
 ROLES = {1: {"op": "o1p", "on": "o1n", "gA": "o2n", "gB": "o2p"},
          2: {"op": "o2p", "on": "o2n", "gA": "o1p", "gB": "o1n"}}

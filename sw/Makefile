@@ -33,7 +33,10 @@ $(BUILD):
 $(BUILD)/%.o: %.c pll_driver.h pll_bringup.h | $(BUILD)
 	$(CC) $(CFLAGS) -c $< -o $@
 
+# Remove the old program first, because Verilator's own make does not relink it when only the
+# driver's objects have changed.
 $(BUILD)/bringup_sim: $(OBJECTS) $(TOP) $(HARNESS) $(MODEL) $(LOGIC) Makefile
+	rm -f $@
 	verilator $(VFLAGS) $(MODEL) $(LOGIC) $(TOP) $(HARNESS) $(OBJECTS)
 
 run: $(BUILD)/bringup_sim

@@ -131,14 +131,14 @@ int pll_read_icpscale(struct pll *pll, uint8_t *code)
     return read_field(pll, PLL_ICPSCALE, 0x0Fu, code);
 }
 
-/* Least band sum of each code, largest first. The search's floor counts give sums of 18, 28
-   and 38 at the ss, tt and ff processes at the production test, and a window's phase can add
+/* Least band sum of each code, largest first. The search's floor counts give sums of 19, 30
+   and 43 at the ss, tt and ff processes at the production test, and a window's phase can add
    one band at each N (7 in all), so each step lies above the sum below it plus 7. A faster
-   process picks slower bands and needs more pump current. */
+   process picks slower bands and needs a larger PTAT share taken out of the pump current. */
 static const struct {
     unsigned least;
     uint8_t code;
-} icpscale_steps[] = {{36u, 6u}, {26u, 2u}, {0u, 0u}};
+} icpscale_steps[] = {{38u, 2u}, {0u, 0u}};
 
 uint8_t pll_icpscale_for_band_sum(unsigned sum)
 {

@@ -22,12 +22,12 @@ SS = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}
 
 def test_steps_at_their_edges():
     # Each step starts at its least sum; the sum below it gives the code below
-    assert [icpscale.for_band_sum(s) for s in (0, 25, 26, 35, 36, 105)] == [0, 0, 2, 2, 6, 6]
+    assert [icpscale.for_band_sum(s) for s in (0, 37, 38, 105)] == [0, 0, 2, 2]
 
 
 def test_process_sums_keep_their_code_with_a_band_more_at_each_n():
-    # ss, tt and ff read 18, 28 and 38 on the floor counts; a window's phase adds up to 7
-    for floor, code in ((18, 0), (28, 2), (38, 6)):
+    # ss, tt and ff read 19, 30 and 43 on the floor counts; a window's phase adds up to 7
+    for floor, code in ((19, 0), (30, 0), (43, 2)):
         assert icpscale.for_band_sum(floor) == icpscale.for_band_sum(floor + 7) == code
 
 
@@ -47,9 +47,10 @@ def test_committed_table_reads():
 
 def test_code_by_process_in_both_orders():
     path = CASES / "icpscale_ok.txt"
-    assert icpscale.code(TT, path) == 2
+    assert icpscale.code(TT, path) == 0
     assert icpscale.code(SS, path) == 0
-    assert icpscale.code({"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_CAP": "low"}, path) == 6
+    assert icpscale.code({"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_CAP": "low"}, path) == 2
+    assert icpscale.code({"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}, path) == 0
 
 
 def test_unknown_process_fails():
@@ -162,9 +163,9 @@ def test_generator_without_a_sum_fails(name):
 
 def test_generator_writes_each_process_once():
     keys = {"tt": ("tt", "typ", "typ"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
-    text = icpscale_table.table_text({"tt": 28, "ss": 18, "ff": 38}, keys)
+    text = icpscale_table.table_text({"tt": 30, "ss": 19, "ff": 43}, keys)
     rows = [line for line in text.splitlines() if line and not line.startswith("#")]
-    assert rows == ["tt typ typ 28 2", "ss high high 18 0", "ff low low 38 6"]
+    assert rows == ["tt typ typ 30 0", "ss high high 19 0", "ff low low 43 2"]
 
 
 def test_generator_refuses_two_sums_of_one_process():

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import icpscale  # noqa: E402
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -239,9 +240,10 @@ def test_loop_deck_carries_the_step_and_the_time_step():
     tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
     assert float(tran.split()[1]) == pytest.approx(1 / 650e6 / 50, rel=1e-3)
     assert "v(b0)=1.800" in deck and "v(b1)=0.000" in deck and "v(en)=1.800" in deck
-    # The bias block's scale pins carry tt's process step, code 2
+    # The bias block's scale pins carry tt's process step from the committed table (bit order: test_icpscale)
+    code = icpscale.read_table()[("tt", "typ", "typ")][1]
     ties = [line.split()[2] for line in deck.splitlines() if line.startswith("Rsc")]
-    assert ties == ["vss", "vdd", "vss", "vss"]
+    assert ties == ["vdd" if (code >> k) & 1 else "vss" for k in range(4)]
 
 
 # ten-cycle run on transistors

@@ -209,7 +209,20 @@ def test_ring_devices_reads_the_schematic():
     print("the ring's own schematic gives one device a tag")
     found = ring_noise.ring_devices((Path(__file__).resolve().parents[1] / "cells" / "ring.spice").read_text())
     assert found["driver_p"] == ["m.xring.xmn1b.msky130_fd_pr__nfet_01v8"]
-    assert found["diode_n"] == ["m.xring.xmd1b.msky130_fd_pr__pfet_01v8_lvt"]
+    assert found["cross_p"] == ["m.xring.xmx1a.msky130_fd_pr__pfet_01v8"]
+    assert found["load_n"] == ["m.xring.xml1b.msky130_fd_pr__pfet_01v8_lvt"]
+    assert found["diode_n"] == ["m.xring.xmd1b.msky130_fd_pr__pfet_01v8"]
+
+
+def test_ring_devices_tells_tags_by_pins_not_model():
+    print("a cross pair of low Vt and a diode of standard Vt are told apart by their pins alone")
+    text = (CASES / "ring_fingers.spice").read_text()
+    swapped = text.replace("pfet_01v8_lvt", "pfet_01v8_hvt")
+    found = ring_noise.ring_devices(swapped)
+    assert found["cross_p"][0] == "m.xring.x2.msky130_fd_pr__pfet_01v8_hvt"
+    assert [len(devices) for devices in found.values()] == [2, 2, 1, 1, 1, 1, 1]
+    with pytest.raises(MeasureError, match="cross_p"):
+        ring_noise.ring_devices(text.replace("pfet_01v8_lvt", "pfet_03v3_nvt"))
 
 
 def test_ring_devices_missing_device_fails():

@@ -770,6 +770,47 @@ loop bench's lock points that the pump bench starts from, and the warm-up case's
 follow, and the cross pair's mismatch is still unsimulated. That is more than one sitting with
 its clean-clone CI run.
 
+### Row pn_crosscheck, attempt 4: the v29 ring drawn, extracted and landed
+
+The fourth attempt puts attempt 2's ring on the layout and lands it with attempt 3's bias. Every
+figure below is from the extracted ring core with the other blocks' schematics (signoff sim, one
+bench at a time, runs in a scratch folder outside the project).
+
+- Symptom: v25 drawn (layout/ring.py with the new rows, DRC and LVS clean, core_range_high
+  808.57 MHz) gave theta 1.229 / 0.970 / 1.051 at tt / ss / ff in the model bench, so the
+  correlation model refused tt and ff and put 33.5 ps of jitter on ss (`model --corner tt,ss,ff`,
+  16 held points). clamp_margin read 17.2 mV at ss, because N = 16 locked in band 0 at 0.318 V,
+  18 mV above the low clamp's onset.
+- Cause, theta: the correlation model took Sc and Ss from 16 held points of the cycle, and only
+  three or four of them lie inside abs(vo) < Vbk. With 64 points the same run gives theta 0.912 /
+  0.785 / 0.774 and pn_check_db 10.87 / 2.88 / 3.08 dB (the scratch runs of attempts 2 and 3 used
+  64). The tt figure still misses, because the extracted wiring (570 fF in all) moves the lock
+  point of N = 13 to band 3 at 0.701 V, where the triode loads conduct less, Vcm falls to 0.70 V
+  and Vbk rises to 0.46 V.
+- Cause, clamp margin: the extracted v25 reaches 800 MHz in band 0 at ss, 125 C only at 0.318 V.
+- Fix: the ring noise holds 64 points of the cycle (POINTS in benches/ring_noise.py). The diode
+  loads grow from 5 to 6 um (v29 of attempt 2), which raises Vcm and the speed: core_range_high
+  841 MHz, theta 0.721 / 0.855 / 0.692 and pn_check_db 0.63 / 6.30 / 0.51 dB at tt / ss / ff.
+  The ss lock point (band 1, 0.593 V) keeps the row 0.3 dB over its 6 dB there.
+- Bandwidth: v29's Kvco at N = 13 is -276 / -310 / -260 MHz/V, about 15 % below v25's, so with
+  attempt 3's codes (ss 2, tt 3, ff 6) bandwidth_min read 1.171 MHz at ss and 1.076 MHz at ff,
+  125 C. The design table now gives code 0 below a band sum of 38 (ss 19, tt 30, ss_rc_low 25,
+  ff_rc_high 34) and code 2 from 38 (ff 43); the steps keep the 7 bands that the window's phase
+  can add.
+- Result with codes ss 0, tt 0, ff 2 (all rows met but pn_crosscheck at ss):
+
+| run | figures |
+|---|---|
+| `model --corner tt,ss,ff` | bw 1.305 (ss) to 2.586 MHz (ff), pm >= 58.13 deg, jitter 2.97 / 7.47 / 2.16 ps, lock <= 12.86 us, clamp_margin >= 89.3 mV, pn_check_db 0.63 / 6.30 / 0.51 dB |
+| `model_temp` at -40 and 125 C of each corner | bw 1.305 (ss, 125 C) to 2.586 MHz (ff, -40 C), pm >= 57.60 deg |
+| `loop --corner tt,ss,ff` | lock at all three, model_match 4.46 % (ss), power 9.29 mW (ff), Kvco -276 / -310 / -260 MHz/V, 781 to 1145 s a corner |
+| `osc --corner ss --at temp=125`, `--corner ff --at temp=-40` | range_high 825.69 MHz, range_low 406.82 MHz, band_overlap >= 15.1 %, full swing from vctl = 0 in bands 0 and 15 |
+| `pstep --corner tt,ss,ff`, crossings ss_rc_low, ff_rc_high | band sums 30 / 19 / 43, 25, 34 |
+
+- Also: `sw/Makefile` relinked nothing when only the driver's objects changed, because
+  Verilator's own make does not see them, so the bring-up test ran the old ICPSCALE table; the
+  rule now removes the program before Verilator builds it.
+
 ## Model bench (`benches/model.py`, `benches/blocks.py`)
 
 - **MB-1** Symptom: at ss, "the ring does not run at the start point 0.525 V" after the band
@@ -1423,6 +1464,17 @@ its clean-clone CI run.
   --corner ss_cold --at temp=-40` (time-out); the div00 deck with the .ic alone in 43 s; then
   `signoff sim signoff/pll.toml osc --corner ss --at temp=-40 --out build/lead/osc_ss_m40`:
   fmin 235.8 MHz, fmax 1482.4 MHz, overlap 22.7 %, 298 s.
+
+- **X-2** Symptom: at ff_hot_low (ff, 1.71 V, 125 C) the previous ring swung fully only from
+  vctl 0.1 V in band 0 and 0.2 V in band 15, while the pump's low clamp holds vctl at 0.243 V
+  against 24 uA and undershoots to 0.217 V (scratch DC sweep and transient of the bias and pump
+  cells with the filter), 17 mV of margin. Cause: the low-Vt cross pair's gain fell when hot at
+  the low supply. Fix: the ring of row pn_crosscheck's attempt 4 (standard-Vt cross pair and
+  diode loads). Run: `signoff sim crossings/pll.toml osc --corner ff_hot_low`, extracted ring,
+  before that attempt's commit: full swing from vctl = 0 in bands 0 and 15 at 125 C and at -40 C
+  (vctl_osc_min_b00_v and vctl_osc_min_b15_v 0.000), least swing 2.378 V p-p over the band
+  table, low-clamp onset 0.303 V, range_high 1011.15 MHz, range_low 353.21 MHz.
+
 ## Ring core layout (`layout/ring.py`; `signoff run signoff/ring.toml`, extracted)
 
 ### L-1: li errors at every guard-ring corner
