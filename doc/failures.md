@@ -1032,6 +1032,9 @@ bench at a time, runs in a scratch folder outside the project).
   yet (pending warm-up-band); a band re-search while locked, or a ring with a smaller
   temperature coefficient a band, would be needed. Run: `python3 -m pytest -s
   tests/test_warm_up.py` on the model_temp figures of commit 8a949a5 (model, ring extracted).
+  The ring of row pn_crosscheck's attempt 4 slows 16 to 26 % at a fixed band (vctl 0.45 to
+  0.65 V), and lock is lost between about 10 and 111 C in all 21 cases (same test, model_temp
+  figures of commit e818bee).
 
 ## Loop bench with the logic (`benches/loop.py`, logic in co-simulation)
 
