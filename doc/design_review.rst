@@ -408,8 +408,11 @@ figure would be wrong, and minor otherwise.
        3 makes Iu a constant share less a PTAT share, with ICPSCALE codes 2 / 3 / 6 at ss / tt /
        ff: the bandwidth then holds 1.270 to 2.770 MHz with at least 55.4 deg at all nine corner
        and temperature points and pn_check_db stays 0.98 / 4.25 / 1.02 dB (schematic ring,
-       scratch copy). **Open** (pending pn_crosscheck): the product ring and bias are unchanged,
-       because the redrawn layout and the benches that follow it are not done.
+       scratch copy). Attempt 4 drew the ring with 6 um diodes (v29), took 64 held points of
+       the cycle and landed it with that bias and codes 0 below a band sum of 38 and 2 from 38:
+       theta 0.721 / 0.855 / 0.692 and pn_check_db 0.63 / 6.30 / 0.51 dB at tt / ss / ff, every
+       other model, loop and osc row met (extracted ring, runs named in the failure notes,
+       commit e818bee). **Open** (pending pn_crosscheck): ss is 0.3 dB over its 6 dB.
    * - R4-4
      - The model matched the transistors with 12 % margin and an unknown cause: the ten
        transistor cycles took back less of the phase step than the loop model, most of it in the
@@ -468,9 +471,11 @@ figure would be wrong, and minor otherwise.
        pn_crosscheck).
      - v25 keeps theta within 0.72 to 0.88 from -40 to 125 C at every corner and starts at
        vctl = 0 at ss, -40 C, 1.71 V (1779 / 351 MHz in bands 0 / 15) and at ff, 125 C (1754 /
-       491 MHz), from the bench's kick (schematic). A start from the DC point without a kick was
-       not run. **Open**: the variant has not landed (R4-3), and the osc bench has no cold
-       start-up case yet.
+       491 MHz), from the bench's kick (schematic). The landed ring (attempt 4, extracted) swings
+       fully from vctl = 0 in band 0 at the start of the osc bench's run at -40 and 125 C of every
+       corner, now the row ring_starts_at_vctl_zero (``signoff sim signoff/pll.toml osc --corner
+       ss --at temp=125`` and ``--corner ff --at temp=-40`` before commit e818bee; the other
+       points in CI). A start from the DC point without a kick was not run.
    * - R4-8
      - The rows ref_spur and static_phase_error bind ten mismatch samples at each of tt, ss and
        ff, and their only bench took 9 to 19 minutes a sample with the logic trimming on

@@ -22,7 +22,7 @@ phase margin and jitter from simulated block figures and device noise.
               │                 │          clamps            b[3:0]   o2p/o2n──► BUF (dummy)
               │                fb ◄──────── DIV ÷N (TSPC) ◄───────────── outd ──┘
               └──► ARB (samples fb at ref) ── early
- BIAS: Iu (70 % PTAT, over res_high_po; ICPSCALE sc[3:0]), ibuf, vmid (buffered)
+ BIAS: Iu (constant less PTAT, over res_high_po; ICPSCALE sc[3:0]), ibuf, vmid (buffered)
  LOGIC pll_ctrl (clocked by ref; fb, pherr, early in): sequencer, band search, lock,
        trim, reference watchdog, registers ──► b[3:0], n[4:0], t[4:0], pre, en, rstb
        (through one kit buffer cell each), icp_scale ──► sc[3:0] (static)

@@ -84,8 +84,12 @@ Phase error in every bench is t(fb edge) - t(ref edge): positive when fb lags.
 ## Ring oscillator (`ring`)
 
 The ring has two differential delay cells with no tail source. Each cell has an NMOS input pair
-with its sources on vss, a low-Vt PMOS cross-coupled pair at the top, low-Vt PMOS triode loads
-whose gates are on vctl, and a fixed diode-connected low-Vt PMOS load on each output. The delay
+with its sources on vss (7.2/0.3 um), a standard-Vt PMOS cross-coupled pair at the top
+(48/0.2 um), low-Vt PMOS triode loads whose gates are on vctl (3/0.35 um), and a fixed
+diode-connected standard-Vt PMOS load on each output (6/0.2 um). The diode has the cross pair's
+Vt and length, so the pair's overdrive at the crossing, and with it Vbk, holds over process and
+temperature. That keeps the ring inside the correlation model's regime (theta under 1, see
+Ring phase noise). The delay
 cell follows "Phase noise of two-stage cross-coupled pair unsaturated ring oscillators, and
 their use in a second-order sigma-delta time-to-digital converter" (a master's thesis),
 section 2.4. Stage 2 takes stage 1's outputs, and stage 1 takes stage 2's outputs crossed, which
@@ -98,7 +102,7 @@ Each of the four outputs carries a band bank of 1, 2, 4 and 8 MIM units (4 x 4 u
 each) switched to vss by NMOS switches. A b bit of 1 puts its capacitors in, so code 0 is the
 fastest band. When a switch is off, a small PMOS keeper ties the floating plate to its output,
 so the off switch never sees its drain swing beyond the rails. The schematic carries no wire
-load. The drawn core's extraction adds 66 to 68 fF to each output (see Layout below), and every
+load. The drawn core's extraction adds 70 to 72 fF to each output (see Layout below), and every
 bench of `signoff/pll.toml` simulates that extracted core.
 
 | port | direction | function |
@@ -117,23 +121,24 @@ it with an .ic kick.
 draws doc/img/layout_ring.png from it. The two stages are mirror images on either side of one
 channel of met1 lines 1.0 um apart (b0 b1 vss o1n o1p vctl o2p o2n vdd b2 b3), so every output
 has the same kind of neighbour. Each stage has four rows: the input pair (fingers ABBA), the
-cross pair (ABBAABBA, gates strapped in poly and li), the triode loads and the diode loads. Every
-row sits in its own tap ring, p-tap around NMOS and n-tap in the well around PMOS, and LVTN covers
-the low-Vt rows only. The input gates reach the other stage's outputs through met3 below the
+cross pair (ABBA three times, gates strapped in poly and li), the triode loads and the diode
+loads. Every row sits in its own tap ring, p-tap around NMOS and n-tap in the well around PMOS,
+and LVTN covers the triode loads, the only low-Vt row. The input gates reach the other stage's outputs through met3 below the
 core, each on its own track. The four banks are mirrored copies, one in each quadrant, with
 every switch and keeper under its own MIM's met3 bottom plate. All 11 ports are pins and labels
 on met1 in the top cell.
 
 ![Ring core layout](img/layout_ring.png)
 
-| figure (signoff run signoff/ring.toml, extracted, capacitance only) | value |
+| figure (signoff run signoff/ring.toml on commit e818bee, extracted, capacitance only) | value |
 |---|---|
 | DRC (KLayout kit deck, Magic full rules) | 0 errors |
 | LVS | 64 devices and 11 ports match |
-| area | 7448 um2 |
-| wiring capacitance, whole cell | 549.8 fF |
-| per output (o1p, o1n, o2p, o2n) | 67.7, 66.3, 68.2, 66.3 fF, of which about 29 fF to its own bank's bottom plates |
-| o1p to o1n coupling | 6.1 fF |
+| area | 7495 um2 |
+| wiring capacitance, whole cell | 569.6 fF |
+| per output (o1p, o1n, o2p, o2n) | 71.5, 70.2, 72.1, 70.2 fF |
+| o1p to o1n coupling | 6.0 fF |
+| core_range_high (ss, 125 C, vctl 0.30 V) | 840.72 MHz |
 
 The channel was first drawn with lines 0.7 um apart and op next to on in every row, which
 coupled 9.3 fF between o1p and o1n and left core_range_high at 806.7 MHz. The wider channel and a
@@ -149,22 +154,23 @@ An amplifier forces Vr = vdd/2, taken from two equal res_high_po resistors, acro
 (res_high_po, 200 kohm) through the reference PMOS M1, so Iref = Vr/Rb = 4.5 uA at tt. The ibuf
 output is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
 
-Iu is about 70 % PTAT at 27 C (by design; the measured cold-to-hot ratio of 1.40 gives about 63 %). Three devices feed the iu line:
+Iu is a constant share less a PTAT share, so it falls with temperature. Four devices feed the
+iu line:
 
 | device | design current (tt, 27 C) | follows |
 |---|---|---|
 | XMiu, one unit finger of M1 | +1.5 uA | Iref |
-| XMiuc, an NMOS copy of Iref from the bnd line | -1.3 uA | Iref |
-| XMiut, a copy of the PTAT cell | +1.13 uA | absolute temperature |
+| XMih1 and XMih2, a stack of two 2-finger copies of M1 | +1.3 uA | Iref |
+| XMiuc, three of the PTAT cell's unit NMOS on na | -3/4 of the PTAT cell | absolute temperature |
 
 The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 64 kohm) under
 the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp. Every share is a
 voltage over res_high_po, so Iu·R of the filter does not move with the resistor's corner or its
-temperature coefficient. Iu·R rises 1.40 times from -40 to 125 C (tt), because the ring's gain
-abs(s) at its lock points falls with temperature and the loop's bandwidth goes with Icp·R·abs(s)
-(R3-2). The PTAT share was set from the model bench at both temperature ends of each corner. It
-does not hold the bandwidth at every crossing by itself (failure note BW-1): ss needs less pump
-current than tt, and tt less than ff.
+temperature coefficient. The loop's bandwidth goes with Icp·R·abs(Kvco), and the ring's Kvco
+rises with temperature (standard-Vt cross pair), so Iu falls: 2.139, 1.931 and 1.586 uA at -40,
+27 and 125 C (tt, code 0, model bench iu_ua). The constant share is drawn as whole fingers of
+M1, because the kit bins pfet_01v8_lvt by width and a device of another width copies pg with a
+ratio that moves with temperature (failure notes, row pn_crosscheck, attempt 3).
 
 Until the block is drawn, its bias lines carry estimated wire loads to vss (R4-12), each an
 estimated route length at 0.17 fF/um (met1) or 0.136 fF/um (met2), the OpenROAD flow's sky130hd
@@ -176,20 +182,18 @@ the pump). The iu line's route to the pump is on the pump's side. The loads chan
 
 Rp is a fixed 12.8 kohm and four segments (25.6, 12.8, 8.5 and 4.3 kohm), each shorted by an NMOS
 switch whose gate is one bit of ICPSCALE (sc3 to sc0). Shorting segments raises the PTAT cell's
-current, so the code adds a PTAT share to Iu. You set the code once, at the production test, and
-load it at every start before you start the loop. The code does not move while the part warms.
+current, so the code takes a larger PTAT share out of Iu (about 6 % at code 2, tt, 27 C). You set
+the code once, at the production test, and load it at every start before you start the loop.
+The code does not move while the part warms.
 
-| code | Rp | Iu at tt, 27 C | Iu at tt, -40 C | Iu at tt, 125 C |
+| corner | code | Iu at -40 C | Iu at the corner's own point | Iu at 125 C |
 |---|---|---|---|---|
-| 0 | 64.0 kohm | 1.449 uA | 1.340 uA | 1.637 uA |
-| 2 | 55.5 kohm | 1.608 uA (+11 %) | 1.472 uA (+10 %) | 1.831 uA (+12 %) |
-| 3 | 51.2 kohm | 1.716 uA (+18 %) | 1.562 uA (+17 %) | 1.962 uA (+20 %) |
-| 6 | 42.7 kohm | 1.957 uA (+35 %) | 1.762 uA (+31 %) | 2.258 uA (+38 %) |
-| 15 | 12.8 kohm | 5.259 uA | 4.570 uA | 6.196 uA |
+| tt | 0 | 2.139 uA | 1.931 uA (27 C) | 1.586 uA |
+| ss | 0 | 1.809 uA | 1.323 uA (125 C) | 1.323 uA |
+| ff | 2 | 2.474 uA | 2.474 uA (-40 C) | 1.803 uA |
 
-Iu was read from the bias block alone into the pump's 4-unit iu diode, 1.8 V, tt devices and
-resistors, schematic, 6 us transient (a scratch deck of this session, not committed and not a bench; the model benches print iu_ua at the code they use). Codes above 6
-take the PTAT pair out of weak inversion and are not used.
+Iu is the model benches' iu_ua (model and model_temp on the tree of commit e818bee, schematic
+bias, ring extracted). Codes above 6 take the PTAT pair out of weak inversion and are not used.
 
 At the production test (27 C, 1.8 V) the driver locks the loop at every N from 10 to 16 without the
 trim and adds up the bands that the search picks (`pll_process_step`). A faster process picks
@@ -197,9 +201,8 @@ slower bands, so the sum sorts the process:
 
 | band sum | ICPSCALE | process it stands for | sum on transistors (pstep bench) |
 |---|---|---|---|
-| 0 to 25 | 0 | ss | 18 |
-| 26 to 35 | 2 | tt | 28 |
-| 36 to 105 | 6 | ff | 38 |
+| 0 to 37 | 0 | ss, tt | 19 (ss), 30 (tt), 25 (ss_rc_low), 34 (ff_rc_high) |
+| 38 to 105 | 2 | ff | 43 |
 
 The sums come from the search's floor counts. A window's phase against fb can add one band at an
 N, so each sum can read up to 7 more, and each step lies above the sum below it plus 7.
@@ -209,9 +212,9 @@ Every bench that runs the pump ties the scale pins to its process's code from be
 checks that table (row icpscale_table). The trim, vmid and buffer decks tie the code to 0: their
 figures do not rest on the pump current.
 
-XMiu stays the full unit finger of M1, with the copy of Iref taken back by XMiuc, because its
-start-up kick (pg pulled down until the bnd line rises) charges the pump's iu line, which carries
-over 10 pF of mirror gates (failure note B-8).
+XMiu stays a full unit finger of M1, because its start-up kick (pg pulled down until the bnd
+line rises) charges the pump's iu line, which carries over 10 pF of mirror gates (failure note
+B-8).
 
 Two start-up circuits pull the references on. The first (a weak pull-up, a detector on the bnd
 line and an injector on pg) starts Iref. The second has the same form, with a copy of the PTAT
@@ -228,11 +231,14 @@ PMOS, so no current flows into a filter returned to vdd.
 | port | direction | function |
 |---|---|---|
 | en | in | high = on |
-| iu | out | Iu = 1.45 uA (tt, 27 C), sourced into the pump's diode; rises with temperature |
+| iu | out | Iu = 1.93 uA (tt, 27 C, code 0), sourced into the pump's diode; falls with temperature |
 | ibuf | out | gate voltage of the buffers' 20 uA reference diode |
 | vmid | out | buffered 0.55 V (at 1.8 V) for the pump's precharge |
 
-| figure (schematic) | value |
+The figures below are those of the previous bias (Iu rising with temperature), not run again on
+the present one except iu_ua, which the table under Process step gives.
+
+| figure (schematic, previous bias) | value |
 |---|---|
 | iu_ua | 1.451 (-40 C 1.302, 125 C 1.675) |
 | ibuf_ua | 20.11 |
@@ -868,19 +874,21 @@ equations 3.21 to 3.25 and Appendix A. Its inputs are measured as follows:
 | Vcm | mean of (o1p + o1n)/2 at the zero crossings of o1p - o1n |
 | A | differential peak amplitude of o1p - o1n over the last cycle |
 | Vbk | 2·(vdd - abs(Vtp) - Vcm), Vtp of the cross-coupled PMOS at the crossing point |
-| IDON | largest drain current of the input NMOS over 16 points of the cycle |
+| IDON | largest drain current of the input NMOS over 64 points of the cycle |
 | Sc, Ss | normalised slope (gm of both cross devices minus the load conductance of both sides, over 2·IDON) averaged over the points with abs(o1p - o1n) below Vbk (Sc) and above it (Ss) |
 | sigma-epsilon | each of the eight segments of the cycle adds b·σ²/μ³ (b its span, μ its average slew rate), σ² from the held points' white noise and capacitance; divided by four for one quarter period |
 
 The model refuses a point where equation 3.21 gives theta outside (-1, 1) and reports nothing
-for it. The present ring is refused at every corner (theta 1.775 at tt), so the row
-pn_crosscheck has no figure (see the failure notes, N-4, and the design attempt recorded there).
+for it. The previous ring, with a low-Vt cross pair, was refused at every corner (theta 1.775 at
+tt). The present ring gives theta 0.69 to 0.86 at the lock points of N = 13, and the two
+estimates agree within 0.6 dB at tt and ff. At ss they differ by 6.30 dB against the row's 6 dB,
+so pn_crosscheck stays pending (failure notes, row pn_crosscheck, attempts 1 to 4).
 
 The ISF estimate follows Hajimiri and Lee, "A general theory of phase noise in electrical
 oscillators" (IEEE Journal of Solid-State Circuits, 1998). One transient carries 24 kicks of
 2 fC into o1p, 5.618 cycles apart so that their phases spread over the cycle, and the phase shift
 of each kick per unit charge gives Gamma(x)/q_max directly. ngspice has no periodic noise
-analysis, so the noise currents come from 16 operating points with the ring's four nodes held by
+analysis, so the noise currents come from 64 operating points with the ring's four nodes held by
 bench sources at the cycle's voltages (.noise for the current, an AC run for the capacitance).
 The white part is weighted by Gamma² over the cycle and the flicker excess through the ISF's
 mean. The kick run uses the divider's 15 fF clock-pin load in place of the divider, and the
@@ -888,8 +896,9 @@ bench fails if the ring's frequency moves by more than 0.2 % between the two.
 
 ### Jitter
 
-For each N the ring's free-running noise is the larger of the two estimates (the ISF alone while
+For each N the ring's free-running noise is the larger of the two estimates (the ISF alone where
 the correlation model refuses the point), scaled by 20·log10(N·fref/f0) and shaped by 1/(1 + G).
+With the present ring the correlation model is the larger at tt and ss, and the ISF at ff.
 
 | source | how it is found | shaping |
 |---|---|---|
@@ -903,13 +912,24 @@ The jitter is sqrt(2·∫L df)/(2π·fout) from 10 kHz to 25 MHz, and the worst 
 jitter figure is an estimate from simulated sensitivities and device noise, never the jitter of
 a noiseless run.
 
-| corner (schematic inputs, budget estimate) | band, vctl | L(1 MHz), ISF | theta | jitter, worst N (N = 10) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 5, 0.626 V | -105.4 dBc/Hz | 1.775 (refused) | 3.42 ps |
-| ss, 1.71 V, 125 C | 2, 0.614 V | -101.9 dBc/Hz | 1.784 (refused) | 4.63 ps |
-| ff, 1.89 V, -40 C | 10, 0.548 V | -107.6 dBc/Hz | 1.514 (refused) | 2.87 ps |
+The table sets the present ring against the previous one (low-Vt cross pair and diodes, inputs
+5.4/0.3 um). Both are estimates from the model bench at N = 13's lock point, ring extracted.
 
-Run: `signoff sim signoff/pll.toml noise --corner tt` (and ss, ff), loops at the plan's values.
+| corner | ring | band, vctl | L(1 MHz): correlation model / ISF | theta | jitter, worst N (N = 10) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | present | 4, 0.581 V | -107.1 / -107.7 dBc/Hz | 0.721 | 2.90 ps |
+| tt, 1.8 V, 27 C | previous | 5, 0.626 V | refused / -105.4 dBc/Hz | 1.775 | 3.42 ps |
+| ss, 1.71 V, 125 C | present | 1, 0.593 V | -97.8 / -104.1 dBc/Hz | 0.855 | 7.47 ps |
+| ss, 1.71 V, 125 C | previous | 2, 0.614 V | refused / -101.9 dBc/Hz | 1.784 | 4.63 ps |
+| ff, 1.89 V, -40 C | present | 8, 0.618 V | -110.6 / -110.0 dBc/Hz | 0.692 | 2.16 ps |
+| ff, 1.89 V, -40 C | previous | 10, 0.548 V | refused / -107.6 dBc/Hz | 1.514 | 2.87 ps |
+
+Runs: present ring, `signoff sim signoff/pll.toml model --corner tt,ss,ff` on the tree of commit
+e818bee (the clean-clone CI figures are in the README); previous ring, `signoff sim
+signoff/pll.toml noise --corner tt` (and ss, ff) on an earlier commit, loops at the plan's values.
+The present ring's jitter at ss is higher, because the correlation model, now in its regime,
+gives 6.3 dB more noise there than the ISF; it stays inside the 12 ps row and the 10 ps stretch.
+The figures below are the previous ring's.
 At tt, N = 10, the sources alone give (ps rms): ring 2.61, pump 1.05, bias 0.01, resistor 1.81,
 reference 0.67, divider 0.21.
 
