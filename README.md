@@ -126,9 +126,11 @@ The tests of the project's own code (measurements, budget, logic, model, co-simu
 
     make test
 
-Sign-off of every configuration in `signoff/`, as CI runs it. The last clean-clone run (commit 883b376)
-took 44 minutes of 8 cores and 242 core-minutes, faults and the pump bench's 30 mismatch samples
-included, over the 30 minutes and 200 core-minutes aimed at (pending ci-time):
+Sign-off of every configuration in `signoff/`, as CI runs it. The last clean-clone run (commit c30be37)
+took 51 minutes of 8 cores and 283 core-minutes, faults and the pump bench's 30 mismatch samples
+included, over the 30 minutes and 200 core-minutes aimed at (pending ci-time). It ended SIGNOFF FAIL
+for pll, because one pump sample gave no value (failure note PB-20, now pending); the results table
+below is still that of commit 883b376:
 
     make signoff
 

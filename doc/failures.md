@@ -1451,6 +1451,15 @@ bench at a time, runs in a scratch folder outside the project).
   row's 100 ps. Runs: `signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`,
   then `--corner tt --samples 2 -j 2`.
 
+- **PB-20** (open) Symptom: in the clean-clone .ci/run of commit c30be37, the first with the ring
+  and bias of row pn_crosscheck's attempt 4, the pump bench's ss sample 5 stopped: run pump_high
+  (trim 24) had not settled, charge residual +21.6 ps against the 15 ps bound. The other 29
+  samples met ref_spur and static_phase_error, and two samples a corner had passed before the
+  commit (`signoff sim signoff/pll.toml pump --corner tt,ss,ff --samples 2`). Cause: not found
+  yet; the lock point and loop phase the bench starts from moved with the new ring (ss: vctl
+  0.592 V, Kvco -310 MHz/V, loop phase -44 ps). Fix: none yet (pending rows ref_spur and
+  static_phase_error at that sample).
+
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
 - **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
