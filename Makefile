@@ -87,11 +87,17 @@ signoff:
 
 ci: test signoff
 
-# Datasheet and README tables from the last make signoff
+# Datasheet and README tables and run record from the last make signoff
 RUN ?= signoff run in make signoff
+COMMIT ?=
 tables:
-	$(PYTHON) scripts/results_table.py build/signoff "$(RUN)"
+	$(PYTHON) scripts/results_table.py build/signoff "$(RUN)" "$(COMMIT)"
 	$(PYTHON) scripts/datasheet.py build/signoff "$(RUN)"
+
+# Run record against the tree
+.PHONY: tables-check
+tables-check:
+	$(PYTHON) scripts/results_table.py --check
 
 clean:
 	rm -rf build

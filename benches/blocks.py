@@ -622,6 +622,7 @@ def ramp_deck(env, band, plan):
 set wr_singlescale
 set wr_vecnames
 run
+{ngrun.STATS}
 let diff = v(o1p) - v(o1n)
 wrdata ramp.txt v(clk_out) v(vctl) diff
 .endc
@@ -647,6 +648,7 @@ def held_deck(env, band, n, vctl, step, measure_time=T_HELD_MEASURE, scale=None,
 set wr_singlescale
 set wr_vecnames
 run
+{ngrun.STATS}
 wrdata held.txt v(clk_out)
 .endc
 .end
@@ -766,6 +768,7 @@ def pfd_deck(env, kit, vlock):
 set wr_singlescale
 set wr_vecnames
 run
+{ngrun.STATS}
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early)
 .endc
 .end
@@ -839,6 +842,7 @@ def bias_deck(env, tstop, scale=None):
 set wr_singlescale
 set wr_vecnames
 run
+{ngrun.STATS}
 wrdata bias.txt i(viu) v(vmid)
 .endc
 .end
@@ -928,11 +932,12 @@ class PlanError(MeasureError):
     """A held run whose ring ran faster than its step plan allows."""
 
 
-def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE, scale=None):
+def held_frequency(env, folder, band, n, vctl, f_expect, measure_time=T_HELD_MEASURE, scale=None, margin=1.3):
     """The ring at one held vctl with the real divider on outd (checks the ramp and the
-    divider's stand-in load)."""
+    divider's stand-in load). The step is planned for margin times f_expect, so a caller whose
+    f_expect is already a bound from above passes 1."""
     vdd = float(env["SIGNOFF_VDD"])
-    step = 1 / (STEPS_PER_CYCLE * 1.3 * f_expect)
+    step = 1 / (STEPS_PER_CYCLE * margin * f_expect)
     ngrun.run(held_deck(env, band, n, vctl, step, measure_time, scale), folder, f"held_n{n}")
     data = measure.read_wrdata(Path(folder) / "held.txt")
     f = measure.frequency(data["time"], data["v(clk_out)"], vdd / 2, start=T_HELD_SETTLE, least_periods=5)

@@ -88,6 +88,9 @@ let neighbour = 0
 let vctl_v = 0
 let f_found = 0
 
+* keep only the vectors that the measures read
+save o1p o1n out outd vbuf#branch
+
 * run band 0 and band 8 at the bias block's nominal vmid, 50 steps a ring cycle at 800 MHz
 foreach try_band 0 8
   let runs = runs + 1
@@ -97,6 +100,7 @@ foreach try_band 0 8
   end
   alter vctl dc = $&start
   tran 25p 10.25n 0 25p
+  rusage tranpoints accept rejected traniter
 
   * measure the ring's frequency from o1p - o1n after 1.5 ns, settled from the kick on
   let ring_diff = v(o1p) - v(o1n)
@@ -205,6 +209,7 @@ while attempt lt 2
           end
           alter vctl dc = $&try_vctl
           tran 25p 10.25n 0 25p
+          rusage tranpoints accept rejected traniter
 
           * measure the ring's frequency from o1p - o1n after 1.5 ns
           let ring_diff = v(o1p) - v(o1n)
@@ -276,13 +281,14 @@ if abs(f_found / target - 1) gt 0.01
 end
 
 * run the final deck at 100 steps a ring cycle
-* Duty moved less than 0.01 % between 50 and 200 steps a cycle.
+* At 50 steps a cycle duty_pct moved by 0.03 to 0.07 and duty_outd_pct by 0.2 (tt, samples 1 and 2).
 foreach bit 0 1 2 3
   let level = vd * (floor(band / 2^$bit) % 2)
   alter vb$bit dc = $&level
 end
 alter vctl dc = $&vctl_v
 tran 12.5p 24.875n 0 12.5p
+rusage tranpoints accept rejected traniter
 let runs = runs + 1
 
 * measure duty over whole periods after 8 ns

@@ -35,12 +35,16 @@ KIT_CELLS = ["buf_1", "buf_2", "clkbuf_2", "clkinv_1", "clkinv_2", "clkinv_4", "
 
 PROBE_PERIODS = 6                          # ring periods recorded after the clamp settles
 HARMONICS = 7                              # of the ring's recorded waveform, replayed by the stand-in
+PIN_LOAD = "2f"                            # an n pin of the divider: two transmission-gate diffusions and wire (estimate)
+REGISTER_STEP = 100e-12                    # max step of the register's own run, whose edges set its steps
+PIN_TOLERANCE = 1e-4                       # V: a replayed n pin keeps every recorded point that moves more
 
-# Cases of the transient: the ring's waveform at its clamp speed and 10 % faster.
+# Cases of the transient: the ring's waveform at its clamp speed, 10 % and 25 % faster.
 # The ring itself runs only in the probe, because with the pump it costs about half of each time step.
-# The case 25 % faster would add about half the run time, so it runs on request (DIV_CASE_125=1).
-CASES = [("clamp", 1.0), ("fast", FAST)]
-CASE_125 = ("fast125", FAST_125)
+# The code register runs alone and its n pins are replayed, and the bias block is replaced by its
+# ibuf level from the probe, because the two cost over half of each time step of the divider's run
+# while the register moves only at the loads and the bias not at all.
+CASES = [("clamp", 1.0), ("fast", FAST), ("fast125", FAST_125)]
 
 # Forced counter states for the self-start run: J1..J4, prescaler Q1 Q2, shadows k4 o s.
 SELF_START_N = 13
@@ -119,6 +123,76 @@ def code_lines(vdd, loads):
         lines.append(f"Xfn{k} refn nd{k} vss vss vdd vdd nq{k} sky130_fd_sc_hd__dfxtp_1 $ code register bit")
         lines.append(f"Xbn{k} nq{k} vss vss vdd vdd n{k} sky130_fd_sc_hd__buf_2 $ code buffer, as at the top")
     return lines
+
+
+def register_deck(env, loads, t_end):
+    """The code register alone, each n pin loaded as the divider loads it."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        f"* divider bench, corner {env['SIGNOFF_CORNER']}, code register",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".include kit_cells.spice",
+        "* Use gear and a tight truncation error, because trap rings on the pins' edges at this run's long steps.",
+        ".option method=gear trtol=1",
+        "vvss vss 0 0",
+        f"Vsup vdd 0 {vdd}",
+        *code_lines(vdd, loads),
+    ]
+    lines += [f"Cn{k} n{k} vss {PIN_LOAD} $ the divider's n pin" for k in range(5)]
+    pins = " ".join(f"v(n{k})" for k in range(5))
+    return "\n".join(lines) + f"""
+.tran {REGISTER_STEP:.4g} {t_end:.9e} 0 {REGISTER_STEP:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+save {pins}
+run
+{ngrun.STATS}
+wrdata register.txt {pins}
+.endc
+.end
+"""
+
+
+def pin_points(t, v, tolerance=PIN_TOLERANCE):
+    """PWL points of a recorded pin: the ends, and each point next to a move of more than tolerance."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("a recorded n pin needs rising times, one level a time")
+    moves = np.abs(np.diff(v)) > tolerance
+    keep = np.zeros(len(t), bool)
+    keep[[0, -1]] = True
+    keep[:-1] |= moves
+    keep[1:] |= moves
+    return list(zip(t[keep], v[keep]))
+
+
+def pin_lines(pins):
+    """The n pins driven with the register's recorded waveforms. A behavioural pwl sets no
+    breakpoints, where a PWL source would cut the step at each of its points."""
+    lines = []
+    for k, points in enumerate(pins):
+        values = ", ".join(f"{a:.6e}, {b:.5f}" for a, b in points)
+        lines.append(f"Bn{k} n{k} 0 V = pwl(time, {values}) $ bench element: the code register's recorded n{k}")
+    return lines
+
+
+def record_register(env, folder, loads, t_end):
+    """Run the register alone and return the PWL points of its n pins."""
+    ngrun.run(register_deck(env, loads, t_end), folder, "register")
+    return register_pins(folder / "register.txt", t_end)
+
+
+def register_pins(path, t_end):
+    """PWL points of the n pins from the register's run, which must reach t_end."""
+    data = measure.read_wrdata(path)
+    missing = [f"v(n{k})" for k in range(5) if f"v(n{k})" not in data]
+    if missing:
+        raise measure.MeasureError(f"register.txt holds no {', '.join(missing)}")
+    if data["time"][-1] < t_end * (1 - 1e-6):
+        raise measure.MeasureError(f"the register's run ended at {data['time'][-1]:.4e} s, before {t_end:.4e} s")
+    return [pin_points(data["time"], data[f"v(n{k})"]) for k in range(5)]
 
 
 def stand_in_phase(spans, f_clamp):
@@ -219,23 +293,22 @@ def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, so
     ring_ic = f".ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f} v(vctl)=0.3"
     if drive == "probe":
         lines += ring_lines() + ["Cclk outd vss 15f $ the divider's clock pin"]
-        saves = ["v(outd)", "v(vctl)", "v(o1p)", "v(o1n)"]
+        saves = ["v(outd)", "v(vctl)", "v(o1p)", "v(o1n)", "v(ibuf)"]
         ic = ring_ic
     elif drive == "source":
-        wave_p, wave_n = source
+        wave_p, wave_n, v_ibuf, pins = source
         phase = stand_in_phase(spans, f_clamp)
         release = spans[0][3]
         lines += [
-            *icpscale.bias(),
+            f"Vibuf ibuf 0 {v_ibuf:.5f} $ bench element: the bias block's ibuf, as the probe held it",
             f"Bsp sp 0 V = {waveform(wave_p, phase)} $ bench element: the ring's recorded o1p, replayed",
             f"Bsn sn 0 V = {waveform(wave_n, phase)} $ bench element: the ring's recorded o1n",
             f"Rsp sp o1p {SOURCE_OHM} $ source impedance",
             f"Rsn sn o1n {SOURCE_OHM} $ source impedance",
             "xbuf o1p o1n ibuf out outd vdd vss buf",
             "Cout out vss 200f $ the converter's clock input",
-            *held(["en"], 1),
             "Vck outd clk 0 $ ammeter: charge into the divider's clk pin",
-            *code_lines(vdd, loads),
+            *pin_lines(pins),
             f"Vr rs 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd}) $ bench element: the logic's reset",
             "Xbr rs vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ reset from logic: kit buffer",
             "xdiv clk n0 n1 n2 n3 n4 rstb fb vddv vss div",
@@ -268,6 +341,7 @@ set wr_singlescale
 set wr_vecnames
 save {' '.join(saves)}
 run
+{ngrun.STATS}
 wrdata {name}.txt {' '.join(saves)}
 .endc
 .end
@@ -405,7 +479,8 @@ def run_cases(env, folder, drive, cases, f_plan, name, t_rst, source=None):
         # Plan no margin on the step, because the stand-in's clock is exact.
         step = 1 / (STEPS_PER_CYCLE * max(ratio for _, ratio in cases) * f_plan)
         print(f"div: {name} from {f_plan / 1e6:.0f} MHz planned, {spans[-1][4] * 1e9:.0f} ns", flush=True)
-        ngrun.run(deck(env, drive, step, spans[-1][4], name, loads, spans, f_plan, source), folder, name)
+        pins = record_register(env, folder, loads, spans[-1][4])
+        ngrun.run(deck(env, drive, step, spans[-1][4], name, loads, spans, f_plan, (*source, pins)), folder, name)
         data = measure.read_wrdata(folder / f"{name}.txt")
         edges = measure.crossings(data["time"], data["v(outd)"], vdd / 2, "rise")
         clock = {}
@@ -441,7 +516,7 @@ def judge_cases(data, loads, spans, vdd):
 
 def probe(env, folder, f_guess):
     """The ring at the clamp without the divider: (clock, harmonics of o1p and o1n from a rising
-    zero crossing of o1p - o1n, differential swing's common mode and amplitude, vctl). Rerun once
+    zero crossing of o1p - o1n, ibuf, differential swing's common mode and amplitude, vctl). Rerun once
     planned on the measured clock if it ran too fast for its step or too slow for its window."""
     vdd = float(env["SIGNOFF_VDD"])
     t_rst = RST_NS * 1e-9
@@ -469,7 +544,8 @@ def probe(env, folder, f_guess):
     high = [float(np.percentile(data[f"v({node})"][keep], 98)) for node in ("o1p", "o1n")]
     low = [float(np.percentile(data[f"v({node})"][keep], 2)) for node in ("o1p", "o1n")]
     common, amplitude = 0.5 * (np.mean(high) + np.mean(low)), 0.5 * (np.mean(high) - np.mean(low))
-    return f, waves, common, amplitude, float(np.mean(data["v(vctl)"][keep]))
+    v_ibuf = float(np.mean(data["v(ibuf)"][keep]))
+    return f, waves, v_ibuf, common, amplitude, float(np.mean(data["v(vctl)"][keep]))
 
 
 def main():
@@ -481,12 +557,11 @@ def main():
     kit_cells(env, folder)
 
     # Record the ring at the clamp
-    f_ring, waves, common, amplitude, vctl = probe(env, folder, RING_F.get(corner, 1500.0) * 1e6)
+    f_ring, waves, v_ibuf, common, amplitude, vctl = probe(env, folder, RING_F.get(corner, 1500.0) * 1e6)
 
-    # Replay it at the clamp's speed and 10 % faster (and 25 %), every N in each case
-    cases = CASES + ([CASE_125] if os.environ.get("DIV_CASE_125") == "1" else [])
-    data, loads, spans, clock, spc = run_cases(env, folder, "source", cases, f_ring, "run",
-                                               RST_NEXT_NS * 1e-9, waves)
+    # Replay it at the clamp's speed, 10 % and 25 % faster, every N in each case
+    data, loads, spans, clock, spc = run_cases(env, folder, "source", CASES, f_ring, "run",
+                                               RST_NEXT_NS * 1e-9, (*waves, v_ibuf))
     result, changes = judge_cases(data, loads, spans, vdd)
 
     # Measure the divider's power over the first N and its clock pin at the clamp's speed
@@ -499,10 +574,9 @@ def main():
 
     f_in, f_fast = clock["clamp"], clock["fast"]
     print(f"errors = {result['clamp'][0] + result['fast'][0]}")
-    if "fast125" in clock:
-        print(f"div_ok_125 = {int(result['fast125'] == (0, 0))}")
-        print(f"f_125_mhz = {clock['fast125'] / 1e6:.2f}")
-        print(f"ratio_125 = {clock['fast125'] / f_in:.4f}")
+    print(f"div_ok_125 = {int(result['fast125'] == (0, 0))}")
+    print(f"f_125_mhz = {clock['fast125'] / 1e6:.2f}")
+    print(f"ratio_125 = {clock['fast125'] / f_in:.4f}")
     print(f"f_ring_mhz = {f_ring / 1e6:.2f}")
     print(f"f_in_mhz = {f_in / 1e6:.2f}")
     print(f"f_fast_mhz = {f_fast / 1e6:.2f}")
@@ -510,15 +584,17 @@ def main():
     print(f"ring_swing_v = {2 * amplitude:.4f}")
     print(f"ring_common_v = {common:.4f}")
     print(f"vctl_v = {vctl:.4f}")
+    print(f"ibuf_v = {v_ibuf:.4f}")
     print(f"div_power_mw = {p_div * 1e3:.4f}")
     print(f"clk_cap_ff = {c_clk * 1e15:.2f}")
     print(f"steps_per_cycle = {spc:.1f}")
+    ngrun.print_tally()
     print(f"runtime_s = {time.time() - start:.1f}")
     if abs(f_in / f_ring - 1) > 0.002:
         raise measure.MeasureError(f"the clamp case ran at {f_in / f_ring:.4f} of the ring's clock")
     if f_fast < 1.08 * f_in:
         raise measure.MeasureError(f"the fast case ran at {f_fast / f_in:.3f} of the clamp's clock, not {FAST}")
-    if "fast125" in clock and clock["fast125"] < 1.23 * f_in:
+    if clock["fast125"] < 1.23 * f_in:
         raise measure.MeasureError(f"the 1.25x case ran at {clock['fast125'] / f_in:.3f} of the clamp's clock, not {FAST_125}")
     return 0
 

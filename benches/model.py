@@ -17,8 +17,8 @@ from measure import MeasureError  # noqa: E402
 
 PARAM_KEYS = ("fref", "kpd", "t_rst", "iu", "trim_step", "src_mismatch", "r_lpf", "c1", "c2", "vmid", "r_vmid",
               "vlo", "vhi", "arb_offset", "div_fmax", "t_bias", "vdd")
-NOISE_N = 13
 NOISE_KEYS = ("pn_vco_dbc_1mhz", "pn_isf_dbc_1mhz", "pn_check_db", "jitter_ps")
+NOISE_POINT_KEYS = ("noise_n", "noise_band", "noise_vctl_v", "jitter_worst_n", "theta")
 # cold-start run length: the lock_time row's 20 us, then 6 us (300 cycles) of lock held
 LOCK_TSTOP = 26e-6
 CFG_ENABLE_START = 0b0011
@@ -189,11 +189,11 @@ def run_loop_model(env, folder, params, bands, found, log=print):
 
 
 def run_ring_noise(env, folder, loops, say=print):
-    """Phase noise and jitter at N = 13's band and lock point."""
+    """Phase noise and jitter at the lock point with the highest vctl of N = 10 to 16, and theta
+    at every N."""
     import ring_noise
 
-    chosen = [loop for loop in loops if loop["n"] == NOISE_N][0]
-    return ring_noise.figures(env, Path(folder), chosen["band"], chosen["vctl"], loops, say=say)
+    return ring_noise.worst_point_figures(env, Path(folder), loops, say=say)
 
 
 def theta_refusal(noise, lines):
@@ -303,7 +303,7 @@ def model_figures(env, folder, found, params, bands, log=print, budget_only=Fals
         failures.append(f"loop model: {error}")
     figures["time_loop_model_s"] = time.time() - t0
 
-    # phase noise and jitter at N = 13
+    # phase noise and jitter at the highest vctl
     t0 = time.time()
     said = []
 
@@ -324,6 +324,9 @@ def model_figures(env, folder, found, params, bands, log=print, budget_only=Fals
                 figures[key] = float(value)
             elif key in needed:
                 failures.append(f"phase-noise budget: no {key}")
+        for key, value in noise.items():
+            if (key in NOISE_POINT_KEYS or key.startswith(("theta_n", "theta_est_n"))) and math.isfinite(float(value)):
+                figures[key] = float(value)
         if theta is not None:
             log(f"pn_check_db not reported: correlation model refused, theta = {theta:.3f} at the lock point")
     # Catch every error here: the noise budget raises its own classes, and any of them voids its figures.
@@ -359,6 +362,8 @@ def main():
         print(f"{name} = {value:.5g}")
     if "jitter_ps" in figures:
         print("note: jitter_ps is an estimate from simulated sensitivities and device noise")
+    ngrun.print_tally()
+    print(f"cpu_s = {blocks.child_cpu() + time.process_time():.0f}")
     print(f"runtime_s = {time.time() - start:.0f}")
     for failure in failures:
         print(f"model bench: {failure}", file=sys.stderr)

@@ -14,6 +14,14 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    re.M)
 
 
+# Control line after each transient: its steps, rejected steps and Newton iterations
+STATS = "rusage tranpoints accept rejected traniter"
+STAT_LINES = {"steps": "Accepted timepoints", "rejected": "Rejected timepoints", "newton": "Transient iterations"}
+
+# Counts of every run of this process
+TALLY = {key: 0 for key in STAT_LINES}
+
+
 class SimulationError(Exception):
     """ngspice failed, or its log shows a fault: the run's figures are void."""
 
@@ -41,7 +49,45 @@ def run(deck, folder, name, timeout_steps_note=""):
     if done.returncode != 0 or bad:
         where = bad.group(0) if bad else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({where}); see {folder / (name + '.log')}")
+    counts = stats(log)
+    if counts:
+        print(f"ngspice run {name}: {counts['steps']} steps, {counts['rejected']} rejected, "
+              f"{counts['newton']} Newton iterations", flush=True)
     return log
+
+
+def stats(log):
+    """Steps, rejected steps and Newton iterations of the transients that the log reports through
+    STATS; {} when it reports none, and a partial report raises."""
+    found = {key: [int(v) for v in re.findall(rf"(?m)^{line}\s*=\s*(\d+)\s*$", log)]
+             for key, line in STAT_LINES.items()}
+    if not any(found.values()):
+        return {}
+    if len({len(values) for values in found.values()}) != 1:
+        raise SimulationError("ngspice statistics incomplete: " + ", ".join(
+            f"{key} {len(values)} times" for key, values in found.items()))
+    counts = {key: cumulative_total(values) for key, values in found.items()}
+    for key, value in counts.items():
+        TALLY[key] += value
+    return counts
+
+
+def cumulative_total(values):
+    """The total of counts that ngspice reports as running sums since its start or its last reset.
+    A fall starts a new sum, so a reset followed by a longer run is undercounted."""
+    total = 0
+    previous = 0
+    for value in values:
+        if value < previous:
+            total += previous
+        previous = value
+    return total + previous
+
+
+def print_tally():
+    """Print the counts of every run of this bench as figures."""
+    for key, value in TALLY.items():
+        print(f"sim_{key} = {value}")
 
 
 def measures(log, names):

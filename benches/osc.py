@@ -32,6 +32,8 @@ SETTLE = 1.5e-9                     # after each vctl step: 7 x (1 kohm x 0.2 pF
 READ_SETTLE = 4e-9                  # before a level whose frequency is read: its last 1e-4 (and a band bit's)
 STEPS_PER_CYCLE = 52                # >= 50 steps a ring cycle at the band's top frequency
 KICK = "30u"
+SCHEMATIC_RATIO = 0.62              # the extracted core's least slow-down against its schematic (band 0, 0.64 to 0.71
+                                    # over the corners and temperature ends): plans the first schematic run
 
 # Ring start
 # After its start from the .ic the extracted core runs up to 0.05 % fast, and the ring's schematic up
@@ -63,13 +65,24 @@ def per_level(band, levels):
 
 
 class Plan:
-    """Max step and level lengths of a run from the expected frequencies, with margins."""
+    """Max step and level lengths of a run from the expected frequencies, with margins. A band
+    in `measured` ({band: [(vctl, f)]}) is planned on those frequencies times `speed`; the others
+    on the nominal tuning times `scale`."""
 
-    def __init__(self, scale):
+    def __init__(self, scale, measured=None, speed=1.0):
         self.scale = scale
+        self.measured = {band: sorted(points) for band, points in (measured or {}).items()}
+        self.speed = speed
+
+    def f(self, band, vctl):
+        points = self.measured.get(band)
+        if not points:
+            return self.scale * f_nominal(band, vctl)
+        xs, ys = zip(*points)
+        return self.speed * math.exp(float(np.interp(vctl, xs, np.log(ys))))
 
     def step(self, band, levels, margin=1.2):
-        top = margin * self.scale * max(f_nominal(b, v) for b, v in zip(per_level(band, levels), levels))
+        top = margin * max(self.f(b, v) for b, v in zip(per_level(band, levels), levels))
         return 1 / (STEPS_PER_CYCLE * top), top
 
     def spans(self, band, levels, periods, margin=1.3, start=0.0, first_read=0, settle=SETTLE):
@@ -85,7 +98,7 @@ class Plan:
             raise measure.MeasureError("one period count and one settling time a level are needed")
         spans, windows, t = [], [], 0.0
         for k, (b, v, count, wait) in enumerate(zip(per_level(band, levels), levels, periods, settle)):
-            read = (count + 1) * margin / (self.scale * f_nominal(b, v))
+            read = (count + 1) * margin / self.f(b, v)
             pad = max(0.0, start - t - wait) if k == first_read else 0.0
             spans.append((t, t + pad + wait + read))
             windows.append((t + pad + wait, t + pad + wait + read))
@@ -172,6 +185,7 @@ set wr_singlescale
 set wr_vecnames
 save v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
 run
+{ngrun.STATS}
 wrdata {name}.txt v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
 .endc
 .end
@@ -320,7 +334,7 @@ def main():
     levels = [round(k * SWEEP_STEP, 4) for k in range(int(round(vdd / SWEEP_STEP)) + 1)]
     if levels[-1] < vdd - 1e-6:
         levels.append(vdd)
-    sweep, f_range = {}, None
+    sweep, f_range, measured = {}, None, {}
     for low in range(0, 16, 2):
         name = f"band{low:02d}"
         plan_levels, plan_bands, kinds = [], [], []
@@ -336,11 +350,18 @@ def main():
                 kinds += [kind] * len(values)
         first_read = kinds.index("table")
         need = [kind != "sweep" for kind in kinds]
-        s, rings = checked_run(env, folder, plan, plan_bands, plan_levels, PERIODS, name, False, need, START, first_read)
+        # Scale the nominal tuning to the last band's fastest level, because its error grows with the band.
+        run_plan = plan
+        if low:
+            v, fk = min(measured[low - 1])
+            run_plan = Plan(fk / f_nominal(low - 1, v))
+        s, rings = checked_run(env, folder, run_plan, plan_bands, plan_levels, PERIODS, name, False, need, START, first_read)
         runs += 1
         f = {band: [] for band in (low, low + 1)}
         for k, (band, v, kind) in enumerate(zip(plan_bands, plan_levels, kinds)):
             fk, swing, _ = rings[k]
+            if fk is not None and swing >= FULL_SWING_V:
+                measured.setdefault(band, []).append((v, fk))
             if kind == "sweep":
                 sweep.setdefault(band, []).append(fk is not None and swing >= FULL_SWING_V)
                 csv.append(f"{band},{v:.4f},{fk / 1e6 if fk else 0:.3f},{swing:.3f}")
@@ -367,7 +388,9 @@ def main():
 
     # Check the real divider's counts and its load on the ring
     # These runs have no start: their frequencies only bound the divider's load (1 %).
+    # Plan them on the band table, so that none runs again with wider margins.
     div_ok, df_worst = {}, 0.0
+    plan = Plan(plan.scale, measured)
     for band, div_levels in ((0, [0.0, VLO, VHI]), (15, [VHI])):
         name = f"div{band:02d}"
         periods = [DIV_PERIODS] + [DIV_PERIODS_LATER] * (len(div_levels) - 1)
@@ -394,18 +417,22 @@ def main():
     # Compare each band with the ring's own schematic
     # Where the ring is drawn, the signed-off netlist is the extracted core, so this ratio is
     # the extraction's slow-down; with the schematic in both runs it is 1.
+    # Plan each pair on the band table over the last pair's ratio, because the schematic runs
+    # up to 1.6x faster than the extracted core and a plan on the table alone runs twice.
     schematic = schematic_ring(folder)
-    ratio = {}
+    ratio, last = {}, SCHEMATIC_RATIO
     for low in range(0, 16, 2):
         name = f"schematic{low:02d}"
         pair = [low] * 2 + [low + 1] * 2
-        _, rings = checked_run(env, folder, plan, pair, points[2:4] * 2, PERIODS, name, False, True, START,
+        fast_plan = Plan(plan.scale, measured, 1 / last)
+        _, rings = checked_run(env, folder, fast_plan, pair, points[2:4] * 2, PERIODS, name, False, True, START,
                                ring_cell="ring_schematic", extra_include=schematic)
         runs += 1
         for j, band in enumerate((low, low + 1)):
             if rings[2 * j][0] is None or rings[2 * j + 1][0] is None:
                 raise measure.MeasureError(f"band {band}: the schematic ring does not oscillate near vctl = {VMID:.2f} V")
             ratio[band] = table[band]["f_mid"] / math.sqrt(rings[2 * j][0] * rings[2 * j + 1][0])
+        last = min(ratio[low], ratio[low + 1])
 
     # Write the tuning table
     (folder / "tuning.csv").write_text("\n".join(csv) + "\n")
@@ -461,6 +488,7 @@ def main():
     print(f"vhi_v = {VHI:.3f}")
     print(f"n_div = {N_DIV}")
     print(f"runs = {runs}")
+    ngrun.print_tally()
     print(f"runtime_s = {time.time() - start:.1f}")
     return 0
 

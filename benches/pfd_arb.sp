@@ -222,10 +222,15 @@ xql q 0 0 vdd vdd ql sky130_fd_sc_hd__buf_1
 xpl pherr 0 0 vdd vdd pl sky130_fd_sc_hd__buf_1
 
 * Tighten reltol and trtol, because edge times must be read to well under 1 ps (checked against a 5 ps maximum step).
+* At ngspice's default tolerances arb_offset_ps read 39.8 / 37.0 / 22.6 ps (tt / ss / ff) instead of
+* 11.65 / 18.90 / 7.94 ps, and min_pulse_ps 147.3 ps at ff instead of 164.3 ps. Either one alone moved
+* arb_offset_ps at tt, to 10.05 ps (reltol only) or 17.7 ps (trtol only).
 .option reltol=1e-4 trtol=1
 .tran 1p 3002000.0p 0 100p
 .control
+save ref fb up dn q pherr vdd vp#branch va#branch
 run
+rusage tranpoints accept rejected traniter
 let vd = v(vdd)[0]
 let vh = vd / 2
 

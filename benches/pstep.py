@@ -19,6 +19,7 @@ F_PLAN = 1.2e9      # step plan of a held run with no band measured near it: abo
 BAND_RATIO = 1.15   # plan over a slower band's frequency for each band between: above the bands' steps
 SCALE = 0           # ICPSCALE of the test's own runs: the code is not known yet, and the ring does not use Iu
 T_MEASURE = 30e-9   # six periods of the slowest band at ss
+PLAN_MARGIN = 1.0   # a plan from a faster band bounds the frequency from above; a slower band's plan is run again if outrun
 
 
 def test_header(text, temp=icpscale.TEST_TEMP, vdd=icpscale.TEST_VDD):
@@ -55,14 +56,14 @@ class HeldBands:
             plan = self.plan(band)
             try:
                 self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, plan,
-                                                     T_MEASURE, SCALE)
+                                                     T_MEASURE, SCALE, margin=PLAN_MARGIN)
             except blocks.PlanError:
                 # Run again at the plan for every band when the ring outran its own plan
                 if plan >= F_PLAN:
                     raise
                 print(f"band {band}: faster than its plan of {plan / 1e6:.0f} MHz, run again", flush=True)
                 self.f[band] = blocks.held_frequency(self.env, self.folder, band, icpscale.TEST_N, self.vmid, F_PLAN,
-                                                     T_MEASURE, SCALE)
+                                                     T_MEASURE, SCALE, margin=PLAN_MARGIN)
         return self.f[band]
 
 
@@ -99,6 +100,8 @@ def main():
     else:
         print(f"process {key} is not in {icpscale.TABLE.name}: run make icpscale")
     print(f"icpscale_table_ok = {int(table.get(key) == (total, code))}")
+    ngrun.print_tally()
+    print(f"cpu_s = {blocks.child_cpu() + time.process_time():.0f}")
     print(f"runtime_s = {time.time() - start:.1f}")
     return 0
 

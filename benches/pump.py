@@ -26,11 +26,11 @@ N_DIV = 13
 TRIM_START = 16
 WINDOW = 16
 
-# Band and first guess of the lock point at each corner of the whole search (pump_search), the
-# loop bench's lock points as the CI form takes them. The bench measures the ring itself around
-# the guess and fails if the lock point lies far off.
-BAND = {"tt": 4, "ss": 1, "ff": 8}
-VCTL_GUESS = {"tt": 0.5798, "ss": 0.5922, "ff": 0.6174}
+# Lock points of the loop bench (band, vctl, Kvco and settled phase at trim 16), a generated table
+LOCK_TABLE = ROOT / "benches/lock_points.txt"
+LOCK_COLUMNS = "corner band vctl_v kvco_mhz_per_v loop_phase_ps"
+
+# The whole search measures the ring around the table's vctl and fails if the lock point lies far off.
 VCTL_SPAN = 0.02
 VCTL_WINDOW = (0.40, 0.85)
 
@@ -56,6 +56,43 @@ T_EDGE = 100e-12
 
 class BenchError(Exception):
     """A run whose figures are void."""
+
+
+# ---- lock points
+
+def read_lock_points(path, corner):
+    """The row of one corner in the loop bench's lock-point table: band, vlock (V), kvco (Hz/V),
+    loop_phase (s) and the run that made the table. A missing file or corner, or a line that is
+    not of the table's format, raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no lock-point table")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# Lock points") or not lines[1].startswith("# run: "):
+        raise BenchError(f"{path}: not a lock-point table (its title and run lines are missing)")
+    run = lines[1][len("# run: "):].strip()
+    if not run:
+        raise BenchError(f"{path}: the table names no run")
+    if lines[2].split() != LOCK_COLUMNS.split():
+        raise BenchError(f"{path}: columns {lines[2]!r}, not {LOCK_COLUMNS!r}")
+    rows = {}
+    for number, line in enumerate(lines[3:], start=4):
+        words = line.split()
+        try:
+            if len(words) != 5:
+                raise ValueError
+            name, band = words[0], int(words[1])
+            vlock, kvco, phase = (float(word) for word in words[2:])
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: garbled row {line!r}") from None
+        if not (0 <= band <= 15 and 0 < vlock < 2 and kvco < 0 and math.isfinite(phase)):
+            raise BenchError(f"{path}, line {number}: a value out of range in {line!r}")
+        if name in rows:
+            raise BenchError(f"{path}, line {number}: corner {name} a second time")
+        rows[name] = {"band": band, "vlock": vlock, "kvco": kvco * 1e6, "loop_phase": phase * 1e-12, "run": run}
+    if corner not in rows:
+        raise BenchError(f"{path}: no row for corner {corner}")
+    return rows[corner]
 
 
 # ---- measurements
@@ -154,8 +191,8 @@ def fit_oscillator(env, folder, corner):
     """Lock point and local gain of the ring at this corner: two runs either side of the guess,
     and two more around the interpolated lock point if it lies more than a span away."""
     target = N_DIV * FREF
-    band = BAND[corner]
-    centre = VCTL_GUESS[corner]
+    lock = read_lock_points(LOCK_TABLE, corner)
+    band, centre = lock["band"], lock["vlock"]
     for attempt in range(2):
         low, high = centre - VCTL_SPAN, centre + VCTL_SPAN
         f_low = osc_point(env, folder, band, low, f"osc_{attempt}_lo")
@@ -333,6 +370,7 @@ def loop_deck(env, fit, tstop, step, trim, planted, theta0, t_ref, with_pherr, c
 set wr_singlescale
 set wr_vecnames
 {control or "run"}
+{ngrun.STATS}
 let steps = length(time)
 print steps
 wrdata pump.txt {VECTORS}
@@ -394,37 +432,29 @@ def align_feedback(env, fit, folder, trim, planted, t_ref, with_pherr, logic):
 
 # ---- CI form: short transistor runs at tied codes, the logic's search on the loop model
 
-# Lock point at N = 13 of each corner (band, vctl, Kvco): the loop bench's held oscillator runs on
-# the extracted ring core (signoff sim signoff/pll.toml loop --corner tt,ss,ff with the ring of
-# the failure notes' row pn_crosscheck, attempt 4, before its commit). The bench oscillator
-# is fitted to them and every run starts at this vctl.
-LOCK = {"tt": (4, 0.5798, -276.07e6), "ss": (1, 0.5922, -310.02e6), "ff": (8, 0.6174, -260.48e6)}
-
-# Final phase error of the loop bench's settling run (its last cycle, trim 16, no mismatch), same run
-LOOP_PHASE = {"tt": -27.90e-12, "ss": -44.05e-12, "ff": -15.10e-12}
-
-# Zero-charge phase at codes 8 and 24 from the trim bench at each corner: the design step that
-# plans the start phases of the first two runs
+# Zero-charge phase at codes 8 and 24 from an earlier trim bench run at each corner: first guesses
+# of the two runs' start phases, which the runs measure again (a miss lengthens them)
 TRIM_PRIOR = {"tt": (-55.8e-12, 63.7e-12), "ss": (-82.9e-12, 86.7e-12), "ff": (-35.0e-12, 50.3e-12)}
 CODES = (8, 24)
 
-# fb path less ref path at the PFD: a first guess, which the first run measures
+# fb path less ref path at the PFD: a first guess, which the arbiter run measures
 PATH_GUESS = {"tt": 110e-12, "ss": 138e-12, "ff": 87e-12}
 
-# The arbiter's flip point (fb less ref at the PFD where its decision changes) of each corner,
-# to 3 ps, from the arbiter run without mismatch (PUMP_ARBITER=1 signoff sim signoff/pll.toml
-# pump --corner X --samples 0). A sample's own flip is not measured.
-FLIP = {"tt": 3.49e-12, "ss": 6.47e-12, "ff": 3.74e-12}
+# Centre of each sample's arbiter search: the corner's flip point without mismatch (runs arb3_tt,
+# arb3_ss and arb3_ff, failure note PB-18), a first guess that every sample's arbiter run measures
+FLIP_GUESS = {"tt": 3.49e-12, "ss": 6.47e-12, "ff": 3.74e-12}
 
-# Arbiter run: the reference delayed a cycle at a time in 3 ps steps around the expected flip
-FLIP_GUESS = 7e-12
-ARB_SKEWS = tuple(k * 3e-12 for k in range(-7, 9))
+# Arbiter run: a bisection of the flip within the guess +-ARB_SPAN, one decision a cycle
+ARB_SPAN = 40e-12
+ARB_DECISIONS = 6
 
-# PFD gain and reset pulse that plan the second run's start, before the runs give their own
+# PFD reset pulse and gain: first guesses that plan the second run's start, which the two runs measure
 PFD_GUESS = (250e-12, 1.1)
 
-# Run lengths in reference cycles; the settled window is each run's last cycles.
-CYCLES = {"low": 16, "high": 14, "chosen": 12}
+# Run lengths in reference cycles: each run goes on a cycle at a time until its window has settled,
+# up to MAX_CYCLES; the settled window is each run's last cycles.
+CYCLES = {"low": 12, "high": 12, "chosen": 10}
+MAX_CYCLES = 30
 SETTLED = 8
 CI_STEP = 200e-12
 
@@ -441,14 +471,25 @@ TRIM_CODES = 32
 CI_VECTORS = "v(ref) v(fb) v(vctl) v(up) v(dn) v(early) i(vam) i(viu)"
 
 
-def ci_reference(t_first, cycles, vdd, skews=()):
-    """PWL of the reference for the CI runs: low from t = 0, then 50 MHz from t_first; cycle k
-    comes skews[k] late (an arbiter run's sweep)."""
+def reference_points(t_first, cycles, vdd):
+    """Corners of the reference for the CI runs: low from t = 0, then 50 MHz from t_first."""
     points = [(0.0, 0.0)]
     for k in range(cycles + 1):
-        edge = t_first + k * PERIOD + (skews[k] if k < len(skews) else 0.0)
+        edge = t_first + k * PERIOD
         points += [(edge, 0.0), (edge + T_EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + T_EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+    return points
+
+
+def ci_reference(t_first, cycles, vdd):
+    """PWL of the reference for the CI runs."""
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in reference_points(t_first, cycles, vdd)) + ")"
+
+
+def skewed_reference(t_first, cycles, vdd):
+    """B-source expression of the reference, delayed by v(skew), which the arbiter run alters
+    between cycles."""
+    corners = ", ".join(f"{t:.6g}, {v:.4g}" for t, v in reference_points(t_first, cycles, vdd))
+    return f"pwl(time - v(skew), {corners})"
 
 
 def breakpoints(t_first, cycles):
@@ -461,28 +502,114 @@ def breakpoints(t_first, cycles):
     return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
 
 
-def tied_deck(env, lock, trim, phase0, cycles, skews=(), open_loop=False, nodeset=""):
+# Start the reference low and its first edge a quarter period after t = 0, so that the operating
+# point finds ref and fb low, the PFD idle and the bench oscillator between its edges. With ref
+# and fb high, or the oscillator on an edge, the operating point failed at some samples.
+T_REF = 5e-9
+
+# Tighten reltol after the operating point: at the default 1e-3 the settled phase moved by up to
+# 10 ps with the largest time step, and at 1e-4 the operating point failed at some samples
+# (failure note PB-12).
+TIGHTEN = """stop when time > 1n
+run
+delete all
+option reltol=1e-4"""
+
+
+def settle_script(cycles, max_cycles, bound):
+    """Control lines that run a tied run for `cycles` reference cycles, then on a cycle at a time
+    while its window's charge residual (the mean charge of the last SETTLED cycles over -N·Iu, as
+    the bench reads it) is above 0.9 of bound, up to max_cycles (the deck's end). The charge is
+    read from integ(), which agrees with the bench's trapezoids; meas's own integ read a window's
+    net charge a third of theirs."""
+    first = T_REF + (cycles - SETTLED - 1) * PERIOD - 5e-9
+    return f"""{TIGHTEN}
+let k = {cycles}
+let tnext = {T_REF + cycles * PERIOD:.6g}
+let qfrom = {first:.6g}
+stop when time > $&tnext
+resume
+while k lt {max_cycles}
+  let qto = qfrom + {SETTLED * PERIOD:.6g}
+  let charge = integ(i(vam))
+  meas tran qfirst find charge at=$&qfrom
+  meas tran qlast find charge at=$&qto
+  meas tran iwin avg i(viu) from=$&qfrom to=$&qto
+  let residual = (qlast - qfirst) / {SETTLED} / (-{N_DIV} * iwin)
+  echo settle check $&k cycles residual $&residual
+  if abs(residual) lt {0.9 * bound:.4g}
+    break
+  end
+  let k = k + 1
+  let qfrom = qfrom + {PERIOD:.6g}
+  let tnext = tnext + {PERIOD:.6g}
+  delete all
+  stop when time > $&tnext
+  resume
+end"""
+
+
+def arbiter_script(centre, span, decisions, level):
+    """Control lines of the arbiter run: cycle 0 at no skew gives fb's phase at the PFD, then each
+    cycle's reference is delayed so that the phase lies mid-way in the interval that the arbiter's
+    decisions so far leave for its flip (early: the flip lies above the cycle's phase)."""
+    trigger = f"trig v(ref) val={level:.4f} rise=$&edge targ v(fb) val={level:.4f} rise=$&edge"
+    return f"""{TIGHTEN}
+let tnext = {T_REF + PERIOD / 2 - 1e-9:.6g}
+delete all
+stop when time > $&tnext
+resume
+let edge = 1
+meas tran phase0 {trigger}
+let low = {centre - span:.6g}
+let high = {centre + span:.6g}
+let k = 1
+while k le {decisions}
+  let skew = phase0 - (low + high) / 2
+  alter Vskew dc = $&skew
+  let tnext = tnext + {PERIOD:.6g}
+  delete all
+  stop when time > $&tnext
+  resume
+  let edge = k + 1
+  meas tran phasek {trigger}
+  let n = length(time) - 1
+  if v(early)[n] gt {level:.4f}
+    let low = phasek
+  else
+    let high = phasek
+  end
+  echo arbiter decision $&k phase $&phasek interval $&low $&high
+  let k = k + 1
+end
+delete all
+resume"""
+
+
+def tied_deck(env, lock, trim, phase0, cycles, control, open_loop=False, nodeset="", skewed=False):
     """PFD, pump, filter, bias and arbiter on transistors around the bench oscillator, the trim
     code tied. The first fb edge is placed phase0 after the first ref edge at the bench's sources
     (less the path difference that the arbiter run measures), vctl and C1 start at the lock point.
-    Every run of a sample uses this deck with other values only, so each sees the same mismatch."""
+    Every run of a sample uses this deck with other values and sources only, so each sees the same
+    mismatch. control holds the run's control lines; skewed takes the reference from a B-source
+    that Vskew delays."""
     vdd = float(env["SIGNOFF_VDD"])
     netlist = env["SIGNOFF_NETLIST"]
-    # Start the reference low and its first edge a quarter period after t = 0, so that the operating
-    # point finds ref and fb low, the PFD idle and the bench oscillator between its edges. With ref
-    # and fb high, or the oscillator on an edge, the operating point failed at some samples.
-    t_ref = 5e-9
-    tstop = t_ref + cycles * PERIOD
-    theta0 = -(t_ref + phase0) * FREF
+    tstop = T_REF + cycles * PERIOD
+    theta0 = -(T_REF + phase0) * FREF
     kvco = 0.0 if open_loop else lock["kvco"]
+    if skewed:
+        source = [f"Bref refs 0 V = {skewed_reference(T_REF, cycles, vdd)}", "Vskew skew 0 0 $ the arbiter run's delay",
+                  "Rskew skew 0 1meg"]
+    else:
+        source = [f"Vref refs 0 {ci_reference(T_REF, cycles, vdd)}"]
     lines = [f"* pump bench {env['SIGNOFF_CORNER']} seed {env.get('SIGNOFF_SEED', '')}",
              f".include {env['SIGNOFF_HEADER']}", f".include {netlist}",
              f".include {ROOT / 'model/spice/pump_bench_vco.spice'}",
              ".option method=trap", "vvss vss 0 0", loop.DRIVER, fb_stage(netlist),
-             f"Vsup vdd 0 {vdd}", f"Vbench vddb 0 {vdd} $ the bench's drivers",
-             f"Vref refs 0 {ci_reference(t_ref, cycles, vdd, skews)}",
+             f"Vsup vdd 0 {vdd}", f"Vbench vddb 0 {vdd} $ the bench's drivers", *source,
              "Rref refs refa 50 $ source impedance", "xrefbuf refa ref vddb vss refdrv",
-             f"Vbrk brk 0 {breakpoints(t_ref, cycles)}", "Rbrk brk 0 1k $ time points at the edges",
+             f"Vbrk brk 0 {breakpoints(T_REF, cycles)}", "Rbrk brk 0 1k $ time points at the edges",
              *icpscale.bias(iu="iub"),
              "Viu iub iu 0 $ ammeter: Iu into the pump's diode",
              "xpfd ref fb up upb dn dnb pherr vdd vss pfd",
@@ -509,17 +636,11 @@ def tied_deck(env, lock, trim, phase0, cycles, skews=(), open_loop=False, nodese
 {nodeset}
 .save {CI_VECTORS}
 .tran {STEP:.4g} {tstop:.6g} 0 {CI_STEP:.4g}
-* Tighten reltol after the operating point: at the default 1e-3 the settled phase moved by up to
-* 10 ps with the largest time step, and at 1e-4 the operating point failed at some samples
-* (failure note PB-12).
 .control
 set wr_singlescale
 set wr_vecnames
-stop when time > 1n
-run
-delete all
-option reltol=1e-4
-resume
+{control}
+{ngrun.STATS}
 let steps = length(time)
 print steps
 wrdata pump.txt {CI_VECTORS}
@@ -548,11 +669,10 @@ def bias_nodeset(env, lock, folder):
     .nodeset for its runs. At ff and -40 C neither gmin nor source stepping found the bias's
     operating point, and ngspice's transient fallback then dropped every .ic (failure note PB-13)."""
     # Shunt every node: the bench oscillator's phase integrator has no DC path.
-    deck = tied_deck(env, lock, CODES[0], 0.0, 2, open_loop=True)
+    deck = tied_deck(env, lock, CODES[0], 0.0, 2, "run", open_loop=True)
     deck = deck.replace(".option method=trap", ".option method=trap rshunt=1e12")
     deck = re.sub(r"(?m)^\.(save|tran) .*\n", "", deck)
     deck = re.sub(r"(?s)\.control.*\.endc", ".control\nop\nprint all > pump_op.txt\n.endc", deck)
-    deck = re.sub(r"(?m)^\* Tighten reltol.*\n(\*.*\n)*", "", deck)
     ngrun.run(deck, folder, "pump_op")
     path = Path(folder) / "pump_op.txt"
     if not path.is_file():
@@ -628,20 +748,6 @@ def fit_model_pump(code_a, phase_a, code_b, phase_b, t_rst, kpd):
     if not step > 0:
         raise measure.MeasureError("the fitted trim step is not positive")
     return {"trim_step": step, "src_mismatch": ratio_a - 1 - step * (code_a - 16)}
-
-
-def pfd_gain(phases, up, dn):
-    """The PFD's gain (slope of up width less dn width against the phase error) and its reset
-    pulse (the mean width of the lagging side), as the loop model's PFD takes them."""
-    phases, up, dn = (np.asarray(x, float) for x in (phases, up, dn))
-    if not (phases.shape == up.shape == dn.shape) or len(phases) < 3:
-        raise measure.MeasureError("the PFD's gain needs at least three cycles of phase, up and dn")
-    if np.ptp(phases) < 10e-12:
-        raise measure.MeasureError("the phases span less than 10 ps: no gain can be read")
-    gain = float(np.polyfit(phases, up - dn, 1)[0])
-    if not gain > 0:
-        raise measure.MeasureError(f"PFD gain {gain:.3g}: up less dn does not grow as fb lags")
-    return gain, float(np.mean(np.minimum(up, dn)))
 
 
 def model_phase(ratio, t_rst, kpd):
@@ -759,36 +865,40 @@ def read_tied(folder, vdd):
 
 
 def arbiter_run(env, lock, folder, corner, nodeset):
-    """Open loop (the bench oscillator's gain at 0, so fb keeps its phase): the first cycle gives
-    fb's path less ref's at the PFD, then each cycle's reference comes later by one skew of a
-    sweep around the arbiter's expected flip. Returns the path, the flip, kpd and t_rst."""
+    """Open loop (the bench oscillator's gain at 0, so fb keeps its phase) at the first code: cycle 0
+    gives fb's path less ref's at the PFD, then ARB_DECISIONS cycles bisect the arbiter's flip.
+    Returns the path, the flip and the gap between the decisions either side of it."""
     vdd = float(env["SIGNOFF_VDD"])
-    centre = PATH_GUESS[corner] - FLIP_GUESS
-    skews = (0.0, 0.0) + tuple(centre + s for s in ARB_SKEWS)
-    deck = tied_deck(env, lock, CODES[0], 0.0, len(skews), skews, open_loop=True, nodeset=nodeset)
-    check_op(ngrun.run(deck, folder, "pump_arbiter"), "pump_arbiter")
+    start, cpu = time.time(), cpu_used()
+    centre = FLIP_GUESS[corner]
+    control = arbiter_script(centre, ARB_SPAN, ARB_DECISIONS, vdd / 2)
+    deck = tied_deck(env, lock, CODES[0], centre - PATH_GUESS[corner], ARB_DECISIONS + 1, control, open_loop=True,
+                     nodeset=nodeset, skewed=True)
+    log = ngrun.run(deck, folder, "pump_arbiter")
+    check_op(log, "pump_arbiter")
     run = read_tied(folder, vdd)
-    count = len(skews)
+    count = ARB_DECISIONS + 1
     if len(run["errors"]) < count:
         raise measure.MeasureError(f"arbiter run: {len(run['errors'])} cycles of {count}")
     errors, early = run["errors"][:count], run["early"][:count]
-    path = float(np.mean(errors[:2]))
-    flip, gap = arbiter_flip(errors[2:], early[2:])
-    data = run["data"]
-    starts = run["ref"][:count] + np.minimum(errors, 0.0) - 0.5e-9
-    up = blocks.pulse_widths(data["time"], data["v(up)"], vdd / 2, starts, 1.5e-9)
-    dn = blocks.pulse_widths(data["time"], data["v(dn)"], vdd / 2, starts, 1.5e-9)
-    kpd, reset = pfd_gain(errors, up, dn)
-    return {"path": path, "flip": flip, "gap": gap, "kpd": kpd, "t_rst": reset, "phases": errors, "early": early}
+    path = float(errors[0]) - centre + PATH_GUESS[corner]
+    flip, gap = arbiter_flip(errors[1:], early[1:])
+    decisions = ", ".join(f"{error * 1e12:+.1f} ps {'early' if vote else 'late'}"
+                          for error, vote in zip(errors[1:], early[1:]))
+    print(f"run pump_arbiter: {decisions}; flip {flip * 1e12:+.2f} ps, gap {gap * 1e12:.2f} ps, "
+          f"{time.time() - start:.0f} s, {cpu_used() - cpu:.0f} s of CPU", flush=True)
+    return {"path": path, "flip": flip, "gap": gap}
 
 
-def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, kpd=1.0):
+def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, bound, kpd=1.0):
     """One closed-loop run at a tied code, aimed to start phase0 off at the PFD with `path` as the
-    fb path less the ref path: its settled window, the path that its first cycle shows, and the
-    PFD's pulses over the window."""
+    fb path less the ref path, and run on past `cycles` until its charge residual is within bound,
+    up to MAX_CYCLES: its settled window, the path that its first cycle shows, and the PFD's pulses
+    over the window."""
     vdd = float(env["SIGNOFF_VDD"])
-    start = time.time()
-    deck = tied_deck(env, lock, trim, phase0 - path, cycles, nodeset=nodeset)
+    start, cpu = time.time(), cpu_used()
+    deck = tied_deck(env, lock, trim, phase0 - path, MAX_CYCLES, settle_script(cycles, MAX_CYCLES, bound),
+                     nodeset=nodeset)
     log = ngrun.run(deck, folder, name)
     check_op(log, name)
     steps = ngrun.measures(log, ["steps"])["steps"]
@@ -806,14 +916,32 @@ def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, kpd=1
         writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "charge_fc", "early"])
         for k, (edge, error, charge, vote) in enumerate(zip(run["ref"], run["errors"], run["charges"], run["early"])):
             writer.writerow([k, f"{edge * 1e9:.3f}", f"{error * 1e12:.2f}", f"{charge * 1e15:.4f}", int(vote)])
+    length = len(run["ref"])
     print(f"run {name}: trim {trim}, aimed at {phase0 * 1e12:+.1f} ps, first cycle {run['errors'][0] * 1e12:+.1f} ps, "
-          f"{len(run['errors'])} cycles, {steps:.0f} time points, {time.time() - start:.0f} s; last {SETTLED} cycles: "
+          f"{length} cycles, {steps:.0f} time points, {time.time() - start:.0f} s, {cpu_used() - cpu:.0f} s of CPU; "
+          f"last {SETTLED} cycles: "
           f"mean {window['mean'] * 1e12:+.2f} ps, charge residual {window['residual'] * 1e12:+.2f} ps, zero-charge "
           f"phase {window['zero_charge'] * 1e12:+.2f} ps, early in {int(np.sum(early))} of {SETTLED}", flush=True)
-    window.update(ripple=ripple, early=int(np.sum(early)), iu=run["iu"],
-                  path=float(run["errors"][0]) - phase0 + path,
+    window.update(ripple=ripple, early=int(np.sum(early)), iu=run["iu"], cycles=length,
+                  path=float(run["errors"][0]) - phase0 + path, settled=settled(window, bound),
                   up_less_dn=float(np.mean(up - dn)), lagging=float(np.mean(np.minimum(up, dn))))
     return window
+
+
+def settled(window, bound):
+    """Whether a run's window has settled: its charge residual within bound."""
+    residual = window["residual"]
+    if not math.isfinite(residual):
+        raise measure.MeasureError(f"charge residual {residual!r} is not a number")
+    return abs(residual) <= bound
+
+
+def unsettled(name, window, bound):
+    """The failure of a run still unsettled at the end of its cycles, or None."""
+    if window["settled"]:
+        return None
+    return (f"run {name} has not settled within {window['cycles']} cycles: charge residual "
+            f"{window['residual'] * 1e12:+.2f} ps, bound {bound * 1e12:.0f} ps")
 
 
 def check_op(log, name):
@@ -884,6 +1012,13 @@ def model_search(folder, params, bands, lock, phase16):
     return search_result(figures, figures.get("out"))
 
 
+def cpu_used():
+    """CPU seconds of this bench and its finished child processes (the simulators, the compiler)."""
+    import resource
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def ci_main(argv=None):
     parser = argparse.ArgumentParser(description="Pump bench, CI form")
     parser.parse_args(argv)
@@ -891,12 +1026,12 @@ def ci_main(argv=None):
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     corner = env["SIGNOFF_CORNER"].split("_")[0]
-    if corner not in LOCK:
-        raise BenchError(f"no lock point for corner {env['SIGNOFF_CORNER']}")
-    band, vlock, kvco = LOCK[corner]
-    lock = {"band": band, "vlock": vlock, "kvco": kvco}
+    if corner not in TRIM_PRIOR:
+        raise BenchError(f"no first guesses for corner {env['SIGNOFF_CORNER']}")
+    lock = read_lock_points(LOCK_TABLE, corner)
+    vlock, kvco = lock["vlock"], lock["kvco"]
     print(f"bench oscillator: {N_DIV * FREF / 1e6:.0f} MHz at {vlock:.3f} V, {kvco / 1e6:.0f} MHz/V "
-          f"(the loop bench's lock point at {corner})")
+          f"(the loop bench's lock point at {corner}, {lock['run']})")
     print(f"vctl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}", flush=True)
 
@@ -905,30 +1040,22 @@ def ci_main(argv=None):
     nodeset = bias_nodeset(env, lock, folder)
     print(f"run pump_op: the bias block's operating point for the runs' .nodeset, {time.time() - t0:.0f} s", flush=True)
 
-    # arbiter run alone: the corner's flip point (PUMP_ARBITER=1, a design run)
-    if os.environ.get("PUMP_ARBITER") == "1":
-        arbiter = arbiter_run(env, lock, folder, corner, nodeset)
-        print("-- run pump_arbiter (open loop)")
-        for name, value in (("fb_path_ps", arbiter["path"] * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12),
-                            ("arb_gap_ps", arbiter["gap"] * 1e12), ("pfd_kpd", arbiter["kpd"]),
-                            ("pfd_reset_ps", arbiter["t_rst"] * 1e12)):
-            print(f"{name} = {value:.5g}")
-        print(f"runtime_s = {time.time() - start:.0f}")
-        return 0
+    # the sample's own arbiter flip and the fb path
+    arbiter = arbiter_run(env, lock, folder, corner, nodeset)
+    path = arbiter["path"]
 
     # static phase error at the two codes
     low, high = CODES
     prior_low, prior_high = TRIM_PRIOR[corner]
-    first = tied_run(env, lock, folder, "pump_low", low, prior_low, CYCLES["low"], PATH_GUESS[corner], nodeset)
-    path = first["path"]
+    first = tied_run(env, lock, folder, "pump_low", low, prior_low, CYCLES["low"], path, nodeset, RESIDUAL_FIT)
     guess = predict_high(first["zero_charge"], prior_low, prior_high, *PFD_GUESS)
-    second = tied_run(env, lock, folder, "pump_high", high, guess, CYCLES["high"], path, nodeset)
-    kpd, reset = pfd_from_runs(first, second)
-    arbiter = {"path": path, "flip": FLIP[corner], "kpd": kpd, "t_rst": reset}
+    second = tied_run(env, lock, folder, "pump_high", high, guess, CYCLES["high"], path, nodeset, RESIDUAL_FIT)
     for name, run in (("pump_low", first), ("pump_high", second)):
-        if abs(run["residual"]) > RESIDUAL_FIT:
-            raise BenchError(f"run {name} has not settled: charge residual {run['residual'] * 1e12:+.1f} ps, "
-                             f"bound {RESIDUAL_FIT * 1e12:.0f} ps")
+        failure = unsettled(name, run, RESIDUAL_FIT)
+        if failure:
+            raise BenchError(failure)
+    kpd, reset = pfd_from_runs(first, second)
+    arbiter.update(kpd=kpd, t_rst=reset)
     line = two_point_fit(low, first["zero_charge"], high, second["zero_charge"], arbiter["flip"])
 
     # search on the loop model fitted to the two points
@@ -938,36 +1065,39 @@ def ci_main(argv=None):
     print(f"two-point fit (runs pump_low, pump_high): {line['slope'] * 1e12:.2f} ps a code on average; loop model "
           f"src_mismatch {fit['src_mismatch'] * 100:+.2f} %, trim_step {fit['trim_step'] * 100:.3f} %, "
           f"arb_offset {-arbiter['flip'] * 1e12:+.1f} ps; estimated null at code {null:.2f}", flush=True)
-    t0 = time.time()
+    t0, cpu = time.time(), cpu_used()
     params, bands = model_parameters(env, folder, lock, arbiter, fit)
-    print(f"model files written through the model bench's generator, {time.time() - t0:.0f} s", flush=True)
-    t0 = time.time()
+    print(f"model files written through the model bench's generator, {time.time() - t0:.0f} s, "
+          f"{cpu_used() - cpu:.0f} s of CPU", flush=True)
+    t0, cpu = time.time(), cpu_used()
     found = model_search(folder, params, bands, lock, phase_at(16))
     decided = "done" if found["done"] else "fail" if found["fail"] else "no decision"
     print(f"run search (loop model, result {found['from']}): trim 16 -> {found['code']}, {decided}"
-          + (f", {found['cycles']} cycles" if found["cycles"] is not None else "") + f", {time.time() - t0:.0f} s",
-          flush=True)
+          + (f", {found['cycles']} cycles" if found["cycles"] is not None else "") + f", {time.time() - t0:.0f} s, "
+          f"{cpu_used() - cpu:.0f} s of CPU", flush=True)
 
     # spur and static phase error at the chosen code
     code = found["code"]
-    chosen = tied_run(env, lock, folder, "pump_chosen", code, phase_at(code), CYCLES["chosen"], path, nodeset)
-    settled = abs(chosen["residual"]) <= RESIDUAL_CHOSEN
+    chosen = tied_run(env, lock, folder, "pump_chosen", code, phase_at(code), CYCLES["chosen"], path, nodeset,
+                      RESIDUAL_CHOSEN)
     spur = spur_dbc(kvco, chosen["ripple"], FREF)
 
     # figures, each with its run
-    loop_phase = LOOP_PHASE[corner]
+    loop_phase = lock["loop_phase"]
     groups = [
+        ("run pump_arbiter (open loop, the sample's own arbiter)",
+         [("fb_path_ps", path * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12), ("arb_gap_ps", arbiter["gap"] * 1e12)]),
         (f"run pump_low (trim {low})", [(f"phase_t{low:02d}_ps", first["zero_charge"] * 1e12),
                                         (f"residual_t{low:02d}_ps", first["residual"] * 1e12),
-                                        ("fb_path_ps", path * 1e12)]),
+                                        (f"cycles_t{low:02d}", first["cycles"])]),
         (f"run pump_high (trim {high})", [(f"phase_t{high:02d}_ps", second["zero_charge"] * 1e12),
-                                          (f"residual_t{high:02d}_ps", second["residual"] * 1e12)]),
-        ("runs pump_low and pump_high (two-point fit), the arbiter's flip of the corner's run pump_arbiter",
-         [("pfd_kpd", kpd), ("pfd_reset_ps", reset * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12),
-          ("phase_step_ps", line["slope"] * 1e12), ("null_code_est", null),
-          ("phase_t16_ps", phase_at(16) * 1e12), ("model_src_mismatch_pct", fit["src_mismatch"] * 100),
-          ("model_trim_step_pct", fit["trim_step"] * 100)]),
-        ("loop bench, settling run at trim 16 (.ci/run of commit 718f31d)", [("loop_phase_t16_ps", loop_phase * 1e12)]),
+                                          (f"residual_t{high:02d}_ps", second["residual"] * 1e12),
+                                          (f"cycles_t{high:02d}", second["cycles"])]),
+        ("runs pump_low and pump_high (two-point fit) and the arbiter's flip of run pump_arbiter",
+         [("pfd_kpd", kpd), ("pfd_reset_ps", reset * 1e12), ("phase_step_ps", line["slope"] * 1e12),
+          ("null_code_est", null), ("phase_t16_ps", phase_at(16) * 1e12),
+          ("model_src_mismatch_pct", fit["src_mismatch"] * 100), ("model_trim_step_pct", fit["trim_step"] * 100)]),
+        (f"loop bench, settling run at trim 16 ({lock['run']})", [("loop_phase_t16_ps", loop_phase * 1e12)]),
         ("this bench's settled phase at trim 16 against the loop bench's",
          [("phase_t16_vs_loop_ps", (phase_at(16) - loop_phase) * 1e12)]),
         ("run search (loop model)", [("trim_code_start", 16), ("trim_code", code),
@@ -980,12 +1110,16 @@ def ci_main(argv=None):
                                            ("phase_error_ps",
                                             worst_phase(chosen["mean"], chosen["zero_charge"]) * 1e12),
                                            ("phase_residual_ps", chosen["residual"] * 1e12),
-                                           ("phase_settled", int(settled)), ("arb_early_votes", chosen["early"]),
+                                           ("phase_settled", int(chosen["settled"])), ("cycles_chosen", chosen["cycles"]),
+                                           ("arb_early_votes", chosen["early"]),
                                            ("ripple_uv", chosen["ripple"] * 1e6), ("spur_dbc", spur)])]
     for title, figures in groups:
         print(f"-- {title}")
         for name, value in figures:
             print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    print("-- every ngspice run of this sample")
+    ngrun.print_tally()
+    print(f"cpu_s = {cpu_used():.0f}")
     print(f"runtime_s = {time.time() - start:.0f}")
 
     # judge the sample
@@ -995,9 +1129,9 @@ def ci_main(argv=None):
         failures.append(failure)
     if note:
         print(note)
-    if not settled:
-        failures.append(f"run pump_chosen has not settled: charge residual {chosen['residual'] * 1e12:+.2f} ps, "
-                        f"bound {RESIDUAL_CHOSEN * 1e12:.0f} ps")
+    failure = unsettled("pump_chosen", chosen, RESIDUAL_CHOSEN)
+    if failure:
+        failures.append(failure)
     for failure in failures:
         print(f"pump bench: {failure}", file=sys.stderr)
     return 1 if failures else 0
@@ -1024,8 +1158,6 @@ def search_main(argv=None):
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"].split("_")[0]
-    if corner not in BAND:
-        raise BenchError(f"no band for corner {env['SIGNOFF_CORNER']}")
 
     # measure the ring around its lock point
     fit = fit_oscillator(env, folder, corner)
@@ -1117,6 +1249,8 @@ def search_main(argv=None):
     print(f"logic_cal_done = {int(data['v(cal_done)'][-1] > high)}")
     print(f"logic_trim_fail = {int(data['v(trim_fail)'][-1] > high)}")
     print(f"spur_dbc = {spur:.2f}")
+    ngrun.print_tally()
+    print(f"cpu_s = {cpu_used():.0f}")
     print(f"runtime_s = {time.time() - start:.0f}")
     if args.trim_tied is None and not locked:
         raise BenchError("the logic's lock was low in the measurement window")

@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import icpscale  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
-from budget import loop as budget_loop  # noqa: E402
 from budget import phase_noise  # noqa: E402
 from budget.loop import BudgetError  # noqa: E402
 
@@ -74,6 +73,7 @@ def transient_deck(env, circuit, f_est, cycles, name, kicks=""):
 set wr_singlescale
 set wr_vecnames
 run
+{ngrun.STATS}
 wrdata {name}.txt v(o1p) v(o1n) v(o2p) v(o2n)
 .endc
 .end
@@ -159,9 +159,9 @@ def device_expression(devices, name):
     return f"({total}) / {len(devices)}" if name == "vth" else total
 
 
-def points_deck(env, circuit, voltages, f_cap, devices):
-    """Operating points with the ring's four nodes held at the cycle's voltages: device figures,
-    .noise of the current that holds o1p, and its capacitance from an AC run.
+def points_deck(env, circuit, voltages, f_cap, devices, noise=True):
+    """Operating points with the ring's four nodes held at the cycle's voltages: device figures
+    and, with noise, .noise of the current that holds o1p and its capacitance from an AC run.
 
     ngspice has no periodic noise analysis, so each point of the cycle is a DC operating
     point with its own .noise; the holding sources are bench elements.
@@ -177,10 +177,12 @@ def points_deck(env, circuit, voltages, f_cap, devices):
         for tag, fingers in devices.items():
             control += [f"let p{k}_{tag}_{name} = {device_expression(fingers, name)}" for name in PARAMS]
             control += [f"print p{k}_{tag}_{name}" for name in PARAMS]
-        control += ["noise v(sense) Vho1p dec 10 1k 1g", "setplot previous", f"wrdata point{k}.txt onoise_spectrum"]
-        control += ["alter @Vho1p[acmag] = 1", f"ac lin 1 {f_cap:.4g} {f_cap:.4g}",
-                    f"let p{k}_cap = abs(imag(i(Vho1p)))/(2*pi*{f_cap:.4g})", f"print p{k}_cap",
-                    "alter @Vho1p[acmag] = 0", "destroy all"]
+        if noise:
+            control += ["noise v(sense) Vho1p dec 10 1k 1g", "setplot previous", f"wrdata point{k}.txt onoise_spectrum"]
+            control += ["alter @Vho1p[acmag] = 1", f"ac lin 1 {f_cap:.4g} {f_cap:.4g}",
+                        f"let p{k}_cap = abs(imag(i(Vho1p)))/(2*pi*{f_cap:.4g})", f"print p{k}_cap",
+                        "alter @Vho1p[acmag] = 0"]
+        control += ["destroy all"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -380,9 +382,9 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def point_figures(log, count):
-    """Device figures, and the capacitance of o1p, at each point from the points run's log."""
-    names = [f"{tag}_{name}" for tag in DEVICES for name in PARAMS] + ["cap"]
+def point_figures(log, count, cap=True):
+    """Device figures, and with cap the capacitance of o1p, at each point from the points run's log."""
+    names = [f"{tag}_{name}" for tag in DEVICES for name in PARAMS] + (["cap"] if cap else [])
     points = []
     for k in range(count):
         values = ngrun.measures(log, [f"p{k}_{name}" for name in names])
@@ -390,8 +392,10 @@ def point_figures(log, count):
     return points
 
 
-def ring_measurements(env, folder, band, vctl, n, c2, say):
-    """Waveform, operating points with .noise, and charge kicks of the ring at its lock point."""
+def cycle_points(env, folder, band, vctl, n, c2, say, noise=True):
+    """Waveform of the ring at a lock point with the real divider as load, and the ring held at
+    POINTS points of its last cycle: device figures and, with noise, .noise of o1p and its
+    capacitance."""
     vdd = float(env["SIGNOFF_VDD"])
     f_est = n * 50e6
 
@@ -408,14 +412,25 @@ def ring_measurements(env, folder, band, vctl, n, c2, say):
                  for node in NODES} for x in phases]
     light = ring_circuit(env, band, vctl, n, c2, divider=False)
     devices = ring_devices(Path(env["SIGNOFF_NETLIST"]).read_text())
-    log = ngrun.run(points_deck(env, light, voltages, 100e6, devices), folder, "points")
-    points = point_figures(log, count)
+    log = ngrun.run(points_deck(env, light, voltages, 100e6, devices, noise), folder, "points")
+    ring = {"period": period, "t0": t0, "data": data, "phases": phases, "points": point_figures(log, count, noise),
+            "light": light}
+    if not noise:
+        say(f"operating points: {count} points of the cycle, nodes held, device figures")
+        return ring
     spectra = []
     for k in range(count):
         table = measure.read_wrdata(Path(folder) / f"point{k}.txt")
         spectra.append(table["onoise_spectrum"] ** 2)
-    frequency = table["frequency"]
+    ring.update(spectra=spectra, frequency=table["frequency"])
     say(f"operating points: {count} points of the cycle, nodes held, .noise of o1p from 1 kHz to 1 GHz and its capacitance")
+    return ring
+
+
+def ring_measurements(env, folder, band, vctl, n, c2, say):
+    """Waveform, operating points with .noise, and charge kicks of the ring at its lock point."""
+    ring = cycle_points(env, folder, band, vctl, n, c2, say)
+    period, light = ring["period"], ring["light"]
 
     # Kick o1p with charge at spread phases; the divider's clock-pin load stands for the divider
     line, times = kick_source(SETTLE_CYCLES * period, period)
@@ -432,8 +447,8 @@ def ring_measurements(env, folder, band, vctl, n, c2, say):
     kick_phase = kick_phases(edges, times, period_light)
     say(f"kicks: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC into o1p, ring at {1e-6 / period_light:.2f} MHz without "
         f"the divider, worst fit residual {residual * 1e15:.2f} fs")
-    return {"period": period, "t0": t0, "data": data, "phases": phases, "points": points, "spectra": spectra,
-            "frequency": frequency, "kick_phase": kick_phase, "shifts": shifts, "residual": residual}
+    ring.update(kick_phase=kick_phase, shifts=shifts, residual=residual)
+    return ring
 
 
 def correlation_model(ring, vdd, say):
@@ -469,6 +484,9 @@ def correlation_model(ring, vdd, say):
     except BudgetError as error:
         say("correlation model refused: " + str(error).replace(" = ", " "))
         return dict(base, theta=None, refused=str(error))
+    if "spectra" not in ring:
+        say(f"correlation model: theta {theta:.3f}")
+        return dict(base, theta=theta, refused=None)
 
     # Add b*sigma^2/mu^3 for each segment, sigma from both nodes' white noise
     white = np.array([s[-1] for s in ring["spectra"]])
@@ -588,27 +606,111 @@ def figures(env, folder, band, vctl, loops, say=print):
     return result
 
 
+def noise_points(loops):
+    """The lock points of the loops, one an N, as (highest vctl, lowest vctl): the ring's triode
+    loads are weakest at the highest."""
+    if not loops:
+        raise BudgetError("no loops")
+    points = {}
+    for lp in loops:
+        vctl = lp.get("vctl")
+        if not isinstance(vctl, (int, float)) or not math.isfinite(vctl):
+            raise BudgetError(f"N = {lp.get('n')}: the lock point's vctl is {vctl!r}, not a number")
+        if lp["n"] in points:
+            raise BudgetError(f"N = {lp['n']} has two lock points")
+        points[lp["n"]] = lp
+    chosen = sorted(points.values(), key=lambda lp: (lp["vctl"], lp["n"]))
+    return chosen[-1], chosen[0]
+
+
+def theta_table(loops, measured):
+    """theta at every N: measured where `measured` holds its N (None where the model refused the
+    point), elsewhere linear in vctl between the measured highest and lowest lock points.
+    Returns {N: (theta or None, "measured" or "interpolated")}."""
+    high, low = noise_points(loops)
+    missing = [lp["n"] for lp in (high, low) if lp["n"] not in measured]
+    if missing:
+        raise BudgetError(f"theta not measured at N = {', '.join(map(str, missing))}")
+    t_high, t_low = measured[high["n"]], measured[low["n"]]
+    table = {}
+    for lp in loops:
+        n = lp["n"]
+        if n in measured:
+            table[n] = (measured[n], "measured")
+        elif t_high is None or t_low is None:
+            table[n] = (None, "interpolated")
+        else:
+            span = high["vctl"] - low["vctl"]
+            share = (lp["vctl"] - low["vctl"]) / span if span > 0 else 1.0
+            table[n] = (t_low + share * (t_high - t_low), "interpolated")
+    return table
+
+
+def theta_point(env, folder, loop, say):
+    """theta of the correlation model at one lock point: waveform and held points, no noise."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    said = []
+    ring = cycle_points(env, folder, loop["band"], loop["vctl"], loop["n"], loop["c2"], said.append, noise=False)
+    model = correlation_model(ring, float(env["SIGNOFF_VDD"]), said.append)
+    for text in said:
+        say(f"N = {loop['n']} point: " + text.replace("correlation model refused:", "refused,"))
+    return model["theta"]
+
+
+def worst_point_figures(env, folder, loops, say=print):
+    """Phase noise and jitter at the lock point of N = 10 to 16 with the highest vctl, theta at
+    the lowest as well, and theta at every N. Refuses the run where the lowest point's theta is
+    the larger, because the rows would then not hold the worst point."""
+    folder = Path(folder)
+    high, low = noise_points(loops)
+    say(f"noise point: N = {high['n']}, band {high['band']}, vctl {high['vctl']:.4f} V, the highest vctl of "
+        f"N = {min(lp['n'] for lp in loops)} to {max(lp['n'] for lp in loops)} (weakest triode loads); "
+        f"the rows jitter, jitter_stretch and pn_crosscheck take this point")
+    result = figures(env, folder, high["band"], high["vctl"], loops, say=say)
+    measured = {high["n"]: result.get("theta")}
+    if low["n"] != high["n"]:
+        say(f"theta point: N = {low['n']}, band {low['band']}, vctl {low['vctl']:.4f} V, the lowest vctl")
+        measured[low["n"]] = theta_point(env, folder / f"theta_n{low['n']}", low, say)
+    table = theta_table(loops, measured)
+    for n, (value, how) in sorted(table.items()):
+        lp = [each for each in loops if each["n"] == n][0]
+        text = "refused (outside (-1, 1))" if value is None else f"{value:.3f}"
+        say(f"theta at N = {n}, band {lp['band']}, vctl {lp['vctl']:.4f} V: {text}, "
+            f"{'measured' if how == 'measured' else 'an estimate linear in vctl between the measured ends'}")
+    result.update(noise_n=high["n"], noise_band=high["band"], noise_vctl_v=high["vctl"])
+    for n, (value, how) in table.items():
+        if value is not None:
+            result[f"theta_n{n}" if how == "measured" else f"theta_est_n{n}"] = value
+    # Refuse the run where the lowest point is the worse: a refused theta counts as the worst
+    t_high, t_low = measured[high["n"]], measured[low["n"]]
+    if t_high is not None and (t_low is None or t_low > t_high):
+        raise BudgetError(f"theta at the lowest vctl (N = {low['n']}, {'refused' if t_low is None else f'{t_low:.3f}'}) "
+                          f"exceeds that at the highest (N = {high['n']}, {t_high:.3f}): the noise point is not the worst")
+    return result
+
+
 def main():
+    import blocks
+    import model
+
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     t_start = time.time()
-    # Take the lock points (band, vctl) of the transistor loop at N = 13
-    lock_points = {"tt": (5, 0.626), "ss": (2, 0.614), "ff": (10, 0.548)}
-    if env["SIGNOFF_CORNER"] not in lock_points:
-        raise BudgetError(f"no lock point known for corner {env['SIGNOFF_CORNER']}")
-    band, vctl = lock_points[env["SIGNOFF_CORNER"]]
 
-    # Build the loops from the plan's values at this one lock point
-    loops = []
-    for n in range(budget_loop.N_MIN, budget_loop.N_MAX + 1):
-        plan = budget_loop.plan_loop(n)
-        loops.append({"n": n, "kpd": plan["kpd"], "icp": plan["icp"], "r": plan["r"], "c1": plan["c1"],
-                      "c2": plan["c2"], "kvco": plan["kvco_hz_per_v"], "fref": plan["fref"], "band": band, "vctl": vctl})
-    print(f"ring noise bench, corner {env['SIGNOFF_CORNER']}, band {band}, vctl {vctl} V", flush=True)
-    result = figures(env, folder, band, vctl, loops, say=lambda text: print(text, flush=True))
+    # Take the lock points from this run's own band table
+    found = blocks.measure_blocks(env, folder, log=lambda text: print(text, flush=True), vctl_load=True)
+    try:
+        loops = model.loop_parameters(found)
+    except model.ModelError as error:
+        raise BudgetError(str(error)) from None
+    print(f"ring noise bench, corner {env['SIGNOFF_CORNER']}", flush=True)
+    result = worst_point_figures(env, folder, loops, say=lambda text: print(text, flush=True))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    print(f"run_s = {time.time() - t_start:.1f}")
+    ngrun.print_tally()
+    print(f"cpu_s = {child_cpu():.0f}")
+    print(f"runtime_s = {time.time() - t_start:.0f}")
 
 
 if __name__ == "__main__":

@@ -150,6 +150,11 @@ end
 * charge by the same factor at every skew, so only its zero is the pump's own.
 alterparam vstart = $&vmid_dc
 reset
+save ref fb q vq#branch
+
+* Tighten reltol, because a balance point rests on a net charge of a few hundredths of a fC. At the
+* default reltol spe_t16_ps read -13.5 / -9.4 / 1.7 ps (tt / ss / ff) instead of 2.5 / 5.4 / 4.9 ps,
+* and the other balance points moved by 1.9 to 12.0 ps.
 option reltol=1e-4
 let k = 0
 foreach code 08 16 24
@@ -178,6 +183,7 @@ foreach code 08 16 24
     let delay = 19.8n + nominal * 1p
     alter @vfb[pulse] = [ 0 $&vd $&delay 100p 100p 9.9n 20n ]
     tran 10p 130n 0 50p
+    rusage tranpoints accept rejected traniter
     let runs = runs + 1
 
     * measure the mean fb - ref skew over reference edges 2 to 6

@@ -163,9 +163,11 @@ echo "off_iu_ua = $&off_iu_ua"
 * Hold the precharge switch open here, and switch the start-up cases off in the precharge run,
 * so that each transient takes only its own time steps, as it would alone.
 reset
+save viua#branch viub#branch viuc#branch vmidc vmidp vctl c1 viu#branch vrf#branch vmid
 alter @vpre[pwl] = [ 0 0 1 0 ]
 alter @vpreb[pwl] = [ 0 $&vd 1 $&vd ]
 tran 1n 20u 0 2n
+rusage tranpoints accept rejected traniter
 
 * check that each reference started
 let lo = 0.5 * iu0 * 1e-6
@@ -264,6 +266,7 @@ alter @vdb[pwl] = [ 0 0 1 0 ]
 alter Vdc dc = 0
 alter @venc[pwl] = [ 0 0 1 0 ]
 tran 1n 8u 0 5n
+rusage tranpoints accept rejected traniter
 
 * check that vmid ends at its unloaded value
 meas tran vmp_end find v(vmidp) at=8u > /dev/null

@@ -131,7 +131,7 @@ def test_held_band_plans_from_the_nearest_measured_bands():
 def test_held_band_runs_again_when_it_outruns_its_plan(monkeypatch):
     plans = []
 
-    def held(env, folder, band, n, vmid, plan, measure_time, scale):
+    def held(env, folder, band, n, vmid, plan, measure_time, scale, margin=1.3):
         plans.append(plan)
         if plan < pstep.F_PLAN:
             raise blocks.PlanError("under 50 steps a cycle")
@@ -144,7 +144,7 @@ def test_held_band_runs_again_when_it_outruns_its_plan(monkeypatch):
     assert plans == [pytest.approx(575e6), pstep.F_PLAN]
     bands.f = {}
     plans.clear()
-    monkeypatch.setattr(blocks, "held_frequency", lambda *args: (_ for _ in ()).throw(blocks.PlanError("fast")))
+    monkeypatch.setattr(blocks, "held_frequency", lambda *args, **kwargs: (_ for _ in ()).throw(blocks.PlanError("fast")))
     with pytest.raises(MeasureError):
         bands[3]
 

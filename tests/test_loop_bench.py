@@ -329,6 +329,8 @@ def test_stand_ins_fit_the_lock_point():
     assert f == pytest.approx(650e6, rel=1e-5)
     assert float(params["s"]) == pytest.approx(-0.55)
     assert stand["div"] == "n=13"
+    print("the stand-in ring gives its phase alone")
+    assert params["wave"] == "0"
 
 
 def test_swap_names_the_stand_in_with_its_parameters():
@@ -454,7 +456,7 @@ def test_loop_deck_starts_a_transistor_ring_from_its_saved_state():
 
 
 @pytest.mark.parametrize("rise, end", [(200e-9, 20e-9 + loop.STOP_FLOOR * PERIOD),
-                                       (1.2e-6, 1.2e-6 + (loop.LOCK_CYCLES + 3) * PERIOD), (None, 3e-6)])
+                                       (1.8e-6, 1.8e-6 + (loop.LOCK_CYCLES + 3) * PERIOD), (None, 3e-6)])
 def test_stop_script_ends_after_the_lock_and_the_floor(tmp_path, rise, end):
     print("an early lock ends on the floor, a late one 13 cycles after it rises, none at tstop")
     pwl = f"pwl(0 0 {rise:.6g} 0 {rise + 0.1e-9:.6g} 1.8)" if rise else "0"
@@ -465,3 +467,58 @@ def test_stop_script_ends_after_the_lock_and_the_floor(tmp_path, rise, end):
     found = re.findall(r"(?m)^tl = (\S+)", done.stdout)
     assert found, done.stdout + done.stderr
     assert float(found[-1]) == pytest.approx(end, abs=2e-9)
+
+
+# stand-in ring and divider
+
+STAND_IN_DECK = """* stand-in ring and divider
+.include {library}
+Vdd vdd 0 1.8
+Vctl vctl 0 0.5
+Vrst rstb 0 pwl(0 0 1n 0 1.05n 1.8)
+xring vctl 0 0 0 0 o1p o1n o2p o2n vdd 0 ring_beh f0=650e6 kc=0.1 s=-0.4 vm=0.5 wave={wave}
+xdiv o1p 0 0 0 0 0 rstb fb vdd 0 div_beh n=13
+.tran 30p 205n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {out} v(fb) v(o1p)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("wave", [0, 1])
+def test_stand_in_divider_counts_the_ring_phase(tmp_path, wave):
+    print(f"ring stand-in with wave={wave} at 650 MHz, divider stand-in by 13")
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text(STAND_IN_DECK.format(library=Path(loop.ROOT) / "model/spice/behavioural.spice", wave=wave,
+                                         out=tmp_path / "out.txt"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = loop.measure.read_wrdata(tmp_path / "out.txt")
+    t = data["time"]
+    rises = loop.measure.crossings(t, data["v(fb)"], 0.9, "rise")
+    assert len(rises) >= 9
+    period = np.mean(np.diff(rises))
+    assert period == pytest.approx(20e-9, rel=2e-3)
+    swing = np.ptp(data["v(o1p)"][t > 20e-9])
+    if wave:
+        assert swing > 0.1
+    else:
+        assert swing < 1e-3
+
+
+@pytest.mark.parametrize("t_from, end", [(5e-9, 12.025e-9 + loop.FB_STOP_AFTER), (20e-9, 32.025e-9 + loop.FB_STOP_AFTER),
+                                         (58e-9, 60e-9), (15e-9, 15e-9 + loop.FB_STOP_AFTER)])
+def test_fb_stop_script_ends_after_the_next_fb_rise(tmp_path, t_from, end):
+    print("a start run ends just after fb's first rise from t_from, at tstop without one, and at once "
+          "with fb high at t_from")
+    deck = f"* fb stop\nVfb fb 0 pulse(0 1.8 12n 50p 50p 5n 20n)\nR1 fb 0 1k\n.tran 10p 60n\n.control\n" \
+           f"{loop.fb_stop_script(t_from, 60e-9, 1.8)}\nlet tl = time[length(time) - 1]\nprint tl\n.endc\n.end\n"
+    (tmp_path / "stop.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^tl = (\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    assert float(found[-1]) == pytest.approx(end, abs=30e-12)

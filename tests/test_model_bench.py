@@ -702,3 +702,29 @@ def test_theta_refusal_ignores_other_outcomes():
     assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: Vbk 1.079 V is outside the swing"]) is None
     assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: theta 1.7.7 is outside (-1, 1)"]) is None
     assert model.theta_refusal({"correlation_model_applies": 0}, ["correlation model refused: theta 0.5 is outside (-1, 1)"]) is None
+
+
+# ---- noise figures of the worst lock point
+
+def patched_model(monkeypatch, noise):
+    monkeypatch.setattr(model, "loop_parameters", lambda found, others=False: [])
+    monkeypatch.setattr(model, "budget_figures", lambda loops: ({}, ((10, 1), 1.5e6), ((16, 2), 2.5e6), ((13, 3), 55.0)))
+    monkeypatch.setattr(model, "run_loop_model", lambda env, folder, params, bands, found, log: {13: (12.5, 3)})
+    monkeypatch.setattr(model, "run_ring_noise", lambda env, folder, loops, say: noise)
+
+
+def test_model_figures_carry_the_noise_point(monkeypatch, tmp_path):
+    patched_model(monkeypatch, {"jitter_ps": 4.26, "pn_isf_dbc_1mhz": -100.0, "pn_vco_dbc_1mhz": -95.24,
+                                "pn_check_db": 4.76, "theta": 0.828, "noise_n": 14, "noise_band": 3,
+                                "noise_vctl_v": 0.661, "theta_n14": 0.828, "theta_n15": 0.70, "correlation_model_applies": 1})
+    figures, failures = model.model_figures({}, tmp_path, {}, None, None, log=print)
+    assert failures == []
+    assert (figures["noise_n"], figures["noise_vctl_v"], figures["jitter_ps"]) == (14, 0.661, 4.26)
+    assert (figures["theta_n14"], figures["theta_n15"], figures["pn_check_db"]) == (0.828, 0.70, 4.76)
+
+
+def test_model_figures_fail_without_a_jitter(monkeypatch, tmp_path):
+    patched_model(monkeypatch, {"pn_isf_dbc_1mhz": -100.0, "pn_vco_dbc_1mhz": -95.0, "pn_check_db": 5.0,
+                                "noise_n": 14, "correlation_model_applies": 1})
+    figures, failures = model.model_figures({}, tmp_path, {}, None, None, log=print)
+    assert "jitter_ps" not in figures and any("no jitter_ps" in failure for failure in failures)

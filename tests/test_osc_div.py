@@ -35,6 +35,19 @@ def test_osc_spans_settle_periods_and_start():
         plan.spans(0, [0.3, 0.9], 4, 1.0, settle=[osc.SETTLE])
 
 
+def test_osc_plan_on_measured_frequencies():
+    print("plan a measured band on its table, another on the nominal tuning")
+    plan = osc.Plan(0.8, {3: [(0.9, 0.5e9), (0.3, 1.0e9)]}, 1.5)
+    assert plan.f(3, 0.6) == pytest.approx(1.5 * np.sqrt(1.0e9 * 0.5e9))        # geometric between the points
+    assert plan.f(3, 0.3) == pytest.approx(1.5e9)
+    assert plan.f(3, 0.9) == pytest.approx(0.75e9)                              # slower end, not swapped
+    assert plan.f(4, 0.3) == pytest.approx(0.8 * osc.f_nominal(4, 0.3))
+    step, top = plan.step([3, 7], [0.3, 0.3], 1.0)
+    assert top == pytest.approx(1.5e9) and step == pytest.approx(1 / (osc.STEPS_PER_CYCLE * 1.5e9))
+    _, windows = plan.spans(3, [0.3, 0.9], 3, 1.0)
+    assert windows[1][1] - windows[1][0] == pytest.approx(2 * (windows[0][1] - windows[0][0]))
+
+
 def test_osc_band_bits_only_switch_on():
     assert osc.per_level([0, 0, 1, 1], [0.5] * 4) == [0, 0, 1, 1]
     assert osc.per_level(14, [0.5, 0.6]) == [14, 14]
@@ -183,3 +196,32 @@ def test_div_harmonics_replay_the_recorded_waveform():
         div.harmonics(t, v, f, 2e-9, 5)                                        # five periods before t0 lie before 0
     with pytest.raises(MeasureError):
         div.harmonics(t[::200], v[::200], f, t0, 1)                            # too few points a period
+
+
+def test_div_register_pins_replay_each_edge():
+    print("n pins from the register case")
+    pins = div.register_pins(CASES / "div_register_ok.txt", 9.6e-9)
+    assert len(pins) == 5
+    assert pins[0] == [(0.0, 1.8), (pytest.approx(9.6e-9), 1.8)]                               # a held pin keeps its ends only
+    times = [t for t, _ in pins[1]]
+    assert times[0] == 0.0 and times[-1] == pytest.approx(9.6e-9)
+    rise = [(t, v) for t, v in pins[1] if 0.95e-9 <= t <= 1.15e-9]
+    assert rise[0] == (pytest.approx(1.0e-9), 0.0) and rise[-1] == (pytest.approx(1.1e-9), 1.8)
+    assert len(rise) == 5                                                     # every point of the edge
+    fall = [v for t, v in pins[3] if 4.9e-9 < t < 5.2e-9]
+    assert fall[0] == 1.8 and fall[-1] == 0.0                                 # n3 falls, n1 rises
+    lines = div.pin_lines(pins)
+    assert lines[1].startswith("Bn1 n1 0 V = pwl(time, 0.000000e+00, 0.00000, ")
+    assert lines[0].split(" $ ")[0] == "Bn0 n0 0 V = pwl(time, 0.000000e+00, 1.80000, 9.600000e-09, 1.80000)"
+
+
+def test_div_register_pins_refuse_bad_runs(tmp_path):
+    for name, t_end in (("div_register_no_n4.txt", 9.6e-9), ("div_register_short.txt", 9.6e-9),
+                        ("div_register_garbled.txt", 9.6e-9), ("missing.txt", 9.6e-9)):
+        print(f"refuse {name}")
+        with pytest.raises(MeasureError):
+            div.register_pins(CASES / name, t_end)
+    with pytest.raises(MeasureError):
+        div.pin_points([0.0, 2e-9, 1e-9], [0.0, 1.8, 1.8])                      # time runs back
+    with pytest.raises(MeasureError):
+        div.pin_points([0.0, 1e-9], [0.0])

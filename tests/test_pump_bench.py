@@ -253,21 +253,6 @@ def test_arbiter_flip_refuses_one_sided_overlapping_or_garbled_decisions():
         pump.arbiter_flip([-20e-12, math.nan, 5e-12], [1, 0, 0])
 
 
-def test_pfd_gain_of_a_known_transfer():
-    phases = np.array([-30, -10, 10, 30]) * 1e-12
-    up = 250e-12 + 1.2 * np.maximum(phases, 0)
-    dn = 250e-12 + 1.2 * np.maximum(-phases, 0)
-    kpd, reset = pump.pfd_gain(phases, up, dn)
-    assert kpd == pytest.approx(1.2)
-    assert reset == pytest.approx(250e-12)
-    with pytest.raises(MeasureError):
-        pump.pfd_gain(phases[:2], up[:2], dn[:2])
-    with pytest.raises(MeasureError):
-        pump.pfd_gain(np.array([1, 2, 3]) * 1e-12, up[:3], dn[:3])
-    with pytest.raises(MeasureError):
-        pump.pfd_gain(phases, dn, up)
-
-
 def test_pfd_from_two_runs_in_both_orders():
     first = {"mean": -70e-12, "up_less_dn": -1.2 * 70e-12, "lagging": 240e-12}
     second = {"mean": 80e-12, "up_less_dn": 1.2 * 80e-12, "lagging": 260e-12}
@@ -320,17 +305,19 @@ def test_search_result_refuses_garbled_partial_or_missing_input():
         pump.search_result(figures)
 
 
-def test_reference_skews_move_single_edges():
+def test_reference_edges_a_period_apart_and_the_skewed_form_on_the_same_corners():
     vdd = 1.8
     t0 = 15e-9
-    text = pump.ci_reference(t0, 3, vdd, skews=(0.0, 5e-12))
+    text = pump.ci_reference(t0, 3, vdd)
     values = [float(x) for x in text[4:-1].split()]
-    times, levels = values[0::2], values[1::2]
-    t = np.array(times)
-    v = np.array(levels)
+    t, v = np.array(values[0::2]), np.array(values[1::2])
     edges = measure_crossings(t, v, vdd / 2)
-    assert edges[1] - edges[0] == pytest.approx(PERIOD + 5e-12, abs=1e-15)
-    assert edges[2] - edges[1] == pytest.approx(PERIOD - 5e-12, abs=1e-15)
+    assert np.diff(edges) == pytest.approx([PERIOD] * 3, abs=1e-15)
+    assert edges[0] == pytest.approx(t0 + 50e-12, abs=1e-15)
+    skewed = pump.skewed_reference(t0, 3, vdd)
+    assert skewed.startswith("pwl(time - v(skew), ")
+    corners = [float(x) for x in skewed[len("pwl(time - v(skew), "):-1].split(",")]
+    assert corners == pytest.approx(values)
 
 
 def measure_crossings(t, v, level):
@@ -373,3 +360,109 @@ def test_tied_run_files_missing_a_vector_or_garbled_fail(tmp_path):
             pump.read_tied(tmp_path, 1.8)
     with pytest.raises(MeasureError):
         pump.read_tied(tmp_path / "none", 1.8)
+
+
+# ---- lock points, runs that go on until settled, the sample's own arbiter
+
+def test_lock_points_of_each_corner_in_si_units():
+    ss = pump.read_lock_points(CASES / "pump_lock_points_ok.txt", "ss")
+    assert ss["band"] == 1
+    assert ss["vlock"] == pytest.approx(0.5922)
+    assert ss["kvco"] == pytest.approx(-310.02e6)
+    assert ss["loop_phase"] == pytest.approx(-44.05e-12)
+    assert "loop --corner tt,ss,ff" in ss["run"]
+    ff = pump.read_lock_points(CASES / "pump_lock_points_ok.txt", "ff")
+    assert (ff["band"], ff["vlock"], ff["kvco"]) == (8, pytest.approx(0.6174), pytest.approx(-260.48e6))
+    assert pump.read_lock_points(CASES / "pump_lock_points_no_ss.txt", "tt")["band"] == 4
+
+
+def test_lock_points_refuse_a_missing_file_corner_or_garbled_line():
+    for case, corner in (("no_such_file.txt", "tt"), ("pump_lock_points_no_ss.txt", "ss"),
+                         ("pump_lock_points_garbled.txt", "tt"), ("pump_lock_points_columns.txt", "tt"),
+                         ("pump_lock_points_no_run.txt", "tt"), ("pump_lock_points_twice.txt", "tt"),
+                         ("pump_lock_points_text.txt", "tt")):
+        with pytest.raises(pump.BenchError):
+            pump.read_lock_points(CASES / case, corner)
+
+
+def test_the_bench_table_holds_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        row = pump.read_lock_points(pump.LOCK_TABLE, corner)
+        assert row["kvco"] < 0 and 0.4 < row["vlock"] < 0.85
+
+
+def test_settle_script_checks_the_window_the_bench_reads():
+    script = pump.settle_script(12, 30, 15e-12)
+    # the window's first charge starts 5 ns before edge 12 - 9 = 3, at 5 ns + 3 periods - 5 ns
+    assert "let qfrom = 6e-08" in script
+    assert "let qto = qfrom + 1.6e-07" in script
+    assert "let residual = (qlast - qfirst) / 8 / (-13 * iwin)" in script
+    assert "meas tran qfirst find charge at=$&qfrom" in script and "meas tran qlast find charge at=$&qto" in script
+    assert "if abs(residual) lt 1.35e-11" in script
+    assert "let k = 12" in script and "while k lt 30" in script
+    assert script.index("option reltol=1e-4") < script.index("while")
+
+
+def settle_deck(charge, cycles, max_cycles):
+    """A pump stand-in: a 1 ns pulse of `charge` into vctl each cycle, 1.5 uA of Iu."""
+    tstop = pump.T_REF + max_cycles * PERIOD
+    width = 1e-9
+    return f"""* settle test
+Vam a 0 0
+Iam 0 a pulse(0 {charge / width:.6g} {pump.T_REF + 1e-9:.6g} 10p 10p {width:.6g} {PERIOD:.6g})
+Viu b 0 0
+Iiu 0 b 1.5u
+.tran 50p {tstop:.6g} 0 0.5n
+.control
+{pump.settle_script(cycles, max_cycles, 15e-12)}
+let tend = time[length(time) - 1]
+print tend
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("residual, end_cycles", [(10e-12, 12), (-13e-12, 12), (20e-12, 30), (-16e-12, 30)])
+def test_a_run_stops_once_settled_and_otherwise_goes_on_to_its_bound(tmp_path, residual, end_cycles):
+    import shutil
+    import subprocess
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the path")
+    charge = residual * -13 * 1.5e-6
+    (tmp_path / "settle.sp").write_text(settle_deck(charge, 12, 30))
+    done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=tmp_path, capture_output=True, text=True)
+    print(done.stdout[-2000:])
+    found = [float(x) for x in __import__("re").findall(r"tend = (\S+)", done.stdout)]
+    assert found, "the settle deck printed no end time"
+    assert found[-1] == pytest.approx(pump.T_REF + end_cycles * PERIOD, abs=0.6e-9)
+
+
+def window(residual, cycles=14):
+    return {"residual": residual, "cycles": cycles}
+
+
+def test_settled_within_the_bound_on_either_side():
+    assert pump.settled(window(14.9e-12), 15e-12)
+    assert pump.settled(window(-14.9e-12), 15e-12)
+    assert not pump.settled(window(15.1e-12), 15e-12)
+    assert not pump.settled(window(-21.6e-12), 15e-12)
+    with pytest.raises(MeasureError):
+        pump.settled(window(math.nan), 15e-12)
+
+
+def test_only_a_run_unsettled_at_its_end_fails():
+    assert pump.unsettled("pump_high", dict(window(9e-12), settled=True), 15e-12) is None
+    failure = pump.unsettled("pump_high", dict(window(21.6e-12, 30), settled=False), 15e-12)
+    assert "pump_high" in failure and "30 cycles" in failure and "+21.60 ps" in failure
+
+
+def test_arbiter_script_bisects_around_the_guess():
+    script = pump.arbiter_script(6.47e-12, 40e-12, 6, 0.855)
+    assert "let low = -3.353e-11" in script and "let high = 4.647e-11" in script
+    assert "while k le 6" in script
+    assert "alter Vskew dc = $&skew" in script
+    assert "let skew = phase0 - (low + high) / 2" in script
+    # early: fb ahead of the flip, so the flip lies above this cycle's phase
+    early = script.index("if v(early)[n] gt 0.8550")
+    assert script.index("let low = phasek") > early
+    assert script.index("let high = phasek") > script.index("let low = phasek")

@@ -231,3 +231,77 @@ def test_ring_devices_missing_device_fails():
         ring_noise.ring_devices((CASES / "ring_no_load_n.spice").read_text())
     with pytest.raises(MeasureError, match="no subcircuit ring"):
         ring_noise.ring_devices("* empty\n.subckt bias a b\n.ends\n")
+
+
+# ---- the noise point: the highest vctl of N = 10 to 16
+
+def lock_loops(vctls):
+    return [{"n": n, "band": 20 - n, "vctl": v, "c2": 2e-12} for n, v in vctls.items()]
+
+
+@pytest.mark.parametrize("vctls", [{10: 0.50, 11: 0.66, 12: 0.58}, {12: 0.58, 11: 0.66, 10: 0.50}])
+def test_noise_points_take_the_highest_and_lowest_vctl(vctls):
+    high, low = ring_noise.noise_points(lock_loops(vctls))
+    assert (high["n"], low["n"]) == (11, 10)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "0.6"])
+def test_noise_points_refuse_a_garbled_lock_point(bad):
+    loops = lock_loops({10: 0.5, 11: 0.6})
+    loops[1]["vctl"] = bad
+    with pytest.raises(ring_noise.BudgetError):
+        ring_noise.noise_points(loops)
+
+
+def test_noise_points_refuse_nothing_and_a_twice_listed_n():
+    with pytest.raises(ring_noise.BudgetError):
+        ring_noise.noise_points([])
+    with pytest.raises(ring_noise.BudgetError):
+        ring_noise.noise_points(lock_loops({10: 0.5}) + lock_loops({10: 0.6}))
+
+
+def test_theta_table_interpolates_between_the_measured_ends():
+    loops = lock_loops({10: 0.50, 11: 0.70, 12: 0.55, 13: 0.65})
+    table = ring_noise.theta_table(loops, {11: 0.9, 10: 0.7})
+    assert table[11] == (0.9, "measured") and table[10] == (0.7, "measured")
+    assert table[12][0] == pytest.approx(0.75) and table[12][1] == "interpolated"
+    assert table[13][0] == pytest.approx(0.85)
+
+
+def test_theta_table_needs_both_ends_and_passes_a_refusal_on():
+    loops = lock_loops({10: 0.50, 11: 0.70, 12: 0.60})
+    with pytest.raises(ring_noise.BudgetError):
+        ring_noise.theta_table(loops, {11: 0.9})
+    table = ring_noise.theta_table(loops, {11: None, 10: 0.7})
+    assert table[11] == (None, "measured") and table[12] == (None, "interpolated")
+
+
+def fake_noise(monkeypatch, theta_high, theta_low):
+    monkeypatch.setattr(ring_noise, "figures", lambda env, folder, band, vctl, loops, say: {
+        "jitter_ps": 4.0, "theta": theta_high, "band": band, "vctl": vctl})
+    monkeypatch.setattr(ring_noise, "theta_point", lambda env, folder, loop, say: theta_low)
+
+
+def test_worst_point_figures_name_the_point(monkeypatch, tmp_path):
+    fake_noise(monkeypatch, 0.83, 0.70)
+    said = []
+    result = ring_noise.worst_point_figures({}, tmp_path, lock_loops({14: 0.661, 15: 0.502, 13: 0.58}), said.append)
+    assert (result["noise_n"], result["noise_band"], result["noise_vctl_v"]) == (14, 6, 0.661)
+    assert result["vctl"] == 0.661 and result["theta_n15"] == 0.70
+    assert result["theta_est_n13"] == pytest.approx(0.70 + 0.13 * (0.58 - 0.502) / (0.661 - 0.502))
+    assert "theta_n13" not in result
+    assert any(line.startswith("noise point: N = 14") for line in said)
+    assert sum(line.startswith("theta at N = ") for line in said) == 3
+
+
+@pytest.mark.parametrize("theta_high, theta_low", [(0.70, 0.83), (0.83, None)])
+def test_worst_point_figures_refuse_a_lower_point_that_is_worse(monkeypatch, tmp_path, theta_high, theta_low):
+    fake_noise(monkeypatch, theta_high, theta_low)
+    with pytest.raises(ring_noise.BudgetError, match="not the worst"):
+        ring_noise.worst_point_figures({}, tmp_path, lock_loops({14: 0.661, 15: 0.502}), print)
+
+
+def test_worst_point_figures_keep_a_refused_highest_point(monkeypatch, tmp_path):
+    fake_noise(monkeypatch, None, 0.9)
+    result = ring_noise.worst_point_figures({}, tmp_path, lock_loops({14: 0.661, 15: 0.502}), print)
+    assert "theta_n14" not in result and result["theta_n15"] == 0.9

@@ -18,17 +18,20 @@
 *   f = f0 / (1 + kc*code) * exp(s*(vctl - vm)),
 * the form of the band plan (capacitance per code step) and of the fractional
 * gain s = dln f/dvctl. x and y are the two stages (y lags x by a quarter period).
-.subckt ring_beh vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss f0=1.04e9 kc=0.1 s=-0.5 vm=0.55 vcm=1.2 va=0.5
+* With wave=0 the stages rest at x = 1, y = 0 and only beh_phase runs. Use it when
+* the divider stand-in counts the phase, so that no node moves at the ring's rate and
+* the time step can follow the other blocks' edges.
+.subckt ring_beh vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss f0=1.04e9 kc=0.1 s=-0.5 vm=0.55 vcm=1.2 va=0.5 wave=1
 Bcode code 0 V = (0.5+0.5*tanh(20*(v(b0,vss)-0.9))) + 2*(0.5+0.5*tanh(20*(v(b1,vss)-0.9)))
 + + 4*(0.5+0.5*tanh(20*(v(b2,vss)-0.9))) + 8*(0.5+0.5*tanh(20*(v(b3,vss)-0.9)))
 Bw w 0 V = 6.283185307*f0/(1+kc*v(code))*exp(s*(v(vctl,vss)-vm))
 * C dx/dt = C*(-w*y + a*x*(1 - x^2 - y^2)): the amplitude settles at 1 in about 10 ns
-Bx 0 x I = 1e-9*(-v(w)*v(y) + 1e8*v(x)*(1-v(x)*v(x)-v(y)*v(y)))
-By 0 y I = 1e-9*(v(w)*v(x) + 1e8*v(y)*(1-v(x)*v(x)-v(y)*v(y)))
+Bx 0 x I = 1e-9*(wave*(-v(w)*v(y) + 1e8*v(x)*(1-v(x)*v(x)-v(y)*v(y))) - (1-wave)*1e8*(v(x)-1))
+By 0 y I = 1e-9*(wave*(v(w)*v(x) + 1e8*v(y)*(1-v(x)*v(x)-v(y)*v(y))) - (1-wave)*1e8*v(y))
 Cx x 0 1e-9
 Cy y 0 1e-9
 * a short kick starts it from the symmetric point
-Ikick 0 x pulse(0 1e-9 0 10p 10p 100p 1)
+Ikick 0 x pulse(0 {1e-9*wave} 0 10p 10p 100p 1)
 * Integrate w/2pi into beh_phase (ring cycles) from t = 0
 * An XSPICE counter on the buffer's edges would put fb on the time step's grid (30 ps).
 Bphase 0 beh_phase I = 1e-9*u(time-1e-15)*v(w)/6.283185307

@@ -157,20 +157,23 @@ output is an NMOS diode carrying 20 uA, whose gate the buffers' tails mirror.
 Iu is a constant share less a PTAT share, so it falls with temperature. Four devices feed the
 iu line:
 
-| device | design current (tt, 27 C) | follows |
-|---|---|---|
-| XMiu, one unit finger of M1 | +1.5 uA | Iref |
-| XMih1 and XMih2, a stack of two 2-finger copies of M1 | +1.3 uA | Iref |
-| XMiuc, three of the PTAT cell's unit NMOS on na | -3/4 of the PTAT cell | absolute temperature |
+| device | W/L (um) | design current (tt, 27 C, code 0) | follows |
+|---|---|---|---|
+| XMiu, one unit finger of M1 | 2.8/2, lvt | +1.5 uA | Iref |
+| XMih1 over XMih2, a stack of two 2-finger copies of M1 | 5.6/2 each, 2 fingers, lvt | +1.3 uA | Iref |
+| XMiuc, three of the PTAT cell's unit NMOS on na | 5/2, m = 3 | -0.85 uA (3/4 of the PTAT cell) | absolute temperature |
 
-The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 with Rp (res_high_po, 64 kohm) under
-the wide device and a 1:1 PMOS mirror on top, so its current is n·VT·ln8/Rp. Every share is a
-voltage over res_high_po, so Iu·R of the filter does not move with the resistor's corner or its
-temperature coefficient. The loop's bandwidth goes with Icp·R·abs(Kvco), and the ring's Kvco
-rises with temperature (standard-Vt cross pair), so Iu falls: 2.139, 1.931 and 1.586 uA at -40,
-27 and 125 C (tt, code 0, model bench iu_ua). The constant share is drawn as whole fingers of
-M1, because the kit bins pfet_01v8_lvt by width and a device of another width copies pg with a
-ratio that moves with temperature (failure notes, row pn_crosscheck, attempt 3).
+M1 (XM1) is three unit fingers of 2.8/2 um (pfet_01v8_lvt) that carry Iref = 4.5 uA, so a unit
+finger gives 1.5 uA. The PTAT cell is a weak-inversion NMOS pair of ratio 1:8 (XMWA 5/2 um with
+m = 4, XMWB with m = 32) with Rp (res_high_po, 64 kohm at code 0) under the wide device and a 1:1
+PMOS mirror on top (XMQA and XMQB, 4/4 um), so its current is n·VT·ln8/Rp, 1.13 uA at 27 C.
+Every share is a voltage over res_high_po, so Iu·R of the filter does not move with the
+resistor's corner or its temperature coefficient. The loop's bandwidth goes with
+Icp·R·abs(Kvco), and the ring's Kvco rises with temperature (standard-Vt cross pair), so Iu
+falls: 2.139, 1.931 and 1.586 uA at -40, 27 and 125 C (tt, code 0, model bench iu_ua on the tree
+of commit e818bee, whose cells/ equal the present ones). The constant share is drawn as whole
+fingers of M1, because the kit bins pfet_01v8_lvt by width and a device of another width copies
+pg with a ratio that moves with temperature (failure notes, row pn_crosscheck, attempt 3).
 
 Until the block is drawn, its bias lines carry estimated wire loads to vss (R4-12), each an
 estimated route length at 0.17 fF/um (met1) or 0.136 fF/um (met2), the OpenROAD flow's sky130hd
@@ -235,22 +238,22 @@ PMOS, so no current flows into a filter returned to vdd.
 | ibuf | out | gate voltage of the buffers' 20 uA reference diode |
 | vmid | out | buffered 0.55 V (at 1.8 V) for the pump's precharge |
 
-The figures below are those of the previous bias (Iu rising with temperature), not run again on
-the present one except iu_ua, which the table under Process step gives.
+The vmid bench gives these figures of the present bias at tt, on the schematic:
 
-| figure (schematic, previous bias) | value |
-|---|---|
-| iu_ua | 1.451 (-40 C 1.302, 125 C 1.675) |
-| ibuf_ua | 20.11 |
-| vmid_v | 0.5524 |
-| vmid_drop_mv (±120 uA) | 3.17 |
-| iu_comp_pct (iu raised to 1.02 V) | -2.95 |
-| iu_rf_mv (Iu·R of res_high_po) | 19.59 (-40 C 17.10, 125 C 23.92) |
-| startup_us (10 us supply ramp) | 7.18 |
-| startup_en_us (en step) | 0.36 |
-| power_mw | 0.161 |
+| figure | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| iu_ua | 2.147 | 1.938 | 1.593 |
+| iu_rf_mv (Iu·R of res_high_po) | 28.20 | 26.16 | 22.76 |
+| iu_comp_pct (iu raised 0.3 V) | -3.97 | -3.97 | -4.24 |
+| ibuf_ua | 20.63 | 20.11 | 19.03 |
+| vmid_v | 0.5521 | 0.5524 | 0.5538 |
+| vmid_drop_mv (±120 uA) | 2.71 | 3.17 | 4.62 |
+| startup_us (10 us supply ramp) | 9.56 | 9.62 | 9.72 |
+| startup_en_us (en step) | 0.557 | 0.339 | 0.300 |
+| power_mw | 0.156 | 0.162 | 0.164 |
 
-Run: the vmid bench at tt in the clean-clone `.ci/run` of commit 1241fee.
+Run: `signoff sim signoff/pll.toml vmid --corner tt`, and with `--at temp=-40,125`, on the tree
+of commit 4f28258 (its cells/ equal those of commit c30be37).
 
 ## PFD (`pfd`)
 
@@ -1162,15 +1165,15 @@ periods.
 
 One transient then replays that waveform through 200 ohm into the same buffer and on into the
 divider, first at the ring's clock (the clamp case) and then, from a step in phase with no jump,
-1.10 times faster (the fast case). The ring and the pump stay out of the transient, because
-they cost about half of each time step. The run starts with rstb low for 10 ns. With
-`DIV_CASE_125=1` a third case 1.25 times faster follows (R4-12: wire loads of 1.5 to 2 fF a node
-may slow the prescaler by 15 to 25 %), which adds about half the run time, so CI does not run
-it.
+1.10 times faster (the fast case), and then 1.25 times faster (R4-12: wire loads of 1.5 to 2 fF
+a node may slow the prescaler by 15 to 25 %). The ring and the pump stay out of the transient,
+because they cost about half of each time step, and ibuf is held at the probe's level (ibuf_v).
+The run starts with rstb low for 10 ns.
 
 In each case N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five
-kit dfxtp_1 flops, each bit through a kit buf_2, as the logic drives the top. The register's
-clock falls once for each new N, as the reference does in the loop, at times planned from the
+kit dfxtp_1 flops, each bit through a kit buf_2, as the logic drives the top. The register runs
+on its own in a short run of its own (gear, because the trapezoidal rule rang on the pins' edges),
+and its n pins are replayed into the divider's transient. The register's clock falls once for each new N, as the reference does in the loop, at times planned from the
 recorded clock and not locked to fb, so the n pins change at any phase of the output. A new N
 holds for the rest of the output period under way and then 2.5 of its own periods. An output
 period that overlaps a change, widened by 1 ns on each side, may count the old or the new N,
@@ -1184,7 +1187,7 @@ change.
 | errors | miscounted periods of the clamp and fast cases (row divider_speed) |
 | errors_CASE, mode_errors_CASE | miscounted periods and wrong shadow bits of one case (clamp, fast, fast125) |
 | count_CASE_nN, judged_CASE_nN | the count furthest from N, and the number of judged periods |
-| div_ok_125 | 1 when the case 1.25 times faster has no error (`DIV_CASE_125=1` only) |
+| div_ok_125 | 1 when the case 1.25 times faster has no error (row divider_speed_125) |
 | f_ring_mhz, vctl_v, ring_swing_v, ring_common_v | the probe: ring clock, vctl, differential swing and common mode |
 | f_in_mhz, f_fast_mhz, f_125_mhz | each case's clock at the divider |
 | div_power_mw | divider supply power over the first N of the clamp case |
@@ -1200,8 +1203,12 @@ change.
 Run: the div bench in `.ci/run` on a clean clone of commit 8586957 (aim: 240 s a corner, R4-2;
 200 to 223 s in the run of commit 718f31d, with the same figures).
 Every N = 10 to 16 counted exactly in every judged period of both cases. The clamp clock is the
-extracted ring core's in band 0 at the lowered clamp of R4-11 (failure note D-10). The case 1.25
-times faster runs only with `DIV_CASE_125=1` (R4-12, design review).
+extracted ring core's in band 0 at the lowered clamp of R4-11 (failure note D-10). The table is
+of the bench before the case 1.25 times faster joined every run. With it, and with the register
+run on its own, the bench took 117 / 141 / 141 s at tt / ss / ff (`signoff sim -j 1` on a machine
+shared with other runs, failure note D-12): 0 errors in the clamp and fast cases at each corner,
+and div_ok_125 = 1 at tt and ss but 0 at ff, where a change of N reached the pins 0.12 ns before
+fb rose (pending divider_speed_125).
 
 ### Buffer bench (`benches/buffer.sp`, bench buffer)
 
@@ -1393,9 +1400,10 @@ assertion, in a band that the mirror allows.
 | bw_min_mhz, bw_max_mhz | least and largest closed-loop -3 dB bandwidth over every N and every band the search can end on | bandwidth_min, bandwidth_max |
 | pm_min_deg | least phase margin over the same loops | phase_margin |
 | lock_us, lock_nN_us, model_band_nN | loop model: power-up to lock, worst N; each N and its band | lock_time |
-| jitter_ps, pn_isf_dbc_1mhz, pn_vco_dbc_1mhz, pn_check_db | phase-noise budget at N = 13's lock point (an estimate) | jitter, jitter_stretch, pn_crosscheck |
+| jitter_ps, pn_isf_dbc_1mhz, pn_vco_dbc_1mhz, pn_check_db | phase-noise budget at the lock point with the highest vctl of N = 10 to 16 (noise_n, noise_band, noise_vctl_v), an estimate | jitter, jitter_stretch, pn_crosscheck |
 | clamp_margin_lo_nN_mv, clamp_margin_hi_nN_mv (and _bB for the other bands) | lock point's vctl above vlo_onset_v, below vhi_onset_v | |
 | clamp_margin_mv, clamp_margin_n, clamp_margin_band | the smallest of them, its N and band | clamp_margin |
+| theta, theta_nN, theta_est_nN | theta of the correlation model at the noise point, measured at the highest and lowest lock points' N, and an estimate linear in vctl at the others | |
 
 Where the correlation model refuses the lock point, the bench prints every other figure and the
 line "pn_check_db not reported: correlation model refused, theta = X at the lock point", and
@@ -1777,7 +1785,7 @@ pulse exceeds its current times the pulse width (failure note PB-7).
 | phase_t08_ps, phase_t24_ps, residual_t08_ps, residual_t24_ps | pump_low, pump_high | zero-charge phases and residuals at the two codes |
 | fb_path_ps | pump_low | fb path less ref path, from the first cycle |
 | pfd_kpd, pfd_reset_ps | pump_low, pump_high | slope of up less dn width against phase, and the lagging side's width |
-| arb_flip_ps | the corner's arbiter run | phase at which the arbiter's decision changes (early below it) |
+| arb_flip_ps | pump_arbiter | this sample's phase at which the arbiter's decision changes (early below it) |
 | phase_step_ps | pump_low, pump_high | mean phase change a code between 8 and 24 |
 | null_code_est | fit | code at which the fitted model's static phase meets arb_flip_ps |
 | phase_t16_ps, phase_t16_vs_loop_ps | fit | the fitted model's static phase at code 16, and that less the loop bench's settled phase |
@@ -1788,10 +1796,12 @@ pulse exceeds its current times the pulse width (failure note PB-7).
 | arb_early_votes | pump_chosen | arbiter decisions "fb early" over the 8 cycles |
 | ripple_uv, spur_dbc | pump_chosen | vctl's component at 50 MHz over the 8 cycles, and the spur 20·log10(abs(Kvco)·Vp/(2·fref)) (row ref_spur) |
 
-The bench prints each group of figures under the name of the run that made it. A sample fails
-(non-zero exit) when a run's operating point needs ngspice's transient fallback (which drops the
-`.ic`), when pump_low or pump_high ends with a residual above 15 ps, when pump_chosen's residual
-is above 5 ps, or when the search ends with neither trim_done nor trim_fail. A search that ends in
+The bench prints each group of figures under the name of the run that made it. A tied run goes
+on a cycle at a time after its first 12 / 12 / 10 cycles (pump_low / pump_high / pump_chosen)
+until its window's residual lies within 0.9 of its bound, up to 30 cycles (failure note PB-20).
+A sample fails (non-zero exit) when a run's operating point needs ngspice's transient fallback
+(which drops the `.ic`), when pump_low or pump_high ends its 30 cycles with a residual above
+15 ps, when pump_chosen's is above 5 ps, or when the search ends with neither trim_done nor trim_fail. A search that ends in
 trim fail is reported as such, and its figures at the stop code are still printed and judged. A
 model that does not print trim_code, trim_done, trim_fail and trim_cycles is read from the trim
 column of its per-cycle file, and the sample then fails for want of a decision.
@@ -1802,17 +1812,17 @@ and 0.5 ns after every reference edge keep the step control from striding over t
 
 | bench element or constant | value | source |
 |---|---|---|
-| ring and divider counter (`pump_bench_vco`) | 650 MHz at 0.5151 / 0.5079 / 0.5551 V, Kvco -383.6 / -377.3 / -363.6 MHz/V (tt / ss / ff) | the loop bench's held oscillator runs on the extracted ring core, .ci/run on a clean clone of commit 718f31d (the runs before it took those of commit 4a3ed84: 0.516 / 0.509 / 0.556 V, -385 / -378 / -366 MHz/V) |
+| ring and divider counter (`pump_bench_vco`) | band, vctl and Kvco of the lock point at N = 13 | benches/lock_points.txt, generated by scripts/lock_table.py from the loop bench's logs; the loop bench's rows lock_table_vctl (10 mV) and lock_table_kvco (5 %) fail when the design moves away from it |
 | ring's load on vctl | the ring core's vctl-gated devices, drains on a bench source, and its wire capacitance on vctl to ground | the extracted ring core |
-| start phases of pump_low and pump_high | -55.8 and +63.7 ps (tt), -82.9 and +86.7 (ss), -35.0 and +50.3 (ff) | the trim bench's zero-charge phases at codes 8 and 24 |
-| arbiter flip point | +3.49 / +6.47 / +3.74 ps (tt / ss / ff), 3 ps resolution | the arbiter run without mismatch, `PUMP_ARBITER=1 signoff sim signoff/pll.toml pump --corner tt --samples 0` (and ss, ff) |
-| loop bench's settled phase at trim 16 | -16.48 / -22.19 / -11.35 ps | settling run of the loop bench, .ci/run on a clean clone of commit 718f31d (before: -12.6 / -17.4 / -5.4 ps, commit 4a3ed84) |
+| start phases of pump_low and pump_high | -55.8 and +63.7 ps (tt), -82.9 and +86.7 (ss), -35.0 and +50.3 (ff) | first guesses from the trim bench's zero-charge phases at codes 8 and 24 of an earlier run, which the runs measure again |
+| arbiter flip point | each sample's own, to 0.3 to 2.3 ps | pump_arbiter, the sample's own run; the corner's point without mismatch (+3.49 / +6.47 / +3.74 ps) only centres its bisection |
+| loop bench's settled phase at trim 16 | loop_phase_ps of the lock point | benches/lock_points.txt, as above |
 
-The arbiter run (`PUMP_ARBITER=1`) holds the bench oscillator's gain at 0 and delays the
-reference of sixteen cycles in 3 ps steps around the expected flip point. Each sample takes its
-corner's flip point, and its own arbiter's offset is not measured; the arbiter's votes in
-pump_chosen show how far that holds. An earlier set of arbiter runs with 7 ps steps gave +6.59 /
-+6.75 / +5.62 ps.
+Each sample runs its own arbiter open loop at code 8 (pump_arbiter): after a cycle at no skew,
+six cycles place the phase mid-way in the interval that its decisions leave for the flip,
+starting from the corner's point without mismatch, 40 ps either side. The reference is delayed
+through a B-source whose delay the control loop alters between cycles, so the sample's devices
+do not change. The model's search takes that sample's flip (failure note PB-21).
 
 #### Results
 

@@ -375,6 +375,40 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   vdd, averaged over the rising edges; 16.40 fF at tt with the divider's estimated wire loads.
   Run: `DIV_CASE_125=1 signoff sim -j 1 signoff/pll.toml div --corner tt`.
 
+- **O-8** Symptom: the oscillator bench took 414 s (-40 C) and 512 s (125 C) at tt with 170 and 235
+  thousand time steps, and every schematic run, the divider run in band 15 and at 125 C the band
+  14/15 run ran twice. Cause: every plan scaled the nominal tuning by band 0's probe alone, while
+  the ring's schematic runs 1.13 to 1.53 times faster than the extracted core and the nominal band
+  step errs by up to 28 % in band 15, so those runs fell under 50 steps a cycle and were repeated
+  with 1.5 times the margins. Fix: each band pair is planned on the last band measured at its
+  fastest level, the divider runs on the measured band table and each schematic pair on the table
+  over the previous pair's ratio (0.62 for the first). Steps 125953 (-40 C) and 114746 (125 C),
+  runtime 268 s and 231 s, CPU 256 s and 220 s, on a machine shared with other runs. The table
+  frequencies moved by up to 5e-4 (f_b12_lo_mhz 452.38 to 452.52 at -40 C, f_b06_lo_mhz 547.57 to
+  547.30 at 125 C), the s figures by up to 0.43 %, fmin_mhz 315.39 to 315.43 and 248.87 to
+  248.88, overlap_pct 12.87 to 12.88 and 16.26 to 16.27, because the table runs' steps a cycle at
+  their fastest level moved from 50 to 54 to 56 to 59 at -40 C and from 71 to 73 to 56 to 57 at
+  125 C (the trapezoidal rule's frequency error is about 1e-3 at 50 to 60 steps a cycle);
+  div_load_df_pct 0.065 to 0.099 at -40 C, because the divider runs' step is now planned apart
+  from the table's. Holding ibuf ideal as well took the 125 C point to 144 s of CPU but moved
+  every frequency by about -2e-4 (fmax 956.69 to 956.51 MHz), so it was not kept. Runs: `signoff
+  sim signoff/pll.toml osc --corner tt -j 1` before, and with `--at temp=-40` and `--at temp=125`
+  after.
+- **D-12** Symptom: with DIV_CASE_125=1 the divider bench took 391 s at tt (338 s CPU, 65713
+  steps) and 369 s at ff. Cause: the code register's kit cells and the bias block, which move only
+  at the loads or not at all, cost over half of each time step of the divider's transient (a
+  100 ns slice took 145 s of CPU, 81 s without the register and 49 s without the bias as well).
+  Fix: the register runs on its own (gear, trtol=1, because trap rang on the pins' edges at
+  100 ps steps) and its n pins are replayed by behavioural pwl sources, and ibuf is held at the
+  probe's level (printed as ibuf_v); the case 1.25 times faster now runs in every sign-off. tt /
+  ss / ff: 117 / 141 / 141 s (118 / 133 / 135 s CPU), errors 0 / 0 / 0, div_ok_125 1 / 1 / 0 at
+  1433.87 / 1088.42 / 1865.68 MHz. At ff the change N = 16 to 11 reached the pins 0.12 ns before
+  fb rose and that period counted 12, the same as the committed bench with DIV_CASE_125=1 (pins
+  543.048 to 543.062 ns against 543.057 to 543.064 ns with the replay): the bench's register clock
+  is not locked to fb, and the present ring's clock moved the loads' phase against the previous
+  ring's. Open (pending divider_speed_125). div_power_mw moved 0.2348 to 0.2351 at tt. Runs:
+  `DIV_CASE_125=1 signoff sim signoff/pll.toml div --corner tt -j 1` and `--corner ff` before,
+  and `signoff sim signoff/pll.toml div --corner tt|ss|ff -j 1` after.
 ## Logic (RTL; Icarus 13, Verilator 5.046 lint, and the logic bench on the model)
 
 - **L-1** Symptom: in the logic bench case trim_minus10 (source -10 %, null at code 22.5) the
@@ -969,6 +1003,36 @@ bench at a time, runs in a scratch folder outside the project).
   again from model_temp runs with the loaded C2. The pump bench's model search still takes the
   filter's C2 alone, and no run compares it with the loaded C2. Run: `signoff sim signoff/pll.toml model --corner tt` (and ss, ff), and
   `model_temp` at ss 125 C, ff -40 C, ff 125 C and ss -40 C, before and after.
+- **MB-16** (noise point, review R5-3 and R5-11) Symptom: the rows jitter, jitter_stretch and
+  pn_crosscheck came from N = 13's lock point alone, and benches/ring_noise.py held typed lock
+  points (band 5 at 0.626 V at tt) that disagreed with the loop bench's (band 4). Cause: the noise
+  point was chosen by N, while the ring's triode loads are weakest at the highest vctl, which no run
+  measured. Fix: the model bench measures phase noise and jitter at the lock point with the highest
+  vctl of N = 10 to 16 and theta at the lowest as well, prints theta at every N (the five between as
+  an estimate linear in vctl, figures theta_est_nN) and a line naming the point that the three
+  rows take, and refuses the run when the lowest point's theta is the larger.
+  benches/ring_noise.py takes its lock points from its own band table. Figures: tt N = 14, band 3,
+  0.661 V: theta 0.721 to 0.828, pn_check_db 0.63 to 4.76 dB, jitter 2.90 to 4.26 ps; ss N = 14,
+  band 0, 0.706 V: theta 0.902, 10.44 dB, 11.47 ps (N = 13: 0.855, 6.30 dB); ff N = 12, band 9,
+  0.675 V: theta 0.678, 1.06 dB, 2.21 ps. The lowest points read 0.740 (tt, N = 15), 0.673 (ss,
+  N = 16) and 0.670 (ff, N = 10). The linear estimate is coarse: it gives 0.783 at tt, N = 13,
+  where 0.721 was measured. The theta point adds a waveform with the divider (3614 steps) and 64
+  held points, so the noise part takes 113 s at tt instead of 79 s. Runs: `signoff sim
+  signoff/pll.toml model --corner tt -j 1` before, and at tt, ss and ff after.
+- **MB-17** (bench time, open) Symptom: the model bench, model_temp and pstep missed their times in
+  CI (MB-12). Cause: counted with ngrun's step lines, the model bench at tt holds 120377 steps: the
+  band table 75321 (16 ramps of 84 planned periods at 52 steps each, independent of the plan, up to
+  95 steps a real cycle at a band's slow end), the kicks 30006 (200 a cycle), two waveforms 7227,
+  the PFD 3334 and the held points 3265 (67.6 a cycle). pstep planned each held band at 1.3 times a
+  frequency that already bounds it from above. Fix: pstep plans at 52 steps a planned cycle: 17695
+  to 14148 steps and 80 to 63 s of CPU at tt; the held frequencies moved by 0.01 to 0.05 %
+  (trapezoidal step error at 52 to 60 steps a cycle against about 70), and the band sum and code
+  did not. Every transient of the model, model_temp and pstep benches reports its steps. A ramp
+  without a step cap (ngspice's error control alone) gave 2102 steps, 912 rejected and 13949 Newton
+  iterations against 4533, 24 and 17852 on band 0 at tt, in no less time, so it was not kept. Open:
+  the model bench takes 388 to 410 s and model_temp 165 s (tt, 125 C). Runs: `signoff sim
+  signoff/pll.toml pstep --corner tt -j 1` with both plans, and the model and model_temp runs of
+  MB-16.
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
@@ -1301,6 +1365,44 @@ bench at a time, runs in a scratch folder outside the project).
   (2.84 %); `--corner ss` (2.36 %) and `--corner ff` (4.41 %) after, with the filter-only model
   of the same runs at 6.65 and 8.44 %.
 
+- **LB-22** (run time, R5-7 and R5-12; open) Symptom: the loop bench took 821 / 790 / 1239 s at
+  tt / ss / ff in the clean-clone CI of commit c30be37, against an aim of 400 s of one core a
+  corner. With each deck's steps counted at tt, its simulator time went to the block measurements
+  (176 s), the lock point's two oscillator runs (59 s, 8613 steps, 100 ns of them the ring's
+  start), the vctl fit (2 s), the settling stage (311 s, 49350 steps, 5803 of them rejected) and
+  the ten-cycle stage (305 s, 7605 steps of the whole transistor loop and 1920 in its two start
+  runs). The settling run also placed its step at cycle 10 and ended at 65 cycles, where the
+  specification asks for cycle 25 and at least 80 cycles. Cause: every loop run keeps a largest
+  step of 1/50 of the lock period. In the settling run the stand-in ring's waveform drove the
+  stand-in buffers at the ring's rate, though the divider stand-in counts the ring's integrated
+  phase and no cell reads the waveform, and its edges caused the rejected steps. The start runs
+  went on 15 ns past the fb edge they look for. Fix: the stand-in ring gives its phase alone
+  (wave=0), each start run ends 50 ps after the fb rise it looks for, and the step is back at
+  cycle 25 with the floor at 80 cycles. The settling run then takes 53650 steps with 244
+  rejected at tt. The largest step was not raised. With the phase-only ring, a 100 ps step
+  (trapezoidal or Gear) or a 500 ps step let the transistor PFD miss its reset after a few
+  cycles, so vctl jumped by up to 0.13 V and the loop slipped. With trapezoidal steps fb and ref
+  rang by 0.1 V after each edge. At the same step the phase-only ring moved the post-step phase
+  errors by up to 5.5 ps (1.1 % of the step), which is the run's numerical spread with where its
+  time points fall. The bench still misses the aim: 805 / 765 / 1156 s of simulator CPU at
+  tt / ss / ff.
+
+  | figure at tt | before | after | cause |
+  |---|---|---|---|
+  | settle_phase_error_ps | -28.78 | -29.79 | phase-only ring (-29.80 with it in the old form) |
+  | settle_phase_drift_ps | 11.19 | 12.49 | phase-only ring and the step at cycle 25 |
+  | settle_settled_us | 0.714 | 1.314 | step at cycle 25 |
+  | settle_logic_lock_cycles | 12 | 27 | floor at 80 cycles |
+  | settle_step_error_pct | 1.78 | 2.34 | step at cycle 25 and phase-only ring |
+  | step_error_pct | 1.05 | 1.02 | first fb period read 0.3 ps shorter (start run ends at the rise) |
+  | cycles_correction_pct | 79.92 | 80.06 | the same |
+
+  The lock-point table (benches/lock_points.txt, scripts/lock_table.py) took loop_phase_ps from
+  these runs: -29.79 / -47.13 / -24.28 ps against the -27.90 / -44.05 / -15.10 ps typed in the
+  pump bench before. Runs: `signoff sim signoff/pll.toml loop --corner tt -j 1` before and
+  after, and ss and ff after, the three corners at once; the tt settling deck rerun by ngspice
+  alone with the phase-only ring at 30.8 ps, 100 ps (trapezoidal and Gear) and 500 ps (scratch).
+
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
 - **PB-1** Symptom: fb moved by up to 10 ps from cycle to cycle (standard deviation 3.8 ps at a
@@ -1447,19 +1549,46 @@ bench at a time, runs in a scratch folder outside the project).
   "fb late" at 17 (+17.7, +29.0 and +13.1 ps). Cause: each sample's arbiter has its own offset under
   mismatch, 15 to 23 ps above the corner's flip point in ss sample 2; the search nulls against
   that arbiter as designed, and the CI form's model search takes the corner's flip point without
-  mismatch, so it does not see this offset. Fix: none yet; both figures lie far inside the
+  mismatch, so it does not see this offset. Fix: the CI form now measures each sample's own arbiter (PB-21); both figures lie far inside the
   row's 100 ps. Runs: `signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`,
   then `--corner tt --samples 2 -j 2`.
 
-- **PB-20** (open) Symptom: in the clean-clone .ci/run of commit c30be37, the first with the ring
-  and bias of row pn_crosscheck's attempt 4, the pump bench's ss sample 5 stopped: run pump_high
-  (trim 24) had not settled, charge residual +21.6 ps against the 15 ps bound. The other 29
-  samples met ref_spur and static_phase_error, and two samples a corner had passed before the
-  commit (`signoff sim signoff/pll.toml pump --corner tt,ss,ff --samples 2`). Cause: not found
-  yet; the lock point and loop phase the bench starts from moved with the new ring (ss: vctl
-  0.592 V, Kvco -310 MHz/V, loop phase -44 ps). Fix: none yet (pending rows ref_spur and
-  static_phase_error at that sample).
+- **PB-20** Symptom: in the clean-clone .ci/run of commit c30be37, the first with the ring and bias
+  of row pn_crosscheck's attempt 4, the pump bench's ss sample 5 stopped: run pump_high (trim 24)
+  had not settled, charge residual +21.6 ps against the 15 ps bound. The same sample failed the
+  same way again, and the other four samples' pump_high residuals were +9.9 to +12.0 ps. Cause:
+  every run had a fixed length (16, 14 and 12 cycles), and the start phases come from first
+  guesses (the trim bench's zero-charge phases of an earlier run, -82.9 and +86.7 ps at ss) that
+  miss the present settled phases by 20 to 60 ps at ss (pump_low settles at -69 to -143 ps), so
+  the loop's slow tail left a residual near the bound at trim 24 in every ss sample. Fix: each
+  run goes on a cycle at a time after its first 12 / 12 / 10 cycles (pump_low / pump_high /
+  pump_chosen) until the residual of its window, read in ngspice's control loop over the bench's
+  own window, lies within 0.9 of its bound, up to 30 cycles, and only a run still above its bound
+  there fails. ngspice's meas integ read a window's net charge as a third of the bench's
+  trapezoids (0.151 against 0.444 fC, ss sample 5, pump_chosen), so the check reads integ() with
+  meas find (0.4438 fC). Sample 5 now runs pump_high for 16 cycles (residual +10.9 ps), chooses
+  code 27 and reads 10.87 ps and -91.43 dBc. Runs: `signoff sim signoff/pll.toml pump --corner ss
+  --samples 5 -j 3` (before), then `signoff sim signoff/pll.toml pump --corner ss -j 3` and tt, ff
+  (after): 10 of 10 samples met at each corner, worst -88.12 dBc and 12.98 ps (ss).
 
+- **PB-21** (R5-5) Symptom: the CI form searched against the corner's arbiter flip point without
+  mismatch (PB-19). Fix: every sample runs pump_arbiter, open loop at code 8. A cycle at no skew
+  gives the fb path, then six cycles bisect the flip within 40 ps either side of the corner's
+  point, the reference delayed through a B-source whose delay the control loop alters between
+  cycles (no device changes, so the sample's draw is the same). It takes about 2000 to 2140 steps
+  and 9 to 24 s of CPU, and its decisions either side of the flip lie 0.26 to 2.27 ps apart. The
+  flips read -1.86 to +11.38 ps at ss (corner point +6.47), +1.09 to +7.50 at tt (+3.49) and
+  +1.65 to +5.54 at ff (+3.74). At ss sample 3 the search then chose code 16 in place of 17.
+  Runs: as in PB-20, after.
+
+- **PB-22** (run time, not adopted) Symptom: the tied runs take about 300 steps a reference cycle,
+  28 % of them rejected, and a sample takes 65 to 120 s of CPU. With reltol left at 1e-3 after
+  the operating point, the runs took about half the steps (arbiter 993 against 2040, pump_low
+  1960 against 4010), but no sample gave a value. At ss sample 1 pump_high lost a PFD pulse, at
+  sample 2 the arbiter's decisions overlapped (early at +12.7, late at +12.2 ps), and sample 3
+  chose code 15 and read -19.44 ps, residual +5.69 ps, against code 16, -1.17 ps and -0.22 ps.
+  Fix: reltol 1e-4 kept. Run: the bench without that line, `signoff sim signoff/pll.toml pump
+  --corner ss --samples 3 -j 3`.
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
 - **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
@@ -1588,6 +1717,41 @@ and each was run against the command bench at the same corner before its entry c
   `signoff sim signoff/pll.toml trim --corner ff` before and after the fix (9.62 ps after), and
   the command bench's nine transients at each corner evaluated with the new rule (9.65 ps at
   ff; every balance point within 4 ps of the deck's).
+ - **BD-4** (pfdarb) Symptom: with `.option reltol=1e-4 trtol=1` removed, the tt run was void
+   (pherr changed 3 times with fb ahead), arb_offset_ps read 39.8 / 37.0 / 22.6 ps at tt / ss / ff
+   against 11.65 / 18.90 / 7.94 ps, min_pulse_ps 147.3 ps at ff against 164.3 ps, and fd_fast
+   +0.012 at ff against -0.524. With reltol alone arb_offset_ps read 10.05 ps at tt, and with
+   trtol alone 17.7 ps. Cause: the pulse widths and the arbiter's flip point are read from edges a
+   few ps apart, and the default tolerances place too few time steps on those edges. Fix: both
+   options stay, with these figures beside them. A 200 ps largest step in place of 100 ps left
+   every row figure as it was but moved pfd_lin_err_ps by 0.05 ps and power_arb_uw by 0.01 uW for
+   12 % fewer steps, and was not taken. Run: `signoff sim signoff/pll.toml pfdarb --corner tt`
+   (and ss, ff) with and without the options, and at tt with each option alone and with the
+   200 ps step.
+ - **BD-5** (trim) Symptom: with `option reltol=1e-4` removed, spe_t16_ps read -13.5 / -9.4 / 1.7
+   ps at tt / ss / ff against 2.5 / 5.4 / 4.9 ps, and spe_t08_ps and spe_t24_ps moved by 1.9 to
+   12.0 ps. With the option kept, a 100 ps largest step in place of 50 ps moved spe_t08_ps and
+   spe_t24_ps by 7.7 and 7.5 ps at ss (0.6 and 2.3 ps at tt, 1.3 and 3.2 ps at ff). Cause: each
+   balance point is interpolated from net charges of a few hundredths of a fC, at about 0.02 to
+   0.03 fC a ps, so a change of time step that moves a run's charge by 0.05 to 0.4 fC moves the
+   point by several ps. Fix: reltol and the 50 ps step stay. A balance point is good to about
+   8 ps, not 4 ps, and trim_direction still holds by 60 ps or more at every corner. Run: `signoff
+   sim signoff/pll.toml trim --corner tt` (and ss, ff) with and without the option, and with the
+   100 ps step.
+ - **BD-6** (buffer) Symptom: with the final run at 50 steps a ring cycle in place of 100, duty_pct
+   moved by -0.073 and -0.028, duty_outd_pct by +0.18 and +0.22 and f_mhz by -0.63 and -0.61 MHz
+   (tt, samples 1 and 2), although the deck's comment said duty moved less than 0.01 % between 50
+   and 200 steps a cycle. Cause: duty is an edge-timing figure, and the present ring's edges need
+   more than 50 steps a cycle to place them to hundredths of a percent. Fix: the final run stays
+   at 100 steps a cycle, and the comment gives these figures. Run: `signoff sim signoff/pll.toml
+   buffer --corner tt --samples 2` with each step.
+ - **BD-7** (all benches) Symptom: the step counts that the benches first printed (ngrun's run
+   lines and sim_steps) added every rusage report of a run, but ngspice reports running sums
+   since its start or its last reset, so a deck with several transients in one process was
+   counted several times over. Fix: benches/ngrun.py and scripts/bench_times.py take a fall in
+   the sum as a reset and add the sums' ends (tests/test_ngrun_stats.py, test_bench_times.py).
+   The step counts in failure notes MB-17, O-8, D-12 and LB-22 were printed before this fix and
+   overstate any deck of several transients; those of single-transient decks stand.
 
 ## Power-up (`benches/powerup.py`, logic in co-simulation; schematic, ring core extracted)
 
