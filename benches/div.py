@@ -41,9 +41,9 @@ PIN_TOLERANCE = 1e-4                       # V: a replayed n pin keeps every rec
 
 # Cases of the transient: the ring's waveform at its clamp speed, 10 % and 25 % faster.
 # The ring itself runs only in the probe, because with the pump it costs about half of each time step.
-# The code register runs alone and its n pins are replayed, and the bias block is replaced by its
-# ibuf level from the probe, because the two cost over half of each time step of the divider's run
-# while the register moves only at the loads and the bias not at all.
+# The code register runs alone and its n pins are replayed, because it costs about a third of each
+# time step of the divider's run while it moves only at the loads. The bias block stays, so that the
+# buffer's ibuf keeps its own source impedance against the buffer's kickback.
 CASES = [("clamp", 1.0), ("fast", FAST), ("fast125", FAST_125)]
 
 # Forced counter states for the self-start run: J1..J4, prescaler Q1 Q2, shadows k4 o s.
@@ -296,11 +296,12 @@ def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, so
         saves = ["v(outd)", "v(vctl)", "v(o1p)", "v(o1n)", "v(ibuf)"]
         ic = ring_ic
     elif drive == "source":
-        wave_p, wave_n, v_ibuf, pins = source
+        wave_p, wave_n, pins = source
         phase = stand_in_phase(spans, f_clamp)
         release = spans[0][3]
         lines += [
-            f"Vibuf ibuf 0 {v_ibuf:.5f} $ bench element: the bias block's ibuf, as the probe held it",
+            *icpscale.bias(),
+            *held(["en"], 1),
             f"Bsp sp 0 V = {waveform(wave_p, phase)} $ bench element: the ring's recorded o1p, replayed",
             f"Bsn sn 0 V = {waveform(wave_n, phase)} $ bench element: the ring's recorded o1n",
             f"Rsp sp o1p {SOURCE_OHM} $ source impedance",
@@ -561,7 +562,7 @@ def main():
 
     # Replay it at the clamp's speed, 10 % and 25 % faster, every N in each case
     data, loads, spans, clock, spc = run_cases(env, folder, "source", CASES, f_ring, "run",
-                                               RST_NEXT_NS * 1e-9, (*waves, v_ibuf))
+                                               RST_NEXT_NS * 1e-9, waves)
     result, changes = judge_cases(data, loads, spans, vdd)
 
     # Measure the divider's power over the first N and its clock pin at the clamp's speed

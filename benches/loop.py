@@ -432,28 +432,36 @@ LOCK_TABLE_COLUMNS = ["corner", "band", "vctl_v", "kvco_mhz_per_v", "loop_phase_
 
 
 def read_lock_table(path):
-    """{corner: {band, vctl_v, kvco_mhz_per_v, loop_phase_ps}} of the lock-point table; a missing
-    or garbled table raises."""
+    """{corner: {band, vctl_v, kvco_mhz_per_v, loop_phase_ps, run}} of the lock-point table; a
+    missing file, title, run line or corner row, or a line not of the table's format, raises."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-             if line.strip() and not line.lstrip().startswith("#")]
-    if not lines or lines[0][1] != LOCK_TABLE_COLUMNS:
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# Lock points") or not lines[1].startswith("# run: "):
+        raise measure.MeasureError(f"{path}: not a lock-point table (its title and run lines are missing)")
+    run = lines[1][len("# run: "):].strip()
+    if not run:
+        raise measure.MeasureError(f"{path}: the table names no run")
+    if lines[2].split() != LOCK_TABLE_COLUMNS:
         raise measure.MeasureError(f"{path}: no column line '{' '.join(LOCK_TABLE_COLUMNS)}'")
     table = {}
-    for number, words in lines[1:]:
-        if len(words) != len(LOCK_TABLE_COLUMNS):
-            raise measure.MeasureError(f"{path}:{number}: {len(words)} columns where {len(LOCK_TABLE_COLUMNS)} are expected")
+    for number, line in enumerate(lines[3:], start=4):
+        words = line.split()
         try:
+            if len(words) != len(LOCK_TABLE_COLUMNS):
+                raise ValueError
             row = {"band": int(words[1]), **{name: float(word) for name, word in zip(LOCK_TABLE_COLUMNS[2:], words[2:])}}
         except ValueError:
-            raise measure.MeasureError(f"{path}:{number}: a value that is not a number") from None
-        if not all(math.isfinite(value) for value in row.values()) or row["kvco_mhz_per_v"] == 0:
-            raise measure.MeasureError(f"{path}:{number}: a value that is not finite, or a Kvco of zero")
+            raise measure.MeasureError(f"{path}:{number}: garbled row {line!r}") from None
+        if not (0 <= row["band"] <= 15 and 0 < row["vctl_v"] < 2 and row["kvco_mhz_per_v"] < 0
+                and math.isfinite(row["loop_phase_ps"])):
+            raise measure.MeasureError(f"{path}:{number}: a value out of range in {line!r}")
         if words[0] in table:
             raise measure.MeasureError(f"{path}:{number}: corner {words[0]} a second time")
-        table[words[0]] = row
+        table[words[0]] = {**row, "run": run}
+    if not table:
+        raise measure.MeasureError(f"{path}: no corner row")
     return table
 
 

@@ -27,8 +27,7 @@ TRIM_START = 16
 WINDOW = 16
 
 # Lock points of the loop bench (band, vctl, Kvco and settled phase at trim 16), a generated table
-LOCK_TABLE = ROOT / "benches/lock_points.txt"
-LOCK_COLUMNS = "corner band vctl_v kvco_mhz_per_v loop_phase_ps"
+LOCK_TABLE = loop.LOCK_TABLE
 
 # The whole search measures the ring around the table's vctl and fails if the lock point lies far off.
 VCTL_SPAN = 0.02
@@ -64,35 +63,15 @@ def read_lock_points(path, corner):
     """The row of one corner in the loop bench's lock-point table: band, vlock (V), kvco (Hz/V),
     loop_phase (s) and the run that made the table. A missing file or corner, or a line that is
     not of the table's format, raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no lock-point table")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("# Lock points") or not lines[1].startswith("# run: "):
-        raise BenchError(f"{path}: not a lock-point table (its title and run lines are missing)")
-    run = lines[1][len("# run: "):].strip()
-    if not run:
-        raise BenchError(f"{path}: the table names no run")
-    if lines[2].split() != LOCK_COLUMNS.split():
-        raise BenchError(f"{path}: columns {lines[2]!r}, not {LOCK_COLUMNS!r}")
-    rows = {}
-    for number, line in enumerate(lines[3:], start=4):
-        words = line.split()
-        try:
-            if len(words) != 5:
-                raise ValueError
-            name, band = words[0], int(words[1])
-            vlock, kvco, phase = (float(word) for word in words[2:])
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: garbled row {line!r}") from None
-        if not (0 <= band <= 15 and 0 < vlock < 2 and kvco < 0 and math.isfinite(phase)):
-            raise BenchError(f"{path}, line {number}: a value out of range in {line!r}")
-        if name in rows:
-            raise BenchError(f"{path}, line {number}: corner {name} a second time")
-        rows[name] = {"band": band, "vlock": vlock, "kvco": kvco * 1e6, "loop_phase": phase * 1e-12, "run": run}
+    try:
+        rows = loop.read_lock_table(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     if corner not in rows:
         raise BenchError(f"{path}: no row for corner {corner}")
-    return rows[corner]
+    row = rows[corner]
+    return {"band": row["band"], "vlock": row["vctl_v"], "kvco": row["kvco_mhz_per_v"] * 1e6,
+            "loop_phase": row["loop_phase_ps"] * 1e-12, "run": row["run"]}
 
 
 # ---- measurements

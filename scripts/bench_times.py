@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from ngrun import cumulative_total  # noqa: E402
+
 # Simulator counts, as a command bench prints them and as a deck's rusage line reports them
 COUNT_FIGURES = ("sim_steps", "sim_rejected", "sim_newton")
 COUNT_LINES = {"sim_steps": "Accepted timepoints", "sim_rejected": "Rejected timepoints",
@@ -33,16 +36,6 @@ def deck_counts(text):
         raise ValueError("rusage reports incomplete")
     return {name: cumulative_total(values) for name, values in found.items()}
 
-
-def cumulative_total(values):
-    """The total of ngspice's running sums, which restart at a reset (a fall in the sum)."""
-    total = 0
-    previous = 0
-    for value in values:
-        if value < previous:
-            total += previous
-        previous = value
-    return total + previous
 
 
 def counts_text(counts):

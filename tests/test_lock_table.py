@@ -35,7 +35,8 @@ def test_generator_reads_its_own_table_back(tmp_path):
     out = tmp_path / "lock_points.txt"
     assert lock_table.main([str(RUN), "--run", "cases", "--out", str(out)]) == 0
     table = loop.read_lock_table(out)
-    assert table["ss"] == {"band": 1, "vctl_v": 0.5922, "kvco_mhz_per_v": -310.02, "loop_phase_ps": -44.05}
+    assert table["ss"] == {"band": 1, "vctl_v": 0.5922, "kvco_mhz_per_v": -310.02, "loop_phase_ps": -44.05,
+                           "run": "cases"}
 
 
 def test_generator_takes_corner_folders_and_logs(tmp_path):
@@ -145,7 +146,7 @@ def test_comparison_missing_table_fails(tmp_path):
 
 
 def test_comparison_garbled_table_fails():
-    with pytest.raises(MeasureError, match="not a number"):
+    with pytest.raises(MeasureError, match="garbled row"):
         loop.lock_table_figures(CASES / "lock_points_garbled.txt", "tt", 4, 0.58, -280.0)
 
 

@@ -1167,8 +1167,8 @@ One transient then replays that waveform through 200 ohm into the same buffer an
 divider, first at the ring's clock (the clamp case) and then, from a step in phase with no jump,
 1.10 times faster (the fast case), and then 1.25 times faster (R4-12: wire loads of 1.5 to 2 fF
 a node may slow the prescaler by 15 to 25 %). The ring and the pump stay out of the transient,
-because they cost about half of each time step, and ibuf is held at the probe's level (ibuf_v).
-The run starts with rstb low for 10 ns.
+because they cost about half of each time step. The bias block stays and drives the buffer's
+ibuf, whose level in the probe the bench prints (ibuf_v). The run starts with rstb low for 10 ns.
 
 In each case N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five
 kit dfxtp_1 flops, each bit through a kit buf_2, as the logic drives the top. The register runs
@@ -1317,18 +1317,19 @@ precharge, or vctl or C1's plate ends outside its 20 mV band.
 |---|---|---|---|
 | vmid_v | 0.5524 V | 0.5253 V | 0.5799 V |
 | vmid_drop_mv (row vmid_regulation) | 3.17 | 4.40 | 2.42 |
-| iu_ua | 1.512 | 1.215 | 1.874 |
-| power_mw | 0.154 | 0.123 | 0.195 |
-| startup_us (10 us supply ramp) | 9.245 | 9.305 | 9.194 |
-| startup_fast_us (0.1 us ramp) | 0.354 | 0.449 | 0.283 |
-| startup_en_us, restart_en_us | 0.363, 0.370 | 0.473, 0.476 | 0.263, 0.257 |
+| iu_ua | 1.938 | 1.332 | 2.597 |
+| power_mw | 0.162 | 0.129 | 0.204 |
+| startup_us (10 us supply ramp) | 9.619 | 9.821 | 9.480 |
+| startup_fast_us (0.1 us ramp) | 0.292 | 0.368 | 0.283 |
+| startup_en_us, restart_en_us | 0.339, 0.334 | 0.453, 0.454 | 0.232, 0.230 |
 | precharge_us | 0.014 | 0.022 | 0.009 |
 | vctl_settle_us | 0.548 | 0.939 | 0.301 |
 | c1_settle_us | 2.72 | 3.54 | 2.08 |
-| run time | 36 s | 41 s | 36 s |
+| run time | 23 s | 21 s | 24 s |
 
-Run: `signoff sim signoff/pll.toml vmid --corner tt` (and ss, ff). en_off_iu_ua, Iu at 13.9 us
-with en low, only says that Iu is off within ±0.02 uA, because the trapezoidal rule rings on that
+The table's figures come from the vmid bench in the clean-clone .ci/run of commit 10c681c (the
+present bias: a constant share less a PTAT share). While you work, run `signoff sim
+signoff/pll.toml vmid --corner tt` (and ss, ff). en_off_iu_ua, Iu at 13.9 us with en low, only says that Iu is off within ±0.02 uA, because the trapezoidal rule rings on that
 current from one time step to the next (failure note BD-2).
 
 ### PFD and arbiter bench (`benches/pfd_arb.sp`, bench pfdarb)

@@ -408,7 +408,12 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   is not locked to fb, and the present ring's clock moved the loads' phase against the previous
   ring's. Open (pending divider_speed_125). div_power_mw moved 0.2348 to 0.2351 at tt. Runs:
   `DIV_CASE_125=1 signoff sim signoff/pll.toml div --corner tt -j 1` and `--corner ff` before,
-  and `signoff sim signoff/pll.toml div --corner tt|ss|ff -j 1` after.
+  and `signoff sim signoff/pll.toml div --corner tt|ss|ff -j 1` after. The ibuf held by an ideal
+  source took away the bias line's own impedance against the buffer's kickback, so after the
+  clean-clone run of commit 10c681c the bias block was put back: 219 / 217 / 208 s at tt / ss /
+  ff (signoff sim -j 1, the three at once), errors 0, div_ok_125 1 / 1 / 0 at the same clocks,
+  div_power_mw 0.2351 to 0.2334 at tt. The code register's replayed pins still have no source
+  impedance of their own; its kit buffers drove a 2 fF estimate of each pin in their own run.
 ## Logic (RTL; Icarus 13, Verilator 5.046 lint, and the logic bench on the model)
 
 - **L-1** Symptom: in the logic bench case trim_minus10 (source -10 %, null at code 22.5) the
