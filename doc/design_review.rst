@@ -638,9 +638,9 @@ figure would be wrong, and minor otherwise.
        record (commit, sha256 of cells/ and rtl/, kit and ngspice versions); `make tables-check`,
        run by `make test`, fails when the record no longer matches the tree.
      - tests/test_results_table.py, tests/test_datasheet.py; the tables of the clean-clone
-       .ci/run of commit 10c681c.
+       .ci/run of commit 69decee.
      - README, datasheet, their run record and the three plots come from the clean-clone
-       .ci/run of commit 10c681c; `make tables-check` passes on the tree.
+       .ci/run of commit 69decee; `make tables-check` passes on the tree.
    * - R5-7
      - CI would not finish on a two-core machine: 226 to 283 core-minutes.
      - high
@@ -652,7 +652,9 @@ figure would be wrong, and minor otherwise.
        ngspice's default stay where they move figures (BD-4, BD-5, PB-22).
      - `.ci/run` prints wall and core time.
      - The clean-clone .ci/run of commit 10c681c: 2413 s on 8 cores and 217 core-minutes,
-       SIGNOFF OPEN (pll) and PASS (ring); rows 1809 s, then the faults 602 s. **Open**: the
+       SIGNOFF OPEN (pll) and PASS (ring); rows 1809 s, then the faults 602 s. The clean-clone
+       .ci/run of commit 69decee (the divider's bias block put back): 2733 s and 230
+       core-minutes, the same verdicts. **Open**: the
        30 minutes and 200 core-minutes are missed (pending ci-time), and the run on two cores
        was not made (pending ci-two-core-run).
    * - R5-12
@@ -665,4 +667,4 @@ figure would be wrong, and minor otherwise.
      - The clean-clone .ci/run of commit 10c681c: 217 core-minutes against the 170 aimed at
        (loop 44.1, pump 43.8, osc 28.4, model_temp 19.2, model 15.5, divider 15.4, buffer
        13.9, trim 12.6, pfdarb 7.7, pstep 5.2, flow 5.1 core-minutes of the benches' own
-       times). **Open** (pending ci-time).
+       times); 230 in the clean-clone .ci/run of commit 69decee. **Open** (pending ci-time).

@@ -38,8 +38,8 @@ ngspice it ran on. `make tables` writes it with the tables below, and `make tabl
 
 | item | value |
 |---|---|
-| run | clean-clone .ci/run of commit 10c681c, 2026-12-24 |
-| commit | 10c681c294ad36f862d5b96158d1ee8f8a78f50a |
+| run | clean-clone .ci/run of commit 69decee, 2026-12-24 |
+| commit | 69decee1ef000b32d3539e0e8153b4ef8101d03e |
 | cells/ and rtl/ (sha256 of the tracked files) | 107a0d4286b297994b832b5b5198f35f5b932165514fdf35172ccb40f1517056 |
 | kit | sky130A, open_pdks 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046 |
 | ngspice | ngspice-45 |
@@ -124,9 +124,9 @@ Settling run: ring, buffers and divider fitted stand-ins, the other blocks on tr
 
 | corner | band | vctl at lock (V) | Kvco (MHz/V) | settling run: final phase error (ps) | settling run: settled (us) | settling run: logic lock rose (us) | settling run: model against it (%) | ten cycles: fb count | ten cycles: step corrected (%) | ten cycles: model against them (%) | ten cycles: power (mW) | locked | bench time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4 | 0.580 | -276 | -29.8 | 1.31 | 1.06 | 2.3 | 10 | 80.1 | 1.0 | 6.84 | 1 | 793 |
-| ss, 1.71 V, 125 C | 1 | 0.592 | -310 | -47.1 | 1.05 | 1.06 | 5.1 | 10 | 77.0 | 3.9 | 5.12 | 1 | 755 |
-| ff, 1.89 V, -40 C | 8 | 0.617 | -260 | -24.3 | 1.55 | 1.06 | 2.7 | 10 | 83.9 | 1.1 | 9.29 | 1 | 1097 |
+| tt, 1.8 V, 27 C | 4 | 0.580 | -276 | -29.8 | 1.31 | 1.06 | 2.3 | 10 | 80.1 | 1.0 | 6.84 | 1 | 711 |
+| ss, 1.71 V, 125 C | 1 | 0.592 | -310 | -47.1 | 1.05 | 1.06 | 5.1 | 10 | 77.0 | 3.9 | 5.12 | 1 | 660 |
+| ff, 1.89 V, -40 C | 8 | 0.617 | -260 | -24.3 | 1.55 | 1.06 | 2.7 | 10 | 83.9 | 1.1 | 9.29 | 1 | 972 |
 
 <!-- loop table: end -->
 
@@ -146,7 +146,7 @@ The tests of the project's own code (measurements, budget, logic, model, co-simu
     make test
 
 Sign-off of every configuration in `signoff/`, as CI runs it. The clean-clone run of commit
-10c681c took 40 minutes of 8 cores and 217 core-minutes, over the aims of 30 minutes and 170
+69decee took 46 minutes of 8 cores and 230 core-minutes, over the aims of 30 minutes and 170
 core-minutes (pending ci-time). A run on two cores has not been made (pending ci-two-core-run):
 
     make signoff
