@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_fbcount.sv rtl/pll_wat
              rtl/pll_regs.sv rtl/pll_trim.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
 
 .PHONY: all test lint logic model lock osc pump noise plots signoff ci clean \
-        selfstart crossings layout bringup tables icpscale
+        selfstart crossings layout bringup tables icpscale bands
 
 all: test
 
@@ -75,6 +75,14 @@ icpscale:
 	signoff sim $(CONFIG) pstep --corner tt,ss,ff --out build/icpscale
 	signoff sim crossings/pll.toml pstep --corner ss_rc_low,ff_rc_high,ss_cold --out build/icpscale_crossings
 	$(PYTHON) scripts/icpscale_table.py $(CONFIG) build/icpscale crossings/pll.toml build/icpscale_crossings
+
+# Band table: every band of the ring ramped at each point of the model benches, written to
+# benches/band_table.txt
+bands:
+	rm -rf build/bands
+	BAND_TABLE=measure signoff sim $(CONFIG) model --corner tt,ss,ff --out build/bands/model
+	BAND_TABLE=measure signoff sim $(CONFIG) model_temp --corner tt,ss,ff --at temp=-40,125 --out build/bands/model_temp
+	$(PYTHON) scripts/band_table.py --run "make bands (BAND_TABLE=measure signoff sim of the model and model_temp benches) on commit $$(git describe --always --dirty)" build/bands/model build/bands/model_temp
 
 # Ring core layout
 PYTHON_EXE ?= python3

@@ -15,7 +15,9 @@ import ngrun  # noqa: E402
 SEQUENCE = [13, 10, 16, 11, 15, 12, 14]   # every N, steps up and down, odd and even
 SETTLE_RST = 2                             # output periods after rstb release not judged
 JUDGE_MIN = 1                              # judged output periods needed for each N in each case
-SPARE = 1.5                                # periods of the new N after the one under way: straddles and margin
+SPARE = 1                                  # judged periods of each N beyond JUDGE_MIN
+# Clock each load half of fb's period after fb rises, because in lock ref rises with fb and falls half a period later.
+LOAD_PHASE = 0.5
 RST_NS = 20.0                              # rstb low while vctl settles on the clamp
 RST_NEXT_NS = 10.0                         # rstb low at the transient's start
 STEPS_PER_CYCLE = 52                       # >= 50 steps a clock cycle
@@ -36,7 +38,7 @@ KIT_CELLS = ["buf_1", "buf_2", "clkbuf_2", "clkinv_1", "clkinv_2", "clkinv_4", "
 PROBE_PERIODS = 6                          # ring periods recorded after the clamp settles
 HARMONICS = 7                              # of the ring's recorded waveform, replayed by the stand-in
 PIN_LOAD = "2f"                            # an n pin of the divider: two transmission-gate diffusions and wire (estimate)
-REGISTER_STEP = 100e-12                    # max step of the register's own run, whose edges set its steps
+REGISTER_STEP = 1e-9                       # max step of the register's own run, whose edges set its steps
 PIN_TOLERANCE = 1e-4                       # V: a replayed n pin keeps every recorded point that moves more
 
 # Cases of the transient: the ring's waveform at its clamp speed, 10 % and 25 % faster.
@@ -72,28 +74,25 @@ def held(nodes, bit):
     return lines
 
 
-def plan(sequence, cases, f_clamp, t_rst):
+def plan(sequence, cases, f_clamp, t_rst, t_fb):
     """Register loads [(t_fall, N)] and the cases' spans [(name, ratio, begin, release, end)] of one
-    run: the first case from a reset of t_rst, each later one from a clock step at its first load.
-    Each case runs through the whole sequence. A new N holds the rest of the period under way
-    (at most the larger N) and then JUDGE_MIN + SPARE of its own periods."""
-    loads, spans, t, previous = [], [], 0.0, None
+    run: the first case from a reset of t_rst whose first fb rise comes at t_fb, each later one
+    from a clock step at its first load. Each case runs through the whole sequence. The first N
+    holds SETTLE_RST + JUDGE_MIN + SPARE periods. Every later load falls LOAD_PHASE of a period
+    after an fb rise, and its N holds the rest of the period under way and JUDGE_MIN + SPARE of its
+    own periods, so that the next load, or the case's end, falls as far into the period after them."""
+    if t_fb <= t_rst:
+        raise measure.MeasureError(f"fb's first rise at {t_fb:.4e} s is not after the reset's end at {t_rst:.4e} s")
+    n = sequence[0]
+    loads, spans, previous = [(min(REF_FALL, 0.5 * t_rst), n)], [], n
+    t = t_fb + (SETTLE_RST + JUDGE_MIN + SPARE + LOAD_PHASE) * n / (cases[0][1] * f_clamp)
     for k, (name, ratio) in enumerate(cases):
         f = ratio * f_clamp
-        if k == 0:
-            begin, release, previous = 0.0, t_rst, sequence[0]
-            loads.append((min(REF_FALL, 0.5 * t_rst), sequence[0]))
-            t = release + (1 + SETTLE_RST + JUDGE_MIN + SPARE) * sequence[0] / f
-            rest = sequence[1:]
-        else:
-            begin = release = t
-            rest = sequence
-        for n in rest:
+        begin, release = (0.0, t_rst) if k == 0 else (t, t)
+        for n in sequence[1:] if k == 0 else sequence:
             loads.append((t, n))
-            t += (max(n, previous) + (JUDGE_MIN + SPARE) * n) / f
+            t += ((1 - LOAD_PHASE) * previous + (JUDGE_MIN + SPARE + LOAD_PHASE) * n) / f
             previous = n
-        # Hold the last N one period more, for the shadow bits' check after its change.
-        t += sequence[-1] / f
         spans.append((name, ratio, begin, release, t))
     return loads, spans
 
@@ -125,7 +124,7 @@ def code_lines(vdd, loads):
     return lines
 
 
-def register_deck(env, loads, t_end):
+def register_deck(env, loads, t_end, name="register"):
     """The code register alone, each n pin loaded as the divider loads it."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -149,7 +148,7 @@ set wr_vecnames
 save {pins}
 run
 {ngrun.STATS}
-wrdata register.txt {pins}
+wrdata {name}.txt {pins}
 .endc
 .end
 """
@@ -178,10 +177,10 @@ def pin_lines(pins):
     return lines
 
 
-def record_register(env, folder, loads, t_end):
+def record_register(env, folder, loads, t_end, name="register"):
     """Run the register alone and return the PWL points of its n pins."""
-    ngrun.run(register_deck(env, loads, t_end), folder, "register")
-    return register_pins(folder / "register.txt", t_end)
+    ngrun.run(register_deck(env, loads, t_end, name), folder, name)
+    return register_pins(folder / f"{name}.txt", t_end)
 
 
 def register_pins(path, t_end):
@@ -276,9 +275,10 @@ def ring_lines():
     ]
 
 
-def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, source=None, ic=""):
+def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, source=None, ic="", stop=""):
     """drive: probe (the ring at the clamp, the divider's pin as a capacitor), source (the ring's
-    recorded waveform, its speed stepping from case to case) or pulse (kit inverters, static N)."""
+    recorded waveform, its speed stepping from case to case) or pulse (kit inverters, static N).
+    stop: an ngspice stop command that ends the run early."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"* divider bench, corner {env['SIGNOFF_CORNER']}, drive {drive}",
@@ -341,7 +341,7 @@ def deck(env, drive, step, t_end, name, loads=None, spans=None, f_clamp=None, so
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saves)}
-run
+{stop + chr(10) if stop else ""}run
 {ngrun.STATS}
 wrdata {name}.txt {' '.join(saves)}
 .endc
@@ -455,6 +455,28 @@ def pin_cap(t, v, i, vdd, start=0.0):
     return c
 
 
+def period_power(t, i, vdd, edges):
+    """Mean power drawn from vdd by a supply current i (into the source's + node, so negative when
+    drawn) from the first to the last of edges, with the charge interpolated at both ends."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if i.shape != t.shape:
+        raise measure.MeasureError("supply current and time differ in shape")
+    if len(edges) < 2 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise measure.MeasureError(f"{len(edges)} output edges inside the run: no whole period to measure power over")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    q = np.interp([edges[0], edges[-1]], t, charge)
+    return float(-vdd * (q[1] - q[0]) / (edges[-1] - edges[0]))
+
+
+def clock_rate(edges):
+    """Clock frequency from rising edges: the least-squares slope of edge number against time, so
+    that an edge disturbed at either end of a case weighs little."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{len(edges)} clock edges in rising order needed, at least 3")
+    return float(1 / np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
 def report(tag, t, data, t_clk, t_out, changes, release, vdd, mode_from=0):
     """Judge one case and print its figures; returns (errors, mode errors)."""
     if len(t_out) < 2:
@@ -471,15 +493,45 @@ def report(tag, t, data, t_clk, t_out, changes, release, vdd, mode_from=0):
     return errors, missed
 
 
+def first_rise(path, release, vdd):
+    """fb's first rise after the reset's end at release, from a run's output."""
+    data = measure.read_wrdata(path)
+    if "v(fb)" not in data:
+        raise measure.MeasureError(f"{Path(path).name} holds no v(fb)")
+    rises = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    rises = rises[rises > release]
+    if not len(rises):
+        raise measure.MeasureError(f"{Path(path).name}: fb did not rise after the reset's end at {release:.4e} s")
+    return float(rises[0])
+
+
+def start_run(env, folder, step, case, f_clamp, t_rst, source):
+    """Time of fb's first rise after the reset: the first case alone, from the same reset with the
+    same step and register, stopped at that rise."""
+    vdd = float(env["SIGNOFF_VDD"])
+    t_end = t_rst + (SEQUENCE[0] + 2) / (case[1] * f_clamp)
+    loads = [(min(REF_FALL, 0.5 * t_rst), SEQUENCE[0])]
+    spans = [(case[0], case[1], 0.0, t_rst, t_end)]
+    pins = record_register(env, folder, loads, t_end, "register_start")
+    stop = f"stop when time > {t_rst:.6e} when v(fb) > {vdd / 2:.4f}"
+    ngrun.run(deck(env, "source", step, t_end, "start", loads, spans, f_clamp, (*source, pins), stop=stop),
+              folder, "start")
+    return first_rise(folder / "start.txt", t_rst, vdd)
+
+
 def run_cases(env, folder, drive, cases, f_plan, name, t_rst, source=None):
     """Run the cases of one run, rerun once planned on the measured clock if it strayed; return
     (data, loads, spans, {case: clock}, least steps a cycle)."""
     vdd = float(env["SIGNOFF_VDD"])
     for attempt in (1, 2):
-        loads, spans = plan(SEQUENCE, cases, f_plan, t_rst)
         # Plan no margin on the step, because the stand-in's clock is exact.
         step = 1 / (STEPS_PER_CYCLE * max(ratio for _, ratio in cases) * f_plan)
-        print(f"div: {name} from {f_plan / 1e6:.0f} MHz planned, {spans[-1][4] * 1e9:.0f} ns", flush=True)
+
+        # Find fb's first rise, then lock every load to fb's planned rises
+        t_fb = start_run(env, folder, step, cases[0], f_plan, t_rst, source)
+        loads, spans = plan(SEQUENCE, cases, f_plan, t_rst, t_fb)
+        print(f"div: {name} from {f_plan / 1e6:.0f} MHz planned, fb first at {t_fb * 1e9:.3f} ns, "
+              f"{spans[-1][4] * 1e9:.0f} ns", flush=True)
         pins = record_register(env, folder, loads, spans[-1][4])
         ngrun.run(deck(env, drive, step, spans[-1][4], name, loads, spans, f_plan, (*source, pins)), folder, name)
         data = measure.read_wrdata(folder / f"{name}.txt")
@@ -489,7 +541,7 @@ def run_cases(env, folder, drive, cases, f_plan, name, t_rst, source=None):
             inside = edges[(edges >= release) & (edges < end)]
             if len(inside) < 10:
                 raise measure.MeasureError(f"{name}: {len(inside)} clock edges in the case {case}")
-            clock[case] = (len(inside) - 1) / (inside[-1] - inside[0])
+            clock[case] = clock_rate(inside)
         spc = min(1 / (step * f) for f in clock.values())
         slow = min(clock[case] / (ratio * f_plan) for case, ratio, *_ in spans)
         if spc >= 50 and slow >= 0.93:
@@ -497,6 +549,15 @@ def run_cases(env, folder, drive, cases, f_plan, name, t_rst, source=None):
         if attempt == 2:
             raise measure.MeasureError(f"{name}: clock at {slow:.3f} of its plan, {spc:.1f} steps a cycle after a rerun")
         f_plan = clock[cases[0][0]] / cases[0][1]
+
+
+def change_margin(changes, t_fb):
+    """Least time from a code change on the n pins to fb's nearest rise; changes as from
+    pin_changes, whose first entry is the start code. A rise inside a change gives 0."""
+    t_fb = np.asarray(t_fb, float)
+    if len(changes) < 2 or not len(t_fb):
+        raise measure.MeasureError(f"{len(changes) - 1} code changes and {len(t_fb)} fb rises: no margin to measure")
+    return float(min(np.min(np.maximum(np.maximum(lo - t_fb, t_fb - hi), 0.0)) for lo, hi, _ in changes[1:]))
 
 
 def judge_cases(data, loads, spans, vdd):
@@ -565,13 +626,15 @@ def main():
                                                RST_NEXT_NS * 1e-9, waves)
     result, changes = judge_cases(data, loads, spans, vdd)
 
-    # Measure the divider's power over the first N and its clock pin at the clamp's speed
+    # Measure the divider's power over the first N's settled periods and its clock pin at the clamp's speed
     t = data["time"]
     t_rel, t_end = spans[0][3], spans[0][4]
-    m = (t >= t_rel) & (t <= changes[1][0])
-    p_div = -vdd * np.trapezoid(data["i(vdiv)"][m], t[m]) / (t[m][-1] - t[m][0])
+    t_fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    first = t_fb[(t_fb >= t_rel) & (t_fb < changes[1][0])][SETTLE_RST:]
+    p_div = period_power(t, data["i(vdiv)"], vdd, first)
     m = t < t_end
     c_clk = pin_cap(t[m], data["v(outd)"][m], data["i(vck)"][m], vdd, t_rel)
+    margin = change_margin(changes, t_fb)
 
     f_in, f_fast = clock["clamp"], clock["fast"]
     print(f"errors = {result['clamp'][0] + result['fast'][0]}")
@@ -589,6 +652,7 @@ def main():
     print(f"div_power_mw = {p_div * 1e3:.4f}")
     print(f"clk_cap_ff = {c_clk * 1e15:.2f}")
     print(f"steps_per_cycle = {spc:.1f}")
+    print(f"change_margin_ns = {margin * 1e9:.3f}")
     ngrun.print_tally()
     print(f"runtime_s = {time.time() - start:.1f}")
     if abs(f_in / f_ring - 1) > 0.002:
@@ -597,6 +661,9 @@ def main():
         raise measure.MeasureError(f"the fast case ran at {f_fast / f_in:.3f} of the clamp's clock, not {FAST}")
     if clock["fast125"] < 1.23 * f_in:
         raise measure.MeasureError(f"the 1.25x case ran at {clock['fast125'] / f_in:.3f} of the clamp's clock, not {FAST_125}")
+    if margin < GUARD and not any(sum(counted) for counted in result.values()):
+        raise measure.MeasureError(f"a code change reached the n pins {margin * 1e9:.3f} ns from an fb rise, inside the "
+                                   "divider's window, with every period counted right: the loads were not locked to fb")
     return 0
 
 

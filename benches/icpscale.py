@@ -43,8 +43,9 @@ def process_key(env):
             env.get("SIGNOFF_CAP") or os.environ.get("SIGNOFF_CAP") or "typ")
 
 
-def read_table(path=TABLE):
-    """{(process, res, cap): (band sum, code)} from the generated table."""
+def read_table(path=TABLE, design_codes=True):
+    """{(process, res, cap): (band sum, code)} from the generated table; with design_codes, each
+    code must be the design table's for its band sum."""
     path = Path(path)
     if not path.is_file():
         raise ScaleError(f"{path} is missing")
@@ -60,7 +61,7 @@ def read_table(path=TABLE):
         if key in table:
             raise ScaleError(f"{path}:{number}: {key} listed twice")
         band, code = int(fields[3]), int(fields[4])
-        if code != for_band_sum(band):
+        if design_codes and code != for_band_sum(band):
             raise ScaleError(f"{path}:{number}: code {code} is not the design table's {for_band_sum(band)} for band sum {band}")
         table[key] = (band, code)
     if not table:

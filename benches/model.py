@@ -49,11 +49,14 @@ def write_model_files(found, folder):
     for band in range(blocks.BANDS):
         if band not in table or len(table[band]) != len(grid):
             raise ModelError(f"band {band} is missing or off the grid")
+    ramped = found.get("bands_ramped", range(blocks.BANDS))
+    source = ("measured by the model bench" if len(ramped) == blocks.BANDS else
+              f"from {blocks.BAND_TABLE.name}, bands {', '.join(map(str, ramped))} ramped against it")
     try:
         params = loop_model.write_params(folder / "model_params.txt", values)
         bands = loop_model.write_bands(folder / "model_bands.txt",
                                        {band: list(zip(grid, table[band])) for band in range(blocks.BANDS)},
-                                       f"band vctl_v f_hz, corner {found.get('corner', '?')}, measured by the model bench")
+                                       f"band vctl_v f_hz, corner {found.get('corner', '?')}, {source}")
     except loop_model.ModelError as error:
         raise ModelError(str(error)) from None
     return params, bands

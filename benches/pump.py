@@ -495,6 +495,14 @@ delete all
 option reltol=1e-4"""
 
 
+def run_end(cycles):
+    """End of a tied run of `cycles` reference cycles: the start of its cycles-th reference edge,
+    which no figure reads (the window's last cycle closes 5 ns before it). Each check of the settle
+    script stops at such an edge, where the reference's corner has already cut the time step; a
+    stop in the quiet part between edges moved the later cycles by up to 0.2 ps."""
+    return T_REF + (cycles - 1) * PERIOD
+
+
 def settle_script(cycles, max_cycles, bound):
     """Control lines that run a tied run for `cycles` reference cycles, then on a cycle at a time
     while its window's charge residual (the mean charge of the last SETTLED cycles over -N·Iu, as
@@ -504,7 +512,7 @@ def settle_script(cycles, max_cycles, bound):
     first = T_REF + (cycles - SETTLED - 1) * PERIOD - 5e-9
     return f"""{TIGHTEN}
 let k = {cycles}
-let tnext = {T_REF + cycles * PERIOD:.6g}
+let tnext = {run_end(cycles):.6g}
 let qfrom = {first:.6g}
 stop when time > $&tnext
 resume
@@ -565,16 +573,15 @@ delete all
 resume"""
 
 
-def tied_deck(env, lock, trim, phase0, cycles, control, open_loop=False, nodeset="", skewed=False):
+def tied_deck(env, lock, trim, phase0, cycles, tstop, control, open_loop=False, nodeset="", skewed=False):
     """PFD, pump, filter, bias and arbiter on transistors around the bench oscillator, the trim
-    code tied. The first fb edge is placed phase0 after the first ref edge at the bench's sources
-    (less the path difference that the arbiter run measures), vctl and C1 start at the lock point.
-    Every run of a sample uses this deck with other values and sources only, so each sees the same
-    mismatch. control holds the run's control lines; skewed takes the reference from a B-source
-    that Vskew delays."""
+    code tied, with `cycles` reference edges and its end at tstop. The first fb edge is placed
+    phase0 after the first ref edge at the bench's sources (less the path difference that the
+    arbiter run measures), vctl and C1 start at the lock point. Every run of a sample uses this
+    deck with other values and sources only, so each sees the same mismatch. control holds the
+    run's control lines; skewed takes the reference from a B-source that Vskew delays."""
     vdd = float(env["SIGNOFF_VDD"])
     netlist = env["SIGNOFF_NETLIST"]
-    tstop = T_REF + cycles * PERIOD
     theta0 = -(T_REF + phase0) * FREF
     kvco = 0.0 if open_loop else lock["kvco"]
     if skewed:
@@ -648,7 +655,7 @@ def bias_nodeset(env, lock, folder):
     .nodeset for its runs. At ff and -40 C neither gmin nor source stepping found the bias's
     operating point, and ngspice's transient fallback then dropped every .ic (failure note PB-13)."""
     # Shunt every node: the bench oscillator's phase integrator has no DC path.
-    deck = tied_deck(env, lock, CODES[0], 0.0, 2, "run", open_loop=True)
+    deck = tied_deck(env, lock, CODES[0], 0.0, 2, T_REF + 2 * PERIOD, "run", open_loop=True)
     deck = deck.replace(".option method=trap", ".option method=trap rshunt=1e12")
     deck = re.sub(r"(?m)^\.(save|tran) .*\n", "", deck)
     deck = re.sub(r"(?s)\.control.*\.endc", ".control\nop\nprint all > pump_op.txt\n.endc", deck)
@@ -826,21 +833,28 @@ def search_verdict(found):
 
 
 def read_tied(folder, vdd):
-    """Edges, phase errors, cycle charges and arbiter decisions of a tied run."""
+    """Edges, phase errors and arbiter decisions of a tied run: every reference edge whose
+    decision (1 ns before the reference falls) lies within the run."""
     data = read_run(Path(folder) / "pump.txt", ["time"] + CI_VECTORS.split())
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges < t[-1] - PERIOD / 2]
+    ref_edges = ref_edges[ref_edges + PERIOD / 2 - 1e-9 <= t[-1]]
     if len(ref_edges) < 3:
         raise measure.MeasureError(f"{len(ref_edges)} reference edges in the run")
     errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
     if not np.all(np.isfinite(errors)):
         raise measure.MeasureError("a reference edge without a feedback edge within half a period")
-    charges = cycle_charges(t, data["i(vam)"], ref_edges)
     early = (np.interp(ref_edges + PERIOD / 2 - 1e-9, t, data["v(early)"]) > vdd / 2).astype(int)
-    return {"data": data, "ref": ref_edges, "fb": fb_edges, "errors": errors, "charges": charges, "early": early,
+    return {"data": data, "ref": ref_edges, "fb": fb_edges, "errors": errors, "early": early,
             "iu": float(np.mean(data["i(viu)"]))}
+
+
+def run_charges(run):
+    """Charge into vctl over each reference cycle of a tied run, the last closing a period after
+    its last edge: one value for each edge."""
+    edges = np.append(run["ref"], run["ref"][-1] + PERIOD)
+    return cycle_charges(run["data"]["time"], run["data"]["i(vam)"], edges)
 
 
 def arbiter_run(env, lock, folder, corner, nodeset):
@@ -851,12 +865,15 @@ def arbiter_run(env, lock, folder, corner, nodeset):
     start, cpu = time.time(), cpu_used()
     centre = FLIP_GUESS[corner]
     control = arbiter_script(centre, ARB_SPAN, ARB_DECISIONS, vdd / 2)
-    deck = tied_deck(env, lock, CODES[0], centre - PATH_GUESS[corner], ARB_DECISIONS + 1, control, open_loop=True,
+    count = ARB_DECISIONS + 1
+
+    # End half a nanosecond after the last decision, which the script reads 1 ns before ref falls.
+    tstop = T_REF + (count - 1) * PERIOD + PERIOD / 2 - 0.5e-9
+    deck = tied_deck(env, lock, CODES[0], centre - PATH_GUESS[corner], count, tstop, control, open_loop=True,
                      nodeset=nodeset, skewed=True)
     log = ngrun.run(deck, folder, "pump_arbiter")
     check_op(log, "pump_arbiter")
     run = read_tied(folder, vdd)
-    count = ARB_DECISIONS + 1
     if len(run["errors"]) < count:
         raise measure.MeasureError(f"arbiter run: {len(run['errors'])} cycles of {count}")
     errors, early = run["errors"][:count], run["early"][:count]
@@ -876,26 +893,29 @@ def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, bound
     over the window."""
     vdd = float(env["SIGNOFF_VDD"])
     start, cpu = time.time(), cpu_used()
-    deck = tied_deck(env, lock, trim, phase0 - path, MAX_CYCLES, settle_script(cycles, MAX_CYCLES, bound),
-                     nodeset=nodeset)
+    deck = tied_deck(env, lock, trim, phase0 - path, MAX_CYCLES, run_end(MAX_CYCLES),
+                     settle_script(cycles, MAX_CYCLES, bound), nodeset=nodeset)
     log = ngrun.run(deck, folder, name)
     check_op(log, name)
     steps = ngrun.measures(log, ["steps"])["steps"]
     run = read_tied(folder, vdd)
+    charges = run_charges(run)
     gain = -N_DIV * run["iu"] * kpd
-    window = settled_phase(run["errors"][:-1], run["charges"], gain)
-    edges = run["ref"][-SETTLED - 1:-1]
+    window = settled_phase(run["errors"], charges, gain)
+    edges = run["ref"][-SETTLED:]
     ripple = fundamental_peak(run["data"]["time"], run["data"]["v(vctl)"], edges[0] - PERIOD / 2, PERIOD, SETTLED)
-    early = run["early"][-SETTLED - 1:-1]
-    starts = edges + np.minimum(run["errors"][-SETTLED - 1:-1], 0.0) - 0.5e-9
+    early = run["early"][-SETTLED:]
+    starts = edges + np.minimum(run["errors"][-SETTLED:], 0.0) - 0.5e-9
     up = blocks.pulse_widths(run["data"]["time"], run["data"]["v(up)"], vdd / 2, starts, 1.5e-9)
     dn = blocks.pulse_widths(run["data"]["time"], run["data"]["v(dn)"], vdd / 2, starts, 1.5e-9)
     with open(Path(folder) / f"{name}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "t_ref_ns", "phase_error_ps", "charge_fc", "early"])
-        for k, (edge, error, charge, vote) in enumerate(zip(run["ref"], run["errors"], run["charges"], run["early"])):
+        for k, (edge, error, charge, vote) in enumerate(zip(run["ref"], run["errors"], charges, run["early"])):
             writer.writerow([k, f"{edge * 1e9:.3f}", f"{error * 1e12:.2f}", f"{charge * 1e15:.4f}", int(vote)])
-    length = len(run["ref"])
+
+    # Count the edge that the run ends short of, as the settle script does.
+    length = len(run["ref"]) + 1
     print(f"run {name}: trim {trim}, aimed at {phase0 * 1e12:+.1f} ps, first cycle {run['errors'][0] * 1e12:+.1f} ps, "
           f"{length} cycles, {steps:.0f} time points, {time.time() - start:.0f} s, {cpu_used() - cpu:.0f} s of CPU; "
           f"last {SETTLED} cycles: "
@@ -905,6 +925,18 @@ def tied_run(env, lock, folder, name, trim, phase0, cycles, path, nodeset, bound
                   path=float(run["errors"][0]) - phase0 + path, settled=settled(window, bound),
                   up_less_dn=float(np.mean(up - dn)), lagging=float(np.mean(np.minimum(up, dn))))
     return window
+
+
+def reused_run(code, runs, bound):
+    """The name of the run among runs ({code: (name, window)}) that measured the chosen code with
+    its charge residual within 0.9 of bound, the test that ends a run; None if there is none."""
+    if code not in runs:
+        return None
+    name, window = runs[code]
+    residual = window["residual"]
+    if not math.isfinite(residual):
+        raise measure.MeasureError(f"run {name}: charge residual {residual!r} is not a number")
+    return name if abs(residual) < 0.9 * bound else None
 
 
 def settled(window, bound):
@@ -1057,12 +1089,22 @@ def ci_main(argv=None):
 
     # spur and static phase error at the chosen code
     code = found["code"]
-    chosen = tied_run(env, lock, folder, "pump_chosen", code, phase_at(code), CYCLES["chosen"], path, nodeset,
-                      RESIDUAL_CHOSEN)
+    # Take a tied run at the chosen code in place of run pump_chosen once it has settled as closely.
+    runs = {low: ("pump_low", first), high: ("pump_high", second)}
+    chosen_from = reused_run(code, runs, RESIDUAL_CHOSEN)
+    if chosen_from:
+        chosen = dict(runs[code][1], settled=True)
+        print(f"run pump_chosen: trim {code} is the code of run {chosen_from}, whose window has settled within "
+              f"{0.9 * RESIDUAL_CHOSEN * 1e12:.1f} ps (charge residual {chosen['residual'] * 1e12:+.2f} ps): "
+              f"its figures stand for this run's", flush=True)
+    else:
+        chosen = tied_run(env, lock, folder, "pump_chosen", code, phase_at(code), CYCLES["chosen"], path, nodeset,
+                          RESIDUAL_CHOSEN)
     spur = spur_dbc(kvco, chosen["ripple"], FREF)
 
     # figures, each with its run
     loop_phase = lock["loop_phase"]
+    chosen_title = f"run pump_chosen (trim {code}" + (f", the window of run {chosen_from})" if chosen_from else ")")
     groups = [
         ("run pump_arbiter (open loop, the sample's own arbiter)",
          [("fb_path_ps", path * 1e12), ("arb_flip_ps", arbiter["flip"] * 1e12), ("arb_gap_ps", arbiter["gap"] * 1e12)]),
@@ -1084,14 +1126,13 @@ def ci_main(argv=None):
                                      ("trim_fail", -1 if found["fail"] is None else found["fail"]),
                                      ("trim_cycles", -1 if found["cycles"] is None else found["cycles"]),
                                      ("trim_stop_margin", stop_margin(code))]),
-        (f"run pump_chosen (trim {code})", [("phase_error_signed_ps", chosen["mean"] * 1e12),
-                                           ("phase_zero_charge_ps", chosen["zero_charge"] * 1e12),
-                                           ("phase_error_ps",
-                                            worst_phase(chosen["mean"], chosen["zero_charge"]) * 1e12),
-                                           ("phase_residual_ps", chosen["residual"] * 1e12),
-                                           ("phase_settled", int(chosen["settled"])), ("cycles_chosen", chosen["cycles"]),
-                                           ("arb_early_votes", chosen["early"]),
-                                           ("ripple_uv", chosen["ripple"] * 1e6), ("spur_dbc", spur)])]
+        (chosen_title, [("phase_error_signed_ps", chosen["mean"] * 1e12),
+                        ("phase_zero_charge_ps", chosen["zero_charge"] * 1e12),
+                        ("phase_error_ps", worst_phase(chosen["mean"], chosen["zero_charge"]) * 1e12),
+                        ("phase_residual_ps", chosen["residual"] * 1e12),
+                        ("phase_settled", int(chosen["settled"])), ("cycles_chosen", chosen["cycles"]),
+                        ("arb_early_votes", chosen["early"]),
+                        ("ripple_uv", chosen["ripple"] * 1e6), ("spur_dbc", spur)])]
     for title, figures in groups:
         print(f"-- {title}")
         for name, value in figures:

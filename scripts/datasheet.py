@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import icpscale  # noqa: E402
 import results_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,22 +128,11 @@ def name(key, names):
 
 
 def read_measured(path):
-    """{(process, res, cap): (band sum, code)} of benches/icpscale.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriverError(f"{path} is missing")
-    table = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
-        if len(fields) != 5 or not fields[3].isdigit() or not fields[4].isdigit():
-            raise DriverError(f"{path}:{number}: not 'process res cap band_sum code': {line!r}")
-        table[tuple(fields[:3])] = (int(fields[3]), int(fields[4]))
-    if not table:
-        raise DriverError(f"{path} lists no process")
-    return table
+    """{(process, res, cap): (band sum, code)} of benches/icpscale.txt, codes as written."""
+    try:
+        return icpscale.read_table(path, design_codes=False)
+    except icpscale.ScaleError as error:
+        raise DriverError(str(error)) from None
 
 
 def read_sheet_icpscale(text):

@@ -90,22 +90,23 @@ def test_osc_clamp_onset_refuses_bad_sweeps(tmp_path):
 # --- div: plan of the cases, register clock, stand-in, changes, clock pin
 
 def test_div_plan_every_case_runs_every_n():
-    f = 1.0e9
+    f, t_fb = 1.0e9, 10.8e-9
     cases = [("fast", 1.1), ("fast125", 1.25)]
-    loads, spans = div.plan(div.SEQUENCE, cases, f, 10e-9)
+    loads, spans = div.plan(div.SEQUENCE, cases, f, 10e-9, t_fb)
     assert [n for _, n in loads] == div.SEQUENCE * 2
     assert [s[0] for s in spans] == ["fast", "fast125"]
     assert spans[0][2] == 0.0 and spans[0][3] == pytest.approx(10e-9)        # the first case starts from a reset
     assert loads[0][0] < spans[0][3]                                         # its first N is loaded during the reset
     assert spans[1][2] == spans[1][3] == spans[0][4]                         # the next starts on a clock step
     assert spans[1][2] == loads[len(div.SEQUENCE)][0]
-    # A new N holds the larger N's period under way, then JUDGE_MIN + SPARE of its own periods.
+    # A new N holds the rest of the period under way, then JUDGE_MIN + SPARE of its own periods and
+    # LOAD_PHASE of the next.
     k = 2                                                                    # 10 -> 16 at 1.1 GHz
     gap = loads[k + 1][0] - loads[k][0]
-    assert gap == pytest.approx((16 + (div.JUDGE_MIN + div.SPARE) * 16) / 1.1e9)
+    assert gap == pytest.approx((0.5 * 10 + (div.JUDGE_MIN + div.SPARE + 0.5) * 16) / 1.1e9)
     k = len(div.SEQUENCE)                                                    # 14 -> 13 at 1.25 GHz
     gap = loads[k + 1][0] - loads[k][0]
-    assert gap == pytest.approx((14 + (div.JUDGE_MIN + div.SPARE) * 13) / 1.25e9)
+    assert gap == pytest.approx((0.5 * 14 + (div.JUDGE_MIN + div.SPARE + 0.5) * 13) / 1.25e9)
     for (t0, _), (t1, _) in zip(loads[:-1], loads[1:]):
         assert t1 - t0 > div.REF_HIGH + 1e-9
 

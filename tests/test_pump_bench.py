@@ -401,11 +401,14 @@ def test_settle_script_checks_the_window_the_bench_reads():
     assert "if abs(residual) lt 1.35e-11" in script
     assert "let k = 12" in script and "while k lt 30" in script
     assert script.index("option reltol=1e-4") < script.index("while")
+    # the first check stops as the run's twelfth edge starts, 5 ns + 11 periods
+    assert pump.run_end(12) == pytest.approx(pump.T_REF + 11 * PERIOD)
+    assert "let tnext = 2.25e-07" in script
 
 
 def settle_deck(charge, cycles, max_cycles):
     """A pump stand-in: a 1 ns pulse of `charge` into vctl each cycle, 1.5 uA of Iu."""
-    tstop = pump.T_REF + max_cycles * PERIOD
+    tstop = pump.run_end(max_cycles)
     width = 1e-9
     return f"""* settle test
 Vam a 0 0
@@ -434,7 +437,46 @@ def test_a_run_stops_once_settled_and_otherwise_goes_on_to_its_bound(tmp_path, r
     print(done.stdout[-2000:])
     found = [float(x) for x in __import__("re").findall(r"tend = (\S+)", done.stdout)]
     assert found, "the settle deck printed no end time"
-    assert found[-1] == pytest.approx(pump.T_REF + end_cycles * PERIOD, abs=0.6e-9)
+    assert found[-1] == pytest.approx(pump.run_end(end_cycles), abs=0.6e-9)
+
+
+def tied_case(tmp_path, until=None):
+    """The tied-run case in tmp_path as pump.txt, cut after time `until`: four reference edges at
+    5.05 ns + k periods, each with fb 20 ps behind, 20 uA for 99 ps (1.98 fC) 0.5 ns after it and
+    the arbiter early, late, early, late; the run ends as the fifth edge starts."""
+    lines = (CASES / "pump_tied_run.txt").read_text().splitlines()
+    rows = [lines[0]] + [line for line in lines[1:] if until is None or float(line.split()[0]) <= until]
+    (tmp_path / "pump.txt").write_text("\n".join(rows) + "\n")
+    return pump.read_tied(tmp_path, 1.8)
+
+
+def test_tied_run_reads_each_edge_whose_decision_lies_within_the_run(tmp_path):
+    run = tied_case(tmp_path)
+    assert run["ref"] == pytest.approx(5.05e-9 + PERIOD * np.arange(4), abs=1e-15)
+    assert run["errors"] == pytest.approx([20e-12] * 4, abs=1e-15)
+    assert list(run["early"]) == [1, 0, 1, 0]
+    assert pump.run_charges(run) == pytest.approx([1.98e-15] * 4, abs=2e-18)
+
+    # the fourth edge's decision, 9 ns after it at 74.05 ns, lies past a run cut at 74 ns
+    assert len(tied_case(tmp_path, 74e-9)["ref"]) == 3
+
+
+def test_tied_run_charges_refuse_a_run_that_ends_before_its_last_cycle_closes(tmp_path):
+    # the fourth edge's cycle closes 5 ns before the fifth edge, at 80.05 ns
+    run = tied_case(tmp_path, 78e-9)
+    assert len(run["ref"]) == 4
+    with pytest.raises(MeasureError):
+        pump.run_charges(run)
+
+
+def test_a_tied_run_stands_for_the_chosen_one_only_at_its_code_and_within_the_bound():
+    runs = {8: ("pump_low", {"residual": -4.4e-12}), 24: ("pump_high", {"residual": 4.6e-12})}
+    assert pump.reused_run(8, runs, 5e-12) == "pump_low"
+    assert pump.reused_run(24, runs, 5e-12) is None
+    assert pump.reused_run(18, runs, 5e-12) is None
+    assert pump.reused_run(24, runs, 15e-12) == "pump_high"
+    with pytest.raises(MeasureError):
+        pump.reused_run(8, {8: ("pump_low", {"residual": math.nan})}, 5e-12)
 
 
 def window(residual, cycles=14):

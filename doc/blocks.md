@@ -68,9 +68,10 @@ Phase error in every bench is t(fb edge) - t(ref edge): positive when fb lags.
 
 ## Interface conditions
 
-- **div.n[4:0]**: may change at any phase. A period within 1 ns of the change counts the old or
-  the new N, and every other period counts exactly its N (divider bench at tt, ss and ff, with
-  the listed miss D-9 at one crossing). `rstb` is synchronous and must stay low for at least 10 ns.
+- **div.n[4:0]**: change on ref's falling edge, half a period from fb's rise in lock. A period
+  within 1 ns of the change counts the old or the new N, and every other period counts exactly
+  its N (divider bench at tt, ss and ff, which loads N at that phase). A change within 1 ns of
+  fb's rise is not covered (failure notes D-9, D-12 and D-13). `rstb` is synchronous and must stay low for at least 10 ns.
 - **cp.n[4:0]**: change N only with pre high. Each new N connects sink-group gates (about
   3.4 pF at N = 13) to the iu line, which then needs over 1 us to recharge.
 - **cp.iu**: the pump's diode holds iu near 0.72 V (tt). The bias block's output keeps its
@@ -446,7 +447,7 @@ platform (li1 0.15 fF/um).
 | port | direction | function |
 |---|---|---|
 | clk | in | ring clock from the buffer's outd |
-| n0..n4 | in | N = 10 to 16, any phase (see the interface conditions) |
+| n0..n4 | in | N = 10 to 16, changed half of fb's period after its rise (see the interface conditions) |
 | rstb | in | synchronous reset, low for at least 10 ns |
 | out | out | fb, one rising edge every N clk periods |
 
@@ -1173,9 +1174,11 @@ ibuf, whose level in the probe the bench prints (ibuf_v). The run starts with rs
 In each case N steps through 13, 10, 16, 11, 15, 12, 14. The code comes from a register of five
 kit dfxtp_1 flops, each bit through a kit buf_2, as the logic drives the top. The register runs
 on its own in a short run of its own (gear, because the trapezoidal rule rang on the pins' edges),
-and its n pins are replayed into the divider's transient. The register's clock falls once for each new N, as the reference does in the loop, at times planned from the
-recorded clock and not locked to fb, so the n pins change at any phase of the output. A new N
-holds for the rest of the output period under way and then 2.5 of its own periods. An output
+and its n pins are replayed into the divider's transient. The register's clock falls once for each new N, half of fb's period after an fb rise, as the
+reference falls in the loop once it is locked. A short start run of the first case finds fb's
+first rise after the reset, and the replayed clock and the sequence of N place every later one. A
+new N holds for the rest of the output period under way, then two of its own periods, and the
+next load falls half a period into the one after them. An output
 period that overlaps a change, widened by 1 ns on each side, may count the old or the new N,
 and every other period must count exactly its N, with at least one such period for each N in
 each case. The first two periods after the reset are not judged. The run also writes the
@@ -1189,8 +1192,9 @@ change.
 | count_CASE_nN, judged_CASE_nN | the count furthest from N, and the number of judged periods |
 | div_ok_125 | 1 when the case 1.25 times faster has no error (row divider_speed_125) |
 | f_ring_mhz, vctl_v, ring_swing_v, ring_common_v | the probe: ring clock, vctl, differential swing and common mode |
-| f_in_mhz, f_fast_mhz, f_125_mhz | each case's clock at the divider |
-| div_power_mw | divider supply power over the first N of the clamp case |
+| change_margin_ns | least time from a change of the n pins to an fb rise; the bench fails below 1 ns |
+| f_in_mhz, f_fast_mhz, f_125_mhz | each case's clock at the divider, a least-squares fit over its edges |
+| div_power_mw | divider supply power over two whole periods of the first N of the clamp case |
 | clk_cap_ff | charge into the clk pin from the middle of each low phase to the middle of the next high phase, over vdd |
 | steps_per_cycle, runtime_s | least time steps a clock cycle, and the bench's wall time |
 
@@ -1357,12 +1361,19 @@ prints an `Error:` line, which voids the run.
 
 The model bench measures every block on transistors at one corner, writes the loop model's
 parameter and band files from those measurements, and then runs the loop budget, the loop model
-and the phase-noise budget. No result of another bench is read. You run it with `signoff sim
-signoff/pll.toml model --corner tt`, and it takes about 7 minutes of one core on a loaded machine.
+and the phase-noise budget. The ring's band table is the one result it takes from elsewhere: the
+committed table benches/band_table.txt, which scripts/band_table.py writes from the model benches'
+runs with every band ramped (`make bands`). Each run ramps bands 0 and 15 against it and prints
+band_table_dev_pct, which must stay within 0.5 % (rows band_table_model, band_table_model_temp and
+band_table_loop). A point whose process, supply, temperature, passive corners, ICPSCALE code,
+models or ring, bias and buffer cells are not in the table ramps all sixteen bands, and its row
+then has no value and fails until you run `make bands`. You run the bench with `signoff sim
+signoff/pll.toml model --corner tt`.
 
 | block | figure | how it is measured |
 |---|---|---|
 | ring | band table f(band, vctl), 16 bands, 25 mV grid | one transient a band, the ring with its loop loads, vctl ramped from vdd to 0 and back over 36 periods of the band's planned top each way (the first band planned from a 6 ns run at vctl = 0, each next one from the band before); the down and up sweeps are averaged; a point where either sweep does not run is 0 |
+| ring (table) | band_table_dev_pct | bands 0 and 15 ramped as above, against the committed table over the grid points where both run |
 | ring (check) | ramp_check_pct | the ring held at the lock points of N = 10, 13 and 16 with the real divider must agree with the table within 0.5 % |
 | band choice | band_nN, vctl_nN_v, kvco_nN_mhz_per_v | a mirror in Python of the logic's band search on the table at vmid; Kvco is the table's slope over ±50 mV at the lock point |
 | band choice (others) | vctl_nN_bB_v, kvco_nN_bB_mhz_per_v | every band the search can end on under either count of a window, each with its own lock point |
@@ -1976,7 +1987,7 @@ nominal device values.
 | pump | trim | met, spe_t16 -2.8 ps | met, +6.0 ps | met, +2.8 ps | met, +11.8 ps |
 | pfd, arb | pfdarb | met; offset 12.45 ps, pherr +1140/-1159 ps | met; offset 27.13 ps | met; offset 19.46 ps | met; min pulse 164.1 ps |
 | buf | buffer (nominal) | 49.13 % | 49.74 % | 50.29 % | 49.58 % |
-| div | div | errors 0 (clamp case only, earlier bench) | errors 0 (both cases) | errors 1 in the fast case (D-9) | errors 0 (both cases) |
+| div | div | errors 0 (clamp case only, earlier bench) | errors 0 (both cases) | errors 0 in every case with the loads locked to fb (D-13; the unlocked bench gave errors 1 in the fast case, D-9) | errors 0 (both cases) |
 
 All figures are schematic. The model bench's crossings (bandwidth over temperature, R3-2) are
 in the design review table.

@@ -275,7 +275,7 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   and pump deck (600 ns, vctl 0.304 V throughout) and a 200 ns slice of the clamp deck at tt;
   after the fix `signoff sim signoff/pll.toml div --corner tt|ss|ff` holds vctl at 0.304 /
   0.275 / 0.335 V.
-- **D-9** (open, crossing) Symptom: at the crossing ss_rc_low (ss devices, low res and cap,
+- **D-9** (crossing) Symptom: at the crossing ss_rc_low (ss devices, low res and cap,
   1.71 V, 125 C), in the case 10 % above the clamp (1252.5 MHz), the change 13 -> 10 reached the
   n pins 0.20 ns before fb rose; the period holding it counted 13 (allowed) and the next one
   counted 12, neither N. mode_errors_fast was 0, so the shadow bits held the right code one
@@ -284,9 +284,10 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   (vctl 0.117 V at the clamp). Cause: not settled. The change landed inside the divider's
   interface window (n stable from 1 ns before to 1 ns after out rises), which the bench's free
   reference allows and the judge reads as a miscount. Either the divider must load N whole
-  even inside its window, or the logic must keep N changes out of it. Fix: none yet; listed.
-  Run: `signoff sim -j 1 crossings/pll.toml div --corner ss_rc_low --out
-  build/crossings/div_ss_rc_low`.
+  even inside its window, or the logic must keep N changes out of it. Fix: the logic keeps them
+  out, because it changes N half a reference period from fb in lock, and the bench now loads N at
+  that phase (D-13), where this crossing counts right. Run: `signoff sim -j 1 crossings/pll.toml
+  div --corner ss_rc_low --out build/crossings/div_ss_rc_low`.
 
 ## Benches in the first whole sign-off runs
 
@@ -414,6 +415,30 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   ff (signoff sim -j 1, the three at once), errors 0, div_ok_125 1 / 1 / 0 at the same clocks,
   div_power_mw 0.2351 to 0.2334 at tt. The code register's replayed pins still have no source
   impedance of their own; its kit buffers drove a 2 fF estimate of each pin in their own run.
+- **D-13** (bench, R4-12 and R5-7) Symptom: at ff the 1.25x case counted 12 under N = 16 -> 11
+  (D-12), and in the clean-clone CI of commit 69decee the code changes came within 0.106 / 0.071 /
+  0.100 ns of an fb rise at tt / ss / ff, inside the divider's 1 ns window at every corner. Cause:
+  the register's clock was planned from the replayed clock, not from fb, so a load fell at any phase
+  of the output, where the loop changes N half a reference period from fb's rise. Fix: a start run
+  of the first case stops at fb's first rise after the reset, and every load falls half of fb's
+  period after an fb rise, planned from the replayed clock and the sequence of N; the bench prints
+  change_margin_ns and fails when a change comes within 1 ns of a rise while every period counts
+  right. A new N now holds the rest of the period under way and two of its own, not up to the
+  larger N and 2.5, and the register's own run takes a 1 ns largest step (its pins' crossings moved
+  by at most 3 ps). div_ok_125 reads 1 / 1 / 1 and change_margin_ns 3.190 / 4.212 / 2.434; the
+  steps went from 75318 / 77308 / 74127 to 56025 / 55451 / 56818. Each N of each case is now judged
+  in exactly two periods, where the unlocked loads gave two or three. div_power_mw is the mean over
+  two whole periods of the first N (tt 0.2334 to 0.2341, ff 0.3294 to 0.3293), because the old
+  window from the release to the first change held a part period; each case's clock is a
+  least-squares fit over its edges, because the first-to-last rate read an edge disturbed by the
+  case's step (f_125_mhz tt 1433.88 to 1434.02, f_fast_mhz ff 1641.70 to 1641.80, others by their
+  last digit); on the old runs' data both methods give the new values. A 2 kohm source on each
+  replayed n pin changed no count, and moved div_power_mw at ff by 0.00002 mW; it was not adopted.
+  Runs: `signoff sim signoff/pll.toml div --corner tt|ss|ff` against the CI's folders. The
+  crossing at ss with low res and cap, which had counted 12 at N 13 -> 10 with the unlocked loads,
+  then counted every N of every case right (change_margin_ns 4.252, divider_speed_125 met at
+  1077.66 MHz; `signoff sim crossings/pll.toml div --corner ss_rc_low`).
+
 ## Logic (RTL; Icarus 13, Verilator 5.046 lint, and the logic bench on the model)
 
 - **L-1** Symptom: in the logic bench case trim_minus10 (source -10 %, null at code 22.5) the
@@ -1039,6 +1064,23 @@ bench at a time, runs in a scratch folder outside the project).
   signoff/pll.toml pstep --corner tt -j 1` with both plans, and the model and model_temp runs of
   MB-16.
 
+- **MB-18** (bench time, R5-12) Symptom: in the clean-clone CI of commit 69decee the band table
+  took 131.8 s of the model bench's 309 s at tt (75321 of 120377 steps), and it was measured again
+  in every run that calls the block measurements: the model bench at three corners, model_temp at
+  six points, the loop bench at three corners and the filter fault's model bench at three, 15 times
+  the same ring's tuning. Cause: no run kept the table. Fix: the table is benches/band_table.txt,
+  generated by scripts/band_table.py from the model benches' folders of that run (`make bands`
+  measures it again), keyed by each point's process, supply, temperature, resistor and capacitor
+  corners, ICPSCALE code and a digest of the models and of the ring, bias and buffer cells. Each run
+  ramps bands 0 and 15 and prints band_table_dev_pct against the table (rows band_table_model,
+  band_table_model_temp and band_table_loop, 0.5 %, as the held points' ramp_check_pct); a point
+  that is not in the table, or a guard ramp more than 0.5 % off, ramps all sixteen bands. The model
+  bench at tt went from 120377 to 55343 steps, model_temp at ss, -40 C from 83534 to 18144. Every
+  figure kept its last digit but two: ramp_lag_pct at tt read 1.3144 and now 1.2185, the larger lag
+  of the two guard ramps (band 1 gave 1.31 %), and pm_n12_b4_deg at ss, -40 C moved from 60.163 to
+  60.164, because the CI folders keep the rows to seven digits. Runs: `signoff sim signoff/pll.toml
+  model --corner tt` and `model_temp --corner ss --at temp=-40` against the CI's folders.
+
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
 - **BW-1** (attempt 1 of the row bandwidth-over-temperature; see BW-2) Symptom: with one Iu = Vr/Rb
@@ -1594,6 +1636,27 @@ bench at a time, runs in a scratch folder outside the project).
   chose code 15 and read -19.44 ps, residual +5.69 ps, against code 16, -1.17 ps and -0.22 ps.
   Fix: reltol 1e-4 kept. Run: the bench without that line, `signoff sim signoff/pll.toml pump
   --corner ss --samples 3 -j 3`.
+- **PB-23** (run time, R5-12) Symptom: about 300 steps a reference cycle, 28 % of them rejected.
+  Cause: counted over one cycle of pump_chosen at tt sample 1, the PFD's phase-error detector's
+  delay chain took 39 % of the Newton iterations and half the rejected steps, the PFD's pulse 31 %,
+  the falling edges of ref and fb 16 % and the quiet stretch at the 200 ps step 15 %. Each tied run
+  also simulated a last edge that no figure reads, and the arbiter ran 11 ns past its last
+  decision; breakpoints and source edges were not the cause (without Vbrk 4.6 % fewer steps and 8 %
+  more rejected). Fix: each tied run ends at the start of that edge and each settle check stops at
+  an edge, the arbiter 0.5 ns after its last decision, and a tied run at the chosen code stands in
+  for pump_chosen once it has settled within 4.5 ps (the log says reused_run; none of the 30
+  samples of CI chose code 8 or 24). Steps and Newton iterations fell by 7.6 to 7.9 % (tt sample 1:
+  12463 / 3454 / 63949 to 11474 / 3191 / 58952 steps, rejected, Newton), every figure of tt samples
+  1 and 2, ss sample 1 and ff sample 1 kept its last digit, and at ss sample 5 four intermediate
+  figures moved in their fifth digit (null_code_est 27.529 to 27.53), the rows' figures not. Not
+  adopted: holding the detector's flop in reset saved 30 % more steps, but the detector's load on
+  up and dn is part of the design, and phase_error_ps moved by up to 0.55 ps. Found and not
+  mended: ngspice starts vcp at its operating point, 3 to 300 uV from the vctl .ic across the 0 V
+  ammeter, so the first step kicks vctl by up to 30 uV; an .ic on vcp moves phase_error_ps by
+  +0.016 / -0.10 / -0.23 ps and spur_dbc by +1.5 / -0.9 / -2.1 dB (tt / ss / ff sample 1), the
+  spur as much as the run's own spread with the largest step (-95.2 to -98.9 dBc at 50 to 400 ps).
+  Runs: one sample at a time with sign-off's environment, against the CI's folders of commit
+  69decee, and `signoff sim signoff/pll.toml pump --corner tt --samples 2 -j 1`.
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
 - **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
