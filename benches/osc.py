@@ -18,13 +18,15 @@ DELTA = 0.05                        # +- step for s = d ln f / d vctl
 SWEEP_STEP = 0.1                    # vctl step of the 0 .. vdd sweeps
 PERIODS = 3                         # whole ring periods read at each level
 N_DIV = 10                          # divider ratio in run 3 (n = 01010), the bottom of the range: shortest check
-DIV_PERIODS = 3 * N_DIV + 4         # ring periods of run 3's first step: the divider's first output edge comes
-                                    # about N_DIV + 2 clocks after its reset, then two whole output periods
+DIV_PERIODS = 2 * N_DIV + 4         # ring periods of run 3's first step: the divider's first output edge (2 or 3
+                                    # clocks after its reset at every corner), then two whole output periods
+DIV_PERIODS_LONG = 3 * N_DIV + 4    # that step again if its first edge comes later (up to N_DIV + 2 clocks)
 DIV_PERIODS_LATER = 2 * N_DIV       # ring periods of each later step, the divider already counting: one whole output period
 HOLD_V = 0.040                      # range_high is read this far above the pump's low-clamp onset
 ONSET_A = 1e-6                      # the clamp's onset: the idle pump sources this into vctl
 CLAMP_SWEEP = (0.05, 0.30, 0.005)   # low-clamp sweep: from, to (shares of vdd), step (V)
-START = 40e-9                       # ring start before the first level read, see below
+START = 40e-9                       # ring start from the kick before the first level read, see below
+SNAPSHOT_START = 16e-9              # the same from the first run's recorded state
 C_DIV_CLK = "15f"                   # the divider's clock-pin load in runs 1 and 2 (estimate)
 DIV_LOAD_TOL = 1.0                  # % : runs 1 and 3 must agree within this at Vlo and Vhi
 FULL_SWING_V = 0.8                  # differential p-p of o1p - o1n: the buffer pair switches fully
@@ -36,11 +38,15 @@ SCHEMATIC_RATIO = 0.62              # the extracted core's least slow-down again
                                     # over the corners and temperature ends): plans the first schematic run
 
 # Ring start
-# After its start from the .ic the extracted core runs up to 0.05 % fast, and the ring's schematic up
-# to 0.13 %, settling over about 100 ns as the plates of the switched-off band capacitors follow the
-# outputs through their keepers (0.01 % left at 40 ns, ss, 125 C). Each run therefore holds its first
-# read level for START. A band bit switched off would start that settling again (0.75 %), so a run
-# only switches band bits on. A vctl step or a bit switched on settles to 1e-4 within READ_SETTLE.
+# After its start from the kick the extracted core runs up to 0.05 % fast, and the ring's schematic
+# up to 0.13 %, settling over about 100 ns as the plates of the switched-off band capacitors follow
+# the outputs through their keepers (7e-5 left at 40 ns in band 2, tt, -40 C and ss, 125 C). So the
+# first run of each netlist holds its first read level for START and records the ring's outputs and
+# plates. Each later run starts from that state, taken at a peak of o1p - o1n in band 0, and holds
+# SNAPSHOT_START (1e-5 left at 16 ns). A plate sits a nearly fixed offset above its output's mean
+# (0.02 to 0.13 V by its size), which hardly moves with band or vctl, so band 0's state fits every
+# band. A band bit switched off would start the settling again (0.75 %), so a run only switches
+# band bits on. A vctl step or a bit switched on settles to 1e-4 within READ_SETTLE.
 
 # Nominal tuning at tt, 27 C
 # A probe run scales it to the corner, and every run checks its own plan afterwards.
@@ -106,6 +112,10 @@ class Plan:
         return spans, windows
 
 
+OUTPUTS = ["o1p", "o1n", "o2p", "o2n"]
+PLATES = [f"{node}_{bit}" for node in OUTPUTS for bit in range(4)]   # band capacitor plates, bit by bit
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
@@ -127,7 +137,19 @@ def schematic_ring(folder, source=None):
     return path
 
 
-def deck(env, band, levels, spans, step, name, divider, ring_cell="ring", extra_include=None):
+def start_line(vdd, band, state=None):
+    """The .ic that starts the ring: the kick, or a recorded state with the plates of the band's
+    switched-off capacitors (a switched-on plate starts at vss from the operating point)."""
+    if state is None:
+        return f".ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}"
+    missing = [node for node in OUTPUTS + PLATES if node not in state]
+    if missing:
+        raise measure.MeasureError("the ring's start state lacks " + ", ".join(missing))
+    nodes = OUTPUTS + [plate for plate in PLATES if not bits(band, 4)[int(plate[-1])]]
+    return ".ic " + " ".join(f"v({node if node in OUTPUTS else 'xring.' + node})={state[node]:.4f}" for node in nodes)
+
+
+def deck(env, band, levels, spans, step, name, divider, ring_cell="ring", extra_include=None, state=None, record=False):
     vdd = float(env["SIGNOFF_VDD"])
     pwl, kick = [], []
     for k, (v, (t0, t1)) in enumerate(zip(levels, spans)):
@@ -175,18 +197,21 @@ def deck(env, band, levels, spans, step, name, divider, ring_cell="ring", extra_
         lines += [f"Vb{k} vb{k} 0 pwl({' '.join(pwl)}) $ band bit switched on within the run",
                   f"Rb{k} vb{k} b{k} 1k $ code bit from a source through a resistor"]
     lines += [tie(f"n{k}", v) for k, v in enumerate(bits(N_DIV, 5))]
+    vectors = f"v(o1p) v(o1n) v(outd) {'v(fb)' if divider else ''} i(vring)"
+    if record:
+        vectors += " v(o2p) v(o2n) " + " ".join(f"v(xring.{plate})" for plate in PLATES)
     return "\n".join(lines) + f"""
 {ngrun.divider_start(vdd) if divider else "* (no divider: no flops to start)"}
-.ic v(o1p)={vdd * 0.75:.3f} v(o1n)={vdd * 0.6:.3f}
-* the .ic above kicks the ring: a symmetric two-stage ring may never start in a noiseless run
+{start_line(vdd, bands[0], state)}
+* the .ic above starts the ring: a symmetric two-stage ring may never start in a noiseless run
 .tran {step:.4g} {spans[-1][1]:.9e} 0 {step:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
+save {vectors}
 run
 {ngrun.STATS}
-wrdata {name}.txt v(o1p) v(o1n) v(outd) {"v(fb)" if divider else ""} i(vring)
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
@@ -226,6 +251,20 @@ class Segments:
         fb = measure.crossings(t, self.d["v(fb)"][m], self.vdd / 2, "rise")
         return [int(np.sum((clk >= p) & (clk < q))) for p, q in zip(fb[:-1], fb[1:])]
 
+    def state(self, k):
+        """Outputs and band plates at the peak of o1p - o1n in the last whole period of step k."""
+        missing = [f"v({node})" for node in OUTPUTS + [f"xring.{plate}" for plate in PLATES] if f"v({node})" not in self.d]
+        if missing:
+            raise measure.MeasureError("the run recorded no " + ", ".join(missing))
+        _, _, edges = self.ring(k)
+        if len(edges) < 2:
+            raise measure.MeasureError("no whole period to take the ring's state from")
+        inside = np.nonzero((self.t >= edges[-2]) & (self.t <= edges[-1]))[0]
+        at = inside[np.argmax(self.d["v(o1p)"][inside] - self.d["v(o1n)"][inside])]
+        state = {node: float(self.d[f"v({node})"][at]) for node in OUTPUTS}
+        state.update({plate: float(self.d[f"v(xring.{plate})"][at]) for plate in PLATES})
+        return state
+
     def power(self, k):
         """Mean ring supply power over the whole periods of step k."""
         _, _, edges = self.ring(k)
@@ -260,6 +299,25 @@ def checked_run(env, folder, plan, band, levels, periods, name, divider, need=Tr
     return seen, rings
 
 
+def divider_periods(seen, count):
+    """Outd edges in each whole fb period of each of the first count steps, without the first
+    period after the divider's reset, which starts from its reset state and is no count of N."""
+    return [seen.divider_counts(k)[1 if k == 0 else 0:] for k in range(count)]
+
+
+def divider_run(env, folder, plan, band, levels, name, state):
+    """Run the real divider over the levels; run again with a longer first step if that step
+    holds no whole period after the one from reset. Returns the rings, the periods of each
+    level and the number of runs."""
+    for count, first in enumerate((DIV_PERIODS, DIV_PERIODS_LONG), start=1):
+        periods = [first] + [DIV_PERIODS_LATER] * (len(levels) - 1)
+        seen, rings = checked_run(env, folder, plan, band, levels, periods, name, True, False, state=state)
+        periods_seen = divider_periods(seen, len(levels))
+        if periods_seen[0]:
+            break
+    return rings, periods_seen, count
+
+
 def clamp_deck(env):
     """DC sweep of the idle pump's output over its low clamp (pre = 0, N = 16, trim 16)."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -271,6 +329,9 @@ def clamp_deck(env):
         f"* oscillator bench: the pump's low clamp, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        "* Go straight to gmin stepping: plain Newton fails at every point of this sweep, even from",
+        "* the last point's solution, and cost a third of its iterations.",
+        ".option noopiter",
         "vvss vss 0 0",
         f"Vsup vdd 0 {vdd}",
         *icpscale.bias(),
@@ -334,7 +395,7 @@ def main():
     levels = [round(k * SWEEP_STEP, 4) for k in range(int(round(vdd / SWEEP_STEP)) + 1)]
     if levels[-1] < vdd - 1e-6:
         levels.append(vdd)
-    sweep, f_range, measured = {}, None, {}
+    sweep, f_range, measured, state = {}, None, {}, None
     for low in range(0, 16, 2):
         name = f"band{low:02d}"
         plan_levels, plan_bands, kinds = [], [], []
@@ -355,8 +416,12 @@ def main():
         if low:
             v, fk = min(measured[low - 1])
             run_plan = Plan(fk / f_nominal(low - 1, v))
-        s, rings = checked_run(env, folder, run_plan, plan_bands, plan_levels, PERIODS, name, False, need, START, first_read)
+        hold = START if state is None else SNAPSHOT_START
+        s, rings = checked_run(env, folder, run_plan, plan_bands, plan_levels, PERIODS, name, False, need, hold, first_read,
+                               state=state, record=state is None)
         runs += 1
+        if state is None:
+            state = s.state(first_read)
         f = {band: [] for band in (low, low + 1)}
         for k, (band, v, kind) in enumerate(zip(plan_bands, plan_levels, kinds)):
             fk, swing, _ = rings[k]
@@ -387,21 +452,17 @@ def main():
             power_at[band] = 0.5 * (s.power(mid[0]) + s.power(mid[1]))
 
     # Check the real divider's counts and its load on the ring
-    # These runs have no start: their frequencies only bound the divider's load (1 %).
-    # Plan them on the band table, so that none runs again with wider margins.
+    # These runs start from the band runs' state and have no hold: their frequencies only bound
+    # the divider's load (1 %). Plan them on the band table, so that none runs again with wider margins.
     div_ok, df_worst = {}, 0.0
     plan = Plan(plan.scale, measured)
     for band, div_levels in ((0, [0.0, VLO, VHI]), (15, [VHI])):
         name = f"div{band:02d}"
-        periods = [DIV_PERIODS] + [DIV_PERIODS_LATER] * (len(div_levels) - 1)
-        s, rings = checked_run(env, folder, plan, band, div_levels, periods, name, True, False)
-        runs += 1
+        rings, periods_seen, count = divider_run(env, folder, plan, band, div_levels, name, state)
+        runs += count
         for k, v in enumerate(div_levels):
             fk, swing, _ = rings[k]
-            counts = s.divider_counts(k)
-            if k == 0:
-                # Drop the first period, which starts from the divider's reset state and is no count of N.
-                counts = counts[1:]
+            counts = periods_seen[k]
             if not counts:
                 raise measure.MeasureError(f"{name}: no complete divider period at vctl = {v:.2f} V")
             div_ok[(band, v)] = (fk is not None and swing >= FULL_SWING_V and all(c == N_DIV for c in counts), counts)
@@ -419,15 +480,19 @@ def main():
     # the extraction's slow-down; with the schematic in both runs it is 1.
     # Plan each pair on the band table over the last pair's ratio, because the schematic runs
     # up to 1.6x faster than the extracted core and a plan on the table alone runs twice.
+    # The schematic's plates settle to other offsets than the drawn core's, so its first run gives its own start.
     schematic = schematic_ring(folder)
-    ratio, last = {}, SCHEMATIC_RATIO
+    ratio, last, state = {}, SCHEMATIC_RATIO, None
     for low in range(0, 16, 2):
         name = f"schematic{low:02d}"
         pair = [low] * 2 + [low + 1] * 2
         fast_plan = Plan(plan.scale, measured, 1 / last)
-        _, rings = checked_run(env, folder, fast_plan, pair, points[2:4] * 2, PERIODS, name, False, True, START,
-                               ring_cell="ring_schematic", extra_include=schematic)
+        hold = START if state is None else SNAPSHOT_START
+        s, rings = checked_run(env, folder, fast_plan, pair, points[2:4] * 2, PERIODS, name, False, True, hold,
+                               ring_cell="ring_schematic", extra_include=schematic, state=state, record=state is None)
         runs += 1
+        if state is None:
+            state = s.state(0)
         for j, band in enumerate((low, low + 1)):
             if rings[2 * j][0] is None or rings[2 * j + 1][0] is None:
                 raise measure.MeasureError(f"band {band}: the schematic ring does not oscillate near vctl = {VMID:.2f} V")

@@ -1069,8 +1069,11 @@ its frequency is read over three whole periods.
 
 After its start the extracted core runs up to 0.05 % fast and the ring's schematic up to 0.13 %,
 for about 100 ns, while the plates of the switched-off band capacitors follow the outputs
-through their keepers. Each run therefore holds its first read level for 40 ns, which leaves
-about 0.01 %. A band bit switched off within a run starts that settling again (0.75 % at
+through their keepers. The first band run and the first schematic run therefore hold their
+first read level for 40 ns, which leaves about 0.01 %, and record the ring's outputs and band
+capacitor plates at a peak of the output. Every later run starts from that state, because each
+plate sits an almost fixed 0.02 to 0.13 V above its output's mean in every band, and holds its
+first level for 16 ns, which leaves about 1e-5. A band bit switched off within a run starts that settling again (0.75 % at
 first), so a run holds two bands, an even one and the next, and only switches bit 0 on. After
 a vctl step of 0.1 V the ring's second period is still 5e-4 off, and after bit 0 switches on
 1.4e-3, while from 4 ns on both are within 1e-4.
@@ -1086,7 +1089,7 @@ with at least 50 steps a ring cycle.
 | probe | band 0 at Vlo with wide bounds; scales the nominal tuning to the corner |
 | 1, band table | two bands a run; vctl steps over Vlo, vmid and Vhi, each 0.05 V below and above; band 0 also at vlo_onset_v + 40 mV |
 | 2, sweeps | bands 0 and 15, vctl from 0 to vdd in 0.1 V steps, inside run 1 (band 0's sweep leads its run as the ring's start); a step oscillates when o1p - o1n swings at least 0.8 V peak-to-peak over three whole periods |
-| 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted; no start, so these frequencies read up to 0.05 % high |
+| 3, divider | real divider at N = 10; band 0 at vctl = 0, Vlo and Vhi, band 15 at Vhi; the first period after reset is not counted; starts from the band runs' recorded state, with no hold |
 | 4, schematic | two bands a run with the ring's own schematic (cells/ring.spice, renamed ring_schematic) in place of the signed-off ring, vctl 0.05 V below and above vmid |
 
 range_high is read at a control voltage that the pump can hold: 40 mV above the onset of its
@@ -1902,32 +1905,22 @@ CORNER=tt`, two samples), with the loop bench's lock points as its oscillator's 
 the logic's cal done or trim fail as the end of its search, and reltol 1e-4 from its first stop.
 Its decks hold other instances (the logic's kit buffers), so its sample k draws another mismatch
 than this bench's sample k, and the two forms can be compared only by the spread of their codes.
-At tt sample 1 of its draw the logic tried 16, 8, 12, 14 and 15 and ended at 15 with cal done,
-+5.13 ps and -91.03 dBc, in 1591 s (`signoff sim sweeps/pll.toml pump_search --corner tt
---samples 2`); its phase errors at the tried codes (+17.3, -76.1, -20.3, -2.1 and +5.1 ps) place
-its null near 14.7, inside the CI form's spread of 10.5 to 18.5. At ss and ff, two samples each
-(`signoff sim sweeps/pll.toml pump_search --corner ss,ff --samples 2 -j 4`, 1235 to 1354 s a
-sample with eight runs on the machine), and again at tt (`make pump`, `--corner tt --samples 2
--j 2`, 1143 and 1212 s with three runs on the machine), every search ended with cal done:
+On the present ring and bias (`signoff sim sweeps/pll.toml pump_search --corner tt|ss|ff
+--samples 2 -j 2`, 850 to 1015 s of CPU a sample, failure note PB-24) every search ended with cal
+done:
 
-| corner, sample | codes tried, with the mean phase error at each (ps) | final code | phase_error_ps | spur_dbc |
-|---|---|---|---|---|
-| tt, 1 | 16 +17.3, 8 -76.1, 12 -20.3, 14 -2.1, 15 +5.1 | 15 | 5.13 | -91.03 |
-| tt, 2 | 16 +11.7, 24 +76.4, 20 +40.6, 18 +25.1, 17 +17.7 | 16 | 10.05 | -92.02 |
-| ss, 1 | 16 +32.5, 8 -77.6, 12 -15.1, 14 +8.2, 15 +18.8 | 14 | 5.67 | -89.64 |
-| ss, 2 | 16 +21.6, 24 +101.5, 20 +58.4, 18 +38.4, 17 +29.0 | 16 | 19.30 | -91.86 |
-| ff, 1 | 16 +13.5, 8 -53.0, 12 -13.8, 14 -1.1, 15 +4.0 | 15 | 3.98 | -93.28 |
-| ff, 2 | 16 +8.7, 24 +53.4, 20 +29.1, 18 +18.4, 17 +13.1 | 16 | 7.63 | -93.40 |
+| corner, sample | codes tried | final code | phase_error_ps | spur_dbc | this bench's codes, ten samples |
+|---|---|---|---|---|---|
+| tt, 1 | 16, 24, 20, 18, 19 | 19 | 0.24 | -106.16 | 15 to 22 |
+| tt, 2 | 16, 24, 20, 18, 19 | 19 | 4.42 | -92.02 | 15 to 22 |
+| ss, 1 | 16, 24, 20, 22, 21, 20 | 20 | 9.61 | -98.32 | 16 to 27 |
+| ss, 2 | 16, 24, 20, 18, 19 | 19 | 3.17 | -91.30 | 16 to 27 |
+| ff, 1 | 16, 24, 20, 18, 17 | 17 | 4.31 | -100.65 | 14 to 20 |
+| ff, 2 | 16, 24, 20, 18, 19 | 19 | 2.57 | -93.46 | 14 to 20 |
 
-In tt sample 2, ss sample 2 and ff sample 2 the arbiter voted "fb early" at code 16 with fb
-lagging by 11.7, 21.6 and 8.7 ps, above the corner's flip point (+3.5, +6.5 and +3.7 ps without
-mismatch), and "fb late" at 17. So each sample's own arbiter, with its mismatch, flips between those two phases, and the
-search ended at the code below that flip as R4-10 says; the static phase error after trim is
-then that arbiter's offset, 19.3 ps at most here. Sample 1 at tt repeated the run above to its
-last digit. The CI form takes the corner's flip point
-without mismatch and does not see this offset. The codes of the CI form's samples 1 and 2 of
-its own draw were 13 and 14 (ss) and 14 and 15 (ff), in the same span. With `--search`, `--planted-mismatch 0.1` adds a bench current
-source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without the logic.
+Each final code lies inside this bench's spread at its corner (clean-clone CI of commit 69decee). With `--search`, `--planted-mismatch 0.1` adds a bench
+current source beside the pump's source (DR-1), and `--trim-tied CODE --cycles K` runs without
+the logic.
 
 ### Logic bench (`benches/logic.py`, bench logic)
 

@@ -395,6 +395,28 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   every frequency by about -2e-4 (fmax 956.69 to 956.51 MHz), so it was not kept. Runs: `signoff
   sim signoff/pll.toml osc --corner tt -j 1` before, and with `--at temp=-40` and `--at temp=125`
   after.
+- **O-9** (bench time, R5-12) Symptom: the oscillator bench took 107k to 139k steps a point in
+  the clean-clone CI of commit 69decee; every band, schematic and divider run held its first level
+  40 ns for the band capacitors' plates to settle, and the DC sweep of the pump's low clamp took 49
+  s for 91 points. Cause: a run's steps are its length over its largest step, so each 40 ns start
+  cost as much as about four read levels; the divider runs' first step held 3·N + 4 ring periods,
+  though the divider's first output edge came 2 to 3 clocks after its reset at all six points; and
+  plain Newton failed at every point of the clamp sweep, which then fell back to gmin stepping
+  (about 420 iterations a point; the root cause was not found). Fix: the first band run and the
+  first schematic run keep the 40 ns start and record the ring's outputs and its 16 band-capacitor
+  plates at a peak of o1p - o1n in band 0; every later run starts from that state and holds 16 ns
+  (about 1e-5 left at band 2, against 7e-5 at 40 ns from the kick); the divider runs' first step
+  holds 2·N + 4 periods and runs again at 3·N + 4 when it gives no whole period after the dropped
+  one; the clamp sweep takes `.option noopiter` (23 % fewer iterations, currents within 1e-14 A).
+  Steps: tt -40 C 125953 to 110077, ss 125 C 107355 to 96660, ff -40 C 139373 to 119886. The
+  frequencies moved by up to 8e-5 and the slopes s by up to 0.4 % (f_b03_lo_mhz 896.02 to 895.96,
+  s_b13_hi_per_v -0.3158 to -0.3148 at tt, -40 C; overlap_pct 12.88 to 12.89), which is the
+  bench's own scatter: the committed bench with a 41 ns start moved them as much, and against a
+  250 ns start the committed bench and this one have the same rms error (f 2.4 to 2.7e-5, s 1.0
+  to 1.5e-3), because the trapezoidal rule settles into a two-period pattern at these steps and a
+  three-period read carries about 5e-5 with where its window falls. Runs: `signoff sim
+  signoff/pll.toml osc --corner tt --at temp=-40`, `--corner ss --at temp=125` and `--corner ff
+  --at temp=-40` against the CI's folders.
 - **D-12** Symptom: with DIV_CASE_125=1 the divider bench took 391 s at tt (338 s CPU, 65713
   steps) and 369 s at ff. Cause: the code register's kit cells and the bias block, which move only
   at the loads or not at all, cost over half of each time step of the divider's transient (a
@@ -1657,6 +1679,25 @@ bench at a time, runs in a scratch folder outside the project).
   spur as much as the run's own spread with the largest step (-95.2 to -98.9 dBc at 50 to 400 ps).
   Runs: one sample at a time with sign-off's environment, against the CI's folders of commit
   69decee, and `signoff sim signoff/pll.toml pump --corner tt --samples 2 -j 1`.
+- **PB-24** (record, R5-5) The whole search on transistors (pump_search, make pump) on the present
+  ring and bias, from the lock points of benches/lock_points.txt, two samples a corner. Its decks
+  hold other instances than the CI form's (the logic's kit buffers), so its sample k is another
+  mismatch draw than the CI form's sample k, and the two forms compare by the spread of their codes
+  (the CI form's ten samples in the clean-clone CI of commit 69decee):
+
+  | corner, sample | codes tried | final code | phase_error_ps | spur_dbc | CI form's codes, ten samples |
+  |---|---|---|---|---|---|
+  | tt, 1 | 16, 24, 20, 18, 19 | 19 | 0.24 | -106.16 | 15 to 22 |
+  | tt, 2 | 16, 24, 20, 18, 19 | 19 | 4.42 | -92.02 | 15 to 22 |
+  | ss, 1 | 16, 24, 20, 22, 21, 20 | 20 | 9.61 | -98.32 | 16 to 27 |
+  | ss, 2 | 16, 24, 20, 18, 19 | 19 | 3.17 | -91.30 | 16 to 27 |
+  | ff, 1 | 16, 24, 20, 18, 17 | 17 | 4.31 | -100.65 | 14 to 20 |
+  | ff, 2 | 16, 24, 20, 18, 19 | 19 | 2.57 | -93.46 | 14 to 20 |
+
+  Every search ended with cal done and no trim fail, each code inside the CI form's spread at its
+  corner, and the worst figures, 9.61 ps and -91.30 dBc, lie far inside the rows' 100 ps and -35
+  dBc. The samples took 850 to 1015 s of CPU each. Runs: `signoff sim sweeps/pll.toml pump_search
+  --corner tt|ss|ff --samples 2 -j 2` on a clone of commit 7369f03 (the design of commit 69decee).
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
 - **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
