@@ -581,7 +581,9 @@ figure would be wrong, and minor otherwise.
        = 1 at tt. The divider part (schematic, the extracted ring core's waveform recorded at the
        clamp): div_ok_125 = 1 at 1457.38 / 1061.60 / 1894.69 MHz (tt / ss / ff), every N counted
        right, and 0 errors at the clamp and 10 % above it (``DIV_CASE_125=1 signoff sim -j 1
-       signoff/pll.toml div --corner tt`` and ss, ff).
+       signoff/pll.toml div --corner tt`` and ss, ff). The case runs in every sign-off since
+       commit 5fb023f; with the register's loads locked to fb (D-13) the clean-clone .ci/run of
+       commit ea271c9 read div_ok_125 = 1 at tt, ss and ff.
    * - R5-2
      - The datasheet set a wrong process step: it told the production test to write ICPSCALE 0
        for a band sum of 0 to 25, 2 for 26 to 35 and 6 for 36 to 105, where the driver and the
@@ -629,7 +631,11 @@ figure would be wrong, and minor otherwise.
        static_phase_error worst 12.98 ps (ss sample 10), 30 of 30 samples with a value (ss
        sample 5: code 27, 10.87 ps); lock_table_vctl 0.01 to 0.02 mV, lock_table_kvco 0.00 %.
        The whole search on transistors (make pump) was not run again on the present ring
-       (pending pump-search-record).
+       (pending pump-search-record). On the present ring (failure note PB-24) the whole search
+       ended with cal done in all six samples, at codes 19, 19 (tt), 20, 19 (ss) and 17, 19
+       (ff), inside the CI form's spread at each corner, with 9.61 ps and -91.30 dBc at worst;
+       the clean-clone .ci/run of commit ea271c9 gave the CI form's rows again with 30 of 30
+       samples.
    * - R5-6
      - README and datasheet tables and plots came from the run of commit 883b376, the previous
        ring and bias.
@@ -649,14 +655,18 @@ figure would be wrong, and minor otherwise.
        that were simulated twice (the oscillator bench's plans, O-8), simulated but not read (the
        loop's stand-in ring waveform, LB-22) or held a register and a bias that do not move
        (the divider, D-12) were removed; the pstep plan's margin went. Tolerances tighter than
-       ngspice's default stay where they move figures (BD-4, BD-5, PB-22).
+       ngspice's default stay where they move figures (BD-4, BD-5, PB-22). The ring's band table
+       is a generated table that each run guards with two ramps (MB-18), the divider's loads
+       are locked to fb (D-13), the pump's runs end at their last measured edge (PB-23) and the
+       oscillator's later runs start from a recorded state (O-9).
      - `.ci/run` prints wall and core time.
      - The clean-clone .ci/run of commit 10c681c: 2413 s on 8 cores and 217 core-minutes,
        SIGNOFF OPEN (pll) and PASS (ring); rows 1809 s, then the faults 602 s. The clean-clone
        .ci/run of commit 69decee (the divider's bias block put back): 2733 s and 230
-       core-minutes, the same verdicts. **Open**: the
-       30 minutes and 200 core-minutes are missed (pending ci-time), and the run on two cores
-       was not made (pending ci-two-core-run).
+       core-minutes, the same verdicts. The clean-clone .ci/run of commit ea271c9: 1903 s on 8
+       cores and 168 core-minutes, SIGNOFF OPEN (pll, pn_crosscheck alone) and PASS (ring);
+       rows 1556 s, then the faults 344 s. **Open**: the 30 minutes are missed by 103 s
+       (pending ci-time), and the run on two cores was not made (pending ci-two-core-run).
    * - R5-12
      - The CI budget did not close: model_temp, pstep and `make test` were left out of the
        tally, and the supply rows, hold checks and per-sample arbiter add more.
@@ -667,4 +677,7 @@ figure would be wrong, and minor otherwise.
      - The clean-clone .ci/run of commit 10c681c: 217 core-minutes against the 170 aimed at
        (loop 44.1, pump 43.8, osc 28.4, model_temp 19.2, model 15.5, divider 15.4, buffer
        13.9, trim 12.6, pfdarb 7.7, pstep 5.2, flow 5.1 core-minutes of the benches' own
-       times); 230 in the clean-clone .ci/run of commit 69decee. **Open** (pending ci-time).
+       times); 230 in the clean-clone .ci/run of commit 69decee. The clean-clone .ci/run of
+       commit ea271c9: 168 core-minutes, within the 170 (pump 45.8, loop 33.8, osc 26.7, buffer
+       15.7, model 10.0, trim 9.1, divider 8.8, model_temp 7.2, pfdarb 7.1, flow 5.0, pstep 4.8
+       core-minutes of the benches' own times). **Open** for its wall time (pending ci-time).

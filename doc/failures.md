@@ -1101,7 +1101,12 @@ bench at a time, runs in a scratch folder outside the project).
   figure kept its last digit but two: ramp_lag_pct at tt read 1.3144 and now 1.2185, the larger lag
   of the two guard ramps (band 1 gave 1.31 %), and pm_n12_b4_deg at ss, -40 C moved from 60.163 to
   60.164, because the CI folders keep the rows to seven digits. Runs: `signoff sim signoff/pll.toml
-  model --corner tt` and `model_temp --corner ss --at temp=-40` against the CI's folders.
+  model --corner tt` and `model_temp --corner ss --at temp=-40` against the CI's folders. In the
+  clean-clone CI of commit ea271c9 the model bench took 191 / 182 / 229 s at tt / ss / ff and
+  model_temp 62 to 89 s a point, within R4-2's 300 s and 150 s, and band_table_dev_pct read 0 at
+  tt and ss and up to 0.0519 % (model, ff) and 0.072 % (model_temp, ff, 125 C); at tt the guard
+  ramps repeated the whole table's runs step for step, and the cause of the difference at ff was
+  not traced (band 15's ramp is planned from the table's band 14, kept to seven digits).
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
@@ -1471,6 +1476,27 @@ bench at a time, runs in a scratch folder outside the project).
   pump bench before. Runs: `signoff sim signoff/pll.toml loop --corner tt -j 1` before and
   after, and ss and ff after, the three corners at once; the tt settling deck rerun by ngspice
   alone with the phase-only ring at 30.8 ps, 100 ps (trapezoidal and Gear) and 500 ps (scratch).
+
+- **LB-23** (run time and a measurement bug, open) Symptom: the settling run takes 53650 steps at
+  tt, every one at 1/50 of the lock period, though only the reference edges need them. Cause: ngspice
+  keeps one largest step for a run, and with 100 ps steps its truncation test (trtol 7) let the
+  PFD's reset pulse of about 260 ps pass on two or three time points, so the up flop set again
+  once reset released and the loop slipped; the fb and ref edges themselves were resolved. Tried,
+  not adopted: a step pacer, three 1 pF capacitors on a three-phase 4.45 GHz sine switched on from
+  1 ns before to 3 ns after each reference rise, which held the step at 31.5 ps there and let it
+  grow to 1 ns between. The settling run took 18036 / 18051 steps at tt / ff and the bench 58223 /
+  60321 in all, but settle_phase_error_ps moved from -29.79 to -30.55 ps at tt and from -24.28 to
+  -21.57 ps at ff, the loop phase that benches/lock_points.txt hands to the pump bench, whose
+  regeneration and the pump bench's run again did not fit this change; ss was not run, and an
+  artificial element that steers the integrator is not a bench a reader expects. Found: the
+  reference source writes its pwl times with six digits, so after 1 us its edges sit on a 10 ps
+  grid, a phase step of about 3 ps at cycle 50 at tt; written to 0.001 ps, settle_settled_us at tt
+  read 1.034 instead of 1.314 us (its ten-cycle drift sits at 19.4 to 20.7 ps against 20 ps for six
+  windows, so 1 ps flips it by 0.3 us), and the ten-cycle run, whose reference times then move by
+  up to 0.44 ps, read step_error_pct 1.03 / 1.10 against 1.02 / 1.06 at tt / ff. Not mended here
+  (pending loop-reference-digits). Runs: `signoff sim signoff/pll.toml loop --corner tt|ff` with
+  the pacer and with the rounding mended, and scratch runs of the settling stage alone against the
+  CI's folders of commit 69decee.
 
 ## Pump bench (`benches/pump.py`, logic in co-simulation)
 
