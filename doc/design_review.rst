@@ -665,8 +665,10 @@ figure would be wrong, and minor otherwise.
        .ci/run of commit 69decee (the divider's bias block put back): 2733 s and 230
        core-minutes, the same verdicts. The clean-clone .ci/run of commit ea271c9: 1903 s on 8
        cores and 168 core-minutes, SIGNOFF OPEN (pll, pn_crosscheck alone) and PASS (ring);
-       rows 1556 s, then the faults 344 s. **Open**: the 30 minutes are missed by 103 s
-       (pending ci-time), and the run on two cores was not made (pending ci-two-core-run).
+       rows 1556 s, then the faults 344 s. On two cores (``taskset -c 0,1 .ci/run``, a clean
+       clone of the same commit): 4765 s and 148 core-minutes, the same verdicts and figures,
+       within the 110 minutes asked. **Open**: the 30 minutes on 8 cores are missed by 103 s
+       (pending ci-time).
    * - R5-12
      - The CI budget did not close: model_temp, pstep and `make test` were left out of the
        tally, and the supply rows, hold checks and per-sample arbiter add more.

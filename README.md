@@ -150,8 +150,8 @@ The tests of the project's own code (measurements, budget, logic, model, co-simu
 
 Sign-off of every configuration in `signoff/`, as CI runs it. The clean-clone run of commit
 ea271c9 took 32 minutes of 8 cores and 168 core-minutes, within the 170 core-minutes aimed at and
-over the 30 minutes (pending ci-time). A run on two cores has not been made (pending
-ci-two-core-run):
+over the 30 minutes (pending ci-time). On two cores (`taskset -c 0,1 .ci/run`) the same commit
+took 79 minutes and 148 core-minutes, within CI's 120 minutes:
 
     make signoff
 
