@@ -15,6 +15,7 @@ from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 OK = CASES / "band_table_ok.txt"
+# The model bench's tt folder of a sign-off run, with its paths made relative to the run and the kit
 RUN = CASES / "band_table_run"
 POINT = RUN / "spec/model/tt"
 TT_KEY = {"process": "tt", "vdd": "0.05", "temp": "27", "res": "typical", "cap": "typical", "icpscale": "0",
@@ -102,7 +103,8 @@ def test_header_conditions_of_a_run():
 
 def test_header_conditions_ignore_number_form_and_kit_place():
     text = (POINT / "header.spice").read_text()
-    same = text.replace(".temp 27", ".temp 27.0").replace("/opt/pdk/", "/elsewhere/pdk/")
+    same = text.replace(".temp 27", ".temp 27.0").replace(" sky130A/", " /elsewhere/pdk/sky130A/")
+    assert same != text
     assert blocks.header_conditions(same) == blocks.header_conditions(text)
 
 

@@ -1,6 +1,6 @@
 * model bench: band 5, vctl ramped down and up, corner tt
-.include /tmp/ci/build/signoff/pll/spec/model/tt/header.spice
-.include /tmp/ci/build/signoff/pll/spec/model/tt/cells.spice
+.include header.spice
+.include cells.spice
 .option method=trap rshunt=1e12
 vvss vss 0 0
 Vsup vdd 0 1.8

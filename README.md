@@ -169,6 +169,7 @@ One bench at the typical corner while you work:
 | `make selfstart` | the divider from forced bad states, at tt |
 | `make powerup` | the transistor power-up with a 10 us supply ramp to the first count of the band search, at ss (125 C) and ff (-40 C), outside CI (hours of a core a corner) |
 | `make crossings` | the short benches at the crossings of the operating ranges |
+| `make bands` | every band of the ring ramped at each point of the model benches, written to `benches/band_table.txt`; run it when the ring, bias, buffer, models or corners change (rows band_table_* fail until you do) |
 | `make icpscale` | the production test's band sums at tt, ss and ff (pstep bench), written to `benches/icpscale.txt` |
 | `make layout` | the ring core's GDS (`build/gds/ring.gds`) from `layout/ring.py` |
 | `make bringup` | the C bring-up code (`sw/`) on the loop model in Verilator |
