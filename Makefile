@@ -77,11 +77,12 @@ icpscale:
 	$(PYTHON) scripts/icpscale_table.py $(CONFIG) build/icpscale crossings/pll.toml build/icpscale_crossings
 
 # Band table: every band of the ring ramped at each point of the model benches, written to
-# benches/band_table.txt
+# benches/band_table.txt. A missed row does not stop it: the table takes only the ramps, and the
+# generator refuses a point whose run left no band files.
 bands:
 	rm -rf build/bands
-	BAND_TABLE=measure signoff sim $(CONFIG) model --corner tt,ss,ff --out build/bands/model
-	BAND_TABLE=measure signoff sim $(CONFIG) model_temp --corner tt,ss,ff --at temp=-40,125 --out build/bands/model_temp
+	-BAND_TABLE=measure signoff sim $(CONFIG) model --corner tt,ss,ff --out build/bands/model
+	-BAND_TABLE=measure signoff sim $(CONFIG) model_temp --corner tt,ss,ff --at temp=-40,125 --out build/bands/model_temp
 	$(PYTHON) scripts/band_table.py --run "make bands (BAND_TABLE=measure signoff sim of the model and model_temp benches) on commit $$(git describe --always --dirty)" build/bands/model build/bands/model_temp
 
 # Ring core layout

@@ -50,10 +50,15 @@ T_HELD_SETTLE = 12e-9
 T_HELD_MEASURE = 12e-9
 
 # PFD transient
-PFD_SKEWS_PS = (-200, -100, -40, -30, -20, -10, 0, 10, 20, 30, 40, 100, 200)
+PFD_SKEWS_PS = (-1000, -500, -200, -100, -40, -30, -20, -10, 0, 10, 20, 30, 40, 100, 200, 500, 1000)
 PFD_T0 = 5e-9
 PFD_PERIOD = 5e-9           # one skew a cycle; the edges' response does not depend on the period
 PFD_STEP = 25e-12
+# The pump's charge per unit of skew falls from about 1.0 within 200 ps to 0.91 at 1 ns (droop of
+# the pump's current in long pulses). The loop's rows are small-signal, in lock within the static
+# phase error's 100 ps, so the model takes the gain within 200 ps; the 1 ns gain is printed.
+PFD_GAIN_SPAN = 210e-12
+PFD_GAIN_SPAN_LARGE = 1010e-12
 
 # Pump and bias
 PUMP_NS = (10, 13, 16)
@@ -310,6 +315,24 @@ def pfd_transfer(skews, up, dn):
     return float(gain), balance, reset
 
 
+def pfd_charge_gain(skews, charges, icp, span):
+    """PFD gain from the pump's net charge per cycle: the slope of charge against skew (fb - ref)
+    over the skews within span of zero, over the pump current. fb lagging sets up, which sinks
+    (the polarity table), so the slope must be negative."""
+    skews, charges = np.asarray(skews, float), np.asarray(charges, float)
+    if skews.shape != charges.shape:
+        raise MeasureError("skews and charges differ in length")
+    inside = np.abs(skews) <= span
+    if np.count_nonzero(inside) < 3 or not (skews[inside].min() < 0 < skews[inside].max()):
+        raise MeasureError(f"the PFD's charge gain needs three cycles within {span * 1e12:.0f} ps, of both signs")
+    if not icp > 0:
+        raise MeasureError(f"pump current {icp:.3g} A is not positive")
+    slope = np.polyfit(skews[inside], charges[inside], 1)[0]
+    if slope >= 0:
+        raise MeasureError("the charge per cycle does not fall as fb lags: pump or PFD sign swapped")
+    return float(-slope / icp)
+
+
 def arbiter_flip(skews, q):
     """Skew where the arbiter's decision changes (q = 1 when fb led): the mid-point of the
     two nearest skews across the one change."""
@@ -550,28 +573,14 @@ def subckt_ports(env, name):
 
 
 def kit_cells(env, folder):
-    """The kit cells the bench itself instantiates, from the kit, unless the netlist has them."""
+    """Check that the netlist holds the kit cells the bench itself instantiates (their extracted
+    layout, as the bench lists them), and write an empty model_kit.spice for the decks."""
     have = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(env["SIGNOFF_NETLIST"]).read_text())}
-    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise ngrun.SimulationError(f"kit cell library {library} not found")
-    out, keep, seen = [], False, set()
-    for line in library.read_text().splitlines():
-        low = line.lower()
-        if low.startswith(".subckt"):
-            name = line.split()[1]
-            keep = name in KIT_CELLS and name.lower() not in have
-            if keep:
-                seen.add(name)
-        if keep:
-            out.append(line)
-        if low.startswith(".ends"):
-            keep = False
-    missing = set(KIT_CELLS) - seen - have
+    missing = [name for name in KIT_CELLS if name.lower() not in have]
     if missing:
-        raise ngrun.SimulationError(f"kit cells {sorted(missing)} not in {library}")
+        raise ngrun.SimulationError(f"kit cells {', '.join(missing)} not in the netlist: list them in the bench's cell")
     path = Path(folder) / "model_kit.spice"
-    path.write_text("* kit cells used by the model bench\n" + "\n".join(out) + "\n")
+    path.write_text("* kit cells used by the model bench: all in the netlist\n")
     return path
 
 
@@ -771,7 +780,7 @@ def pfd_deck(env, kit, vlock):
     if "pherr" in [p.lower() for p in pfd_ports]:
         lines.append("Cpherr pherr vss 2f $ a logic input")
     return "\n".join(lines) + f"""
-.ic v(xpfd.rn)=0
+.ic v(xpfd.rst)=0
 * the PFD starts idle: its reset net held low through the operating point clears both flops
 .tran {PFD_STEP:.4g} {stop:.6e} 0 {PFD_STEP:.4g}
 .control
@@ -779,7 +788,7 @@ set wr_singlescale
 set wr_vecnames
 run
 {ngrun.STATS}
-wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early)
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(early) i(vctl)
 .endc
 .end
 """, skews
@@ -1301,8 +1310,9 @@ def measure_pump(env, folder, vlocks):
     return pump
 
 
-def measure_pfd(env, folder, vlock):
-    """PFD gain, reset pulse and balance, arbiter offset (one transient, one skew a cycle)."""
+def measure_pfd(env, folder, vlock, icp):
+    """PFD gain from the pump's charge per cycle at pump current icp (N = 13, trim 16), reset pulse
+    and balance, arbiter offset (one transient, one skew a cycle)."""
     vdd = float(env["SIGNOFF_VDD"])
     kit = kit_cells(env, folder)
     deck, skews = pfd_deck(env, kit, vlock)
@@ -1315,13 +1325,18 @@ def measure_pfd(env, folder, vlock):
         raise MeasureError(f"{len(ref)} ref and {len(fb)} fb edges for {len(skews)} cycles")
     measured = (fb - ref)[1:]
     starts = np.minimum(ref, fb)[1:] - 0.5e-9
-    up = pulse_widths(t, data["v(up)"], vdd / 2, starts, 1.5e-9)
-    dn = pulse_widths(t, data["v(dn)"], vdd / 2, starts, 1.5e-9)
-    gain, balance, reset = pfd_transfer(measured, up, dn)
+    up = pulse_widths(t, data["v(up)"], vdd / 2, starts, 2.5e-9)
+    dn = pulse_widths(t, data["v(dn)"], vdd / 2, starts, 2.5e-9)
+    gain_width, balance, reset = pfd_transfer(measured, up, dn)
+    # Charge each cycle from 1.5 ns before its ref edge, where the last cycle's pulses have ended.
+    bounds = PFD_T0 + np.arange(len(skews) + 1) * PFD_PERIOD - 1.5e-9
+    charges = measure.cycle_integrals(t, data["i(vctl)"], bounds)[1:]
+    gain = pfd_charge_gain(measured, charges, icp, PFD_GAIN_SPAN)
+    gain_large = pfd_charge_gain(measured, charges, icp, PFD_GAIN_SPAN_LARGE)
     q = (np.interp(ref[1:] + 0.4 * PFD_PERIOD, t, data["v(early)"]) > vdd / 2).astype(int)
     flip, resolution = arbiter_flip(measured, q)
-    return {"kpd": gain, "t_rst": reset, "pfd_balance": balance, "arb_offset": flip - balance,
-            "arb_resolution": resolution}
+    return {"kpd": gain, "kpd_large": gain_large, "kpd_width": gain_width, "t_rst": reset, "pfd_balance": balance,
+            "arb_offset": flip - balance, "arb_resolution": resolution}
 
 
 def measure_filter(env, folder, vmid):
@@ -1421,7 +1436,7 @@ def measure_blocks(env, folder, log=print, vctl_load=False):
         raise MeasureError(f"a held point differs from the ramp's table by {worst:.2f} %")
     timer.done("held points")
 
-    out.update(measure_pfd(env, folder, points[13]["vctl"]))
+    out.update(measure_pfd(env, folder, points[13]["vctl"], 0.5 * (out["src_n13"] + out["snk_n13"])))
     timer.done("pfd")
     out.update(measure_filter(env, folder, out["vmid"]))
     timer.done("filter")

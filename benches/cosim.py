@@ -112,8 +112,11 @@ def _writes_file(folder, writes):
 
 
 def kit_include(folder, netlist=None):
-    """The .include line of the kit buffer cell, written into folder, unless netlist has it."""
-    if netlist and re.search(rf"(?im)^\s*\.subckt\s+{KIT_BUFFER}\s", Path(netlist).read_text()):
+    """The .include line of the kit buffer cell, written into folder, where no netlist is given;
+    a netlist must hold it (its extracted layout, as the bench lists it)."""
+    if netlist:
+        if not re.search(rf"(?im)^\s*\.subckt\s+{KIT_BUFFER}\s", Path(netlist).read_text()):
+            raise CosimError(f"{KIT_BUFFER} not in {netlist}: list it in the bench's cell")
         return []
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:

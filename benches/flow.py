@@ -213,7 +213,7 @@ def main():
     started = time.time()
     try:
         # Run the flow afresh in the run folder
-        folder = Path(ngrun.signoff_env()["SIGNOFF_DIR"]).resolve()
+        folder = Path(ngrun.signoff_env(spice=False)["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         clear(folder)
         print(f"flow: stock OpenROAD flow on pll_ctrl into {folder}, {CORES} thread", flush=True)

@@ -643,7 +643,7 @@ def loop_deck(env, behavioural, logic, straps, preset, t_ref, tstop, ref_on=True
 * Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the first edge of the other input.
 .ic v(xpll.vctl)={vlock:.5f} v(xpll.xlpf.nz)={vlock:.5f}
 {ring_start}
-.ic v(xpll.xpfd.rn)=0
+.ic v(xpll.xpfd.rst)=0
 * Start the code pins at their strap values: d_cosim's outputs are 0 until the straps load at T_LOAD, and the bias would not start in time from en = 0.
 .ic {codes}
 .tran {max_step:.4g} {tstop:.6g}

@@ -173,3 +173,56 @@ def ln_slope(f1, x1, f2, x2):
     if f1 <= 0 or f2 <= 0 or x1 == x2:
         raise MeasureError("ln_slope needs two positive frequencies at two different points")
     return (math.log(f2) - math.log(f1)) / (x2 - x1)
+
+
+def pulse_counts(t, ref, fb, up, dn, level):
+    """Up and dn pulses in each reference cycle, with that cycle's skew (fb - ref).
+
+    A cycle runs from the earlier of its ref and fb rises to the earlier of the next pair's. A
+    pulse counts at each rise inside the cycle, and once more where the output is high as the
+    cycle starts or ends, so that a pulse which does not end within its cycle counts two. Only
+    cycles whose fb rise, and the ones before and after it, lie within half a period of their
+    ref rises and one reference period apart are returned, so the frequency steps of a bench
+    drop out. Returns arrays skew, up count, dn count.
+    """
+    t = np.asarray(t, float)
+    r = crossings(t, ref, level, "rise")
+    f = crossings(t, fb, level, "rise")
+    if len(r) < 3:
+        raise MeasureError(f"{len(r)} reference rises; at least 3 needed")
+    period = float(np.median(np.diff(r)))
+    u = crossings(t, up, level, "rise")
+    d = crossings(t, dn, level, "rise")
+    starts, skews = [], []
+    for edge in r:
+        near = f[np.abs(f - edge) < period / 2]
+        starts.append(min(edge, near[0]) if len(near) == 1 else np.nan)
+        skews.append(near[0] - edge if len(near) == 1 else np.nan)
+    skew, nup, ndn = [], [], []
+    steady = np.abs(np.diff(np.asarray(r) + np.asarray(skews)) - period) < 0.15 * period
+    for k in range(1, len(r) - 1):
+        a, b = starts[k], starts[k + 1]
+        if np.isnan(a) or np.isnan(b) or np.isnan(starts[k - 1]) or not (steady[k - 1] and steady[k]):
+            continue
+        skew.append(skews[k])
+        for wave, rises, out in ((up, u, nup), (dn, d, ndn)):
+            ends = np.interp([a, b], t, np.asarray(wave, float)) > level
+            out.append(int(np.count_nonzero((rises >= a) & (rises < b)) + np.count_nonzero(ends)))
+    if not skew:
+        raise MeasureError("no reference cycle with one fb edge")
+    return np.array(skew), np.array(nup), np.array(ndn)
+
+
+def cycle_integrals(t, v, bounds):
+    """Integral of v over each span between consecutive times of bounds (trapezoids, with v
+    interpolated at each bound)."""
+    t, v = _check(t, v)
+    bounds = np.asarray(bounds, float)
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("bounds must be at least two increasing times")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasureError(f"bounds {bounds[0]:g} to {bounds[-1]:g} s lie outside the run")
+    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
+    values = np.interp(grid, t, v)
+    running = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))])
+    return np.diff(np.interp(bounds, grid, running))

@@ -219,7 +219,8 @@ def block_figures(found):
     """The block measurements and each N's loop as named figures."""
     figures = {
         "iu_ua": found["iu"] * 1e6, "trim_step_pct": found["trim_step"] * 100,
-        "src_mismatch_pct": found["src_mismatch"] * 100, "kpd": found["kpd"],
+        "src_mismatch_pct": found["src_mismatch"] * 100, "kpd": found["kpd"], "kpd_large": found["kpd_large"],
+        "kpd_width": found["kpd_width"],
         "t_rst_ps": found["t_rst"] * 1e12, "pfd_balance_ps": found["pfd_balance"] * 1e12,
         "arb_offset_ps": found["arb_offset"] * 1e12, "arb_resolution_ps": found["arb_resolution"] * 1e12,
         "r_lpf_kohm": found["r_lpf"] / 1e3, "c1_pf": found["c1"] * 1e12, "c2_pf": found["c2"] * 1e12,

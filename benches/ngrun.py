@@ -26,15 +26,41 @@ class SimulationError(Exception):
     """ngspice failed, or its log shows a fault: the run's figures are void."""
 
 
-def signoff_env():
-    """The files and corner that sign-off hands a command bench; all must be there."""
+def signoff_env(spice=True):
+    """The files and corner that sign-off hands a command bench; all must be there. A bench that
+    simulates (spice) gets a netlist whose kit cells are all the extracted copies."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by sign-off: missing " + ", ".join(missing))
     env = {name: os.environ[name] for name in names}
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    plain = plain_kit_cells(Path(env["SIGNOFF_NETLIST"]).read_text()) if spice else []
+    if plain:
+        raise SimulationError("kit cells simulated from the kit's plain netlist, not its extracted layout: "
+                              + ", ".join(plain) + " (list them in the bench's cell)")
     return env
+
+
+def plain_kit_cells(text):
+    """Kit cells whose first definition in a netlist (the one ngspice keeps) has no capacitor,
+    so is not the extracted layout that every bench simulates."""
+    plain, seen, name, caps = [], set(), None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1:
+            name, caps = words[1], 0
+        elif key.startswith(".ends") and name:
+            if name.lower().startswith("sky130_fd_sc_") and name.lower() not in seen and caps == 0:
+                plain.append(name)
+            seen.add(name.lower())
+            name = None
+        elif name and key.startswith("c"):
+            caps += 1
+    return plain
 
 
 def run(deck, folder, name, timeout_steps_note=""):

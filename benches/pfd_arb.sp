@@ -231,6 +231,9 @@ xpl pherr 0 0 vdd vdd pl sky130_fd_sc_hd__buf_1
 save ref fb up dn q pherr vdd vp#branch va#branch
 run
 rusage tranpoints accept rejected traniter
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.txt v(ref) v(fb) v(up) v(dn)
 let vd = v(vdd)[0]
 let vh = vd / 2
 

@@ -341,7 +341,7 @@ def loop_deck(env, fit, tstop, step, trim, planted, theta0, t_ref, with_pherr, c
 * Preset vctl and C1 at the lock point and the bench oscillator's phase on the reference.
 * Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the other input's first edge.
 * Start the code pins at their strap values: the logic's outputs are 0 until its straps load.
-.ic v(vctl)={fit['vlock']:.5f} v(xlpf.nz)={fit['vlock']:.5f} v(xvco.th)={theta0:.6f} v(xpfd.rn)=0
+.ic v(vctl)={fit['vlock']:.5f} v(xlpf.nz)={fit['vlock']:.5f} v(xvco.th)={theta0:.6f} v(xpfd.rst)=0
 .ic {preset}
 .save {VECTORS}
 .tran {step:.4g} {tstop:.6g}
@@ -617,7 +617,7 @@ def tied_deck(env, lock, trim, phase0, cycles, tstop, control, open_loop=False, 
     return "\n".join(lines) + f"""
 * Preset vctl and C1 at the lock point and the bench oscillator's phase on the reference.
 * Hold the PFD's reset net low through the operating point: a flop that came out of it set would pump until the other input's first edge.
-.ic v(vctl)={lock['vlock']:.5f} v(xlpf.nz)={lock['vlock']:.5f} v(xvco.th)={theta0:.6f} v(xpfd.rn)=0
+.ic v(vctl)={lock['vlock']:.5f} v(xlpf.nz)={lock['vlock']:.5f} v(xvco.th)={theta0:.6f} v(xpfd.rst)=0
 .ic {preset}
 {nodeset}
 .save {CI_VECTORS}

@@ -683,3 +683,9 @@ figure would be wrong, and minor otherwise.
        commit ea271c9: 168 core-minutes, within the 170 (pump 45.8, loop 33.8, osc 26.7, buffer
        15.7, model 10.0, trim 9.1, divider 8.8, model_temp 7.2, pfdarb 7.1, flow 5.0, pstep 4.8
        core-minutes of the benches' own times). **Open** for its wall time (pending ci-time).
+   * - R6-1
+     - Kit flops, as drawn, set again after a short reset: PFD bursts, no lock.
+     - high
+     - Reset delay, 1.2x margin (P-11).
+     - Row pfd_single_pulse, kit cells extracted.
+     - One pulse at tt, ss, ff: RUN_R61.

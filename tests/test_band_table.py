@@ -74,7 +74,7 @@ def test_parser_refuses_conditions_twice(tmp_path):
 
 def test_committed_table_reads():
     table = blocks.read_band_table(blocks.BAND_TABLE)
-    assert "69decee" in table["run"]
+    assert "make bands" in table["run"]
     assert {"tt", "ss", "ff"} <= set(table["points"])
     for point in table["points"].values():
         assert np.array_equal(point["grid"], blocks.band_grid(float(point["key"]["vdd"])))
@@ -271,8 +271,8 @@ def test_generator_reproduces_the_committed_point(tmp_path):
 def test_generator_keeps_the_bench_values():
     point = band_table.read_point(POINT)
     table = blocks.read_band_table(blocks.BAND_TABLE)
-    assert point["rows"][0][0] == "1.252849e+09"
-    assert blocks.find_point(table, point["key"])["rows"][0][0] == 1.252849e9
+    assert float(point["rows"][0][0]) == pytest.approx(1.252849e9, rel=1e-6)
+    assert blocks.find_point(table, point["key"])["rows"][0][0] == float(point["rows"][0][0])
 
 
 def test_generator_refuses_run_from_the_table(tmp_path):
@@ -316,6 +316,7 @@ def test_generator_reads_icpscale_from_the_decks(tmp_path):
 def test_generator_takes_full_rows_where_the_run_wrote_them(tmp_path):
     folder = tmp_path / "tt"
     shutil.copytree(POINT, folder)
+    (folder / blocks.BAND_ROWS).unlink()
     written = band_table.read_point(folder)["rows"]
     full = {band: np.array([float(f) for f in row]) * (1 + 2e-8) for band, row in written.items()}
     blocks.write_band_rows(folder / blocks.BAND_ROWS, full)

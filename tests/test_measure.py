@@ -121,3 +121,22 @@ def test_read_wrdata_refuses_garbled_and_missing(tmp_path):
     for name in ["wrdata_ragged.txt", "wrdata_garbled.txt", "wrdata_no_names.txt"]:
         with pytest.raises(MeasureError):
             measure.read_wrdata(CASES / name)
+
+
+def test_cycle_integrals_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t >= 2e-9) & (t < 3e-9), 20e-6, 0.0) - np.where((t >= 6e-9) & (t < 6.5e-9), 40e-6, 0.0)
+    q = measure.cycle_integrals(t, i, [0.0, 5e-9, 10e-9])
+    assert q[0] == pytest.approx(20e-15, rel=0.02)
+    assert q[1] == pytest.approx(-20e-15, rel=0.02)
+    assert measure.cycle_integrals(t, np.ones_like(t), [1.25e-9, 3.5e-9])[0] == pytest.approx(2.25e-9, rel=1e-9)
+
+
+def test_cycle_integrals_refuse_bad_bounds():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.cycle_integrals(t, t, [5e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_integrals(t, t, [5e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_integrals(t, t, [5e-9, 11e-9])

@@ -246,6 +246,25 @@ def test_pfd_transfer_known_answer():
     assert reset == pytest.approx(250e-12, rel=1e-6)
 
 
+def test_pfd_charge_gain_known_answer_and_sign():
+    skews = np.array([-1000, -500, -100, 0, 100, 500, 1000]) * 1e-12
+    icp = 20e-6
+    # 1.04 within 100 ps, 0.9 beyond it
+    charges = -icp * np.where(np.abs(skews) <= 100e-12, 1.04 * skews, np.sign(skews) * (104e-12 + 0.9 * (np.abs(skews) - 100e-12))) + 3e-15
+    span = 150e-12
+    assert blocks.pfd_charge_gain(skews, charges, icp, span) == pytest.approx(1.04, rel=1e-9)
+    assert blocks.pfd_charge_gain(skews, charges, 2 * icp, span) == pytest.approx(0.52, rel=1e-9)
+    assert blocks.pfd_charge_gain(skews, charges, icp, 1.1e-9) == pytest.approx(0.915, abs=0.01)
+    with pytest.raises(MeasureError):
+        blocks.pfd_charge_gain(skews, -charges, icp, span)
+    with pytest.raises(MeasureError):
+        blocks.pfd_charge_gain(skews, charges, icp, 50e-12)
+    with pytest.raises(MeasureError):
+        blocks.pfd_charge_gain(skews[:4], charges[:4], icp, span)
+    with pytest.raises(MeasureError):
+        blocks.pfd_charge_gain(skews, charges, 0.0, span)
+
+
 def test_pfd_transfer_refuses_a_swapped_sign_and_too_few_cycles():
     skews = np.array([-100, 0, 100]) * 1e-12
     up = 250e-12 + 0.5 * skews

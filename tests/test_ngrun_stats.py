@@ -82,3 +82,37 @@ run
     assert ngrun.TALLY["steps"] - single == pytest.approx(2 * single, rel=0.02)
     assert ngrun.TALLY["newton"] >= ngrun.TALLY["steps"]
     assert "ngspice run rc:" in capsys.readouterr().out
+
+
+PLAIN_INV = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends sky130_fd_sc_hd__inv_1
+"""
+EXTRACTED_INV = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.17 ps=1.82 w=0.65 l=0.15
+C0 A Y 0.1f
+.ends
+"""
+OWN = """.subckt pfd a b
+Xi a vss vss vdd vdd b sky130_fd_sc_hd__inv_1
+Cw a vss 2f
+.ends pfd
+"""
+
+
+def test_kit_cells_from_the_plain_netlist_are_found():
+    assert ngrun.plain_kit_cells(EXTRACTED_INV + OWN + PLAIN_INV) == []
+    assert ngrun.plain_kit_cells(PLAIN_INV + OWN + EXTRACTED_INV) == ["sky130_fd_sc_hd__inv_1"]
+    assert ngrun.plain_kit_cells(OWN.replace("Cw", "Rw")) == []
+
+
+def test_signoff_env_refuses_a_plain_kit_cell(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PLAIN_INV + OWN)
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]:
+        monkeypatch.setenv(name, "x")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(ngrun.SimulationError):
+        ngrun.signoff_env()
+    netlist.write_text(EXTRACTED_INV + OWN + PLAIN_INV)
+    assert ngrun.signoff_env()["SIGNOFF_NETLIST"] == str(netlist)

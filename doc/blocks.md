@@ -259,10 +259,17 @@ of commit 4f28258 (its cells/ equal those of commit c30be37).
 ## PFD (`pfd`)
 
 Two kit resettable flops with D tied high give qu on ref's rising edge and qd on fb's. Both are
-cleared through their RESET_B pins by NAND(qu, qd). The reset pulse is long enough for the pump's
-switches to switch fully (no dead zone) and short enough to keep the overlap charge small. The
-NAND is drawn as two stacks with swapped inputs, because one kit NAND2 gave 5 to 9 ps of up/dn
-skew. Its NMOS width sets the pulse.
+cleared through their RESET_B pins by NAND(qu, qd) and a reset delay. The NAND is drawn as two
+stacks with swapped inputs, because one kit NAND2 gave 5 to 9 ps of up/dn skew.
+
+The reset delay is two inverters: the first with 0.35 um channels sets the delay, the second
+drives both reset pins with a sharp edge. A kit dfrtp_1, simulated as its extracted layout, sets
+again if its reset releases before its master latch has cleared while the clock is still high,
+and the PFD then fires a burst of pulses (failure note P-11). The delay holds the reset low for
+436 / 609 / 323 ps at tt / ss / ff, at least 1.2 times the longest low time that let the flops
+set again, and it tracks the flops, being made of the same devices. The aligned up and dn pulse
+that results is longer than the 400 ps the project aimed at (row pfd_reset_pulse, pending); it
+is long enough for the pump's switches to switch fully, so there is no dead zone.
 
 Each output pair comes from the flop's Q by two matched paths, so up and upb (dn and dnb) cross
 near mid-supply. The up and dn halves are identical, and the NAND loads qu and qd alike.
@@ -274,7 +281,7 @@ cleared by the line's end) through three kit clkdlybuf4s50_1: the delay cells sw
 short as the reset pulse, so up OR dn can't drive the line itself (failure note P-10). If the
 PFD stops resetting (an edge is missing) the flag holds high. A dummy or2_1 on upb and dnb, on
 the same pins, keeps each output pair loaded alike. pherr changes only when the error crosses
-the threshold.
+the threshold, which falls as the reset pulse grows.
 
 | port | direction | function |
 |---|---|---|
@@ -283,15 +290,29 @@ the threshold.
 | dn, dnb | out | fb leads: dn wider; drives the pump's inc pair |
 | pherr | out | high when abs(phase error) exceeds the threshold; to the logic |
 
-| corner (schematic) | reset pulse | min pulse | arbiter offset | pherr lag / lead threshold | pfd_gain | PFD power |
-|---|---|---|---|---|---|---|
-| tt | 253.3 ps | 229.4 ps | 11.65 ps | +942 / -957.5 ps | 1.106 | 35.8 uW |
-| ss | 363.5 ps | 330.4 ps | 18.90 ps | +1241 / -1159 ps | 1.107 | 32.8 uW |
-| ff | 184.0 ps | 164.3 ps | 7.94 ps | +743 / -757 ps | 1.103 | 39.1 uW |
+| corner (schematic, kit cells extracted) | reset pulse | min pulse | pulses a cycle | arbiter offset | pherr lag / lead threshold | pfd_gain (widths) | PFD power |
+|---|---|---|---|---|---|---|---|
+| tt | 537.8 ps | 518.6 ps | 1 | 11.32 ps | +1143 / -1157 ps | 1.023 | 54.1 uW |
+| ss | 718.9 ps | 691.2 ps | 1 | 18.43 ps | +1541 / -1559 ps | 1.032 | 49.7 uW |
+| ff | 402.6 ps | 386.6 ps | 1 | 7.58 ps | +844 / -856 ps | 1.023 | 59.0 uW |
 
-Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). The thresholds are the
-midpoints of the bench's 100 ps sweep steps. pherr stayed low over the whole ±200 ps sweep at
-every corner, and fell on the balanced cycle after each flagged stretch (pherr_clears = 2).
+Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). "Pulses a cycle" is the
+most up or dn pulses in one reference cycle with ref and fb aligned and 1 ns apart either way
+(benches/pfd_pulses.py; a pulse still high as its cycle starts or ends counts once more). The
+thresholds are the midpoints of the bench's 100 ps sweep steps. pherr stayed low over the whole
+±200 ps sweep at every corner, and fell on the balanced cycle after each flagged stretch
+(pherr_clears = 2).
+
+The loop model takes the PFD's gain from the pump's net charge per cycle, not from the pulse
+widths: the model bench drives the PFD and the pump with vctl held at the lock point of N = 13,
+one skew a cycle, and divides the slope of charge against skew within 200 ps by the pump's
+current. The gain falls at large skews, as the pump's current droops in long pulses:
+
+| corner (schematic, kit cells extracted) | gain within 200 ps (kpd) | gain within 1 ns | gain from pulse widths |
+|---|---|---|---|
+KPD_ROWS
+
+Run: KPD_RUN.
 
 ## Charge pump (`cp`)
 
@@ -398,10 +419,12 @@ estimated wire loads of R4-11 and R4-12.
 
 ## Loop filter (`lpf`)
 
-R (13.5 kohm, res_high_po 0.69 um wide) in series with C1 (47 pF, 26 MIM units of 30 x 30 um),
+R (15.1 kohm, res_high_po 0.69 um wide) in series with C1 (47 pF, 26 MIM units of 30 x 30 um),
 and C2 (1.9 pF = C1/25) in shunt, all returned to vdd. The filter returns to vdd because the
-ring's PMOS loads have their sources on vdd, so supply noise moves vctl with them. The model
-bench checks the bandwidth and phase margin.
+ring's PMOS loads have their sources on vdd, so supply noise moves vctl with them. R was 13.5
+kohm while the model took the PFD's gain from its pulse widths (1.1); with the gain taken from
+the pump's charge (about 1.0, see the PFD) the smallest bandwidth fell below 1.2 MHz at ss, and
+R grew by 12 % (failure note MB-19). The model bench checks the bandwidth and phase margin.
 
 ## Divider (`div`)
 

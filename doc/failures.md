@@ -150,6 +150,27 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   of the pfdarb deck's px, line and pherr with the old line (pherr 1.8 on the balanced cycles
   106, 128 and 129); `signoff sim signoff/pll.toml pfdarb --corner tt|ss|ff` with the one-shot.
 
+- **P-11** Symptom: with the kit cells simulated as their layout extracted with capacitance
+  only, the PFD fired again after its own reset, 5 / 10 / 3 up or dn pulses in one reference
+  cycle at tt / ss / ff (aligned and 1 ns either way, row pfd_single_pulse), and the pfdarb deck
+  voided its run (pherr stuck high). With the kit's plain netlists every bench had seen one
+  pulse. Cause: the PFD had no reset delay: RESET_B was low only for the NAND's delay and the
+  flops' reset-to-Q, 327 / 458 / 242 ps, and it released before the dfrtp_1's master latch had
+  cleared while its clock was still high, so the flop set again. Scratch sweeps of the PFD alone
+  with the extracted kit cells bracket what the flop needs: a fast two-inverter delay gave
+  355 / 485 / 266 ps of low reset and one pulse, the bare PFD failed at 327 / 458 / 242 ps, and
+  at ss, 1.71 V, -40 C the bare PFD failed at 465 ps and the fast delay passed at 495 ps. Fix: a
+  reset delay of two inverters, the first with 0.35 um channels, the second sized to drive both
+  reset pins sharply; it gives 436 / 609 / 323 ps of low reset, at least 1.2 times the longest
+  low time that failed, and one pulse at tt, ss, ff and at the crossings of 1.71 and 1.89 V with
+  -40 and 125 C. The aligned up and dn pulse grows to 538 / 719 / 403 ps (row pfd_reset_pulse,
+  400 ps, pending): the extracted flop alone needs more than 400 ps of low reset at ss. The
+  benches now list the kit cells with `parasitics = "c"`; the PFD and trim decks run as command
+  benches (benches/deckrun.py), because a deck bench gets the kit's plain netlist for the kit
+  cells inside the project's cells. Runs: `signoff sim signoff/pll.toml pfdarb --corner
+  tt|ss|ff` before and after (pulse counts by benches/pfd_pulses.py), and scratch decks of the
+  PFD alone at the corners and crossings.
+
 ## Charge pump (schematic; scratch DC decks and `signoff sim signoff/pll.toml trim --corner tt`)
 
 - **C-1** Symptom: dump node 100 mV below vctl at 1.25 V. Cause: regular-Vt mirror loads in
@@ -1107,6 +1128,20 @@ bench at a time, runs in a scratch folder outside the project).
   tt and ss and up to 0.0519 % (model, ff) and 0.072 % (model_temp, ff, 125 C); at tt the guard
   ramps repeated the whole table's runs step for step, and the cause of the difference at ff was
   not traced (band 15's ramp is planned from the table's band 14, kept to seven digits).
+
+- **MB-19** Symptom: once the PFD had its reset delay (P-11), the model's PFD gain from pulse
+  widths read 1.00 to 1.03, while the pump's net charge per cycle, with vctl held at the lock
+  point of N = 13, was 0.91 / 0.90 / 0.92 times the pump current per unit of skew over +-1 ns
+  at tt / ss / ff, and 1.01 / 0.98 / 1.04 within +-200 ps. Taken over +-1 ns, the model read
+  bandwidth_min 1.070 MHz and jitter 12.38 ps at ss (limits 1.2 MHz and 12 ps). Cause: the
+  widths do not hold the pump's current droop in long pulses nor its edges, and the loop filter
+  had been sized for a gain of 1.1. Fix: the model bench takes the gain from the charge per
+  cycle within 200 ps of skew (the loop's rows are small-signal, in lock within the static
+  phase error's 100 ps) and prints the +-1 ns gain beside it (kpd_large), and R grows from
+  13.5 to 15.1 kohm: bandwidth_min 1.308 MHz and jitter 11.60 ps at ss, bandwidth_max 2.728 MHz
+  and phase margin 57.6 deg at ff. Runs: `BAND_TABLE=measure signoff sim signoff/pll.toml model
+  --corner tt,ss,ff` (make bands) before, `signoff sim signoff/pll.toml model --corner ss` and
+  `--corner ff` after.
 
 ## Bandwidth over temperature (model bench at both temperature ends of each corner)
 
