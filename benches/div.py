@@ -228,13 +228,21 @@ def waveform(coefficients, phase):
 
 
 def kit_cells(env, folder):
-    """Check that the netlist holds the bench's kit cells (their extracted layout, as the bench
-    lists them), and write an empty kit_cells.spice for the decks that include it."""
+    """Write the kit cells that the netlist lacks into kit_cells.spice."""
     have = Path(env["SIGNOFF_NETLIST"]).read_text().lower()
-    missing = [f"sky130_fd_sc_hd__{cell}" for cell in KIT_CELLS if f".subckt sky130_fd_sc_hd__{cell} " not in have]
-    if missing:
-        raise measure.MeasureError(f"kit cells {', '.join(missing)} not in the netlist: list them in the bench's cell")
-    (folder / "kit_cells.spice").write_text("* kit standard cells of the divider bench: all in the netlist\n")
+    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = lib.read_text()
+    out = ["* kit standard cells of the divider bench"]
+    for cell in KIT_CELLS:
+        name = f"sky130_fd_sc_hd__{cell}"
+        if f".subckt {name} " in have:
+            continue
+        a = text.find(f".subckt {name} ")
+        if a < 0:
+            raise measure.MeasureError(f"kit cell {name} not in the kit's netlist")
+        b = text.find(".ends", a)
+        out.append(text[a:b + len(".ends")])
+    (folder / "kit_cells.spice").write_text("\n".join(out) + "\n")
     return "kit_cells.spice"
 
 

@@ -28,14 +28,16 @@ class SimulationError(Exception):
 
 def signoff_env(spice=True):
     """The files and corner that sign-off hands a command bench; all must be there. A bench that
-    simulates (spice) gets a netlist whose kit cells are all the extracted copies."""
+    simulates (spice) the PFD or the arbiter gets a netlist whose kit cells are all the extracted
+    copies."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by sign-off: missing " + ", ".join(missing))
     env = {name: os.environ[name] for name in names}
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    plain = plain_kit_cells(Path(env["SIGNOFF_NETLIST"]).read_text()) if spice else []
+    text = Path(env["SIGNOFF_NETLIST"]).read_text() if spice else ""
+    plain = plain_kit_cells(text) if re.search(r"(?im)^\s*\.subckt\s+(pfd|arb)\s", text) else []
     if plain:
         raise SimulationError("kit cells simulated from the kit's plain netlist, not its extracted layout: "
                               + ", ".join(plain) + " (list them in the bench's cell)")

@@ -411,9 +411,10 @@ def align_feedback(env, fit, folder, trim, planted, t_ref, with_pherr, logic):
 
 # ---- CI form: short transistor runs at tied codes, the logic's search on the loop model
 
-# Zero-charge phase at codes 8 and 24 from an earlier trim bench run at each corner: first guesses
-# of the two runs' start phases, which the runs measure again (a miss lengthens them)
-TRIM_PRIOR = {"tt": (-55.8e-12, 63.7e-12), "ss": (-82.9e-12, 86.7e-12), "ff": (-35.0e-12, 50.3e-12)}
+# Zero-charge phase at codes 8 and 24 from the trim bench at each corner (spe_t08_ps and
+# spe_t24_ps, clean-clone CI of commit fe761e8, PFD with its reset delay): first guesses of the
+# two runs' start phases, which the runs measure again (a miss lengthens them)
+TRIM_PRIOR = {"tt": (-121.3e-12, 111.4e-12), "ss": (-174.8e-12, 171.1e-12), "ff": (-86.2e-12, 89.0e-12)}
 CODES = (8, 24)
 
 # fb path less ref path at the PFD: a first guess, which the arbiter run measures
@@ -427,8 +428,11 @@ FLIP_GUESS = {"tt": 3.49e-12, "ss": 6.47e-12, "ff": 3.74e-12}
 ARB_SPAN = 40e-12
 ARB_DECISIONS = 6
 
-# PFD reset pulse and gain: first guesses that plan the second run's start, which the two runs measure
-PFD_GUESS = (250e-12, 1.1)
+# PFD reset pulse and gain at each corner (reset_pulse_ps and pfd_gain of the pfdarb bench, same
+# run as TRIM_PRIOR): first guesses that plan the second run's start, which the two runs measure.
+# A guess of 250 ps, from the PFD without its reset delay, put a sample's -254 ps at ss beyond the
+# model PFD's reach (failure note PB-25).
+PFD_GUESS = {"tt": (538e-12, 1.02), "ss": (719e-12, 1.03), "ff": (403e-12, 1.02)}
 
 # Run lengths in reference cycles: each run goes on a cycle at a time until its window has settled,
 # up to MAX_CYCLES; the settled window is each run's last cycles.
@@ -1037,7 +1041,7 @@ def ci_main(argv=None):
     env = ngrun.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     corner = env["SIGNOFF_CORNER"].split("_")[0]
-    if corner not in TRIM_PRIOR:
+    if corner not in TRIM_PRIOR or corner not in PFD_GUESS:
         raise BenchError(f"no first guesses for corner {env['SIGNOFF_CORNER']}")
     lock = read_lock_points(LOCK_TABLE, corner)
     vlock, kvco = lock["vlock"], lock["kvco"]
@@ -1059,7 +1063,7 @@ def ci_main(argv=None):
     low, high = CODES
     prior_low, prior_high = TRIM_PRIOR[corner]
     first = tied_run(env, lock, folder, "pump_low", low, prior_low, CYCLES["low"], path, nodeset, RESIDUAL_FIT)
-    guess = predict_high(first["zero_charge"], prior_low, prior_high, *PFD_GUESS)
+    guess = predict_high(first["zero_charge"], prior_low, prior_high, *PFD_GUESS[corner])
     second = tied_run(env, lock, folder, "pump_high", high, guess, CYCLES["high"], path, nodeset, RESIDUAL_FIT)
     for name, run in (("pump_low", first), ("pump_high", second)):
         failure = unsettled(name, run, RESIDUAL_FIT)

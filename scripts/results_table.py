@@ -308,7 +308,8 @@ def write_record(readme, run, commit):
 def main(run_root, readme=ROOT / "README.md"):
     verdicts = ", ".join(f"{config} {read_verdict(run_root, config)}" for config in CONFIGS)
     lines = [BEGIN, "", f"Figures of the run in the run record above ({verdicts}). Source: schematic = transistors with junction areas and",
-             "estimated wire loads, and the kit's standard cells as their layout extracted with capacitance only;",
+             "estimated wire loads, and the kit's standard cells as their layout extracted with capacitance only",
+             "wherever the PFD or the arbiter is simulated;",
              "extracted = a drawn cell's extracted netlist (capacitance only), named",
              "where the bench's other cells are schematics; model = the loop model and budget fed by this",
              "corner's block simulations. Worst = the figure nearest its limit over the corners, temperatures and",

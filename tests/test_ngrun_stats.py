@@ -116,3 +116,6 @@ def test_signoff_env_refuses_a_plain_kit_cell(tmp_path, monkeypatch):
         ngrun.signoff_env()
     netlist.write_text(EXTRACTED_INV + OWN + PLAIN_INV)
     assert ngrun.signoff_env()["SIGNOFF_NETLIST"] == str(netlist)
+    # A bench without the PFD or the arbiter may take the kit's plain cells.
+    netlist.write_text(PLAIN_INV + OWN.replace("pfd", "cp"))
+    assert ngrun.signoff_env()["SIGNOFF_NETLIST"] == str(netlist)

@@ -805,7 +805,7 @@ values for tests, not measurements. The model bench writes measured files at eac
 | key | meaning | tt test value |
 |---|---|---|
 | fref | reference frequency | 50e6 |
-| kpd | PFD phase-to-pulse gain | 1.10 |
+| kpd | PFD gain: the pump's charge a cycle over Icp·skew | 1.10 |
 | t_rst | PFD reset delay | 250e-12 |
 | iu | unit pump current (Icp = N·iu) | 1.5e-6 |
 | trim_step | source change a trim code | 0.0155 |
@@ -1378,6 +1378,7 @@ prints an `Error:` line, which voids the run.
 | min_pulse_ps | narrowest up or dn pulse over the sweep |
 | pfd_balance_ps | skew where the up width equals the dn width |
 | pfd_gain | slope of (up width - dn width) against skew over ±200 ps |
+| pfd_pulses_aligned, pfd_pulses_lag, pfd_pulses_lead, pfd_pulses_max | most up or dn pulses in one steady reference cycle with ref and fb aligned, fb 1 ns late and 1 ns early (within 50 ps), and the most of the three; a pulse still high as its cycle starts or ends counts once more (benches/pfd_pulses.py, from the deck's waveforms) |
 | arb_offset_ps | arbiter flip point less pfd_balance_ps, held to -30..+30 ps |
 | fd_fast, fd_slow | (mean(up) - mean(dn))/vdd with fb at 1.2 and 0.8 times ref |
 | pherr_in_sweep | highest pherr over the ±200 ps sweep |
@@ -1406,7 +1407,7 @@ signoff/pll.toml model --corner tt`.
 | pump | isrc_nN_ua, isnk_nN_ua, iu_ua, trim_step_pct, src_mismatch_pct | DC operating points of bias and pump with vctl held at each lock point |
 | clamps | vlo_v, vhi_v (at Icp of N = 16), vlo_onset_v, vhi_onset_v (at 1 uA), the model's clamp curve | DC sweeps of vctl over the two clamp windows in 5 mV steps with the pump idle |
 | vmid | vmid_v, r_vmid_ohm | unloaded, and sourcing and sinking 40 uA |
-| PFD | kpd, t_rst_ps, pfd_balance_ps | one transient, 13 skews from -200 to +200 ps, 5 ns a skew, the PFD loaded by the pump |
+| PFD | kpd, kpd_large, kpd_width, t_rst_ps, pfd_balance_ps | one transient, 17 skews from -1 to +1 ns, 5 ns a skew, the PFD loaded by the pump with vctl held at the lock point of N = 13; kpd is the slope of the pump's net charge a cycle against skew within 200 ps over the pump current, kpd_large the same within 1 ns, kpd_width the slope of up less dn width |
 | arbiter | arb_offset_ps | the skew where q changes, less the PFD's balance point (±5 ps) |
 | filter | r_lpf_kohm, c1_pf, c2_filter_pf | AC admittance of the lpf cell alone at 8 frequencies from 1 kHz to 30 MHz, R, C1 and C2 fitted within 1 % |
 | load on vctl | pump_vctl_pf, ring_vctl_pf, c2_nN_pf, c2_nN_bB_pf, c2_pf, vctl_residual_pct | AC admittance of the idle pump (with the bias, at N's codes, trim 16) and of the ring (band B, at its operating point) on vctl at every lock point, at 1, 2 and 3 MHz; their capacitance at 3 MHz is added to the filter's C2 for that lock point's loop |

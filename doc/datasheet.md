@@ -115,8 +115,9 @@ configuration (ring), with its limit and the worst figure over the corners, temp
 mismatch samples that the row holds. Source: schematic = transistors with junction areas and
 estimated wire loads, and the kit's standard cells (the PFD's flops and phase flag, the arbiter's
 and pump's kit gates, the benches' clock buffers and code registers) as the kit's layout
-extracted with capacitance only; extracted = a drawn cell's extracted netlist (capacitance
-only), named where the bench's other cells are schematics; model = the loop model and budget fed by that corner's block simulations.
+extracted with capacitance only wherever the PFD or the arbiter is simulated (the oscillator,
+divider and ICPSCALE benches take the kit's plain netlist); extracted = a drawn cell's extracted
+netlist (capacitance only), named where the bench's other cells are schematics; model = the loop model and budget fed by that corner's block simulations.
 Random jitter and phase noise are estimates from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 

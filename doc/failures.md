@@ -1759,6 +1759,19 @@ bench at a time, runs in a scratch folder outside the project).
   corner, and the worst figures, 9.61 ps and -91.30 dBc, lie far inside the rows' 100 ps and -35
   dBc. The samples took 850 to 1015 s of CPU each. Runs: `signoff sim sweeps/pll.toml pump_search
   --corner tt|ss|ff --samples 2 -j 2` on a clone of commit 7369f03 (the design of commit 69decee).
+- **PB-25** Symptom: in the clean-clone CI of commit fe761e8 (the PFD with its reset delay, kit
+  cells extracted) ss sample 10 stopped with "a phase of -253.6 ps has no balance in the model's
+  PFD" after its run at trim 8, and the ten samples of each corner took 92 core-minutes against
+  46 in that of commit ea271c9. Cause: the bench planned the run at trim 24 from a PFD guess of
+  250 ps and 1.1, the old PFD's reset pulse and gain, in which -253.6 ps lies beyond the
+  model PFD's reach; its first guesses of the two runs' phases (TRIM_PRIOR) were also the old
+  PFD's, half of the new ones, so the runs started far from where they settle. Fix: both guesses
+  per corner from that run's pfdarb and trim benches (538 / 719 / 403 ps, 1.02 / 1.03 / 1.02;
+  -121 / +111, -175 / +171, -86 / +89 ps at trim 8 / 24). The whole search on transistors
+  (PB-24) was recorded on the PFD without its reset delay and has not been run again (pending
+  pump-search-record). Run: the clean-clone CI of commit fe761e8, then that of the commit that
+  mends it.
+
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
 - **X-1** Symptom: the oscillator bench at ss_cold (ss, 1.71 V, -40 C) timed out after
