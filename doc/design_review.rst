@@ -667,8 +667,9 @@ figure would be wrong, and minor otherwise.
        cores and 168 core-minutes, SIGNOFF OPEN (pll, pn_crosscheck alone) and PASS (ring);
        rows 1556 s, then the faults 344 s. On two cores (``taskset -c 0,1 .ci/run``, a clean
        clone of the same commit): 4765 s and 148 core-minutes, the same verdicts and figures,
-       within the 110 minutes asked. **Open**: the 30 minutes on 8 cores are missed by 103 s
-       (pending ci-time).
+       within the 110 minutes asked. The clean-clone .ci/run of commit 0ed4f1b (kit cells
+       extracted, R6-1): 4595 s and 395 core-minutes on a machine about twice as slow; no
+       two-core run. **Open**: the 30 minutes on 8 cores are missed (pending ci-time).
    * - R5-12
      - The CI budget did not close: model_temp, pstep and `make test` were left out of the
        tally, and the supply rows, hold checks and per-sample arbiter add more.
@@ -682,10 +683,12 @@ figure would be wrong, and minor otherwise.
        times); 230 in the clean-clone .ci/run of commit 69decee. The clean-clone .ci/run of
        commit ea271c9: 168 core-minutes, within the 170 (pump 45.8, loop 33.8, osc 26.7, buffer
        15.7, model 10.0, trim 9.1, divider 8.8, model_temp 7.2, pfdarb 7.1, flow 5.0, pstep 4.8
-       core-minutes of the benches' own times). **Open** for its wall time (pending ci-time).
+       core-minutes of the benches' own times). The clean-clone .ci/run of commit 0ed4f1b: 395
+       core-minutes on a machine about twice as slow, estimated at about 210 on the earlier one.
+       **Open** (pending ci-time).
    * - R6-1
      - Kit flops, as drawn, set again after a short reset: PFD bursts, no lock.
      - high
      - Reset delay, 1.2x margin (P-11).
      - Row pfd_single_pulse, kit cells extracted.
-     - One pulse at tt, ss, ff: RUN_R61.
+     - One pulse at tt, ss, ff (clean-clone .ci/run of commit 0ed4f1b).

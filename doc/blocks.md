@@ -22,7 +22,7 @@ say "schematic" and stand for the ring's schematic.
 |---|---|---|
 | ring | vctl b0 b1 b2 b3 o1p o1n o2p o2n vdd vss | two-stage differential ring, no tail source; b[3:0] band code, binary capacitor weights, 1 = capacitor in, code 0 fastest; raising vctl slows it |
 | bias | en sc0 sc1 sc2 sc3 iu ibuf vmid vdd vss | en high = on; sc[3:0] ICPSCALE, the process step of Iu; iu sources Iu into the pump's diode; ibuf is a gate voltage (see below); vmid buffered mid-window voltage |
-| pfd | ref fb up upb dn dnb pherr vdd vss | tri-state PFD, up on ref, dn on fb; pherr high on a phase error beyond about 0.95 ns (tt) |
+| pfd | ref fb up upb dn dnb pherr vdd vss | tri-state PFD, up on ref, dn on fb; pherr high on a phase error beyond about 1.15 ns (tt), with a reset delay |
 | cp | inc incb dec decb n0..n4 t0..t4 pre vmid iu vctl vdd vss | inc sources into vctl, dec sinks; Icp = N·Iu; t trims the source |
 | lpf | vctl vdd vss | R + C1 in series, C2 in shunt, both to vdd |
 | div | clk n0..n4 rstb out vdd vss | TSPC ÷N, N = 10..16 |
@@ -296,7 +296,8 @@ the threshold, which falls as the reset pulse grows.
 | ss | 718.9 ps | 691.2 ps | 1 | 18.43 ps | +1541 / -1559 ps | 1.032 | 49.7 uW |
 | ff | 402.6 ps | 386.6 ps | 1 | 7.58 ps | +844 / -856 ps | 1.023 | 59.0 uW |
 
-Run: `signoff sim signoff/pll.toml pfdarb --corner tt` (and ss, ff). "Pulses a cycle" is the
+Run: the pfdarb bench in the clean-clone .ci/run of commit 0ed4f1b (the same figures as `signoff
+sim signoff/pll.toml pfdarb --corner tt`, ss and ff on that tree). "Pulses a cycle" is the
 most up or dn pulses in one reference cycle with ref and fb aligned and 1 ns apart either way
 (benches/pfd_pulses.py; a pulse still high as its cycle starts or ends counts once more). The
 thresholds are the midpoints of the bench's 100 ps sweep steps. pherr stayed low over the whole
@@ -310,9 +311,11 @@ current. The gain falls at large skews, as the pump's current droops in long pul
 
 | corner (schematic, kit cells extracted) | gain within 200 ps (kpd) | gain within 1 ns | gain from pulse widths |
 |---|---|---|---|
-KPD_ROWS
+| tt | 1.015 | 0.906 | 1.005 |
+| ss | 0.983 | 0.905 | 1.006 |
+| ff | 1.039 | 0.923 | 1.006 |
 
-Run: KPD_RUN.
+Run: the model bench in the clean-clone .ci/run of commit 0ed4f1b (kpd, kpd_large, kpd_width).
 
 ## Charge pump (`cp`)
 

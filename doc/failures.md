@@ -1769,8 +1769,10 @@ bench at a time, runs in a scratch folder outside the project).
   per corner from that run's pfdarb and trim benches (538 / 719 / 403 ps, 1.02 / 1.03 / 1.02;
   -121 / +111, -175 / +171, -86 / +89 ps at trim 8 / 24). The whole search on transistors
   (PB-24) was recorded on the PFD without its reset delay and has not been run again (pending
-  pump-search-record). Run: the clean-clone CI of commit fe761e8, then that of the commit that
-  mends it.
+  pump-search-record). Runs: the clean-clone CI of commit fe761e8, then that of commit 0ed4f1b,
+  where all 30 samples ran (static phase error at most 22.4 ps, spur at most -85.6 dBc) and the
+  bench took 100.2 core-minutes on a machine that ran the unchanged benches about twice as slowly
+  as for commit ea271c9; the steps of a sample fell (11625 against 13150 at tt sample 1).
 
 ## Crossings (schematic, run once outside CI with `crossings/pll.toml`)
 
