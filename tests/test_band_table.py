@@ -103,7 +103,7 @@ def test_header_conditions_of_a_run():
 
 def test_header_conditions_ignore_number_form_and_kit_place():
     text = (POINT / "header.spice").read_text()
-    same = text.replace(".temp 27", ".temp 27.0").replace(" sky130A/", " /elsewhere/pdk/sky130A/")
+    same = text.replace(".temp 27", ".temp 27.0").replace(" sky130A/", " elsewhere/pdk/sky130A/")
     assert same != text
     assert blocks.header_conditions(same) == blocks.header_conditions(text)
 

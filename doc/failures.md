@@ -164,7 +164,13 @@ netlist assembled in a scratch folder (sign-off's `loop` bench runs the last row
   reset pins sharply; it gives 436 / 609 / 323 ps of low reset, at least 1.2 times the longest
   low time that failed, and one pulse at tt, ss, ff and at the crossings of 1.71 and 1.89 V with
   -40 and 125 C. The aligned up and dn pulse grows to 538 / 719 / 403 ps (row pfd_reset_pulse,
-  400 ps, pending): the extracted flop alone needs more than 400 ps of low reset at ss. The
+  400 ps, pending): the extracted flop alone needs more than 400 ps of low reset at ss. On the
+  cell as committed, scratch decks of the PFD alone gave one pulse at all ten crossings of ss, ff
+  and tt with 1.71 / 1.89 V and -40 / 125 C, with 390 to 590 ps of low reset (590 ps at ss,
+  1.71 V, -40 C, where the bare PFD failed at 465 ps). The cell's own comment gives 441 / 611 /
+  329 ps, the figures of the scratch variant with 2 fF more at the NAND's output; the cell
+  gives 436 / 609 / 323 ps, and its comment is left for the next change to cells/, because the
+  run record hashes cells/. The
   benches now list the kit cells with `parasitics = "c"`; the PFD and trim decks run as command
   benches (benches/deckrun.py), because a deck bench gets the kit's plain netlist for the kit
   cells inside the project's cells. Runs: `signoff sim signoff/pll.toml pfdarb --corner
